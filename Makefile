@@ -1,0 +1,27 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias vref pfd cp lf vco div2 vsum idac cml2cmos tspc xorpd comp
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlists test pytest signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so the netlist's .ends is checked
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build -N $*.spice $< > build/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { cat build/$*.xschem.log; rm -f $@; exit 1; }
+
+test: all pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run signoff/twiq.toml
+
+clean:
+	rm -rf build
