@@ -262,8 +262,10 @@ def spur_dbc(t, vctrl, fref, kvco_hz_per_v, periods=None):
     inside = time > start
     window_time = np.concatenate([[start], time[inside]])
     window_value = np.concatenate([[np.interp(start, time, control)], control[inside]])
+    if np.ptp(window_value) == 0:
+        raise ValueError("vctrl is flat over the window")
     if np.max(np.diff(window_time)) > period / 8:
-        raise ValueError("vctrl is sampled too coarsely for the fref component (step above T/8)")
+        raise ValueError("vctrl is sampled too coarsely (a step above an eighth of the reference period)")
 
     phase = 2 * np.pi * frequency_ref * (window_time - start)
     span = stop - start
@@ -280,8 +282,8 @@ def average_power_mw(t, i_supply, vdd, t0, t1, sign=-1):
 
     ngspice reports the current of a voltage source flowing into its positive
     node, so a supply that delivers power shows a negative current. The
-    default sign=-1 takes i_supply as that source current; pass sign=+1 for
-    a current measured into the circuit. A result that is not positive
+    default sign=-1 takes i_supply as that source current, and sign=+1 takes
+    it as a current measured into the circuit. A result that is not positive
     raises, because it means the sign is wrong.
     """
     time, (current,) = _waveforms(t, i_supply=i_supply)
@@ -301,7 +303,7 @@ def average_power_mw(t, i_supply, vdd, t0, t1, sign=-1):
     mean = _integral(window_current, window_time) / (end - begin)
     power = sign * mean * supply * 1e3
     if power <= 0:
-        raise ValueError(f"supply power is {power:.4g} mW, not positive: check the current sign")
+        raise ValueError(f"supply power is {power:.4g} mW, which means the current sign is wrong")
     return float(power)
 
 
