@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias vref pfd cp lf vco div2 vsum idac cml2cmos tspc xorpd comp
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists test pytest signoff clean
+.PHONY: all setup netlists test pytest signoff clean
 
 all: netlists
 
@@ -15,12 +15,19 @@ build/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { cat build/$*.xschem.log; rm -f $@; exit 1; }
 
-test: all pytest signoff
+setup:
+	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	python3 -m pip install -q -r requirements.txt
+
+test: setup all
+	python3 -m pytest -q tests
+	@echo "signoff/pending:"; cat signoff/pending
+	signoff run signoff/twiq.toml
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: all
 	signoff run signoff/twiq.toml
 
 clean:
