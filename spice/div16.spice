@@ -1,4 +1,3 @@
-* divide by 16 in four tspc stages
 .subckt div16 vdd vss ck rstb fb
 x1 vdd vss ck rstb d2 d2b tspc
 x2 vdd vss d2 rstb d4 d4b tspc
