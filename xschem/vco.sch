@@ -57,7 +57,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -250 0 0 {name=C1 model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 900 -280 0 0 {name=l38 lab=tailgate}
 C {devices/lab_pin.sym} 900 -220 0 0 {name=l39 lab=vss}
 T {tail gate filter} 960 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -600 0 0 {name=C2 model=cap_mim_m3_1 W=11.85 L=11.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -600 0 0 {name=C2 model=cap_mim_m3_1 W=11.65 L=11.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -630 0 0 {name=l40 lab=lp}
 C {devices/lab_pin.sym} 1100 -570 0 0 {name=l41 lab=ln}
 T {fixed share, puts 4 GHz in band 17 at 0.9 V} 1160 -570 0 0 0.2 0.2 {}
@@ -245,7 +245,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C40 model=cap_mim_m3_1 W=20 L=
 C {devices/lab_pin.sym} 0 270 0 0 {name=l152 lab=lp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l153 lab=gp0}
 T {ac coupling, 5 times the segment} 60 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 150 300 0 0 {name=C41 model=cap_var_lvt W=1.75 L=0.25 VM=6 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 150 300 0 0 {name=C41 model=cap_var_lvt W=2.0 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 150 270 0 0 {name=l154 lab=gp0}
 C {devices/lab_pin.sym} 150 330 0 0 {name=l155 lab=vctrl}
 C {devices/lab_pin.sym} 110 320 0 0 {name=l156 lab=vss}
@@ -259,7 +259,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C43 model=cap_mim_m3_1 W=20 L=
 C {devices/lab_pin.sym} 0 570 0 0 {name=l160 lab=ln}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l161 lab=gn0}
 T {ac coupling, 5 times the segment} 60 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 150 600 0 0 {name=C44 model=cap_var_lvt W=1.75 L=0.25 VM=6 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 150 600 0 0 {name=C44 model=cap_var_lvt W=2.0 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 150 570 0 0 {name=l162 lab=gn0}
 C {devices/lab_pin.sym} 150 630 0 0 {name=l163 lab=vctrl}
 C {devices/lab_pin.sym} 110 620 0 0 {name=l164 lab=vss}
@@ -273,7 +273,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=C46 model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 500 270 0 0 {name=l168 lab=lp}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l169 lab=gp1}
 T {ac coupling, 5 times the segment} 560 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 650 300 0 0 {name=C47 model=cap_var_lvt W=1.75 L=0.25 VM=6 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 650 300 0 0 {name=C47 model=cap_var_lvt W=1.65 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l170 lab=gp1}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l171 lab=vctrl}
 C {devices/lab_pin.sym} 610 320 0 0 {name=l172 lab=vss}
@@ -287,7 +287,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C49 model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 500 570 0 0 {name=l176 lab=ln}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l177 lab=gn1}
 T {ac coupling, 5 times the segment} 560 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 650 600 0 0 {name=C50 model=cap_var_lvt W=1.75 L=0.25 VM=6 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 650 600 0 0 {name=C50 model=cap_var_lvt W=1.65 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 650 570 0 0 {name=l178 lab=gn1}
 C {devices/lab_pin.sym} 650 630 0 0 {name=l179 lab=vctrl}
 C {devices/lab_pin.sym} 610 620 0 0 {name=l180 lab=vss}
@@ -301,7 +301,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=C52 model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l184 lab=lp}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l185 lab=gp2}
 T {ac coupling, 5 times the segment} 1060 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1150 300 0 0 {name=C53 model=cap_var_lvt W=1.75 L=0.25 VM=6 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1150 300 0 0 {name=C53 model=cap_var_lvt W=2.0 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 270 0 0 {name=l186 lab=gp2}
 C {devices/lab_pin.sym} 1150 330 0 0 {name=l187 lab=vctrl}
 C {devices/lab_pin.sym} 1110 320 0 0 {name=l188 lab=vss}
@@ -315,7 +315,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=C55 model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l192 lab=ln}
 C {devices/lab_pin.sym} 1000 630 0 0 {name=l193 lab=gn2}
 T {ac coupling, 5 times the segment} 1060 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1150 600 0 0 {name=C56 model=cap_var_lvt W=1.75 L=0.25 VM=6 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1150 600 0 0 {name=C56 model=cap_var_lvt W=2.0 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 570 0 0 {name=l194 lab=gn2}
 C {devices/lab_pin.sym} 1150 630 0 0 {name=l195 lab=vctrl}
 C {devices/lab_pin.sym} 1110 620 0 0 {name=l196 lab=vss}

@@ -19,8 +19,8 @@ C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R1 W=1 L=12.13 model=res_high_p
 C {devices/lab_pin.sym} 0 370 0 0 {name=l12 lab=vlo}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=vss}
-T {0.24 vdd} 60 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R2 W=1 L=5.53 model=res_high_po spiceprefix=X mult=1}
+T {vlo at 0.24 vdd} 60 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R2 W=1 L=5.54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l15 lab=vvar0}
 C {devices/lab_pin.sym} 0 280 0 0 {name=l16 lab=vlo}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l17 lab=vss}
@@ -30,22 +30,22 @@ C {devices/lab_pin.sym} 0 70 0 0 {name=l18 lab=vpre}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l19 lab=vvar0}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l20 lab=vss}
 T {vpre at vdd/2} 60 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -50 0 0 {name=R4 W=1 L=8.08 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -50 0 0 {name=R4 W=1 L=9.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l21 lab=vvar1}
 C {devices/lab_pin.sym} 0 -20 0 0 {name=l22 lab=vpre}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l23 lab=vss}
-T {vvar1 at 0.667 vdd} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R5 W=1 L=2.88 model=res_high_po spiceprefix=X mult=1}
+T {vvar1 at 0.694 vdd} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R5 W=1 L=1.36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l24 lab=vhi}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l25 lab=vvar1}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l26 lab=vss}
 T {vhi at 0.74 vdd} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -350 0 0 {name=R6 W=1 L=11.68 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -350 0 0 {name=R6 W=1 L=12.16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -380 0 0 {name=l27 lab=vvar2}
 C {devices/lab_pin.sym} 0 -320 0 0 {name=l28 lab=vhi}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l29 lab=vss}
-T {vvar2 at 0.972 vdd} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R7 W=1 L=0.38 model=res_high_po spiceprefix=X mult=1}
+T {vvar2 at 0.981 vdd} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R7 W=2 L=0.92 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 0 -470 0 0 {name=l31 lab=vvar2}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l32 lab=vss}
