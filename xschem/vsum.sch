@@ -57,13 +57,13 @@ C {devices/lab_pin.sym} 180 -780 0 0 {name=l26 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 220 -750 0 1 {name=l27 sig_type=std_logic lab=ia_neg}
 C {devices/lab_pin.sym} 220 -780 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {alpha pair, carries 15 codes on 0.4 V} 180 -735 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -780 0 0 {name=M8 L=3 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -780 0 0 {name=M8 L=4 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -810 0 1 {name=l29 sig_type=std_logic lab=ia_pos}
 C {devices/lab_pin.sym} 520 -780 0 0 {name=l30 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 560 -750 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 560 -780 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {equal idle current in both alpha pairs keeps their gate load constant} 520 -735 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -780 0 0 {name=M9 L=3 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -780 0 0 {name=M9 L=4 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -810 0 1 {name=l33 sig_type=std_logic lab=ia_neg}
 C {devices/lab_pin.sym} 860 -780 0 0 {name=l34 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 900 -750 0 1 {name=l35 sig_type=std_logic lab=vss}
@@ -79,23 +79,27 @@ C {devices/lab_pin.sym} 1560 -810 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 -750 0 1 {name=l41 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1540 -780 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {1.3 kohm, pole near 2 GHz makes the outputs sinusoidal} 1540 -735 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 -780 0 0 {name=Cw1 m=1 value=4f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -780 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -810 0 1 {name=l43 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 1900 -750 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {wire estimate} 1880 -735 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -560 0 0 {name=Cw2 m=1 value=4f}
-C {devices/lab_pin.sym} 200 -590 0 1 {name=l45 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 1900 -750 0 1 {name=l44 sig_type=std_logic lab=on}
+T {50 fF across the outputs filters the sum toward a sine} 1880 -735 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 -560 0 0 {name=Cw1 m=1 value=4f}
+C {devices/lab_pin.sym} 200 -590 0 1 {name=l45 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 200 -530 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {wire estimate} 180 -515 0 0 0.2 0.2 {}
-C {devices/capa.sym} 540 -560 0 0 {name=Cw3 m=1 value=1f}
-C {devices/lab_pin.sym} 540 -590 0 1 {name=l47 sig_type=std_logic lab=tail}
+C {devices/capa.sym} 540 -560 0 0 {name=Cw2 m=1 value=4f}
+C {devices/lab_pin.sym} 540 -590 0 1 {name=l47 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 540 -530 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {wire estimate} 520 -515 0 0 0.2 0.2 {}
-C {devices/capa.sym} 880 -560 0 0 {name=Cw4 m=1 value=1f}
-C {devices/lab_pin.sym} 880 -590 0 1 {name=l49 sig_type=std_logic lab=ia_pos}
+C {devices/capa.sym} 880 -560 0 0 {name=Cw3 m=1 value=1f}
+C {devices/lab_pin.sym} 880 -590 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 880 -530 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {wire estimate} 860 -515 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1220 -560 0 0 {name=Cw5 m=1 value=1f}
-C {devices/lab_pin.sym} 1220 -590 0 1 {name=l51 sig_type=std_logic lab=ia_neg}
+C {devices/capa.sym} 1220 -560 0 0 {name=Cw4 m=1 value=1f}
+C {devices/lab_pin.sym} 1220 -590 0 1 {name=l51 sig_type=std_logic lab=ia_pos}
 C {devices/lab_pin.sym} 1220 -530 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {wire estimate} 1200 -515 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1560 -560 0 0 {name=Cw5 m=1 value=1f}
+C {devices/lab_pin.sym} 1560 -590 0 1 {name=l53 sig_type=std_logic lab=ia_neg}
+C {devices/lab_pin.sym} 1560 -530 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {wire estimate} 1540 -515 0 0 0.2 0.2 {}
