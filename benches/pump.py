@@ -1,0 +1,430 @@
+import math
+import os
+
+import numpy as np
+
+import measure
+import spicerun
+
+CELLS = ["pfd", "cp", "lf", "bias", "vref", "vco"]
+STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+REFERENCE = 125e6
+PERIOD = 1 / REFERENCE
+TARGET = 4.0e9
+DIVIDE = 32
+BANDS = 32
+
+VCO_STEP = 4e-12
+VCO_SETTLE = 1.8e-9
+VCO_STOP = 3.8e-9
+KVCO_STEP = 0.05
+
+PUMP_STEP = 10e-12
+RELEASE = 5e-9
+OFFSET_CYCLES = 16
+CHARGE_CYCLES = 8
+ICP_DELAY = 0.5e-9
+CHARGE_TOLERANCE = 0.1e-15
+SECANT_STEPS = 3
+
+RIPPLE_STEP = 5e-12
+RIPPLE_CYCLES = 12
+RIPPLE_WINDOW = 6
+
+PRESET_CYCLES = 512
+PRESET_SETTLE = 8
+# vctrl is held here, so a 0.5 ns step limit loses nothing and keeps the 4 us run short
+PRESET_STEP = 500e-12
+FB_ERROR = 0.05
+
+NODE_FREQUENCY = 100e6
+LOW_FREQUENCY = 10e3
+
+# The tank gets 30 fF a side in place of the divider's clock input, as in the vco bench, because div2
+# is not among this bench's cells.
+DIVIDER_LOAD = "30f"
+
+# pi model of the off-chip coil: 2 nH, Q = 10 at 4 GHz, 50 fF each end
+COIL = """lcoil lp coil 2n
+rcoil coil ln 5.03
+clp lp vss 50f
+cln ln vss 50f"""
+
+
+def control(name, level, vdd):
+    return f"v{name} {name}_drive vss {vdd if level else 0}\nr{name} {name}_drive {name} 1k"
+
+
+def supplies(env):
+    return f"""vsupply vdd vss {env['vdd']}
+vground vss 0 0
+vpfd vdd vdd_pfd 0
+vpump vdd vdd_pump 0
+vcore vdd vdd_vco 0"""
+
+
+def references(env):
+    # ibias_div has no divider here, so a unit diode terminates it
+    return """xbias vdd vss nbias pbias ibias_cp ibias_div bias
+xdivider_bias ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2
+xvref vdd vss vctrl preset presetb vpre vlo vhi vvar2 vvar1 vvar0 vref"""
+
+
+def oscillator(env, band, tank=True):
+    lines = ["xvco vdd_vco vss lp ln vctrl band4 band3 band2 band1 band0 vvar2 vvar1 vvar0 nbias vco",
+             f"cdivider_p lp vss {DIVIDER_LOAD}", f"cdivider_n ln vss {DIVIDER_LOAD}"]
+    lines += [control(f"band{bit}", band >> bit & 1, env["vdd"]) for bit in range(5)]
+    if tank:
+        lines.append(COIL)
+        lines.append("ikick vss lp pulse(0 8m 10p 10p 10p 100p)")
+    else:
+        # the tank is shorted so the run needs no 4 GHz steps, and the varactors keep their operating point
+        lines.append("vtank lp ln 0")
+    return "\n".join(lines)
+
+
+def clock(name, node, frequency, delay, vdd):
+    # a sine squared by four kit inverters gives real edges with no breakpoints, so the fb delay can be
+    # set to a fraction of a picosecond
+    phase = -90 - 360 * frequency * delay
+    return f"""v{name} {name}_sine vss sin({vdd / 2} {vdd / 2} {frequency} 0 0 {phase})
+r{name} {name}_sine {name}_in 100
+x{name}1 {name}_in vss vss vdd vdd {name}_1 sky130_fd_sc_hd__inv_1
+x{name}2 {name}_1 vss vss vdd vdd {name}_2 sky130_fd_sc_hd__inv_2
+x{name}3 {name}_2 vss vss vdd vdd {name}_3 sky130_fd_sc_hd__inv_2
+x{name}4 {name}_3 vss vss vdd vdd {node} sky130_fd_sc_hd__inv_4"""
+
+
+def detector(env, delay, fb_frequency=REFERENCE, held=False):
+    vdd = env["vdd"]
+    if held:
+        reset = control("rst", 1, vdd)
+    else:
+        reset = f"vrst rst_drive vss pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 30e-12} 0)\nrrst rst_drive rst 1k"
+    return f"""{clock('ref', 'ref', REFERENCE, 0, vdd)}
+{clock('fb', 'fb', fb_frequency, delay, vdd)}
+{reset}
+xpfd vdd_pfd vss ref fb rst up upb dn dnb pfd
+xcp vdd_pump vss up upb dn dnb vctrl ibias_cp cp"""
+
+
+def header(env, title):
+    return f"""pump bench: {title}
+{spicerun.includes(env)}
+.include {STANDARD_CELLS}
+.options method=trap"""
+
+
+def oscillator_deck(env, points, title):
+    vdd = env["vdd"]
+    lines = [header(env, title), supplies(env), references(env), oscillator(env, points[0][0]),
+             "xpump_bias ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2",
+             control("preset", 0, vdd), control("presetb", 1, vdd), "vcontrol vctrl vss 0.9",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, (band, vctrl) in enumerate(points):
+        lines += [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5)]
+        lines += [f"alter vcontrol dc={vctrl:.5f}", f"tran {VCO_STEP} {VCO_STOP} {VCO_SETTLE} {VCO_STEP}",
+                  f"wrdata {title}_{index}.txt v(lp) v(ln)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_points(env, points, title):
+    spicerun.run(oscillator_deck(env, points, title), title, env["dir"])
+    frequencies = []
+    for index, (band, vctrl) in enumerate(points):
+        table = measure.load_table(env["dir"] / f"{title}_{index}.txt")
+        try:
+            frequencies.append(measure.frequency(table["time"], table["v(lp)"] - table["v(ln)"], 0.0))
+        except ValueError as error:
+            raise ValueError(f"band {band} at {vctrl:.3f} V does not oscillate: {error}") from error
+    return frequencies
+
+
+def lock_point(env):
+    middle = env["vdd"] / 2
+
+    # band whose mid-range frequency is nearest the target
+    coarse = [0, 8, 16, 24, BANDS - 1]
+    frequencies = oscillator_points(env, [(band, middle) for band in coarse], "vco_bands")
+    if not np.all(np.diff(frequencies) > 0):
+        raise ValueError("vco frequency does not rise with the band code")
+    guess = int(round(np.interp(TARGET, frequencies, coarse)))
+    near = sorted({min(max(guess + step, 0), BANDS - 1) for step in (-1, 0, 1)})
+    frequencies = oscillator_points(env, [(band, middle) for band in near], "vco_near")
+    band = near[int(np.argmin([abs(f - TARGET) for f in frequencies]))]
+
+    # lock voltage in that band, then kvco about it
+    volts = [middle - 0.2, middle, middle + 0.2]
+    frequencies = oscillator_points(env, [(band, v) for v in volts], "vco_tune")
+    if not (np.all(np.diff(frequencies) > 0) and frequencies[0] <= TARGET <= frequencies[-1]):
+        raise ValueError(f"band {band} does not reach {TARGET / 1e9:.2f} GHz within {volts[0]:.2f} to "
+                         f"{volts[-1]:.2f} V: " + " ".join(f"{f / 1e9:.4f}" for f in frequencies))
+    lock = float(np.interp(TARGET, frequencies, volts))
+    points = [(band, lock - KVCO_STEP), (band, lock), (band, lock + KVCO_STEP)]
+    low, centre, high = oscillator_points(env, points, "vco_kvco")
+    kvco = (high - low) / (2 * KVCO_STEP)
+    print(f"info: lock band {band}, vctrl {lock:.4f} V gives {centre / 1e9:.4f} GHz, "
+          f"kvco {kvco / 1e6:.1f} MHz/V from {low / 1e9:.4f} and {high / 1e9:.4f} GHz at +-{KVCO_STEP * 1e3:.0f} mV")
+    if abs(centre - TARGET) > 0.25 * kvco * KVCO_STEP:
+        raise ValueError(f"interpolated lock voltage misses the target: {centre / 1e9:.4f} GHz")
+    return band, lock, kvco
+
+
+def node_deck(env, band, lock):
+    vdd = env["vdd"]
+    return f"""{header(env, 'vctrl node')}
+{supplies(env)}
+{references(env)}
+{oscillator(env, band, tank=False)}
+{control('preset', 0, vdd)}
+{control('presetb', 1, vdd)}
+{control('rst', 1, vdd)}
+vref_idle ref vss 0
+vfb_idle fb vss 0
+xpfd vdd_pfd vss ref fb rst up upb dn dnb pfd
+xcp vdd_pump vss up upb dn dnb vctrl ibias_cp cp
+vnode vctrl vss dc {lock:.5f} ac 1
+vfilter filter vss dc {lock:.5f} ac 1
+xfilter filter vss lf
+.control
+set num_threads=1
+ac lin 1 {NODE_FREQUENCY} {NODE_FREQUENCY}
+let node_imag = imag(i(vnode))
+let filter_real = real(i(vfilter))
+let filter_imag = imag(i(vfilter))
+echo "node_current = $&node_imag"
+echo "filter_current = $&filter_real $&filter_imag"
+ac lin 1 {LOW_FREQUENCY} {LOW_FREQUENCY}
+let low_imag = imag(i(vfilter))
+echo "filter_low = $&low_imag"
+.endc
+.end
+"""
+
+
+def parse(text, name, count):
+    for line in text.splitlines():
+        if line.startswith(name + " ="):
+            values = [float(value) for value in line.split("=", 1)[1].split()]
+            if len(values) == count and all(math.isfinite(value) for value in values):
+                return values
+    raise ValueError(f"no {name} in the log")
+
+
+def filter_values(env, band, lock):
+    text = spicerun.run(node_deck(env, band, lock), "vctrl_node", env["dir"])
+    omega = 2 * math.pi * NODE_FREQUENCY
+    (node_imag,) = parse(text, "node_current", 1)
+    filter_real, filter_imag = parse(text, "filter_current", 2)
+    (low_imag,) = parse(text, "filter_low", 1)
+
+    # a source's current is counted into its positive node from outside, so a capacitor reads negative
+    cnode = -node_imag / omega
+    shunt = -filter_imag / omega
+    total = -low_imag / (2 * math.pi * LOW_FREQUENCY)
+    series = total - shunt
+    admittance = complex(-filter_real, -filter_imag) - 1j * omega * shunt
+    resistance = (1 / admittance).real if admittance != 0 else float("nan")
+    if not (cnode > 0 and shunt > 0 and series > 0 and resistance > 0):
+        raise ValueError(f"loop filter readings are not physical: node {cnode}, C2 {shunt}, C1 {series}, "
+                         f"R {resistance}")
+    return resistance, series, shunt, cnode
+
+
+def loop_response(icp, kvco, resistance, series, shunt):
+    frequencies = np.logspace(5, 9, 4000)
+    s = 2j * np.pi * frequencies
+    total = series + shunt
+    impedance = (1 + s * resistance * series) / (s * total * (1 + s * resistance * series * shunt / total))
+    gain = icp * kvco * impedance / (s * DIVIDE) * np.exp(-s * PERIOD / 2)
+    crossing = int(np.argmax(np.abs(gain) < 1))
+    if crossing == 0:
+        raise ValueError("open-loop gain never crosses unity")
+    margin = 180 + math.degrees(np.angle(gain[crossing]))
+    closed = np.abs(gain / (1 + gain))
+    corner = int(np.argmax(closed < 1 / math.sqrt(2)))
+    if corner == 0:
+        raise ValueError("closed-loop response never falls 3 dB")
+    return frequencies[crossing], frequencies[corner], margin
+
+
+def offset_deck(env, lock, delay, title):
+    vdd = env["vdd"]
+    stop = RELEASE + OFFSET_CYCLES * PERIOD
+    return f"""{header(env, title)}
+{supplies(env)}
+{references(env)}
+{control('preset', 0, vdd)}
+{control('presetb', 1, vdd)}
+vhold vctrl vss {lock:.5f}
+{detector(env, delay)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {PUMP_STEP} {stop} 0 {PUMP_STEP}
+wrdata {title}.txt i(vhold)
+.endc
+.end
+"""
+
+
+def pump_charge(env, lock, delay, title):
+    spicerun.run(offset_deck(env, lock, delay, title), title, env["dir"])
+    table = measure.load_table(env["dir"] / f"{title}.txt")
+    time, current = table["time"], table["i(vhold)"]
+    stop = time[-1]
+    start = stop - CHARGE_CYCLES * PERIOD
+    inside = time >= start
+    window_time = np.concatenate([[start], time[inside]])
+    window_current = np.concatenate([[np.interp(start, time, current)], current[inside]])
+
+    # positive source current is charge pumped into vctrl
+    return float(np.trapezoid(window_current, window_time)) / CHARGE_CYCLES
+
+
+def static_offset(env, lock):
+    early = pump_charge(env, lock, -ICP_DELAY, "offset_dn")
+    zero = pump_charge(env, lock, 0.0, "offset_zero")
+    late = pump_charge(env, lock, ICP_DELAY, "offset_up")
+    icp_up = (late - zero) / ICP_DELAY
+    icp_dn = (zero - early) / ICP_DELAY
+    if icp_up <= 0 or icp_dn <= 0:
+        raise ValueError(f"pump charge does not follow the phase: {early:.3g}, {zero:.3g}, {late:.3g} C")
+
+    # secant search for zero charge per cycle
+    points = [(0.0, zero)]
+    delay = -zero / (icp_up if zero < 0 else icp_dn)
+    for step in range(SECANT_STEPS):
+        charge = pump_charge(env, lock, delay, f"offset_search{step}")
+        points.append((delay, charge))
+        if abs(charge) <= CHARGE_TOLERANCE:
+            break
+        (d0, q0), (d1, q1) = sorted(points, key=lambda point: abs(point[1]))[:2]
+        if q1 == q0:
+            raise ValueError("secant search stalled")
+        delay = d0 - q0 * (d1 - d0) / (q1 - q0)
+    delay, charge = min(points, key=lambda point: abs(point[1]))
+    if abs(charge) > CHARGE_TOLERANCE:
+        raise ValueError(f"no static phase offset found: {charge * 1e15:.3f} fC a cycle left at {delay * 1e12:.2f} ps")
+    return delay, charge, icp_up, icp_dn
+
+
+def ripple_deck(env, band, lock, delay):
+    vdd = env["vdd"]
+    stop = RELEASE + RIPPLE_CYCLES * PERIOD
+    return f"""{header(env, 'ripple at lock')}
+{supplies(env)}
+{references(env)}
+{oscillator(env, band)}
+{control('preset', 0, vdd)}
+{control('presetb', 1, vdd)}
+xfilter vctrl vss lf
+{detector(env, delay)}
+.ic v(vctrl)={lock:.5f} v(xfilter.zero)={lock:.5f}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {RIPPLE_STEP} {stop} {RELEASE} {RIPPLE_STEP}
+wrdata ripple.txt v(vctrl) v(lp) v(ln) v(ref) i(vpump) i(vpfd)
+.endc
+.end
+"""
+
+
+def preset_deck(env, band):
+    vdd = env["vdd"]
+    stop = (PRESET_SETTLE + PRESET_CYCLES) * PERIOD
+    return f"""{header(env, 'preset held')}
+{supplies(env)}
+{references(env)}
+{oscillator(env, band, tank=False)}
+{control('preset', 1, vdd)}
+{control('presetb', 0, vdd)}
+xfilter vctrl vss lf
+{detector(env, 0.0, fb_frequency=REFERENCE * (1 + FB_ERROR), held=True)}
+.nodeset v(vctrl)={vdd / 2} v(xfilter.zero)={vdd / 2}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {PRESET_STEP} {stop} 0 {PRESET_STEP}
+wrdata preset.txt v(vctrl) v(vpre) v(fb)
+.endc
+.end
+"""
+
+
+def main():
+    env = spicerun.environment()
+    spicerun.announce(env, CELLS)
+    print(f"info: tank loaded by the coil pi model and a {DIVIDER_LOAD} stand-in for the divider input a side")
+
+    band, lock, kvco = lock_point(env)
+
+    resistance, series, shunt, cnode = filter_values(env, band, lock)
+    ratio = 1 + series / (shunt + cnode)
+    print(f"info: loop filter R {resistance / 1e3:.3f} kOhm, C1 {series * 1e12:.2f} pF, "
+          f"C2 {shunt * 1e12:.3f} pF drawn, vctrl node {cnode * 1e12:.3f} pF at {NODE_FREQUENCY / 1e6:.0f} MHz")
+
+    delay, charge, icp_up, icp_dn = static_offset(env, lock)
+    mismatch = 200 * (icp_up - icp_dn) / (icp_up + icp_dn)
+    print(f"info: static phase offset {delay * 1e12:.2f} ps (fb late), {charge * 1e15:.3f} fC a cycle left")
+    print(f"info: pump current up {icp_up * 1e6:.1f} uA, down {icp_dn * 1e6:.1f} uA, mismatch {mismatch:.2f} %")
+
+    icp = min(icp_up, icp_dn)
+    crossover, bandwidth, margin = loop_response(icp, kvco, resistance, series, shunt + cnode)
+    print(f"info: loop at lock: unity gain {crossover / 1e6:.2f} MHz, closed-loop -3 dB {bandwidth / 1e6:.2f} MHz, "
+          f"phase margin {margin:.1f} deg "
+          f"(Icp {icp * 1e6:.0f} uA, kvco {kvco / 1e6:.0f} MHz/V, N {DIVIDE}, half-period detector delay)")
+
+    spicerun.run(ripple_deck(env, band, lock, delay), "ripple", env["dir"])
+    table = measure.load_table(env["dir"] / "ripple.txt")
+    time, vctrl = table["time"], table["v(vctrl)"]
+    window = time >= time[-1] - RIPPLE_WINDOW * PERIOD
+    frequency = measure.frequency(time[window], table["v(lp)"][window] - table["v(ln)"][window], 0.0)
+    ripple = np.ptp(vctrl[window])
+    spur = measure.spur_dbc(time, vctrl, REFERENCE, kvco, periods=RIPPLE_WINDOW)
+    start = time[-1] - RIPPLE_WINDOW * PERIOD
+    pump_power = measure.average_power_mw(time, table["i(vpump)"], env["vdd"], start, time[-1], sign=1)
+    detector_power = measure.average_power_mw(time, table["i(vpfd)"], env["vdd"], start, time[-1], sign=1)
+    low = measure.crossings(time, table["v(ref)"], 0.2 * env["vdd"])
+    high = measure.crossings(time, table["v(ref)"], 0.8 * env["vdd"])
+    ends = high[-RIPPLE_WINDOW:]
+    rise = np.mean(ends - low[np.searchsorted(low, ends) - 1])
+    print(f"info: ripple run: vctrl {np.mean(vctrl[window]):.4f} V, {ripple * 1e3:.3f} mV peak to peak, "
+          f"vco {frequency / 1e9:.4f} GHz, reference edge {rise * 1e12:.0f} ps from 20 to 80 %")
+    print(f"info: power at lock: pump {pump_power:.3f} mW, detector {detector_power:.3f} mW")
+
+    print("info: preset run with the tank shorted, so vctrl carries no 2f0 ripple from the varactors")
+    spicerun.run(preset_deck(env, band), "preset", env["dir"])
+    table = measure.load_table(env["dir"] / "preset.txt")
+    time = table["time"]
+    window = time >= PRESET_SETTLE * PERIOD
+    slips = len(measure.crossings(time[window], table["v(fb)"][window], env["vdd"] / 2)) - PRESET_CYCLES
+    control_voltage = table["v(vctrl)"][window]
+    preset = table["v(vpre)"][window]
+
+    # the tap moves with any current the switch carries, so vctrl is also held to the settled tap
+    across = measure.worst(1e3 * (control_voltage - preset), "absmax")
+    settled = measure.worst(1e3 * (control_voltage - preset[0]), "absmax")
+    drift = measure.worst([across, settled], "max")
+    print(f"info: preset run: vpre {preset[0]:.4f} V, fb {slips} edges ahead of ref over {PRESET_CYCLES} "
+          f"reference cycles, largest step across the switch {across:.3g} mV, from the settled tap {settled:.3g} mV")
+
+    spicerun.figure("spur_dbc", spur)
+    spicerun.figure("preset_drift_mv", drift)
+    spicerun.figure("icp_ua", icp * 1e6)
+    spicerun.figure("cnode_pf", cnode * 1e12)
+    spicerun.figure("pole_zero_ratio", ratio)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, ValueError, KeyError, OSError) as error:
+        spicerun.fail(str(error))
