@@ -1,5 +1,3 @@
-* quadrature generator: divider, corrector and clock buffers
-
 .subckt qgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 i ib q qb fbck nbias ibias_div
 
 xdivider vdd vss ckp ckn ip in qp qn ibias_div div2
@@ -22,7 +20,7 @@ xbuffer_q vdd vss q_p q_n q nbias cml2cmos
 xbuffer_qb vdd vss q_n q_p qb nbias cml2cmos
 xbuffer_dummy vdd vss q_p q_n dummy nbias cml2cmos
 
-* dummy load, the size of sky130_fd_sc_hd__inv_2, as seen by fbck at the tspc clock pin
+* dummy load on q, the size of sky130_fd_sc_hd__inv_2, close to the tspc clock pin that fbck drives
 xload_n dummy_out dummy vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 + nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=2 m=2
 xload_p dummy_out dummy vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
