@@ -62,7 +62,7 @@ C {sky130_fd_pr/res_high_po.sym} 1220 -780 0 0 {name=R3 W=0.35 L=25 model=res_hi
 C {devices/lab_pin.sym} 1220 -810 0 1 {name=l31 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1220 -750 0 1 {name=l32 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1200 -780 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {23 kohm feedback, settles within 2 ns} 1200 -735 0 0 0.2 0.2 {}
+T {23 kohm feedback, settles in about 10 ns from power-up} 1200 -735 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -780 0 0 {name=M6 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -810 0 1 {name=l34 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1540 -780 0 0 {name=l35 sig_type=std_logic lab=mid}
