@@ -20,10 +20,7 @@ xbuffer_q vdd vss q_p q_n q nbias cml2cmos
 xbuffer_qb vdd vss q_n q_p qb nbias cml2cmos
 xbuffer_dummy vdd vss q_p q_n dummy nbias cml2cmos
 
-* dummy load on q, the size of sky130_fd_sc_hd__inv_2, close to the tspc clock pin that fbck drives
-xload_n dummy_out dummy vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-+ nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=2 m=2
-xload_p dummy_out dummy vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=2 m=2
+* dummy load, a running tspc as on fbck
+xdummy_load vdd vss dummy vdd dummy_q dummy_qb tspc
 
 .ends qgen
