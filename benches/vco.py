@@ -1,12 +1,10 @@
-import sys
-
 import numpy as np
 
 import measure
 import spicerun
 
-# The tank is loaded by the real divider only once div2 is in the bench's cell list of the signoff
-# configuration. Until then 30 fF a side stands in for its clock input.
+# Set REAL_DIVIDER once div2 is in the cell list of this bench in signoff/twiq.toml. Until then
+# 30 fF a side stands in for the clock input of the divider.
 REAL_DIVIDER = False
 STAND_IN_LOAD = "30f"
 
@@ -121,7 +119,7 @@ def main():
         amplitudes = [row["amplitude"] for row in rows]
         currents = [row["current"] for row in rows]
         print(f"info: band {band:2d}: " + " ".join(f"{f / 1e9:.4f}" for f in frequencies)
-              + f" GHz at {' '.join(f'{v:g}' for v in VCTRL)} V, kvco {kvco / 1e6:.0f} MHz/V at 0.9 V,"
+              + f" GHz at {' '.join(f'{v:g}' for v in VCTRL)} V, kvco {kvco / 1e6:.0f} MHz/V at 0.9 V from the outer points,"
               f" amplitude {min(amplitudes):.3f} to {max(amplitudes):.3f} V, current {np.mean(currents) * 1e3:.2f} mA")
 
     order = sorted(BANDS, key=lambda band: sum(ranges[band]))
@@ -130,16 +128,18 @@ def main():
 
     # lock band: the one whose 0.9 V frequency is nearest the target
     lock = min(BANDS, key=lambda band: abs(table[(band, 0.9)]["f"] - TARGET))
-    fine = measure_points(env, [(lock, vctrl) for vctrl in FINE], "vco_lock_band")
-    volts = np.array([row["vctrl"] for row in fine])
-    frequencies = np.array([row["f"] for row in fine])
+    extra = [(lock, vctrl) for vctrl in FINE if vctrl not in VCTRL]
+    fine = {row["vctrl"]: row["f"] for row in measure_points(env, extra, "vco_lock_band")}
+    fine.update({vctrl: table[(lock, vctrl)]["f"] for vctrl in VCTRL})
+    volts = np.array(FINE)
+    frequencies = np.array([fine[vctrl] for vctrl in FINE])
     slopes = np.diff(frequencies) / np.diff(volts)
-    print(f"info: lock band {lock}: kvco {slopes.min() / 1e6:.0f} to {slopes.max() / 1e6:.0f} MHz/V over "
-          f"{volts[0]:g} to {volts[-1]:g} V")
-    if frequencies[0] <= TARGET <= frequencies[-1] and np.all(np.diff(frequencies) > 0):
+    print(f"info: lock band {lock}: kvco " + " ".join(f"{slope / 1e6:.0f}" for slope in slopes)
+          + f" MHz/V in steps from {volts[0]:g} to {volts[-1]:g} V, {slopes.min() / 1e6:.0f} to {slopes.max() / 1e6:.0f}")
+    if frequencies[0] <= TARGET <= frequencies[-1] and np.all(slopes > 0):
         crossing = float(np.interp(TARGET, frequencies, volts))
-        segment = min(int(np.searchsorted(volts, crossing)) - 1, len(slopes) - 1)
-        print(f"info: 4.0 GHz in band {lock} at vctrl {crossing:.3f} V, kvco {slopes[max(segment, 0)] / 1e6:.0f} MHz/V")
+        segment = min(max(int(np.searchsorted(volts, crossing)) - 1, 0), len(slopes) - 1)
+        print(f"info: 4.0 GHz in band {lock} at vctrl {crossing:.3f} V, kvco {slopes[segment] / 1e6:.0f} MHz/V")
     else:
         print(f"info: 4.0 GHz not reached monotonically in band {lock}")
 
@@ -148,7 +148,8 @@ def main():
     rest = -supply["i(vsupply)"][0] - supply["i(vcore)"][0] - supply["i(vdivider)"][0]
     print(f"info: tank amplitude {min(amplitudes):.3f} to {max(amplitudes):.3f} V differential peak")
     print(f"info: vco current {min(currents) * 1e3:.2f} to {max(currents) * 1e3:.2f} mA, "
-          f"{np.mean(currents) * env['vdd'] * 1e3:.2f} mW; bias and vref {rest * 1e3:.3f} mA from the operating point")
+          f"bias and vref {rest * 1e3:.3f} mA at the operating point, "
+          f"power {(np.mean(currents) + rest) * env['vdd'] * 1e3:.2f} mW")
 
     spicerun.figure("fmin_ghz", min(low for low, _ in ranges) / 1e9)
     spicerun.figure("fmax_ghz", max(high for _, high in ranges) / 1e9)

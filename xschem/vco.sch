@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l16 lab=ln}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l17 lab=lp}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l18 lab=vdd}
-T {lvt, L=0.35 leaves the tail headroom at 1.71 V} 60 -570 0 0 0.2 0.2 {}
+T {lvt at its minimum L=0.35, for headroom at 1.71 V} 60 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=M2 L=0.35 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l20 lab=lp}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l23 lab=lp}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l24 lab=ln}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l26 lab=vss}
-T {lvt, gm about 3 times the tank loss} 60 -370 0 0 0.2 0.2 {}
+T {lvt, still starts in band 0 at ss hot} 60 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=M4 L=0.15 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l27 lab=ln}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l28 lab=lp}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 220 -230 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l32 lab=tailgate}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l34 lab=vss}
-T {50 bias units, 2.5 mA, triode at ss} 260 -170 0 0 0.2 0.2 {}
+T {50 bias units, near triode, 2.3 mA at tt} 260 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 700 -250 0 0 {name=R1 W=0.35 L=6 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -280 0 0 {name=l35 lab=nbias}
 C {devices/lab_pin.sym} 700 -220 0 0 {name=l36 lab=tailgate}
@@ -244,7 +244,7 @@ T {static inverter} 3360 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C40 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l152 lab=lp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l153 lab=gp0}
-T {ac coupling, 5 times the segment} 60 330 0 0 0.2 0.2 {}
+T {ac coupling, about 5 times the segment} 60 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 150 300 0 0 {name=C41 model=cap_var_lvt W=2.0 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 150 270 0 0 {name=l154 lab=gp0}
 C {devices/lab_pin.sym} 150 330 0 0 {name=l155 lab=vctrl}
@@ -258,7 +258,7 @@ T {15 kohm, low noise and light tank load} 360 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C43 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l160 lab=ln}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l161 lab=gn0}
-T {ac coupling, 5 times the segment} 60 630 0 0 0.2 0.2 {}
+T {ac coupling, about 5 times the segment} 60 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 150 600 0 0 {name=C44 model=cap_var_lvt W=2.0 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 150 570 0 0 {name=l162 lab=gn0}
 C {devices/lab_pin.sym} 150 630 0 0 {name=l163 lab=vctrl}
@@ -272,7 +272,7 @@ T {15 kohm, low noise and light tank load} 360 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=C46 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l168 lab=lp}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l169 lab=gp1}
-T {ac coupling, 5 times the segment} 560 330 0 0 0.2 0.2 {}
+T {ac coupling, about 5 times the segment} 560 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 650 300 0 0 {name=C47 model=cap_var_lvt W=1.65 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l170 lab=gp1}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l171 lab=vctrl}
@@ -286,7 +286,7 @@ T {15 kohm, low noise and light tank load} 860 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C49 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l176 lab=ln}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l177 lab=gn1}
-T {ac coupling, 5 times the segment} 560 630 0 0 0.2 0.2 {}
+T {ac coupling, about 5 times the segment} 560 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 650 600 0 0 {name=C50 model=cap_var_lvt W=1.65 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 650 570 0 0 {name=l178 lab=gn1}
 C {devices/lab_pin.sym} 650 630 0 0 {name=l179 lab=vctrl}
@@ -300,7 +300,7 @@ T {15 kohm, low noise and light tank load} 860 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=C52 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l184 lab=lp}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l185 lab=gp2}
-T {ac coupling, 5 times the segment} 1060 330 0 0 0.2 0.2 {}
+T {ac coupling, about 5 times the segment} 1060 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1150 300 0 0 {name=C53 model=cap_var_lvt W=2.0 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 270 0 0 {name=l186 lab=gp2}
 C {devices/lab_pin.sym} 1150 330 0 0 {name=l187 lab=vctrl}
@@ -314,7 +314,7 @@ T {15 kohm, low noise and light tank load} 1360 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=C55 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l192 lab=ln}
 C {devices/lab_pin.sym} 1000 630 0 0 {name=l193 lab=gn2}
-T {ac coupling, 5 times the segment} 1060 630 0 0 0.2 0.2 {}
+T {ac coupling, about 5 times the segment} 1060 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1150 600 0 0 {name=C56 model=cap_var_lvt W=2.0 L=0.25 VM=6 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 570 0 0 {name=l194 lab=gn2}
 C {devices/lab_pin.sym} 1150 630 0 0 {name=l195 lab=vctrl}
