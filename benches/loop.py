@@ -165,19 +165,22 @@ wrdata {name}.dat v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)
 """
 
 
-def first_edges(env, band, vstart):
+def first_edges(env, band, vstart, name):
     # the reference stays low here, so the detector never fires and the run is the same as the main one
     # up to the first reference edge
-    name = "first_edge"
     spicerun.run(loop_deck(env, band, vstart, 1.0, 16e-9, name), name, env["dir"])
     table = measure.load_table(env["dir"] / f"{name}.dat")
+    time = table["time"]
     level = env["vdd"] / 2
-    feedback = measure.crossings(table["time"], table["v(fb)"], level, "rise")
+    feedback = measure.crossings(time, table["v(fb)"], level, "rise")
     feedback = feedback[feedback > RELEASE]
-    probe = measure.crossings(table["time"], table["v(probe)"], level, "rise")
+    probe = measure.crossings(time, table["v(probe)"], level, "rise")
     if feedback.size == 0 or probe.size == 0:
         raise spicerun.SimulationError("no feedback or reference edge after the preset release")
-    return float(feedback[0]), float(probe[0]) - RELEASE
+    settled = time > 8e-9
+    oscillator = table["v(lp)"][settled] - table["v(ln)"][settled]
+    frequency = measure.frequency(time[settled], oscillator, 0.0)
+    return float(feedback[0]), float(probe[0]) - RELEASE, frequency
 
 
 def main():
@@ -191,7 +194,11 @@ def main():
     print(f"info: band {band}, {f_preset / 1e9:.4f} GHz at the preset, lock estimate {vstart:.4f} V, "
           f"gain {gain / 1e6:.0f} MHz/V")
 
-    feedback_edge, buffer_delay = first_edges(env, band, vstart)
+    # the oscillator inside the whole IP runs some MHz away from the one alone, so the start is corrected once
+    _, _, frequency = first_edges(env, band, vstart, "first_edge_estimate")
+    vstart += (TARGET - frequency) / gain
+    feedback_edge, buffer_delay, frequency = first_edges(env, band, vstart, "first_edge")
+    print(f"info: start {vstart:.4f} V, {frequency / 1e9:.4f} GHz inside the IP")
     reference_delay = feedback_edge - PHASE_ERROR - buffer_delay
     stop = reference_delay + SETTLE_CYCLES / REFERENCE + 1e-9
 
