@@ -3,11 +3,7 @@ import numpy as np
 import measure
 import spicerun
 
-# Set REAL_DIVIDER once div2 is in the cell list of this bench in signoff/twiq.toml. Until then
-# 30 fF a side stands in for the clock input of the divider.
-REAL_DIVIDER = False
-STAND_IN_LOAD = "30f"
-
+CELLS = ["vco", "bias", "vref", "div2"]
 BANDS = range(32)
 VCTRL = (0.4, 0.9, 1.4)
 FINE = tuple(round(0.4 + 0.1 * step, 2) for step in range(11))
@@ -25,21 +21,12 @@ cln ln vss 50f
 """
 
 
-def cells():
-    return ["vco", "bias", "vref"] + (["div2"] if REAL_DIVIDER else [])
-
-
-def load():
-    if REAL_DIVIDER:
-        return """xdivider vdd_divider vss lp ln ip in qp qn ibias_div div2
+# the divider loads the tank; its outputs see about the corrector's input
+LOAD = """xdivider vdd_divider vss lp ln ip in qp qn ibias_div div2
 cip ip vss 20f
 cin in vss 20f
 cqp qp vss 20f
 cqn qn vss 20f"""
-    return f"""* stand-in for the divider's clock input
-cdivider_p lp vss {STAND_IN_LOAD}
-cdivider_n ln vss {STAND_IN_LOAD}
-xdiode ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2"""
 
 
 def deck(env, points, title):
@@ -53,7 +40,7 @@ def deck(env, points, title):
              "vpreset preset_drive vss 0", "rpreset preset_drive preset 1k",
              f"vpresetb presetb_drive vss {vdd}", "rpresetb presetb_drive presetb 1k",
              "xvco vdd_vco vss lp ln vctrl band4 band3 band2 band1 band0 vvar2 vvar1 vvar0 nbias vco",
-             load(), COIL]
+             LOAD, COIL]
     for bit in range(5):
         lines += [f"vband{bit} band{bit}_drive vss 0", f"rband{bit} band{bit}_drive band{bit} 1k"]
 
@@ -100,11 +87,7 @@ def overlap_pct(ranges):
 
 def main():
     env = spicerun.environment()
-    spicerun.announce(env, cells())
-    if REAL_DIVIDER:
-        print("info: tank loaded by the div2 cell")
-    else:
-        print(f"info: tank loaded by a {STAND_IN_LOAD} stand-in for the divider input on each side")
+    spicerun.announce(env, CELLS)
 
     sweep = measure_points(env, [(band, vctrl) for band in BANDS for vctrl in VCTRL], "vco_sweep")
     supply = measure.load_table(env["dir"] / "supply.txt")

@@ -33,3 +33,44 @@ Phase per code moved with corner
    Square-ish CML edges into the zero-crossing buffers made the phase per code range from 0.21 to 0.35 degree
    over corners. A 50 fF capacitor across the vsum outputs rounds the edges and gives 0.32 to 0.42 degree a code.
 
+Oscillator, bias and references
+-------------------------------
+
+Bias start-up latched at 0.6 uA
+   At ss and -40 degrees C on a slow supply ramp the start-up device shorted pbias to nbias and held the core at
+   0.6 uA. A unit copy of nbias now senses the core against a 2 to 4 uA pull-up, and the start-up device pulls
+   pbias to vss. The cell starts from 20 us and 0.5 us ramps at every corner and temperature.
+
+Band code inverted
+   Switches that closed for a bit of 1 made band 0 the highest frequency. Each bit's inverter now drives its
+   switch gate, and the bit itself biases the plates to vdd when the switch is off.
+
+Varactor Q too low
+   cap_var_lvt at L = 0.5 um has a Q of 2 to 7 at 4 GHz, and the tank swing fell to 0.37 V at ss and 125 degrees C
+   in band 0. L = 0.25 um devices give a Q of 8 to 15 and at least 0.57 V in band 0.
+
+Varactor multiplier counted twice
+   The kit's cap_var_lvt symbol applies VM both as the model's multiplier and as m, so VM = 36 gave 1296 devices
+   and 3.1 GHz. VM = 6 gives the intended 36 devices, and the value is noted beside each varactor.
+
+Control-node capacitance too high
+   W = 1 um, L = 0.18 um varactors reached 1.26 pF on vctrl with a capacitance ratio of only 2. W = 2 um,
+   L = 0.25 um devices (ratio 2.9) bring it to 0.6 to 0.9 pF.
+
+Gain read 50 MHz/V off on a ramp
+   The varactor gate bias nodes lag a vctrl ramp by Rg(Cc + Cv), so a ramp measurement misread Kvco. The VCO bench
+   steps vctrl and takes a fresh operating point at every point.
+
+Preset switch off at mid-rail
+   A regular-threshold transmission gate left vctrl 80 mV from vpre after 1 us at ss and -40 degrees C, because
+   both devices are nearly off at mid-rail at 1.71 V. The switch uses low-threshold devices and settles in 0.5 us.
+
+Operating point differed without the simulator set-up
+   A hand-run deck without the compatibility mode that signoff sets (ngbehavior=hsa) gave a different operating
+   point and 7 % more VCO current. Every hand-run deck uses the same start-up lines as signoff.
+
+Preset through the loop-filter zero
+   The preset switch settles a lumped 30 pF in 0.5 us, but the filter's 9.2 kOhm in series with C1 gives a 265 ns
+   time constant of its own, so C1 reaches about 91 % of the preset step in 1 us whatever the switch. The lock
+   sequence must allow for this.
+
