@@ -23,8 +23,8 @@ KVCO_STEP = 0.05
 
 PUMP_STEP = 10e-12
 RELEASE = 5e-9
-OFFSET_CYCLES = 16
-CHARGE_CYCLES = 8
+OFFSET_CYCLES = 12
+CHARGE_CYCLES = 4
 ICP_DELAY = 0.5e-9
 CHARGE_TOLERANCE = 0.1e-15
 SECANT_STEPS = 3
@@ -92,9 +92,9 @@ def clock(name, node, frequency, delay, vdd):
     return f"""v{name} {name}_sine vss sin({vdd / 2} {vdd / 2} {frequency} 0 0 {phase})
 r{name} {name}_sine {name}_in 100
 x{name}1 {name}_in vss vss vdd vdd {name}_1 sky130_fd_sc_hd__inv_1
-x{name}2 {name}_1 vss vss vdd vdd {name}_2 sky130_fd_sc_hd__inv_2
+x{name}2 {name}_1 vss vss vdd vdd {name}_2 sky130_fd_sc_hd__inv_1
 x{name}3 {name}_2 vss vss vdd vdd {name}_3 sky130_fd_sc_hd__inv_2
-x{name}4 {name}_3 vss vss vdd vdd {node} sky130_fd_sc_hd__inv_4"""
+x{name}4 {name}_3 vss vss vdd vdd {node} sky130_fd_sc_hd__inv_2"""
 
 
 def detector(env, delay, fb_frequency=REFERENCE, held=False):
@@ -191,6 +191,9 @@ vfilter filter vss dc {lock:.5f} ac 1
 xfilter filter vss lf
 .control
 set num_threads=1
+op
+let tap = v(vpre)
+echo "preset_tap = $&tap"
 ac lin 1 {NODE_FREQUENCY} {NODE_FREQUENCY}
 let node_imag = imag(i(vnode))
 let filter_real = real(i(vfilter))
@@ -220,6 +223,7 @@ def filter_values(env, band, lock):
     (node_imag,) = parse(text, "node_current", 1)
     filter_real, filter_imag = parse(text, "filter_current", 2)
     (low_imag,) = parse(text, "filter_low", 1)
+    (tap,) = parse(text, "preset_tap", 1)
 
     # a source's current is counted into its positive node from outside, so a capacitor reads negative
     cnode = -node_imag / omega
@@ -231,7 +235,7 @@ def filter_values(env, band, lock):
     if not (cnode > 0 and shunt > 0 and series > 0 and resistance > 0):
         raise ValueError(f"loop filter readings are not physical: node {cnode}, C2 {shunt}, C1 {series}, "
                          f"R {resistance}")
-    return resistance, series, shunt, cnode
+    return resistance, series, shunt, cnode, tap
 
 
 def loop_response(icp, kvco, resistance, series, shunt):
@@ -336,7 +340,7 @@ wrdata ripple.txt v(vctrl) v(lp) v(ln) v(ref) i(vpump) i(vpfd)
 """
 
 
-def preset_deck(env, band):
+def preset_deck(env, band, tap):
     vdd = env["vdd"]
     stop = (PRESET_SETTLE + PRESET_CYCLES) * PERIOD
     return f"""{header(env, 'preset held')}
@@ -347,7 +351,7 @@ def preset_deck(env, band):
 {control('presetb', 0, vdd)}
 xfilter vctrl vss lf
 {detector(env, 0.0, fb_frequency=REFERENCE * (1 + FB_ERROR), held=True)}
-.nodeset v(vctrl)={vdd / 2} v(xfilter.zero)={vdd / 2}
+.ic v(vctrl)={tap:.6f} v(xfilter.zero)={tap:.6f}
 .control
 set num_threads=1
 set wr_singlescale
@@ -366,7 +370,7 @@ def main():
 
     band, lock, kvco = lock_point(env)
 
-    resistance, series, shunt, cnode = filter_values(env, band, lock)
+    resistance, series, shunt, cnode, tap = filter_values(env, band, lock)
     ratio = 1 + series / (shunt + cnode)
     print(f"info: loop filter R {resistance / 1e3:.3f} kOhm, C1 {series * 1e12:.2f} pF, "
           f"C2 {shunt * 1e12:.3f} pF drawn, vctrl node {cnode * 1e12:.3f} pF at {NODE_FREQUENCY / 1e6:.0f} MHz")
@@ -401,7 +405,7 @@ def main():
     print(f"info: power at lock: pump {pump_power:.3f} mW, detector {detector_power:.3f} mW")
 
     print("info: preset run with the tank shorted, so vctrl carries no 2f0 ripple from the varactors")
-    spicerun.run(preset_deck(env, band), "preset", env["dir"])
+    spicerun.run(preset_deck(env, band, tap), "preset", env["dir"])
     table = measure.load_table(env["dir"] / "preset.txt")
     time = table["time"]
     window = time >= PRESET_SETTLE * PERIOD
