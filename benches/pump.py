@@ -42,9 +42,9 @@ FB_ERROR = 0.05
 NODE_FREQUENCY = 100e6
 LOW_FREQUENCY = 10e3
 
-# The tank gets 30 fF a side in place of the divider's clock input, as in the vco bench, because div2
-# is not among this bench's cells.
-DIVIDER_LOAD = "30f"
+# The tank is loaded by the div2 cell when the netlist holds it, as in the vco bench. Without it, 30 fF a
+# side and a unit diode on ibias_div stand in for the divider.
+STAND_IN_LOAD = "30f"
 
 # pi model of the off-chip coil: 2 nH, Q = 10 at 4 GHz, 50 fF each end
 COIL = """lcoil lp coil 2n
@@ -62,19 +62,35 @@ def supplies(env):
 vground vss 0 0
 vpfd vdd vdd_pfd 0
 vpump vdd vdd_pump 0
-vcore vdd vdd_vco 0"""
+vcore vdd vdd_vco 0
+vdivider vdd vdd_divider 0"""
+
+
+def divider(env):
+    return ".subckt div2 " in env["netlist"].read_text()
 
 
 def references(env):
-    # ibias_div has no divider here, so a unit diode terminates it
-    return """xbias vdd vss nbias pbias ibias_cp ibias_div bias
-xdivider_bias ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2
-xvref vdd vss vctrl preset presetb vpre vlo vhi vvar2 vvar1 vvar0 vref"""
+    lines = ["xbias vdd vss nbias pbias ibias_cp ibias_div bias",
+             "xvref vdd vss vctrl preset presetb vpre vlo vhi vvar2 vvar1 vvar0 vref"]
+    if not divider(env):
+        lines.append("xdivider_bias ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2")
+    return "\n".join(lines)
+
+
+def tank_load(env):
+    if divider(env):
+        return """xdivider vdd_divider vss lp ln ip in qp qn ibias_div div2
+cip ip vss 20f
+cin in vss 20f
+cqp qp vss 20f
+cqn qn vss 20f"""
+    return f"cdivider_p lp vss {STAND_IN_LOAD}\ncdivider_n ln vss {STAND_IN_LOAD}"
 
 
 def oscillator(env, band, tank=True):
     lines = ["xvco vdd_vco vss lp ln vctrl band4 band3 band2 band1 band0 vvar2 vvar1 vvar0 nbias vco",
-             f"cdivider_p lp vss {DIVIDER_LOAD}", f"cdivider_n ln vss {DIVIDER_LOAD}"]
+             tank_load(env)]
     lines += [control(f"band{bit}", band >> bit & 1, env["vdd"]) for bit in range(5)]
     if tank:
         lines.append(COIL)
@@ -365,8 +381,12 @@ wrdata preset.txt v(vctrl) v(vpre) v(fb)
 
 def main():
     env = spicerun.environment()
-    spicerun.announce(env, CELLS)
-    print(f"info: tank loaded by the coil pi model and a {DIVIDER_LOAD} stand-in for the divider input a side")
+    if divider(env):
+        spicerun.announce(env, CELLS + ["div2"])
+        print("info: tank loaded by the coil pi model and the div2 cell")
+    else:
+        spicerun.announce(env, CELLS)
+        print(f"info: tank loaded by the coil pi model and a {STAND_IN_LOAD} stand-in for the divider input a side")
 
     band, lock, kvco = lock_point(env)
 
