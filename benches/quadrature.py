@@ -1,0 +1,274 @@
+import math
+import sys
+
+import numpy as np
+
+import measure
+import spicerun
+
+CELLS = ["div2", "vsum", "idac", "cml2cmos", "xorpd", "comp", "tspc", "bias"]
+LEVELS = ("qgen", "sensor")
+
+CLOCK = 4.0e9
+SWING = 0.6
+STEP = 2.5e-12
+PERIOD62 = 16e-9
+SWEEP = (0, -15, -8, 8, 15)
+FIRST = 24e-9
+DECISION_START = 10e-9
+DECISIONS = 2
+CYCLES = 16
+RANGE = 15
+
+RC = ("xsensor.avp", "xsensor.avn")
+CELL_LIBRARY = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DRIVE = ("v(xsensor.xdetector.rp)", "v(xsensor.xdetector.rn)")
+
+
+def bits(code):
+    positive = code if code > 0 else 0
+    negative = -code if code < 0 else 0
+    return [(positive >> bit) & 1 for bit in (3, 2, 1, 0)], [(negative >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def code_sources(env, schedule):
+    """PWL drives for cp3..cp0 and cn3..cn0; schedule is a list of (start time, code)."""
+    vdd = env["vdd"]
+    lines = []
+    for side, name in ((0, "cp"), (1, "cn")):
+        for position, bit in enumerate((3, 2, 1, 0)):
+            points = []
+            for index, (start, code) in enumerate(schedule):
+                level = vdd * bits(code)[side][position]
+                if index:
+                    points.append(f"{start:.4e} {points[-1].split()[1]}")
+                    points.append(f"{start + 100e-12:.4e} {level:.4g}")
+                else:
+                    points.append(f"0 {level:.4g}")
+            net = f"{name}{bit}"
+            lines += [f"v{net} {net}_drive vss pwl({' '.join(points)})", f"r{net} {net}_drive {net} 1k"]
+    return lines
+
+
+def deck(env, title, schedule, stop, toggle, attached=True, initial=None, probes=()):
+    vdd = env["vdd"]
+    taps = "i ib q qb" if attached else "vss vss vss vss"
+    lines = [f"quadrature bench: {title}", spicerun.includes(env, LEVELS), f".include {CELL_LIBRARY}",
+             ".options method=trap",
+             f"vsupply vdd vss {vdd}", "vground vss 0 0",
+             "xbias vdd vss nbias pbias ibias_cp ibias_div bias",
+             "xpump ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2",
+             "",
+             "* tank-like differential clock through 100 ohm",
+             f"vckp ckp_source vss sin({vdd / 2} {SWING} {CLOCK} 0 0 0)",
+             f"vckn ckn_source vss sin({vdd / 2} {SWING} {CLOCK} 0 0 180)",
+             "rckp ckp_source ckp 100", "rckn ckn_source ckn 100",
+             ""]
+    lines += code_sources(env, schedule)
+    lines += ["",
+              "xqgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 i ib q qb fbck nbias ibias_div qgen",
+              "",
+              "* serializer load on each clock"]
+    for net in ("i", "ib", "q", "qb"):
+        lines += [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__clkinv_8", f"cwire_{net} {net} vss 30f"]
+    lines += ["",
+              "* divider feed: the first flop of the divide-by-16",
+              "xfeed vdd vss fbck vdd feed feedb tspc",
+              "",
+              "* clk62 through 100 ohm: falling edges toggle the chop, rising edges fall mid-state",
+              f"vclock clock_source vss pulse({vdd} 0 {toggle - 15e-12:.4e} 30p 30p {PERIOD62 / 2 - 30e-12:.4e} {PERIOD62:.4e})",
+              "rclock clock_source clk62 100",
+              f"xsensor vdd vss {taps} clk62 sense sensor",
+              "csense sense vss 5f"]
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in zip(RC, initial)))
+    vectors = ["v(i)", "v(ib)", "v(q)", "v(qb)", "v(clk62)", "v(sense)", f"v({RC[0]})", f"v({RC[1]})", *probes]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP} {stop:.4e} 0 {STEP}", f"wrdata {title}.txt {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window(table, start, stop):
+    time = table["time"]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 100:
+        raise ValueError(f"too few samples between {start:.3e} and {stop:.3e} s")
+    return inside
+
+
+def spacing(table, stop, vdd):
+    inside = window(table, stop - (CYCLES + 2) / (CLOCK / 2), stop)
+    worst, intervals = measure.spacing_error_deg(table["time"][inside], table["v(i)"][inside], table["v(q)"][inside],
+                                                 table["v(ib)"][inside], table["v(qb)"][inside], vdd / 2, CYCLES)
+    # the corrector moves i->q and ib->qb together, so their mean is the trimmable error
+    trimmable = (intervals[0] + intervals[2]) / 2 - 90
+    return worst, trimmable, intervals
+
+
+def mean(table, name, start, stop):
+    inside = window(table, start, stop)
+    time = table["time"][inside]
+    return float(np.trapezoid(table[name][inside], time) / (time[-1] - time[0]))
+
+
+def sweep(env):
+    vdd = env["vdd"]
+    ends = [FIRST + PERIOD62 * k for k in range(len(SWEEP))]
+    schedule = list(zip([0.0] + ends[:-1], SWEEP))
+    spicerun.run(deck(env, "sweep", schedule, ends[-1], FIRST, probes=DRIVE), "sweep", env["dir"])
+    table = measure.load_table(env["dir"] / "sweep.txt")
+
+    rows = []
+    for index, (code, end) in enumerate(zip(SWEEP, ends)):
+        worst, trimmable, intervals = spacing(table, end, vdd)
+
+        # drive means over whole clock periods, after the code change and the chop park
+        periods = 16 if index == 0 else 22
+        begin = end - periods / (CLOCK / 2)
+        positive, negative = (mean(table, name, begin, end) for name in DRIVE)
+        rows.append({"code": code, "worst": worst, "trimmable": trimmable, "intervals": intervals,
+                     "difference": positive - negative, "common": (positive + negative) / 2, "state": index % 2})
+    return rows
+
+
+def detached(env):
+    vdd = env["vdd"]
+    spicerun.run(deck(env, "detached", [(0.0, SWEEP[0])], FIRST, FIRST, attached=False), "detached", env["dir"])
+    table = measure.load_table(env["dir"] / "detached.txt")
+    return spacing(table, FIRST, vdd)[0]
+
+
+def null(rows):
+    """Code where the trimmable error crosses zero, by linear interpolation, and the phase per code."""
+    ordered = sorted(rows, key=lambda row: row["code"])
+    codes = np.array([row["code"] for row in ordered], dtype=float)
+    errors = np.array([row["trimmable"] for row in ordered])
+    slope = float(np.polyfit(codes, errors, 1)[0])
+    if slope == 0:
+        raise ValueError("the corrector code does not move the spacing")
+    for k in range(len(codes) - 1):
+        if errors[k] == 0:
+            return float(codes[k]), slope
+        if errors[k] * errors[k + 1] < 0:
+            return float(codes[k] - errors[k] * (codes[k + 1] - codes[k]) / (errors[k + 1] - errors[k])), slope
+
+    # beyond the trim range the loop ends at the code with the smaller error
+    return float(RANGE if abs(errors[-1]) < abs(errors[0]) else -RANGE), slope
+
+
+def predicted(rows, code):
+    """Settled averages at a code: a line through each chop state's drive means, then the mean of both states."""
+    values = []
+    for quantity in ("difference", "common"):
+        per_state = []
+        for state in (0, 1):
+            chosen = [row for row in rows if row["state"] == state]
+            fit = np.polyfit([row["code"] for row in chosen], [row[quantity] for row in chosen], 1)
+            per_state.append(np.polyval(fit, code))
+        values.append(float(np.mean(per_state)))
+    difference, common = values
+    return common + difference / 2, common - difference / 2
+
+
+def decide(env, rows, code):
+    vdd = env["vdd"]
+    stop = DECISION_START + PERIOD62 * DECISIONS
+    title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
+    text = deck(env, title, [(0.0, code)], stop, DECISION_START, initial=predicted(rows, code))
+    spicerun.run(text, title, env["dir"])
+    table = measure.load_table(env["dir"] / f"{title}.txt")
+    edges = measure.crossings(table["time"], table["v(clk62)"], vdd / 2, "rise")
+    edges = edges[edges > DECISION_START]
+    if edges.size != DECISIONS:
+        raise ValueError(f"code {code}: {edges.size} comparator clock edges, {DECISIONS} expected")
+
+    # sense is read just before the next decision
+    samples = np.interp(edges + PERIOD62 / 2 - 1e-9, table["time"], table["v(sense)"])
+    if np.any((samples > 0.2 * vdd) & (samples < 0.8 * vdd)):
+        raise ValueError(f"code {code}: sense output not at a logic level")
+    worst, trimmable, _ = spacing(table, stop, vdd)
+    return {"code": code, "ones": int(np.count_nonzero(samples > vdd / 2)), "count": DECISIONS,
+            "worst": worst, "trimmable": trimmable}
+
+
+def direction(result, slope):
+    """+1 or -1 for the step the loop takes at this code, 0 where the decisions split."""
+    ones = 2 * result["ones"] - result["count"]
+    if ones == 0:
+        return 0
+    # sense = 1 means i->q is wide, so the loop steps toward a smaller trimmable error
+    return int(np.sign(ones) * -np.sign(slope))
+
+
+def search(env, rows, center, slope):
+    """Comparator decisions around the null; returns the codes the sign-sign loop visits and all results."""
+    low = int(math.floor(min(max(center, -RANGE), RANGE - 1)))
+    results = {code: decide(env, rows, code) for code in (low, low + 1)}
+    while True:
+        codes = sorted(results)
+        steps = [direction(results[code], slope) for code in codes]
+        if steps[0] <= 0 and codes[0] > -RANGE:
+            results[codes[0] - 1] = decide(env, rows, codes[0] - 1)
+        elif steps[-1] >= 0 and codes[-1] < RANGE:
+            results[codes[-1] + 1] = decide(env, rows, codes[-1] + 1)
+        else:
+            break
+    codes = sorted(results)
+    steps = [direction(results[code], slope) for code in codes]
+    if steps[0] <= 0:
+        return [codes[0]], results
+    if steps[-1] >= 0:
+        return [codes[-1]], results
+    if any(a < 0 and b > 0 for a, b in zip(steps, steps[1:])):
+        raise ValueError("comparator decisions do not change monotonically with the code")
+
+    # from the last code stepping up to the first code stepping down
+    top = max(code for code, step in zip(codes, steps) if step > 0 and code < min(c for c, s in zip(codes, steps) if s < 0))
+    bottom = min(code for code, step in zip(codes, steps) if step < 0 and code > top)
+    return list(range(top, bottom + 1)), results
+
+
+def main():
+    env = spicerun.environment()
+    spicerun.announce(env, CELLS)
+    vdd = env["vdd"]
+
+    rows = sweep(env)
+    center, slope = null(rows)
+    by_code = {row["code"]: row for row in rows}
+    print("info: code sweep, trimmable error (mean of i->q and ib->qb less 90) in degrees: "
+          + ", ".join(f"{row['code']:+d}: {row['trimmable']:+.3f}" for row in sorted(rows, key=lambda r: r["code"])))
+    print(f"info: phase per code {slope:+.4f} deg, at code -15 {by_code[-15]['trimmable']:+.3f} deg, "
+          f"at code +15 {by_code[15]['trimmable']:+.3f} deg")
+    print(f"info: null by edge timing at code {center:+.2f}")
+    untrimmed = by_code[0]
+
+    # detector offset from the drive means at the edge-timing null
+    codes = np.array([row["code"] for row in rows], dtype=float)
+    trimmable = np.array([row["trimmable"] for row in rows])
+    positive, negative = predicted(rows, center)
+    gain = np.polyfit(trimmable, [row["difference"] for row in rows], 1)[0]
+    print(f"info: detector gain {gain * 1e3:.2f} mV/deg, averages near {(positive + negative) / 2:.3f} V, "
+          f"detector offset {(positive - negative) / gain:+.3f} deg at the null")
+
+    visited, results = search(env, rows, center, slope)
+    for code in sorted(results):
+        result = results[code]
+        print(f"info: code {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, "
+              f"spacing {result['worst']:.3f} deg, trimmable {result['trimmable']:+.3f} deg")
+    pair = [results[code]["worst"] for code in visited]
+    flip = (visited[0] + visited[-1]) / 2
+    print(f"info: the loop alternates over codes {visited}; sensor offset {(flip - center) * slope:+.3f} deg "
+          f"(decision flip against the edge-timing null, resolution half a code)")
+
+    free = detached(env)
+    spicerun.figure("untrimmed_deg", untrimmed["worst"])
+    spicerun.figure("spacing_deg", max(pair))
+    spicerun.figure("sensor_load_deg", abs(untrimmed["worst"] - free))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, ValueError) as error:
+        spicerun.fail(str(error))
