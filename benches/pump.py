@@ -42,8 +42,8 @@ FB_ERROR = 0.05
 NODE_FREQUENCY = 100e6
 LOW_FREQUENCY = 10e3
 
-# The tank is loaded by the div2 cell when the netlist holds it, as in the vco bench. Without it, 30 fF a
-# side and a unit diode on ibias_div stand in for the divider.
+# the div2 cell loads the tank when the netlist holds it, as in the vco bench; otherwise 30 fF a side and
+# a unit diode on ibias_div stand in for the divider
 STAND_IN_LOAD = "30f"
 
 # pi model of the off-chip coil: 2 nH, Q = 10 at 4 GHz, 50 fF each end
