@@ -18,7 +18,7 @@ T {16 units of 1.8 pF, 28.8 pF} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C2 model=cap_mim_m3_1 W=16.1 L=16.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l6 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {0.53 pF, 1.2 pF with the 0.67 pF vctrl node} 860 40 0 0 0.2 0.2 {}
+T {0.53 pF, about 1.2 pF with the vctrl node} 860 40 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 0 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l8 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l9 sig_type=std_logic lab=vss}
