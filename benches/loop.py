@@ -15,8 +15,9 @@ REFERENCE = 125e6
 TARGET = 4.0e9
 DIVIDE = 32
 PHASE_ERROR = 200e-12
-RELEASE = 3e-9
-SETTLE_CYCLES = 90
+PROBE = 2e-9
+SETTLED_TANK = 6e-9
+SETTLE_CYCLES = 100
 LAST_CYCLES = 10
 VCO_STEP = 5e-12
 MEASURED = {}
@@ -102,17 +103,7 @@ def choose_band(env, vpreset):
     return band, candidates[band]
 
 
-def lock_voltage(env, band, vpreset):
-    below, above = vpreset - 0.1, vpreset + 0.1
-    f_below = oscillator_frequency(env, band, below)
-    f_above = oscillator_frequency(env, band, above)
-    gain = (f_above - f_below) / (above - below)
-    if gain <= 0:
-        raise spicerun.SimulationError(f"oscillator gain is not positive in band {band}")
-    return below + (TARGET - f_below) / gain, gain
-
-
-def loop_deck(env, band, vstart, reference_delay, stop, name):
+def loop_deck(env, band, vstart, release, reference_delay, stop, name):
     vdd = env["vdd"]
     period = 1 / REFERENCE
     codes = "\n".join(digital(f"{side}{bit}", f"{side}{bit}", 0, vdd) for side in ("cp", "cn") for bit in range(4))
@@ -121,7 +112,7 @@ def loop_deck(env, band, vstart, reference_delay, stop, name):
     return f"""loop bench: {name}
 {spicerun.includes(env, LEVELS)}
 .include {STANDARD_CELLS}
-.options method=trap
+.options method=trap klu
 vsupply vdd vss {vdd}
 vground vss 0 0
 vloadsupply vload vss {vdd}
@@ -134,14 +125,14 @@ xrefbuffer refsource vss vss vload vload refbar sky130_fd_sc_hd__clkinv_2
 xrefdriver refbar vss vss vload vload ref sky130_fd_sc_hd__clkinv_2
 
 * a spare copy of the reference buffers, loaded like the ref pin, gives their delay
-vprobesource probesource vss pulse(0 {vdd} {RELEASE} 40p 40p {period / 2 - 40e-12} {period})
+vprobesource probesource vss pulse(0 {vdd} {PROBE} 40p 40p {period / 2 - 40e-12} {period})
 xprobebuffer probesource vss vss vload vload probebar sky130_fd_sc_hd__clkinv_2
 xprobedriver probebar vss vss vload vload probe sky130_fd_sc_hd__clkinv_2
 xprobeload1 vload vss probe vload probe1 probe1b tspc
 xprobeload2 vload vss probe vload probe2 probe2b tspc
 
-* preset released at a fixed time, as the controller does on a clk62 edge
-vpreset presetsource vss pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 50e-12} 0)
+* preset holds vctrl at the tap and the detector in reset until just before the chosen edge
+vpreset presetsource vss pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)
 rpreset presetsource preset 1k
 
 xtwiq vdd vss ref lp ln i ib q qb fb clk62 band4 band3 band2 band1 band0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0
@@ -165,22 +156,18 @@ wrdata {name}.dat v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)
 """
 
 
-def first_edges(env, band, vstart, name):
-    # the reference stays low here, so the detector never fires and the run is the same as the main one
-    # up to the first reference edge
-    spicerun.run(loop_deck(env, band, vstart, 1.0, 16e-9, name), name, env["dir"])
+def feedback_edges(env, band, vstart):
+    # preset and a silent reference throughout, so this run matches the main one up to its release
+    name = "preset_run"
+    spicerun.run(loop_deck(env, band, vstart, 1.0, 1.0, 24e-9, name), name, env["dir"])
     table = measure.load_table(env["dir"] / f"{name}.dat")
-    time = table["time"]
     level = env["vdd"] / 2
-    feedback = measure.crossings(time, table["v(fb)"], level, "rise")
-    feedback = feedback[feedback > RELEASE]
-    probe = measure.crossings(time, table["v(probe)"], level, "rise")
+    feedback = measure.crossings(table["time"], table["v(fb)"], level, "rise")
+    probe = measure.crossings(table["time"], table["v(probe)"], level, "rise")
+    feedback = feedback[feedback > SETTLED_TANK]
     if feedback.size == 0 or probe.size == 0:
-        raise spicerun.SimulationError("no feedback or reference edge after the preset release")
-    settled = time > 8e-9
-    oscillator = table["v(lp)"][settled] - table["v(ln)"][settled]
-    frequency = measure.frequency(time[settled], oscillator, 0.0)
-    return float(feedback[0]), float(probe[0]) - RELEASE, frequency
+        raise spicerun.SimulationError("no feedback or reference edge in the preset run")
+    return float(feedback[0]), float(probe[0]) - PROBE
 
 
 def main():
@@ -189,21 +176,18 @@ def main():
     vdd = env["vdd"]
     vpreset = vdd / 2
 
+    # the band is the one the controller's search would choose, and vctrl starts at the preset tap
     band, f_preset = choose_band(env, vpreset)
-    vstart, gain = lock_voltage(env, band, vpreset)
-    print(f"info: band {band}, {f_preset / 1e9:.4f} GHz at the preset, lock estimate {vstart:.4f} V, "
-          f"gain {gain / 1e6:.0f} MHz/V")
+    vstart = vpreset
+    print(f"info: band {band}, {f_preset / 1e9:.4f} GHz at the preset {vpreset:.3f} V (oscillator and divider alone)")
 
-    # the oscillator inside the whole IP runs some MHz away from the one alone, so the start is corrected once
-    _, _, frequency = first_edges(env, band, vstart, "first_edge_estimate")
-    vstart += (TARGET - frequency) / gain
-    feedback_edge, buffer_delay, frequency = first_edges(env, band, vstart, "first_edge")
-    print(f"info: start {vstart:.4f} V, {frequency / 1e9:.4f} GHz inside the IP")
+    feedback_edge, buffer_delay = feedback_edges(env, band, vstart)
+    release = feedback_edge - 1e-9
     reference_delay = feedback_edge - PHASE_ERROR - buffer_delay
     stop = reference_delay + SETTLE_CYCLES / REFERENCE + 1e-9
 
     name = "settle"
-    spicerun.run(loop_deck(env, band, vstart, reference_delay, stop, name), name, env["dir"])
+    spicerun.run(loop_deck(env, band, vstart, release, reference_delay, stop, name), name, env["dir"])
     table = measure.load_table(env["dir"] / f"{name}.dat")
     time = table["time"]
     reference, feedback = table["v(ref)"], table["v(fb)"]
@@ -213,7 +197,7 @@ def main():
     reference_edges = measure.crossings(time, reference, vdd / 2, "rise")
     feedback_edges = measure.crossings(time, feedback, vdd / 2, "rise")
     start_error = feedback_edges[np.argmin(abs(feedback_edges - reference_edges[0]))] - reference_edges[0]
-    print(f"info: first feedback edge {feedback_edge * 1e9:.3f} ns, phase error at the first reference edge "
+    print(f"info: preset released at {release * 1e9:.3f} ns, phase error at the first reference edge "
           f"{start_error * 1e12:.0f} ps")
 
     error = measure.lock_error_ps(time, reference, feedback, vdd / 2, LAST_CYCLES)

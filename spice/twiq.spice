@@ -18,8 +18,8 @@ xlf vctrl vss lf
 xvco vdd vss lp ln vctrl band4 band3 band2 band1 band0 vvar2 vvar1 vvar0 nbias vco
 xqgen vdd vss lp ln cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 i ib q qb fbck nbias ibias_div qgen
 
-* feedback divider, held in reset with the detector so both start together
-xdiv16 vdd vss fbck presetb fb div16
+* feedback divider, free-running so that the band search can count it during the preset
+xdiv16 vdd vss fbck vdd fb div16
 
 * controller clock
 xclk62 vdd vss ref vdd clk62 clk62b tspc
