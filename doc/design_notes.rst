@@ -74,3 +74,44 @@ Preset through the loop-filter zero
    time constant of its own, so C1 reaches about 91 % of the preset step in 1 us whatever the switch. The lock
    sequence must allow for this.
 
+Detector, pump and filter
+-------------------------
+
+Up current lost at high vctrl
+   The pump's up current fell 13 % at vctrl = 1.4 V at ss because the PMOS source ran out of headroom. A replica
+   branch and amplifier now set the PMOS gate so that up equals down at vctrl, with wide sources.
+
+Charge dumped by the steering switches
+   The steering switches broke before they made and dumped about 9 fC a pulse. The switch drivers are skewed so
+   that the up switches fall fast and the down switches rise fast.
+
+Dead input range of the idle-branch buffer
+   With both input pairs at regular threshold, the unity-gain buffer had a dead gap near 0.8 to 0.9 V at ss and
+   sat 30 to 70 mV off vctrl. A low-threshold PMOS pair now overlaps the NMOS pair, and L = 1 um loads keep the
+   offset within about 50 mV.
+
+Pump reference mirror short
+   A half-width unit copy gave 20 uA instead of 25 uA in the pump's mirror. Exact unit copies are used, and the
+   last PMOS is trimmed to W = 4.33 um for 200 uA at tt.
+
+Time step too small on coincident edges
+   Pulse sources a few ps apart stopped ngspice with "timestep too small". The pump bench squares sine sources
+   through four kit inverters, which gives 19 to 26 ps edges with no breakpoints.
+
+Operating point of the preset deck
+   Gmin stepping failed with "out of range for cosh" from the kit's varactor model. The preset deck starts at the
+   preset tap with an initial condition.
+
+Control node larger than planned
+   The vctrl node measured 0.62 to 0.80 pF against the planned 0.3 pF, so the drawn C2 was cut from 0.9 to
+   0.53 pF to keep about 1.2 pF in all and a pole/zero ratio of 21 to 28.
+
+Reset delay longer than planned
+   The detector's reset path is four gates, 195 ps at tt, 265 ps at ss and 146 ps at ff, against a planned
+   150 ps. The pump bench shows no dead zone: the charge is linear across 30 ps either side of zero.
+
+Divider held in reset during the band search
+   The first top level held the feedback divider in reset with the preset, so fb stopped while the band search
+   must count it. The divider now runs free, and the loop bench places the preset release just before a
+   feedback edge instead.
+
