@@ -156,7 +156,7 @@ wrdata {name}.dat v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)
 """
 
 
-def feedback_edges(env, band, vstart):
+def preset_run(env, band, vstart):
     # preset and a silent reference throughout, so this run matches the main one up to its release
     name = "preset_run"
     spicerun.run(loop_deck(env, band, vstart, 1.0, 1.0, 24e-9, name), name, env["dir"])
@@ -181,7 +181,7 @@ def main():
     vstart = vpreset
     print(f"info: band {band}, {f_preset / 1e9:.4f} GHz at the preset {vpreset:.3f} V (oscillator and divider alone)")
 
-    feedback_edge, buffer_delay = feedback_edges(env, band, vstart)
+    feedback_edge, buffer_delay = preset_run(env, band, vstart)
     release = feedback_edge - 1e-9
     reference_delay = feedback_edge - PHASE_ERROR - buffer_delay
     stop = reference_delay + SETTLE_CYCLES / REFERENCE + 1e-9
