@@ -17,7 +17,7 @@ DIVIDE = 32
 PHASE_ERROR = 200e-12
 PROBE = 2e-9
 SETTLED_TANK = 6e-9
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 50
 LAST_CYCLES = 10
 VCO_STEP = 5e-12
 MEASURED = {}
@@ -156,18 +156,28 @@ wrdata {name}.dat v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)
 """
 
 
-def preset_run(env, band, vstart):
+def oscillator_gain(env, band, vctrl):
+    below, above = vctrl - 0.1, vctrl + 0.1
+    gain = (oscillator_frequency(env, band, above) - oscillator_frequency(env, band, below)) / (above - below)
+    if gain <= 0:
+        raise spicerun.SimulationError(f"oscillator gain is not positive in band {band}")
+    return gain
+
+
+def preset_run(env, band, vstart, name):
     # preset and a silent reference throughout, so this run matches the main one up to its release
-    name = "preset_run"
     spicerun.run(loop_deck(env, band, vstart, 1.0, 1.0, 24e-9, name), name, env["dir"])
     table = measure.load_table(env["dir"] / f"{name}.dat")
+    time = table["time"]
     level = env["vdd"] / 2
-    feedback = measure.crossings(table["time"], table["v(fb)"], level, "rise")
-    probe = measure.crossings(table["time"], table["v(probe)"], level, "rise")
+    feedback = measure.crossings(time, table["v(fb)"], level, "rise")
+    probe = measure.crossings(time, table["v(probe)"], level, "rise")
     feedback = feedback[feedback > SETTLED_TANK]
     if feedback.size == 0 or probe.size == 0:
         raise spicerun.SimulationError("no feedback or reference edge in the preset run")
-    return float(feedback[0]), float(probe[0]) - PROBE
+    settled = time > SETTLED_TANK
+    frequency = measure.frequency(time[settled], table["v(lp)"][settled] - table["v(ln)"][settled], 0.0)
+    return float(feedback[0]), float(probe[0]) - PROBE, frequency
 
 
 def main():
@@ -176,12 +186,18 @@ def main():
     vdd = env["vdd"]
     vpreset = vdd / 2
 
-    # the band is the one the controller's search would choose, and vctrl starts at the preset tap
+    # the band is the one the controller's search would choose
     band, f_preset = choose_band(env, vpreset)
-    vstart = vpreset
-    print(f"info: band {band}, {f_preset / 1e9:.4f} GHz at the preset {vpreset:.3f} V (oscillator and divider alone)")
+    gain = oscillator_gain(env, band, vpreset)
+    print(f"info: band {band}, {f_preset / 1e9:.4f} GHz at the preset {vpreset:.3f} V and {gain / 1e6:.0f} MHz/V "
+          f"(oscillator and divider alone)")
 
-    feedback_edge, buffer_delay = preset_run(env, band, vstart)
+    # the oscillator inside the IP runs some MHz away from the one alone, because vctrl is no ideal source there,
+    # so vctrl is preset from a run of the whole IP held at the tap
+    _, _, frequency = preset_run(env, band, vpreset, "preset_estimate")
+    vstart = vpreset + (TARGET - frequency) / gain
+    feedback_edge, buffer_delay, frequency = preset_run(env, band, vstart, "preset_run")
+    print(f"info: vctrl preset to {vstart:.4f} V, {frequency / 1e9:.4f} GHz inside the IP")
     release = feedback_edge - 1e-9
     reference_delay = feedback_edge - PHASE_ERROR - buffer_delay
     stop = reference_delay + SETTLE_CYCLES / REFERENCE + 1e-9
