@@ -1,5 +1,4 @@
 import math
-import sys
 
 import numpy as np
 
@@ -15,8 +14,10 @@ STEP = 2.5e-12
 PERIOD62 = 16e-9
 SWEEP = (0, -15, -8, 8, 15)
 FIRST = 24e-9
-DECISION_START = 10e-9
+DECISION_TOGGLE = 2e-9
 DECISIONS = 2
+COMMON = 0.8
+WINDOW = 24
 CYCLES = 16
 RANGE = 15
 
@@ -111,31 +112,49 @@ def mean(table, name, start, stop):
     return float(np.trapezoid(table[name][inside], time) / (time[-1] - time[0]))
 
 
+def settled(table, drive, node, start, stop, parts=4):
+    # each part must hold whole clock periods, or the 4 GHz pulses alias into the fit
+    """Value an average settles to: the drive mean extrapolated to zero resistor current.
+
+    While the average still moves, the resistor current drops a few mV across the switch and
+    buffer in series, so each part's drive mean is fitted against its mean drive-to-average
+    voltage and read at zero.
+    """
+    bounds = np.linspace(start, stop, parts + 1)
+    drives = [mean(table, drive, a, b) for a, b in zip(bounds[:-1], bounds[1:])]
+    across = [drive - mean(table, f"v({node})", a, b) for drive, a, b in zip(drives, bounds[:-1], bounds[1:])]
+    if np.ptp(across) < 1e-3:
+        return float(np.mean(drives))
+    return float(np.polyfit(across, drives, 1)[1])
+
+
 def sweep(env):
     vdd = env["vdd"]
     ends = [FIRST + PERIOD62 * k for k in range(len(SWEEP))]
     schedule = list(zip([0.0] + ends[:-1], SWEEP))
-    spicerun.run(deck(env, "sweep", schedule, ends[-1], FIRST, probes=DRIVE), "sweep", env["dir"])
+    # the averages start near the common level, away from the rails the operating point leaves them at
+    start = (COMMON * vdd, COMMON * vdd)
+    spicerun.run(deck(env, "sweep", schedule, ends[-1], FIRST - PERIOD62, initial=start, probes=DRIVE), "sweep", env["dir"])
     table = measure.load_table(env["dir"] / "sweep.txt")
 
     rows = []
     for index, (code, end) in enumerate(zip(SWEEP, ends)):
         worst, trimmable, intervals = spacing(table, end, vdd)
 
-        # drive means over whole clock periods, after the code change and the chop park
-        periods = 16 if index == 0 else 22
-        begin = end - periods / (CLOCK / 2)
-        positive, negative = (mean(table, name, begin, end) for name in DRIVE)
+        positive, negative = (settled(table, drive, node, end - WINDOW / (CLOCK / 2), end) for drive, node in zip(DRIVE, RC))
         rows.append({"code": code, "worst": worst, "trimmable": trimmable, "intervals": intervals,
                      "difference": positive - negative, "common": (positive + negative) / 2, "state": index % 2})
     return rows
 
 
-def detached(env):
+def detached(env, rows, code):
+    """Spacing at a code with the sensor taps cut off, on the same timeline as that code's decision run."""
     vdd = env["vdd"]
-    spicerun.run(deck(env, "detached", [(0.0, SWEEP[0])], FIRST, FIRST, attached=False), "detached", env["dir"])
+    stop = DECISION_TOGGLE + PERIOD62 * DECISIONS
+    text = deck(env, "detached", [(0.0, code)], stop, DECISION_TOGGLE, attached=False, initial=predicted(rows, code))
+    spicerun.run(text, "detached", env["dir"])
     table = measure.load_table(env["dir"] / "detached.txt")
-    return spacing(table, FIRST, vdd)[0]
+    return spacing(table, stop, vdd)[0]
 
 
 def null(rows):
@@ -172,13 +191,21 @@ def predicted(rows, code):
 
 def decide(env, rows, code):
     vdd = env["vdd"]
-    stop = DECISION_START + PERIOD62 * DECISIONS
+    stop = DECISION_TOGGLE + PERIOD62 * DECISIONS
     title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
-    text = deck(env, title, [(0.0, code)], stop, DECISION_START, initial=predicted(rows, code))
+    initial = predicted(rows, code)
+    text = deck(env, title, [(0.0, code)], stop, DECISION_TOGGLE, initial=initial, probes=DRIVE)
     spicerun.run(text, title, env["dir"])
     table = measure.load_table(env["dir"] / f"{title}.txt")
+
+    # the averages this run heads for, one chop state each, against the start it was given
+    states = [DECISION_TOGGLE + PERIOD62 * k for k in range(DECISIONS + 1)]
+    heading = []
+    for begin, end in zip(states[:-1], states[1:]):
+        positive, negative = (settled(table, drive, node, end - WINDOW / (CLOCK / 2), end) for drive, node in zip(DRIVE, RC))
+        heading.append(positive - negative)
     edges = measure.crossings(table["time"], table["v(clk62)"], vdd / 2, "rise")
-    edges = edges[edges > DECISION_START]
+    edges = edges[edges > DECISION_TOGGLE]
     if edges.size != DECISIONS:
         raise ValueError(f"code {code}: {edges.size} comparator clock edges, {DECISIONS} expected")
 
@@ -188,7 +215,7 @@ def decide(env, rows, code):
         raise ValueError(f"code {code}: sense output not at a logic level")
     worst, trimmable, _ = spacing(table, stop, vdd)
     return {"code": code, "ones": int(np.count_nonzero(samples > vdd / 2)), "count": DECISIONS,
-            "worst": worst, "trimmable": trimmable}
+            "worst": worst, "trimmable": trimmable, "start": initial[0] - initial[1], "heading": float(np.mean(heading))}
 
 
 def direction(result, slope):
@@ -204,34 +231,35 @@ def search(env, rows, center, slope):
     """Comparator decisions around the null; returns the codes the sign-sign loop visits and all results."""
     low = int(math.floor(min(max(center, -RANGE), RANGE - 1)))
     results = {code: decide(env, rows, code) for code in (low, low + 1)}
+
+    # widen until the lowest code steps up and the highest steps down, or the range ends
     while True:
         codes = sorted(results)
-        steps = [direction(results[code], slope) for code in codes]
-        if steps[0] <= 0 and codes[0] > -RANGE:
+        if direction(results[codes[0]], slope) <= 0 and codes[0] > -RANGE:
             results[codes[0] - 1] = decide(env, rows, codes[0] - 1)
-        elif steps[-1] >= 0 and codes[-1] < RANGE:
+        elif direction(results[codes[-1]], slope) >= 0 and codes[-1] < RANGE:
             results[codes[-1] + 1] = decide(env, rows, codes[-1] + 1)
         else:
             break
+
     codes = sorted(results)
     steps = [direction(results[code], slope) for code in codes]
     if steps[0] <= 0:
         return [codes[0]], results
     if steps[-1] >= 0:
         return [codes[-1]], results
-    if any(a < 0 and b > 0 for a, b in zip(steps, steps[1:])):
-        raise ValueError("comparator decisions do not change monotonically with the code")
 
-    # from the last code stepping up to the first code stepping down
-    top = max(code for code, step in zip(codes, steps) if step > 0 and code < min(c for c, s in zip(codes, steps) if s < 0))
-    bottom = min(code for code, step in zip(codes, steps) if step < 0 and code > top)
-    return list(range(top, bottom + 1)), results
+    # the loop climbs to the last code stepping up and falls back from the first code stepping down above it
+    top = max(code for code, step in zip(codes, steps) if step > 0)
+    downs = [code for code, step in zip(codes, steps) if step < 0]
+    if min(downs) < top:
+        raise ValueError("comparator decisions do not change monotonically with the code")
+    return list(range(top, min(downs) + 1)), results
 
 
 def main():
     env = spicerun.environment()
     spicerun.announce(env, CELLS)
-    vdd = env["vdd"]
 
     rows = sweep(env)
     center, slope = null(rows)
@@ -244,7 +272,6 @@ def main():
     untrimmed = by_code[0]
 
     # detector offset from the drive means at the edge-timing null
-    codes = np.array([row["code"] for row in rows], dtype=float)
     trimmable = np.array([row["trimmable"] for row in rows])
     positive, negative = predicted(rows, center)
     gain = np.polyfit(trimmable, [row["difference"] for row in rows], 1)[0]
@@ -255,16 +282,19 @@ def main():
     for code in sorted(results):
         result = results[code]
         print(f"info: code {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, "
-              f"spacing {result['worst']:.3f} deg, trimmable {result['trimmable']:+.3f} deg")
+              f"spacing {result['worst']:.3f} deg, trimmable {result['trimmable']:+.3f} deg, "
+              f"avp-avn started at {result['start'] * 1e3:+.2f} mV and heads for {result['heading'] * 1e3:+.2f} mV")
     pair = [results[code]["worst"] for code in visited]
     flip = (visited[0] + visited[-1]) / 2
     print(f"info: the loop alternates over codes {visited}; sensor offset {(flip - center) * slope:+.3f} deg "
           f"(decision flip against the edge-timing null, resolution half a code)")
 
-    free = detached(env)
+    fixed = visited[0]
+    free = detached(env, rows, fixed)
+    print(f"info: spacing at code {fixed:+d} {results[fixed]['worst']:.3f} deg with the sensor, {free:.3f} deg without")
     spicerun.figure("untrimmed_deg", untrimmed["worst"])
     spicerun.figure("spacing_deg", max(pair))
-    spicerun.figure("sensor_load_deg", abs(untrimmed["worst"] - free))
+    spicerun.figure("sensor_load_deg", abs(results[fixed]["worst"] - free))
 
 
 if __name__ == "__main__":
