@@ -17,7 +17,8 @@ DIVIDE = 32
 PHASE_ERROR = 200e-12
 PROBE = 2e-9
 SETTLED_TANK = 6e-9
-SETTLE_CYCLES = 50
+DRIFT_RUN = 200e-9
+SETTLE_CYCLES = 60
 LAST_CYCLES = 10
 VCO_STEP = 5e-12
 MEASURED = {}
@@ -44,7 +45,7 @@ def tank_start(env):
     return f".ic v(lp)={middle + 0.2} v(ln)={middle - 0.2}"
 
 
-def oscillator_deck(env, band, vctrl):
+def oscillator_deck(env, band, vctrl, stop=24e-9):
     vdd = env["vdd"]
     return f"""loop bench: oscillator at band {band}, vctrl {vctrl:.4f} V
 {spicerun.includes(env)}
@@ -60,13 +61,16 @@ xdiv2 vdd vss lp ln ip in qp qn ibias_div div2
 rvfloat vfloat vss 1g
 {COIL}
 {tank_start(env)}
-.tran 2p 24n 0 {VCO_STEP}
+.tran 2p {stop} 0 {VCO_STEP}
 .control
 set num_threads=1
 run
 meas tran tfirst when v(lp)=v(ln) rise=40
 meas tran tlast when v(lp)=v(ln) rise=90
 echo "oscillator_period = $&tlast $&tfirst"
+set wr_singlescale
+set wr_vecnames
+wrdata oscillator.dat v(lp) v(ln)
 .endc
 .end
 """
@@ -164,6 +168,19 @@ def oscillator_gain(env, band, vctrl):
     return gain
 
 
+def oscillator_drift(env, band, vctrl):
+    # the varactor gate bias settles over about 50 ns, so the frequency of a short run is not the settled one
+    name = f"oscillator_drift_b{band}"
+    spicerun.run(oscillator_deck(env, band, vctrl, DRIFT_RUN), name, env["dir"])
+    table = measure.load_table(env["dir"] / "oscillator.dat")
+    time = table["time"]
+    differential = table["v(lp)"] - table["v(ln)"]
+    early = (time > SETTLED_TANK) & (time < 24e-9)
+    late = time > DRIFT_RUN - 50e-9
+    return (measure.frequency(time[late], differential[late], 0.0)
+            - measure.frequency(time[early], differential[early], 0.0))
+
+
 def preset_run(env, band, vstart, name):
     # preset and a silent reference throughout, so this run matches the main one up to its release
     spicerun.run(loop_deck(env, band, vstart, 1.0, 1.0, 24e-9, name), name, env["dir"])
@@ -192,10 +209,12 @@ def main():
     print(f"info: band {band}, {f_preset / 1e9:.4f} GHz at the preset {vpreset:.3f} V and {gain / 1e6:.0f} MHz/V "
           f"(oscillator and divider alone)")
 
-    # the oscillator inside the IP runs some MHz away from the one alone, because vctrl is no ideal source there,
-    # so vctrl is preset from a run of the whole IP held at the tap
+    # vctrl is preset where the settled oscillator inside the IP runs at the target: a short run of the whole IP
+    # held at the tap, plus the slow drift that the oscillator alone shows over a long run
     _, _, frequency = preset_run(env, band, vpreset, "preset_estimate")
-    vstart = vpreset + (TARGET - frequency) / gain
+    drift = oscillator_drift(env, band, vpreset)
+    vstart = vpreset + (TARGET - frequency - drift) / gain
+    print(f"info: {frequency / 1e9:.4f} GHz inside the IP at the tap, settling drift {drift / 1e6:.1f} MHz")
     feedback_edge, buffer_delay, frequency = preset_run(env, band, vstart, "preset_run")
     print(f"info: vctrl preset to {vstart:.4f} V, {frequency / 1e9:.4f} GHz inside the IP")
     release = feedback_edge - 1e-9
