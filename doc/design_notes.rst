@@ -115,3 +115,34 @@ Divider held in reset during the band search
    must count it. The divider now runs free, and the loop bench places the preset release just before a
    feedback edge instead.
 
+Closed loop
+-----------
+
+The loop was first closed at tt with a behavioural oscillator (a two-integrator model with amplitude control)
+in place of the vco cell and an ideal filter, around the transistor detector, pump, quadrature generator and
+divider. It locked from a 200 ps phase step and held 5 to 7 ps after 800 ns. The transistor oscillator and then
+the kit filter, the references and finally the sensor and window comparators were put in one at a time. What
+broke at each step follows.
+
+Reference edge half a period early
+   The first transistor-oscillator run placed the reference pulse half a period before the intended edge, so the
+   loop started 3.9 ns off instead of 200 ps. It still locked, after 130 reference cycles and a swing of vctrl
+   down to 0.23 V. The pulse delay was corrected, and the bench now measures the reference buffer delay on a
+   spare copy of the buffers and prints the phase error at the first edge (203 to 208 ps since).
+
+Cycle counts read at the wrong level
+   The bench counted oscillator edges and reference edges at one threshold, 0 V, so the counts read 1, 32, 31.
+   The differential oscillator signal is offset to vdd/2 before counting.
+
+Lock voltage estimate 50 mV off
+   vctrl settled about 50 mV below the voltage at which the oscillator alone ran at 4.0 GHz. A 300 ns run of the
+   oscillator alone showed a drift of 8 MHz with a time constant of about 50 ns after start-up (the AC-coupled
+   varactor gates settle through their bias resistors), and inside the IP the control node is no ideal source.
+   The loop bench now presets vctrl from a short run of the whole IP held at the tap plus the drift measured on a
+   200 ns run of the oscillator alone.
+
+Simulation time of the whole IP
+   The sensor and the two window comparators made a transient of the whole IP about four times slower than
+   without them (7 s of CPU a simulated ns against 1.9 s). KLU in place of the default sparse solver brought it to
+   about 5 s a ns. The loop bench keeps the settling run to 60 reference cycles from an accurate preset.
+
