@@ -18,6 +18,8 @@ DECISION_TOGGLE = 2e-9
 DECISIONS = 2
 COMMON = 0.8
 WINDOW = 24
+KICK = 1.5e-9
+MISS = 3e-3
 CYCLES = 16
 RANGE = 15
 
@@ -189,11 +191,27 @@ def predicted(rows, code):
     return common + difference / 2, common - difference / 2
 
 
-def decide(env, rows, code):
+def initial_averages(env, code, target):
+    """Initial averages that land on the target once the first nanosecond has passed.
+
+    At the operating point the detector outputs sit at the rails, so the averages take a kick of
+    several mV before the clocks run. A short run at the same code measures the kick, and the
+    decision run starts that far the other side of the target.
+    """
+    text = deck(env, "kick", [(0.0, code)], KICK, DECISION_TOGGLE, initial=target)
+    spicerun.run(text, "kick", env["dir"])
+    table = measure.load_table(env["dir"] / "kick.txt")
+    return tuple(2 * value - float(table[f"v({node})"][-1]) for value, node in zip(target, RC))
+
+
+def decide(env, rows, code, correction=0.0):
+    """Comparator decisions at a code, the averages started at the prediction moved by a correction."""
     vdd = env["vdd"]
     stop = DECISION_TOGGLE + PERIOD62 * DECISIONS
     title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
-    initial = predicted(rows, code)
+    positive, negative = predicted(rows, code)
+    target = (positive + correction / 2, negative - correction / 2)
+    initial = initial_averages(env, code, target)
     text = deck(env, title, [(0.0, code)], stop, DECISION_TOGGLE, initial=initial, probes=DRIVE)
     spicerun.run(text, title, env["dir"])
     table = measure.load_table(env["dir"] / f"{title}.txt")
@@ -215,7 +233,8 @@ def decide(env, rows, code):
         raise ValueError(f"code {code}: sense output not at a logic level")
     worst, trimmable, _ = spacing(table, stop, vdd)
     return {"code": code, "ones": int(np.count_nonzero(samples > vdd / 2)), "count": DECISIONS,
-            "worst": worst, "trimmable": trimmable, "start": initial[0] - initial[1], "heading": float(np.mean(heading))}
+            "worst": worst, "trimmable": trimmable, "start": target[0] - target[1], "heading": float(np.mean(heading)),
+            "miss": float(np.mean(heading)) - (target[0] - target[1])}
 
 
 def direction(result, slope):
@@ -229,18 +248,37 @@ def direction(result, slope):
 
 def search(env, rows, center, slope):
     """Comparator decisions around the null; returns the codes the sign-sign loop visits and all results."""
-    low = int(math.floor(min(max(center, -RANGE), RANGE - 1)))
-    results = {code: decide(env, rows, code) for code in (low, low + 1)}
+    results = {}
 
-    # widen until the lowest code steps up and the highest steps down, or the range ends
-    while True:
-        codes = sorted(results)
-        if direction(results[codes[0]], slope) <= 0 and codes[0] > -RANGE:
-            results[codes[0] - 1] = decide(env, rows, codes[0] - 1)
-        elif direction(results[codes[-1]], slope) >= 0 and codes[-1] < RANGE:
-            results[codes[-1] + 1] = decide(env, rows, codes[-1] + 1)
-        else:
+    def run(code, correction=None):
+        # later codes start from the prediction moved by the mean miss of the earlier ones
+        if correction is None:
+            misses = [result["miss"] + result["correction"] for result in results.values()]
+            correction = float(np.mean(misses)) if misses else 0.0
+        results[code] = decide(env, rows, code, correction)
+        results[code]["correction"] = correction
+
+    low = int(math.floor(min(max(center, -RANGE), RANGE - 1)))
+    for code in (low, low + 1):
+        run(code)
+
+    for attempt in range(2):
+        # widen until the lowest code steps up and the highest steps down, or the range ends
+        while True:
+            codes = sorted(results)
+            if direction(results[codes[0]], slope) <= 0 and codes[0] > -RANGE:
+                run(codes[0] - 1)
+            elif direction(results[codes[-1]], slope) >= 0 and codes[-1] < RANGE:
+                run(codes[-1] + 1)
+            else:
+                break
+
+        # a run that started far from the average it heads for is decided again from that average
+        stale = [code for code, result in results.items() if abs(result["miss"]) > MISS]
+        if attempt or not stale:
             break
+        for code in stale:
+            run(code, results[code]["miss"] + results[code]["correction"])
 
     codes = sorted(results)
     steps = [direction(results[code], slope) for code in codes]
@@ -276,7 +314,7 @@ def main():
     positive, negative = predicted(rows, center)
     gain = np.polyfit(trimmable, [row["difference"] for row in rows], 1)[0]
     print(f"info: detector gain {gain * 1e3:.2f} mV/deg, averages near {(positive + negative) / 2:.3f} V, "
-          f"detector offset {(positive - negative) / gain:+.3f} deg at the null")
+          f"detector offset {-(positive - negative) / gain:+.3f} deg (the trimmable error it reads as zero)")
 
     visited, results = search(env, rows, center, slope)
     for code in sorted(results):
