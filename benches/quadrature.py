@@ -219,7 +219,7 @@ def decide(env, rows, code, correction=0.0):
     # the averages this run heads for, one chop state each, against the start it was given
     states = [DECISION_TOGGLE + PERIOD62 * k for k in range(DECISIONS + 1)]
     heading = []
-    for begin, end in zip(states[:-1], states[1:]):
+    for end in states[1:]:
         positive, negative = (settled(table, drive, node, end - WINDOW / (CLOCK / 2), end) for drive, node in zip(DRIVE, RC))
         heading.append(positive - negative)
     edges = measure.crossings(table["time"], table["v(clk62)"], vdd / 2, "rise")
