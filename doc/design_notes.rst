@@ -146,3 +146,37 @@ Simulation time of the whole IP
    without them (7 s of CPU a simulated ns against 1.9 s). KLU in place of the default sparse solver brought it to
    about 5 s a ns. The loop bench keeps the settling run to 60 reference cycles from an accurate preset.
 
+Sensor and comparator
+---------------------
+
+Comparator hysteresis
+   A NAND SR latch loaded the StrongARM output nodes according to its stored state and gave 1.1 mV of
+   hysteresis. Equal inverters ahead of a NOR SR latch bring it to 0.03 mV.
+
+Preamp cut off at the high window threshold
+   The long-channel pfet_01v8 threshold of 1.0 to 1.1 V left diode-loaded preamp outputs near 0.5 V and cut off the
+   NMOS pair at 0.74 vdd at ss and -40 degrees C. The preamp uses res_high_po loads, a PMOS pair at L = 0.5 um
+   beside the NMOS pair, and a second gain stage, which also lowers the offset from 1.1 to 1.4 mV to 0.75 to
+   0.85 mV sigma.
+
+Detector outputs short of the rails
+   Small taps driving the swap switches kept the XOR outputs off the rails and gave 0.7 degree of offset. The
+   taps are 3/6 um, the switches 2/3 um, and the XOR outputs are buffered.
+
+Glitch at every chop toggle
+   The swap glitched at each toggle, and with locked clocks the error has one sign (about 0.4 degree). The swap
+   is retimed on the I tap so that each chop state lasts a whole number of clock periods.
+
+Unequal tap loads
+   Static dummies, and flop clock loads on the I tap alone, left 0.4 to 0.5 degree of systematic offset. Real
+   XOR dummies, XOR(Q,Ib) and XOR(Ib,Qb), and identical retiming inverters load every tap alike.
+
+Decisions at the chop toggle
+   A decision taken at the toggle saw up to 10 % of the difference between the two states. The chop toggles on
+   the falling edge of clk62, so every decision falls mid-state.
+
+Averages start at the rails
+   The operating point leaves the RC averages at the rails. The quadrature bench starts them near their settled
+   value, cancels the start-up kick measured in a 1.5 ns run, and reruns a code whose start misses by more than
+   3 mV.
+

@@ -15,7 +15,31 @@ drive I, Q, Ib and Qb into the serializer. The loop locks from -40 to 125 °C on
 
 ## Results
 
-RESULTS
+Every figure below is from a schematic simulation (no layout is drawn yet) of the commit that carries this
+README, run by the bench named in each row at the corners of `signoff/twiq.limits.toml`: tt (1.8 V, 27 °C), ss
+(1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). Rows of the behavioural model, the
+controller and its flow are not built yet and stand in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| VCO lowest frequency, all bands, 0.4 to 1.4 V, -40/27/125 °C | ≤ 3.92 GHz | 3.594 to 3.636 | 3.484 to 3.519 | 3.687 to 3.731 | `vco` |
+| VCO highest frequency | ≥ 4.08 GHz | 4.452 to 4.529 | 4.423 to 4.508 | 4.464 to 4.532 | `vco` |
+| least overlap of adjacent bands | ≥ 50 % | 88.2 | 84.6 | 90.4 | `vco` |
+LOOPROWS
+| reference spur at the VCO output | ≤ -40 dBc | -72.1 | -70.9 | -74.7 | `pump` |
+| vctrl drift with preset asserted, fb 5 % off (own row) | ≤ 5 mV | 3e-5 | 8e-6 | 3e-4 | `pump` |
+| loop-filter pole over zero, vctrl node counted (own row) | ≥ 15 | 24.4 | 28.2 | 21.1 | `pump` |
+| wrong window-flag decisions, -40 and 125 °C (own row) | 0 | 0 | 0 | 0 | `window` |
+| spacing error after trim, 5 mismatch samples | ≤ 1.5° | 1.00 to 2.16 | not run | not run | `quadrature` |
+| spacing error at code 0 (printed) | | 1.09 to 1.76 | not run | not run | `quadrature` |
+| spacing change with the sensor attached (own row) | ≤ 0.1° | 0.010 to 0.140 | not run | not run | `quadrature` |
+
+The VCO figures are from the vco bench at every corner at -40, 27 and 125 °C, the pump figures from the pump
+bench at each corner with the div2 cell on the tank, and the window figures from the window bench at each corner
+at -40 and 125 °C. The quadrature figures are from tt mismatch samples 1 to 5 of the quadrature bench. Its ss and
+ff samples were not run in full before this commit: without mismatch the bench gives 0.39 ° after trim at ss and
+0.46 ° at ff. The untrimmable I to Ib and Q to Qb skew of the clock buffers' mismatch (up to 1.6 °) and the sensor's
+own offset (about 0.5 ° sigma) keep the spacing row open.
 
 ## Use
 
