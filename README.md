@@ -25,7 +25,9 @@ controller and its flow are not built yet and stand in `signoff/pending`.
 | VCO lowest frequency, all bands, 0.4 to 1.4 V, -40/27/125 °C | ≤ 3.92 GHz | 3.594 to 3.636 | 3.484 to 3.519 | 3.687 to 3.731 | `vco` |
 | VCO highest frequency | ≥ 4.08 GHz | 4.452 to 4.529 | 4.423 to 4.508 | 4.464 to 4.532 | `vco` |
 | least overlap of adjacent bands | ≥ 50 % | 88.2 | 84.6 | 90.4 | `vco` |
-LOOPROWS
+| worst reference-to-feedback edge error, last 10 of 60 reference cycles after a 200 ps step | ≤ 50 ps | 26.6 | 10.1 | 30.4 | `loop` |
+| VCO cycles in each of those reference cycles | 32 | 32 | 32 | 32 | `loop` |
+| whole IP supply power, serializer loads on a separate supply | ≤ 45 mW | 18.1 | 15.6 | 20.7 | `loop` |
 | reference spur at the VCO output | ≤ -40 dBc | -72.1 | -70.9 | -74.7 | `pump` |
 | vctrl drift with preset asserted, fb 5 % off (own row) | ≤ 5 mV | 3e-5 | 8e-6 | 3e-4 | `pump` |
 | loop-filter pole over zero, vctrl node counted (own row) | ≥ 15 | 24.4 | 28.2 | 21.1 | `pump` |
@@ -36,10 +38,15 @@ LOOPROWS
 
 The VCO figures are from the vco bench at every corner at -40, 27 and 125 °C, the pump figures from the pump
 bench at each corner with the div2 cell on the tank, and the window figures from the window bench at each corner
-at -40 and 125 °C. The quadrature figures are from tt mismatch samples 1 to 5 of the quadrature bench. Its ss and
+at -40 and 125 °C. The loop figures are from the whole transistor IP (all 13 cells) in one settling run a corner, tt 40 CPU-minutes, ss 38 CPU-minutes, ff 41 CPU-minutes for the bench, of which the settling run is most. The quadrature figures are from tt mismatch samples 1 to 5 of the quadrature bench. Its ss and
 ff samples were not run in full before this commit: without mismatch the bench gives 0.39 ° after trim at ss and
 0.46 ° at ff. The untrimmable I to Ib and Q to Qb skew of the clock buffers' mismatch (up to 1.6 °) and the sensor's
 own offset (about 0.5 ° sigma) keep the spacing row open.
+
+The whole-IP settling run takes 38 to 41 CPU-minutes a corner, over the 30 minutes that the split into a
+behavioural settling run and ten transistor cycles would allow; that split needs the model, which is not built
+yet. `doc/plots/lock_tt.png` (vctrl and the edge error of the tt loop run) is written by `doc/plots/plot_lock.py`
+from that run's `settle.dat`.
 
 ## Use
 
