@@ -2,9 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias vref pfd cp lf vco div2 vsum idac cml2cmos tspc xorpd comp
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all setup netlists test pytest signoff clean
+.PHONY: all setup netlists model test pytest signoff clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -14,6 +14,12 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { cat build/$*.xschem.log; rm -f $@; exit 1; }
+
+model: build/vco.osdi
+
+build/vco.osdi: model/vco.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 setup:
 	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
