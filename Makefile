@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all setup netlists model test pytest signoff clean
 
-all: netlists model
+all: netlists model rtl
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,16 @@ model: build/vco.osdi
 build/vco.osdi: model/vco.va
 	@mkdir -p build
 	openvaf $< -o $@
+
+# vlnggen names its library after a .v source, so with .sv sources it writes a bare .so
+.PHONY: rtl
+rtl: build/twiq_ctrl_cosim.so
+
+build/twiq_ctrl_cosim.so: rtl/twiq_ctrl_cosim.sv rtl/twiq_ctrl.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/twiq_ctrl_cosim.sv ../../rtl/twiq_ctrl.sv > vlnggen.log 2>&1
+	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
 
 setup:
 	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
