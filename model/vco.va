@@ -18,7 +18,6 @@ module twiq_vco(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, fb, phase, outp, outn
     parameter real fb_sharpness = 2.5 from (0:inf);
     parameter real out_swing = 0.6 from [0:inf);
     parameter real bit_width = 0.05 from (0:inf);
-    parameter real phase_tau = 1e-9 from (0:inf);
 
     real half, band, x, freq, feedback_phase;
 
@@ -39,11 +38,8 @@ module twiq_vco(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, fb, phase, outp, outn
             x = 0.05;
         freq = vco_ftop_hz * (1 + vco_tc * (V(temp, vss) - 27)) / sqrt(x);
 
-        // phase integrator, held at zero in the operating point
-        if (analysis("static"))
-            I(theta) <+ V(theta);
-        else
-            I(theta) <+ phase_tau * (ddt(V(theta)) - `M_TWO_PI * freq);
+        // phase integrator, zero in the operating point
+        V(theta) <+ idt(`M_TWO_PI * freq, 0);
 
         // the divider delay is applied as a phase lag at the present frequency
         feedback_phase = (V(theta) - `M_TWO_PI * freq * feedback_delay_s) / 32;
