@@ -1,0 +1,67 @@
+`timescale 1ns / 1ps
+
+module twiq_ctrl_reset;
+
+    logic clk62 = 1'b0;
+    logic fb = 1'b0;
+    logic rst_n = 1'b1;
+    logic sense = 1'b0;
+    logic vhi_flag = 1'b0;
+    logic vlo_flag = 1'b0;
+    logic reg_we = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [7:0] reg_wdata = 8'h00;
+
+    logic preset, locked, cal_fail;
+    logic [4:0] band;
+    logic [3:0] cp, cn;
+    logic [7:0] reg_rdata;
+    logic [15:0] cosim_out;
+
+    twiq_ctrl dut (.*);
+
+    twiq_ctrl_cosim wrapper (
+        .din({rst_n, clk62, fb, sense, vhi_flag, vlo_flag, 1'b1, 5'd19}),
+        .dout(cosim_out)
+    );
+
+    always #8 clk62 = ~clk62;
+    always #3.9 fb = ~fb;
+
+    // bits that were ever unknown once reset had been asserted
+    wire [42:0] outputs = {preset, band, cp, cn, locked, cal_fail, reg_rdata, cosim_out};
+    logic [42:0] unknown = '0;
+    logic checking = 1'b0;
+    integer samples = 0;
+
+    always @(clk62 or outputs)
+        if (checking) begin
+            unknown = unknown | (outputs ^ outputs);
+            samples = samples + 1;
+        end
+
+    integer count;
+    initial begin
+        // flops start unknown, then reset is asserted
+        #20 rst_n = 1'b0;
+        #1 checking = 1'b1;
+        #200 rst_n = 1'b1;
+
+        // walk the read port while the sequence runs
+        repeat (4) begin
+            for (int address = 0; address < 16; address++) begin
+                @(negedge clk62) reg_addr = 4'(address);
+                repeat (20) @(negedge clk62);
+            end
+        end
+        repeat (1000) @(negedge clk62);
+
+        count = 0;
+        for (int i = 0; i < 43; i++)
+            if (unknown[i] !== 1'b0) count = count + 1;
+        $display("info: %0d output samples, unknown bits %b", samples, unknown);
+        $display("unknown_outputs = %0d", count);
+        $finish;
+    end
+
+endmodule
