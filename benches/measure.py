@@ -325,3 +325,61 @@ def worst(values, sense="max"):
     if sense == "absmax":
         return float(np.max(np.abs(array)))
     raise ValueError(f"sense must be 'max', 'min' or 'absmax', got {sense!r}")
+
+
+def edge_errors(t, ref, fb, level, after=None):
+    """Feedback edge error at each reference rising edge, in seconds.
+
+    Each ref rising edge after `after` (every one when it is None) is paired
+    with the nearest fb rising edge, and fb minus ref is returned, so a late
+    fb gives a positive error. Reference edges within half a reference period
+    of the end of the record are left out, because their fb edge may fall
+    after it. Returns (ref edge times, errors).
+    """
+    time, (reference, feedback) = _waveforms(t, ref=ref, fb=fb)
+    threshold = _scalar("level", level)
+    edge_ref = _edges(time, reference, threshold, "rise")
+    edge_fb = _edges(time, feedback, threshold, "rise")
+    if edge_ref.size < 2:
+        raise ValueError(f"{edge_ref.size} ref rising edges, need at least 2")
+    if edge_fb.size == 0:
+        raise ValueError("fb has no rising edge")
+    period = float(np.median(np.diff(edge_ref)))
+    if period <= 0:
+        raise ValueError("ref rising edges do not advance in time")
+
+    usable = edge_ref[edge_ref <= time[-1] - period / 2]
+    if after is not None:
+        usable = usable[usable > _scalar("after", after)]
+    if usable.size == 0:
+        raise ValueError("no usable ref edge")
+    index = np.searchsorted(edge_fb, usable)
+    before = edge_fb[np.clip(index - 1, 0, edge_fb.size - 1)] - usable
+    later = edge_fb[np.clip(index, 0, edge_fb.size - 1)] - usable
+    return usable, np.where(np.abs(later) < np.abs(before), later, before)
+
+
+def step_error_pct(measured, model, step):
+    """Largest difference of two per-cycle edge error sequences, as a
+    percentage of the phase step. Both hold the same cycles in the same
+    order, starting at the step."""
+    first = _vector("measured", measured)
+    second = _vector("model", model)
+    size = _scalar("step", step)
+    if size == 0:
+        raise ValueError("step must not be zero")
+    if first.size != second.size:
+        raise ValueError(f"measured has {first.size} cycles but model has {second.size}")
+    return float(np.max(np.abs(first - second)) / abs(size) * 100)
+
+
+def settle_cycles(errors, bound):
+    """Reference cycles until the edge error stays within bound: the index
+    of the first error from which every later one has magnitude at most
+    `bound`. A sequence that ends outside the bound raises."""
+    array = _vector("errors", errors)
+    limit = _scalar("bound", bound, positive=True)
+    outside = np.flatnonzero(np.abs(array) > limit)
+    if outside.size and outside[-1] == array.size - 1:
+        raise ValueError(f"the last error {array[-1]:.4g} lies outside {limit:.4g}")
+    return int(outside[-1] + 1) if outside.size else 0

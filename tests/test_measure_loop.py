@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+import measure
+
+HIGH = 1.8
+LEVEL = 0.9
+PERIOD = 8e-9
+EDGE = 40e-12
+
+
+def clock(time, rises, width=PERIOD / 2):
+    corners, values = [], []
+    for rise in rises:
+        corners += [rise - EDGE / 2, rise + EDGE / 2, rise + width - EDGE / 2, rise + width + EDGE / 2]
+        values += [0.0, HIGH, HIGH, 0.0]
+    return np.interp(time, corners, values, left=0.0, right=0.0)
+
+
+def pair(offsets, start=5e-9):
+    time = np.arange(0, start + len(offsets) * PERIOD, 1e-12)
+    reference = start + PERIOD * np.arange(len(offsets))
+    feedback = reference + np.asarray(offsets)
+    return time, clock(time, reference), clock(time, feedback), reference
+
+
+def test_edge_errors_signs_and_values():
+    offsets = [-200e-12, -120e-12, 35e-12, 10e-12]
+    time, reference, feedback, edges = pair(offsets)
+    times, errors = measure.edge_errors(time, reference, feedback, LEVEL)
+    assert np.allclose(times, edges, atol=1e-13)
+    assert np.allclose(errors, offsets, atol=1e-13)
+
+
+def test_edge_errors_swapped_clocks_flip_sign():
+    time, reference, feedback, _ = pair([150e-12, 150e-12, 150e-12])
+    _, errors = measure.edge_errors(time, feedback, reference, LEVEL)
+    assert np.allclose(errors, -150e-12, atol=1e-13)
+
+
+def test_edge_errors_after_release():
+    time, reference, feedback, edges = pair([300e-12, 200e-12, 100e-12, 50e-12])
+    times, errors = measure.edge_errors(time, reference, feedback, LEVEL, after=edges[1] + 1e-9)
+    assert times.size == 2
+    assert np.allclose(errors, [100e-12, 50e-12], atol=1e-13)
+
+
+def test_edge_errors_without_feedback_fails():
+    time, reference, _, _ = pair([0.0, 0.0])
+    with pytest.raises(ValueError):
+        measure.edge_errors(time, reference, np.zeros_like(time), LEVEL)
+    with pytest.raises(ValueError):
+        measure.edge_errors(time[:-5], reference, reference, LEVEL)
+
+
+def test_step_error_known_answer_both_orders():
+    first = [-200e-12, -100e-12, 20e-12]
+    second = [-200e-12, -60e-12, 10e-12]
+    assert measure.step_error_pct(first, second, 200e-12) == pytest.approx(20.0)
+    assert measure.step_error_pct(second, first, 200e-12) == pytest.approx(20.0)
+    assert measure.step_error_pct(first, second, -200e-12) == pytest.approx(20.0)
+
+
+def test_step_error_garbled_input_fails():
+    with pytest.raises(ValueError):
+        measure.step_error_pct([1e-12, 2e-12], [1e-12], 200e-12)
+    with pytest.raises(ValueError):
+        measure.step_error_pct([1e-12, float("nan")], [1e-12, 2e-12], 200e-12)
+    with pytest.raises(ValueError):
+        measure.step_error_pct([1e-12], [1e-12], 0.0)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(None, [1e-12], 200e-12)
+
+
+def test_settle_cycles():
+    errors = [-200e-12, 120e-12, -60e-12, 40e-12, 55e-12, 20e-12, -5e-12]
+    assert measure.settle_cycles(errors, 50e-12) == 5
+    assert measure.settle_cycles(errors, 100e-12) == 2
+    assert measure.settle_cycles(errors[::-1][1:] + [0.0], 300e-12) == 0
+
+
+def test_settle_cycles_unsettled_fails():
+    with pytest.raises(ValueError):
+        measure.settle_cycles([10e-12, 80e-12], 50e-12)
+    with pytest.raises(ValueError):
+        measure.settle_cycles([], 50e-12)
+    with pytest.raises(ValueError):
+        measure.settle_cycles([10e-12], 0.0)
