@@ -1,0 +1,648 @@
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+import measure
+import spicerun
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["bias", "vref", "pfd", "cp", "lf", "vco", "div2", "vsum", "idac", "cml2cmos", "tspc", "xorpd", "comp"]
+STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+REFERENCE = 125e6
+DIVIDE = 32
+TARGET = 4.0e9
+NOMINAL_TEMP = 27.0
+TEMPERATURES = (-40.0, 27.0, 125.0)
+
+START = {
+    "corner": "tt", "vdd": 1.8, "temp": 27.0,
+    "vco_ftop_hz": 4.50e9, "vco_kband": 0.0172, "vco_kv1": 0.09, "vco_kv2": 0.0, "vco_vmid": 0.9,
+    "vco_tc": -1.1e-4,
+    "icp_a": 200e-6, "icp_mismatch_a": 0.0, "icp_tc": 0.0,
+    "r_ohm": 9.2e3, "c1_f": 28.8e-12, "c2_f": 1.2e-12,
+    "pfd_reset_s": 150e-12, "feedback_delay_s": 600e-12,
+    "trim_deg_per_code": 0.35, "trim_error_code0_deg": 1.0, "trim_error_tc": 0.0, "sensor_offset_deg": 0.0,
+    "preset_v": 0.9, "window_low_v": 0.432, "window_high_v": 1.332,
+}
+
+# oscillator runs: bands and vctrl points at the corner, one band at the other temperatures
+VCO_BANDS = (0, 8, 16, 24, 31)
+VCO_VOLTS = (0.4, 0.9, 1.4)
+VCO_TEMPERATURE_BAND = 16
+VCO_STEP = 4e-12
+VCO_SETTLE = 1.8e-9
+VCO_STOP = 3.8e-9
+
+FILTER_FREQUENCIES = (1e3, 1e9)
+NODE_FREQUENCY = 100e6
+
+PFD_STEP = 5e-12
+PFD_CYCLES = 3
+
+# pi model of the off-chip coil: 2 nH, Q = 10 at 4 GHz, 50 fF each end
+COIL = """lcoil lp coil 2n
+rcoil coil ln 5.03
+clp lp vss 50f
+cln ln vss 50f"""
+
+
+# least-squares fits
+
+def oscillator_model(params, band, vctrl, temp=NOMINAL_TEMP):
+    ftop, kband, kv1, kv2, vmid, tc = (params[key] for key in ("vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2",
+                                                                "vco_vmid", "vco_tc"))
+    delta = np.asarray(vctrl, dtype=float) - vmid
+    x = 1 + kband * (31 - np.asarray(band, dtype=float)) - kv1 * delta + kv2 * delta ** 2
+    if np.any(x <= 0):
+        raise ValueError("oscillator equation has a non-positive normalised capacitance")
+    return ftop * (1 + tc * (np.asarray(temp, dtype=float) - NOMINAL_TEMP)) / np.sqrt(x)
+
+
+def fit_oscillator(bands, volts, frequencies, vmid=0.9):
+    """Fit ftop, kband, kv1 and kv2 of the oscillator equation at one temperature.
+
+    1/f^2 is linear in the four unknowns, which gives the start; the result is refined on the
+    relative frequency error.
+    """
+    band = measure._vector("bands", bands)
+    vctrl = measure._vector("volts", volts)
+    frequency = measure._vector("frequencies", frequencies)
+    if not band.size == vctrl.size == frequency.size:
+        raise ValueError("bands, volts and frequencies differ in length")
+    if np.any(frequency <= 0):
+        raise ValueError("a frequency is not positive")
+    if np.unique(band).size < 2 or np.unique(vctrl).size < 3:
+        raise ValueError("the fit needs at least two bands and three vctrl points")
+    delta = vctrl - vmid
+
+    design = np.column_stack([np.ones_like(band), 31 - band, -delta, delta ** 2])
+    coefficients, *_ = np.linalg.lstsq(design, 1 / frequency ** 2, rcond=None)
+    if coefficients[0] <= 0:
+        raise ValueError("oscillator data give no positive top frequency")
+    start = np.array([1 / math.sqrt(coefficients[0]), *(coefficients[1:] / coefficients[0])])
+
+    def residual(values):
+        ftop, kband, kv1, kv2 = values
+        x = 1 + kband * (31 - band) - kv1 * delta + kv2 * delta ** 2
+        return ftop / np.sqrt(np.maximum(x, 1e-6)) / frequency - 1
+
+    scale = np.array([start[0], 0.01, 0.1, 0.1])
+    result = least_squares(residual, start, x_scale=scale, xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise ValueError(f"oscillator fit did not converge: {result.message}")
+    ftop, kband, kv1, kv2 = (float(value) for value in result.x)
+    return {"vco_ftop_hz": ftop, "vco_kband": kband, "vco_kv1": kv1, "vco_kv2": kv2, "vco_vmid": float(vmid),
+            "worst_error": float(np.max(np.abs(result.fun)))}
+
+
+def fit_temperature(temps, values, anchor, reference=NOMINAL_TEMP):
+    """Fit value = base * (1 + tc * (T - reference)) through the point at the anchor temperature.
+
+    The line passes exactly through the anchor (the corner's own temperature) and takes its slope
+    from the other points by least squares; returns (base, tc).
+    """
+    temp = measure._vector("temps", temps)
+    value = measure._vector("values", values)
+    if temp.size != value.size:
+        raise ValueError("temps and values differ in length")
+    at_anchor = temp == anchor
+    if np.count_nonzero(at_anchor) != 1:
+        raise ValueError(f"exactly one point must be at the anchor temperature {anchor:g} C")
+    if np.unique(temp).size < 2:
+        raise ValueError("a temperature coefficient needs two temperatures")
+    fixed = float(value[at_anchor][0])
+    offset = temp - anchor
+    slope = float(np.sum(offset * (value - fixed)) / np.sum(offset ** 2))
+    base = fixed + slope * (reference - anchor)
+    if base == 0:
+        raise ValueError("the fitted value at the reference temperature is zero")
+    return base, slope / base
+
+
+def fit_filter(frequencies, admittances):
+    """R, C1 and C2 of the loop filter (R in series with C1, C2 in shunt) from its admittance."""
+    frequency = measure._vector("frequencies", frequencies)
+    admittance = np.asarray(admittances, dtype=complex)
+    if admittance.shape != frequency.shape or not np.all(np.isfinite(admittance)):
+        raise ValueError("admittances are missing, not finite, or differ in length from the frequencies")
+    if frequency.size < 3:
+        raise ValueError("the filter fit needs at least three frequencies")
+    omega = 2 * np.pi * frequency
+
+    # start: total capacitance at the lowest frequency, C2 at the highest, R from the branch between
+    total = admittance[0].imag / omega[0]
+    shunt = admittance[-1].imag / omega[-1]
+    branch = admittance[-1] - 1j * omega[-1] * shunt
+    if not (total > shunt > 0) or branch.real <= 0:
+        raise ValueError("filter admittance is not that of R and C1 with C2 in shunt")
+    start = np.log([(1 / branch).real, total - shunt, shunt])
+
+    def residual(values):
+        resistance, series, parallel = np.exp(values)
+        model = 1j * omega * parallel + 1 / (resistance + 1 / (1j * omega * series))
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, start, xtol=1e-14, ftol=1e-14)
+    if not result.success or np.max(np.abs(result.fun)) > 0.02:
+        raise ValueError(f"filter fit misses by {100 * np.max(np.abs(result.fun)):.1f} %")
+    resistance, series, parallel = (float(value) for value in np.exp(result.x))
+    return resistance, series, parallel
+
+
+def pulses(t, v, level):
+    """High pulses of v as (rises, falls): each rising crossing with the next falling one."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    index = np.searchsorted(falls, rises, side="right")
+    whole = index < falls.size
+    if not np.any(whole):
+        raise ValueError("no whole pulse in the record")
+    return rises[whole], falls[index[whole]]
+
+
+def edge_delays(t, cause, effect, level, cause_edges=("rise",), effect_edge="rise"):
+    """Delay from each effect edge back to the latest cause edge before it, as a mean and a spread.
+
+    cause_edges names the cause crossings that count (one or both directions).
+    """
+    time, (source, target) = measure._waveforms(t, cause=cause, effect=effect)
+    starts = np.sort(np.concatenate([measure.crossings(time, source, level, edge) for edge in cause_edges]))
+    ends = measure.crossings(time, target, level, effect_edge)
+    if starts.size == 0 or ends.size == 0:
+        raise ValueError("no cause or effect edge")
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise ValueError("no effect edge after the first cause edge")
+    index = np.searchsorted(starts, ends, side="right") - 1
+    delays = ends - starts[index]
+    return float(np.mean(delays)), float(np.ptp(delays))
+
+
+def fit_trim(codes, errors):
+    """Phase per code step and the error at code 0, from a straight line through the code sweep."""
+    code = measure._vector("codes", codes)
+    error = measure._vector("errors", errors)
+    if code.size != error.size:
+        raise ValueError("codes and errors differ in length")
+    if np.unique(code).size < 2:
+        raise ValueError("the trim fit needs two codes")
+    slope, intercept = np.polyfit(code, error, 1)
+    if slope == 0:
+        raise ValueError("the corrector code does not move the spacing")
+    return float(slope), float(intercept)
+
+
+# deck pieces
+
+def control(name, level, vdd):
+    return f"v{name} {name}_drive vss {vdd if level else 0}\nr{name} {name}_drive {name} 1k"
+
+
+def header(env, title, levels=(), cells=False):
+    lines = [f"model fits: {title}", spicerun.includes(env, levels)]
+    if cells:
+        lines.append(f".include {STANDARD_CELLS}")
+    lines.append(".options method=trap")
+    return "\n".join(lines)
+
+
+def supplies(env):
+    return f"vsupply vdd vss {env['vdd']}\nvground vss 0 0"
+
+
+def references(env, preset=False):
+    vdd = env["vdd"]
+    return "\n".join(["xbias vdd vss nbias pbias ibias_cp ibias_div bias",
+                      "xvref vdd vss vctrl preset presetb vpre vlo vhi vvar2 vvar1 vvar0 vref",
+                      control("preset", preset, vdd), control("presetb", not preset, vdd)])
+
+
+def band_controls(band, vdd):
+    return "\n".join(control(f"band{bit}", band >> bit & 1, vdd) for bit in range(5))
+
+
+# oscillator frequency against band, vctrl and temperature
+
+def oscillator_deck(env, points, title):
+    """points: (band, vctrl, temp) in run order; the tank is loaded by the coil and the div2 cell."""
+    vdd = env["vdd"]
+    lines = [header(env, title), supplies(env), references(env),
+             "xpump_bias ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2",
+             "vcontrol vctrl vss 0.9",
+             band_controls(points[0][0], vdd),
+             "xvco vdd vss lp ln vctrl band4 band3 band2 band1 band0 vvar2 vvar1 vvar0 nbias vco",
+             "xdivider vdd vss lp ln ip in qp qn ibias_div div2",
+             "cip ip vss 20f", "cin in vss 20f", "cqp qp vss 20f", "cqn qn vss 20f",
+             COIL,
+             "ikick vss lp pulse(0 8m 10p 10p 10p 100p)",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, (band, vctrl, temp) in enumerate(points):
+        lines.append(f"option temp={temp:g}")
+        lines += [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5)]
+        lines += [f"alter vcontrol dc={vctrl:.5f}", f"tran {VCO_STEP} {VCO_STOP} {VCO_SETTLE} {VCO_STEP}",
+                  f"wrdata {title}_{index}.txt v(lp) v(ln)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_points(env, points, title):
+    spicerun.run(oscillator_deck(env, points, title), title, env["dir"])
+    frequencies = []
+    for index, (band, vctrl, temp) in enumerate(points):
+        table = measure.load_table(env["dir"] / f"{title}_{index}.txt")
+        try:
+            frequencies.append(measure.frequency(table["time"], table["v(lp)"] - table["v(ln)"], 0.0))
+        except ValueError as error:
+            raise ValueError(f"band {band} at {vctrl:.3f} V and {temp:g} C does not oscillate: {error}") from error
+    return np.array(frequencies)
+
+
+def measure_oscillator(env, vmid):
+    corner = env["temp"]
+    points = [(band, vctrl, corner) for band in VCO_BANDS for vctrl in VCO_VOLTS]
+    others = [temp for temp in TEMPERATURES if temp != corner]
+    points += [(VCO_TEMPERATURE_BAND, vmid, temp) for temp in others]
+    frequencies = oscillator_points(env, points, "oscillator")
+
+    main = len(VCO_BANDS) * len(VCO_VOLTS)
+    bands = [band for band, _, _ in points[:main]]
+    volts = [vctrl for _, vctrl, _ in points[:main]]
+    result = fit_oscillator(bands, volts, frequencies[:main], vmid)
+
+    # temperature coefficient from one band at vmid; the corner's own point comes from the fit
+    at_corner = float(oscillator_model({**result, "vco_tc": 0.0}, VCO_TEMPERATURE_BAND, vmid))
+    temps = [corner] + others
+    values = [at_corner] + list(frequencies[main:])
+    _, tc = fit_temperature(temps, values, corner)
+    result["vco_tc"] = tc
+    result["vco_ftop_hz"] /= 1 + tc * (corner - NOMINAL_TEMP)
+    for temp, value in zip(temps, values):
+        print(f"info: band {VCO_TEMPERATURE_BAND} at {vmid:g} V: {value / 1e9:.4f} GHz at {temp:g} C")
+    print(f"info: oscillator fit over bands {' '.join(map(str, VCO_BANDS))} at "
+          f"{' '.join(f'{v:g}' for v in VCO_VOLTS)} V: worst error {100 * result.pop('worst_error'):.3f} %")
+    return result
+
+
+# loop filter and the vctrl node
+
+def filter_deck(env, band, vmid):
+    vdd = env["vdd"]
+    return f"""{header(env, 'filter and vctrl node')}
+{supplies(env)}
+{references(env)}
+{band_controls(band, vdd)}
+xvco vdd vss lp ln vctrl band4 band3 band2 band1 band0 vvar2 vvar1 vvar0 nbias vco
+vtank lp ln 0
+{control('rst', 1, vdd)}
+vref_idle ref vss 0
+vfb_idle fb vss 0
+xpfd vdd vss ref fb rst up upb dn dnb pfd
+xcp vdd vss up upb dn dnb vctrl ibias_cp cp
+vclock clk62 vss 0
+xwindowhigh vdd vss vctrl vhi clk62 vhi_flag comp
+xwindowlow vdd vss vlo vctrl clk62 vlo_flag comp
+vnode vctrl vss dc {vmid:.5f} ac 1
+vfilter filter vss dc {vmid:.5f} ac 1
+xfilter filter vss lf
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let tap = v(vpre)
+let low = v(vlo)
+let high = v(vhi)
+echo "taps = $&tap $&low $&high"
+ac dec 4 {FILTER_FREQUENCIES[0]:g} {FILTER_FREQUENCIES[1]:g}
+let filter_real = -real(i(vfilter))
+let filter_imag = -imag(i(vfilter))
+let node_real = -real(i(vnode))
+let node_imag = -imag(i(vnode))
+wrdata filter.txt filter_real filter_imag node_real node_imag
+.endc
+.end
+"""
+
+
+def parse(text, name, count):
+    for line in text.splitlines():
+        if line.startswith(name + " ="):
+            values = [float(value) for value in line.split("=", 1)[1].split()]
+            if len(values) == count and all(math.isfinite(value) for value in values):
+                return values
+    raise ValueError(f"no {name} in the log")
+
+
+def measure_filter(env, band, vmid):
+    text = spicerun.run(filter_deck(env, band, vmid), "filter", env["dir"])
+    tap, low, high = parse(text, "taps", 3)
+    table = measure.load_table(env["dir"] / "filter.txt")
+    frequency = table["frequency"]
+    resistance, series, shunt = fit_filter(frequency, table["filter_real"] + 1j * table["filter_imag"])
+    index = int(np.argmin(np.abs(frequency - NODE_FREQUENCY)))
+    node = table["node_imag"][index] / (2 * np.pi * frequency[index])
+    if node <= 0:
+        raise ValueError(f"vctrl node capacitance is not positive: {node}")
+    print(f"info: filter R {resistance / 1e3:.3f} kOhm, C1 {series * 1e12:.3f} pF, C2 {shunt * 1e12:.3f} pF drawn, "
+          f"vctrl node {node * 1e12:.3f} pF at {frequency[index] / 1e6:.0f} MHz (band {band}, {vmid:g} V)")
+    return {"r_ohm": resistance, "c1_f": series, "c2_f": shunt + node,
+            "preset_v": tap, "window_low_v": low, "window_high_v": high}
+
+
+# pump current, from its static up and down states
+
+PUMP_STATES = {"up": (1, 0), "down": (0, 1)}
+
+
+def pump_deck(env, vmid):
+    vdd = env["vdd"]
+    lines = [header(env, "pump current"), supplies(env), references(env),
+             "xdivider_bias ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2",
+             control("up", 0, vdd), control("upb", 1, vdd), control("dn", 0, vdd), control("dnb", 1, vdd),
+             "xcp vdd vss up upb dn dnb vctrl ibias_cp cp",
+             f"vhold vctrl vss {vmid:.5f}",
+             ".control", "set num_threads=1"]
+    for temp in TEMPERATURES:
+        lines.append(f"option temp={temp:g}")
+        for state, (up, down) in PUMP_STATES.items():
+            lines += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",
+                      f"alter vdn dc={vdd * down}", f"alter vdnb dc={vdd * (1 - down)}", "op",
+                      "let current = i(vhold)", f"echo \"pump_{state}_{int(temp + 100)} = $&current\"", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_pump(env, vmid):
+    text = spicerun.run(pump_deck(env, vmid), "pump", env["dir"])
+    up, down = {}, {}
+    for temp in TEMPERATURES:
+        # the hold source takes the pumped current: up shows as positive, down as negative
+        (up[temp],) = parse(text, f"pump_up_{int(temp + 100)}", 1)
+        (down[temp],) = parse(text, f"pump_down_{int(temp + 100)}", 1)
+        down[temp] = -down[temp]
+        if up[temp] <= 0 or down[temp] <= 0:
+            raise ValueError(f"pump current has the wrong sign at {temp:g} C: up {up[temp]:.3g}, down {down[temp]:.3g} A")
+        print(f"info: pump at {vmid:g} V, {temp:g} C: up {up[temp] * 1e6:.1f} uA, down {down[temp] * 1e6:.1f} uA")
+    means = [(up[temp] + down[temp]) / 2 for temp in TEMPERATURES]
+    corner = env["temp"]
+    if corner not in TEMPERATURES:
+        raise ValueError(f"corner temperature {corner:g} C is not one of the pump runs")
+    base, tc = fit_temperature(TEMPERATURES, means, corner)
+    return {"icp_a": base, "icp_tc": tc, "icp_mismatch_a": up[corner] - down[corner]}
+
+
+# detector reset pulse
+
+def clock(name, node, delay, vdd):
+    # a sine squared by four kit inverters gives real edges with no breakpoints
+    phase = -90 - 360 * REFERENCE * delay
+    return f"""v{name} {name}_sine vss sin({vdd / 2} {vdd / 2} {REFERENCE} 0 0 {phase})
+r{name} {name}_sine {name}_in 100
+x{name}1 {name}_in vss vss vdd vdd {name}_1 sky130_fd_sc_hd__inv_1
+x{name}2 {name}_1 vss vss vdd vdd {name}_2 sky130_fd_sc_hd__inv_1
+x{name}3 {name}_2 vss vss vdd vdd {name}_3 sky130_fd_sc_hd__inv_2
+x{name}4 {name}_3 vss vss vdd vdd {node} sky130_fd_sc_hd__inv_2"""
+
+
+def pfd_deck(env, vmid):
+    vdd = env["vdd"]
+    stop = PFD_CYCLES / REFERENCE
+    return f"""{header(env, 'detector reset', cells=True)}
+{supplies(env)}
+{references(env)}
+xdivider_bias ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2
+{clock('ref', 'ref', 0, vdd)}
+{clock('fb', 'fb', 0, vdd)}
+{control('rst', 0, vdd)}
+xpfd vdd vss ref fb rst up upb dn dnb pfd
+xcp vdd vss up upb dn dnb vctrl ibias_cp cp
+vhold vctrl vss {vmid:.5f}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {PFD_STEP} {stop:.4e} 0 {PFD_STEP}
+wrdata pfd.txt v(up) v(dn) v(ref)
+.endc
+.end
+"""
+
+
+def measure_pfd(env, vmid):
+    spicerun.run(pfd_deck(env, vmid), "pfd", env["dir"])
+    table = measure.load_table(env["dir"] / "pfd.txt")
+    level = env["vdd"] / 2
+    late = table["time"] > 1 / REFERENCE
+    time = table["time"][late]
+    up_rise, up_fall = pulses(time, table["v(up)"][late], level)
+    down_rise, down_fall = pulses(time, table["v(dn)"][late], level)
+    if up_rise.size != down_rise.size or up_rise.size < 2:
+        raise ValueError(f"detector gave {up_rise.size} up and {down_rise.size} down pulses")
+    rises = np.maximum(up_rise, down_rise)
+    falls = np.minimum(up_fall, down_fall)
+    if np.any(falls <= rises):
+        raise ValueError("up and down pulses do not overlap with ref and fb together")
+
+    # the model's reset is the time both pump branches conduct; the skew between them is printed
+    overlap = float(np.mean(falls - rises))
+    print(f"info: detector with ref and fb together: up {np.mean(up_fall - up_rise) * 1e12:.1f} ps, "
+          f"down {np.mean(down_fall - down_rise) * 1e12:.1f} ps, both on {overlap * 1e12:.1f} ps, "
+          f"down rises {np.mean(up_rise - down_rise) * 1e12:+.1f} ps before up")
+    return {"pfd_reset_s": overlap}
+
+
+# the whole set at one corner
+
+UNFITTED = ("feedback_delay_s", "trim_deg_per_code", "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg")
+
+
+def fit(env, loop_only=False):
+    params = dict(START)
+    params.update({"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"]})
+    vmid = params["vco_vmid"]
+
+    params.update(measure_oscillator(env, vmid))
+    band = int(np.argmin([abs(oscillator_model(params, b, vmid, env["temp"]) - TARGET) for b in range(32)]))
+    params.update(measure_filter(env, band, vmid))
+    params.update(measure_pump(env, vmid))
+    params.update(measure_pfd(env, vmid))
+
+    for key in UNFITTED:
+        print(f"info: {key} not fitted, start value {params[key]:g}")
+    for key, value in params.items():
+        if isinstance(value, str):
+            print(f"info: fit {key} = {value}")
+        else:
+            print(f"info: fit {key} = {value:.6g}")
+    return params
+
+
+# quadrature chain: feedback delay and the corrector's phase per code
+
+QGEN_CLOCK = 4.0e9
+QGEN_SWING = 0.6
+QGEN_STEP = 2.5e-12
+QGEN_FIRST = 12e-9
+QGEN_SEGMENT = 10e-9
+QGEN_CYCLES = 16
+TRIM_CODES = (0, 8, -8)
+QGEN_NETS = {"vdd", "vss", "ckp", "ckn", "i", "ib", "q", "qb", "fbck", "nbias", "pbias", "ibias_div", "ibias_cp",
+             "clk62", "clk"} | {f"{side}{bit}" for side in ("cp", "cn") for bit in range(4)}
+
+
+def subcircuit(path, name):
+    """Ports and instances (name, nodes, cell) of one subcircuit in a SPICE file."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+    ports, instances, inside = None, [], False
+    for line in lines:
+        tokens = [token for token in line.split() if "=" not in token]
+        if tokens[0].lower() == ".subckt" and tokens[1] == name:
+            ports, inside = tokens[2:], True
+        elif tokens[0].lower() == ".ends":
+            inside = False
+        elif inside and tokens[0].lower().startswith("x"):
+            instances.append((tokens[0], tokens[1:-1], tokens[-1]))
+    if ports is None:
+        raise ValueError(f"no subcircuit {name} in {path}")
+    return ports, instances
+
+
+def code_bits(code):
+    positive, negative = max(code, 0), max(-code, 0)
+    if max(positive, negative) > 15:
+        raise ValueError(f"code {code} is outside -15 to 15")
+    return {**{f"cp{bit}": positive >> bit & 1 for bit in range(4)}, **{f"cn{bit}": negative >> bit & 1 for bit in range(4)}}
+
+
+def code_drives(schedule, vdd):
+    lines = []
+    for net in [f"{side}{bit}" for side in ("cp", "cn") for bit in range(4)]:
+        points = []
+        for index, (start, code) in enumerate(schedule):
+            level = vdd * code_bits(code)[net]
+            if index:
+                points += [f"{start:.4e} {points[-1].split()[1]}", f"{start + 100e-12:.4e} {level:g}"]
+            else:
+                points.append(f"0 {level:g}")
+        lines += [f"v{net} {net}_drive vss pwl({' '.join(points)})", f"r{net} {net}_drive {net} 1k"]
+    return "\n".join(lines)
+
+
+def qgen_chain():
+    """Probe nodes along the fb path: the div2 output pair and the inputs of the stage that drives fbck."""
+    ports, instances = subcircuit(ROOT / "spice" / "qgen.spice", "qgen")
+    divider = [nodes for _, nodes, cell in instances if cell == "div2"]
+    feed = [nodes for _, nodes, cell in instances if "fbck" in nodes]
+    if len(divider) != 1 or len(feed) != 1:
+        raise ValueError("spice/qgen.spice has no single div2 and fbck driver to probe")
+    divided = divider[0][4:6]
+    inputs = [node for node in feed[0][:feed[0].index("fbck")] if node not in ("vdd", "vss")][:2]
+    if len(inputs) != 2:
+        raise ValueError("the fbck driver in spice/qgen.spice has no differential input")
+    _, stages = subcircuit(ROOT / "spice" / "div16.spice", "div16")
+    return ports, divided, inputs, stages
+
+
+def qgen_deck(env, schedule, stop, title, temp=None):
+    vdd = env["vdd"]
+    ports, divided, inputs, stages = qgen_chain()
+    unknown = [port for port in ports if port not in QGEN_NETS]
+    if unknown:
+        raise ValueError(f"qgen has ports the model bench does not drive: {' '.join(unknown)}")
+    probes = [f"v(xqgen.{node})" for node in divided + inputs]
+    probes += [f"v(xdivider.{nodes[4]})" for _, nodes, _ in stages[:-1]]
+    lines = [header(env, title, ("qgen", "div16", "sensor"), cells=True), supplies(env),
+             "xbias vdd vss nbias pbias ibias_cp ibias_div bias",
+             "xpump_bias ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2",
+             "* tank-like differential clock through 100 ohm",
+             f"vckp ckp_source vss sin({vdd / 2} {QGEN_SWING} {QGEN_CLOCK} 0 0 0)",
+             f"vckn ckn_source vss sin({vdd / 2} {QGEN_SWING} {QGEN_CLOCK} 0 0 180)",
+             "rckp ckp_source ckp 100", "rckn ckn_source ckn 100",
+             code_drives(schedule, vdd),
+             f"vclock clock_source vss pulse(0 {vdd} 4n 30p 30p {0.5 / 62.5e6 - 30e-12:.4e} {1 / 62.5e6:.4e})",
+             "rclock clock_source clk62 100", "vclk clk clk62 0",
+             f"xqgen {' '.join(ports)} qgen",
+             "* serializer load, sensor taps and the detector on fb"]
+    for net in ("i", "ib", "q", "qb"):
+        lines += [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__clkinv_8", f"cwire_{net} {net} vss 30f"]
+    lines += ["xsensor vdd vss i ib q qb clk62 sense sensor", "csense sense vss 5f",
+              "xdivider vdd vss fbck vdd fb div16",
+              control("rst", 1, vdd), "vref_idle ref vss 0",
+              "xpfd vdd vss ref fb rst up upb dn dnb pfd",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if temp is not None:
+        lines.append(f"option temp={temp:g}")
+    lines += [f"tran {QGEN_STEP} {stop:.4e} 0 {QGEN_STEP}",
+              f"wrdata {title}.txt v(ckp) v(ckn) v(i) v(ib) v(q) v(qb) v(fbck) v(fb) {' '.join(probes)}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", divided, inputs, stages
+
+
+def feedback_delay(table, divided, inputs, stages, level):
+    """Oscillator edge to fb edge: div2, the fbck driver and each flop of the divide-by-16 in turn.
+
+    Each stage is timed from the latest input crossing before its output edge, which is exact while
+    every stage is faster than half its input period; a stage at or beyond that bound fails.
+    """
+    time = table["time"]
+    tank = table["v(ckp)"] - table["v(ckn)"]
+    pair = table[f"v(xqgen.{divided[0]})"] - table[f"v(xqgen.{divided[1]})"]
+    feed = table[f"v(xqgen.{inputs[0]})"] - table[f"v(xqgen.{inputs[1]})"]
+    both = ("rise", "fall")
+    delays = [("div2", *edge_delays(time, tank, pair, 0.0, both, "rise"), 0.5 / QGEN_CLOCK),
+              ("fbck driver input", *edge_delays(time, pair, feed, 0.0, both, "rise"), 0.5 / QGEN_CLOCK),
+              ("fbck driver", *edge_delays(time, feed, table["v(fbck)"], 0.0, both, "rise"), 0.5 / QGEN_CLOCK)]
+    clock, period = table["v(fbck)"], 2 / QGEN_CLOCK
+    nodes = [f"v(xdivider.{nodes[4]})" for _, nodes, _ in stages[:-1]] + ["v(fb)"]
+    for index, node in enumerate(nodes):
+        delays.append((f"divide-by-16 flop {index + 1}", *edge_delays(time, clock, table[node], level, ("rise",), "rise"),
+                       period / 2))
+        clock, period = table[node], 2 * period
+    for name, delay, spread, bound in delays:
+        if not 0 < delay < 0.8 * bound or spread > 0.2 * bound:
+            raise ValueError(f"{name} delay {delay * 1e12:.1f} ps (spread {spread * 1e12:.1f} ps) is not below "
+                             f"0.8 of half its input period, so its edge can't be matched")
+    print("info: feedback path delays: " + ", ".join(f"{name} {delay * 1e12:.1f} ps" for name, delay, _, _ in delays))
+    return float(sum(delay for _, delay, _, _ in delays))
+
+
+def measure_quadrature(env):
+    schedule, ends = [], []
+    start = 0.0
+    for index, code in enumerate(TRIM_CODES):
+        schedule.append((start, code))
+        start = QGEN_FIRST + index * QGEN_SEGMENT
+        ends.append(start)
+    stop = ends[-1]
+    text, divided, inputs, stages = qgen_deck(env, schedule, stop, "quadrature")
+    spicerun.run(text, "quadrature", env["dir"])
+    table = measure.load_table(env["dir"] / "quadrature.txt")
+    level = env["vdd"] / 2
+    time = table["time"]
+
+    errors = []
+    for code, end in zip(TRIM_CODES, ends):
+        inside = (time >= end - (QGEN_CYCLES + 2) / (QGEN_CLOCK / 2)) & (time <= end)
+        worst, intervals = measure.spacing_error_deg(time[inside], table["v(i)"][inside], table["v(q)"][inside],
+                                                     table["v(ib)"][inside], table["v(qb)"][inside], level, QGEN_CYCLES)
+        # the corrector moves i->q and ib->qb together, so their mean is the trimmable error
+        errors.append((intervals[0] + intervals[2]) / 2 - 90)
+        print(f"info: code {code:+d}: intervals " + " ".join(f"{value:.3f}" for value in intervals)
+              + f" deg, trimmable error {errors[-1]:+.3f} deg")
+    slope, intercept = fit_trim(TRIM_CODES, errors)
+    print(f"info: corrector {slope:+.4f} deg per code, {intercept:+.3f} deg at code 0")
+
+    first = time <= ends[0]
+    delay = feedback_delay({name: values[first] for name, values in table.items()}, divided, inputs, stages, level)
+    return {"trim_deg_per_code": slope, "trim_error_code0_deg": intercept, "feedback_delay_s": delay}
