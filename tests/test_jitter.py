@@ -1,0 +1,179 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import jitter
+
+START = {
+    "corner": "tt", "vdd": 1.8, "temp": 27, "vco_ftop_hz": 4.5e9, "vco_kband": 0.0172, "vco_kv1": 0.09,
+    "vco_kv2": 0.0, "vco_vmid": 0.9, "vco_tc": -1.1e-4, "icp_a": 200e-6, "icp_mismatch_a": 0.0, "icp_tc": 0.0,
+    "r_ohm": 9.2e3, "c1_f": 28.8e-12, "c2_f": 1.2e-12, "pfd_reset_s": 150e-12, "feedback_delay_s": 600e-12,
+}
+
+GRID = np.logspace(3, 8, 501)
+
+
+# integration
+
+def test_flat_floor_on_the_4ghz_carrier():
+    # -100 dBc/Hz from 10 kHz to 62.5 MHz: sqrt(2 * 1e-10 * 62.49e6) rad over 2 pi 4 GHz
+    expected = math.sqrt(2 * 1e-10 * (62.5e6 - 10e3)) / (2 * math.pi * 4e9)
+    result = jitter.integrate_jitter(GRID, np.full_like(GRID, -100.0), 4e9)
+    assert result == pytest.approx(expected, rel=1e-3)
+    assert result == pytest.approx(4.448e-12, rel=2e-3)
+
+
+def test_divided_carrier_gives_the_same_time_jitter():
+    at_vco = jitter.integrate_jitter(GRID, np.full_like(GRID, -100.0), 4e9)
+    at_output = jitter.integrate_jitter(GRID, np.full_like(GRID, -100.0 - 20 * math.log10(2)), 2e9)
+    assert at_output == pytest.approx(at_vco, rel=1e-3)
+    assert jitter.integrate_jitter(GRID, np.full_like(GRID, -100.0), 2e9) == pytest.approx(2 * at_vco, rel=1e-3)
+
+
+def test_slope_of_20_db_a_decade_integrates_exactly():
+    ssb = -90 - 20 * np.log10(GRID / 1e6)
+    power = 2 * 1e-9 * 1e12 * (1 / 10e3 - 1 / 62.5e6)
+    expected = math.sqrt(power) / (2 * math.pi * 4e9)
+    assert jitter.integrate_jitter(GRID, ssb, 4e9) == pytest.approx(expected, rel=2e-3)
+
+
+def test_integration_refuses_bad_input():
+    with pytest.raises(jitter.NoiseError):
+        jitter.integrate_jitter(GRID, np.where(GRID > 1e6, np.nan, -100.0), 4e9)
+    with pytest.raises(jitter.NoiseError):
+        jitter.integrate_jitter(GRID[GRID > 1e5], np.full(np.sum(GRID > 1e5), -100.0), 4e9)
+    with pytest.raises(jitter.NoiseError):
+        jitter.integrate_jitter(GRID[::-1], np.full_like(GRID, -100.0), 4e9)
+    with pytest.raises(jitter.NoiseError):
+        jitter.integrate_jitter(GRID, np.full(10, -100.0), 4e9)
+
+
+# loop and lock point
+
+def test_lock_point_of_the_start_values():
+    values = jitter.check_params(START)
+    band, vctrl, kvco = jitter.lock_point(values)
+    assert band == 16
+    assert jitter.oscillator_frequency(values, band, vctrl) == pytest.approx(4e9, rel=1e-4)
+    # f kv1 / 2x at x = (4.5 / 4)^2
+    assert kvco == pytest.approx(4e9 * 0.09 / (2 * 1.125 ** 2), rel=0.01)
+
+
+def test_loop_shaping_ends():
+    values = jitter.check_params(START)
+    shaping = jitter.transfers(values, 180e6, np.array([1e3, 100e6]))
+    assert shaping["feedback"][0] == pytest.approx(1, rel=1e-3)
+    assert shaping["tank"][0] < 1e-4
+    assert shaping["tank"][1] == pytest.approx(1, rel=0.05)
+    assert shaping["feedback"][1] < 0.01
+    # in band a pump current shows as N / Icp in oscillator phase, 2 pi 32 / 200 uA
+    assert math.sqrt(shaping["control"][0]) == pytest.approx(2 * math.pi * 32 / 200e-6, rel=0.01)
+
+
+def test_parameters_missing_or_garbled():
+    missing = {key: value for key, value in START.items() if key != "icp_a"}
+    with pytest.raises(jitter.NoiseError, match="icp_a"):
+        jitter.check_params(missing)
+    with pytest.raises(jitter.NoiseError, match="r_ohm"):
+        jitter.check_params(dict(START, r_ohm="9k2"))
+    with pytest.raises(jitter.NoiseError, match="c1_f"):
+        jitter.check_params(dict(START, c1_f=float("nan")))
+
+
+def test_estimate_fails_before_any_run(tmp_path):
+    env = {"corner": "tt", "vdd": 1.8, "temp": 27.0}
+    with pytest.raises(jitter.NoiseError):
+        jitter.jitter_estimate(env, {key: value for key, value in START.items() if key != "vco_kv1"}, tmp_path)
+    with pytest.raises(jitter.NoiseError):
+        jitter.jitter_estimate(env, START, tmp_path / "absent")
+
+
+# impulse sensitivity
+
+def synthetic_kicks(sensitivity, drift=0.0):
+    frequency = 4e9
+    kicks = jitter.kick_times(frequency, kicks=24)
+    time = np.arange(0, kicks[-1] + 3e-9, 0.5e-12)
+    theta = 2 * np.pi * frequency * time + np.pi * drift * (time / 50e-9) ** 2
+    phases, steps = [], []
+    for kick in kicks:
+        phase = float(np.interp(kick, time, theta)) % (2 * np.pi)
+        step = sensitivity(phase) * jitter.KICK_CHARGE
+        theta = theta + step * (time >= kick)
+        phases.append(phase)
+        steps.append(step)
+    return time, np.sin(theta), kicks, np.array(phases)
+
+
+def known(phase):
+    return 1.1e12 * np.cos(phase) + 2e11 * np.sin(2 * phase) + 5e10
+
+
+def test_isf_of_a_known_kick_response():
+    time, signal, kicks, phases = synthetic_kicks(known, drift=0.02)
+    result = jitter.impulse_sensitivity(time, signal, kicks, jitter.KICK_CHARGE)
+    assert result["period"] == pytest.approx(250e-12, rel=1e-3)
+    assert np.allclose(result["phase"], phases, atol=0.01)
+    assert np.allclose(result["sensitivity"], known(phases), atol=0.01 * 1.1e12)
+    fit = jitter.fourier_fit(result["phase"], result["sensitivity"])
+    assert fit["dc"] == pytest.approx(5e10, abs=1e10)
+    assert fit["rms"] == pytest.approx(math.sqrt(5e10 ** 2 + (1.1e12 ** 2 + 2e11 ** 2) / 2), rel=0.01)
+
+
+def test_isf_sign_follows_the_kick():
+    time, signal, kicks, phases = synthetic_kicks(lambda phase: -known(phase))
+    result = jitter.impulse_sensitivity(time, signal, kicks, jitter.KICK_CHARGE)
+    assert np.allclose(result["sensitivity"], -known(phases), atol=0.01 * 1.1e12)
+
+
+def test_isf_refuses_bad_input():
+    time, signal, kicks, _ = synthetic_kicks(known)
+    with pytest.raises(ValueError):
+        jitter.impulse_sensitivity(time, signal, None, jitter.KICK_CHARGE)
+    with pytest.raises(ValueError):
+        jitter.impulse_sensitivity(time, np.where(time > 5e-9, np.nan, signal), kicks, jitter.KICK_CHARGE)
+    with pytest.raises(ValueError):
+        jitter.impulse_sensitivity(time, signal[:-5], kicks, jitter.KICK_CHARGE)
+    with pytest.raises(ValueError):
+        jitter.impulse_sensitivity(time, signal, kicks[::-1], jitter.KICK_CHARGE)
+    with pytest.raises(jitter.NoiseError):
+        jitter.impulse_sensitivity(time, np.full_like(signal, 0.3), kicks, jitter.KICK_CHARGE)
+    with pytest.raises(jitter.NoiseError):
+        jitter.fourier_fit(np.arange(5.0), np.ones(5))
+
+
+# noise runs
+
+def test_pulsed_pump_noise():
+    grid = np.logspace(3, 10.3, 74)
+    white = np.full_like(grid, 1e-22)
+    duty = 150e-12 * 125e6
+    folded = jitter.pulsed_density(np.array([1e4, 1e6]), grid, white, duty, 125e6)
+    assert folded == pytest.approx(duty * 1e-22, rel=0.01)
+
+    # slow noise passes as duty squared
+    slow = 1e-22 * (1 + 1e6 / grid)
+    folded = jitter.pulsed_density(np.array([1e4]), grid, slow, duty, 125e6)
+    assert folded[0] == pytest.approx(duty * 1e-22 + duty ** 2 * 1e-22 * 100, rel=0.02)
+
+
+def test_spectrum_missing_garbled_or_negative(tmp_path):
+    with pytest.raises(jitter.NoiseError):
+        jitter.read_spectrum(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" frequency onoise_spectrum\n 1e3 2e-12\n 1e4 abc\n")
+    with pytest.raises(jitter.NoiseError):
+        jitter.read_spectrum(garbled)
+    wrong = tmp_path / "wrong.txt"
+    wrong.write_text(" frequency v(out)\n 1e3 2e-12\n 1e4 2e-12\n")
+    with pytest.raises(jitter.NoiseError):
+        jitter.read_spectrum(wrong)
+    negative = tmp_path / "negative.txt"
+    negative.write_text(" frequency onoise_spectrum\n 1e3 2e-12\n 1e4 nan\n")
+    with pytest.raises(jitter.NoiseError):
+        jitter.read_spectrum(negative)
+    good = tmp_path / "good.txt"
+    good.write_text(" frequency onoise_spectrum\n 1e3 2e-12\n 1e4 1e-12\n")
+    grid, density = jitter.read_spectrum(good)
+    assert density == pytest.approx([4e-24, 1e-24])
