@@ -395,14 +395,14 @@ module twiq_ctrl_bench;
         check("loss_small_jump", locked === 1'b1 && lock_drops == 0,
               $sformatf("0.2 %% jump with the loop open, %0d lock drops", lock_drops));
 
-        // frequency jump that the loop does not follow
-        frequency_jump = 1.012;
+        // frequency jump that the loop does not follow, 2 counts a window
+        frequency_jump = 1.008;
         wait_unlock(3 * WINDOW_US, delay);
         loop_open = 1'b0;
         frequency_jump = 1.0;
         read_register(4'h1, status);
         check("loss_count", delay > 0.0 && delay < 2.2 * WINDOW_US && status[1] && !status[6] && status[7],
-              $sformatf("1.2 %% jump, unlocked after %.2f us, STATUS %02h", delay, status));
+              $sformatf("0.8 %% jump, unlocked after %.2f us, STATUS %02h", delay, status));
         wait_lock(45.0, elapsed);
         read_register(4'h1, status);
         check("relock_count", elapsed > 0.0 && status == 8'h23,
