@@ -271,6 +271,7 @@ module twiq_ctrl (
                 preset <= 1'b1;
                 locked <= 1'b0;
                 good_windows <= '0;
+                restart_trim <= 1'b1;
             end else if (restart_request) begin
                 state <= S_PRESET;
                 preset <= 1'b1;

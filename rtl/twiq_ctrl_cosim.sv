@@ -13,7 +13,6 @@ module twiq_ctrl_cosim (
     logic preset, locked, cal_fail;
     logic [4:0] band;
     logic [3:0] cp, cn;
-    logic [7:0] reg_rdata;
 
     // forced band: BAND on the fourth cycle after reset, then CTRL with the override bit
     logic [2:0] step;
@@ -56,7 +55,7 @@ module twiq_ctrl_cosim (
         .cn(cn),
         .locked(locked),
         .cal_fail(cal_fail),
-        .reg_rdata(reg_rdata)
+        .reg_rdata()
     );
 
     assign dout = {preset, band, cp, cn, locked, cal_fail};
