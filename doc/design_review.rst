@@ -81,3 +81,81 @@ second reading of the plan added case 10. No limit of the specification was ease
      - Complementary NMOS and PMOS preamp pairs in ``comp``.
      - ``window`` bench: vctrl 20 mV on each side of each threshold at 1.71 and 1.89 V and at -40 and
        125 degrees C, held to no wrong decision by the row ``window_flags``.
+
+Second round
+------------
+
+The first transistor loop was read as a designer reads it (netlists, benches, the lock transient and the pending
+list), which gave cases 11 to 14. The changed plan was then read against the specification by one reviewer who
+had no part in it, which gave cases 15 to 19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Six single-ended CML-to-CMOS converters gave 1.6 to 1.9 degrees rms of I to Ib and Q to Qb skew over 12
+       mismatch seeds. The I/Q code moves both intervals together and can't see it, so two of five tt samples
+       missed the 1.5 degree spacing row.
+     - high
+     - One ``cml2cmos_pair`` for each phase pair, with complementary outputs and a rising-edge skew corrector.
+     - ``quadrature`` bench prints the I/Ib and Q/Qb skew of every sample.
+   * - 12
+     - The transistor loop started where the oscillator was computed to be on frequency, so it never pulled in the
+       residual of the band search (up to half a band step, about 0.07 V).
+     - high
+     - The settling run starts from the vdd/2 tap in the band that the search picks.
+     - ``loop`` bench settling run, figure ``lock_error_ps``.
+   * - 13
+     - The first loop's CI took 77 minutes, and the model, logic, flow and drawn divider would take it past the
+       120 minute limit of a landing, twice that on a 2-core machine.
+     - high
+     - The split loop bench, a shorter quadrature method, and a budget of 200 CPU-minutes for the whole run.
+     - CPU table in the README, summed from the CPU time that each bench prints in the CI log.
+   * - 14
+     - The XOR detector had 226 transistors, drew 2.1 mW against 0.5 mW and made a transient of the whole IP
+       about four times slower.
+     - medium
+     - Fewer and smaller devices, within the offset that case 16 sets.
+     - ``quadrature`` bench prints the sensor's power for every sample.
+   * - 15
+     - A corrector that compares the averages of out and outb sets only the duty cycle. An outb driver 0.6 ps slow
+       leaves both averages at vdd/2 and I to Ib 0.43 degree off.
+     - high
+     - The pair's corrector senses rising edges at the outputs and corrects after the split.
+     - ``quadrature`` bench case with 1 fF more on ib, printing the skew it leaves.
+   * - 16
+     - Unchopped tap inverters moved the sensor null by about 0.5 ps sigma (0.37 degree at tt), and a decision
+       every 16 clk62 cycles always fell in the same chop state.
+     - high
+     - The chop swaps at the sensor's inputs, ahead of the taps. Decisions fall mid-state and alternate between
+       the chop states.
+     - ``quadrature`` bench prints the sensor offset in degrees for every sample at every corner. ``logic``
+       bench sensor offset case.
+   * - 17
+     - Ten transistor cycles started where the fitted oscillator is on frequency carry a 0.1 % fit error as a
+       frequency offset, and end before the response's zero crossing, so a model with half of C1 differs by
+       only 7 %.
+     - high
+     - The transistor run starts where the transistor oscillator is on frequency, and ``step_error_pct`` is the
+       worse of the comparison over the ten transistor cycles and over the whole settling run.
+     - ``loop`` bench figure ``step_error_pct`` (row ``model_agreement``).
+   * - 18
+     - A settling run with behavioural oscillator and dividers gives the corrector, buffers and sensor no
+       2 GHz drive, and driving them for the 0.8 us that the band residual needs costs 33 to 45 CPU-minutes.
+     - medium
+     - The settling run holds the detector, pump, filter, bias, references and window comparators. The
+       corrector, buffers and sensor run in the ten-cycle transistor run.
+     - ``loop`` bench settling deck, which holds no corrector, buffer or sensor.
+   * - 19
+     - The listed CI budgets summed to 202 CPU-minutes, and the quadrature figure of 5 CPU-minutes a run had no
+       change of method behind it.
+     - medium
+     - A budget that adds up to 200, and one quadrature run timed with the new cells before the method was
+       chosen.
+     - The timed quadrature run in the design notes, and the CPU table in the README.
