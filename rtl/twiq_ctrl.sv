@@ -150,7 +150,6 @@ module twiq_ctrl (
     logic [8:0] measure_timer;
     logic ack_seen;
     logic [9:0] count;
-    logic [9:0] last_count;
 
     always_ff @(posedge clk62 or negedge reset_n)
         if (!reset_n) begin
@@ -159,7 +158,6 @@ module twiq_ctrl (
             ack_seen <= 1'b0;
             gate <= 1'b0;
             count <= '0;
-            last_count <= '0;
         end else if (measure_abort) begin
             gate <= 1'b0;
             measure_timer <= '0;
@@ -176,7 +174,6 @@ module twiq_ctrl (
                             measure_state <= M_GATE;
                         end else if (measure_timer == 9'(DRAIN_TIMEOUT)) begin
                             count <= '0;
-                            last_count <= '0;
                             measure_timer <= '0;
                             measure_state <= M_DONE;
                         end else measure_timer <= measure_timer + 9'd1;
@@ -192,7 +189,6 @@ module twiq_ctrl (
                     // a dead fb never acknowledges, so its window reads zero
                     if (!ack_seen || !ack || measure_timer == 9'(DRAIN_TIMEOUT)) begin
                         count <= (ack_seen && !ack) ? fb_count : '0;
-                        last_count <= (ack_seen && !ack) ? fb_count : '0;
                         measure_timer <= '0;
                         measure_state <= M_DONE;
                     end else measure_timer <= measure_timer + 9'd1;
@@ -394,9 +390,9 @@ module twiq_ctrl (
     logic [4:0] limit_steps;
     wire trim_running = ctrl_trim && !preset && !code_forced;
 
-    // The sensor's chop toggles on every falling clk62 edge, so decisions are made 17 and then 15 cycles
-    // apart to fall in alternate chop states; an even spacing would always read the same state and turn
-    // the residual chop ripple into an offset.
+    // decisions are made 17 and then 15 cycles apart, so that they fall in alternate chop states, because the
+    // sensor's chop toggles on every falling clk62 edge. An even spacing would always read the same state and
+    // turn the residual chop ripple into an offset.
     wire decide = trim_phase == 5'd0 || trim_phase == 5'd17;
 
     logic signed [4:0] code_next;
@@ -449,8 +445,8 @@ module twiq_ctrl (
                 ADDR_STATUS: reg_rdata <= {preset, window_fault, search_done, vlo_s, vhi_s, cal_fail, lock_lost, locked};
                 ADDR_BAND: reg_rdata <= {3'b000, band};
                 ADDR_CODE: reg_rdata <= {code_forced, {2{code[4]}}, code};
-                ADDR_COUNT_LOW: reg_rdata <= last_count[7:0];
-                ADDR_COUNT_HIGH: reg_rdata <= {6'b000000, last_count[9:8]};
+                ADDR_COUNT_LOW: reg_rdata <= count[7:0];
+                ADDR_COUNT_HIGH: reg_rdata <= {6'b000000, count[9:8]};
                 default: reg_rdata <= '0;
             endcase
 
