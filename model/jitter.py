@@ -10,12 +10,11 @@ if str(ROOT / "benches") not in sys.path:
 
 import measure
 import spicerun
+from model import equations
 
 BOLTZMANN = 1.380649e-23
-REFERENCE = 125e6
-TARGET = 4.0e9
-DIVIDE = 32
-BANDS = 32
+REFERENCE = equations.REFERENCE
+TARGET = equations.TARGET
 LOW = 10e3
 HIGH = 62.5e6
 
@@ -61,7 +60,7 @@ STAGES = [
 EXCESS_NOISE = 1.0
 
 PARAMETERS = ["vdd", "temp", "vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc", "icp_a",
-              "r_ohm", "c1_f", "c2_f", "pfd_reset_s"]
+              "icp_tc", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "feedback_delay_s"]
 
 
 class NoiseError(ValueError):
@@ -87,62 +86,34 @@ def check_params(params):
     return values
 
 
-# oscillator equation
-
-def oscillator_frequency(values, band, vctrl):
-    offset = vctrl - values["vco_vmid"]
-    x = 1 + values["vco_kband"] * (31 - band) - values["vco_kv1"] * offset + values["vco_kv2"] * offset ** 2
-    if x <= 0:
-        raise NoiseError(f"oscillator equation has no frequency at band {band}, {vctrl} V")
-    return values["vco_ftop_hz"] * (1 + values["vco_tc"] * (values["temp"] - 27)) / math.sqrt(x)
-
-
-def oscillator_gain(values, band, vctrl):
-    offset = vctrl - values["vco_vmid"]
-    x = 1 + values["vco_kband"] * (31 - band) - values["vco_kv1"] * offset + values["vco_kv2"] * offset ** 2
-    slope = -values["vco_kv1"] + 2 * values["vco_kv2"] * offset
-    return -oscillator_frequency(values, band, vctrl) * slope / (2 * x)
-
+# lock point and loop
 
 def lock_point(values):
     """Band whose lock voltage is nearest vco_vmid, that voltage and the gain there."""
+    temp = values["temp"]
     best = None
-    for band in range(BANDS):
-        volts = np.linspace(0.2, values["vdd"] - 0.2, 321)
-        frequencies = np.array([oscillator_frequency(values, band, v) for v in volts])
-        if not (frequencies.min() <= TARGET <= frequencies.max()) or np.any(np.diff(frequencies) <= 0):
-            continue
-        vctrl = float(np.interp(TARGET, frequencies, volts))
-        if best is None or abs(vctrl - values["vco_vmid"]) < abs(best[1] - values["vco_vmid"]):
+    for band in equations.BANDS:
+        vctrl = equations.lock_voltage(values, band, temp)
+        if vctrl is not None and (best is None or abs(vctrl - values["vco_vmid"]) < abs(best[1] - values["vco_vmid"])):
             best = (band, vctrl)
     if best is None:
         raise NoiseError(f"no band reaches {TARGET / 1e9:.2f} GHz in the oscillator equation")
     band, vctrl = best
-    return band, vctrl, oscillator_gain(values, band, vctrl)
-
-
-# loop transfer
-
-def loop_gain(values, kvco, frequency):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    total = values["c1_f"] + values["c2_f"]
-    zero = values["r_ohm"] * values["c1_f"]
-    pole = zero * values["c2_f"] / total
-    impedance = (1 + s * zero) / (s * total * (1 + s * pole))
-    gain = values["icp_a"] * kvco * impedance / (s * DIVIDE) * np.exp(-s / (2 * REFERENCE))
-    return gain, impedance
+    return band, vctrl, equations.oscillator_gain_hz_per_v(values, band, vctrl, temp)
 
 
 def transfers(values, kvco, frequency):
     """Squared magnitudes from each kind of source to the oscillator phase."""
-    gain, impedance = loop_gain(values, kvco, frequency)
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    s = 2j * np.pi * frequency
+    gain = equations.open_loop(frequency, values, kvco, values["temp"])
+    impedance = equations.filter_impedance(s, values["r_ohm"], values["c1_f"], values["c2_f"])
     high_pass = 1 / (1 + gain)
     return {
         "tank": np.abs(high_pass) ** 2,
-        "output": np.ones_like(np.abs(gain)),
+        "output": np.ones_like(frequency),
         "feedback": np.abs(gain * high_pass) ** 2,
-        "control": np.abs(impedance * 2 * np.pi * kvco / s * high_pass) ** 2,
+        "control": np.abs(impedance * equations.oscillator_gain(s, kvco) * high_pass) ** 2,
     }
 
 
@@ -488,6 +459,7 @@ def oscillator_noise(isf, tank_densities, phases, varactor_density, kvco, kelvin
     return tank, varactor
 
 
+KVCO_ENDS = (150e6, 210e6)
 CONTRIBUTORS = ["oscillator", "varactor_bias", "pump", "filter", "divider", "feedback", "buffers"]
 
 
@@ -497,7 +469,7 @@ def loop_jitter(values, kvco, sources, frequency):
     omega_carrier = 2 * math.pi * TARGET
     phase = {
         "oscillator": 2 * sources["oscillator"] * shaping["tank"],
-        "varactor_bias": 2 * sources["varactor_bias"] * shaping["tank"],
+        "varactor_bias": 2 * sources["varactor_bias"] * (kvco / sources["kvco"]) ** 2 * shaping["tank"],
         "pump": sources["pump"] * shaping["control"],
         "filter": sources["filter"] * shaping["control"],
     }
@@ -528,7 +500,7 @@ def jitter_estimate(env, params, folder):
     print(f"info: jitter estimate at band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e6:.0f} MHz/V from the parameters")
 
     # impulse sensitivity from charge kicks
-    kicks = kick_times(oscillator_frequency(values, band, vctrl))
+    kicks = kick_times(equations.oscillator_frequency(values, band, vctrl, values["temp"]))
     _run(isf_deck(env, band, vctrl, kicks), "jitter_kicks", folder, ["kicks.txt"])
     table = measure.load_table(folder / "kicks.txt")
     time, positive, negative = table["time"], table["v(lp)"], table["v(ln)"]
@@ -555,7 +527,7 @@ def jitter_estimate(env, params, folder):
     duty = values["pfd_reset_s"] * REFERENCE
     pump = pulsed_density(frequency, *read_spectrum(folder / "pump_on.txt"), duty, REFERENCE) \
         + (1 - duty) * read_spectrum(folder / "pump_off.txt", frequency)
-    sources = {"oscillator": tank, "varactor_bias": varactor, "pump": pump,
+    sources = {"oscillator": tank, "varactor_bias": varactor, "kvco": kvco, "pump": pump,
                "filter": read_spectrum(folder / "filter.txt", frequency), "stages": stage_jitter(env["temp"])}
 
     noise, jitter = loop_jitter(values, kvco, sources, frequency)
@@ -566,7 +538,14 @@ def jitter_estimate(env, params, folder):
     at_1mhz = float(np.interp(6.0, np.log10(frequency), noise["free_running"]))
     print(f"info: free-running oscillator {at_1mhz:.1f} dBc/Hz at 1 MHz on the 4 GHz carrier (estimate)")
     write_table(folder / "phase_noise.txt", noise, env, band, vctrl, kvco)
-    return {"contributors": contributors, "total_ps": total, "noise": noise,
+
+    # the same sources in a loop at each end of the planned oscillator gain
+    ends = {}
+    for gain in KVCO_ENDS:
+        _, parts = loop_jitter(values, gain, sources, frequency)
+        ends[gain] = {"contributors": {name: value * 1e12 for name, value in parts.items()},
+                      "total_ps": math.sqrt(sum(value ** 2 for value in parts.values())) * 1e12}
+    return {"contributors": contributors, "total_ps": total, "noise": noise, "kvco_ends": ends,
             "lock": {"band": band, "vctrl": vctrl, "kvco_hz_per_v": kvco, "carrier_hz": carrier},
             "sources": sources}
 
@@ -580,9 +559,6 @@ def write_table(path, noise, env, band, vctrl, kvco):
     for index, frequency in enumerate(noise["frequency_hz"]):
         lines.append(" ".join([f"{frequency:.6e}"] + [f"{noise[name][index]:.3f}" for name in names]))
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-KVCO_ENDS = (150e6, 210e6)
 
 
 def main(arguments):
@@ -610,12 +586,9 @@ def main(arguments):
     for name, value in result["contributors"].items():
         print(f"info: jitter {name} {value:.4f} ps rms")
     print(f"info: jitter total {result['total_ps']:.4f} ps rms, 10 kHz to 62.5 MHz at the I output (estimate)")
-    values = check_params(params)
-    for kvco in KVCO_ENDS:
-        _, jitter = loop_jitter(values, kvco, result["sources"], result["noise"]["frequency_hz"])
-        parts = " ".join(f"{name} {value * 1e12:.3f}" for name, value in jitter.items())
-        total = math.sqrt(sum(value ** 2 for value in jitter.values())) * 1e12
-        print(f"info: at kvco {kvco / 1e6:.0f} MHz/V: total {total:.4f} ps rms ({parts})")
+    for kvco, end in result["kvco_ends"].items():
+        parts = " ".join(f"{name} {value:.3f}" for name, value in end["contributors"].items())
+        print(f"info: at kvco {kvco / 1e6:.0f} MHz/V: total {end['total_ps']:.4f} ps rms ({parts})")
 
 
 if __name__ == "__main__":

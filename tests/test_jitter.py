@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import jitter
+from model import equations, jitter
 
 START = {
     "corner": "tt", "vdd": 1.8, "temp": 27, "vco_ftop_hz": 4.5e9, "vco_kband": 0.0172, "vco_kv1": 0.09,
@@ -55,7 +55,7 @@ def test_lock_point_of_the_start_values():
     values = jitter.check_params(START)
     band, vctrl, kvco = jitter.lock_point(values)
     assert band == 16
-    assert jitter.oscillator_frequency(values, band, vctrl) == pytest.approx(4e9, rel=1e-4)
+    assert equations.oscillator_frequency(values, band, vctrl, 27) == pytest.approx(4e9, rel=1e-4)
     # f kv1 / 2x at x = (4.5 / 4)^2
     assert kvco == pytest.approx(4e9 * 0.09 / (2 * 1.125 ** 2), rel=0.01)
 
