@@ -50,3 +50,92 @@ module twiq_vco(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, fb, phase, outp, outn
         V(outn, vss) <+ half - 0.5 * out_swing * cos(V(theta));
     end
 endmodule
+
+module twiq_loop(vdd, vss, ref, fb, preset, temp, vctrl, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0,
+                 sense, vhi, vlo, code);
+    inout vdd, vss, vctrl;
+    input ref, fb, preset, temp, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0;
+    output sense, vhi, vlo, code;
+    electrical vdd, vss, ref, fb, preset, temp, vctrl, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0;
+    electrical sense, vhi, vlo, code;
+    electrical upmaster, up, downmaster, down, delayed, reset;
+
+    parameter real icp_a = 200e-6 from [0:inf);
+    parameter real icp_mismatch_a = 0.0;
+    parameter real icp_tc = 0.0;
+    parameter real pfd_reset_s = 150e-12 from (0:inf);
+    parameter real preset_v = 0.9;
+    parameter real preset_ohm = 1e3 from (0:inf);
+    parameter real trim_deg_per_code = 0.35;
+    parameter real trim_error_code0_deg = 1.0;
+    parameter real trim_error_tc = 0.0;
+    parameter real sensor_offset_deg = 0.0;
+    parameter real window_low_v = 0.432;
+    parameter real window_high_v = 1.332;
+    parameter real latch_tau = 100e-12 from (0:inf);
+    parameter real hold_tau = 400e-12 from (0:inf);
+    parameter real edge_width = 0.15 from (0:inf);
+
+    real supply, half, low, ref_high, ref_open, fb_high, fb_open, clear, both, fire, idle, pump;
+    real number, spacing;
+
+    analog function real step;
+        input x, width;
+        real x, width;
+        step = 0.5 * (1 + tanh(x / width));
+    endfunction
+
+    analog function real keep;
+        input q;
+        real q;
+        keep = step(q - 0.5, 0.1) - q;
+    endfunction
+
+    analog begin
+        supply = max(V(vdd, vss), 0.1);
+        half = 0.5 * supply;
+        low = 0.3 * supply;
+
+        // each master closes at 0.3 vdd, below the slave's vdd/2, so no edge ripples through both
+        ref_high = step(V(ref, vss) - half, edge_width);
+        ref_open = 1 - step(V(ref, vss) - low, edge_width);
+        fb_high = step(V(fb, vss) - half, edge_width);
+        fb_open = 1 - step(V(fb, vss) - low, edge_width);
+        clear = 1 - (1 - V(reset)) * (1 - step(V(preset, vss) - half, edge_width));
+
+        // detector flops with D high
+        I(upmaster) <+ latch_tau * ddt(V(upmaster)) - (1 - clear) * (ref_open * (1 - V(upmaster))
+                       + latch_tau / hold_tau * (1 - ref_open) * keep(V(upmaster))) + clear * V(upmaster);
+        I(up) <+ latch_tau * ddt(V(up)) - (1 - clear) * (ref_high * (V(upmaster) - V(up))
+                 + latch_tau / hold_tau * (1 - ref_high) * keep(V(up))) + clear * V(up);
+        I(downmaster) <+ latch_tau * ddt(V(downmaster)) - (1 - clear) * (fb_open * (1 - V(downmaster))
+                         + latch_tau / hold_tau * (1 - fb_open) * keep(V(downmaster))) + clear * V(downmaster);
+        I(down) <+ latch_tau * ddt(V(down)) - (1 - clear) * (fb_high * (V(downmaster) - V(down))
+                   + latch_tau / hold_tau * (1 - fb_high) * keep(V(down))) + clear * V(down);
+
+        // detector reset: the AND delayed, latched until both outputs have fallen
+        both = step(V(up) * V(down) - 0.5, 0.05);
+        fire = step(V(delayed) - 0.5, 0.05);
+        idle = step(0.05 - V(up), 0.01) * step(0.05 - V(down), 0.01);
+        I(delayed) <+ pfd_reset_s / ln(2) * ddt(V(delayed)) - both + V(delayed);
+        I(reset) <+ latch_tau * ddt(V(reset)) - (1 - idle) * fire * (1 - V(reset)) + idle * V(reset)
+                    - latch_tau / hold_tau * keep(V(reset));
+
+        // pump and preset switch
+        pump = (1 + icp_tc * (V(temp, vss) - 27)) * (icp_a * (V(up) - V(down))
+               + 0.5 * icp_mismatch_a * (V(up) + V(down)));
+        I(vss, vctrl) <+ pump;
+        I(vctrl, vss) <+ step(V(preset, vss) - half, edge_width) * (V(vctrl, vss) - preset_v) / preset_ohm;
+
+        // sensor on the spacing error at the corrector code
+        number = (8 * (V(cp3, vss) - V(cn3, vss)) + 4 * (V(cp2, vss) - V(cn2, vss))
+                  + 2 * (V(cp1, vss) - V(cn1, vss)) + V(cp0, vss) - V(cn0, vss)) / supply;
+        spacing = trim_error_code0_deg + trim_error_tc * (V(temp, vss) - 27) + trim_deg_per_code * number;
+        V(code, vss) <+ number;
+        V(sense, vss) <+ supply * step(spacing - sensor_offset_deg, 0.005);
+
+        // window comparators
+        V(vhi, vss) <+ supply * step(V(vctrl, vss) - window_high_v, 0.002);
+        V(vlo, vss) <+ supply * step(window_low_v - V(vctrl, vss), 0.002);
+    end
+endmodule
