@@ -171,6 +171,7 @@ module twiq_ctrl_bench;
     integer last_code = 0;
     integer last_change = -1;
     integer code_changes, parity_errors, code_low, code_high;
+    real worst_error;
     integer lock_drops = 0;
     integer cal_fail_rises = 0;
 
@@ -185,6 +186,8 @@ module twiq_ctrl_bench;
             end
             if (trim_code() < code_low) code_low = trim_code();
             if (trim_code() > code_high) code_high = trim_code();
+            if (magnitude(spacing_error(trim_code()) - p_sensor_offset_deg) > worst_error)
+                worst_error = magnitude(spacing_error(trim_code()) - p_sensor_offset_deg);
         end
         last_code = trim_code();
     end
@@ -200,6 +203,7 @@ module twiq_ctrl_bench;
         lock_drops = 0;
         code_low = trim_code();
         code_high = trim_code();
+        worst_error = 0.0;
         last_change = -1;
         watching = 1;
         #(duration_us * 1e3);
@@ -441,6 +445,35 @@ module twiq_ctrl_bench;
         write_register(4'h0, ctrl_value(0, 0));
     endtask
 
+    // temperature ramp in lock, the trim following the drift of the spacing error within half a step of lag
+    task automatic drift_case(input real from_c, input real to_c);
+        real elapsed;
+        integer start_band;
+        p_temp = from_c;
+        p_trim_error_tc = 0.03;
+        start(3.7);
+        wait_lock(45.0, elapsed);
+        watch_trim(2.0);
+        start_band = plant_band();
+        code_changes = 0;
+        parity_errors = 0;
+        lock_drops = 0;
+        worst_error = 0.0;
+        code_low = trim_code();
+        code_high = trim_code();
+        watching = 1;
+        for (integer i = 1; i <= 100; i++) begin
+            p_temp = from_c + (to_c - from_c) * i / 100.0;
+            #1000;
+        end
+        watching = 0;
+        check($sformatf("drift_%0d_%0d", from_c, to_c), elapsed > 0.0 && lock_drops == 0 && locked === 1'b1
+              && plant_band() == start_band && parity_errors == 0 && worst_error <= 1.5 * magnitude(p_trim_deg_per_code),
+              $sformatf("100 us ramp, band %0d, %0d lock drops, codes %0d to %0d, worst error less offset %.2f deg, vctrl %.3f V",
+                        plant_band(), lock_drops, code_low, code_high, worst_error, vctrl));
+        load_corner(0);
+    endtask
+
     task automatic register_cases();
         real elapsed, released;
         logic [7:0] value;
@@ -536,6 +569,8 @@ module twiq_ctrl_bench;
         load_corner(0);
         band_cases();
         loss_cases();
+        drift_case(27.0, 125.0);
+        drift_case(27.0, -40.0);
         register_cases();
 
         $display("checks = %0d", checks);
