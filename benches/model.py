@@ -33,9 +33,8 @@ def loop_figures(params):
     print(f"info: phase-domain loop at {temp:g} C, Icp {equations.pump_current(params, temp) * 1e6:.1f} uA, "
           f"{len(rows)} bands lock at {equations.TARGET / 1e9:.1f} GHz within {equations.VCTRL_LOW} to "
           f"{equations.VCTRL_HIGH} V")
-    spicerun.figure("bw_min_mhz", min(row["bandwidth"] for row in rows) / 1e6)
-    spicerun.figure("bw_max_mhz", max(row["bandwidth"] for row in rows) / 1e6)
-    spicerun.figure("pm_min_deg", min(row["margin"] for row in rows))
+    for name, value in equations.summary(rows).items():
+        spicerun.figure(name, value)
 
 
 def jitter(env, params):
@@ -43,13 +42,12 @@ def jitter(env, params):
     if estimate is None:
         print("info: jitter_ps left out: the jitter estimate (model.jitter) is not built yet")
         return
-    result = dict(estimate(env, params, env["dir"]))
-    total = result.pop("total")
-    for name, value in result.items():
+    result = estimate(env, params, env["dir"])
+    for name, value in result["contributors"].items():
         print(f"info: jitter contributor {name} {value:.4f} ps rms (estimate from .noise and the impulse "
               f"sensitivity function)")
     print("info: jitter_ps is an estimate from .noise and the impulse sensitivity function, not a noise run")
-    spicerun.figure("jitter_ps", total)
+    spicerun.figure("jitter_ps", result["total_ps"])
 
 
 def behavioural(env, params):
@@ -90,5 +88,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, ValueError, KeyError, OSError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         spicerun.fail(str(error))

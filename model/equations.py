@@ -125,3 +125,14 @@ def bands_at_lock(params, temp, target=TARGET):
     if not rows:
         raise ValueError(f"no band locks at {target / 1e9:.2f} GHz within {VCTRL_LOW} to {VCTRL_HIGH} V")
     return rows
+
+
+def summary(rows):
+    """Least and greatest bandwidth and least margin over the lockable bands, in MHz and degrees."""
+    if not rows:
+        raise ValueError("no lockable band")
+    bandwidths = [row["bandwidth"] for row in rows]
+    margins = [row["margin"] for row in rows]
+    if not all(math.isfinite(value) for value in bandwidths + margins):
+        raise ValueError("a band has no finite bandwidth or margin")
+    return {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6, "pm_min_deg": min(margins)}

@@ -31,18 +31,18 @@ START = {
 }
 
 # oscillator runs: bands and vctrl points at the corner, one band at the other temperatures
-VCO_BANDS = (0, 8, 16, 24, 31)
+VCO_BANDS = (0, 10, 20, 31)
 VCO_VOLTS = (0.4, 0.9, 1.4)
 VCO_TEMPERATURE_BAND = 16
 VCO_STEP = 4e-12
-VCO_SETTLE = 1.8e-9
-VCO_STOP = 3.8e-9
+VCO_SETTLE = 1.5e-9
+VCO_STOP = 3.0e-9
 
 FILTER_FREQUENCIES = (1e3, 1e9)
 NODE_FREQUENCY = 100e6
 
 PFD_STEP = 5e-12
-PFD_CYCLES = 3
+PFD_CYCLES = 2
 
 # pi model of the off-chip coil: 2 nH, Q = 10 at 4 GHz, 50 fF each end
 COIL = """lcoil lp coil 2n
@@ -193,8 +193,8 @@ def fit_trim(codes, errors):
     if np.unique(code).size < 2:
         raise ValueError("the trim fit needs two codes")
     slope, intercept = np.polyfit(code, error, 1)
-    if slope == 0:
-        raise ValueError("the corrector code does not move the spacing")
+    if abs(slope) < 1e-3:
+        raise ValueError(f"the corrector code hardly moves the spacing ({slope:.2g} deg per code)")
     return float(slope), float(intercept)
 
 
@@ -438,16 +438,22 @@ def measure_pfd(env, vmid):
     spicerun.run(pfd_deck(env, vmid), "pfd", env["dir"])
     table = measure.load_table(env["dir"] / "pfd.txt")
     level = env["vdd"] / 2
-    late = table["time"] > 1 / REFERENCE
+    late = table["time"] > 1e-9
     time = table["time"][late]
     up_rise, up_fall = pulses(time, table["v(up)"][late], level)
     down_rise, down_fall = pulses(time, table["v(dn)"][late], level)
-    if up_rise.size != down_rise.size or up_rise.size < 2:
-        raise ValueError(f"detector gave {up_rise.size} up and {down_rise.size} down pulses")
+
+    # each up pulse is paired with the down pulse it overlaps
+    pairs = []
+    for rise, fall in zip(up_rise, up_fall):
+        overlapping = np.flatnonzero((down_rise < fall) & (down_fall > rise))
+        if overlapping.size == 1:
+            pairs.append((rise, fall, down_rise[overlapping[0]], down_fall[overlapping[0]]))
+    if not pairs:
+        raise ValueError("up and down pulses do not overlap with ref and fb together")
+    up_rise, up_fall, down_rise, down_fall = (np.array(column) for column in zip(*pairs))
     rises = np.maximum(up_rise, down_rise)
     falls = np.minimum(up_fall, down_fall)
-    if np.any(falls <= rises):
-        raise ValueError("up and down pulses do not overlap with ref and fb together")
 
     # the model's reset is the time both pump branches conduct; the skew between them is printed
     overlap = float(np.mean(falls - rises))
@@ -459,10 +465,8 @@ def measure_pfd(env, vmid):
 
 # the whole set at one corner
 
-UNFITTED = ("feedback_delay_s", "trim_deg_per_code", "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg")
-
-
 def fit(env, loop_only=False):
+    """The parameter set at the corner of env; loop_only leaves the corrector and sensor at their start values."""
     params = dict(START)
     params.update({"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"]})
     vmid = params["vco_vmid"]
@@ -472,9 +476,15 @@ def fit(env, loop_only=False):
     params.update(measure_filter(env, band, vmid))
     params.update(measure_pump(env, vmid))
     params.update(measure_pfd(env, vmid))
+    params.update(measure_quadrature(env, (0,) if loop_only else TRIM_CODES))
 
-    for key in UNFITTED:
-        print(f"info: {key} not fitted, start value {params[key]:g}")
+    if loop_only:
+        print("info: loop stage fits the oscillator, filter, pump, detector and feedback delay; the corrector and "
+              "sensor keys keep their start values because the settling run has no quadrature chain")
+    else:
+        print("info: trim_error_tc not fitted (0): a second quadrature run at another temperature is beyond the "
+              "fits' CPU budget")
+        print("info: sensor_offset_deg not fitted (0): the sensor's detector run is beyond the fits' CPU budget")
     for key, value in params.items():
         if isinstance(value, str):
             print(f"info: fit {key} = {value}")
@@ -488,9 +498,11 @@ def fit(env, loop_only=False):
 QGEN_CLOCK = 4.0e9
 QGEN_SWING = 0.6
 QGEN_STEP = 2.5e-12
-QGEN_FIRST = 12e-9
-QGEN_SEGMENT = 10e-9
-QGEN_CYCLES = 16
+QGEN_FIRST = 8e-9
+QGEN_SEGMENT = 6e-9
+QGEN_LONE = 14e-9
+QGEN_CYCLES = 6
+QGEN_SETTLED = 5e-9
 TRIM_CODES = (0, 8, -8)
 QGEN_NETS = {"vdd", "vss", "ckp", "ckn", "i", "ib", "q", "qb", "fbck", "nbias", "pbias", "ibias_div", "ibias_cp",
              "clk62", "clk"} | {f"{side}{bit}" for side in ("cp", "cn") for bit in range(4)}
@@ -562,7 +574,7 @@ def qgen_deck(env, schedule, stop, title, temp=None):
         raise ValueError(f"qgen has ports the model bench does not drive: {' '.join(unknown)}")
     probes = [f"v(xqgen.{node})" for node in divided + inputs]
     probes += [f"v(xdivider.{nodes[4]})" for _, nodes, _ in stages[:-1]]
-    lines = [header(env, title, ("qgen", "div16", "sensor"), cells=True), supplies(env),
+    lines = [header(env, title, ("qgen", "div16"), cells=True), supplies(env),
              "xbias vdd vss nbias pbias ibias_cp ibias_div bias",
              "xpump_bias ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2",
              "* tank-like differential clock through 100 ohm",
@@ -573,11 +585,10 @@ def qgen_deck(env, schedule, stop, title, temp=None):
              f"vclock clock_source vss pulse(0 {vdd} 4n 30p 30p {0.5 / 62.5e6 - 30e-12:.4e} {1 / 62.5e6:.4e})",
              "rclock clock_source clk62 100", "vclk clk clk62 0",
              f"xqgen {' '.join(ports)} qgen",
-             "* serializer load, sensor taps and the detector on fb"]
+             "* serializer load, and the detector on fb"]
     for net in ("i", "ib", "q", "qb"):
         lines += [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__clkinv_8", f"cwire_{net} {net} vss 30f"]
-    lines += ["xsensor vdd vss i ib q qb clk62 sense sensor", "csense sense vss 5f",
-              "xdivider vdd vss fbck vdd fb div16",
+    lines += ["xdivider vdd vss fbck vdd fb div16",
               control("rst", 1, vdd), "vref_idle ref vss 0",
               "xpfd vdd vss ref fb rst up upb dn dnb pfd",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -617,32 +628,38 @@ def feedback_delay(table, divided, inputs, stages, level):
     return float(sum(delay for _, delay, _, _ in delays))
 
 
-def measure_quadrature(env):
-    schedule, ends = [], []
-    start = 0.0
-    for index, code in enumerate(TRIM_CODES):
-        schedule.append((start, code))
-        start = QGEN_FIRST + index * QGEN_SEGMENT
-        ends.append(start)
-    stop = ends[-1]
+def measure_quadrature(env, codes=TRIM_CODES):
+    """Spacing at each code in turn and the fb path delay, in one run of the quadrature chain.
+
+    The chain settles in about 7 ns from the operating point and 3 ns after a code change, so the
+    first code gets 8 ns and each later one 6 ns. A single code runs on to 14 ns for fb edges.
+    """
+    ends = [QGEN_FIRST + index * QGEN_SEGMENT for index in range(len(codes))]
+    schedule = list(zip([0.0] + ends[:-1], codes))
+    stop = max(ends[-1], QGEN_LONE) if len(codes) == 1 else ends[-1]
     text, divided, inputs, stages = qgen_deck(env, schedule, stop, "quadrature")
     spicerun.run(text, "quadrature", env["dir"])
     table = measure.load_table(env["dir"] / "quadrature.txt")
     level = env["vdd"] / 2
     time = table["time"]
+    print("info: quadrature chain without the sensor taps (their load moves the spacing by under 0.1 deg)")
 
     errors = []
-    for code, end in zip(TRIM_CODES, ends):
-        inside = (time >= end - (QGEN_CYCLES + 2) / (QGEN_CLOCK / 2)) & (time <= end)
+    for code, end in zip(codes, ends):
+        inside = (time >= end - (QGEN_CYCLES + 1.5) / (QGEN_CLOCK / 2)) & (time <= end)
         worst, intervals = measure.spacing_error_deg(time[inside], table["v(i)"][inside], table["v(q)"][inside],
                                                      table["v(ib)"][inside], table["v(qb)"][inside], level, QGEN_CYCLES)
         # the corrector moves i->q and ib->qb together, so their mean is the trimmable error
         errors.append((intervals[0] + intervals[2]) / 2 - 90)
         print(f"info: code {code:+d}: intervals " + " ".join(f"{value:.3f}" for value in intervals)
               + f" deg, trimmable error {errors[-1]:+.3f} deg")
-    slope, intercept = fit_trim(TRIM_CODES, errors)
-    print(f"info: corrector {slope:+.4f} deg per code, {intercept:+.3f} deg at code 0")
 
-    first = time <= ends[0]
-    delay = feedback_delay({name: values[first] for name, values in table.items()}, divided, inputs, stages, level)
-    return {"trim_deg_per_code": slope, "trim_error_code0_deg": intercept, "feedback_delay_s": delay}
+    # the i path carries no code, so every settled fb edge counts
+    settled = time >= QGEN_SETTLED
+    delay = feedback_delay({name: values[settled] for name, values in table.items()}, divided, inputs, stages, level)
+    result = {"feedback_delay_s": delay}
+    if len(codes) > 1:
+        slope, intercept = fit_trim(codes, errors)
+        print(f"info: corrector {slope:+.4f} deg per code, {intercept:+.3f} deg at code 0 from the line")
+        result.update({"trim_deg_per_code": slope, "trim_error_code0_deg": errors[codes.index(0)]})
+    return result

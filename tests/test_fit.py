@@ -1,0 +1,182 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import fit
+
+KNOWN = {"vco_ftop_hz": 4.45e9, "vco_kband": 0.0131, "vco_kv1": 0.108, "vco_kv2": -0.004, "vco_vmid": 0.9,
+         "vco_tc": -7e-5}
+
+
+def grid():
+    bands, volts = np.meshgrid([0, 8, 16, 24, 31], [0.4, 0.9, 1.4], indexing="ij")
+    return bands.ravel(), volts.ravel()
+
+
+# oscillator equation
+
+def test_oscillator_recovers_known_parameters():
+    bands, volts = grid()
+    result = fit.fit_oscillator(bands, volts, fit.oscillator_model(KNOWN, bands, volts))
+    for key in ("vco_ftop_hz", "vco_kband", "vco_kv1"):
+        assert result[key] == pytest.approx(KNOWN[key], rel=0.01)
+    assert result["vco_kv2"] == pytest.approx(KNOWN["vco_kv2"], abs=1e-4)
+    assert result["worst_error"] < 1e-6
+
+
+def test_oscillator_band_order_matters():
+    bands, volts = grid()
+    frequencies = fit.oscillator_model(KNOWN, bands, volts)
+    result = fit.fit_oscillator(31 - bands, volts, frequencies)
+    assert result["vco_kband"] < 0
+
+
+def test_oscillator_fails_on_garbled_input():
+    bands, volts = grid()
+    frequencies = fit.oscillator_model(KNOWN, bands, volts)
+    with pytest.raises(ValueError):
+        fit.fit_oscillator(bands, volts[:-1], frequencies)
+    with pytest.raises(ValueError):
+        fit.fit_oscillator(bands, volts, np.where(bands == 8, np.nan, frequencies))
+    with pytest.raises(ValueError):
+        fit.fit_oscillator(bands, volts, -frequencies)
+    with pytest.raises(ValueError):
+        fit.fit_oscillator(None, volts, frequencies)
+    with pytest.raises(ValueError):
+        fit.fit_oscillator([16, 16, 16], [0.4, 0.9, 1.4], frequencies[:3])
+
+
+# temperature coefficient
+
+def test_temperature_recovers_known_coefficient():
+    temps = [-40.0, 27.0, 125.0]
+    values = [2e-4 * (1 + 2e-3 * (temp - 27)) for temp in temps]
+    for anchor in temps:
+        base, tc = fit.fit_temperature(temps, values, anchor)
+        assert base == pytest.approx(2e-4, rel=0.01)
+        assert tc == pytest.approx(2e-3, rel=0.01)
+
+
+def test_temperature_line_passes_through_the_anchor():
+    temps = [-40.0, 27.0, 125.0]
+    values = [1.0, 1.2, 1.3]
+    base, tc = fit.fit_temperature(temps, values, 125.0)
+    assert base * (1 + tc * (125 - 27)) == pytest.approx(1.3, rel=1e-9)
+
+
+def test_temperature_fails_without_anchor_or_spread():
+    with pytest.raises(ValueError):
+        fit.fit_temperature([-40.0, 125.0], [1.0, 1.1], 27.0)
+    with pytest.raises(ValueError):
+        fit.fit_temperature([27.0], [1.0], 27.0)
+    with pytest.raises(ValueError):
+        fit.fit_temperature([27.0, 125.0], [1.0], 27.0)
+
+
+# loop filter
+
+def admittance(frequency, resistance, c1, c2):
+    s = 2j * np.pi * frequency
+    return s * c2 + 1 / (resistance + 1 / (s * c1))
+
+
+def test_filter_recovers_known_values():
+    frequency = np.logspace(3, 9, 25)
+    resistance, c1, c2 = fit.fit_filter(frequency, admittance(frequency, 9.2e3, 28.8e-12, 0.53e-12))
+    assert resistance == pytest.approx(9.2e3, rel=0.01)
+    assert c1 == pytest.approx(28.8e-12, rel=0.01)
+    assert c2 == pytest.approx(0.53e-12, rel=0.01)
+
+
+def test_filter_fails_on_wrong_or_missing_data():
+    frequency = np.logspace(3, 9, 25)
+    with pytest.raises(ValueError):
+        fit.fit_filter(frequency, 1 / (1e3 + 1 / (2j * np.pi * frequency * 1e-12)) * 0 + 1e-3)
+    with pytest.raises(ValueError):
+        fit.fit_filter(frequency, admittance(frequency, 9.2e3, 28.8e-12, 0.53e-12)[:-1])
+    with pytest.raises(ValueError):
+        fit.fit_filter(frequency[:2], admittance(frequency[:2], 9.2e3, 28.8e-12, 0.53e-12))
+
+
+# edges and pulses
+
+def square(time, period, delay, duty=0.5):
+    return np.where(((time - delay) / period) % 1 < duty, 1.8, 0.0)
+
+
+def test_pulses_pair_each_rise_with_its_fall():
+    time = np.arange(0, 40e-9, 1e-12)
+    rises, falls = fit.pulses(time, square(time, 8e-9, 1e-9, 0.03), 0.9)
+    assert np.mean(falls - rises) == pytest.approx(0.24e-9, rel=0.01)
+    with pytest.raises(ValueError):
+        fit.pulses(time, np.zeros_like(time), 0.9)
+
+
+def test_edge_delay_of_a_known_shift():
+    time = np.arange(0, 20e-9, 1e-12)
+    cause = square(time, 500e-12, 0.0)
+    effect = square(time, 500e-12, 120e-12)
+    delay, spread = fit.edge_delays(time, cause, effect, 0.9)
+    assert delay == pytest.approx(120e-12, rel=0.01)
+    assert spread < 2e-12
+    # both cause edges count: the falling edge 250 ps in lies closer
+    delay, _ = fit.edge_delays(time, cause, square(time, 500e-12, 300e-12), 0.9, ("rise", "fall"))
+    assert delay == pytest.approx(50e-12, rel=0.01)
+    with pytest.raises(ValueError):
+        fit.edge_delays(time, cause, np.zeros_like(time), 0.9)
+
+
+def test_detector_overlap_either_branch_first(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 24e-9, 1e-12)
+    early = square(time, 8e-9, 1.0e-9, 0.05)
+    late = square(time, 8e-9, 1.3e-9, 0.02)
+    for up, down in ((early, late), (late, early)):
+        table = ["time v(up) v(dn) v(ref)"] + [f"{t:.6e} {u:g} {d:g} 0" for t, u, d in zip(time, up, down)]
+        (tmp_path / "pfd.txt").write_text("\n".join(table) + "\n")
+        monkeypatch.setattr(fit.spicerun, "run", lambda *args: "")
+        result = fit.measure_pfd({"vdd": 1.8, "dir": tmp_path, "header": None, "netlist": None}, 0.9)
+        # both branches conduct from the later rise to the earlier fall
+        assert result["pfd_reset_s"] == pytest.approx(0.1e-9, rel=0.02)
+
+
+# corrector trim
+
+def test_trim_recovers_slope_and_offset():
+    codes = [0, 8, -8]
+    slope, intercept = fit.fit_trim(codes, [1.2 - 0.37 * code for code in codes])
+    assert slope == pytest.approx(-0.37, rel=0.01)
+    assert intercept == pytest.approx(1.2, rel=0.01)
+
+
+def test_trim_fails_on_one_code_or_no_change():
+    with pytest.raises(ValueError):
+        fit.fit_trim([0, 0], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        fit.fit_trim([0, 8], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        fit.fit_trim([0, 8], [1.0])
+
+
+# netlist reading
+
+def test_subcircuit_ports_and_instances(tmp_path):
+    path = tmp_path / "level.spice"
+    path.write_text(".subckt top vdd vss a\n* comment\nx1 vdd vss a\n+ b cell w=1\n.ends top\n")
+    ports, instances = fit.subcircuit(path, "top")
+    assert ports == ["vdd", "vss", "a"]
+    assert instances == [("x1", ["vdd", "vss", "a", "b"], "cell")]
+    with pytest.raises(ValueError):
+        fit.subcircuit(path, "other")
+
+
+def test_code_bits_signed():
+    assert fit.code_bits(5) == {"cp0": 1, "cp1": 0, "cp2": 1, "cp3": 0, "cn0": 0, "cn1": 0, "cn2": 0, "cn3": 0}
+    assert fit.code_bits(-8)["cn3"] == 1 and fit.code_bits(-8)["cp3"] == 0
+    with pytest.raises(ValueError):
+        fit.code_bits(16)
+
+
+def test_start_set_has_every_key_once():
+    assert len(fit.START) == 24
+    assert math.isclose(fit.START["vco_vmid"], 0.9)
