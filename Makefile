@@ -48,3 +48,12 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# fitted model parameters at each corner, from the model bench's block fits
+.PHONY: params
+params: netlists
+	@for corner in tt ss ff; do \
+	  signoff sim signoff/twiq.toml model --corner $$corner --out build/params_$$corner -j 1; \
+	  python3 model/params.py build/params_$$corner/spec/model/$$corner/params.json model/params/$$corner.json \
+	    "make params (signoff sim signoff/twiq.toml model --corner $$corner)" || exit 1; \
+	done
