@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module twiq_ctrl (
+module twiq_ctrl #(
+    parameter bit TRIM_POLARITY = 1'b0
+) (
     input  logic       clk62,
     input  logic       rst_n,
     input  logic       fb,
@@ -104,7 +106,7 @@ module twiq_ctrl (
         if (!reset_n) begin
             ctrl_enable <= 1'b1;
             ctrl_trim <= 1'b1;
-            ctrl_polarity <= 1'b0;
+            ctrl_polarity <= TRIM_POLARITY;
             ctrl_override <= 1'b0;
             ctrl_hold <= 1'b0;
             band_override <= '0;

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module twiq_ctrl_cosim (
+module twiq_ctrl_cosim #(
+    parameter bit TRIM_POLARITY = 1'b0
+) (
     input  logic [11:0] din,
     output logic [15:0] dout
 );
@@ -35,11 +37,11 @@ module twiq_ctrl_cosim (
         end else if (band_force && step == 3'd5) begin
             reg_we = 1'b1;
             reg_addr = 4'h0;
-            reg_wdata = 8'h15;
+            reg_wdata = {4'b0001, TRIM_POLARITY, 3'b101};
         end
     end
 
-    twiq_ctrl ctrl (
+    twiq_ctrl #(.TRIM_POLARITY(TRIM_POLARITY)) ctrl (
         .clk62(clk62),
         .rst_n(rst_n),
         .fb(din[9]),
