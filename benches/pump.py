@@ -4,9 +4,10 @@ import os
 import numpy as np
 
 import measure
+import oscillator
 import spicerun
 
-CELLS = ["pfd", "cp", "lf", "bias", "vref", "vco"]
+CELLS = ["pfd", "cp", "lf", "bias", "vref", "vco", "div2"]
 STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                               "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
@@ -14,11 +15,8 @@ REFERENCE = 125e6
 PERIOD = 1 / REFERENCE
 TARGET = 4.0e9
 DIVIDE = 32
-BANDS = 32
+BANDS = oscillator.BANDS
 
-VCO_STEP = 4e-12
-VCO_SETTLE = 1.8e-9
-VCO_STOP = 3.8e-9
 KVCO_STEP = 0.05
 
 PUMP_STEP = 10e-12
@@ -42,21 +40,6 @@ FB_ERROR = 0.05
 NODE_FREQUENCY = 100e6
 LOW_FREQUENCY = 10e3
 
-# the div2 cell loads the tank when the netlist holds it, as in the vco bench; otherwise 30 fF a side and
-# a unit diode on ibias_div stand in for the divider
-STAND_IN_LOAD = "30f"
-
-# pi model of the off-chip coil: 2 nH, Q = 10 at 4 GHz, 50 fF each end
-COIL = """lcoil lp coil 2n
-rcoil coil ln 5.03
-clp lp vss 50f
-cln ln vss 50f"""
-
-
-def control(name, level, vdd):
-    return f"v{name} {name}_drive vss {vdd if level else 0}\nr{name} {name}_drive {name} 1k"
-
-
 def supplies(env):
     return f"""vsupply vdd vss {env['vdd']}
 vground vss 0 0
@@ -66,38 +49,17 @@ vcore vdd vdd_vco 0
 vdivider vdd vdd_divider 0"""
 
 
-def divider(env):
-    return ".subckt div2 " in env["netlist"].read_text()
+def references():
+    return """xbias vdd vss nbias pbias ibias_cp ibias_div bias
+xvref vdd vss vctrl preset presetb vpre vlo vhi vvar2 vvar1 vvar0 vref"""
 
 
-def references(env):
-    lines = ["xbias vdd vss nbias pbias ibias_cp ibias_div bias",
-             "xvref vdd vss vctrl preset presetb vpre vlo vhi vvar2 vvar1 vvar0 vref"]
-    if not divider(env):
-        lines.append("xdivider_bias ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2")
-    return "\n".join(lines)
-
-
-def tank_load(env):
-    if divider(env):
-        return """xdivider vdd_divider vss lp ln ip in qp qn ibias_div div2
-cip ip vss 20f
-cin in vss 20f
-cqp qp vss 20f
-cqn qn vss 20f"""
-    return f"cdivider_p lp vss {STAND_IN_LOAD}\ncdivider_n ln vss {STAND_IN_LOAD}"
-
-
-def oscillator(env, band, tank=True):
-    lines = ["xvco vdd_vco vss lp ln vctrl band4 band3 band2 band1 band0 vvar2 vvar1 vvar0 nbias vco",
-             tank_load(env)]
-    lines += [control(f"band{bit}", band >> bit & 1, env["vdd"]) for bit in range(5)]
-    if tank:
-        lines.append(COIL)
-        lines.append("ikick vss lp pulse(0 8m 10p 10p 10p 100p)")
-    else:
-        # the tank is shorted so the run needs no 4 GHz steps, and the varactors keep their operating point
-        lines.append("vtank lp ln 0")
+def frame(env, title, band=None, shorted=False, preset=False):
+    vdd = env["vdd"]
+    lines = [header(env, title), supplies(env), references()]
+    if band is not None:
+        lines.append(oscillator.tank(band, vdd, shorted))
+    lines += [oscillator.control("preset", preset, vdd), oscillator.control("presetb", not preset, vdd)]
     return "\n".join(lines)
 
 
@@ -116,7 +78,7 @@ x{name}4 {name}_3 vss vss vdd vdd {node} sky130_fd_sc_hd__inv_2"""
 def detector(env, delay, fb_frequency=REFERENCE, held=False):
     vdd = env["vdd"]
     if held:
-        reset = control("rst", 1, vdd)
+        reset = oscillator.control("rst", 1, vdd)
     else:
         reset = f"vrst rst_drive vss pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 30e-12} 0)\nrrst rst_drive rst 1k"
     return f"""{clock('ref', 'ref', REFERENCE, 0, vdd)}
@@ -133,54 +95,28 @@ def header(env, title):
 .options method=trap"""
 
 
-def oscillator_deck(env, points, title):
-    vdd = env["vdd"]
-    lines = [header(env, title), supplies(env), references(env), oscillator(env, points[0][0]),
-             "xpump_bias ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2",
-             control("preset", 0, vdd), control("presetb", 1, vdd), "vcontrol vctrl vss 0.9",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, (band, vctrl) in enumerate(points):
-        lines += [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5)]
-        lines += [f"alter vcontrol dc={vctrl:.5f}", f"tran {VCO_STEP} {VCO_STOP} {VCO_SETTLE} {VCO_STEP}",
-                  f"wrdata {title}_{index}.txt v(lp) v(ln)", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def oscillator_points(env, points, title):
-    spicerun.run(oscillator_deck(env, points, title), title, env["dir"])
-    frequencies = []
-    for index, (band, vctrl) in enumerate(points):
-        table = measure.load_table(env["dir"] / f"{title}_{index}.txt")
-        try:
-            frequencies.append(measure.frequency(table["time"], table["v(lp)"] - table["v(ln)"], 0.0))
-        except ValueError as error:
-            raise ValueError(f"band {band} at {vctrl:.3f} V does not oscillate: {error}") from error
-    return frequencies
-
-
 def lock_point(env):
     middle = env["vdd"] / 2
 
     # band whose mid-range frequency is nearest the target
     coarse = [0, 8, 16, 24, BANDS - 1]
-    frequencies = oscillator_points(env, [(band, middle) for band in coarse], "vco_bands")
+    frequencies = oscillator.frequencies(env, [(band, middle) for band in coarse], "vco_bands")
     if not np.all(np.diff(frequencies) > 0):
         raise ValueError("vco frequency does not rise with the band code")
     guess = int(round(np.interp(TARGET, frequencies, coarse)))
     near = sorted({min(max(guess + step, 0), BANDS - 1) for step in (-1, 0, 1)})
-    frequencies = oscillator_points(env, [(band, middle) for band in near], "vco_near")
+    frequencies = oscillator.frequencies(env, [(band, middle) for band in near], "vco_near")
     band = near[int(np.argmin([abs(f - TARGET) for f in frequencies]))]
 
     # lock voltage in that band, then kvco about it
     volts = [middle - 0.2, middle, middle + 0.2]
-    frequencies = oscillator_points(env, [(band, v) for v in volts], "vco_tune")
+    frequencies = oscillator.frequencies(env, [(band, v) for v in volts], "vco_tune")
     if not (np.all(np.diff(frequencies) > 0) and frequencies[0] <= TARGET <= frequencies[-1]):
         raise ValueError(f"band {band} does not reach {TARGET / 1e9:.2f} GHz within {volts[0]:.2f} to "
                          f"{volts[-1]:.2f} V: " + " ".join(f"{f / 1e9:.4f}" for f in frequencies))
     lock = float(np.interp(TARGET, frequencies, volts))
     points = [(band, lock - KVCO_STEP), (band, lock), (band, lock + KVCO_STEP)]
-    low, centre, high = oscillator_points(env, points, "vco_kvco")
+    low, centre, high = oscillator.frequencies(env, points, "vco_kvco")
     kvco = (high - low) / (2 * KVCO_STEP)
     print(f"info: lock band {band}, vctrl {lock:.4f} V gives {centre / 1e9:.4f} GHz, "
           f"kvco {kvco / 1e6:.1f} MHz/V from {low / 1e9:.4f} and {high / 1e9:.4f} GHz at +-{KVCO_STEP * 1e3:.0f} mV")
@@ -191,13 +127,8 @@ def lock_point(env):
 
 def node_deck(env, band, lock):
     vdd = env["vdd"]
-    return f"""{header(env, 'vctrl node')}
-{supplies(env)}
-{references(env)}
-{oscillator(env, band, tank=False)}
-{control('preset', 0, vdd)}
-{control('presetb', 1, vdd)}
-{control('rst', 1, vdd)}
+    return f"""{frame(env, 'vctrl node', band, shorted=True)}
+{oscillator.control('rst', 1, vdd)}
 vref_idle ref vss 0
 vfb_idle fb vss 0
 xpfd vdd_pfd vss ref fb rst up upb dn dnb pfd
@@ -272,13 +203,8 @@ def loop_response(icp, kvco, resistance, series, shunt):
 
 
 def offset_deck(env, lock, delay, title):
-    vdd = env["vdd"]
     stop = RELEASE + OFFSET_CYCLES * PERIOD
-    return f"""{header(env, title)}
-{supplies(env)}
-{references(env)}
-{control('preset', 0, vdd)}
-{control('presetb', 1, vdd)}
+    return f"""{frame(env, title)}
 vhold vctrl vss {lock:.5f}
 {detector(env, delay)}
 .control
@@ -334,14 +260,8 @@ def static_offset(env, lock):
 
 
 def ripple_deck(env, band, lock, delay):
-    vdd = env["vdd"]
     stop = RELEASE + RIPPLE_CYCLES * PERIOD
-    return f"""{header(env, 'ripple at lock')}
-{supplies(env)}
-{references(env)}
-{oscillator(env, band)}
-{control('preset', 0, vdd)}
-{control('presetb', 1, vdd)}
+    return f"""{frame(env, 'ripple at lock', band)}
 xfilter vctrl vss lf
 {detector(env, delay)}
 .ic v(vctrl)={lock:.5f} v(xfilter.zero)={lock:.5f}
@@ -357,14 +277,8 @@ wrdata ripple.txt v(vctrl) v(lp) v(ln) v(ref) i(vpump) i(vpfd)
 
 
 def preset_deck(env, band, tap):
-    vdd = env["vdd"]
     stop = (PRESET_SETTLE + PRESET_CYCLES) * PERIOD
-    return f"""{header(env, 'preset held')}
-{supplies(env)}
-{references(env)}
-{oscillator(env, band, tank=False)}
-{control('preset', 1, vdd)}
-{control('presetb', 0, vdd)}
+    return f"""{frame(env, 'preset held', band, shorted=True, preset=True)}
 xfilter vctrl vss lf
 {detector(env, 0.0, fb_frequency=REFERENCE * (1 + FB_ERROR), held=True)}
 .ic v(vctrl)={tap:.6f} v(xfilter.zero)={tap:.6f}
@@ -381,12 +295,8 @@ wrdata preset.txt v(vctrl) v(vpre) v(fb)
 
 def main():
     env = spicerun.environment()
-    if divider(env):
-        spicerun.announce(env, CELLS + ["div2"])
-        print("info: tank loaded by the coil pi model and the div2 cell")
-    else:
-        spicerun.announce(env, CELLS)
-        print(f"info: tank loaded by the coil pi model and a {STAND_IN_LOAD} stand-in for the divider input a side")
+    spicerun.announce(env, CELLS)
+    print("info: tank loaded by the coil pi model and the div2 cell")
 
     band, lock, kvco = lock_point(env)
 
