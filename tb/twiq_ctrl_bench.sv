@@ -558,7 +558,8 @@ module twiq_ctrl_bench;
             normal_lock(corner_name);
 
             // sensor offset, corrector saturation, and a null close to the end of the range
-            trim_case({"offset_", corner_name}, p_trim_error_code0_deg + 3.0, p_sensor_offset_deg + 0.6, 0.15, 0);
+            trim_case({"offset_", corner_name}, p_sensor_offset_deg + 0.6 + 9.7 * p_trim_deg_per_code,
+                      p_sensor_offset_deg + 0.6, 0.15, 0);
             trim_case({"cal_fail_", corner_name}, 7.0 * p_trim_deg_per_code / 0.35, p_sensor_offset_deg, 0.0, 1);
             trim_case({"cal_fail_toggle_", corner_name}, p_sensor_offset_deg + 0.6 + 15.6 * p_trim_deg_per_code,
                       p_sensor_offset_deg + 0.6, 0.3 * p_trim_deg_per_code / 0.35, 1);
