@@ -31,7 +31,7 @@ START = {
 }
 
 # oscillator runs: bands and vctrl points at the corner, one band at the other temperatures
-VCO_BANDS = (0, 10, 20, 31)
+VCO_BANDS = (0, 12, 15, 16, 19, 31)
 VCO_VOLTS = (0.4, 0.9, 1.4)
 VCO_TEMPERATURE_BAND = 16
 VCO_STEP = 4e-12
@@ -476,15 +476,14 @@ def fit(env, loop_only=False):
     params.update(measure_filter(env, band, vmid))
     params.update(measure_pump(env, vmid))
     params.update(measure_pfd(env, vmid))
-    params.update(measure_quadrature(env, (0,) if loop_only else TRIM_CODES))
+    params.update(measure_quadrature(env, loop_only))
 
     if loop_only:
         print("info: loop stage fits the oscillator, filter, pump, detector and feedback delay; the corrector and "
               "sensor keys keep their start values because the settling run has no quadrature chain")
     else:
-        print("info: trim_error_tc not fitted (0): a second quadrature run at another temperature is beyond the "
-              "fits' CPU budget")
-        print("info: sensor_offset_deg not fitted (0): the sensor's detector run is beyond the fits' CPU budget")
+        print("info: sensor_offset_deg not fitted (0): its null needs comparator decisions over the 40 ns averages, "
+              "beyond the fits' CPU budget")
     for key, value in params.items():
         if isinstance(value, str):
             print(f"info: fit {key} = {value}")
@@ -613,7 +612,7 @@ def feedback_delay(table, divided, inputs, stages, level):
     both = ("rise", "fall")
     delays = [("div2", *edge_delays(time, tank, pair, 0.0, both, "rise"), 0.5 / QGEN_CLOCK),
               ("fbck driver input", *edge_delays(time, pair, feed, 0.0, both, "rise"), 0.5 / QGEN_CLOCK),
-              ("fbck driver", *edge_delays(time, feed, table["v(fbck)"], 0.0, both, "rise"), 0.5 / QGEN_CLOCK)]
+              ("fbck driver", *edge_delays(time, feed + level, table["v(fbck)"], level, both, "rise"), 0.5 / QGEN_CLOCK)]
     clock, period = table["v(fbck)"], 2 / QGEN_CLOCK
     nodes = [f"v(xdivider.{nodes[4]})" for _, nodes, _ in stages[:-1]] + ["v(fb)"]
     for index, node in enumerate(nodes):
@@ -628,38 +627,51 @@ def feedback_delay(table, divided, inputs, stages, level):
     return float(sum(delay for _, delay, _, _ in delays))
 
 
-def measure_quadrature(env, codes=TRIM_CODES):
-    """Spacing at each code in turn and the fb path delay, in one run of the quadrature chain.
-
-    The chain settles in about 7 ns from the operating point and 3 ns after a code change, so the
-    first code gets 8 ns and each later one 6 ns. A single code runs on to 14 ns for fb edges.
-    """
+def quadrature_run(env, codes, stop, title, temp=None):
+    """Trimmable error at each code in turn (the chain settles in about 7 ns from the operating point
+    and 3 ns after a code change, so the first code gets 8 ns and each later one 6 ns)."""
     ends = [QGEN_FIRST + index * QGEN_SEGMENT for index in range(len(codes))]
     schedule = list(zip([0.0] + ends[:-1], codes))
-    stop = max(ends[-1], QGEN_LONE) if len(codes) == 1 else ends[-1]
-    text, divided, inputs, stages = qgen_deck(env, schedule, stop, "quadrature")
-    spicerun.run(text, "quadrature", env["dir"])
-    table = measure.load_table(env["dir"] / "quadrature.txt")
+    text, divided, inputs, stages = qgen_deck(env, schedule, max(stop, ends[-1]), title, temp)
+    spicerun.run(text, title, env["dir"])
+    table = measure.load_table(env["dir"] / f"{title}.txt")
     level = env["vdd"] / 2
     time = table["time"]
-    print("info: quadrature chain without the sensor taps (their load moves the spacing by under 0.1 deg)")
+    at = f" at {temp:g} C" if temp is not None else ""
 
     errors = []
     for code, end in zip(codes, ends):
         inside = (time >= end - (QGEN_CYCLES + 1.5) / (QGEN_CLOCK / 2)) & (time <= end)
-        worst, intervals = measure.spacing_error_deg(time[inside], table["v(i)"][inside], table["v(q)"][inside],
-                                                     table["v(ib)"][inside], table["v(qb)"][inside], level, QGEN_CYCLES)
+        _, intervals = measure.spacing_error_deg(time[inside], table["v(i)"][inside], table["v(q)"][inside],
+                                                 table["v(ib)"][inside], table["v(qb)"][inside], level, QGEN_CYCLES)
         # the corrector moves i->q and ib->qb together, so their mean is the trimmable error
         errors.append((intervals[0] + intervals[2]) / 2 - 90)
-        print(f"info: code {code:+d}: intervals " + " ".join(f"{value:.3f}" for value in intervals)
+        print(f"info: code {code:+d}{at}: intervals " + " ".join(f"{value:.3f}" for value in intervals)
               + f" deg, trimmable error {errors[-1]:+.3f} deg")
+    return table, errors, (divided, inputs, stages)
+
+
+def measure_quadrature(env, loop_only=False):
+    """Feedback delay, and unless loop_only the corrector's phase per code and the error at code 0
+    against temperature (code 0 again at the far end of the range)."""
+    codes = (0,) if loop_only else TRIM_CODES
+    table, errors, chain = quadrature_run(env, codes, QGEN_LONE, "quadrature")
+    print("info: quadrature chain without the sensor taps (their load moves the spacing by under 0.1 deg)")
 
     # the i path carries no code, so every settled fb edge counts
-    settled = time >= QGEN_SETTLED
-    delay = feedback_delay({name: values[settled] for name, values in table.items()}, divided, inputs, stages, level)
+    settled = table["time"] >= QGEN_SETTLED
+    delay = feedback_delay({name: values[settled] for name, values in table.items()}, *chain, env["vdd"] / 2)
     result = {"feedback_delay_s": delay}
-    if len(codes) > 1:
-        slope, intercept = fit_trim(codes, errors)
-        print(f"info: corrector {slope:+.4f} deg per code, {intercept:+.3f} deg at code 0 from the line")
-        result.update({"trim_deg_per_code": slope, "trim_error_code0_deg": errors[codes.index(0)]})
+    if loop_only:
+        return result
+
+    slope, intercept = fit_trim(codes, errors)
+    print(f"info: corrector {slope:+.4f} deg per code, {intercept:+.3f} deg at code 0 from the line")
+    corner = env["temp"]
+    other = max(TEMPERATURES, key=lambda temp: abs(temp - corner))
+    _, (far,), _ = quadrature_run(env, (0,), QGEN_FIRST, "quadrature_temperature", other)
+    near = errors[codes.index(0)]
+    slope_per_degree = (far - near) / (other - corner)
+    result.update({"trim_deg_per_code": slope, "trim_error_tc": slope_per_degree,
+                   "trim_error_code0_deg": near + slope_per_degree * (NOMINAL_TEMP - corner)})
     return result

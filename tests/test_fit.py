@@ -180,3 +180,51 @@ def test_code_bits_signed():
 def test_start_set_has_every_key_once():
     assert len(fit.START) == 24
     assert math.isclose(fit.START["vco_vmid"], 0.9)
+
+
+# feedback path
+
+def chain_table(delays):
+    time = np.arange(0, 40e-9, 1e-12)
+    tank = 0.3 * np.sin(2 * np.pi * 4e9 * time)
+    table = {"time": time, "v(ckp)": 0.9 + tank, "v(ckn)": 0.9 - tank}
+
+    def square(frequency, shift, high=1.8):
+        return high / 2 * (1 + np.tanh(20 * np.sin(2 * np.pi * frequency * (time - shift))))
+
+    total = delays[0]
+    pair = square(2e9, total) - 0.9
+    table["v(xqgen.ip)"], table["v(xqgen.in)"] = pair, -pair
+    total += delays[1]
+    feed = square(2e9, total) - 0.9
+    table["v(xqgen.i_p)"], table["v(xqgen.i_n)"] = feed, -feed
+    total += delays[2]
+    table["v(fbck)"] = square(2e9, total)
+    frequency = 1e9
+    for node, delay in zip(("v(xdivider.d2)", "v(xdivider.d4)", "v(xdivider.d8)", "v(fb)"), delays[3:]):
+        total += delay
+        table[node] = square(frequency, total)
+        frequency /= 2
+    return table, total
+
+
+STAGES = [("x1", ["vdd", "vss", "ck", "vdd", "d2", "d2b"], "tspc"), ("x2", ["vdd", "vss", "d2", "vdd", "d4", "d4b"], "tspc"),
+          ("x3", ["vdd", "vss", "d4", "vdd", "d8", "d8b"], "tspc"), ("x4", ["vdd", "vss", "d8", "vdd", "fb", "fbb"], "tspc")]
+
+
+def test_feedback_delay_adds_the_stages(capsys):
+    delays = (35e-12, 80e-12, 90e-12, 130e-12, 150e-12, 155e-12, 140e-12)
+    table, total = chain_table(delays)
+    result = fit.feedback_delay(table, ["ip", "in"], ["i_p", "i_n"], STAGES, 0.9)
+    assert result == pytest.approx(total, rel=0.01)
+    assert result == pytest.approx(sum(delays), rel=0.01)
+
+
+def test_feedback_delay_fails_on_a_stage_it_cannot_match():
+    table, _ = chain_table((110e-12, 80e-12, 90e-12, 130e-12, 150e-12, 155e-12, 140e-12))
+    with pytest.raises(ValueError):
+        fit.feedback_delay(table, ["ip", "in"], ["i_p", "i_n"], STAGES, 0.9)
+    table, _ = chain_table((35e-12, 80e-12, 90e-12, 130e-12, 150e-12, 155e-12, 140e-12))
+    del table["v(fb)"]
+    with pytest.raises(KeyError):
+        fit.feedback_delay(table, ["ip", "in"], ["i_p", "i_n"], STAGES, 0.9)
