@@ -1,6 +1,28 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// oscillator equation, shared by the oscillator alone and the behavioural loop
+`define oscillator_parameters \
+    parameter real vco_ftop_hz = 4.5e9 from (0:inf); \
+    parameter real vco_kband = 0.0172 from [0:inf); \
+    parameter real vco_kv1 = 0.09; \
+    parameter real vco_kv2 = 0.0; \
+    parameter real vco_vmid = 0.9; \
+    parameter real vco_tc = -1.1e-4; \
+    parameter real feedback_delay_s = 600e-12 from [0:inf); \
+    parameter real fb_sharpness = 2.5 from (0:inf); \
+    parameter real bit_width = 0.05 from (0:inf);
+
+`define bit(node) (0.5 * (1 + tanh((V(node, vss) - half) / bit_width)))
+
+`define oscillator_frequency(band, vctrl, temp) \
+    (vco_ftop_hz * (1 + vco_tc * ((temp) - 27)) / sqrt(max(0.05, 1 + vco_kband * (31 - (band)) \
+     - vco_kv1 * ((vctrl) - vco_vmid) + vco_kv2 * ((vctrl) - vco_vmid) * ((vctrl) - vco_vmid))))
+
+// the divider delay is applied as a phase lag at the present frequency
+`define feedback_clock(theta, freq) \
+    (half * (1 + tanh(fb_sharpness * sin(((theta) - `M_TWO_PI * (freq) * feedback_delay_s) / 32))))
+
 module twiq_vco(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, fb, phase, outp, outn);
     inout vdd, vss;
     input vctrl, temp, b4, b3, b2, b1, b0;
@@ -8,64 +30,45 @@ module twiq_vco(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, fb, phase, outp, outn
     electrical vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, fb, phase, outp, outn;
     electrical theta;
 
-    parameter real vco_ftop_hz = 4.5e9 from (0:inf);
-    parameter real vco_kband = 0.0172 from [0:inf);
-    parameter real vco_kv1 = 0.09;
-    parameter real vco_kv2 = 0.0;
-    parameter real vco_vmid = 0.9;
-    parameter real vco_tc = -1.1e-4;
-    parameter real feedback_delay_s = 600e-12 from [0:inf);
-    parameter real fb_sharpness = 2.5 from (0:inf);
+    `oscillator_parameters
     parameter real out_swing = 0.6 from [0:inf);
-    parameter real bit_width = 0.05 from (0:inf);
 
-    real half, band, x, freq, feedback_phase;
+    real half, band, freq;
 
     analog begin
         half = 0.5 * V(vdd, vss);
-
-        // band code, smoothed across the bit threshold
-        band = 16 * (1 + tanh((V(b4, vss) - half) / bit_width))
-             + 8 * (1 + tanh((V(b3, vss) - half) / bit_width))
-             + 4 * (1 + tanh((V(b2, vss) - half) / bit_width))
-             + 2 * (1 + tanh((V(b1, vss) - half) / bit_width))
-             + (1 + tanh((V(b0, vss) - half) / bit_width));
-        band = 0.5 * band;
-
-        x = 1 + vco_kband * (31 - band) - vco_kv1 * (V(vctrl, vss) - vco_vmid)
-            + vco_kv2 * (V(vctrl, vss) - vco_vmid) * (V(vctrl, vss) - vco_vmid);
-        if (x < 0.05)
-            x = 0.05;
-        freq = vco_ftop_hz * (1 + vco_tc * (V(temp, vss) - 27)) / sqrt(x);
+        band = 16 * `bit(b4) + 8 * `bit(b3) + 4 * `bit(b2) + 2 * `bit(b1) + `bit(b0);
+        freq = `oscillator_frequency(band, V(vctrl, vss), V(temp, vss));
 
         // phase integrator, zero in the operating point
         V(theta) <+ idt(`M_TWO_PI * freq, 0);
 
-        // the divider delay is applied as a phase lag at the present frequency
-        feedback_phase = (V(theta) - `M_TWO_PI * freq * feedback_delay_s) / 32;
-
-        V(fb, vss) <+ half * (1 + tanh(fb_sharpness * sin(feedback_phase)));
+        V(fb, vss) <+ `feedback_clock(V(theta), freq);
         V(phase) <+ V(theta);
         V(outp, vss) <+ half + 0.5 * out_swing * cos(V(theta));
         V(outn, vss) <+ half - 0.5 * out_swing * cos(V(theta));
     end
 endmodule
 
-module twiq_loop(vdd, vss, ref, fb, preset, temp, vctrl, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0,
-                 sense, vhi, vlo, code);
+module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0, preset,
+                 ref, fb, phase, sense, vhi, vlo, band, code);
     inout vdd, vss, vctrl;
-    input ref, fb, preset, temp, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0;
-    output sense, vhi, vlo, code;
-    electrical vdd, vss, ref, fb, preset, temp, vctrl, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0;
-    electrical sense, vhi, vlo, code;
-    electrical upmaster, up, downmaster, down, delayed, reset;
+    input temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0, preset;
+    output ref, fb, phase, sense, vhi, vlo, band, code;
+    electrical vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0, preset;
+    electrical ref, fb, phase, sense, vhi, vlo, band, code;
+    electrical theta, upmaster, up, downmaster, down, delayed, reset;
 
+    `oscillator_parameters
+    parameter real ref_hz = 125e6 from (0:inf);
+    parameter real ref_delay_s = 1e-9;
     parameter real icp_a = 200e-6 from [0:inf);
     parameter real icp_mismatch_a = 0.0;
     parameter real icp_tc = 0.0;
     parameter real pfd_reset_s = 150e-12 from (0:inf);
     parameter real preset_v = 0.9;
     parameter real preset_ohm = 1e3 from (0:inf);
+    parameter real pump_headroom_v = 0.15 from [0:inf);
     parameter real trim_deg_per_code = 0.35;
     parameter real trim_error_code0_deg = 1.0;
     parameter real trim_error_tc = 0.0;
@@ -76,8 +79,8 @@ module twiq_loop(vdd, vss, ref, fb, preset, temp, vctrl, cp3, cp2, cp1, cp0, cn3
     parameter real hold_tau = 400e-12 from (0:inf);
     parameter real edge_width = 0.15 from (0:inf);
 
-    real supply, half, low, ref_high, ref_open, fb_high, fb_open, clear, both, fire, idle, pump;
-    real number, spacing;
+    real supply, half, low, band_number, code_number, freq, ref_level, fb_level;
+    real ref_high, ref_open, fb_high, fb_open, clear, both, fire, idle, pump, spacing;
 
     analog function real step;
         input x, width;
@@ -96,11 +99,24 @@ module twiq_loop(vdd, vss, ref, fb, preset, temp, vctrl, cp3, cp2, cp1, cp0, cn3
         half = 0.5 * supply;
         low = 0.3 * supply;
 
+        // oscillator
+        band_number = 16 * `bit(b4) + 8 * `bit(b3) + 4 * `bit(b2) + 2 * `bit(b1) + `bit(b0);
+        freq = `oscillator_frequency(band_number, V(vctrl, vss), V(temp, vss));
+        V(theta) <+ idt(`M_TWO_PI * freq, 0);
+        fb_level = `feedback_clock(V(theta), freq);
+        V(fb, vss) <+ fb_level;
+        V(phase) <+ V(theta);
+        V(band, vss) <+ band_number;
+
+        // reference shaped like the feedback clock, so both detector inputs see the same edge
+        ref_level = half * (1 + tanh(fb_sharpness * sin(`M_TWO_PI * ref_hz * ($abstime - ref_delay_s))));
+        V(ref, vss) <+ ref_level;
+
         // each master closes at 0.3 vdd, below the slave's vdd/2, so no edge ripples through both
-        ref_high = step(V(ref, vss) - half, edge_width);
-        ref_open = 1 - step(V(ref, vss) - low, edge_width);
-        fb_high = step(V(fb, vss) - half, edge_width);
-        fb_open = 1 - step(V(fb, vss) - low, edge_width);
+        ref_high = step(ref_level - half, edge_width);
+        ref_open = 1 - step(ref_level - low, edge_width);
+        fb_high = step(fb_level - half, edge_width);
+        fb_open = 1 - step(fb_level - low, edge_width);
         clear = 1 - (1 - V(reset)) * (1 - step(V(preset, vss) - half, edge_width));
 
         // detector flops with D high
@@ -121,17 +137,18 @@ module twiq_loop(vdd, vss, ref, fb, preset, temp, vctrl, cp3, cp2, cp1, cp0, cn3
         I(reset) <+ latch_tau * ddt(V(reset)) - (1 - idle) * fire * (1 - V(reset)) + idle * V(reset)
                     - latch_tau / hold_tau * keep(V(reset));
 
-        // pump and preset switch
-        pump = (1 + icp_tc * (V(temp, vss) - 27)) * (icp_a * (V(up) - V(down))
-               + 0.5 * icp_mismatch_a * (V(up) + V(down)));
+        // pump, which runs out of headroom near either rail, and the preset switch
+        pump = (1 + icp_tc * (V(temp, vss) - 27))
+               * ((icp_a + 0.5 * icp_mismatch_a) * V(up) * step(supply - pump_headroom_v - V(vctrl, vss), 0.03)
+                  - (icp_a - 0.5 * icp_mismatch_a) * V(down) * step(V(vctrl, vss) - pump_headroom_v, 0.03));
         I(vss, vctrl) <+ pump;
         I(vctrl, vss) <+ step(V(preset, vss) - half, edge_width) * (V(vctrl, vss) - preset_v) / preset_ohm;
 
         // sensor on the spacing error at the corrector code
-        number = (8 * (V(cp3, vss) - V(cn3, vss)) + 4 * (V(cp2, vss) - V(cn2, vss))
+        code_number = (8 * (V(cp3, vss) - V(cn3, vss)) + 4 * (V(cp2, vss) - V(cn2, vss))
                   + 2 * (V(cp1, vss) - V(cn1, vss)) + V(cp0, vss) - V(cn0, vss)) / supply;
-        spacing = trim_error_code0_deg + trim_error_tc * (V(temp, vss) - 27) + trim_deg_per_code * number;
-        V(code, vss) <+ number;
+        spacing = trim_error_code0_deg + trim_error_tc * (V(temp, vss) - 27) + trim_deg_per_code * code_number;
+        V(code, vss) <+ code_number;
         V(sense, vss) <+ supply * step(spacing - sensor_offset_deg, 0.005);
 
         // window comparators
