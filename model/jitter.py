@@ -284,7 +284,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {ISF_STEP} {stop:.6e} {KICK_START / 2:.6e} {ISF_STEP}
-wrdata kicks.txt v(lp) v(ln)
+wrdata jitter_kicks.txt v(lp) v(ln)
 .endc
 .end
 """
@@ -305,11 +305,12 @@ def tank_noise_deck(env, band, vctrl, tank_points):
     for number, (positive, negative) in enumerate(tank_points):
         lines += [f"alter vhold_p dc={positive:.5f}", f"alter vhold_n dc={negative:.5f}",
                   f"noise v(sense) vnoise_input {NOISE_SWEEP}", "setplot noise1",
-                  f"wrdata tank{number}.txt onoise_spectrum", "destroy all"]
+                  f"wrdata jitter_tank{number}.txt onoise_spectrum", "destroy all"]
     mean_p = float(np.mean([point[0] for point in tank_points]))
     mean_n = float(np.mean([point[1] for point in tank_points]))
     lines += [f"alter vhold_p dc={mean_p:.5f}", f"alter vhold_n dc={mean_n:.5f}",
-              f"noise v(fm) vnoise_input {NOISE_SWEEP}", "setplot noise1", "wrdata varactor.txt onoise_spectrum",
+              f"noise v(fm) vnoise_input {NOISE_SWEEP}", "setplot noise1",
+              "wrdata jitter_varactor.txt onoise_spectrum",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -336,7 +337,7 @@ set wr_singlescale
 set wr_vecnames
 noise v(sense_cp) vnoise_input {NOISE_SWEEP}
 setplot noise1
-wrdata pump_on.txt onoise_spectrum
+wrdata jitter_pump_on.txt onoise_spectrum
 destroy all
 alter vup dc=0
 alter vupb dc={vdd}
@@ -344,11 +345,11 @@ alter vdn dc=0
 alter vdnb dc={vdd}
 noise v(sense_cp) vnoise_input {NOISE_SWEEP}
 setplot noise1
-wrdata pump_off.txt onoise_spectrum
+wrdata jitter_pump_off.txt onoise_spectrum
 destroy all
 noise v(sense_lf) vnoise_input {NOISE_SWEEP}
 setplot noise1
-wrdata filter.txt onoise_spectrum
+wrdata jitter_filter.txt onoise_spectrum
 .endc
 .end
 """
@@ -501,8 +502,8 @@ def jitter_estimate(env, params, folder):
 
     # impulse sensitivity from charge kicks
     kicks = kick_times(equations.oscillator_frequency(values, band, vctrl, values["temp"]))
-    _run(isf_deck(env, band, vctrl, kicks), "jitter_kicks", folder, ["kicks.txt"])
-    table = measure.load_table(folder / "kicks.txt")
+    _run(isf_deck(env, band, vctrl, kicks), "jitter_kicks", folder, ["jitter_kicks.txt"])
+    table = measure.load_table(folder / "jitter_kicks.txt")
     time, positive, negative = table["time"], table["v(lp)"], table["v(ln)"]
     kicked = impulse_sensitivity(time, positive - negative, kicks, KICK_CHARGE)
     isf = fourier_fit(kicked["phase"], kicked["sensitivity"])
@@ -513,22 +514,23 @@ def jitter_estimate(env, params, folder):
     # device noise at bias points of the cycle
     points = tank_points(time, positive, negative, kicked["period"], kicks[0])
     _run(tank_noise_deck(env, band, vctrl, points), "jitter_tank_noise", folder,
-         [f"tank{number}.txt" for number in range(len(points))] + ["varactor.txt"])
+         [f"jitter_tank{number}.txt" for number in range(len(points))] + ["jitter_varactor.txt"])
     frequency = np.logspace(math.log10(LOW), math.log10(HIGH), 241)
-    densities = [(read_spectrum(folder / f"tank{number}.txt", frequency),
-                  float(read_spectrum(folder / f"tank{number}.txt", np.array([carrier]))[0]))
+    densities = [(read_spectrum(folder / f"jitter_tank{number}.txt", frequency),
+                  float(read_spectrum(folder / f"jitter_tank{number}.txt", np.array([carrier]))[0]))
                  for number in range(len(points))]
     phases = 2 * np.pi * np.arange(len(points)) / len(points)
-    varactor_density = read_spectrum(folder / "varactor.txt", frequency)
+    varactor_density = read_spectrum(folder / "jitter_varactor.txt", frequency)
     tank, varactor = oscillator_noise(isf, densities, phases, varactor_density, kvco, kelvin, frequency, carrier)
 
     # pump and filter
-    _run(pump_noise_deck(env, vctrl), "jitter_pump_noise", folder, ["pump_on.txt", "pump_off.txt", "filter.txt"])
+    _run(pump_noise_deck(env, vctrl), "jitter_pump_noise", folder,
+         ["jitter_pump_on.txt", "jitter_pump_off.txt", "jitter_filter.txt"])
     duty = values["pfd_reset_s"] * REFERENCE
-    pump = pulsed_density(frequency, *read_spectrum(folder / "pump_on.txt"), duty, REFERENCE) \
-        + (1 - duty) * read_spectrum(folder / "pump_off.txt", frequency)
+    pump = pulsed_density(frequency, *read_spectrum(folder / "jitter_pump_on.txt"), duty, REFERENCE) \
+        + (1 - duty) * read_spectrum(folder / "jitter_pump_off.txt", frequency)
     sources = {"oscillator": tank, "varactor_bias": varactor, "kvco": kvco, "pump": pump,
-               "filter": read_spectrum(folder / "filter.txt", frequency), "stages": stage_jitter(env["temp"])}
+               "filter": read_spectrum(folder / "jitter_filter.txt", frequency), "stages": stage_jitter(env["temp"])}
 
     noise, jitter = loop_jitter(values, kvco, sources, frequency)
     noise["frequency_hz"] = frequency
@@ -537,7 +539,7 @@ def jitter_estimate(env, params, folder):
     total = math.sqrt(sum(value ** 2 for value in contributors.values()))
     at_1mhz = float(np.interp(6.0, np.log10(frequency), noise["free_running"]))
     print(f"info: free-running oscillator {at_1mhz:.1f} dBc/Hz at 1 MHz on the 4 GHz carrier (estimate)")
-    write_table(folder / "phase_noise.txt", noise, env, band, vctrl, kvco)
+    write_table(folder / "phase_noise.txt", noise, env, band, vctrl, kvco, total)
 
     # the same sources in a loop at each end of the planned oscillator gain
     ends = {}
@@ -550,11 +552,11 @@ def jitter_estimate(env, params, folder):
             "sources": sources}
 
 
-def write_table(path, noise, env, band, vctrl, kvco):
+def write_table(path, noise, env, band, vctrl, kvco, total):
     names = CONTRIBUTORS + ["total", "free_running"]
-    lines = [f"# phase noise on the 4 GHz carrier, dBc/Hz, estimate written by model/jitter.py at corner "
-             f"{env['corner']} "
-             f"({env['vdd']} V, {env['temp']:g} C), band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e6:.0f} MHz/V",
+    lines = [f"# phase noise on the 4 GHz carrier, dBc/Hz, estimate written by model/jitter.py "
+             f"at corner {env['corner']} ({env['vdd']} V, {env['temp']:g} C), band {band}, vctrl {vctrl:.3f} V, "
+             f"kvco {kvco / 1e6:.0f} MHz/V, {total:.3f} ps rms from 10 kHz to 62.5 MHz",
              " ".join(["frequency_hz"] + names)]
     for index, frequency in enumerate(noise["frequency_hz"]):
         lines.append(" ".join([f"{frequency:.6e}"] + [f"{noise[name][index]:.3f}" for name in names]))
