@@ -123,3 +123,22 @@ def worst_spacing_deg(errors):
 def extremes(values):
     values = _array("values", values)
     return float(np.min(values)), float(np.max(values))
+
+
+def ramp_figures(ramps):
+    """Worst figures over a set of ramp records, each a dict of slips, band_changes,
+    vctrl_min_v, vctrl_max_v and spacing_deg."""
+    if not ramps:
+        raise ValueError("no ramp records")
+    names = ["slips", "band_changes", "vctrl_min_v", "vctrl_max_v", "spacing_deg"]
+    columns = {}
+    for name in names:
+        try:
+            columns[name] = _array(name, [ramp[name] for ramp in ramps])
+        except (KeyError, TypeError) as error:
+            raise ValueError(f"a ramp record lacks {name}") from error
+    return {"ramp_slips": int(np.sum(columns["slips"])),
+            "ramp_band_changes": int(np.sum(columns["band_changes"])),
+            "ramp_vctrl_min_v": float(np.min(columns["vctrl_min_v"])),
+            "ramp_vctrl_max_v": float(np.max(columns["vctrl_max_v"])),
+            "ramp_spacing_deg": float(np.max(columns["spacing_deg"]))}

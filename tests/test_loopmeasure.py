@@ -167,3 +167,28 @@ def test_worst_and_extremes_fail_on_missing_input():
         loopmeasure.extremes([0.4, float("nan")])
     with pytest.raises(ValueError):
         loopmeasure.extremes("0.4 1.3")
+
+
+RISING = {"slips": 0, "band_changes": 1, "vctrl_min_v": 0.62, "vctrl_max_v": 1.31, "spacing_deg": 0.3}
+FALLING = {"slips": 2, "band_changes": 0, "vctrl_min_v": 0.45, "vctrl_max_v": 1.12, "spacing_deg": 0.65}
+
+
+def test_ramp_figures_take_the_worst_of_both_ramps_in_either_order():
+    for ramps in ([RISING, FALLING], [FALLING, RISING]):
+        figures = loopmeasure.ramp_figures(ramps)
+        assert figures["ramp_slips"] == 2
+        assert figures["ramp_band_changes"] == 1
+        assert figures["ramp_vctrl_min_v"] == pytest.approx(0.45)
+        assert figures["ramp_vctrl_max_v"] == pytest.approx(1.31)
+        assert figures["ramp_spacing_deg"] == pytest.approx(0.65)
+
+
+def test_ramp_figures_fail_on_a_missing_or_garbled_record():
+    with pytest.raises(ValueError):
+        loopmeasure.ramp_figures([])
+    with pytest.raises(ValueError):
+        loopmeasure.ramp_figures([RISING, {"slips": 0}])
+    with pytest.raises(ValueError):
+        loopmeasure.ramp_figures([RISING, dict(FALLING, vctrl_max_v=float("nan"))])
+    with pytest.raises(ValueError):
+        loopmeasure.ramp_figures([RISING, None])

@@ -1,0 +1,310 @@
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loopmeasure
+
+ROOT = Path(__file__).resolve().parent.parent
+OSCILLATOR = ROOT / "build" / "vco.osdi"
+CONTROLLER = ROOT / "build" / "twiq_ctrl_cosim.so"
+
+REFERENCE = 125e6
+PERIOD = 1 / REFERENCE
+DIVIDE = 32
+
+RESET_RELEASE = 100e-9
+LOCK_STOP = 45e-6
+RAMP = 100e-6
+RAMP_START = 40e-6
+RAMP_TAIL = 2e-6
+REFERENCE_DELAY = 1e-9
+EDGE = 40e-12
+POINTS_PER_CYCLE = 50
+OUTPUT_STEP = 0.25e-9
+LOOP_OPTIONS = "xtrtol=7"
+STEP_OPTIONS = "trtol=1 reltol=1e-4"
+RAMP_ENDS = (-40.0, 125.0)
+
+SAVED = ["phase", "vctrl", "temp", "bandcode", "code", "locked", "preset", "calfail"]
+
+KEYS = ["corner", "vdd", "temp", "vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc",
+        "icp_a", "icp_mismatch_a", "icp_tc", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "feedback_delay_s",
+        "trim_deg_per_code", "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg",
+        "preset_v", "window_low_v", "window_high_v"]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def check_params(params):
+    if not isinstance(params, dict):
+        raise ModelError("parameters must be a dict")
+    missing = [key for key in KEYS if key not in params]
+    if missing:
+        raise ModelError("parameters lack " + ", ".join(missing))
+    for key in KEYS[1:]:
+        value = params[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"parameter {key} is not a finite number: {value!r}")
+    return params
+
+
+def load_params(path):
+    with open(path) as handle:
+        return check_params(json.load(handle))
+
+
+def frequency(params, band, vctrl, temp):
+    offset = vctrl - params["vco_vmid"]
+    x = 1 + params["vco_kband"] * (31 - band) - params["vco_kv1"] * offset + params["vco_kv2"] * offset ** 2
+    return params["vco_ftop_hz"] * (1 + params["vco_tc"] * (temp - 27)) / math.sqrt(x)
+
+
+def spacing_error_deg(params, temp, code):
+    return (params["trim_error_code0_deg"] + params["trim_error_tc"] * (np.asarray(temp) - 27)
+            + params["trim_deg_per_code"] * np.asarray(code))
+
+
+def loop_cells(params, delay=REFERENCE_DELAY):
+    keys = ["vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc", "feedback_delay_s",
+            "icp_a", "icp_mismatch_a", "icp_tc", "pfd_reset_s", "preset_v", "trim_deg_per_code",
+            "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg", "window_low_v", "window_high_v"]
+    values = " ".join(f"{key}={params[key]:.9g}" for key in keys)
+    return f"""* oscillator, reference, detector, pump, preset switch, sensor and window comparators
+nloop vdd 0 vctrl temp band4 band3 band2 band1 band0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 preset
++ ref fb phase sense vhi vlo bandcode code twiq_loop
+.model twiq_loop twiq_loop {values} ref_hz={REFERENCE:.9g} ref_delay_s={delay:.12g}
+
+* filter
+rzero vctrl zero {params['r_ohm']}
+czero zero 0 {params['c1_f']}
+cshunt vctrl 0 {params['c2_f']}
+.ic v(vctrl)={params['preset_v']} v(zero)={params['preset_v']}"""
+
+
+def controller(params, library):
+    vdd = params["vdd"]
+    outputs = ["preset", "band4", "band3", "band2", "band1", "band0",
+               "cp3", "cp2", "cp1", "cp0", "cn3", "cn2", "cn1", "cn0", "locked", "calfail"]
+    return f"""* controller through d_cosim
+vreset resetn 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE} {vdd})
+vnoforce noforce 0 0
+aclock62 one refd clock62 nc clk62 halve
+.model halve d_tff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=20p fall_delay=20p)
+aone one high
+.model high d_pullup
+aadc [resetn ref fb sense vhi vlo noforce] [resetnd refd fbd sensed vhid vlod noforced] toggle
+.model toggle adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
+actrl [resetnd clk62 fbd sensed vhid vlod noforced noforced noforced noforced noforced noforced]
++ [{' '.join(name + 'd' for name in outputs)}] twiq_ctrl
+.model twiq_ctrl d_cosim simulation="{library}"
+adac [{' '.join(name + 'd' for name in outputs)}] [{' '.join(outputs)}] drive
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)"""
+
+
+def temperature(params, ramp=None):
+    if ramp is None:
+        return f"vtemp temp 0 {params['temp']}"
+    start, end, begin = ramp
+    return f"vtemp temp 0 pwl(0 {start} {begin} {start} {begin + RAMP} {end})"
+
+
+def deck(params, title, body, stop, name, options=LOOP_OPTIONS):
+    tmax = PERIOD / POINTS_PER_CYCLE
+    vectors = " ".join(f"v({node})" for node in SAVED)
+    return f"""{title}
+vdd vdd 0 {params['vdd']}
+{body}
+.options method=trap interp {options}
+.control
+set num_threads=1
+pre_osdi {OSCILLATOR}
+save {vectors}
+tran {OUTPUT_STEP} {stop} 0 {tmax}
+write {name}.raw {vectors}
+.endc
+.end
+"""
+
+
+def read_raw(path):
+    path = Path(path)
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ModelError(f"{path} is not a binary rawfile")
+    header = data[:marker].decode("latin-1").splitlines()
+    count = points = None
+    names = []
+    listing = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            listing = True
+        elif listing and line.strip():
+            names.append(line.split()[1].lower())
+    if count is None or points is None or len(names) != count:
+        raise ModelError(f"{path} has a garbled header")
+    values = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if values.size < count * points:
+        raise ModelError(f"{path} is short: {values.size} values for {points} points of {count}")
+    table = values[:count * points].reshape(points, count)
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def simulate(params, title, body, stop, name, folder, options=LOOP_OPTIONS):
+    import spicerun
+
+    # ngspice's OSDI loads run through OpenMP, which costs a third of the run even on one thread
+    os.environ["OMP_NUM_THREADS"] = "1"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not OSCILLATOR.is_file():
+        raise ModelError(f"{OSCILLATOR} is missing (make model)")
+    spicerun.run(deck(params, title, body, stop, name, options), name, folder)
+    raw = read_raw(folder / f"{name}.raw")
+    table = {"time": raw["time"]}
+    for node in SAVED:
+        key = f"v({node})"
+        if key not in raw:
+            raise ModelError(f"{name}: {key} is missing from the rawfile")
+        table[node] = raw[key]
+    return table
+
+
+def reference_edges(stop, delay=REFERENCE_DELAY):
+    return delay + PERIOD * np.arange(int((stop - delay) / PERIOD) + 1)
+
+
+def loop_body(params, library, ramp=None):
+    return "\n".join([temperature(params, ramp), loop_cells(params), controller(params, library)])
+
+
+def lock_figures(params, table):
+    time = table["time"]
+    locked_at = loopmeasure.first_high(time, table["locked"], params["vdd"] / 2, RESET_RELEASE)
+    null_at = loopmeasure.trim_null_time(time, np.round(table["code"]), RESET_RELEASE)
+    return {"lock_us": (max(locked_at, null_at) - RESET_RELEASE) * 1e6,
+            "locked_us": (locked_at - RESET_RELEASE) * 1e6,
+            "trim_null_us": (null_at - RESET_RELEASE) * 1e6,
+            "band": int(round(np.interp(locked_at, time, table["bandcode"]))),
+            "vctrl_v": float(np.interp(locked_at, time, table["vctrl"]))}
+
+
+def lock_run(params, folder, library=CONTROLLER, name="lock"):
+    check_params(params)
+    title = f"twiq behavioural loop: lock from reset at {params['temp']:g} C"
+    table = simulate(params, title, loop_body(params, library), LOCK_STOP, name, folder)
+    return lock_figures(params, table)
+
+
+def ramp_run(params, start, end, folder, library=CONTROLLER, name=None):
+    check_params(params)
+    name = name or f"ramp_{start:+.0f}_{end:+.0f}".replace("+", "p").replace("-", "m")
+    stop = RAMP_START + RAMP + RAMP_TAIL
+    body = loop_body(params, library, ramp=(start, end, RAMP_START))
+    title = f"twiq behavioural loop: lock at {start:g} C, then a ramp to {end:g} C in {RAMP * 1e6:g} us"
+    table = simulate(params, title, body, stop, name, folder)
+    time = table["time"]
+
+    # the ramp may only start once the loop is locked and trimmed
+    lock = lock_figures(params, table)
+    if lock["lock_us"] * 1e-6 + RESET_RELEASE > RAMP_START:
+        raise ModelError(f"{name}: locked and trimmed {lock['lock_us']:.2f} us after reset, "
+                         f"later than the ramp start")
+    during = (time >= RAMP_START) & (time <= RAMP_START + RAMP)
+    edges = reference_edges(stop)
+    edges = edges[(edges >= RAMP_START) & (edges <= RAMP_START + RAMP)]
+    errors = loopmeasure.edge_errors(time, table["phase"], edges, params["feedback_delay_s"], DIVIDE)
+    spacing = spacing_error_deg(params, table["temp"][during], np.round(table["code"][during]))
+    lowest, highest = loopmeasure.extremes(table["vctrl"][during])
+    return {"start": start, "end": end, "lock": lock,
+            "slips": loopmeasure.cycle_slips(errors, PERIOD),
+            "band_changes": loopmeasure.band_changes(np.round(table["bandcode"][during])),
+            "vctrl_min_v": lowest,
+            "vctrl_max_v": highest,
+            "spacing_deg": loopmeasure.worst_spacing_deg(spacing),
+            "edge_max_ps": float(np.max(np.abs(errors))) * 1e12}
+
+
+def step_run(params, env, band, vstart, phase_error_s, cycles, folder, name="step"):
+    """Phase step in a fixed band from vctrl = vstart, with the controller left out.
+
+    Preset holds vctrl at vstart and the detector in reset until a quarter of a reference
+    period before the first compared edge, where the feedback edge is phase_error_s late
+    (negative for early). Returns the times of the compared reference edges, counted from
+    the first, and the edge error (feedback minus reference) at each."""
+    check_params(params)
+    params = dict(params, preset_v=vstart)
+    if env is not None:
+        params.update(vdd=env["vdd"], temp=env["temp"])
+    vdd = params["vdd"]
+
+    # reference placed against the feedback edges of the oscillator held at vstart
+    feedback_period = DIVIDE / frequency(params, band, vstart, params["temp"])
+    first = feedback_period * (1 + math.ceil(2 * PERIOD / feedback_period)) + params["feedback_delay_s"]
+    delay = first - phase_error_s - 2 * PERIOD
+    release = delay + 1.75 * PERIOD
+    stop = release + (cycles + 1) * PERIOD
+
+    bits = "\n".join(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(5))
+    codes = "\n".join(f"v{side}{bit} {side}{bit} 0 0" for side in ("cp", "cn") for bit in range(4))
+    body = "\n".join([
+        temperature(params), loop_cells(params, delay), bits, codes,
+        f"vpreset preset 0 pwl(0 {vdd} {release} {vdd} {release + EDGE} 0)",
+        "vlocked locked 0 0", "vcalfail calfail 0 0"])
+    title = f"twiq behavioural loop: phase step of {phase_error_s * 1e12:.0f} ps in band {band}"
+    table = simulate(params, title, body, stop, name, folder, STEP_OPTIONS)
+
+    edges = reference_edges(stop, delay)
+    edges = edges[edges > release][:cycles]
+    if edges.size < cycles:
+        raise ModelError(f"{name}: {edges.size} reference edges for {cycles} cycles")
+    errors = loopmeasure.edge_errors(table["time"], table["phase"], edges, params["feedback_delay_s"], DIVIDE)
+    return edges - edges[0], errors
+
+
+def corner_runs(params, folder, library=CONTROLLER):
+    check_params(params)
+    low, high = RAMP_ENDS
+    ramps = [ramp_run(params, low, high, folder, library), ramp_run(params, high, low, folder, library)]
+
+    # a corner at either end of the range locks from reset in that ramp's first part
+    lock = next((ramp["lock"] for ramp in ramps if ramp["start"] == params["temp"]), None)
+    if lock is None:
+        lock = lock_run(params, folder, library)
+    print(f"info: lock from reset at {params['temp']:g} C: locked {lock['locked_us']:.2f} us, trim null "
+          f"{lock['trim_null_us']:.2f} us, band {lock['band']}, vctrl {lock['vctrl_v']:.3f} V (model)")
+    for ramp in ramps:
+        print(f"info: ramp {ramp['start']:g} to {ramp['end']:g} C: lock {ramp['lock']['lock_us']:.2f} us in "
+              f"band {ramp['lock']['band']}, vctrl {ramp['vctrl_min_v']:.3f} to {ramp['vctrl_max_v']:.3f} V, "
+              f"{ramp['slips']} slips, {ramp['band_changes']} band changes, worst edge error "
+              f"{ramp['edge_max_ps']:.1f} ps, worst spacing {ramp['spacing_deg']:.2f} deg (model)")
+    results = {"lock_us": lock["lock_us"]}
+    results.update(loopmeasure.ramp_figures(ramps))
+    return results, lock, ramps
+
+
+def main(arguments):
+    if len(arguments) < 2:
+        print("usage: behavioural.py PARAMS.json FOLDER [CONTROLLER.so]", file=sys.stderr)
+        return 2
+    sys.path.insert(0, str(ROOT / "benches"))
+    params = load_params(arguments[0])
+    library = Path(arguments[2]).resolve() if len(arguments) > 2 else CONTROLLER
+    results = corner_runs(params, Path(arguments[1]).resolve(), library)[0]
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
