@@ -1,5 +1,4 @@
 import sys
-import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -47,8 +46,8 @@ def main(run_folder, output):
     axes.set_ylim(-170, -70)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("phase noise on the 4 GHz carrier (dBc/Hz)")
-    run = textwrap.fill(caption.split("model/jitter.py ")[-1], 90)
-    axes.set_title("Estimate from the impulse sensitivity and .noise\n" + run, fontsize=8)
+    corner, _, lock = caption.split("model/jitter.py ")[-1].partition(", band ")
+    axes.set_title(f"Estimate from the impulse sensitivity and .noise {corner}\nband {lock}", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.text(0.01, 0.01, RUN, fontsize=6, color="grey")
