@@ -42,6 +42,7 @@ PHASES = 12
 NOISE_SWEEP = "dec 10 1k 20g"
 
 VARACTOR_GATES = ["gp0", "gn0", "gp1", "gn1", "gp2", "gn2"]
+KVCO_ENDS = (150e6, 210e6)
 
 # dividers and buffers: stage, where it sits in the loop, clock rate, node capacitance, 20 to 80 % edge time,
 # swing; assumed from the cell design, not measured
@@ -447,20 +448,24 @@ def stage_jitter(temp):
 
 def oscillator_noise(isf, tank_densities, phases, varactor_density, kvco, kelvin, frequency, carrier):
     """Free-running single-sideband phase noise (1/Hz) of the tank devices and coil, and of the varactor bias."""
-    coefficients = isf["coefficients"]
-    weights = fourier_value(coefficients, phases)
+    weights = fourier_value(isf["coefficients"], phases)
+
+    # white noise at the carrier, weighted by the squared sensitivity at each bias point; the coil's is stationary
     white = np.array([density[1] for density in tank_densities])
     coil = 4 * BOLTZMANN * kelvin * COIL_OHM / (COIL_OHM ** 2 + (2 * math.pi * carrier * COIL_HENRY) ** 2)
     white_term = float(np.mean(weights ** 2 * white)) + isf["rms"] ** 2 * coil
+
+    # low-frequency excess converts through the mean of sensitivity times noise amplitude over the cycle.
+    # common-mode current and amplitude-to-phase conversion are left out; the loop suppresses them in band
     excess = np.array([np.maximum(density[0] - density[1], 0) for density in tank_densities])
     flicker_term = np.mean(weights[:, None] * np.sqrt(excess), axis=0) ** 2
-    omega = 2 * math.pi * frequency
-    tank = (white_term + flicker_term) / (2 * omega ** 2)
+    tank = (white_term + flicker_term) / (2 * (2 * math.pi * frequency) ** 2)
+
+    # the oscillator gain is taken as shared equally by the six varactors
     varactor = (kvco / len(VARACTOR_GATES)) ** 2 * varactor_density / frequency ** 2 / 2
     return tank, varactor
 
 
-KVCO_ENDS = (150e6, 210e6)
 CONTRIBUTORS = ["oscillator", "varactor_bias", "pump", "filter", "divider", "feedback", "buffers"]
 
 
