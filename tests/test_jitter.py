@@ -177,3 +177,26 @@ def test_spectrum_missing_garbled_or_negative(tmp_path):
     good.write_text(" frequency onoise_spectrum\n 1e3 2e-12\n 1e4 1e-12\n")
     grid, density = jitter.read_spectrum(good)
     assert density == pytest.approx([4e-24, 1e-24])
+
+
+def test_oscillator_noise_in_the_hajimiri_lee_form():
+    # L = sensitivity rms^2 * S / (2 w^2) for white noise, dc^2 * S for the low-frequency excess
+    amplitude, dc = 1e12, 2e10
+    isf = {"coefficients": np.array([dc, amplitude, 0, 0, 0, 0, 0]), "rms": math.sqrt(dc ** 2 + amplitude ** 2 / 2)}
+    frequency = np.array([1e4, 1e6])
+    phases = 2 * np.pi * np.arange(12) / 12
+    white, excess = 1e-22, 1e-20
+    densities = [(np.array([white + excess, white]), white)] * 12
+    kelvin, carrier = 300.0, 4e9
+    tank, varactor = jitter.oscillator_noise(isf, densities, phases, np.zeros(2), 180e6, kelvin, frequency, carrier)
+    coil = 4 * jitter.BOLTZMANN * kelvin * jitter.COIL_OHM / (
+        jitter.COIL_OHM ** 2 + (2 * math.pi * carrier * jitter.COIL_HENRY) ** 2)
+    omega = 2 * np.pi * frequency
+    expected = (isf["rms"] ** 2 * (white + coil) + np.array([dc ** 2 * excess, 0])) / (2 * omega ** 2)
+    assert tank == pytest.approx(expected, rel=1e-6)
+    assert varactor == pytest.approx([0, 0])
+
+    # varactor gate noise: (kvco / 6)^2 S / f^2, halved for one sideband
+    _, varactor = jitter.oscillator_noise(isf, densities, phases, np.full(2, 1e-16), 180e6, kelvin, frequency,
+                                          carrier)
+    assert varactor == pytest.approx((30e6) ** 2 * 1e-16 / frequency ** 2 / 2, rel=1e-6)
