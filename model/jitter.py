@@ -44,19 +44,20 @@ NOISE_SWEEP = "dec 10 1k 20g"
 VARACTOR_GATES = ["gp0", "gn0", "gp1", "gn1", "gp2", "gn2"]
 KVCO_ENDS = (150e6, 210e6)
 
-# dividers and buffers: stage, where it sits in the loop, clock rate, node capacitance, 20 to 80 % edge time,
-# swing; assumed from the cell design, not measured
+# dividers and buffers: where each sits in the loop, clock rate, capacitance of each output node, slew rate at the
+# crossing (differential for CML) and number of output nodes. Capacitances and slew rates other than the div2's are
+# assumed from the cell design; the div2's slew rate is measured in the kick run
 STAGES = [
-    ("divider", "div2 latch", "tank", 2e9, 40e-15, 60e-12, 0.6),
-    ("buffers", "vsum", "output", 2e9, 60e-15, 50e-12, 0.6),
-    ("buffers", "cml2cmos_pair preamp", "output", 2e9, 30e-15, 40e-12, 0.9),
-    ("buffers", "cml2cmos_pair driver", "output", 2e9, 50e-15, 25e-12, 1.8),
-    ("feedback", "cml2cmos feed", "feedback", 2e9, 30e-15, 25e-12, 1.8),
-    ("feedback", "div16 stage 1", "feedback", 1e9, 10e-15, 30e-12, 1.8),
-    ("feedback", "div16 stage 2", "feedback", 500e6, 10e-15, 30e-12, 1.8),
-    ("feedback", "div16 stage 3", "feedback", 250e6, 10e-15, 30e-12, 1.8),
-    ("feedback", "div16 stage 4", "feedback", 125e6, 10e-15, 30e-12, 1.8),
-    ("feedback", "pfd flop", "feedback", 125e6, 10e-15, 30e-12, 1.8),
+    ("divider", "div2", "tank", 2e9, 40e-15, None, 2),
+    ("buffers", "vsum", "output", 2e9, 60e-15, 9e9, 2),
+    ("buffers", "cml2cmos_pair preamp", "output", 2e9, 30e-15, 13e9, 2),
+    ("buffers", "cml2cmos_pair driver", "output", 2e9, 50e-15, 43e9, 1),
+    ("feedback", "cml2cmos feed", "feedback", 2e9, 30e-15, 43e9, 1),
+    ("feedback", "div16 stage 1", "feedback", 1e9, 10e-15, 36e9, 1),
+    ("feedback", "div16 stage 2", "feedback", 500e6, 10e-15, 36e9, 1),
+    ("feedback", "div16 stage 3", "feedback", 250e6, 10e-15, 36e9, 1),
+    ("feedback", "div16 stage 4", "feedback", 125e6, 10e-15, 36e9, 1),
+    ("feedback", "pfd flop", "feedback", 125e6, 10e-15, 36e9, 1),
 ]
 EXCESS_NOISE = 1.0
 
@@ -285,7 +286,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {ISF_STEP} {stop:.6e} {KICK_START / 2:.6e} {ISF_STEP}
-wrdata jitter_kicks.txt v(lp) v(ln)
+wrdata jitter_kicks.txt v(lp) v(ln) v(ip) v(in)
 .endc
 .end
 """
@@ -435,15 +436,26 @@ def tank_points(time, positive, negative, period, before, phases=PHASES):
             for moment in moments]
 
 
-def stage_jitter(temp):
+def stage_jitter(temp, divider_slew):
     """Per-edge rms jitter of each divider and buffer stage: kT/C noise with excess factor over the slew rate."""
     kelvin = temp + 273.15
     rows = []
-    for group, stage, where, rate, capacitance, edge, swing in STAGES:
-        slew = 0.6 * swing / edge
-        sigma = math.sqrt((1 + EXCESS_NOISE) * BOLTZMANN * kelvin / capacitance) / slew
+    for group, stage, where, rate, capacitance, slew, sides in STAGES:
+        slew = divider_slew if slew is None else slew
+        if not slew > 0:
+            raise NoiseError(f"{stage} has no slew rate")
+        sigma = math.sqrt(sides * (1 + EXCESS_NOISE) * BOLTZMANN * kelvin / capacitance) / slew
         rows.append((group, stage, where, rate, sigma))
     return rows
+
+
+def crossing_slew(time, signal):
+    """Median slope magnitude (V/s) of a signal at its zero crossings."""
+    time, (signal,) = measure._waveforms(time, signal=signal)
+    index = np.flatnonzero(np.sign(signal[:-1]) * np.sign(signal[1:]) < 0)
+    if index.size < 4:
+        raise NoiseError(f"signal has {index.size} zero crossings, too few for a slew rate")
+    return float(np.median(np.abs(signal[index + 1] - signal[index]) / (time[index + 1] - time[index])))
 
 
 def oscillator_noise(isf, tank_densities, phases, varactor_density, kvco, kelvin, frequency, carrier):
@@ -513,8 +525,10 @@ def jitter_estimate(env, params, folder):
     kicked = impulse_sensitivity(time, positive - negative, kicks, KICK_CHARGE)
     isf = fourier_fit(kicked["phase"], kicked["sensitivity"])
     carrier = 1 / kicked["period"]
+    divider_slew = crossing_slew(time, table["v(ip)"] - table["v(in)"])
     print(f"info: oscillator at {carrier / 1e9:.4f} GHz, {kicks.size} kicks of {KICK_CHARGE * 1e15:g} fC: "
           f"sensitivity rms {isf['rms']:.4g} rad/C, dc {isf['dc']:.3g} rad/C, fit residual {isf['residual']:.3g} rad/C")
+    print(f"info: div2 output slew {divider_slew / 1e9:.1f} V/ns differential at the crossing")
 
     # device noise at bias points of the cycle
     points = tank_points(time, positive, negative, kicked["period"], kicks[0])
@@ -535,7 +549,8 @@ def jitter_estimate(env, params, folder):
     pump = pulsed_density(frequency, *read_spectrum(folder / "jitter_pump_on.txt"), duty, REFERENCE) \
         + (1 - duty) * read_spectrum(folder / "jitter_pump_off.txt", frequency)
     sources = {"oscillator": tank, "varactor_bias": varactor, "kvco": kvco, "pump": pump,
-               "filter": read_spectrum(folder / "jitter_filter.txt", frequency), "stages": stage_jitter(env["temp"])}
+               "filter": read_spectrum(folder / "jitter_filter.txt", frequency),
+               "stages": stage_jitter(env["temp"], divider_slew)}
 
     noise, jitter = loop_jitter(values, kvco, sources, frequency)
     noise["frequency_hz"] = frequency

@@ -200,3 +200,21 @@ def test_oscillator_noise_in_the_hajimiri_lee_form():
     _, varactor = jitter.oscillator_noise(isf, densities, phases, np.full(2, 1e-16), 180e6, kelvin, frequency,
                                           carrier)
     assert varactor == pytest.approx((30e6) ** 2 * 1e-16 / frequency ** 2 / 2, rel=1e-6)
+
+
+def test_stage_jitter_from_slew_rate():
+    time = np.arange(0, 5e-9, 1e-12)
+    signal = 0.35 * np.sin(2 * np.pi * 2e9 * time + 0.3)
+    slew = jitter.crossing_slew(time, signal)
+    assert slew == pytest.approx(0.35 * 2 * np.pi * 2e9, rel=1e-3)
+    with pytest.raises(jitter.NoiseError):
+        jitter.crossing_slew(time, signal + 1)
+
+    # kT/C over the slew rate, each output node counted, at 300 K
+    rows = jitter.stage_jitter(300 - 273.15, slew)
+    group, stage, where, rate, sigma = rows[0]
+    assert (group, where, rate) == ("divider", "tank", 2e9)
+    expected = math.sqrt(2 * (1 + jitter.EXCESS_NOISE) * jitter.BOLTZMANN * 300 / 40e-15) / slew
+    assert sigma == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(jitter.NoiseError):
+        jitter.stage_jitter(27, 0.0)
