@@ -77,6 +77,8 @@ module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, 
     parameter real window_high_v = 1.332;
     parameter real latch_tau = 100e-12 from (0:inf);
     parameter real hold_tau = 400e-12 from (0:inf);
+    parameter real reset_tau = 20e-12 from (0:inf);
+    parameter real edge_latency_s = 80e-12 from [0:inf);
     parameter real edge_width = 0.15 from (0:inf);
 
     real supply, half, low, band_number, code_number, freq, ref_level, fb_level;
@@ -121,21 +123,26 @@ module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, 
 
         // detector flops with D high
         I(upmaster) <+ latch_tau * ddt(V(upmaster)) - (1 - clear) * (ref_open * (1 - V(upmaster))
-                       + latch_tau / hold_tau * (1 - ref_open) * keep(V(upmaster))) + clear * V(upmaster);
+                       + latch_tau / hold_tau * (1 - ref_open) * keep(V(upmaster)))
+                       + latch_tau / reset_tau * clear * V(upmaster);
         I(up) <+ latch_tau * ddt(V(up)) - (1 - clear) * (ref_high * (V(upmaster) - V(up))
-                 + latch_tau / hold_tau * (1 - ref_high) * keep(V(up))) + clear * V(up);
+                 + latch_tau / hold_tau * (1 - ref_high) * keep(V(up)))
+                 + latch_tau / reset_tau * clear * V(up);
         I(downmaster) <+ latch_tau * ddt(V(downmaster)) - (1 - clear) * (fb_open * (1 - V(downmaster))
-                         + latch_tau / hold_tau * (1 - fb_open) * keep(V(downmaster))) + clear * V(downmaster);
+                         + latch_tau / hold_tau * (1 - fb_open) * keep(V(downmaster)))
+                         + latch_tau / reset_tau * clear * V(downmaster);
         I(down) <+ latch_tau * ddt(V(down)) - (1 - clear) * (fb_high * (V(downmaster) - V(down))
-                   + latch_tau / hold_tau * (1 - fb_high) * keep(V(down))) + clear * V(down);
+                   + latch_tau / hold_tau * (1 - fb_high) * keep(V(down)))
+                   + latch_tau / reset_tau * clear * V(down);
 
         // detector reset: the AND delayed, latched until both outputs have fallen
         both = step(V(up) * V(down) - 0.5, 0.05);
         fire = step(V(delayed) - 0.5, 0.05);
         idle = step(0.05 - V(up), 0.01) * step(0.05 - V(down), 0.01);
-        I(delayed) <+ pfd_reset_s / ln(2) * ddt(V(delayed)) - both + V(delayed);
-        I(reset) <+ latch_tau * ddt(V(reset)) - (1 - idle) * fire * (1 - V(reset)) + idle * V(reset)
-                    - latch_tau / hold_tau * keep(V(reset));
+        // the latch edges add edge_latency_s to the overlap of up and down, so the delay is shortened by it
+        I(delayed) <+ max(pfd_reset_s - edge_latency_s, 10e-12) / ln(2) * ddt(V(delayed)) - both + V(delayed);
+        I(reset) <+ reset_tau * ddt(V(reset)) - (1 - idle) * fire * (1 - V(reset)) + idle * V(reset)
+                    - reset_tau / hold_tau * keep(V(reset));
 
         // pump, which runs out of headroom near either rail, and the preset switch
         pump = (1 + icp_tc * (V(temp, vss) - 27))
