@@ -1,27 +1,37 @@
+import math
 import os
-import sys
+from pathlib import Path
 
 import numpy as np
 
 import measure
 import spicerun
 
+ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "vref", "pfd", "cp", "lf", "vco", "div2", "vsum", "idac", "cml2cmos", "tspc", "xorpd", "comp"]
+SETTLE_CELLS = ["bias", "vref", "pfd", "cp", "lf", "tspc", "comp"]
 LEVELS = ("div16", "qgen", "sensor", "twiq")
 STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                               "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+OSCILLATOR_MODEL = ROOT / "build" / "vco.osdi"
+CONTROLLER = ROOT / "build" / "twiq_ctrl_cosim.so"
 
 REFERENCE = 125e6
 TARGET = 4.0e9
 DIVIDE = 32
-PHASE_ERROR = 200e-12
+PHASE_ERROR = -200e-12
 PROBE = 2e-9
 SETTLED_TANK = 6e-9
-DRIFT_RUN = 200e-9
-SETTLE_CYCLES = 60
+PRESET_RUN = 16e-9
+TRANSISTOR_CYCLES = 10
+SETTLE_CYCLES = 160
+LONG_CYCLES = 60
 LAST_CYCLES = 10
+RESET_RELEASE = 20e-9
+POWER_ON = 40e-9
+SEARCH_WINDOW = 256
+CHOICE_WINDOW = 512
 VCO_STEP = 5e-12
-MEASURED = {}
 
 # pi model of the off-chip coil: 2 nH, Q = 10 at 4 GHz, 50 fF each end
 COIL = """
@@ -32,6 +42,56 @@ cln ln vss 50f
 """
 
 
+def oscillator_frequency(params, band, vctrl, temp):
+    offset = vctrl - params["vco_vmid"]
+    capacitance = (1 + params["vco_kband"] * (31 - band) - params["vco_kv1"] * offset
+                   + params["vco_kv2"] * offset ** 2)
+    if capacitance <= 0:
+        raise ValueError(f"oscillator equation has no solution at band {band}, {vctrl:.3f} V")
+    return params["vco_ftop_hz"] * (1 + params["vco_tc"] * (temp - 27)) / math.sqrt(capacitance)
+
+
+def oscillator_gain(params, band, vctrl, temp, step=1e-3):
+    return (oscillator_frequency(params, band, vctrl + step, temp)
+            - oscillator_frequency(params, band, vctrl - step, temp)) / (2 * step)
+
+
+def feedback_count(params, band, vctrl, temp, window):
+    return math.floor(window * oscillator_frequency(params, band, vctrl, temp) / (DIVIDE * REFERENCE))
+
+
+def search_band(params, temp):
+    # the controller's search: five binary steps on 256-cycle counts, then the nearest of the chosen band,
+    # the one below and the one above on 512-cycle counts, an earlier candidate winning a tie
+    vpreset = params["preset_v"]
+    band = 0
+    for bit in (16, 8, 4, 2, 1):
+        if feedback_count(params, band | bit, vpreset, temp, SEARCH_WINDOW) <= SEARCH_WINDOW:
+            band |= bit
+    chosen, best = band, None
+    for candidate in (band, band - 1, band + 1):
+        if 0 <= candidate <= 31:
+            error = abs(feedback_count(params, candidate, vpreset, temp, CHOICE_WINDOW) - CHOICE_WINDOW)
+            if best is None or error < best:
+                chosen, best = candidate, error
+    return chosen
+
+
+def lock_voltage(params, band, temp, frequency=TARGET):
+    wanted = (params["vco_ftop_hz"] * (1 + params["vco_tc"] * (temp - 27)) / frequency) ** 2
+    constant = 1 + params["vco_kband"] * (31 - band) - wanted
+    linear, square = params["vco_kv1"], params["vco_kv2"]
+    if abs(square) < 1e-12:
+        offset = constant / linear
+    else:
+        discriminant = linear ** 2 - 4 * square * constant
+        if discriminant < 0:
+            raise ValueError(f"band {band} never reaches {frequency / 1e9:.3f} GHz")
+        roots = [(linear + sign * math.sqrt(discriminant)) / (2 * square) for sign in (1, -1)]
+        offset = min(roots, key=abs)
+    return params["vco_vmid"] + offset
+
+
 def digital(name, node, level, vdd):
     return f"v{name} {name}_drive vss {vdd if level else 0}\nr{name} {name}_drive {node} 1k"
 
@@ -40,76 +100,23 @@ def band_sources(band, vdd):
     return "\n".join(digital(f"band{bit}", f"band{bit}", (band >> bit) & 1, vdd) for bit in range(5))
 
 
-def tank_start(env):
-    middle = env["vdd"] / 2
-    return f".ic v(lp)={middle + 0.2} v(ln)={middle - 0.2}"
-
-
-def oscillator_deck(env, band, vctrl, stop=24e-9):
-    vdd = env["vdd"]
-    return f"""loop bench: oscillator at band {band}, vctrl {vctrl:.4f} V
-{spicerun.includes(env)}
-.options method=trap
-vsupply vdd vss {vdd}
-vground vss 0 0
-vcontrol vctrl vss {vctrl}
-xbias vdd vss nbias pbias ibias_cp ibias_div bias
-xvref vdd vss vfloat vss vdd vpre vlo vhi vvar2 vvar1 vvar0 vref
-{band_sources(band, vdd)}
-xvco vdd vss lp ln vctrl band4 band3 band2 band1 band0 vvar2 vvar1 vvar0 nbias vco
-xdiv2 vdd vss lp ln ip in qp qn ibias_div div2
-rvfloat vfloat vss 1g
-{COIL}
-{tank_start(env)}
-.tran 2p {stop} 0 {VCO_STEP}
-.control
-set num_threads=1
-run
-meas tran tfirst when v(lp)=v(ln) rise=40
-meas tran tlast when v(lp)=v(ln) rise=90
-echo "oscillator_period = $&tlast $&tfirst"
-set wr_singlescale
-set wr_vecnames
-wrdata oscillator.dat v(lp) v(ln)
-.endc
-.end
-"""
-
-
-def oscillator_frequency(env, band, vctrl):
-    key = (band, round(vctrl, 4))
-    if key in MEASURED:
-        return MEASURED[key]
-    text = spicerun.run(oscillator_deck(env, band, vctrl), f"oscillator_b{band}_v{int(vctrl * 1000)}", env["dir"])
-    for line in text.splitlines():
-        if line.startswith("oscillator_period"):
-            last, first = (float(value) for value in line.split("=")[1].split())
-            if last <= first:
-                break
-            MEASURED[key] = 50 / (last - first)
-            return MEASURED[key]
-    raise spicerun.SimulationError(f"oscillator at band {band}, vctrl {vctrl} V gave no frequency")
-
-
-def choose_band(env, vpreset):
-    # binary search at the preset voltage, as the controller does, then the nearest neighbour
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high) // 2
-        if oscillator_frequency(env, middle, vpreset) < TARGET:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = {}
-    for band in {max(low - 1, 0), low}:
-        candidates[band] = oscillator_frequency(env, band, vpreset)
-    band = min(candidates, key=lambda key: abs(candidates[key] - TARGET))
-    return band, candidates[band]
-
-
-def loop_deck(env, band, vstart, release, reference_delay, stop, name):
-    vdd = env["vdd"]
+def reference_sources(vdd, reference_delay):
     period = 1 / REFERENCE
+    return f"""* reference: kit buffers with real edges, first rising edge at the chosen delay
+vrefsource refsource vss pulse(0 {vdd} {reference_delay} 40p 40p {period / 2 - 40e-12} {period})
+xrefbuffer refsource vss vss vload vload refbar sky130_fd_sc_hd__clkinv_2
+xrefdriver refbar vss vss vload vload ref sky130_fd_sc_hd__clkinv_2
+
+* a spare copy of the reference buffers, loaded like the ref pin, gives their delay
+vprobesource probesource vss pulse(0 {vdd} {PROBE} 40p 40p {period / 2 - 40e-12} {period})
+xprobebuffer probesource vss vss vload vload probebar sky130_fd_sc_hd__clkinv_2
+xprobedriver probebar vss vss vload vload probe sky130_fd_sc_hd__clkinv_2
+xprobeload1 vload vss probe vload probe1 probe1b tspc
+xprobeload2 vload vss probe vload probe2 probe2b tspc"""
+
+
+def transistor_deck(env, band, vstart, release, reference_delay, stop, name):
+    vdd = env["vdd"]
     codes = "\n".join(digital(f"{side}{bit}", f"{side}{bit}", 0, vdd) for side in ("cp", "cn") for bit in range(4))
     loads = "\n".join(f"xload{node} {node} vss vss vload vload {node}_load sky130_fd_sc_hd__clkinv_8\n"
                       f"cwire{node} {node} vss 30f" for node in ("i", "ib", "q", "qb"))
@@ -123,17 +130,7 @@ vloadsupply vload vss {vdd}
 {band_sources(band, vdd)}
 {codes}
 
-* reference: kit buffers with real edges, first rising edge at the chosen delay
-vrefsource refsource vss pulse(0 {vdd} {reference_delay} 40p 40p {period / 2 - 40e-12} {period})
-xrefbuffer refsource vss vss vload vload refbar sky130_fd_sc_hd__clkinv_2
-xrefdriver refbar vss vss vload vload ref sky130_fd_sc_hd__clkinv_2
-
-* a spare copy of the reference buffers, loaded like the ref pin, gives their delay
-vprobesource probesource vss pulse(0 {vdd} {PROBE} 40p 40p {period / 2 - 40e-12} {period})
-xprobebuffer probesource vss vss vload vload probebar sky130_fd_sc_hd__clkinv_2
-xprobedriver probebar vss vss vload vload probe sky130_fd_sc_hd__clkinv_2
-xprobeload1 vload vss probe vload probe1 probe1b tspc
-xprobeload2 vload vss probe vload probe2 probe2b tspc
+{reference_sources(vdd, reference_delay)}
 
 * preset holds vctrl at the tap and the detector in reset until just before the chosen edge
 vpreset presetsource vss pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)
@@ -143,7 +140,7 @@ xtwiq vdd vss ref lp ln i ib q qb fb clk62 band4 band3 band2 band1 band0 cp3 cp2
 + preset sense vhi_flag vlo_flag twiq
 {loads}
 {COIL}
-{tank_start(env)}
+.ic v(lp)={vdd / 2 + 0.2} v(ln)={vdd / 2 - 0.2}
 .nodeset v(xtwiq.vctrl)={vstart}
 .ic v(xtwiq.vctrl)={vstart} v(xtwiq.xlf.zero)={vstart}
 .save v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)
@@ -160,30 +157,9 @@ wrdata {name}.dat v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)
 """
 
 
-def oscillator_gain(env, band, vctrl):
-    below, above = vctrl - 0.1, vctrl + 0.1
-    gain = (oscillator_frequency(env, band, above) - oscillator_frequency(env, band, below)) / (above - below)
-    if gain <= 0:
-        raise spicerun.SimulationError(f"oscillator gain is not positive in band {band}")
-    return gain
-
-
-def oscillator_drift(env, band, vctrl):
-    # the varactor gate bias settles over about 50 ns, so the frequency of a short run is not the settled one
-    name = f"oscillator_drift_b{band}"
-    spicerun.run(oscillator_deck(env, band, vctrl, DRIFT_RUN), name, env["dir"])
-    table = measure.load_table(env["dir"] / "oscillator.dat")
-    time = table["time"]
-    differential = table["v(lp)"] - table["v(ln)"]
-    early = (time > SETTLED_TANK) & (time < 24e-9)
-    late = time > DRIFT_RUN - 50e-9
-    return (measure.frequency(time[late], differential[late], 0.0)
-            - measure.frequency(time[early], differential[early], 0.0))
-
-
 def preset_run(env, band, vstart, name):
-    # preset and a silent reference throughout, so this run matches the main one up to its release
-    spicerun.run(loop_deck(env, band, vstart, 1.0, 1.0, 24e-9, name), name, env["dir"])
+    # preset and a silent reference throughout, so this run matches the transistor run up to its release
+    spicerun.run(transistor_deck(env, band, vstart, 1.0, 1.0, PRESET_RUN, name), name, env["dir"])
     table = measure.load_table(env["dir"] / f"{name}.dat")
     time = table["time"]
     level = env["vdd"] / 2
@@ -191,66 +167,349 @@ def preset_run(env, band, vstart, name):
     probe = measure.crossings(time, table["v(probe)"], level, "rise")
     feedback = feedback[feedback > SETTLED_TANK]
     if feedback.size == 0 or probe.size == 0:
-        raise spicerun.SimulationError("no feedback or reference edge in the preset run")
+        raise spicerun.SimulationError(f"{name}: no feedback or reference edge while preset")
     settled = time > SETTLED_TANK
     frequency = measure.frequency(time[settled], table["v(lp)"][settled] - table["v(ln)"][settled], 0.0)
     return float(feedback[0]), float(probe[0]) - PROBE, frequency
 
 
-def main():
-    env = spicerun.environment()
-    spicerun.announce(env, CELLS)
+def transistor_run(env, params, band, cycles=TRANSISTOR_CYCLES, name="transistor"):
     vdd = env["vdd"]
-    vpreset = vdd / 2
+    temp = env["temp"]
 
-    # the band is the one the controller's search would choose
-    band, f_preset = choose_band(env, vpreset)
-    gain = oscillator_gain(env, band, vpreset)
-    print(f"info: band {band}, {f_preset / 1e9:.4f} GHz at the preset {vpreset:.3f} V and {gain / 1e6:.0f} MHz/V "
-          f"(oscillator and divider alone)")
+    # a short run of the whole IP held at the fitted lock voltage corrects it to the transistor oscillator
+    vfit = lock_voltage(params, band, temp)
+    gain = oscillator_gain(params, band, vfit, temp)
+    feedback_edge, buffer_delay, frequency = preset_run(env, band, vfit, f"{name}_preset")
+    vstart = vfit + (TARGET - frequency) / gain
+    print(f"info: {name} run: {frequency / 1e9:.4f} GHz inside the IP at the fitted lock voltage "
+          f"{vfit:.4f} V, started at {vstart:.4f} V ({gain / 1e6:.0f} MHz/V fitted)")
 
-    # vctrl is preset where the settled oscillator inside the IP runs at the target: a short run of the whole IP
-    # held at the tap, plus the slow drift that the oscillator alone shows over a long run
-    _, _, frequency = preset_run(env, band, vpreset, "preset_estimate")
-    drift = oscillator_drift(env, band, vpreset)
-    vstart = vpreset + (TARGET - frequency - drift) / gain
-    print(f"info: {frequency / 1e9:.4f} GHz inside the IP at the tap, settling drift {drift / 1e6:.1f} MHz")
-    feedback_edge, buffer_delay, frequency = preset_run(env, band, vstart, "preset_run")
-    print(f"info: vctrl preset to {vstart:.4f} V, {frequency / 1e9:.4f} GHz inside the IP")
+    # the fb edge of the preset run is moved as far as the corrected frequency moves it
+    feedback_edge *= frequency / TARGET
     release = feedback_edge - 1e-9
     reference_delay = feedback_edge - PHASE_ERROR - buffer_delay
-    stop = reference_delay + SETTLE_CYCLES / REFERENCE + 1e-9
+    stop = reference_delay + (cycles + 0.6) / REFERENCE
 
-    name = "settle"
-    spicerun.run(loop_deck(env, band, vstart, release, reference_delay, stop, name), name, env["dir"])
+    spicerun.run(transistor_deck(env, band, vstart, release, reference_delay, stop, name), name, env["dir"])
     table = measure.load_table(env["dir"] / f"{name}.dat")
     time = table["time"]
     reference, feedback = table["v(ref)"], table["v(fb)"]
-    oscillator = table["v(lp)"] - table["v(ln)"]
     vctrl = table["v(xtwiq.vctrl)"]
+    oscillator = table["v(lp)"] - table["v(ln)"] + vdd / 2
 
-    reference_edges = measure.crossings(time, reference, vdd / 2, "rise")
-    feedback_edges = measure.crossings(time, feedback, vdd / 2, "rise")
-    start_error = feedback_edges[np.argmin(abs(feedback_edges - reference_edges[0]))] - reference_edges[0]
-    print(f"info: preset released at {release * 1e9:.3f} ns, phase error at the first reference edge "
-          f"{start_error * 1e12:.0f} ps")
+    times, errors = measure.edge_errors(time, reference, feedback, vdd / 2, after=release)
+    if times.size < cycles + 1:
+        raise spicerun.SimulationError(f"{name}: {times.size} reference edges after release, need {cycles + 1}")
+    times, errors = times[:cycles + 1], errors[:cycles + 1]
+    inside = time <= times[-1] + 0.5 / REFERENCE
+    edges = measure.cycle_counts(time[inside], oscillator[inside], reference[inside], vdd / 2, cycles)
+    phases = measure.cycle_phases(time[inside], oscillator[inside], reference[inside], vdd / 2, cycles)
+    counts = [int(round(value)) for value in phases]
+    power = measure.average_power_mw(time, table["i(vsupply)"], vdd, float(times[0]), float(times[-1]))
 
-    error = measure.lock_error_ps(time, reference, feedback, vdd / 2, LAST_CYCLES)
-    counts = measure.cycle_counts(time, oscillator + vdd / 2, reference, vdd / 2, LAST_CYCLES)
-    count = max(counts, key=lambda value: abs(value - DIVIDE))
-    window_end = float(reference_edges[-1])
-    window_start = window_end - LAST_CYCLES / REFERENCE
-    power = measure.average_power_mw(time, table["i(vsupply)"], vdd, window_start, window_end)
+    # a late fb needs a faster oscillator, so vctrl must move along the sign of error times gain
+    moved = float(np.interp(times[3], time, vctrl) - np.interp(times[0], time, vctrl))
+    expected = math.copysign(1, errors[0]) * math.copysign(1, gain)
+    right = moved * expected > 0
+    print(f"info: {name} run: edge error at release {errors[0] * 1e12:.0f} ps, vctrl moved "
+          f"{moved * 1e3:+.1f} mV over three cycles, the {'right' if right else 'wrong'} way")
+    # while the loop corrects, a reference edge can fall just after a VCO edge and drop it from the edge count
+    print(f"info: {name} run: VCO cycles a reference cycle {' '.join(f'{value:.3f}' for value in phases)} "
+          f"(rising edges {' '.join(str(value) for value in edges)})")
+    print(f"info: {name} run: edge errors {' '.join(f'{value * 1e12:.0f}' for value in errors)} ps")
+    if not right:
+        raise spicerun.SimulationError("the transistor loop corrects the phase error the wrong way")
+    return {"vstart": vstart, "vfit": vfit, "start_error": float(errors[0]), "errors": errors, "counts": counts,
+            "power": power}
 
-    print(f"info: counts over the last ten reference cycles {' '.join(str(value) for value in counts)}")
-    print(f"info: vctrl at the end {vctrl[-1]:.4f} V, from {vstart:.4f} V")
-    spicerun.figure("lock_error_ps", error)
-    spicerun.figure("count", count)
-    spicerun.figure("power_mw", power)
+
+def filter_capacitance(env):
+    # the behavioural oscillator has no varactors, so the vctrl node gets the rest of c2_f as a capacitor
+    deck = f"""loop bench: shunt capacitor of the loop filter
+{spicerun.includes(env)}
+vprobe probe vss dc {env['vdd'] / 2} ac 1
+vground vss 0 0
+xlf probe vss lf
+.control
+set num_threads=1
+ac lin 1 1e9 1e9
+let capacitance = abs(imag(i(vprobe))) / (2 * pi * 1e9)
+echo "filter_capacitance = $&capacitance"
+.endc
+.end
+"""
+    text = spicerun.run(deck, "filter_capacitance", env["dir"])
+    return parse_value(text, "filter_capacitance")
+
+
+def parse_value(text, name):
+    for line in text.splitlines():
+        if line.startswith(f"{name} ="):
+            try:
+                return float(line.split("=")[1])
+            except ValueError:
+                break
+    raise spicerun.SimulationError(f"no value of {name} in the log")
+
+
+def release_cycles(env, band):
+    # the controller alone on ideal clocks gives the clk62 rising edge that releases the preset
+    vdd = env["vdd"]
+    period = 2 / REFERENCE
+    deck = f"""loop bench: controller release
+vground vss 0 0
+{reset_source(vdd, RESET_RELEASE)}
+vclock clock vss pulse(0 {vdd} {period / 2} 50p 50p {period / 2 - 50e-12} {period})
+vfeedback feedback vss pulse(0 {vdd} 1n 50p 50p {period / 4 - 50e-12} {period / 2})
+vhigh high vss {vdd}
+{controller_lines(vdd, "reset", "clock", "feedback", "vss", "vss", "vss", band)}
+.tran 1n {RESET_RELEASE + 2.5e-6}
+.control
+set num_threads=1
+run
+meas tran released when v(preset_drive)={vdd / 2} fall=1
+echo "release_time = $&released"
+.endc
+.end
+"""
+    text = spicerun.run(deck, "controller_release", env["dir"])
+    released = parse_value(text, "release_time")
+    clock_edges = period / 2 + period * np.arange(int(released / period) + 2)
+    after_reset = clock_edges[(clock_edges > RESET_RELEASE) & (clock_edges < released)]
+    return int(after_reset.size)
+
+
+def reset_source(vdd, release):
+    # reset falls at the start, because the controller's flops take their asynchronous reset on its edge
+    return f"vreset reset vss pwl(0 {vdd} 10p {vdd} 20p 0 {release} 0 {release + 100e-12} {vdd})"
+
+
+def controller_lines(vdd, reset, clock, feedback, sense, high_flag, low_flag, band):
+    bits = " ".join(f"d_value{bit}" for bit in range(4, -1, -1))
+    values = "\n".join(f"vvalue{bit} value{bit} vss {vdd if (band >> bit) & 1 else 0}" for bit in range(5))
+    value_nodes = " ".join(f"value{bit}" for bit in range(4, -1, -1))
+    codes = " ".join(f"d_cp{bit}" for bit in range(3, -1, -1)) + " " + " ".join(f"d_cn{bit}" for bit in range(3, -1, -1))
+    band_nodes = " ".join(f"d_band{bit}" for bit in range(4, -1, -1))
+    band_outputs = " ".join(f"controller_band{bit}" for bit in range(4, -1, -1))
+    return f"""* controller through d_cosim, band forced to {band}
+vforce force vss {vdd}
+{values}
+ainputs [{reset} {clock} {feedback} {sense} {high_flag} {low_flag} force {value_nodes}]
++ [d_reset d_clock d_feedback d_sense d_high d_low d_force {bits}] todigital
+.model todigital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
+acontroller [d_reset d_clock d_feedback d_sense d_high d_low d_force {bits}]
++ [d_preset {band_nodes} {codes} d_locked d_fail] controller
+.model controller d_cosim(simulation="{CONTROLLER}" delay=100e-12)
+
+* the controller's flops start at zero here and take reset on the first clk62 edge, so a power-on pulse holds
+* the preset until then
+vpoweron poweron vss pwl(0 {vdd} {POWER_ON} {vdd} {POWER_ON + 100e-12} 0)
+apoweron [poweron] [d_poweron] todigital
+aholdpreset [d_preset d_poweron] d_preset_held holdpreset
+.model holdpreset d_or(rise_delay=10e-12 fall_delay=10e-12)
+aoutputs [d_preset_held {band_nodes} d_locked] [preset_drive {band_outputs} locked] toanalog
+.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)"""
+
+
+def settle_deck(env, params, band, extra_capacitance, vtap, reference_delay, reset_release, stop, name,
+                controlled=True):
+    vdd = env["vdd"]
+    model = " ".join(f"{key}={params[key]:.9g}" for key in ("vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2",
+                                                            "vco_vmid", "vco_tc", "feedback_delay_s"))
+    bands = "\n".join(f"vband{bit} band{bit} vss {vdd if (band >> bit) & 1 else 0}" for bit in range(5))
+    if controlled:
+        control = controller_lines(vdd, "reset", "clk62", "fb", "vss", "vhi_flag", "vlo_flag", band)
+        reset = reset_source(vdd, reset_release)
+        saved = " v(locked) " + " ".join(f"v(controller_band{bit})" for bit in range(5))
+    else:
+        control = f"* preset held\nvpreset preset_drive vss {vdd}"
+        reset = ""
+        saved = ""
+    start = ".ic v(clk62)=0"
+    if vtap is not None:
+        start += f" v(vctrl)={vtap:.6f} v(xsettle.xlf.zero)={vtap:.6f}"
+    return f"""loop bench: {name}
+{spicerun.includes(env, ("settle",))}
+.include {STANDARD_CELLS}
+.options method=trap klu
+vsupply vdd vss {vdd}
+vground vss 0 0
+vloadsupply vload vss {vdd}
+vtemperature temperature vss {env['temp']}
+
+{reference_sources(vdd, reference_delay)}
+
+* behavioural oscillator and dividers, fitted at this corner
+{bands}
+noscillator vdd vss vctrl temperature band4 band3 band2 band1 band0 fbmodel phase outp outn oscillator
+.model oscillator twiq_vco {model}
+cvaractors vctrl vss {extra_capacitance:.6g}
+
+* kit inverters give fb real edges
+xfbbuffer fbmodel vss vss vload vload fbbar sky130_fd_sc_hd__clkinv_2
+xfbdriver fbbar vss vss vload vload fb sky130_fd_sc_hd__clkinv_2
+
+xsettle vdd vss ref fb preset vctrl clk62 vhi_flag vlo_flag settle
+{reset}
+{control}
+rpreset preset_drive preset 1k
+
+{start}
+.save v(ref) v(fb) v(probe) v(clk62) v(preset) v(vctrl){saved}
+.tran 10p {stop} 0 40p
+.control
+pre_osdi {OSCILLATOR_MODEL}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata {name}.dat v(ref) v(fb) v(probe) v(clk62) v(preset) v(vctrl){saved}
+.endc
+.end
+"""
+
+
+def settling_run(env, params, band):
+    vdd = env["vdd"]
+    temp = env["temp"]
+    level = vdd / 2
+    period = 1 / REFERENCE
+    for path in (OSCILLATOR_MODEL, CONTROLLER):
+        if not Path(path).is_file():
+            raise spicerun.SimulationError(f"settling run needs {path}, which is missing")
+
+    extra = params["c2_f"] - filter_capacitance(env)
+    if extra < 0:
+        raise spicerun.SimulationError(f"c2_f {params['c2_f']:.4g} F is below the drawn shunt capacitor")
+    cycles = release_cycles(env, band)
+
+    # a short run with preset held gives the tap voltage, the buffer delays and the parity of clk62
+    probe_delay = 2e-9
+    name = "settle_preset"
+    spicerun.run(settle_deck(env, params, band, extra, None, probe_delay, 0, 40e-9, name, controlled=False),
+                 name, env["dir"])
+    table = measure.load_table(env["dir"] / f"{name}.dat")
+    time = table["time"]
+    vtap = float(table["v(vctrl)"][-1])
+    reference = measure.crossings(time, table["v(ref)"], level, "rise")
+    feedback = measure.crossings(time, table["v(fb)"], level, "rise")
+    clock = measure.crossings(time, table["v(clk62)"], level, "rise")
+    if reference.size < 3 or feedback.size < 2 or clock.size < 1:
+        raise spicerun.SimulationError(f"{name}: too few ref, fb or clk62 edges")
+    buffer_delay = float(reference[0] - probe_delay)
+    parity = int(np.argmin(abs(reference - clock[0]))) % 2
+    feedback_period = DIVIDE / oscillator_frequency(params, band, vtap, temp)
+
+    # reset is released between clk62 edges, and the preset falls on a counted one of them
+    reset_release = probe_delay + buffer_delay + (parity + 3) * period
+    release_edge = parity + 2 + 2 * cycles
+
+    # the first reference edge that the detector sees is moved to lead its fb edge by the phase error
+    seen = probe_delay + buffer_delay + (release_edge + 1) * period
+    anchor = feedback[-1]
+    target = anchor + round((seen + PHASE_ERROR - anchor) / feedback_period) * feedback_period
+    reference_delay = probe_delay + target - PHASE_ERROR - seen
+    stop = target + (SETTLE_CYCLES + 0.6) * period
+
+    name = "settle"
+    spicerun.run(settle_deck(env, params, band, extra, vtap, reference_delay, reset_release, stop, name), name,
+                 env["dir"])
+    table = measure.load_table(env["dir"] / f"{name}.dat")
+    time = table["time"]
+    falls = measure.crossings(time, table["v(preset)"], level, "fall")
+    if falls.size != 1:
+        raise spicerun.SimulationError(f"{name}: preset fell {falls.size} times, expected once")
+    release = float(falls[0])
+    times, errors = measure.edge_errors(time, table["v(ref)"], table["v(fb)"], level, after=release)
+    if times.size < SETTLE_CYCLES + 1:
+        raise spicerun.SimulationError(f"{name}: {times.size} reference edges after release, "
+                                       f"need {SETTLE_CYCLES + 1}")
+    times, errors = times[:SETTLE_CYCLES + 1], errors[:SETTLE_CYCLES + 1]
+    bands = sum(int(table[f"v(controller_band{bit})"][-1] > level) << bit for bit in range(5))
+    if bands != band:
+        raise spicerun.SimulationError(f"{name}: the controller ended in band {bands}, not the forced {band}")
+    locked = measure.crossings(time, table["v(locked)"], level, "rise")
+    return {"vtap": vtap, "release": release, "times": times, "errors": errors, "start_error": float(errors[0]),
+            "locked": float(locked[0]) if locked.size else None, "vctrl": float(table["v(vctrl)"][-1])}
+
+
+def compare(name, measured, model, cycles):
+    times, errors = (np.asarray(values, dtype=float) for values in model)
+    if errors.size < cycles + 1:
+        raise spicerun.SimulationError(f"the model's step run gave {errors.size} edges, need {cycles + 1}")
+    value = measure.step_error_pct(measured[:cycles + 1], errors[:cycles + 1], abs(PHASE_ERROR))
+    worst = int(np.argmax(abs(measured[:cycles + 1] - errors[:cycles + 1])))
+    print(f"info: {name} against the model: {value:.1f} % of the step, worst at reference cycle {worst} "
+          f"({measured[worst] * 1e12:.0f} ps against {errors[worst] * 1e12:.0f} ps)")
+    return value
+
+
+def stage(env, params):
+    from model import behavioural
+
+    spicerun.announce(env, CELLS)
+    temp = env["temp"]
+    band = search_band(params, temp)
+    print(f"info: band {band} from the controller's search on the fitted oscillator, "
+          f"{oscillator_frequency(params, band, params['preset_v'], temp) / 1e9:.4f} GHz at the "
+          f"{params['preset_v']:.3f} V tap, fitted lock voltage {lock_voltage(params, band, temp):.3f} V")
+
+    settle = settling_run(env, params, band)
+    errors = settle["errors"]
+    lock_error = measure.worst(errors[-LAST_CYCLES:], "absmax") * 1e12
+    print(f"info: settling run (behavioural oscillator and dividers, cells {' '.join(SETTLE_CELLS)} on transistors, "
+          f"controller through d_cosim): preset released at {settle['release'] * 1e9:.1f} ns from "
+          f"{settle['vtap']:.4f} V, edge error {settle['start_error'] * 1e12:.0f} ps at the first reference edge")
+    print(f"info: settling run: within 50 ps after {measure.settle_cycles(errors, 50e-12)} reference cycles, "
+          f"within 10 ps after {measure.settle_cycles(errors, 10e-12)}, vctrl {settle['vctrl']:.4f} V at the end, "
+          + (f"locked at {settle['locked'] * 1e6:.2f} us" if settle["locked"] else "lock not yet declared"))
+
+    transistor = transistor_run(env, params, band)
+
+    folder = Path(env["dir"]) / "model_step"
+    folder.mkdir(exist_ok=True)
+    settle_model = behavioural.step_run(params, env, band, settle["vtap"], settle["start_error"],
+                                        SETTLE_CYCLES + 1, folder, "settle_model")
+    transistor_model = behavioural.step_run(params, env, band, transistor["vfit"], transistor["start_error"],
+                                            TRANSISTOR_CYCLES + 1, folder, "transistor_model")
+    settle_step = compare("settling run", errors, settle_model, SETTLE_CYCLES)
+    transistor_step = compare("transistor run", transistor["errors"], transistor_model, TRANSISTOR_CYCLES)
+
+    counts = transistor["counts"]
+    print("info: lock_error_ps from the settling run, over its last ten reference cycles")
+    print("info: count and power_mw from the transistor run (whole IP on transistors, ten reference cycles, "
+          "serializer loads on their own supply)")
+    print("info: step_error_pct is the worse of the settling run and the transistor run, each against the model's "
+          "run of the same step")
+    spicerun.figure("lock_error_ps", lock_error)
+    spicerun.figure("count", max(counts, key=lambda value: abs(value - DIVIDE)))
+    spicerun.figure("power_mw", transistor["power"])
+    spicerun.figure("step_error_pct", max(settle_step, transistor_step))
+
+
+def long_run(env, params):
+    spicerun.announce(env, CELLS)
+    band = search_band(params, env["temp"])
+    print(f"info: long run of the whole IP on transistors, band {band} from the search on {params['generated']}")
+    result = transistor_run(env, params, band, LONG_CYCLES, "long")
+    errors = result["errors"]
+    print(f"info: long run: within 50 ps after {measure.settle_cycles(errors, 50e-12)} reference cycles")
+    spicerun.figure("lock_error_ps", measure.worst(errors[-LAST_CYCLES:], "absmax") * 1e12)
+    spicerun.figure("count", max(result["counts"][-LAST_CYCLES:], key=lambda value: abs(value - DIVIDE)))
+    spicerun.figure("power_mw", result["power"])
 
 
 if __name__ == "__main__":
+    import json
+    import sys
+
     try:
-        main()
-    except (spicerun.SimulationError, ValueError, KeyError) as error:
+        if sys.argv[1:] != ["long"]:
+            raise ValueError("usage: loop.py long (the model bench runs the loop stage)")
+        environment = spicerun.environment()
+        with open(ROOT / "model" / "params" / f"{environment['corner']}.json") as handle:
+            long_run(environment, json.load(handle))
+    except (spicerun.SimulationError, ValueError, KeyError, OSError) as error:
         spicerun.fail(str(error))

@@ -383,3 +383,24 @@ def settle_cycles(errors, bound):
     if outside.size and outside[-1] == array.size - 1:
         raise ValueError(f"the last error {array[-1]:.4g} lies outside {limit:.4g}")
     return int(outside[-1] + 1) if outside.size else 0
+
+
+def cycle_phases(t, vco, ref, level, cycles=10):
+    """VCO cycles elapsed in each of the last `cycles` reference periods, as
+    fractions. The VCO phase at a ref rising edge is the count of VCO rising
+    edges before it plus the fraction of the VCO period since the last one,
+    so the result does not depend on where the VCO edges fall against the
+    ref edges. Returns a float array, oldest period first."""
+    count = _cycles(cycles)
+    time, (oscillator, reference) = _waveforms(t, vco=vco, ref=ref)
+    threshold = _scalar("level", level)
+    edge_ref = _edges(time, reference, threshold, "rise")
+    edge_vco = _edges(time, oscillator, threshold, "rise")
+    if edge_ref.size < count + 1:
+        raise ValueError(f"{max(edge_ref.size - 1, 0)} whole ref periods, need {count}")
+    bounds = edge_ref[-count - 1:]
+    index = np.searchsorted(edge_vco, bounds, side="right") - 1
+    if np.any(index < 0) or np.any(index >= edge_vco.size - 1):
+        raise ValueError("the vco record does not cover the ref periods")
+    phase = index + (bounds - edge_vco[index]) / (edge_vco[index + 1] - edge_vco[index])
+    return np.diff(phase)

@@ -86,3 +86,27 @@ def test_settle_cycles_unsettled_fails():
         measure.settle_cycles([], 50e-12)
     with pytest.raises(ValueError):
         measure.settle_cycles([10e-12], 0.0)
+
+
+def oscillator(time, frequency, start=0.1e-9):
+    rises = np.arange(start, time[-1], 1 / frequency)
+    return clock(time, rises, width=0.5 / frequency)
+
+
+def test_cycle_phases_count_whole_and_fractional_cycles():
+    time = np.arange(0, 50e-9, 0.5e-12)
+    reference = clock(time, 1e-9 + PERIOD * np.arange(6))
+    assert np.allclose(measure.cycle_phases(time, oscillator(time, 4.0e9), reference, LEVEL, 4), 32.0, atol=1e-3)
+    assert np.allclose(measure.cycle_phases(time, oscillator(time, 3.9e9), reference, LEVEL, 4), 31.2, atol=1e-3)
+    edges = measure.cycle_counts(time, oscillator(time, 3.9e9), reference, LEVEL, 4)
+    assert set(edges) <= {31, 32}
+
+
+def test_cycle_phases_short_record_fails():
+    time = np.arange(0, 50e-9, 0.5e-12)
+    reference = clock(time, 1e-9 + PERIOD * np.arange(6))
+    late = clock(time, np.arange(30e-9, 50e-9, 250e-12), width=125e-12)
+    with pytest.raises(ValueError):
+        measure.cycle_phases(time, late, reference, LEVEL, 4)
+    with pytest.raises(ValueError):
+        measure.cycle_phases(time, oscillator(time, 4e9), reference, LEVEL, 8)

@@ -1,0 +1,50 @@
+import pytest
+
+import loop
+
+START = dict(vco_ftop_hz=4.5e9, vco_kband=0.0172, vco_kv1=0.09, vco_kv2=0.0, vco_vmid=0.9, vco_tc=-1.1e-4,
+             preset_v=0.9)
+
+
+def test_frequency_follows_band_voltage_and_temperature():
+    top = loop.oscillator_frequency(START, 31, 0.9, 27)
+    assert top == pytest.approx(4.5e9)
+    assert loop.oscillator_frequency(START, 15, 0.9, 27) < top
+    assert loop.oscillator_frequency(START, 15, 1.0, 27) > loop.oscillator_frequency(START, 15, 0.9, 27)
+    assert loop.oscillator_frequency(START, 31, 0.9, 127) == pytest.approx(4.5e9 * (1 - 0.011))
+
+
+def test_frequency_without_solution_fails():
+    with pytest.raises(ValueError):
+        loop.oscillator_frequency(START, 31, 13.0, 27)
+
+
+@pytest.mark.parametrize("square", [0.0, 0.02, -0.005])
+def test_lock_voltage_gives_the_target(square):
+    params = dict(START, vco_kv2=square)
+    for band in (10, 16, 22):
+        voltage = loop.lock_voltage(params, band, 27)
+        assert loop.oscillator_frequency(params, band, voltage, 27) == pytest.approx(loop.TARGET, rel=1e-9)
+
+
+def test_search_picks_the_nearest_band():
+    # 3.985 GHz (510 counts in 512) in band 15 and 4.012 GHz (513) in band 16
+    assert loop.search_band(START, 27) == 16
+    hot = loop.search_band(START, 125)
+    assert loop.oscillator_frequency(START, hot, 0.9, 125) == pytest.approx(loop.TARGET, rel=0.004)
+    assert hot > 16
+
+
+def test_search_ends_at_the_range_limits():
+    assert loop.search_band(dict(START, vco_ftop_hz=3.0e9), 27) == 31
+    assert loop.search_band(dict(START, vco_ftop_hz=9.0e9), 27) == 0
+
+
+def test_search_keeps_the_centre_band_on_a_tie():
+    # band 15 reads 510 and band 16 reads 514 in 512, and the search lands on 15
+    top = loop.TARGET * 514.2 / 512 * (1 + 0.0172 * 15) ** 0.5
+    params = dict(START, vco_ftop_hz=top)
+    assert loop.feedback_count(params, 15, 0.9, 27, loop.CHOICE_WINDOW) == 510
+    assert loop.feedback_count(params, 16, 0.9, 27, loop.CHOICE_WINDOW) == 514
+    assert loop.search_band(params, 27) == 15
+    assert loop.search_band(dict(params, vco_ftop_hz=top * 0.998), 27) == 16
