@@ -57,3 +57,11 @@ params: netlists
 	  python3 model/params.py build/params_$$corner/spec/model/$$corner/params.json model/params/$$corner.json \
 	    "make params (signoff sim signoff/twiq.toml model --corner $$corner)" || exit 1; \
 	done
+
+# the whole IP on transistors for 60 reference cycles at tt, outside CI (40 to 60 CPU-minutes); the loop bench
+# entry is copied with its command swapped and a longer time-out, so the run gets the same models and cells
+.PHONY: settle60
+settle60: netlists
+	sed -e '/benches\/model.py loop/,/minutes/s/minutes = .*/minutes = 120/' \
+	  -e 's#python3 benches/model.py loop#python3 benches/loop.py long#' signoff/twiq.toml > build/settle60.toml
+	signoff sim build/settle60.toml loop --corner tt --out build/settle60 -j 1
