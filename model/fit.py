@@ -14,7 +14,6 @@ STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                               "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 REFERENCE = 125e6
-DIVIDE = 32
 TARGET = 4.0e9
 NOMINAL_TEMP = 27.0
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -30,10 +29,10 @@ START = {
     "preset_v": 0.9, "window_low_v": 0.432, "window_high_v": 1.332,
 }
 
-# oscillator runs: bands and vctrl points at the corner, one band at the other temperatures
-VCO_BANDS = (0, 12, 15, 16, 19, 31)
+# oscillator runs: bands and vctrl points at the corner, then bands about the lock band
+VCO_BANDS = (0, 10, 20, 31)
+VCO_NEAR = (-3, 3)
 VCO_VOLTS = (0.4, 0.9, 1.4)
-VCO_TEMPERATURE_BAND = 16
 VCO_STEP = 4e-12
 VCO_SETTLE = 1.5e-9
 VCO_STOP = 3.0e-9
@@ -263,29 +262,41 @@ def oscillator_points(env, points, title):
     return np.array(frequencies)
 
 
+def lock_band(params, vmid, temp):
+    return int(np.argmin([abs(oscillator_model(params, band, vmid, temp) - TARGET) for band in range(32)]))
+
+
 def measure_oscillator(env, vmid):
+    """Two runs: the band extremes and middle, then the bands either side of 4.0 GHz with the lock band at
+    vmid at every temperature."""
     corner = env["temp"]
     points = [(band, vctrl, corner) for band in VCO_BANDS for vctrl in VCO_VOLTS]
-    others = [temp for temp in TEMPERATURES if temp != corner]
-    points += [(VCO_TEMPERATURE_BAND, vmid, temp) for temp in others]
     frequencies = oscillator_points(env, points, "oscillator")
+    coarse = fit_oscillator([p[0] for p in points], [p[1] for p in points], frequencies, vmid)
 
-    main = len(VCO_BANDS) * len(VCO_VOLTS)
-    bands = [band for band, _, _ in points[:main]]
-    volts = [vctrl for _, vctrl, _ in points[:main]]
-    result = fit_oscillator(bands, volts, frequencies[:main], vmid)
+    middle = lock_band({**coarse, "vco_tc": 0.0}, vmid, corner)
+    near = sorted({min(max(middle + step, 0), 31) for step in VCO_NEAR} - set(VCO_BANDS))
+    others = [temp for temp in TEMPERATURES if temp != corner]
+    extra = [(band, vctrl, corner) for band in near for vctrl in VCO_VOLTS]
+    extra += [(middle, vmid, temp) for temp in [corner] + others]
+    frequencies = np.concatenate([frequencies, oscillator_points(env, extra, "oscillator_near")])
+    points += extra
 
-    # temperature coefficient from one band at vmid; the corner's own point comes from the fit
-    at_corner = float(oscillator_model({**result, "vco_tc": 0.0}, VCO_TEMPERATURE_BAND, vmid))
+    at_corner = [index for index, (_, _, temp) in enumerate(points) if temp == corner]
+    result = fit_oscillator([points[index][0] for index in at_corner], [points[index][1] for index in at_corner],
+                            frequencies[at_corner], vmid)
+
+    # temperature coefficient from the lock band at vmid
     temps = [corner] + others
-    values = [at_corner] + list(frequencies[main:])
+    values = list(frequencies[-len(temps):])
     _, tc = fit_temperature(temps, values, corner)
     result["vco_tc"] = tc
     result["vco_ftop_hz"] /= 1 + tc * (corner - NOMINAL_TEMP)
     for temp, value in zip(temps, values):
-        print(f"info: band {VCO_TEMPERATURE_BAND} at {vmid:g} V: {value / 1e9:.4f} GHz at {temp:g} C")
-    print(f"info: oscillator fit over bands {' '.join(map(str, VCO_BANDS))} at "
-          f"{' '.join(f'{v:g}' for v in VCO_VOLTS)} V: worst error {100 * result.pop('worst_error'):.3f} %")
+        print(f"info: band {middle} at {vmid:g} V: {value / 1e9:.4f} GHz at {temp:g} C")
+    bands = sorted(set(VCO_BANDS) | set(near))
+    print(f"info: oscillator fit over bands {' '.join(map(str, bands))} at {' '.join(f'{v:g}' for v in VCO_VOLTS)} V: "
+          f"worst error {100 * result.pop('worst_error'):.3f} %")
     return result
 
 
@@ -472,8 +483,7 @@ def fit(env, loop_only=False):
     vmid = params["vco_vmid"]
 
     params.update(measure_oscillator(env, vmid))
-    band = int(np.argmin([abs(oscillator_model(params, b, vmid, env["temp"]) - TARGET) for b in range(32)]))
-    params.update(measure_filter(env, band, vmid))
+    params.update(measure_filter(env, lock_band(params, vmid, env["temp"]), vmid))
     params.update(measure_pump(env, vmid))
     params.update(measure_pfd(env, vmid))
     params.update(measure_quadrature(env, loop_only))
@@ -503,6 +513,7 @@ QGEN_LONE = 14e-9
 QGEN_CYCLES = 6
 QGEN_SETTLED = 5e-9
 TRIM_CODES = (0, 8, -8)
+TRIM_TEMPERATURE = 27.0
 QGEN_NETS = {"vdd", "vss", "ckp", "ckn", "i", "ib", "q", "qb", "fbck", "nbias", "pbias", "ibias_div", "ibias_cp",
              "clk62", "clk"} | {f"{side}{bit}" for side in ("cp", "cn") for bit in range(4)}
 
@@ -603,7 +614,7 @@ def feedback_delay(table, divided, inputs, stages, level):
     """Oscillator edge to fb edge: div2, the fbck driver and each flop of the divide-by-16 in turn.
 
     Each stage is timed from the latest input crossing before its output edge, which is exact while
-    every stage is faster than half its input period; a stage at or beyond that bound fails.
+    every stage is faster than half its input period; a stage slower than 0.8 of that fails.
     """
     time = table["time"]
     tank = table["v(ckp)"] - table["v(ckn)"]
@@ -611,8 +622,8 @@ def feedback_delay(table, divided, inputs, stages, level):
     feed = table[f"v(xqgen.{inputs[0]})"] - table[f"v(xqgen.{inputs[1]})"]
     both = ("rise", "fall")
     delays = [("div2", *edge_delays(time, tank, pair, 0.0, both, "rise"), 0.5 / QGEN_CLOCK),
-              ("fbck driver input", *edge_delays(time, pair, feed, 0.0, both, "rise"), 0.5 / QGEN_CLOCK),
-              ("fbck driver", *edge_delays(time, feed + level, table["v(fbck)"], level, both, "rise"), 0.5 / QGEN_CLOCK)]
+              ("fbck driver input", *edge_delays(time, pair, feed, 0.0, both, "rise"), 1 / QGEN_CLOCK),
+              ("fbck driver", *edge_delays(time, feed + level, table["v(fbck)"], level, both, "rise"), 1 / QGEN_CLOCK)]
     clock, period = table["v(fbck)"], 2 / QGEN_CLOCK
     nodes = [f"v(xdivider.{nodes[4]})" for _, nodes, _ in stages[:-1]] + ["v(fb)"]
     for index, node in enumerate(nodes):
@@ -653,7 +664,7 @@ def quadrature_run(env, codes, stop, title, temp=None):
 
 def measure_quadrature(env, loop_only=False):
     """Feedback delay, and unless loop_only the corrector's phase per code and the error at code 0
-    against temperature (code 0 again at the far end of the range)."""
+    against temperature (code 0 again at a second temperature)."""
     codes = (0,) if loop_only else TRIM_CODES
     table, errors, chain = quadrature_run(env, codes, QGEN_LONE, "quadrature")
     print("info: quadrature chain without the sensor taps (their load moves the spacing by under 0.1 deg)")
@@ -667,8 +678,9 @@ def measure_quadrature(env, loop_only=False):
 
     slope, intercept = fit_trim(codes, errors)
     print(f"info: corrector {slope:+.4f} deg per code, {intercept:+.3f} deg at code 0 from the line")
+    # the second temperature is 27 C, or 125 C at a 27 C corner, because the chain's clocks fail at ss and -40 C
     corner = env["temp"]
-    other = max(TEMPERATURES, key=lambda temp: abs(temp - corner))
+    other = TRIM_TEMPERATURE if corner != TRIM_TEMPERATURE else TEMPERATURES[-1]
     _, (far,), _ = quadrature_run(env, (0,), QGEN_FIRST, "quadrature_temperature", other)
     near = errors[codes.index(0)]
     slope_per_degree = (far - near) / (other - corner)

@@ -213,7 +213,7 @@ STAGES = [("x1", ["vdd", "vss", "ck", "vdd", "d2", "d2b"], "tspc"), ("x2", ["vdd
 
 
 def test_feedback_delay_adds_the_stages(capsys):
-    delays = (35e-12, 80e-12, 90e-12, 130e-12, 150e-12, 155e-12, 140e-12)
+    delays = (35e-12, 80e-12, 150e-12, 130e-12, 150e-12, 155e-12, 140e-12)
     table, total = chain_table(delays)
     result = fit.feedback_delay(table, ["ip", "in"], ["i_p", "i_n"], STAGES, 0.9)
     assert result == pytest.approx(total, rel=0.01)
