@@ -33,6 +33,7 @@ def loop_figures(params):
     print(f"info: phase-domain loop at {temp:g} C, Icp {equations.pump_current(params, temp) * 1e6:.1f} uA, "
           f"{len(rows)} bands lock at {equations.TARGET / 1e9:.1f} GHz within {equations.VCTRL_LOW} to "
           f"{equations.VCTRL_HIGH} V")
+    print("info: bandwidth and margin are model figures: phase-domain equations on parameters fitted to schematic runs")
     for name, value in equations.summary(rows).items():
         spicerun.figure(name, value)
 
@@ -44,9 +45,9 @@ def jitter(env, params):
         return
     result = estimate(env, params, env["dir"])
     for name, value in result["contributors"].items():
-        print(f"info: jitter contributor {name} {value:.4f} ps rms (estimate from .noise and the impulse "
-              f"sensitivity function)")
-    print("info: jitter_ps is an estimate from .noise and the impulse sensitivity function, not a noise run")
+        print(f"info: jitter estimate, {name} {value:.4f} ps rms")
+    print("info: jitter_ps is a model estimate from .noise and the impulse sensitivity function, 10 kHz to 62.5 MHz "
+          "at the I output, not the jitter of a noise run")
     spicerun.figure("jitter_ps", result["total_ps"])
 
 
@@ -56,6 +57,7 @@ def behavioural(env, params):
         print("info: lock_us and the ramp figures left out: the behavioural loop (model.behavioural) is not built yet")
         return
     result = runs(params, env["dir"])[0]
+    print("info: lock_us and the ramp figures are model figures from the behavioural loop in ngspice")
     for name in ("lock_us",) + RAMP_FIGURES:
         spicerun.figure(name, result[name])
 

@@ -1,9 +1,10 @@
+import json
 import math
 
 import numpy as np
 import pytest
 
-from model import fit
+from model import fit, params
 
 KNOWN = {"vco_ftop_hz": 4.45e9, "vco_kband": 0.0131, "vco_kv1": 0.108, "vco_kv2": -0.004, "vco_vmid": 0.9,
          "vco_tc": -7e-5}
@@ -228,3 +229,32 @@ def test_feedback_delay_fails_on_a_stage_it_cannot_match():
     del table["v(fb)"]
     with pytest.raises(KeyError):
         fit.feedback_delay(table, ["ip", "in"], ["i_p", "i_n"], STAGES, 0.9)
+
+
+# parameter files
+
+def test_parameter_file_round_trip(tmp_path):
+    source = tmp_path / "fitted.json"
+    target = tmp_path / "tt.json"
+    source.write_text(json.dumps(fit.START))
+    params.write(source, target, "make params")
+    text = target.read_text()
+    assert text.splitlines()[1].strip().startswith('"generated": "by `make params`')
+    assert params.load(target) == fit.START
+
+
+def test_parameter_file_fails_when_garbled_or_short(tmp_path):
+    path = tmp_path / "bad.json"
+    path.write_text('{"corner": "tt",')
+    with pytest.raises(ValueError):
+        params.load(path)
+    short = dict(fit.START)
+    del short["icp_a"]
+    path.write_text(json.dumps(short))
+    with pytest.raises(ValueError):
+        params.load(path)
+    path.write_text(json.dumps({**fit.START, "icp_a": "200u"}))
+    with pytest.raises(ValueError):
+        params.load(path)
+    with pytest.raises(ValueError):
+        params.load(tmp_path / "missing.json")
