@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import sys
@@ -7,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loopmeasure
+from .params import check as check_params, load as load_params
 
 ROOT = Path(__file__).resolve().parent.parent
 OSCILLATOR = ROOT / "build" / "vco.osdi"
@@ -25,38 +25,18 @@ REFERENCE_DELAY = 1e-9
 EDGE = 40e-12
 POINTS_PER_CYCLE = 50
 OUTPUT_STEP = 0.25e-9
+
+# XSPICE parts cut trtol to 1 unless told otherwise, which costs a third more steps in the long runs;
+# the step run is short and is compared with transistors, so it takes tight tolerances
 LOOP_OPTIONS = "xtrtol=7"
 STEP_OPTIONS = "trtol=1 reltol=1e-4"
 RAMP_ENDS = (-40.0, 125.0)
 
 SAVED = ["phase", "vctrl", "temp", "bandcode", "code", "locked", "preset", "calfail"]
 
-KEYS = ["corner", "vdd", "temp", "vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc",
-        "icp_a", "icp_mismatch_a", "icp_tc", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "feedback_delay_s",
-        "trim_deg_per_code", "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg",
-        "preset_v", "window_low_v", "window_high_v"]
-
 
 class ModelError(RuntimeError):
     pass
-
-
-def check_params(params):
-    if not isinstance(params, dict):
-        raise ModelError("parameters must be a dict")
-    missing = [key for key in KEYS if key not in params]
-    if missing:
-        raise ModelError("parameters lack " + ", ".join(missing))
-    for key in KEYS[1:]:
-        value = params[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ModelError(f"parameter {key} is not a finite number: {value!r}")
-    return params
-
-
-def load_params(path):
-    with open(path) as handle:
-        return check_params(json.load(handle))
 
 
 def frequency(params, band, vctrl, temp):
@@ -132,34 +112,6 @@ write {name}.raw {vectors}
 """
 
 
-def read_raw(path):
-    path = Path(path)
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise ModelError(f"{path} is not a binary rawfile")
-    header = data[:marker].decode("latin-1").splitlines()
-    count = points = None
-    names = []
-    listing = False
-    for line in header:
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            listing = True
-        elif listing and line.strip():
-            names.append(line.split()[1].lower())
-    if count is None or points is None or len(names) != count:
-        raise ModelError(f"{path} has a garbled header")
-    values = np.frombuffer(data[marker + 8:], dtype="<f8")
-    if values.size < count * points:
-        raise ModelError(f"{path} is short: {values.size} values for {points} points of {count}")
-    table = values[:count * points].reshape(points, count)
-    return {name: table[:, column].copy() for column, name in enumerate(names)}
-
-
 def simulate(params, title, body, stop, name, folder, options=LOOP_OPTIONS):
     import spicerun
 
@@ -170,7 +122,7 @@ def simulate(params, title, body, stop, name, folder, options=LOOP_OPTIONS):
     if not OSCILLATOR.is_file():
         raise ModelError(f"{OSCILLATOR} is missing (make model)")
     spicerun.run(deck(params, title, body, stop, name, options), name, folder)
-    raw = read_raw(folder / f"{name}.raw")
+    raw = loopmeasure.read_raw(folder / f"{name}.raw")
     table = {"time": raw["time"]}
     for node in SAVED:
         key = f"v({node})"
@@ -188,10 +140,19 @@ def loop_body(params, library, ramp=None):
     return "\n".join([temperature(params, ramp), loop_cells(params), controller(params, library)])
 
 
-def lock_figures(params, table):
-    time = table["time"]
-    locked_at = loopmeasure.first_high(time, table["locked"], params["vdd"] / 2, RESET_RELEASE)
-    null_at = loopmeasure.trim_null_time(time, np.round(table["code"]), RESET_RELEASE)
+def lock_figures(params, table, name):
+    time, level = table["time"], params["vdd"] / 2
+    try:
+        locked_at = loopmeasure.first_high(time, table["locked"], level, RESET_RELEASE)
+    except ValueError as error:
+        raise ModelError(f"{name}: no lock within {time[-1] * 1e6:.0f} us") from error
+    try:
+        null_at = loopmeasure.trim_null_time(time, np.round(table["code"]), RESET_RELEASE)
+    except ValueError as error:
+        flag = "raised" if table["calfail"][-1] > level else "low"
+        raise ModelError(f"{name}: the trim never reaches its null, code {table['code'][-1]:+.0f} at the end and "
+                         f"cal_fail {flag}, with the corrector at {params['trim_deg_per_code']:+.3f} deg per code "
+                         f"against the controller's trim polarity") from error
     return {"lock_us": (max(locked_at, null_at) - RESET_RELEASE) * 1e6,
             "locked_us": (locked_at - RESET_RELEASE) * 1e6,
             "trim_null_us": (null_at - RESET_RELEASE) * 1e6,
@@ -203,7 +164,7 @@ def lock_run(params, folder, library=CONTROLLER, name="lock"):
     check_params(params)
     title = f"twiq behavioural loop: lock from reset at {params['temp']:g} C"
     table = simulate(params, title, loop_body(params, library), LOCK_STOP, name, folder)
-    return lock_figures(params, table)
+    return lock_figures(params, table, name)
 
 
 def ramp_run(params, start, end, folder, library=CONTROLLER, name=None):
@@ -216,7 +177,7 @@ def ramp_run(params, start, end, folder, library=CONTROLLER, name=None):
     time = table["time"]
 
     # the ramp may only start once the loop is locked and trimmed
-    lock = lock_figures(params, table)
+    lock = lock_figures(params, table, name)
     if lock["lock_us"] * 1e-6 + RESET_RELEASE > RAMP_START:
         raise ModelError(f"{name}: locked and trimmed {lock['lock_us']:.2f} us after reset, "
                          f"later than the ramp start")

@@ -1,5 +1,6 @@
 import math
 import numbers
+from pathlib import Path
 
 import numpy as np
 
@@ -142,3 +143,44 @@ def ramp_figures(ramps):
             "ramp_vctrl_min_v": float(np.min(columns["vctrl_min_v"])),
             "ramp_vctrl_max_v": float(np.max(columns["vctrl_max_v"])),
             "ramp_spacing_deg": float(np.max(columns["spacing_deg"]))}
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice rawfile of real data, by lower-case name."""
+    if path is None:
+        raise ValueError("no rawfile given")
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path} is not a binary rawfile")
+    header = data[:marker].decode("latin-1").splitlines()
+    count = points = None
+    names = []
+    listing = False
+    try:
+        for line in header:
+            if line.startswith("Flags:") and "real" not in line:
+                raise ValueError(f"{path} holds complex data")
+            if line.startswith("No. Variables:"):
+                count = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                points = int(line.split(":")[1])
+            elif line.startswith("Variables:"):
+                listing = True
+            elif listing and line.strip():
+                names.append(line.split()[1].lower())
+    except (IndexError, ValueError) as error:
+        raise ValueError(f"{path} has a garbled header: {error}") from error
+    if count is None or points is None or len(names) != count:
+        raise ValueError(f"{path} has a garbled header")
+    body = data[marker + 8:]
+    if len(body) != 8 * count * points or points < 1:
+        raise ValueError(f"{path} holds {len(body)} bytes of data for {points} points of {count} vectors")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds non-finite values")
+    return {name: table[:, column].copy() for column, name in enumerate(names)}

@@ -192,3 +192,37 @@ def test_ramp_figures_fail_on_a_missing_or_garbled_record():
         loopmeasure.ramp_figures([RISING, dict(FALLING, vctrl_max_v=float("nan"))])
     with pytest.raises(ValueError):
         loopmeasure.ramp_figures([RISING, None])
+
+
+def write_raw(path, names, rows, points=None, flags="real"):
+    lines = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+             f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+    return path
+
+
+def test_read_raw_returns_each_vector_by_name(tmp_path):
+    rows = [[0.0, 0.9, 1.0], [1e-9, 0.95, 2.0], [2e-9, 1.0, 3.0]]
+    table = loopmeasure.read_raw(write_raw(tmp_path / "good.raw", ["time", "v(vctrl)", "v(Phase)"], rows))
+    assert table["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert table["v(vctrl)"] == pytest.approx([0.9, 0.95, 1.0])
+    assert table["v(phase)"] == pytest.approx([1.0, 2.0, 3.0])
+
+
+def test_read_raw_fails_on_a_missing_short_or_garbled_file(tmp_path):
+    rows = [[0.0, 0.9], [1e-9, 0.95]]
+    with pytest.raises(ValueError):
+        loopmeasure.read_raw(tmp_path / "absent.raw")
+    with pytest.raises(ValueError):
+        loopmeasure.read_raw(write_raw(tmp_path / "short.raw", ["time", "v(vctrl)"], rows, points=3))
+    with pytest.raises(ValueError):
+        loopmeasure.read_raw(write_raw(tmp_path / "names.raw", ["time"], rows, points=2))
+    with pytest.raises(ValueError):
+        loopmeasure.read_raw(write_raw(tmp_path / "complex.raw", ["time", "v(vctrl)"], rows, flags="complex"))
+    with pytest.raises(ValueError):
+        loopmeasure.read_raw(write_raw(tmp_path / "nan.raw", ["time", "v(vctrl)"], [[0.0, 0.9], [1e-9, np.nan]]))
+    text = tmp_path / "text.raw"
+    text.write_text("Title: test\nNo. Variables: 2\nNo. Points: 1\nVariables:\nValues:\n 0 0.0\n 0.9\n")
+    with pytest.raises(ValueError):
+        loopmeasure.read_raw(text)
