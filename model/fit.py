@@ -215,11 +215,11 @@ def supplies(env):
     return f"vsupply vdd vss {env['vdd']}\nvground vss 0 0"
 
 
-def references(env, preset=False):
+def references(env):
     vdd = env["vdd"]
     return "\n".join(["xbias vdd vss nbias pbias ibias_cp ibias_div bias",
                       "xvref vdd vss vctrl preset presetb vpre vlo vhi vvar2 vvar1 vvar0 vref",
-                      control("preset", preset, vdd), control("presetb", not preset, vdd)])
+                      control("preset", 0, vdd), control("presetb", 1, vdd)])
 
 
 def band_controls(band, vdd):
@@ -333,9 +333,8 @@ echo "taps = $&tap $&low $&high"
 ac dec 4 {FILTER_FREQUENCIES[0]:g} {FILTER_FREQUENCIES[1]:g}
 let filter_real = -real(i(vfilter))
 let filter_imag = -imag(i(vfilter))
-let node_real = -real(i(vnode))
 let node_imag = -imag(i(vnode))
-wrdata filter.txt filter_real filter_imag node_real node_imag
+wrdata filter.txt filter_real filter_imag node_imag
 .endc
 .end
 """
@@ -410,10 +409,9 @@ def measure_pump(env, vmid):
 
 # detector reset pulse
 
-def clock(name, node, delay, vdd):
+def clock(name, node, vdd):
     # a sine squared by four kit inverters gives real edges with no breakpoints
-    phase = -90 - 360 * REFERENCE * delay
-    return f"""v{name} {name}_sine vss sin({vdd / 2} {vdd / 2} {REFERENCE} 0 0 {phase})
+    return f"""v{name} {name}_sine vss sin({vdd / 2} {vdd / 2} {REFERENCE} 0 0 -90)
 r{name} {name}_sine {name}_in 100
 x{name}1 {name}_in vss vss vdd vdd {name}_1 sky130_fd_sc_hd__inv_1
 x{name}2 {name}_1 vss vss vdd vdd {name}_2 sky130_fd_sc_hd__inv_1
@@ -428,8 +426,8 @@ def pfd_deck(env, vmid):
 {supplies(env)}
 {references(env)}
 xdivider_bias ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2
-{clock('ref', 'ref', 0, vdd)}
-{clock('fb', 'fb', 0, vdd)}
+{clock('ref', 'ref', vdd)}
+{clock('fb', 'fb', vdd)}
 {control('rst', 0, vdd)}
 xpfd vdd vss ref fb rst up upb dn dnb pfd
 xcp vdd vss up upb dn dnb vctrl ibias_cp cp
