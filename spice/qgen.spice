@@ -12,12 +12,10 @@ xsum_i vdd vss qp qn ip in i_p i_n i_pos i_neg nbias vsum
 xdac_i_pos vdd vss vss vss vss vss i_pos nbias idac
 xdac_i_neg vdd vss vss vss vss vss i_neg nbias idac
 
-* buffers, three on each phase
-xbuffer_i vdd vss i_p i_n i nbias cml2cmos
-xbuffer_ib vdd vss i_n i_p ib nbias cml2cmos
+* one converter for each phase pair, and single-ended ones for the divider feed and its dummy
+xbuffer_i vdd vss i_p i_n i ib nbias cml2cmos_pair
+xbuffer_q vdd vss q_p q_n q qb nbias cml2cmos_pair
 xbuffer_fb vdd vss i_p i_n fbck nbias cml2cmos
-xbuffer_q vdd vss q_p q_n q nbias cml2cmos
-xbuffer_qb vdd vss q_n q_p qb nbias cml2cmos
 xbuffer_dummy vdd vss q_p q_n dummy nbias cml2cmos
 
 * dummy load, a running tspc as on fbck
