@@ -49,14 +49,15 @@ signoff: all
 clean:
 	rm -rf build
 
-# fitted model parameters at each corner, from the model bench's block fits
+# fitted model parameters at each corner, from the model bench's block fits; every corner runs before a failure stops make
 .PHONY: params
 params: netlists
-	@for corner in tt ss ff; do \
+	@failed=""; for corner in tt ss ff; do \
 	  signoff sim signoff/twiq.toml model --corner $$corner --out build/params_$$corner -j 1; \
 	  python3 model/params.py build/params_$$corner/spec/model/$$corner/params.json model/params/$$corner.json \
-	    "make params (signoff sim signoff/twiq.toml model --corner $$corner)" || exit 1; \
-	done
+	    "make params (signoff sim signoff/twiq.toml model --corner $$corner)" || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "no fitted parameters at:$$failed"; exit 1; fi
 
 # the whole IP on transistors for 60 reference cycles at tt, outside CI (40 to 60 CPU-minutes); the loop bench
 # entry is copied with its command swapped and a longer time-out, so the run gets the same models and cells
