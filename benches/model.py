@@ -63,7 +63,7 @@ def behavioural(env, params):
 
 
 def model_stage(env):
-    spicerun.announce(env, fit.CELLS)
+    spicerun.announce(env, fit.cells(env))
     params = fit.fit(env)
     (env["dir"] / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     loop_figures(params)
@@ -72,7 +72,7 @@ def model_stage(env):
 
 
 def loop_stage(env):
-    spicerun.announce(env, fit.CELLS)
+    spicerun.announce(env, fit.cells(env))
     params = fit.fit(env, loop_only=True)
     stage = optional("loop", "stage")
     if stage is None:

@@ -9,7 +9,6 @@ import measure
 import spicerun
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "vref", "pfd", "cp", "lf", "vco", "div2", "vsum", "idac", "cml2cmos", "tspc", "xorpd", "comp"]
 STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                               "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
@@ -48,6 +47,14 @@ COIL = """lcoil lp coil 2n
 rcoil coil ln 5.03
 clp lp vss 50f
 cln ln vss 50f"""
+
+
+def cells(env):
+    """Leaf cells in the netlist that the runs include, in netlist order."""
+    names = [line.split()[1] for line in env["netlist"].read_text().splitlines() if line.lower().startswith(".subckt ")]
+    if not names:
+        raise ValueError(f"{env['netlist']} holds no subcircuit")
+    return names
 
 
 # least-squares fits
@@ -652,8 +659,13 @@ def quadrature_run(env, codes, stop, title, temp=None):
     errors = []
     for code, end in zip(codes, ends):
         inside = (time >= end - (QGEN_CYCLES + 1.5) / (QGEN_CLOCK / 2)) & (time <= end)
-        _, intervals = measure.spacing_error_deg(time[inside], table["v(i)"][inside], table["v(q)"][inside],
-                                                 table["v(ib)"][inside], table["v(qb)"][inside], level, QGEN_CYCLES)
+        try:
+            _, intervals = measure.spacing_error_deg(time[inside], table["v(i)"][inside], table["v(q)"][inside],
+                                                     table["v(ib)"][inside], table["v(qb)"][inside], level, QGEN_CYCLES)
+        except ValueError as error:
+            swing = " ".join(f"{net} {table[f'v({net})'][inside].min():.2f} to {table[f'v({net})'][inside].max():.2f} V"
+                             for net in ("i", "ib", "q", "qb"))
+            raise ValueError(f"quadrature chain at code {code:+d}{at} gives no usable clocks ({error}): {swing}") from error
         # the corrector moves i->q and ib->qb together, so their mean is the trimmable error
         errors.append((intervals[0] + intervals[2]) / 2 - 90)
         print(f"info: code {code:+d}{at}: intervals " + " ".join(f"{value:.3f}" for value in intervals)
