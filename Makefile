@@ -49,6 +49,11 @@ signoff: all
 clean:
 	rm -rf build
 
+# each block's shortest bench at the crossings of the ranges, outside CI
+.PHONY: crossings
+crossings: netlists
+	sh benches/crossings/run.sh build/crossings
+
 # fitted model parameters at each corner, from the model bench's block fits; every corner runs before a failure stops make
 .PHONY: params
 params: netlists
