@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module twiq_ctrl #(
-    parameter bit TRIM_POLARITY = 1'b0
+    // the schematic corrector narrows i to q as the code rises, so sense high steps the code up
+    parameter bit TRIM_POLARITY = 1'b1
 ) (
     input  logic       clk62,
     input  logic       rst_n,

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module twiq_ctrl_cosim #(
-    parameter bit TRIM_POLARITY = 1'b0
+    parameter bit TRIM_POLARITY = 1'b1
 ) (
     input  logic [11:0] din,
     output logic [15:0] dout

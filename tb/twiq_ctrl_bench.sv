@@ -247,7 +247,8 @@ module twiq_ctrl_bench;
 
         // the register port opens once the reset synchroniser has released
         repeat (3) @(posedge clk62);
-        if (p_trim_deg_per_code < 0.0) write_register(4'h0, ctrl_value(0, 0));
+        // the polarity bit resets for a negative phase per code
+        if (p_trim_deg_per_code >= 0.0) write_register(4'h0, ctrl_value(0, 0));
     endtask
 
     task automatic wait_lock(input real limit_us, output real elapsed_us);
