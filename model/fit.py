@@ -36,6 +36,12 @@ VCO_STEP = 4e-12
 VCO_SETTLE = 1.5e-9
 VCO_STOP = 3.0e-9
 
+# one long run at twice the step gives the time-step error (trapezoidal, as the step squared) and the
+# drift while the varactor gate bias settles, about 50 ns
+DRIFT_STEP = 8e-12
+DRIFT_LATE = (40e-9, 50e-9)
+DRIFT_STOP = 50.3e-9
+
 FILTER_FREQUENCIES = (1e3, 1e9)
 NODE_FREQUENCY = 100e6
 
@@ -235,7 +241,7 @@ def band_controls(band, vdd):
 
 # oscillator frequency against band, vctrl and temperature
 
-def oscillator_deck(env, points, title):
+def oscillator_deck(env, points, title, step=VCO_STEP, start=VCO_SETTLE, stop=VCO_STOP):
     """points: (band, vctrl, temp) in run order; the tank is loaded by the coil and the div2 cell."""
     vdd = env["vdd"]
     lines = [header(env, title), supplies(env), references(env),
@@ -251,7 +257,7 @@ def oscillator_deck(env, points, title):
     for index, (band, vctrl, temp) in enumerate(points):
         lines.append(f"option temp={temp:g}")
         lines += [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5)]
-        lines += [f"alter vcontrol dc={vctrl:.5f}", f"tran {VCO_STEP} {VCO_STOP} {VCO_SETTLE} {VCO_STEP}",
+        lines += [f"alter vcontrol dc={vctrl:.5f}", f"tran {step:g} {stop:g} {start:g} {step:g}",
                   f"wrdata {title}_{index}.txt v(lp) v(ln)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -271,6 +277,33 @@ def oscillator_points(env, points, title):
 
 def lock_band(params, vmid, temp):
     return int(np.argmin([abs(oscillator_model(params, band, vmid, temp) - TARGET) for band in range(32)]))
+
+
+def settling_scale(env, band, vmid, short):
+    """Factor from the frequency of a short run at VCO_STEP to the settled frequency at a vanishing step."""
+    title = "oscillator_settling"
+    deck = oscillator_deck(env, [(band, vmid, env["temp"])], title, DRIFT_STEP, 0.0, DRIFT_STOP)
+    spicerun.run(deck, title, env["dir"])
+    table = measure.load_table(env["dir"] / f"{title}_0.txt")
+    time, difference = table["time"], table["v(lp)"] - table["v(ln)"]
+    early, late = ((time >= start) & (time <= stop) for start, stop in ((VCO_SETTLE, VCO_STOP), DRIFT_LATE))
+    coarse = measure.frequency(time[early], difference[early], 0.0)
+    settled = measure.frequency(time[late], difference[late], 0.0)
+    step, drift = step_and_drift(short, coarse, settled, DRIFT_STEP / VCO_STEP)
+    print(f"info: band {band} at {vmid:g} V: the {VCO_STEP * 1e12:g} ps step reads {100 * (step - 1):.3f} % low, "
+          f"and {1e9 * DRIFT_LATE[1]:g} ns of settling moves the frequency {100 * (drift - 1):+.3f} %; "
+          f"the fit is scaled by {step * drift:.5f}")
+    return step * drift
+
+
+def step_and_drift(short, coarse, settled, ratio):
+    """Time-step factor (error as the step squared, from runs at two steps in the given ratio) and the
+    settling factor of the long run."""
+    for name, value in (("short", short), ("coarse", coarse), ("settled", settled), ("ratio", ratio)):
+        measure._scalar(name, value, positive=True)
+    if ratio <= 1:
+        raise ValueError("the long run needs the longer step")
+    return float(1 + (short - coarse) / (ratio ** 2 - 1) / short), float(settled / coarse)
 
 
 def measure_oscillator(env, vmid):
@@ -298,7 +331,7 @@ def measure_oscillator(env, vmid):
     values = list(frequencies[-len(temps):])
     _, tc = fit_temperature(temps, values, corner)
     result["vco_tc"] = tc
-    result["vco_ftop_hz"] /= 1 + tc * (corner - NOMINAL_TEMP)
+    result["vco_ftop_hz"] *= settling_scale(env, middle, vmid, values[0]) / (1 + tc * (corner - NOMINAL_TEMP))
     for temp, value in zip(temps, values):
         print(f"info: band {middle} at {vmid:g} V: {value / 1e9:.4f} GHz at {temp:g} C")
     bands = sorted(set(VCO_BANDS) | set(near))

@@ -258,3 +258,16 @@ def test_parameter_file_fails_when_garbled_or_short(tmp_path):
         params.load(path)
     with pytest.raises(ValueError):
         params.load(tmp_path / "missing.json")
+
+
+def test_step_and_drift_of_a_known_oscillator():
+    true, error = 4.0e9, -5e-4
+    short = true * (1 + error)
+    coarse = true * (1 + 4 * error)
+    step, drift = fit.step_and_drift(short, coarse, 0.998 * coarse, 2.0)
+    assert short * step == pytest.approx(true, rel=1e-6)
+    assert drift == pytest.approx(0.998, rel=1e-9)
+    with pytest.raises(ValueError):
+        fit.step_and_drift(short, coarse, coarse, 1.0)
+    with pytest.raises(ValueError):
+        fit.step_and_drift(short, float("nan"), coarse, 2.0)
