@@ -3,7 +3,6 @@ import math
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 KEYS = ("corner", "vdd", "temp", "vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc", "icp_a",
         "icp_mismatch_a", "icp_tc", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "feedback_delay_s", "trim_deg_per_code",
         "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg", "preset_v", "window_low_v", "window_high_v")
