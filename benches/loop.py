@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import oscillator
 import spicerun
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,15 +33,6 @@ POWER_ON = 40e-9
 SEARCH_WINDOW = 256
 CHOICE_WINDOW = 512
 VCO_STEP = 5e-12
-
-# pi model of the off-chip coil: 2 nH, Q = 10 at 4 GHz, 50 fF each end
-COIL = """
-lcoil lp coil 2n
-rcoil coil ln 5.03
-clp lp vss 50f
-cln ln vss 50f
-"""
-
 
 def oscillator_frequency(params, band, vctrl, temp):
     offset = vctrl - params["vco_vmid"]
@@ -139,7 +131,7 @@ rpreset presetsource preset 1k
 xtwiq vdd vss ref lp ln i ib q qb fb clk62 band4 band3 band2 band1 band0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0
 + preset sense vhi_flag vlo_flag twiq
 {loads}
-{COIL}
+{oscillator.COIL}
 .ic v(lp)={vdd / 2 + 0.2} v(ln)={vdd / 2 - 0.2}
 .nodeset v(xtwiq.vctrl)={vstart}
 .ic v(xtwiq.vctrl)={vstart} v(xtwiq.xlf.zero)={vstart}
@@ -463,7 +455,7 @@ def stage(env, params):
           f"controller through d_cosim): preset released at {settle['release'] * 1e9:.1f} ns from "
           f"{settle['vtap']:.4f} V, edge error {settle['start_error'] * 1e12:.0f} ps at the first reference edge")
     print(f"info: settling run: within 50 ps after {measure.settle_cycles(errors, 50e-12)} reference cycles, "
-          f"within 10 ps after {measure.settle_cycles(errors, 10e-12)}, vctrl {settle['vctrl']:.4f} V at the end, "
+          f"{errors[-1] * 1e12:.0f} ps after {SETTLE_CYCLES}, vctrl {settle['vctrl']:.4f} V at the end, "
           + (f"locked at {settle['locked'] * 1e6:.2f} us" if settle["locked"] else "lock not yet declared"))
 
     transistor = transistor_run(env, params, band)
