@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bias vref pfd cp lf vco div2 vsum idac cml2cmos cml2cmos_pair tspc xorpd comp
+CELLS := bias vref pfd cp lf vco div2 vsum idac cml2cmos cml2cmos_pair tspc chopclk xorpd comp
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all setup netlists model test pytest signoff clean
