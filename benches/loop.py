@@ -162,20 +162,22 @@ def preset_run(env, band, vstart, name):
         raise spicerun.SimulationError(f"{name}: no feedback or reference edge while preset")
     settled = time > SETTLED_TANK
     frequency = measure.frequency(time[settled], table["v(lp)"][settled] - table["v(ln)"][settled], 0.0)
-    return float(feedback[0]), float(probe[0]) - PROBE, frequency
+    vctrl = float(np.mean(table["v(xtwiq.vctrl)"][settled]))
+    return float(feedback[0]), float(probe[0]) - PROBE, frequency, vctrl
 
 
 def transistor_run(env, params, band, cycles=TRANSISTOR_CYCLES, name="transistor"):
     vdd = env["vdd"]
     temp = env["temp"]
 
-    # a short run of the whole IP held at the fitted lock voltage corrects it to the transistor oscillator
+    # a short run of the whole IP started at the fitted lock voltage corrects it to the transistor oscillator;
+    # the preset switch pulls vctrl toward the tap meanwhile, so the frequency is taken against the mean vctrl
     vfit = lock_voltage(params, band, temp)
     gain = oscillator_gain(params, band, vfit, temp)
-    feedback_edge, buffer_delay, frequency = preset_run(env, band, vfit, f"{name}_preset")
-    vstart = vfit + (TARGET - frequency) / gain
-    print(f"info: {name} run: {frequency / 1e9:.4f} GHz inside the IP at the fitted lock voltage "
-          f"{vfit:.4f} V, started at {vstart:.4f} V ({gain / 1e6:.0f} MHz/V fitted)")
+    feedback_edge, buffer_delay, frequency, vmean = preset_run(env, band, vfit, f"{name}_preset")
+    vstart = vmean + (TARGET - frequency) / gain
+    print(f"info: {name} run: {frequency / 1e9:.4f} GHz inside the IP at {vmean:.4f} V, started from the fitted "
+          f"lock voltage {vfit:.4f} V, so started at {vstart:.4f} V ({gain / 1e6:.0f} MHz/V fitted)")
 
     # the fb edge of the preset run is moved as far as the corrected frequency moves it
     feedback_edge *= frequency / TARGET
