@@ -28,7 +28,7 @@ START = {
     "preset_v": 0.9, "window_low_v": 0.432, "window_high_v": 1.332,
 }
 
-# oscillator runs: bands and vctrl points at the corner, then bands about the lock band
+# oscillator runs
 VCO_BANDS = (0, 10, 20, 31)
 VCO_NEAR = (-3, 3)
 VCO_VOLTS = (0.4, 0.9, 1.4)
@@ -146,7 +146,7 @@ def fit_filter(frequencies, admittances):
         raise ValueError("the filter fit needs at least three frequencies")
     omega = 2 * np.pi * frequency
 
-    # start: total capacitance at the lowest frequency, C2 at the highest, R from the branch between
+    # starting values
     total = admittance[0].imag / omega[0]
     shunt = admittance[-1].imag / omega[-1]
     branch = admittance[-1] - 1j * omega[-1] * shunt
@@ -432,7 +432,7 @@ def measure_pump(env, vmid):
     text = spicerun.run(pump_deck(env, vmid), "pump", env["dir"])
     up, down = {}, {}
     for temp in TEMPERATURES:
-        # the hold source takes the pumped current: up shows as positive, down as negative
+        # up current flows into the hold source and down current out of it
         (up[temp],) = parse(text, f"pump_up_{int(temp + 100)}", 1)
         (down[temp],) = parse(text, f"pump_down_{int(temp + 100)}", 1)
         down[temp] = -down[temp]
@@ -504,7 +504,7 @@ def measure_pfd(env, vmid):
     rises = np.maximum(up_rise, down_rise)
     falls = np.minimum(up_fall, down_fall)
 
-    # the model's reset is the time both pump branches conduct; the skew between them is printed
+    # the model's reset is the time both pump branches conduct, and their skew is only printed
     overlap = float(np.mean(falls - rises))
     print(f"info: detector with ref and fb together: up {np.mean(up_fall - up_rise) * 1e12:.1f} ps, "
           f"down {np.mean(down_fall - down_rise) * 1e12:.1f} ps, both on {overlap * 1e12:.1f} ps, "
@@ -540,7 +540,7 @@ def fit(env, loop_only=False):
     return params
 
 
-# quadrature chain: feedback delay and the corrector's phase per code
+# quadrature chain, feedback delay and corrector trim
 
 QGEN_CLOCK = 4.0e9
 QGEN_SWING = 0.6
@@ -722,7 +722,7 @@ def measure_quadrature(env, loop_only=False):
 
     slope, intercept = fit_trim(codes, errors)
     print(f"info: corrector {slope:+.4f} deg per code, {intercept:+.3f} deg at code 0 from the line")
-    # the second temperature is 27 C, or 125 C at a 27 C corner, because the chain's clocks fail at ss and -40 C
+    # second temperature, 27 C or else 125 C
     corner = env["temp"]
     other = TRIM_TEMPERATURE if corner != TRIM_TEMPERATURE else TEMPERATURES[-1]
     _, (far,), _ = quadrature_run(env, (0,), QGEN_FIRST, "quadrature_temperature", other)
