@@ -1,30 +1,34 @@
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 
 import measure
 import spicerun
 
-CELLS = ["div2", "vsum", "idac", "cml2cmos", "xorpd", "comp", "tspc", "bias"]
+CELLS = ["div2", "vsum", "idac", "cml2cmos", "cml2cmos_pair", "chopclk", "xorpd", "comp", "tspc", "bias"]
 LEVELS = ("qgen", "sensor")
 
 CLOCK = 4.0e9
 SWING = 0.6
 STEP = 2.5e-12
 PERIOD62 = 16e-9
-SWEEP = (0, -15, -8, 8, 15)
-FIRST = 24e-9
+SWEEP = (0, -15, 15)
+FIRST = 20e-9
 DECISION_TOGGLE = 2e-9
 DECISIONS = 2
+READ = 2.5e-9
+COMPARE = DECISION_TOGGLE + PERIOD62
 COMMON = 0.8
-WINDOW = 24
+WINDOW = 16
 KICK = 1.5e-9
 MISS = 3e-3
 CYCLES = 16
 RANGE = 15
 
 RC = ("xsensor.avp", "xsensor.avn")
-CELL_LIBRARY = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVE = ("v(xsensor.xdetector.rp)", "v(xsensor.xdetector.rn)")
 
 
@@ -53,10 +57,20 @@ def code_sources(env, schedule):
     return lines
 
 
-def deck(env, title, schedule, stop, toggle, attached=True, initial=None, probes=()):
+def cell_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise spicerun.SimulationError("PDK_ROOT is unset, so the serializer load cell can't be found")
+    path = Path(root) / CELL_LIBRARY
+    if not path.is_file():
+        raise spicerun.SimulationError(f"no standard-cell library at {path}")
+    return path
+
+
+def deck(env, title, schedule, stop, toggle, attached=True, initial=None, probes=(), extra=()):
     vdd = env["vdd"]
     taps = "i ib q qb" if attached else "vss vss vss vss"
-    lines = [f"quadrature bench: {title}", spicerun.includes(env, LEVELS), f".include {CELL_LIBRARY}",
+    lines = [f"quadrature bench: {title}", spicerun.includes(env, LEVELS), f".include {cell_library()}",
              ".options method=trap",
              f"vsupply vdd vss {vdd}", "vground vss 0 0",
              "xbias vdd vss nbias pbias ibias_cp ibias_div bias",
@@ -81,11 +95,12 @@ def deck(env, title, schedule, stop, toggle, attached=True, initial=None, probes
               "* clk62 through 100 ohm: falling edges toggle the chop, rising edges fall mid-state",
               f"vclock clock_source vss pulse({vdd} 0 {toggle - 15e-12:.4e} 30p 30p {PERIOD62 / 2 - 30e-12:.4e} {PERIOD62:.4e})",
               "rclock clock_source clk62 100",
-              f"xsensor vdd vss {taps} clk62 sense sensor",
-              "csense sense vss 5f"]
+              "vsensor vdd sensor_vdd 0",
+              f"xsensor sensor_vdd vss {taps} clk62 sense sensor",
+              "csense sense vss 5f", *extra]
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in zip(RC, initial)))
-    vectors = ["v(i)", "v(ib)", "v(q)", "v(qb)", "v(clk62)", "v(sense)", f"v({RC[0]})", f"v({RC[1]})", *probes]
+    vectors = ["v(i)", "v(ib)", "v(q)", "v(qb)", "v(clk62)", "v(sense)", f"v({RC[0]})", f"v({RC[1]})", "i(vsensor)", *probes]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP} {stop:.4e} 0 {STEP}", f"wrdata {title}.txt {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -106,6 +121,19 @@ def spacing(table, stop, vdd):
     # the corrector moves i->q and ib->qb together, so their mean is the trimmable error
     trimmable = (intervals[0] + intervals[2]) / 2 - 90
     return worst, trimmable, intervals
+
+
+def skews(intervals):
+    """I/Ib and Q/Qb skew in degrees from the intervals I->Q, Q->Ib, Ib->Qb and Qb->I.
+
+    Each is how far the pair's rising edges are from 180 degrees apart, positive when Ib (or Qb) is late.
+    """
+    values = np.asarray(intervals, dtype=float)
+    if values.shape != (4,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"four positive finite intervals expected, got {intervals!r}")
+    if abs(values.sum() - 360) > 1e-6:
+        raise ValueError(f"intervals add up to {values.sum():.6g} degrees, not 360")
+    return float(values[0] + values[1] - 180), float(values[1] + values[2] - 180)
 
 
 def mean(table, name, start, stop):
@@ -146,17 +174,19 @@ def sweep(env):
         positive, negative = (settled(table, drive, node, end - WINDOW / (CLOCK / 2), end) for drive, node in zip(DRIVE, RC))
         rows.append({"code": code, "worst": worst, "trimmable": trimmable, "intervals": intervals,
                      "difference": positive - negative, "common": (positive + negative) / 2, "state": index % 2})
-    return rows
+
+    # a whole chop period, so both states count
+    last = table["time"][-1]
+    power = measure.average_power_mw(table["time"], table["i(vsensor)"], vdd, last - 2 * PERIOD62, last, sign=1)
+    return rows, power
 
 
-def detached(env, rows, code):
-    """Spacing at a code with the sensor taps cut off, on the same timeline as that code's decision run."""
-    vdd = env["vdd"]
-    stop = DECISION_TOGGLE + PERIOD62 * DECISIONS
-    text = deck(env, "detached", [(0.0, code)], stop, DECISION_TOGGLE, attached=False, initial=predicted(rows, code))
-    spicerun.run(text, "detached", env["dir"])
-    table = measure.load_table(env["dir"] / "detached.txt")
-    return spacing(table, stop, vdd)[0]
+def short_run(env, rows, code, title, **options):
+    """Spacing intervals at a code up to the end of the first decision state, on the decision runs' timeline."""
+    text = deck(env, title, [(0.0, code)], COMPARE, DECISION_TOGGLE, initial=predicted(rows, code), **options)
+    spicerun.run(text, title, env["dir"])
+    table = measure.load_table(env["dir"] / f"{title}.txt")
+    return spacing(table, COMPARE, env["vdd"])
 
 
 def null(rows):
@@ -177,16 +207,20 @@ def null(rows):
     return float(RANGE if abs(errors[-1]) < abs(errors[0]) else -RANGE), slope
 
 
+def fit(rows, quantity):
+    """A drive mean as a line in the code with a step between the chop states: (slope, level, step)."""
+    model = np.array([[row["code"], 1.0, row["state"]] for row in rows])
+    if len(rows) < 3 or np.linalg.matrix_rank(model) < 3:
+        raise ValueError("the code sweep needs two codes in one chop state and one in the other")
+    return np.linalg.lstsq(model, [row[quantity] for row in rows], rcond=None)[0]
+
+
 def predicted(rows, code):
-    """Settled averages at a code: a line through each chop state's drive means, then the mean of both states."""
+    """Settled averages at a code, read midway between the two chop states."""
     values = []
     for quantity in ("difference", "common"):
-        per_state = []
-        for state in (0, 1):
-            chosen = [row for row in rows if row["state"] == state]
-            fit = np.polyfit([row["code"] for row in chosen], [row[quantity] for row in chosen], 1)
-            per_state.append(np.polyval(fit, code))
-        values.append(float(np.mean(per_state)))
+        slope, level, step = fit(rows, quantity)
+        values.append(float(slope * code + level + step / 2))
     difference, common = values
     return common + difference / 2, common - difference / 2
 
@@ -207,7 +241,7 @@ def initial_averages(env, code, target):
 def decide(env, rows, code, correction=0.0):
     """Comparator decisions at a code, the averages started at the prediction moved by a correction."""
     vdd = env["vdd"]
-    stop = DECISION_TOGGLE + PERIOD62 * DECISIONS
+    stop = DECISION_TOGGLE + PERIOD62 * (DECISIONS - 1) + PERIOD62 / 2 + READ
     title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
     positive, negative = predicted(rows, code)
     target = (positive + correction / 2, negative - correction / 2)
@@ -219,7 +253,7 @@ def decide(env, rows, code, correction=0.0):
     # the averages this run heads for, one chop state each, against the start it was given
     states = [DECISION_TOGGLE + PERIOD62 * k for k in range(DECISIONS + 1)]
     heading = []
-    for end in states[1:]:
+    for end in np.minimum(states[1:], stop):
         positive, negative = (settled(table, drive, node, end - WINDOW / (CLOCK / 2), end) for drive, node in zip(DRIVE, RC))
         heading.append(positive - negative)
     edges = measure.crossings(table["time"], table["v(clk62)"], vdd / 2, "rise")
@@ -227,14 +261,15 @@ def decide(env, rows, code, correction=0.0):
     if edges.size != DECISIONS:
         raise ValueError(f"code {code}: {edges.size} comparator clock edges, {DECISIONS} expected")
 
-    # sense is read just before the next decision
-    samples = np.interp(edges + PERIOD62 / 2 - 1e-9, table["time"], table["v(sense)"])
+    # the latch holds sense until the next decision, so it is read shortly after its own
+    samples = np.interp(edges + READ - 0.5e-9, table["time"], table["v(sense)"])
     if np.any((samples > 0.2 * vdd) & (samples < 0.8 * vdd)):
         raise ValueError(f"code {code}: sense output not at a logic level")
-    worst, trimmable, _ = spacing(table, stop, vdd)
+    worst, trimmable, intervals = spacing(table, stop, vdd)
     return {"code": code, "ones": int(np.count_nonzero(samples > vdd / 2)), "count": DECISIONS,
             "worst": worst, "trimmable": trimmable, "start": target[0] - target[1], "heading": float(np.mean(heading)),
-            "miss": float(np.mean(heading)) - (target[0] - target[1])}
+            "miss": float(np.mean(heading)) - (target[0] - target[1]), "skews": skews(intervals),
+            "compare": spacing(table, COMPARE, vdd)}
 
 
 def direction(result, slope):
@@ -299,7 +334,7 @@ def main():
     env = spicerun.environment()
     spicerun.announce(env, CELLS)
 
-    rows = sweep(env)
+    rows, sensor_power = sweep(env)
     center, slope = null(rows)
     by_code = {row["code"]: row for row in rows}
     print("info: code sweep, trimmable error (mean of i->q and ib->qb less 90) in degrees: "
@@ -307,12 +342,12 @@ def main():
     print(f"info: phase per code {slope:+.4f} deg, at code -15 {by_code[-15]['trimmable']:+.3f} deg, "
           f"at code +15 {by_code[15]['trimmable']:+.3f} deg")
     print(f"info: null by edge timing at code {center:+.2f}")
+    print(f"info: sensor power {sensor_power:.3f} mW")
     untrimmed = by_code[0]
 
     # detector offset from the drive means at the edge-timing null
-    trimmable = np.array([row["trimmable"] for row in rows])
     positive, negative = predicted(rows, center)
-    gain = np.polyfit(trimmable, [row["difference"] for row in rows], 1)[0]
+    gain = fit(rows, "difference")[0] / slope
     print(f"info: detector gain {gain * 1e3:.2f} mV/deg, averages near {(positive + negative) / 2:.3f} V, "
           f"detector offset {-(positive - negative) / gain:+.3f} deg (the trimmable error it reads as zero)")
 
@@ -321,6 +356,7 @@ def main():
         result = results[code]
         print(f"info: code {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, "
               f"spacing {result['worst']:.3f} deg, trimmable {result['trimmable']:+.3f} deg, "
+              f"i/ib skew {result['skews'][0]:+.3f} deg, q/qb skew {result['skews'][1]:+.3f} deg, "
               f"avp-avn started at {result['start'] * 1e3:+.2f} mV and heads for {result['heading'] * 1e3:+.2f} mV")
     pair = [results[code]["worst"] for code in visited]
     flip = (visited[0] + visited[-1]) / 2
@@ -328,11 +364,22 @@ def main():
           f"(decision flip against the edge-timing null, resolution half a code)")
 
     fixed = visited[0]
-    free = detached(env, rows, fixed)
-    print(f"info: spacing at code {fixed:+d} {results[fixed]['worst']:.3f} deg with the sensor, {free:.3f} deg without")
+    attached_worst, _, attached_intervals = results[fixed]["compare"]
+    free = short_run(env, rows, fixed, "detached", attached=False)[0]
+    print(f"info: spacing at code {fixed:+d} and {COMPARE * 1e9:.0f} ns {attached_worst:.3f} deg with the sensor, "
+          f"{free:.3f} deg without")
+
+    # a delay mismatch after the split, which the trim can't see
+    loaded = skews(short_run(env, rows, fixed, "ib_plus_1f", extra=("cextra ib vss 1f",))[2])[0]
+    before = skews(attached_intervals)[0]
+    print(f"info: i/ib skew at code {fixed:+d} {before:+.3f} deg, {loaded:+.3f} deg with 1 fF more on ib "
+          f"({loaded - before:+.3f} deg)")
+    i_skew, q_skew = results[fixed]["skews"]
+    print(f"info: skew at code {fixed:+d}: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg")
+
     spicerun.figure("untrimmed_deg", untrimmed["worst"])
     spicerun.figure("spacing_deg", max(pair))
-    spicerun.figure("sensor_load_deg", abs(results[fixed]["worst"] - free))
+    spicerun.figure("sensor_load_deg", abs(attached_worst - free))
 
 
 if __name__ == "__main__":

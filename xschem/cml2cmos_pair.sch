@@ -178,9 +178,11 @@ T {wire} 360 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -190 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -190 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 -220 0 1 {name=l37 sig_type=std_logic lab=vdd}
+T {a sixth of M7} 250 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -100 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -100 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 -70 0 1 {name=l39 sig_type=std_logic lab=vss}
+T {a fifth of M6} 250 -90 0 0 0.2 0.2 {}
 N 240 -160 240 -145 {}
 N 240 -145 240 -130 {}
 N 240 -145 280 -145 {}
@@ -192,9 +194,11 @@ N 180 -100 180 150 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 40 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 40 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 10 0 1 {name=l41 sig_type=std_logic lab=vdd}
+T {as M13} 250 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 130 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 130 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 160 0 1 {name=l43 sig_type=std_logic lab=vss}
+T {as M12} 250 140 0 0 0.2 0.2 {}
 N 240 70 240 85 {}
 N 240 85 240 100 {}
 N 240 85 280 85 {}
@@ -203,4 +207,4 @@ N 160 40 200 40 {}
 N 160 130 200 130 {}
 N 160 40 160 130 {}
 N 160 40 160 -250 {}
-T {cross-coupled pair, a fifth of the drivers, so it holds the outputs complementary without setting their edges} 300 -60 0 0 0.2 0.2 {}
+T {cross-coupled inverters hold out and outb complementary without setting their edges} 300 -40 0 0 0.2 0.2 {}
