@@ -32,7 +32,7 @@ build/twiq_ctrl_cosim.so: rtl/twiq_ctrl_cosim.sv rtl/twiq_ctrl.sv
 	mv build/cosim/.so $@
 
 setup:
-	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem signoff openvaf verilator iverilog; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	python3 -m pip install -q -r requirements.txt
 
 test: setup all
