@@ -275,8 +275,7 @@ echo "release_time = $&released"
 
 
 def reset_source(vdd, release):
-    # reset falls at the start, because the controller's flops take their asynchronous reset on its edge
-    return f"vreset reset vss pwl(0 {vdd} 10p {vdd} 20p 0 {release} 0 {release + 100e-12} {vdd})"
+    return f"vreset reset vss pwl(0 0 {release} 0 {release + 100e-12} {vdd})"
 
 
 def controller_lines(vdd, reset, clock, feedback, sense, high_flag, low_flag, band):
