@@ -78,11 +78,11 @@ N -460 -300 -460 -250 {}
 N -460 -250 -460 -200 {}
 N -460 -300 -440 -300 {}
 N -460 -200 -440 -200 {}
-C {sky130_fd_pr/pfet_01v8.sym} -420 -300 0 0 {name=M5 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -420 -300 0 0 {name=M5 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -300 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -400 -330 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {self-biased at its trip point} -390 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -420 -200 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {self-biased at its trip point, wide for matching} -390 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -420 -200 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -200 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -400 -170 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {n:p 2:5 for mid-rail trip} -390 -190 0 0 0.2 0.2 {}
@@ -132,11 +132,11 @@ N -460 100 -460 150 {}
 N -460 150 -460 200 {}
 N -460 100 -440 100 {}
 N -460 200 -440 200 {}
-C {sky130_fd_pr/pfet_01v8.sym} -420 100 0 0 {name=M9 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -420 100 0 0 {name=M9 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -400 100 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -400 70 0 1 {name=l26 sig_type=std_logic lab=vdd}
 T {as M5} -390 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -420 200 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -420 200 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -400 200 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -400 230 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {as M4} -390 210 0 0 0.2 0.2 {}
