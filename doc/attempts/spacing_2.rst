@@ -8,9 +8,10 @@ complementary. It has no skew corrector. The divider feed and its dummy keep the
 Result
 ------
 
-The quadrature bench read the following at code 0 of its code sweep, with the sensor of four chopped taps and one
-AOI22 XOR attached. Skew is positive when Ib or Qb is late. Only the sweeps finished, because the decision runs of
-every sample reached the bench's 25 minute limit, so no spacing after trim was measured.
+The figures below come from the code-sweep runs of the quadrature bench, at code 0, read with the bench's own
+spacing and skew functions, with the sensor of four chopped taps and one AOI22 XOR attached. Skew is positive when
+Ib or Qb is late. Only the sweeps finished, because the decision runs of every sample reached the bench's 25 minute
+limit, so no spacing after trim was measured.
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +51,14 @@ every sample reached the bench's 25 minute limit, so no spacing after trim was m
      - 4.96
      - 3.09
      - 3.86
+   * - 4/10
+     - ff 1
+     - 0.91
+     - 0.76
+     - 0.99
 
-The trim can't move either skew, so every sample above misses the 1.5 degree row whatever code the loop settles
-on. At ss the 2/5 um inverters left the outputs swinging only 0.12 to 1.51 V on the serializer load. Block decks
+The trim can't move either skew, so every sample above except ff 1 with 4/10 um inverters misses the 1.5 degree
+row whatever code the loop settles on. At ss the 2/5 um inverters left the outputs swinging only 0.12 to 1.51 V on the serializer load. Block decks
 of the quadrature generator without the sensor, on one mismatch seed, show where the skew comes from:
 
 .. list-table::
