@@ -9,9 +9,11 @@ Result
 ------
 
 The figures below come from the code-sweep runs of the quadrature bench, at code 0, read with the bench's own
-spacing and skew functions, with the sensor of four chopped taps and one AOI22 XOR attached. Skew is positive when
+spacing and skew functions, with the sensor of four chopped taps and one AOI22 XOR attached except where the
+previous XOR detector is named. Skew is positive when
 Ib or Qb is late. Only the sweeps finished, because the decision runs of every sample reached the bench's 25 minute
-limit, so no spacing after trim was measured.
+limit, so no spacing after trim was measured. The averages started from the sweep's prediction moved 13 to
+115 mV within a decision run, so most decisions were taken far from the settled average and had to be repeated.
 
 .. list-table::
    :header-rows: 1
@@ -56,6 +58,16 @@ limit, so no spacing after trim was measured.
      - 0.91
      - 0.76
      - 0.99
+   * - 4/10, previous XOR detector
+     - tt 1
+     - 1.97
+     - 0.13
+     - 3.38
+   * - 4/10, previous XOR detector
+     - tt 2
+     - 3.87
+     - 2.39
+     - 2.63
 
 The trim can't move either skew, so every sample above except ff 1 with 4/10 um inverters misses the 1.5 degree
 row whatever code the loop settles on. At ss the 2/5 um inverters left the outputs swinging only 0.12 to 1.51 V on the serializer load. Block decks
