@@ -180,3 +180,91 @@ Averages start at the rails
    value, cancels the start-up kick measured in a 1.5 ns run, and reruns a code whose start misses by more than
    3 mV.
 
+
+Clock buffer pairs
+------------------
+
+Pair skew from the self-biased inverters
+   In ``cml2cmos_pair`` the two self-biased inverters behind the shared preamp set most of the I to Ib and Q to
+   Qb skew under mismatch (up to 6.9 degrees at tt and 20.9 degrees at ss with 2/5 um devices, quadrature bench
+   sweep runs, schematic). A wider input pair did not help. The inverters were widened to 4/10 um, which brought
+   the skew to 0.1 to 3.4 degrees at tt and ff and 3.9 degrees at ss. The rising-edge skew corrector that the
+   plan asks for is not built, so the spacing row stays open.
+
+Cross-coupled inverters on the middle nodes
+   At half the strength of the input inverters they formed a 400 MHz relaxation oscillator, and at a fifth they
+   helped one pair and hurt the other. They were left out, and the cross-coupled pair stays on the outputs.
+
+Chopped rising-edge corrector
+   Each swap of out and outb adds a spurious edge and disturbs the XOR for about 2 ns, and the XOR and XNOR
+   averages sit about 95 mV apart whatever the skew, so holding the chopped ripple under 0.05 ps needs an
+   integrator of microseconds. Hand-run decks read the skew 0.41 ps off at nominal. Not adopted.
+
+Quadrature bench cost
+   With the new cells the five-code sweep alone took 549 to 563 CPU-seconds a sample and every sample reached
+   the 25 minute limit of the bench, because the predicted averages missed the decision runs by 13 to 115 mV and
+   decisions were repeated. The sweep now holds three codes, and the decision search is bounded.
+
+Spacing sensor
+--------------
+
+Chopped single-AOI detector lost its pulses at ss
+   A detector with the chop swap ahead of four equal taps and one AOI22 XOR for both averages (99 devices, 0.5 to
+   0.9 mW) read 0.06 degree of offset at tt without mismatch. Its input switches sit outside the chop and have
+   little overdrive at mid-rail, so five tt mismatch samples gave 0.52 degree sigma, and at ss tap edges of 100
+   to 150 ps against 125 ps windows left the AOI output stuck. The first detector was restored, so the sensor's
+   power (2.2 mW) and offset rows of the plan stay open.
+
+Chop clock inverter
+   The two-transistor inverter of the chop clock moved from the sensor level into its own leaf cell,
+   ``chopclk``, so that the hand-written levels hold instances only.
+
+Controller
+----------
+
+Decisions in one chop state
+   A trim step every 16 clk62 cycles takes every decision in the same chop state. Decisions are now 17 and then
+   15 cycles apart, so they alternate states. The 16-cycle slip is kept as the controller's fault.
+
+Register writes lost after reset
+   Writes in the first two clk62 cycles after reset release are dropped by the reset synchroniser. The d_cosim
+   wrapper writes its band override in cycles 4 and 5.
+
+Trim polarity
+   The corrector narrows I to Q as the code rises (-0.31 to -0.41 degree a code in the model fits), so the
+   polarity bit resets to step the code up on a high sense. With the opposite reset value the behavioural loop
+   ran the code to +15 and raised the failure flag.
+
+Behavioural model
+-----------------
+
+Phase node at the operating point
+   OpenVAF's ``analysis("static")`` has no effect under ngspice, so the phase node was singular at the operating
+   point and started at 251306 rad. The phase is now ``idt`` of the frequency with a zero initial condition.
+
+Detector latches half set
+   The model's detector flip-flops had no regeneration and sat half set under a partial reset. A hold term pulls
+   each latch to the nearer rail, and the reset is held until both outputs have fallen.
+
+Short oscillator runs read low
+   A 4 ps time step reads the frequency 0.08 % low and the varactor bias still moves it by 0.14 % after 50 ns, so
+   the oscillator fit is scaled to one longer run at a step extrapolated to zero.
+
+Pump without compliance
+   The model's pump drove vctrl below ground after a loss of lock. It now has 0.15 V of headroom at each rail.
+
+Control node capacitance
+   The varactors, pump, preset switch and window comparators put 1.10 to 1.25 pF on vctrl, so C2 is about
+   1.7 pF in the fits rather than the planned 1.2 pF. The pole over zero is 15.8 at ff.
+
+Jitter estimate
+---------------
+
+Pump noise folded through its pulses
+   Scaling all of the pump's on-state noise by its duty cycle overstated the in-band floor (about -105 dBc/Hz).
+   Noise that repeats in every pulse scales with the square of the duty cycle, and the estimate now folds the
+   density through the pulses (about -114 dBc/Hz at tt).
+
+Coil noise with the tank held
+   With the tank held by sources for ``.noise``, the coil's resistor noise reads as v/R at low frequency. The
+   coil is left out of the noise deck and its noise is added at the carrier by formula.
