@@ -30,7 +30,8 @@ COMMON = 0.8
 WINDOW = 16
 KICK = 1.5e-9
 RANGE = 15
-WIDEN = 2
+# no widening: a decision run costs about two CPU-minutes, and the CI budget holds two a sample
+WIDEN = 0
 FIRST_SEEDS = ("", "1")
 
 RC = ("xsensor.avp", "xsensor.avn")
