@@ -20,7 +20,8 @@ second reading of the plan added case 10. No limit of the specification was ease
      - high
      - Five 256-cycle search steps, then the nearest of three bands from 512-cycle counts. Drift budget
        0.25 V times Kvco. Window flags at 0.24 and 0.74 of vdd.
-     - Not built yet: the logic bench band cases and the model ramps at ss and ff.
+     - ``logic`` bench cases with the target at a band edge and at the worst band-search residual over 12 feedback
+       start phases; ``model`` bench ramps after a real search and lock at every corner (rows ``ramp_*``).
    * - 2
      - With the detector running during the search, about 50 uA of pump current against the ladder's 4 kOhm moved
        vctrl by 0.2 V, so counts were taken one or two bands away from the preset.
@@ -41,8 +42,8 @@ second reading of the plan added case 10. No limit of the specification was ease
      - high
      - Chopping in analog ahead of the averages at clk62/2, a large-area comparator preamp, a plain sign-sign
        trim, and failure when the code stands at a rail in 8 of 16 steps.
-     - ``quadrature`` bench prints the sensor offset in degrees for every sample. The logic cases are not built
-       yet.
+     - ``quadrature`` bench prints the sensor offset in degrees for every sample where its decisions bracket the
+       null. ``logic`` bench cases with a sensor offset and with the code toggling 15/14 at the end of the range.
    * - 5
      - Large-signal alpha pairs give 0.19 to 0.25 degree a code, so 15 codes cover less than the untrimmed error.
      - high
@@ -59,14 +60,17 @@ second reading of the plan added case 10. No limit of the specification was ease
      - A -100 dBc/Hz in-band floor integrated to 1.22 to 1.60 ps before divider and buffer noise.
      - high
      - In-band floor -106 dBc/Hz, Kvco at most 210 MHz/V, 0.8 ps left for dividers and buffers.
-     - Not built yet: the ``model`` bench jitter by contributor.
+     - ``model`` bench prints the jitter by contributor at every corner (row ``jitter``). Runs of the estimate with
+       Kvco at 150 and 210 MHz/V gave 0.20 to 0.30 ps at tt, ss and ff, outside CI and mostly with the start
+       parameter values.
    * - 8
      - Icp doubling over temperature and 0.3 pF of varactor on vctrl pushed the bandwidth to 8.3 MHz and the
        pole/zero ratio to 11.9.
      - high
      - Icp 200 uA, C2 counted with the vctrl node, positive-TC bias resistor section, Kvco 150 to 210 MHz/V.
-     - ``pump`` bench figures ``icp_ua``, ``cnode_pf`` and ``pole_zero_ratio`` (row ``pole_zero``). Bandwidth
-       and margin over bands and corners are not built yet (``model`` bench).
+     - ``pump`` bench figures ``icp_ua``, ``cnode_pf`` and ``pole_zero_ratio`` (row ``pole_zero``). ``model``
+       bench bandwidth and margin at the lock voltage of every lockable band at every corner (rows
+       ``bandwidth_low``, ``bandwidth_high``, ``phase_margin``).
    * - 9
      - A quadrature run waiting for the 40 ns averages at every decision took 9 to 18 CPU-minutes, and CI
        would have taken 65 to 100 minutes.
