@@ -15,38 +15,96 @@ drive I, Q, Ib and Qb into the serializer. The loop locks from -40 to 125 °C on
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout is drawn yet) of the commit that carries this
-README, run by the bench named in each row at the corners of `signoff/twiq.limits.toml`: tt (1.8 V, 27 °C), ss
-(1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). Rows of the behavioural model, the
-controller and its flow are not built yet and stand in `signoff/pending`.
+Every figure below comes from one CI run (`.ci/run` in a fresh clone, `signoff run signoff/twiq.toml`, ending
+SIGNOFF OPEN) of the benches as they stand in this commit, at the corners of `signoff/twiq.limits.toml`: tt
+(1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). No layout is
+drawn yet, so every transistor figure is schematic. Model figures come from the behavioural model, whose
+parameters the model bench fits at the same corner from transistor block runs of the schematic cells.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| VCO lowest frequency, all bands, 0.4 to 1.4 V, -40/27/125 °C | ≤ 3.92 GHz | 3.594 to 3.636 | 3.484 to 3.519 | 3.687 to 3.731 | `vco` |
-| VCO highest frequency | ≥ 4.08 GHz | 4.452 to 4.529 | 4.423 to 4.508 | 4.464 to 4.532 | `vco` |
-| least overlap of adjacent bands | ≥ 50 % | 88.2 | 84.6 | 90.4 | `vco` |
-| worst reference-to-feedback edge error, last 10 of 60 reference cycles after a 200 ps step | ≤ 50 ps | 26.6 | 10.1 | 30.4 | `loop` |
-| VCO cycles in each of those reference cycles | 32 | 32 | 32 | 32 | `loop` |
-| whole IP supply power, serializer loads on a separate supply | ≤ 45 mW | 18.1 | 15.6 | 20.7 | `loop` |
-| reference spur at the VCO output | ≤ -40 dBc | -72.1 | -70.9 | -74.7 | `pump` |
-| vctrl drift with preset asserted, fb 5 % off (own row) | ≤ 5 mV | 3e-5 | 8e-6 | 3e-4 | `pump` |
-| loop-filter pole over zero, vctrl node counted (own row) | ≥ 15 | 24.4 | 28.2 | 21.1 | `pump` |
-| wrong window-flag decisions, -40 and 125 °C (own row) | 0 | 0 | 0 | 0 | `window` |
-| spacing error after trim, 5 mismatch samples | ≤ 1.5° | 1.00 to 2.16 | not run | not run | `quadrature` |
-| spacing error at code 0 (printed) | | 1.09 to 1.76 | not run | not run | `quadrature` |
-| spacing change with the sensor attached (own row) | ≤ 0.1° | 0.010 to 0.140 | not run | not run | `quadrature` |
+| VCO lowest frequency, all bands, 0.4 to 1.4 V, -40/27/125 °C | ≤ 3.92 GHz | 3.594 to 3.636 | 3.484 to 3.519 | 3.687 to 3.731 | schematic, `vco` |
+| VCO highest frequency | ≥ 4.08 GHz | 4.452 to 4.529 | 4.423 to 4.508 | 4.464 to 4.532 | schematic, `vco` |
+| least overlap of adjacent bands | ≥ 50 % | 88.2 | 84.6 | 90.4 | schematic, `vco` |
+| reference spur at the VCO output | ≤ -40 dBc | -72.1 | -70.9 | -74.7 | schematic, `pump` |
+| vctrl drift with preset asserted, fb 5 % off (own row) | ≤ 5 mV | 3e-5 | 8e-6 | 3e-4 | schematic, `pump` |
+| loop-filter pole over zero, vctrl node counted (own row) | ≥ 15 | 24.4 | 28.2 | 21.1 | schematic, `pump` |
+| wrong window-flag decisions, -40 and 125 °C (own row) | 0 | 0 | 0 | 0 | schematic, `window` |
+| least closed-loop bandwidth over lockable bands | ≥ 1.5 MHz | 2.55 | 2.75 | 2.21 | model, `model` |
+| greatest closed-loop bandwidth | ≤ 6 MHz | 2.67 | 2.84 | 2.48 | model, `model` |
+| least phase margin | ≥ 50° | 58.3 | 61.4 | 51.5 | model, `model` |
+| random jitter at I, 10 kHz to 62.5 MHz (estimate) | ≤ 1.5 ps | 0.29 | 0.36 | 0.25 | model estimate, `model` |
+| lock from reset, band search and trim included | ≤ 40 µs | 31.3 | 31.3 | 31.3 | model, `model` |
+| cycle slips in the 100 µs temperature ramps | 0 | 0 | 0 | 0 | model, `model` |
+| band changes in the ramps | 0 | 0 | 0 | 0 | model, `model` |
+| lowest and highest vctrl in the ramps | 0.4 to 1.4 V | 0.60 to 1.24 | 0.47 to 1.24 | 0.65 to 1.23 | model, `model` |
+| worst spacing in the ramps, trim running (stretch) | ≤ 1.5° | 0.32 | 0.32 | 0.40 | model, `model` |
+| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 28.5 | 28.3 | 27.6 | schematic and model, `loop` settling run |
+| VCO cycles in each of ten reference cycles | 32 | 32 | 32 | 32 | schematic, `loop` transistor run |
+| model against transistors, phase step | ≤ 20 % | 26.4 | 16.3 | 69.7 | schematic and model, `loop` |
+| whole IP supply power, serializer loads apart | ≤ 45 mW | 17.7 | 15.2 | 20.2 | schematic, `loop` transistor run |
+| spacing error after trim, 5 mismatch samples | ≤ 1.5° | 0.55 to 2.76 | 1.05 to 3.53 | 1.03 to 1.35 | schematic, `quadrature` |
+| spacing error at code 0 (printed) | | 0.91 to 3.87 | 1.70 to 4.76 | 0.87 to 2.04 | schematic, `quadrature` |
+| spacing change with the sensor attached (own row) | ≤ 0.1° | 0.019 to 0.385 | 0.077 to 0.482 | 0.035 to 0.323 | schematic, `quadrature` |
+| failed checks of the logic bench | 0 | 0 | | | logic, `logic` (Verilator and Icarus) |
+| outputs unknown after reset | 0 | 0 | | | logic, `logic` (Icarus) |
 
-The VCO figures are from the vco bench at every corner at -40, 27 and 125 °C, the pump figures from the pump
-bench at each corner with the div2 cell on the tank, and the window figures from the window bench at each corner
-at -40 and 125 °C. The loop figures are from the whole transistor IP (all 13 cells) in one settling run a corner, tt 40 CPU-minutes, ss 38 CPU-minutes, ff 41 CPU-minutes for the bench, of which the settling run is most. The quadrature figures are from tt mismatch samples 1 to 5 of the quadrature bench. Its ss and
-ff samples were not run in full before this commit: without mismatch the bench gives 0.39 ° after trim at ss and
-0.46 ° at ff. The untrimmable I to Ib and Q to Qb skew of the clock buffers' mismatch (up to 1.6 °) and the sensor's
-own offset (about 0.5 ° sigma) keep the spacing row open.
+The loop bench splits the closed loop in two runs, as the specification allows when the whole transistor IP
+would take more than 30 minutes a corner to settle. The settling run holds the detector, pump, filter, bias,
+references and window comparators on transistors, with the Verilog-A oscillator and dividers fitted at that corner
+and the controller acting through d_cosim. It starts from the vdd/2 tap in the band that the search picks, with a
+200 ps phase error, and gives the edge error. The transistor run holds the whole IP for ten reference cycles,
+started where the transistor oscillator with its real load runs on frequency, and gives the cycle count, the
+sign of the correction and the power. The model agreement is the worse of the two comparisons with the model's
+own run of the same step. The tt settling run is plotted in `doc/plots/lock_tt.png` by `doc/plots/plot_lock.py`,
+and the phase noise by source at tt in `doc/plots/phase_noise_tt.png` by `doc/plots/plot_phase_noise.py`.
 
-The whole-IP settling run takes 38 to 41 CPU-minutes a corner, over the 30 minutes that the split into a
-behavioural settling run and ten transistor cycles would allow; that split needs the model, which is not built
-yet. `doc/plots/lock_tt.png` (vctrl and the edge error of the tt loop run) is written by `doc/plots/plot_lock.py`
-from that run's `settle.dat`.
+The spacing rows miss because the clock buffer pairs leave up to 4.4° of I to Ib or Q to Qb skew under mismatch,
+which the trim can't see, and the sensor's first XOR detector draws 1.9 to 2.5 mW and loads the outputs. What
+stays open, with its reason, is listed in `signoff/pending`; design failures and their fixes are in
+`doc/design_notes.rst`, the attempts at open rows in `doc/attempts/`, and the crossings of the ranges in
+`doc/crossings.rst`.
+
+### CPU time of the CI run
+
+Summed from the CPU time that each bench prints in the CI log, on an 8-core machine with every core busy, which
+reads about twice the unloaded figure.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| `quadrature` | 15 mismatch samples, 415 to 562 s each | 118.2 |
+| `loop` | 3 corners, 1135 to 1237 s each | 58.6 |
+| `vco` | 3 corners at -40, 27 and 125 °C, 232 to 299 s each | 40.6 |
+| `pump` | 3 corners | 16.3 |
+| faults | `filter_units` (model bench at 3 corners) and `logic_even_decisions` | 16.3 |
+| `model` | 3 corners, 235 to 302 s each | 13.6 |
+| `window` | 3 corners at -40 and 125 °C | 0.8 |
+| `logic` | one run | 0.2 |
+| total | | 264.6 |
+
+The run took 49 minutes on 8 cores. The total is over the 200 CPU-minutes that CI allows, so a 2-core machine
+would pass CI's 120 minute limit; the quadrature samples (about two thirds of each is two comparator decision
+runs) and the loop's settling run are the parts to cut, and the overrun stands in `signoff/pending`.
+
+## Controller registers
+
+The controller (`rtl/twiq_ctrl.sv`) runs on clk62, the reference halved. Writes are taken from the third clk62
+cycle after reset release, and read data appears one clk62 edge after the address.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0x0 | CTRL | read/write | 0 enable (reset 1; 0 holds the preset), 1 restart (write 1), 2 trim enable (reset 1), 3 trim polarity (reset 1: a high sense steps the code up), 4 band override (reset 0), 5 hold on loss (reset 0: a loss of lock restarts the preset and search; 1: the preset stays released and lock is declared again after three good windows) |
+| 0x1 | STATUS | read, write 1 to clear bits 1 and 6 | 0 locked, 1 lock lost (sticky), 2 calibration failure, 3 vhi_flag, 4 vlo_flag, 5 search done, 6 window fault (sticky), 7 preset |
+| 0x2 | BAND | read/write | read: band in use; write: override band [4:0] |
+| 0x3 | CODE | read/write | read: [7] forced, [6:0] signed code; write: [7] = 1 forces code [4:0] and holds the trim, [7] = 0 resumes the trim from the present code |
+| 0x4, 0x5 | COUNT_LOW, COUNT_HIGH | read | feedback count of the last window, [7:0] and [9:8] |
+
+After reset the controller holds the preset for 64 clk62 cycles, runs a binary band search of five 256-cycle
+counts and then keeps the nearest of the chosen band and its two neighbours from 512-cycle counts. Lock is
+declared after three successive 256-cycle windows within one count, and lost on an error of two counts or a
+window flag held for 1 µs. The sign-sign trim starts at the preset release and keeps running in lock, with
+decisions 17 and 15 cycles apart so that they alternate between the sensor's chop states. A calibration failure is
+flagged when the code stands at ±15 in at least 8 of 16 successive steps.
 
 ## Use
 
@@ -59,16 +117,21 @@ Tests (pytest, then the whole sign-off run on `signoff/twiq.toml`, which prints 
     make test
 
 `.ci/run` runs these two on a fresh machine. The project needs `signoff`, the sign-off command of this workplace,
-on PATH, together with ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS
+on PATH, together with ngspice, xschem, OpenVAF, Verilator, Icarus and the SKY130 PDK under `$PDK_ROOT`. `make`
+also compiles the Verilog-A model (`build/vco.osdi`) and the controller's d_cosim library. `make params` rewrites
+`model/params/*.json`, the fitted parameter sets that the logic bench reads, and `make crossings` and
+`make settle60` run the crossings of the ranges and the 60-cycle whole-transistor settling run outside CI. Only a last line of SIGNOFF PASS
 from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (bias, vref, pfd, cp, lf, vco, div2, vsum, idac, cml2cmos, tspc, xorpd, comp) |
-| `spice/` | hand-written levels above them: div16, qgen, sensor and the IP `twiq` |
+| `xschem/` | leaf cells (bias, vref, pfd, cp, lf, vco, div2, vsum, idac, cml2cmos, cml2cmos_pair, tspc, xorpd, chopclk, comp) |
+| `spice/` | hand-written levels above them: div16, qgen, sensor, the IP `twiq` and the settling deck's `settle` |
+| `model/` | the Verilog-A oscillator and loop, the block fits, the phase-domain equations, the jitter estimate, the behavioural loop and the fitted parameter sets |
+| `rtl/`, `tb/` | the controller and its d_cosim wrapper, the Icarus reset test and the self-checking logic bench |
 | `benches/` | command benches run by `signoff` and the measurement functions they share |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement functions, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests of the measurement and fit functions, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes, attempt records and plots |
