@@ -257,6 +257,31 @@ Control node capacitance
    The varactors, pump, preset switch and window comparators put 1.10 to 1.25 pF on vctrl, so C2 is about
    1.7 pF in the fits rather than the planned 1.2 pF. The pole over zero is 15.8 at ff.
 
+Split loop bench
+----------------
+
+Preset missing at the start of the co-simulation
+   The controller's flops start at zero in d_cosim and its reset comes through the synchroniser, so the preset
+   stayed low until the first clk62 edge, the pump drove vctrl to 1.72 V, and the run started 20 mV off the tap
+   with a 3.3 ns phase error. The settling deck ORs a 40 ns power-on pulse into the preset and starts vctrl and
+   the filter zero at the measured tap.
+
+Feedback edges off by 30 ps
+   The behavioural feedback clock has no time constant of its own, so 100 to 200 ps time steps placed its edges
+   up to 30 ps off. The settling run holds the step to 40 ps, and d_cosim's output delay is set to 100 ps from
+   its 1 ns default.
+
+Cycle count of 31 in a correcting cycle
+   Counting oscillator edges between reference edges gave 31 whenever a reference edge fell just after an
+   oscillator edge. The count is now the phase-based number of cycles in each reference period, rounded, and the
+   edge counts are printed beside it.
+
+Transistor run started off frequency
+   The preset switch pulls vctrl toward the tap within a few nanoseconds, so the ``.ic`` value is not where the
+   transistor run starts. The start is taken from the mean vctrl of a short preset run of the whole IP. The
+   whole-IP oscillator still drifts up by about 7 MHz over 90 ns as the varactor bias settles, which keeps the
+   ten-cycle comparison with the model above 20 % at tt and ff (``loop`` bench, CI run).
+
 Jitter estimate
 ---------------
 
