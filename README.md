@@ -46,7 +46,7 @@ parameters the model bench fits at the same corner from transistor block runs of
 | spacing error after trim, 5 mismatch samples | ≤ 1.5° | 0.55 to 2.76 | 1.05 to 3.53 | 1.03 to 1.35 | schematic, `quadrature` |
 | spacing error at code 0 (printed) | | 0.91 to 3.87 | 1.70 to 4.76 | 0.87 to 2.04 | schematic, `quadrature` |
 | spacing change with the sensor attached (own row) | ≤ 0.1° | 0.019 to 0.385 | 0.077 to 0.482 | 0.035 to 0.323 | schematic, `quadrature` |
-| failed checks of the logic bench | 0 | 0 | | | logic, `logic` (Verilator and Icarus) |
+| failed checks of the logic bench | 0 | 0 | | | logic, `logic` (Icarus) |
 | outputs unknown after reset | 0 | 0 | | | logic, `logic` (Icarus) |
 
 The loop bench splits the closed loop in two runs, as the specification allows when the whole transistor IP
@@ -61,7 +61,7 @@ and the phase noise by source at tt in `doc/plots/phase_noise_tt.png` by `doc/pl
 
 The spacing rows miss because the clock buffer pairs leave up to 4.4° of I to Ib or Q to Qb skew under mismatch,
 which the trim can't see, and the sensor's first XOR detector draws 1.9 to 2.5 mW and loads the outputs. What
-stays open, with its reason, is listed in `signoff/pending`; design failures and their fixes are in
+stays open is listed with its reason in `signoff/pending`. Design failures and their fixes are in
 `doc/design_notes.rst`, the attempts at open rows in `doc/attempts/`, and the crossings of the ranges in
 `doc/crossings.rst`.
 
