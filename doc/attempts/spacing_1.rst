@@ -8,6 +8,6 @@ together, so it can't correct skew between I and Ib or between Q and Qb.
 Result
 ------
 
-Spacing after trim read 1.00 to 2.16 degrees over the five mismatch samples at tt, so two samples missed the
-1.5 degree row. Block runs of the converters over 12 seeds gave 1.6 to 1.9 degrees rms of I/Ib skew, which alone
+Spacing after trim read 1.00 to 2.16 degrees over the five mismatch samples at tt (quadrature bench of the first
+loop, schematic), so two samples missed the 1.5 degree row. Schematic block runs of the converters over 12 seeds gave 1.6 to 1.9 degrees rms of I/Ib skew, which alone
 exceeds the 0.4 degree share of the spacing budget.

@@ -8,7 +8,7 @@ complementary. It has no skew corrector. The divider feed and its dummy keep the
 Result
 ------
 
-The figures below come from the code-sweep runs of the quadrature bench, at code 0, read with the bench's own
+The figures below are schematic, from the code-sweep runs of the quadrature bench, at code 0, read with the bench's own
 spacing and skew functions, with the sensor of four chopped taps and one AOI22 XOR attached except where the
 previous XOR detector is named. Skew is positive when
 Ib or Qb is late. Only the sweeps finished, because the decision runs of every sample reached the bench's 25 minute
