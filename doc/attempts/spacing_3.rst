@@ -1,8 +1,8 @@
 Spacing attempt 3: a chopped rising-edge skew corrector
 =======================================================
 
-A corrector was tried in schematic block decks of the quadrature generator with the serializer load, at tt, without the
-sensor. It was not drawn and the quadrature bench never ran it.
+A corrector was tried in schematic block decks of the quadrature generator with the serializer load, at tt,
+without the sensor. It was not drawn and the quadrature bench never ran it.
 
 Design
 ------
