@@ -155,22 +155,13 @@ echo "filter_low = $&low_imag"
 """
 
 
-def parse(text, name, count):
-    for line in text.splitlines():
-        if line.startswith(name + " ="):
-            values = [float(value) for value in line.split("=", 1)[1].split()]
-            if len(values) == count and all(math.isfinite(value) for value in values):
-                return values
-    raise ValueError(f"no {name} in the log")
-
-
 def filter_values(env, band, lock):
     text = spicerun.run(node_deck(env, band, lock), "vctrl_node", env["dir"])
     omega = 2 * math.pi * NODE_FREQUENCY
-    (node_imag,) = parse(text, "node_current", 1)
-    filter_real, filter_imag = parse(text, "filter_current", 2)
-    (low_imag,) = parse(text, "filter_low", 1)
-    (tap,) = parse(text, "preset_tap", 1)
+    (node_imag,) = spicerun.echoed(text, "node_current", 1)
+    filter_real, filter_imag = spicerun.echoed(text, "filter_current", 2)
+    (low_imag,) = spicerun.echoed(text, "filter_low", 1)
+    (tap,) = spicerun.echoed(text, "preset_tap", 1)
 
     # a source's current is counted into its positive node from outside, so a capacitor reads negative
     cnode = -node_imag / omega

@@ -1,3 +1,4 @@
+import math
 import os
 import resource
 import re
@@ -68,6 +69,16 @@ def run(deck_text, name, folder, timeout=3600):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     print(f"info: cpu {name} {cpu:.1f} s")
     return text
+
+
+def echoed(text, name, count):
+    """The count finite numbers that a deck echoed as 'name = ...'."""
+    for line in text.splitlines():
+        if line.startswith(name + " ="):
+            values = [float(value) for value in line.split("=", 1)[1].split()]
+            if len(values) == count and all(math.isfinite(value) for value in values):
+                return values
+    raise SimulationError(f"no {name} in the log")
 
 
 def figure(name, value):

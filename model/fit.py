@@ -380,18 +380,9 @@ wrdata filter.txt filter_real filter_imag node_imag
 """
 
 
-def parse(text, name, count):
-    for line in text.splitlines():
-        if line.startswith(name + " ="):
-            values = [float(value) for value in line.split("=", 1)[1].split()]
-            if len(values) == count and all(math.isfinite(value) for value in values):
-                return values
-    raise ValueError(f"no {name} in the log")
-
-
 def measure_filter(env, band, vmid):
     text = spicerun.run(filter_deck(env, band, vmid), "filter", env["dir"])
-    tap, low, high = parse(text, "taps", 3)
+    tap, low, high = spicerun.echoed(text, "taps", 3)
     table = measure.load_table(env["dir"] / "filter.txt")
     frequency = table["frequency"]
     resistance, series, shunt = fit_filter(frequency, table["filter_real"] + 1j * table["filter_imag"])
@@ -433,8 +424,8 @@ def measure_pump(env, vmid):
     up, down = {}, {}
     for temp in TEMPERATURES:
         # up current flows into the hold source and down current out of it
-        (up[temp],) = parse(text, f"pump_up_{int(temp + 100)}", 1)
-        (down[temp],) = parse(text, f"pump_down_{int(temp + 100)}", 1)
+        (up[temp],) = spicerun.echoed(text, f"pump_up_{int(temp + 100)}", 1)
+        (down[temp],) = spicerun.echoed(text, f"pump_down_{int(temp + 100)}", 1)
         down[temp] = -down[temp]
         if up[temp] <= 0 or down[temp] <= 0:
             raise ValueError(f"pump current has the wrong sign at {temp:g} C: up {up[temp]:.3g}, down {down[temp]:.3g} A")
