@@ -20,8 +20,9 @@ KEYS = [
     "preset_v", "window_low_v", "window_high_v",
 ]
 RTL = [ROOT / "rtl" / "twiq_ctrl.sv", ROOT / "rtl" / "twiq_ctrl_cosim.sv"]
-RESET_TEST = ROOT / "tb" / "twiq_ctrl_reset.sv"
-BENCH = ROOT / "tb" / "twiq_ctrl_bench.sv"
+TB = ROOT / "tb"
+RESET_TEST = TB / "twiq_ctrl_reset.sv"
+BENCH = TB / "twiq_ctrl_bench.sv"
 
 
 def load_params(path, corner):
@@ -107,12 +108,12 @@ def main():
         print("info: controller twiq_ctrl and wrapper twiq_ctrl_cosim in Icarus, parameters of "
               + ", ".join(f"{params['corner']} ({params['vdd']} V, {params['temp']} C)" for params in sets))
 
-        run(["iverilog", "-g2012", "-o", "reset.vvp", str(RESET_TEST), *map(str, RTL)], folder, 120)
+        run(["iverilog", "-g2012", "-I", str(TB), "-o", "reset.vvp", str(RESET_TEST), *map(str, RTL)], folder, 120)
         text = run(["vvp", "-n", "reset.vvp"], folder, 120, scan=False)
         (folder / "reset.log").write_text(text)
         unknown = parse_reset(text)
 
-        run(["iverilog", "-g2012", "-I", str(folder), "-o", "bench.vvp", str(BENCH), *map(str, RTL)], folder, 120)
+        run(["iverilog", "-g2012", "-I", str(TB), "-I", str(folder), "-o", "bench.vvp", str(BENCH), *map(str, RTL)], folder, 120)
         text = run(["vvp", "-n", "bench.vvp"], folder, 240, scan=False)
         (folder / "bench.log").write_text(text)
         failures = parse_bench(text)

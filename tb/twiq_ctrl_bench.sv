@@ -17,31 +17,9 @@ module twiq_ctrl_bench;
 
     `include "twiq_params.svh"
 
-    // controller
-    logic clk62 = 1'b0;
-    logic fb = 1'b0;
     logic rst_n = 1'b0;
-    logic sense = 1'b0;
-    logic vhi_flag = 1'b0;
-    logic vlo_flag = 1'b0;
-    logic reg_we = 1'b0;
-    logic [3:0] reg_addr = 4'h0;
-    logic [7:0] reg_wdata = 8'h00;
-    logic preset, locked, cal_fail;
-    logic [4:0] band;
-    logic [3:0] cp, cn;
-    logic [7:0] reg_rdata;
 
-    twiq_ctrl dut (.*);
-
-    // wrapper for ngspice, forced to band 19
-    logic [15:0] cosim_out;
-    twiq_ctrl_cosim wrapper (
-        .din({rst_n, clk62, fb, sense, vhi_flag, vlo_flag, 1'b1, 5'd19}),
-        .dout(cosim_out)
-    );
-
-    always #8 clk62 = ~clk62;
+    `include "twiq_ctrl_harness.svh"
 
     // plant state and disturbances
     real vctrl;

@@ -2,30 +2,10 @@
 
 module twiq_ctrl_reset;
 
-    logic clk62 = 1'b0;
-    logic fb = 1'b0;
     logic rst_n = 1'b1;
-    logic sense = 1'b0;
-    logic vhi_flag = 1'b0;
-    logic vlo_flag = 1'b0;
-    logic reg_we = 1'b0;
-    logic [3:0] reg_addr = 4'h0;
-    logic [7:0] reg_wdata = 8'h00;
 
-    logic preset, locked, cal_fail;
-    logic [4:0] band;
-    logic [3:0] cp, cn;
-    logic [7:0] reg_rdata;
-    logic [15:0] cosim_out;
+    `include "twiq_ctrl_harness.svh"
 
-    twiq_ctrl dut (.*);
-
-    twiq_ctrl_cosim wrapper (
-        .din({rst_n, clk62, fb, sense, vhi_flag, vlo_flag, 1'b1, 5'd19}),
-        .dout(cosim_out)
-    );
-
-    always #8 clk62 = ~clk62;
     always #3.9 fb = ~fb;
 
     // bits that were ever unknown once reset had been asserted
