@@ -26,7 +26,10 @@ def main():
     env = spicerun.environment()
     spicerun.announce(env, CELLS)
 
-    sweep = oscillator.sweep(env, [(band, vctrl) for band in BANDS for vctrl in VCTRL], "vco_sweep")
+    # bands up at one voltage and down at the next, so that each run's kick suits the next
+    points = [(band, vctrl) for index, vctrl in enumerate(VCTRL)
+              for band in (BANDS if index % 2 == 0 else reversed(BANDS))]
+    sweep = oscillator.sweep(env, points, "vco_sweep")
     supply = oscillator.supply_currents(env, "vco_sweep")
     table = {(row["band"], row["vctrl"]): row for row in sweep}
 
