@@ -1,5 +1,7 @@
 import math
 import os
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,32 +13,125 @@ CELLS = ["div2", "vsum", "idac", "cml2cmos", "cml2cmos_pair", "chopclk", "xorpd"
 LEVELS = ("qgen", "sensor")
 
 CLOCK = 4.0e9
+OUTPUT = CLOCK / 2
 SWING = 0.6
 # 5 ps is 50 steps a 4 GHz cycle, coarser than the 1.25 ps the tool notes ask for; at tt, code 0, it
 # moved the spacing 0.003 degree and each interval under 0.005 degree from the 2.5 ps result for 66 % of the cpu
 STEP = 5e-12
-PERIOD62 = 16e-9
-SWEEP = (0, -15, 15)
+RAMP = 100e-12
+EDGE = 15e-12
+
+# window lengths in output cycles: spacing figures over 16, the phase at the range ends and the 1 fF skew over 4
 CYCLES = 16
-SPAN = (CYCLES + 2) / (CLOCK / 2)
-SETTLE = 7e-9
-RESETTLE = 3e-9
-DECISION_TOGGLE = 2e-9
-TOGGLES = (DECISION_TOGGLE, DECISION_TOGGLE + PERIOD62)
-DECISIONS = 2
-READ = 2.5e-9
-COMPARE = SETTLE + SPAN
-COMMON = 0.8
-WINDOW = 16
-KICK = 1.5e-9
+SHORT = 4
+SETTLE = 4e-9
+RESETTLE = 1.5e-9
+RELOAD = 2e-9
+
+# drive means are taken over 1 ns (whole 4 GHz periods) just before each chop toggle and at the end of
+# the window; the detector output is blanked for about 2 ns after a toggle and a few ns after start-up
+PART = 1e-9
+WAKE = 3e-9
+CLEAR = 2.5e-9
+
+# decisions follow the start-up kick, which is over by about 2.7 ns at tt; a decision must see
+# its code's settled average within a quarter of the change per code (and never needs better than 1 mV)
+TAU = 40e-9
+DECIDE = 3e-9
+HOLD = 0.6e-9
+READ = 0.5e-9
+TOLERANCE = 1e-3
+SHARE = 0.25
+RETRIES = 2
+
 RANGE = 15
-# no widening: a decision run costs about two CPU-minutes, and the CI budget holds two a sample
-WIDEN = 0
+SWEEP = (0, -15, 15)
+SEARCH = 5
+STEPS = 4
 FIRST_SEEDS = ("", "1")
 
-RC = ("xsensor.avp", "xsensor.avn")
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-DRIVE = ("v(xsensor.xdetector.rp)", "v(xsensor.xdetector.rn)")
+TAPS = ("i", "ib", "q", "qb")
+AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
+DRIVES = ("v(xsensor.xdetector.rp)", "v(xsensor.xdetector.rn)")
+VECTORS = ("v(i)", "v(ib)", "v(q)", "v(qb)", "v(clk62)", "v(sense)", *AVERAGES, *DRIVES, "i(vsensor)")
+WIRE = 1e-3
+OPEN = 1e12
+EXTRA = 1e-15
+HORIZON = 1e-6
+
+
+class Session:
+    """One ngspice process in pipe mode, so that the kit's models are read once for every analysis."""
+
+    MARK = "@@ready"
+    # in pipe mode a bad command or vector only warns, so these count as failures too
+    REFUSED = r"(?im)^.*\b(is not available|unknown command|no such vector|syntax error)\b.*$"
+
+    def __init__(self, text, name, folder):
+        self.name = name
+        self.folder = Path(folder)
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True, bufsize=1,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise spicerun.SimulationError(f"ngspice can't start: {error}") from error
+        self.counted = 0.0
+        self.command("set num_threads=1\nset wr_singlescale\nset wr_vecnames")
+
+    def cpu(self):
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def command(self, text):
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise spicerun.SimulationError(f"{self.name}: ngspice stopped taking commands ({error})") from error
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise spicerun.SimulationError(f"{self.name}: ngspice ended (log {self.log.name})")
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        fatal = re.search(spicerun.FATAL, output) or re.search(self.REFUSED, output)
+        if fatal:
+            raise spicerun.SimulationError(f"{self.name}: ngspice failed: {fatal.group(0).strip()} (log {self.log.name})")
+        return output
+
+    def report(self, name):
+        used = self.cpu()
+        print(f"info: cpu {name} {used - self.counted:.1f} s")
+        self.counted = used
+
+    def table(self, title):
+        self.command(f"wrdata {title}.txt {' '.join(VECTORS)}")
+        table = measure.load_table(self.folder / f"{title}.txt")
+        missing = [name for name in VECTORS if name not in table]
+        if missing:
+            raise ValueError(f"{title}: no {', '.join(missing)} in the record")
+        return table
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                used = self.cpu()
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                used = self.counted
+            self.process.stdout.read()
+            self.process.wait()
+            if used - self.counted >= 0.05:
+                print(f"info: cpu {self.name}_exit {used - self.counted:.1f} s")
+        self.log.close()
 
 
 def bits(code):
@@ -45,23 +140,37 @@ def bits(code):
     return [(positive >> bit) & 1 for bit in (3, 2, 1, 0)], [(negative >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def code_sources(env, schedule):
-    """PWL drives for cp3..cp0 and cn3..cn0; schedule is a list of (start time, code)."""
-    vdd = env["vdd"]
-    lines = []
+def code_points(schedule, vdd):
+    """PWL points for cp3..cp0 and cn3..cn0 from a list of (start time, code)."""
+    sources = {}
     for side, name in ((0, "cp"), (1, "cn")):
         for position, bit in enumerate((3, 2, 1, 0)):
             points = []
-            for index, (start, code) in enumerate(schedule):
+            for start, code in schedule:
                 level = vdd * bits(code)[side][position]
-                if index:
-                    points.append(f"{start:.4e} {points[-1].split()[1]}")
-                    points.append(f"{start + 100e-12:.4e} {level:.4g}")
+                if points:
+                    points += [(start, points[-1][1]), (start + RAMP, level)]
                 else:
-                    points.append(f"0 {level:.4g}")
-            net = f"{name}{bit}"
-            lines += [f"v{net} {net}_drive vss pwl({' '.join(points)})", f"r{net} {net}_drive {net} 1k"]
-    return lines
+                    points.append((0.0, level))
+            sources[f"v{name}{bit}"] = points
+    return sources
+
+
+def clock_points(edges, vdd):
+    """PWL points for clk62, low at the start and changing at each edge time, rising first."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for time in edges:
+        points += [(time - EDGE, level), (time + EDGE, vdd - level)]
+        level = vdd - level
+    return points
+
+
+def alter_pwl(source, points):
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"{source}: PWL times do not increase")
+    return f"alter {source} pwl = [ {' '.join(f'{time:.6e} {level:.4g}' for time, level in points)} ]"
 
 
 def cell_library():
@@ -74,20 +183,9 @@ def cell_library():
     return path
 
 
-def clock_source(vdd, toggles):
-    """PWL for clk62: falling edges at the toggles, rising edges midway through each state."""
-    states = list(zip(toggles, list(toggles[1:]) + [toggles[-1] + PERIOD62]))
-    points = [(0.0, vdd)]
-    for fall, end in states:
-        rise = fall + min(end - fall, PERIOD62) / 2
-        points += [(fall - 15e-12, vdd), (fall + 15e-12, 0.0), (rise - 15e-12, 0.0), (rise + 15e-12, vdd)]
-    return f"vclock clock_source vss pwl({' '.join(f'{time:.4e} {level:.4g}' for time, level in points)})"
-
-
-def deck(env, title, schedule, stop, toggles=TOGGLES, attached=True, initial=None, probes=(), extra=()):
+def deck(env):
     vdd = env["vdd"]
-    taps = "i ib q qb" if attached else "vss vss vss vss"
-    lines = [f"quadrature bench: {title}", spicerun.includes(env, LEVELS), f".include {cell_library()}",
+    lines = ["quadrature bench", spicerun.includes(env, LEVELS), f".include {cell_library()}",
              ".options method=trap",
              f"vsupply vdd vss {vdd}", "vground vss 0 0",
              "xbias vdd vss nbias pbias ibias_cp ibias_div bias",
@@ -97,30 +195,44 @@ def deck(env, title, schedule, stop, toggles=TOGGLES, attached=True, initial=Non
              f"vckp ckp_source vss sin({vdd / 2} {SWING} {CLOCK} 0 0 0)",
              f"vckn ckn_source vss sin({vdd / 2} {SWING} {CLOCK} 0 0 180)",
              "rckp ckp_source ckp 100", "rckn ckn_source ckn 100",
-             ""]
-    lines += code_sources(env, schedule)
+             "",
+             "* code bits through 1 kohm, set by alter before each analysis"]
+    for name in ("cp", "cn"):
+        for bit in (3, 2, 1, 0):
+            lines += [f"v{name}{bit} {name}{bit}_drive vss pwl(0 0 1 0)", f"r{name}{bit} {name}{bit}_drive {name}{bit} 1k"]
     lines += ["",
               "xqgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 i ib q qb fbck nbias ibias_div qgen",
               "",
               "* serializer load on each clock"]
-    for net in ("i", "ib", "q", "qb"):
+    for net in TAPS:
         lines += [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__clkinv_8", f"cwire_{net} {net} vss 30f"]
-    lines += ["",
+    lines += ["cextra ib vss 0",
+              "",
               "* divider feed: the first flop of the divide-by-16",
               "xfeed vdd vss fbck vdd feed feedb tspc",
               "",
-              "* clk62 through 100 ohm: falling edges toggle the chop, rising edges fall mid-state",
-              clock_source(vdd, toggles),
+              "* clk62 through 100 ohm: falling edges toggle the chop, rising edges clock the comparator",
+              "vclock clock_source vss pwl(0 0 1 0)",
               "rclock clock_source clk62 100",
-              "vsensor vdd sensor_vdd 0",
-              f"xsensor sensor_vdd vss {taps} clk62 sense sensor",
-              "csense sense vss 5f", *extra]
-    if initial:
-        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in zip(RC, initial)))
-    vectors = ["v(i)", "v(ib)", "v(q)", "v(qb)", "v(clk62)", "v(sense)", f"v({RC[0]})", f"v({RC[1]})", "i(vsensor)", *probes]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP} {stop:.4e} 0 {STEP}", f"wrdata {title}.txt {' '.join(vectors)}", ".endc", ".end"]
+              "",
+              "* the taps reach the clocks through 1 mohm, so one netlist also serves the detached case"]
+    for net in TAPS:
+        lines += [f"rtap_{net} {net} tap_{net} {WIRE}", f"rpark_{net} tap_{net} vss {OPEN}"]
+    lines += ["vsensor vdd sensor_vdd 0",
+              "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 sense sensor",
+              "csense sense vss 5f",
+              "",
+              f".param start_p={0.8 * vdd:.5f} start_n={0.8 * vdd:.5f}",
+              f".ic v({AVERAGES[0][2:-1]})={{start_p}} v({AVERAGES[1][2:-1]})={{start_n}}",
+              ".end"]
     return "\n".join(lines) + "\n"
+
+
+def attach(attached=True, extra=0.0):
+    lines = []
+    for net in TAPS:
+        lines += [f"alter rtap_{net} = {WIRE if attached else OPEN:g}", f"alter rpark_{net} = {OPEN if attached else WIRE:g}"]
+    return lines + [f"alter cextra capacitance = {extra:g}"]
 
 
 def window(table, start, stop):
@@ -131,13 +243,12 @@ def window(table, start, stop):
     return inside
 
 
-def spacing(table, stop, vdd):
-    inside = window(table, stop - SPAN, stop)
+def spacing(table, start, stop, vdd, cycles):
+    inside = window(table, start, stop)
     worst, intervals = measure.spacing_error_deg(table["time"][inside], table["v(i)"][inside], table["v(q)"][inside],
-                                                 table["v(ib)"][inside], table["v(qb)"][inside], vdd / 2, CYCLES)
+                                                 table["v(ib)"][inside], table["v(qb)"][inside], vdd / 2, cycles)
     # the corrector moves i->q and ib->qb together, so their mean is the trimmable error
-    trimmable = (intervals[0] + intervals[2]) / 2 - 90
-    return worst, trimmable, intervals
+    return worst, (intervals[0] + intervals[2]) / 2 - 90, intervals
 
 
 def skews(intervals):
@@ -159,267 +270,323 @@ def mean(table, name, start, stop):
     return float(np.trapezoid(table[name][inside], time) / (time[-1] - time[0]))
 
 
-def settled(table, drive, node, start, stop, parts=4):
-    # each part must hold whole clock periods, or the 4 GHz pulses alias into the fit
-    """Value an average settles to: the drive mean extrapolated to zero resistor current.
-
-    While the average still moves, the resistor current drops a few mV across the switch and
-    buffer in series, so each part's drive mean is fitted against its mean drive-to-average
-    voltage and read at zero.
-    """
-    bounds = np.linspace(start, stop, parts + 1)
-    drives = [mean(table, drive, a, b) for a, b in zip(bounds[:-1], bounds[1:])]
-    across = [drive - mean(table, f"v({node})", a, b) for drive, a, b in zip(drives, bounds[:-1], bounds[1:])]
-    if np.ptp(across) < 1e-3:
-        return float(np.mean(drives))
-    return float(np.polyfit(across, drives, 1)[1])
-
-
-def sweep(env):
-    vdd = env["vdd"]
-    ends = [SETTLE + SPAN + (RESETTLE + SPAN) * k for k in range(len(SWEEP))]
-    schedule = list(zip([0.0] + ends[:-1], SWEEP))
-
-    # each code holds one chop state, shorter than in the loop, so the states alternate with the codes
-    toggles = [DECISION_TOGGLE] + ends[:-1]
-    # the averages start near the common level, away from the rails the operating point leaves them at
-    start = (COMMON * vdd, COMMON * vdd)
-    text = deck(env, "sweep", schedule, ends[-1], toggles, initial=start, probes=DRIVE)
-    spicerun.run(text, "sweep", env["dir"])
-    table = measure.load_table(env["dir"] / "sweep.txt")
-
-    rows = []
-    for index, (code, end) in enumerate(zip(SWEEP, ends)):
-        worst, trimmable, intervals = spacing(table, end, vdd)
-
-        positive, negative = (settled(table, drive, node, end - WINDOW / (CLOCK / 2), end) for drive, node in zip(DRIVE, RC))
-        rows.append({"code": code, "worst": worst, "trimmable": trimmable, "intervals": intervals,
-                     "difference": positive - negative, "common": (positive + negative) / 2, "state": index % 2})
-
-    # the last two codes, one chop state each, so both states count
-    power = measure.average_power_mw(table["time"], table["i(vsensor)"], vdd, ends[-3], ends[-1], sign=1)
-    return rows, power
-
-
-def short_run(env, rows, code, title, **options):
-    """Spacing intervals at a code once settled in the first decision state, on the decision runs' timeline."""
-    text = deck(env, title, [(0.0, code)], COMPARE, initial=predicted(rows, code), **options)
-    spicerun.run(text, title, env["dir"])
-    table = measure.load_table(env["dir"] / f"{title}.txt")
-    return spacing(table, COMPARE, env["vdd"])
-
-
-def null(rows):
-    """Code where the trimmable error crosses zero, by linear interpolation, and the phase per code."""
-    ordered = sorted(rows, key=lambda row: row["code"])
-    codes = np.array([row["code"] for row in ordered], dtype=float)
-    errors = np.array([row["trimmable"] for row in ordered])
-    slope = float(np.polyfit(codes, errors, 1)[0])
-    if slope == 0:
-        raise ValueError("the corrector code does not move the spacing")
-    for k in range(len(codes) - 1):
-        if errors[k] == 0:
-            return float(codes[k]), slope
-        if errors[k] * errors[k + 1] < 0:
-            return float(codes[k] - errors[k] * (codes[k + 1] - codes[k]) / (errors[k + 1] - errors[k])), slope
-
-    # beyond the trim range the loop ends at the code with the smaller error
-    return float(RANGE if abs(errors[-1]) < abs(errors[0]) else -RANGE), slope
-
-
-def fit(rows, quantity):
-    """A drive mean as a line in the code with a step between the chop states: (slope, level, step)."""
-    model = np.array([[row["code"], 1.0, row["state"]] for row in rows])
-    if len(rows) < 3 or np.linalg.matrix_rank(model) < 3:
-        raise ValueError("the code sweep needs two codes in one chop state and one in the other")
-    return np.linalg.lstsq(model, [row[quantity] for row in rows], rcond=None)[0]
-
-
-def predicted(rows, code):
-    """Settled averages at a code, read midway between the two chop states."""
-    values = []
-    for quantity in ("difference", "common"):
-        slope, level, step = fit(rows, quantity)
-        values.append(float(slope * code + level + step / 2))
-    difference, common = values
-    return common + difference / 2, common - difference / 2
-
-
-def initial_averages(env, code, target):
-    """Initial averages that land on the target once the first nanosecond has passed.
-
-    At the operating point the detector outputs sit at the rails, so the averages take a kick of
-    several mV before the clocks run. A short run at the same code measures the kick, and the
-    decision run starts that far the other side of the target.
-    """
-    text = deck(env, "kick", [(0.0, code)], KICK, initial=target)
-    spicerun.run(text, "kick", env["dir"])
-    table = measure.load_table(env["dir"] / "kick.txt")
-    return tuple(2 * value - float(table[f"v({node})"][-1]) for value, node in zip(target, RC))
-
-
-def decide(env, rows, code, correction=0.0):
-    """Comparator decisions at a code, the averages started at the prediction moved by a correction."""
-    vdd = env["vdd"]
-    stop = DECISION_TOGGLE + PERIOD62 * (DECISIONS - 1) + PERIOD62 / 2 + READ
-    title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
-    positive, negative = predicted(rows, code)
-    target = (positive + correction / 2, negative - correction / 2)
-    initial = initial_averages(env, code, target)
-    text = deck(env, title, [(0.0, code)], stop, initial=initial, probes=DRIVE)
-    spicerun.run(text, title, env["dir"])
-    table = measure.load_table(env["dir"] / f"{title}.txt")
-
-    # the averages this run heads for, one chop state each, against the start it was given
-    states = [DECISION_TOGGLE + PERIOD62 * k for k in range(DECISIONS + 1)]
-    heading = []
-    for end in np.minimum(states[1:], stop):
-        positive, negative = (settled(table, drive, node, end - WINDOW / (CLOCK / 2), end) for drive, node in zip(DRIVE, RC))
-        heading.append(positive - negative)
-    edges = measure.crossings(table["time"], table["v(clk62)"], vdd / 2, "rise")
-    edges = edges[edges > DECISION_TOGGLE]
-    if edges.size != DECISIONS:
-        raise ValueError(f"code {code}: {edges.size} comparator clock edges, {DECISIONS} expected")
-
-    # the latch holds sense until the next decision, so it is read shortly after its own
-    samples = np.interp(edges + READ - 0.5e-9, table["time"], table["v(sense)"])
-    if np.any((samples > 0.2 * vdd) & (samples < 0.8 * vdd)):
-        raise ValueError(f"code {code}: sense output not at a logic level")
-    worst, trimmable, intervals = spacing(table, stop, vdd)
-    return {"code": code, "ones": int(np.count_nonzero(samples > vdd / 2)), "count": DECISIONS,
-            "worst": worst, "trimmable": trimmable, "start": target[0] - target[1], "heading": float(np.mean(heading)),
-            "miss": float(np.mean(heading)) - (target[0] - target[1]), "skews": skews(intervals),
-            "compare": spacing(table, COMPARE, vdd)}
-
-
-def direction(result, slope):
-    """+1 or -1 for the step the loop takes at this code, 0 where the decisions split."""
-    ones = 2 * result["ones"] - result["count"]
-    if ones == 0:
+def direction(ones, count, slope):
+    """+1 or -1 for the step the loop takes at a code, 0 where the decisions split."""
+    balance = 2 * ones - count
+    if balance == 0:
         return 0
     # sense = 1 means i->q is wide, so the loop steps toward a smaller trimmable error
-    return int(np.sign(ones) * -np.sign(slope))
+    return int(np.sign(balance) * -np.sign(slope))
 
 
-def search(env, rows, center, slope):
-    """Comparator decisions around the null.
+def crossing(points):
+    """Where a quantity tabulated against code crosses zero, by linear interpolation; None when it doesn't."""
+    ordered = sorted(points.items())
+    for (low, below), (high, above) in zip(ordered, ordered[1:]):
+        if below == 0:
+            return float(low)
+        if below * above < 0:
+            return low - below * (high - low) / (above - below)
+    if ordered and ordered[-1][1] == 0:
+        return float(ordered[-1][0])
+    return None
 
-    Returns the codes the sign-sign loop alternates between, or None with the reason when the
-    decisions don't bracket them, and every result. Each code is decided once, and the search
-    widens by at most WIDEN codes beyond the two either side of the null.
+
+def bracket(steps):
+    """The codes between which the loop settles, from the step it takes at each code.
+
+    Returns (codes, None) when the steps show them: the highest code stepping up, the lowest code
+    above it stepping down and any split codes between, or the range end the loop runs into.
+    Otherwise (None, code) with the next code to look at.
     """
-    results = {}
+    codes = sorted(steps)
+    if not codes:
+        raise ValueError("no code has been decided")
+    if steps[codes[0]] <= 0:
+        return ([codes[0]], None) if codes[0] == -RANGE else (None, codes[0] - 1)
+    if steps[codes[-1]] >= 0:
+        return ([codes[-1]], None) if codes[-1] == RANGE else (None, codes[-1] + 1)
+    top = max(code for code in codes if steps[code] > 0)
+    low = min(code for code in codes if steps[code] < 0)
+    if low < top:
+        raise ValueError(f"the steps over codes {codes[0]:+d} to {codes[-1]:+d} do not change monotonically")
+    missing = [code for code in range(top + 1, low) if code not in steps]
+    if missing:
+        return None, missing[0]
+    return list(range(top, low + 1)), None
 
-    def run(code):
-        # later codes start from the prediction moved by the mean miss of the earlier ones
-        misses = [result["miss"] + result["correction"] for result in results.values()]
-        correction = float(np.mean(misses)) if misses else 0.0
-        results[code] = decide(env, rows, code, correction)
-        results[code]["correction"] = correction
 
-    low = int(math.floor(min(max(center, -RANGE), RANGE - 1)))
-    for code in (low, low + 1):
-        run(code)
+def next_code(steps, detector):
+    """The next code for the drive-mean search: inside the bracket, nearest where the detector reads zero."""
+    codes, candidate = bracket(steps)
+    if codes is not None or candidate is None:
+        return candidate
+    top = max((code for code in steps if steps[code] > 0), default=None)
+    downs = [code for code in steps if steps[code] < 0 and (top is None or code > top)]
+    if top is None or not downs:
+        return candidate
+    low = min(downs)
+    zero = crossing({top: detector[top], low: detector[low]})
+    if zero is None:
+        return candidate
+    return int(min(max(round(zero), top + 1), low - 1))
 
-    # widen until the lowest code steps up and the highest steps down, the range ends or the runs run out
-    for _ in range(WIDEN):
-        codes = sorted(results)
-        if direction(results[codes[0]], slope) <= 0 and codes[0] > -RANGE:
-            run(codes[0] - 1)
-        elif direction(results[codes[-1]], slope) >= 0 and codes[-1] < RANGE:
-            run(codes[-1] + 1)
+
+class Sweep:
+    """One transient that visits codes in segments, paused between them so that later codes can
+    follow from the earlier ones. Each segment ends in a spacing window with a chop toggle at its middle."""
+
+    def __init__(self, session, env):
+        self.session = session
+        self.vdd = env["vdd"]
+        self.time = 0.0
+        self.schedule = [(0.0, SWEEP[0])]
+        self.edges = []
+        self.records = []
+        self.table = None
+        self.falls = 0
+
+    def segment(self, code, cycles, settle, lead=PART, chop=True, attached=True, extra=0.0):
+        start = self.time
+        if code != self.schedule[-1][1]:
+            self.schedule.append((start + 2 * EDGE, code))
+        first = start + settle
+        stop = first + (cycles + 2) / OUTPUT
+        toggle = first + lead
+        if chop:
+            if stop - PART - toggle < CLEAR:
+                raise ValueError(f"code {code}: the window leaves no clear part after its chop toggle")
+            self.edges += [toggle - HOLD, toggle]
+
+        commands = [alter_pwl(source, points) for source, points in code_points(self.schedule, self.vdd).items()]
+        commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
+        commands += attach(attached, extra)
+        commands += ["delete all", f"stop when time > {stop:.6e}"]
+        if start == 0:
+            commands += [f"save {' '.join(VECTORS)}", f"tran {STEP} {HORIZON:.4e} 0 {STEP}"]
         else:
-            break
+            commands.append("resume")
+        self.session.command("\n".join(commands))
+        self.table = self.session.table("sweep")
+        self.time = float(self.table["time"][-1])
 
-    codes = sorted(results)
-    steps = [direction(results[code], slope) for code in codes]
-    if steps[0] <= 0 and codes[0] == -RANGE:
-        return [codes[0]], None, results
-    if steps[-1] >= 0 and codes[-1] == RANGE:
-        return [codes[-1]], None, results
-    if steps[0] <= 0 or steps[-1] >= 0:
-        return None, f"codes {codes[0]:+d} to {codes[-1]:+d} do not bracket the loop", results
+        # chop state from the count of toggles: the state before this segment's toggle, then the other
+        worst, trimmable, intervals = spacing(self.table, first, stop, self.vdd, cycles)
+        spans = {self.falls % 2: (stop - PART, stop)}
+        if chop:
+            spans = {self.falls % 2: (toggle - PART, toggle), 1 - self.falls % 2: (stop - PART, stop)}
+            self.falls += 1
+        parts = {state: {"drive": tuple(mean(self.table, drive, low, high) for drive in DRIVES), "span": (low, high)}
+                 for state, (low, high) in spans.items()}
+        record = {"code": code, "cycles": cycles, "worst": worst, "trimmable": trimmable, "intervals": intervals,
+                  "skews": skews(intervals), "attached": attached, "extra": extra, "window": (first, stop),
+                  "toggle": toggle, "states": parts}
+        readings = {state: part["drive"][0] - part["drive"][1] for state, part in parts.items()}
+        if len(readings) == 2:
+            record["detector"] = float(np.mean(list(readings.values())))
+        else:
+            # one chop state only: less that state's share as the first window measured it
+            reference = self.records[0]
+            state, reading = next(iter(readings.items()))
+            shares = {key: part["drive"][0] - part["drive"][1] for key, part in reference["states"].items()}
+            record["detector"] = reading - (shares[state] - reference["detector"])
+        self.records.append(record)
+        return record
 
-    # the loop climbs to the last code stepping up and falls back from the first code stepping down above it
-    top = max(code for code, step in zip(codes, steps) if step > 0)
-    downs = [code for code, step in zip(codes, steps) if step < 0]
-    if min(downs) < top:
-        return None, f"decisions over codes {codes[0]:+d} to {codes[-1]:+d} do not change monotonically", results
-    return list(range(top, min(downs) + 1)), None, results
+
+class Decisions:
+    """Comparator decisions at a code in short fresh analyses, each started so that the averages stand
+    at that code's settled values when the comparator is clocked, once in each chop state."""
+
+    def __init__(self, session, env, sweep):
+        self.session = session
+        self.vdd = env["vdd"]
+        # start-up response of each average from a zero start, from the sweep's first nanoseconds
+        table = sweep.table
+        self.response = [float(np.interp(DECIDE, table["time"], table[column]) - table[column][0] * math.exp(-DECIDE / TAU))
+                         for column in AVERAGES]
+        self.results = {}
+
+    def run(self, code, states, slope, per_code, cycles=0):
+        targets = [(states[0][k] + states[1][k]) / 2 for k in (0, 1)]
+        starts = [(target - response) * math.exp(DECIDE / TAU) for target, response in zip(targets, self.response)]
+        edges = [DECIDE, DECIDE + HOLD, DECIDE + 2 * HOLD]
+        reads = [edges[0], edges[2]]
+        stop = edges[-1] + READ + 0.1e-9
+        if cycles:
+            stop = max(stop, SETTLE + (cycles + 2) / OUTPUT)
+        title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
+        wanted = targets[0] - targets[1]
+        tolerance = max(TOLERANCE, SHARE * per_code)
+
+        for attempt in range(RETRIES + 1):
+            commands = [f"alterparam start_p={starts[0]:.6f}", f"alterparam start_n={starts[1]:.6f}", "reset"]
+            commands += [alter_pwl(source, points) for source, points in code_points([(0.0, code)], self.vdd).items()]
+            commands.append(alter_pwl("vclock", clock_points(edges, self.vdd)))
+            commands += attach()
+            commands += [f"save {' '.join(VECTORS)}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
+            self.session.command("\n".join(commands))
+            table = self.session.table(title)
+            self.session.report(title if not attempt else f"{title}_again{attempt}")
+
+            # read just ahead of each clock edge, before the comparator kicks back onto the averages
+            held = [float(np.interp(time - EDGE, table["time"], table[AVERAGES[0]] - table[AVERAGES[1]])) for time in reads]
+            miss = max(abs(value - wanted) for value in held)
+            if miss <= tolerance:
+                break
+            if attempt == RETRIES:
+                raise ValueError(f"code {code}: the averages missed their settled values at the decisions by "
+                                 f"{miss * 1e3:.2f} mV after {RETRIES + 1} starts")
+            at_reads = [np.mean(np.interp(np.array(reads) - EDGE, table["time"], table[column])) for column in AVERAGES]
+            starts = [start + (target - value) * math.exp(DECIDE / TAU)
+                      for start, target, value in zip(starts, targets, at_reads)]
+
+        # the latch holds sense until the next decision, so it is read shortly after its own
+        samples = np.interp(np.array(reads) + READ, table["time"], table["v(sense)"])
+        if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
+            raise ValueError(f"code {code}: sense output not at a logic level")
+        ones = int(np.count_nonzero(samples > self.vdd / 2))
+        result = {"code": code, "ones": ones, "count": len(samples), "held": held, "wanted": wanted, "tolerance": tolerance,
+                  "step": direction(ones, len(samples), slope), "attempts": attempt + 1}
+        if cycles:
+            worst, trimmable, intervals = spacing(table, stop - (cycles + 2) / OUTPUT, stop, self.vdd, cycles)
+            result["record"] = {"code": code, "cycles": cycles, "worst": worst, "trimmable": trimmable,
+                                "intervals": intervals, "skews": skews(intervals)}
+        self.results[code] = result
+        return result
 
 
-def beside(results, center):
-    """The decided codes nearest the null on each side of it."""
-    below = [code for code in results if code <= center]
-    above = [code for code in results if code >= center]
-    if not below and not above:
-        raise ValueError(f"no decided code lies beside the edge-timing null at {center:+.2f}")
-    return sorted(set(([max(below)] if below else []) + ([min(above)] if above else [])))
+def settled_states(record):
+    """Drive means of the two chop states as ((p, n) in state 0, (p, n) in state 1)."""
+    return record["states"][0]["drive"], record["states"][1]["drive"]
+
+
+def predicted_states(records, code):
+    """Drive means at an undecided code, by a line through the two measured codes nearest it."""
+    nearest = sorted(records, key=lambda known: (abs(known - code), known))[:2]
+    if len(nearest) < 2:
+        raise ValueError(f"no two measured codes to predict code {code:+d} from")
+    low, high = sorted(nearest)
+    weight = (code - low) / (high - low)
+    return tuple(tuple((1 - weight) * a + weight * b for a, b in zip(state_low, state_high))
+                 for state_low, state_high in zip(settled_states(records[low]), settled_states(records[high])))
 
 
 def main():
     env = spicerun.environment()
     spicerun.announce(env, CELLS)
+    vdd = env["vdd"]
+    first_sample = env["seed"] in FIRST_SEEDS
 
-    rows, sensor_power = sweep(env)
-    center, slope = null(rows)
-    by_code = {row["code"]: row for row in rows}
-    print("info: code sweep, trimmable error (mean of i->q and ib->qb less 90) in degrees: "
-          + ", ".join(f"{row['code']:+d}: {row['trimmable']:+.3f}" for row in sorted(rows, key=lambda r: r["code"])))
-    print(f"info: phase per code {slope:+.4f} deg, at code -15 {by_code[-15]['trimmable']:+.3f} deg, "
-          f"at code +15 {by_code[15]['trimmable']:+.3f} deg")
-    print(f"info: null by edge timing at code {center:+.2f}")
-    print(f"info: sensor power {sensor_power:.3f} mW")
-    untrimmed = by_code[0]
-    i_skew, q_skew = skews(untrimmed["intervals"])
-    print(f"info: skew at code +0: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg")
+    session = Session(deck(env), "quadrature", env["dir"])
+    try:
+        # code sweep
+        sweep = Sweep(session, env)
+        sweep.segment(SWEEP[0], CYCLES, SETTLE, lead=WAKE)
+        for code in SWEEP[1:]:
+            sweep.segment(code, SHORT, RESETTLE, chop=False)
+        by_code = {record["code"]: record for record in sweep.records}
+        untrimmed = by_code[0]
+        slope = (by_code[RANGE]["trimmable"] - by_code[-RANGE]["trimmable"]) / (2 * RANGE)
+        if slope == 0:
+            raise ValueError("the corrector code does not move the spacing")
+        print("info: code sweep, trimmable error (mean of i->q and ib->qb less 90) in degrees: "
+              + ", ".join(f"{code:+d}: {by_code[code]['trimmable']:+.3f}" for code in sorted(by_code)))
+        print(f"info: phase per code {slope:+.4f} deg, at code -15 {by_code[-RANGE]['trimmable']:+.3f} deg, "
+              f"at code +15 {by_code[RANGE]['trimmable']:+.3f} deg")
+        # equal weight to the two chop states
+        first, stop = untrimmed["window"]
+        power = np.mean([measure.average_power_mw(sweep.table["time"], sweep.table["i(vsensor)"], vdd, low, high, sign=1)
+                         for low, high in ((first, untrimmed["toggle"]), (untrimmed["toggle"], stop))])
+        print(f"info: sensor power {power:.3f} mW (code 0, both chop states)")
+        i_skew, q_skew = untrimmed["skews"]
+        print(f"info: skew at code +0: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg")
 
-    # detector offset from the drive means at the edge-timing null
-    positive, negative = predicted(rows, center)
-    gain = fit(rows, "difference")[0] / slope
-    print(f"info: detector gain {gain * 1e3:.2f} mV/deg, averages near {(positive + negative) / 2:.3f} V, "
-          f"detector offset {-(positive - negative) / gain:+.3f} deg (the trimmable error it reads as zero)")
+        # search by drive means: the codes where the detector output changes sign
+        measured = {record["code"]: record for record in sweep.records}
+        for count in range(SEARCH + 1):
+            steps = {code: direction(int(record["detector"] > 0), 1, slope) for code, record in measured.items()}
+            codes, _ = bracket(steps)
+            wanted = next_code(steps, {code: record["detector"] for code, record in measured.items()})
+            if codes is not None:
+                short = [code for code in codes if measured[code]["cycles"] < CYCLES]
+                if not short:
+                    break
+                wanted = short[0]
+            if count == SEARCH:
+                raise ValueError(f"the drive-mean search found no pair of codes in {SEARCH} windows")
+            measured[wanted] = sweep.segment(wanted, CYCLES, RESETTLE)
+        center = crossing({code: record["trimmable"] for code, record in measured.items()})
+        if center is None:
+            center = float(RANGE if abs(by_code[RANGE]["trimmable"]) < abs(by_code[-RANGE]["trimmable"]) else -RANGE)
+        print(f"info: null by edge timing at code {center:+.2f}")
+        zero = crossing({code: record["detector"] for code, record in measured.items()})
+        differences = {code: record["detector"] for code, record in measured.items()}
+        gain = (differences[RANGE] - differences[-RANGE]) / (by_code[RANGE]["trimmable"] - by_code[-RANGE]["trimmable"])
+        print(f"info: detector gain {gain * 1e3:.2f} mV/deg; drive means read zero at code "
+              + (f"{zero:+.2f}, a detector offset of {(zero - center) * slope:+.3f} deg" if zero is not None
+                 else "beyond the range"))
 
-    visited, reason, results = search(env, rows, center, slope)
-    for code in sorted(results):
-        result = results[code]
+        # load cases at the last searched code, in the same transient
+        attached = sweep.records[-1]
+        fixed = attached["code"]
+        if attached["cycles"] < CYCLES:
+            raise ValueError("the sweep ended without a full window at a searched code")
+        detached = sweep.segment(fixed, CYCLES, RELOAD, chop=False, attached=False)
+        if first_sample:
+            loaded = sweep.segment(fixed, SHORT, RELOAD, chop=False, extra=EXTRA)
+        session.report("sweep")
+
+        # comparator decisions at the codes the drive means bracket, then outward until the loop's pair shows
+        decisions = Decisions(session, env, sweep)
+        per_code = abs(differences[RANGE] - differences[-RANGE]) / (2 * RANGE)
+        steps = {}
+        candidates = [code for code in (codes or []) if code in measured]
+        for code in candidates:
+            steps[code] = decisions.run(code, settled_states(measured[code]), slope, per_code)["step"]
+        for count in range(STEPS + 1):
+            visited, wanted = bracket(steps) if steps else (None, candidates[0] if candidates else None)
+            if visited is not None:
+                break
+            if count == STEPS:
+                raise ValueError(f"the decisions found no pair of codes after stepping {STEPS} codes outward")
+            known = {code: record for code, record in measured.items() if len(record.get("states", ())) == 2}
+            states = settled_states(known[wanted]) if wanted in known else predicted_states(known, wanted)
+            spaced = wanted in measured and measured[wanted]["cycles"] >= CYCLES
+            result = decisions.run(wanted, states, slope, per_code, cycles=0 if spaced else CYCLES)
+            if "record" in result:
+                measured[wanted] = result["record"]
+            steps[wanted] = result["step"]
+    finally:
+        session.close()
+
+    for code in sorted(decisions.results):
+        result = decisions.results[code]
+        record = measured[code]
         print(f"info: code {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, "
-              f"spacing {result['worst']:.3f} deg, trimmable {result['trimmable']:+.3f} deg, "
-              f"i/ib skew {result['skews'][0]:+.3f} deg, q/qb skew {result['skews'][1]:+.3f} deg, "
-              f"avp-avn started at {result['start'] * 1e3:+.2f} mV and heads for {result['heading'] * 1e3:+.2f} mV")
+              f"spacing {record['worst']:.3f} deg, trimmable {record['trimmable']:+.3f} deg, "
+              f"i/ib skew {record['skews'][0]:+.3f} deg, q/qb skew {record['skews'][1]:+.3f} deg, "
+              f"avp-avn at the decisions {result['held'][0] * 1e3:+.2f} and {result['held'][1] * 1e3:+.2f} mV "
+              f"against {result['wanted'] * 1e3:+.2f} mV settled, {result['attempts']} start(s)")
+    flip = (visited[0] + visited[-1]) / 2
+    print(f"info: the loop alternates over codes {visited}; sensor offset {(flip - center) * slope:+.3f} deg "
+          f"(decision flip against the edge-timing null, resolution half a code)")
 
-    if visited:
-        flip = (visited[0] + visited[-1]) / 2
-        print(f"info: the loop alternates over codes {visited}; sensor offset {(flip - center) * slope:+.3f} deg "
-              f"(decision flip against the edge-timing null, resolution half a code)")
-        trimmed = visited
-    else:
-        trimmed = beside(results, center)
-        print(f"info: the comparator decisions did not bracket the loop after {len(results)} runs ({reason}), "
-              f"so no sensor offset was found and spacing_deg is the worse of codes {trimmed}, "
-              f"the decided codes nearest the edge-timing null on its two sides")
-    pair = [results[code]["worst"] for code in trimmed]
-
-    fixed = trimmed[0]
-    attached_worst, _, attached_intervals = results[fixed]["compare"]
-    free = short_run(env, rows, fixed, "detached", attached=False)[0]
-    print(f"info: spacing at code {fixed:+d} and {COMPARE * 1e9:.0f} ns {attached_worst:.3f} deg with the sensor, "
-          f"{free:.3f} deg without")
-
-    # a delay mismatch after the split, which the trim can't see
-    before = skews(attached_intervals)[0]
-    if env["seed"] in FIRST_SEEDS:
-        loaded = skews(short_run(env, rows, fixed, "ib_plus_1f", extra=("cextra ib vss 1f",))[2])[0]
-        print(f"info: i/ib skew at code {fixed:+d} {before:+.3f} deg, {loaded:+.3f} deg with 1 fF more on ib "
-              f"({loaded - before:+.3f} deg), run on the first sample only")
+    attached_worst = attached["worst"]
+    print(f"info: spacing at code {fixed:+d} {attached_worst:.3f} deg with the sensor, {detached['worst']:.3f} deg without")
+    before = attached["skews"][0]
+    if first_sample:
+        after = loaded["skews"][0]
+        print(f"info: i/ib skew at code {fixed:+d} {before:+.3f} deg, {after:+.3f} deg with 1 fF more on ib "
+              f"({after - before:+.3f} deg), run on the first sample only")
     else:
         print(f"info: i/ib skew at code {fixed:+d} {before:+.3f} deg; the 1 fF on ib case runs on the first sample only")
-    i_skew, q_skew = results[fixed]["skews"]
+    i_skew, q_skew = attached["skews"]
     print(f"info: skew at code {fixed:+d}: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg")
 
     spicerun.figure("untrimmed_deg", untrimmed["worst"])
-    spicerun.figure("spacing_deg", max(pair))
-    spicerun.figure("sensor_load_deg", abs(attached_worst - free))
+    spicerun.figure("spacing_deg", max(measured[code]["worst"] for code in visited))
+    spicerun.figure("sensor_load_deg", abs(attached_worst - detached["worst"]))
 
 
 if __name__ == "__main__":

@@ -66,3 +66,106 @@ def test_cell_library_must_exist(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(spicerun.SimulationError):
         quadrature.cell_library()
+
+
+# steps: +1 up, -1 down, 0 split; the slope is negative, as every corner has it
+
+def test_direction_follows_sense_and_slope():
+    assert quadrature.direction(2, 2, -0.37) == 1
+    assert quadrature.direction(0, 2, -0.37) == -1
+    assert quadrature.direction(1, 2, -0.37) == 0
+    assert quadrature.direction(2, 2, 0.37) == -1
+
+
+@pytest.mark.parametrize("steps, pair", [
+    ({-2: 1, -1: -1}, [-2, -1]),
+    ({-1: -1, -2: 1}, [-2, -1]),
+    ({3: 1, 4: 0, 5: -1}, [3, 4, 5]),
+    ({-15: -1}, [-15]),
+    ({15: 1, 14: 1}, [15]),
+])
+def test_bracket_finds_the_pair(steps, pair):
+    assert quadrature.bracket(steps) == (pair, None)
+
+
+@pytest.mark.parametrize("steps, wanted", [
+    ({-2: 1, -1: 1}, 0),
+    ({-1: 1, -2: 1}, 0),
+    ({4: -1, 5: -1}, 3),
+    ({-15: 1, 0: -1, 15: -1}, -14),
+    ({2: 1, 4: -1}, 3),
+    ({2: 0, 3: -1}, 1),
+])
+def test_bracket_steps_outward(steps, wanted):
+    assert quadrature.bracket(steps) == (None, wanted)
+
+
+@pytest.mark.parametrize("steps", [{}, {1: 1, 2: -1, 3: 1, 4: -1}])
+def test_bracket_rejects_no_or_crossed_steps(steps):
+    with pytest.raises(ValueError):
+        quadrature.bracket(steps)
+
+
+def test_next_code_aims_at_the_detector_zero():
+    steps = {-15: 1, 0: -1, 15: -1}
+    # 190 mV at -15 and -21 mV at 0 read zero at -1.49
+    assert quadrature.next_code(steps, {-15: 0.190, 0: -0.021, 15: -0.2}) == -1
+    assert quadrature.next_code({-15: 1, 0: -1, 15: -1}, {-15: 0.021, 0: -0.190, 15: -0.4}) == -14
+    assert quadrature.next_code({-2: 1, 0: -1}, {-2: 0.007, 0: -0.021}) == -1
+
+
+def test_crossing_interpolates_in_both_orders():
+    assert quadrature.crossing({0: 1.0, 4: -3.0}) == pytest.approx(1.0)
+    assert quadrature.crossing({4: -3.0, 0: 1.0}) == pytest.approx(1.0)
+    assert quadrature.crossing({-15: 5.4, 0: -0.2, 15: -5.6}) == pytest.approx(-15 + 5.4 / 5.6 * 15)
+    assert quadrature.crossing({0: 1.0, 4: 2.0}) is None
+
+
+def test_predicted_states_lie_on_the_line():
+    records = {code: {"states": {0: {"drive": (1.0 + 0.01 * code, 1.0)}, 1: {"drive": (1.1, 1.0 - 0.02 * code)}}}
+               for code in (-2, 0, 5)}
+    first, second = quadrature.predicted_states(records, 2)
+    assert first == pytest.approx((1.02, 1.0))
+    assert second == pytest.approx((1.1, 0.96))
+    with pytest.raises(ValueError):
+        quadrature.predicted_states({0: records[0]}, 1)
+
+
+def test_code_points_ramp_each_bit():
+    sources = quadrature.code_points([(0.0, 0), (10e-9, -5), (20e-9, 6)], 1.8)
+    assert sources["vcn2"] == [(0.0, 0.0), (10e-9, 0.0), (10.1e-9, 1.8), (20e-9, 1.8), (20.1e-9, 0.0)]
+    assert sources["vcp1"][-1] == (20.1e-9, 1.8)
+    assert sources["vcp3"][-1] == (20.1e-9, 0.0)
+
+
+def test_clock_starts_low_and_alternates():
+    points = quadrature.clock_points([2e-9, 2.8e-9], 1.8)
+    assert [level for _, level in points] == [0.0, 0.0, 1.8, 1.8, 0.0]
+
+
+def test_pwl_times_must_increase():
+    with pytest.raises(ValueError):
+        quadrature.alter_pwl("vclock", [(0.0, 0.0), (1e-9, 1.8), (1e-9, 0.0)])
+
+
+def test_session_runs_analyses_and_reads_tables(tmp_path, monkeypatch):
+    monkeypatch.setattr(quadrature, "VECTORS", ("v(b)",))
+    deck = "rc\nv1 a 0 pwl(0 0 1 0)\nr1 a b 1k\nc1 b 0 1p\n.param start=0.2\n.ic v(b)={start}\n.end\n"
+    session = quadrature.Session(deck, "rc", tmp_path)
+    try:
+        session.command("alterparam start=0.5\nreset\nalter v1 pwl = [ 0 1 1e-6 1 ]\nsave v(b)\ntran 10p 1n 0 10p")
+        table = session.table("rc")
+    finally:
+        session.close()
+    # 0.5 V rising toward 1 V with a 1 ns time constant
+    assert table["v(b)"][0] == pytest.approx(0.5, abs=1e-6)
+    assert table["v(b)"][-1] == pytest.approx(1 - 0.5 * np.exp(-1), abs=2e-3)
+
+
+def test_session_fails_on_a_simulator_error(tmp_path):
+    session = quadrature.Session("rc\nr1 a 0 1k\n.end\n", "broken", tmp_path)
+    try:
+        with pytest.raises(spicerun.SimulationError):
+            session.command("tran 10p 1n 0 10p\nprint v(nowhere)")
+    finally:
+        session.close()
