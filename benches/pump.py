@@ -21,20 +21,26 @@ KVCO_STEP = 0.05
 
 PUMP_STEP = 10e-12
 RELEASE = 5e-9
-OFFSET_CYCLES = 12
-CHARGE_CYCLES = 4
+OFFSET_CYCLES = 6
+# runs near the static offset settle within two cycles of the release
+SEARCH_CYCLES = 4
+CHARGE_CYCLES = 2
 ICP_DELAY = 0.5e-9
 CHARGE_TOLERANCE = 0.1e-15
 SECANT_STEPS = 3
 
 RIPPLE_STEP = 5e-12
-RIPPLE_CYCLES = 12
-RIPPLE_WINDOW = 6
+RIPPLE_CYCLES = 8
+RIPPLE_WINDOW = 2
+# the kicked tank is steady within 0.3 ns
+PROBE_SETTLE = 0.4e-9
+PROBE_STOP = 1e-9
 
 PRESET_CYCLES = 512
 PRESET_SETTLE = 8
-# vctrl is held here, so a 0.5 ns step limit loses nothing and keeps the 4 us run short
-PRESET_STEP = 500e-12
+# vctrl is held here, so a 2 ns step limit (four steps a reference cycle) loses nothing and keeps the 4 us run
+# short
+PRESET_STEP = 2e-9
 FB_ERROR = 0.05
 
 NODE_FREQUENCY = 100e6
@@ -63,11 +69,14 @@ def frame(env, title, band=None, shorted=False, preset=False):
     return "\n".join(lines)
 
 
+def clock_phase(frequency, delay):
+    return -90 - 360 * frequency * delay
+
+
 def clock(name, node, frequency, delay, vdd):
     # a sine squared by four kit inverters gives real edges with no breakpoints, so the fb delay can be
     # set to a fraction of a picosecond
-    phase = -90 - 360 * frequency * delay
-    return f"""v{name} {name}_sine vss sin({vdd / 2} {vdd / 2} {frequency} 0 0 {phase})
+    return f"""v{name} {name}_sine vss sin({vdd / 2} {vdd / 2} {frequency} 0 0 {clock_phase(frequency, delay)})
 r{name} {name}_sine {name}_in 100
 x{name}1 {name}_in vss vss vdd vdd {name}_1 sky130_fd_sc_hd__inv_1
 x{name}2 {name}_1 vss vss vdd vdd {name}_2 sky130_fd_sc_hd__inv_1
@@ -193,28 +202,40 @@ def loop_response(icp, kvco, resistance, series, shunt):
     return frequencies[crossing], frequencies[corner], margin
 
 
-def offset_deck(env, lock, delay, title):
-    stop = RELEASE + OFFSET_CYCLES * PERIOD
+def offset_deck(env, lock, delays, title, cycles):
+    # one run a fb delay, the fb source altered between runs
+    stop = RELEASE + cycles * PERIOD
+    vdd = env["vdd"]
+    runs = []
+    for index, delay in enumerate(delays):
+        runs += [f"alter @vfb[sin] = [ {vdd / 2} {vdd / 2} {REFERENCE} 0 0 {clock_phase(REFERENCE, delay)} ]",
+                 f"tran {PUMP_STEP} {stop} 0 {PUMP_STEP}",
+                 f"wrdata {title}_{index}.txt i(vhold)",
+                 "destroy all"]
+    run_lines = "\n".join(runs)
     return f"""{frame(env, title)}
 vhold vctrl vss {lock:.5f}
-{detector(env, delay)}
+{detector(env, delays[0])}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {PUMP_STEP} {stop} 0 {PUMP_STEP}
-wrdata {title}.txt i(vhold)
+save i(vhold)
+{run_lines}
 .endc
 .end
 """
 
 
-def pump_charge(env, lock, delay, title):
-    spicerun.run(offset_deck(env, lock, delay, title), title, env["dir"])
-    table = measure.load_table(env["dir"] / f"{title}.txt")
+def charge_per_cycle(path):
+    table = measure.load_table(path)
+    if "i(vhold)" not in table:
+        raise ValueError(f"{path} lacks i(vhold)")
     time, current = table["time"], table["i(vhold)"]
     stop = time[-1]
     start = stop - CHARGE_CYCLES * PERIOD
+    if start < RELEASE:
+        raise ValueError(f"{path} ends before {CHARGE_CYCLES} cycles after the release")
     inside = time >= start
     window_time = np.concatenate([[start], time[inside]])
     window_current = np.concatenate([[np.interp(start, time, current)], current[inside]])
@@ -223,10 +244,13 @@ def pump_charge(env, lock, delay, title):
     return float(np.trapezoid(window_current, window_time)) / CHARGE_CYCLES
 
 
+def pump_charges(env, lock, delays, title, cycles=OFFSET_CYCLES):
+    spicerun.run(offset_deck(env, lock, delays, title, cycles), title, env["dir"])
+    return [charge_per_cycle(env["dir"] / f"{title}_{index}.txt") for index in range(len(delays))]
+
+
 def static_offset(env, lock):
-    early = pump_charge(env, lock, -ICP_DELAY, "offset_dn")
-    zero = pump_charge(env, lock, 0.0, "offset_zero")
-    late = pump_charge(env, lock, ICP_DELAY, "offset_up")
+    early, zero, late = pump_charges(env, lock, [-ICP_DELAY, 0.0, ICP_DELAY], "offset_gain")
     icp_up = (late - zero) / ICP_DELAY
     icp_dn = (zero - early) / ICP_DELAY
     if icp_up <= 0 or icp_dn <= 0:
@@ -236,7 +260,7 @@ def static_offset(env, lock):
     points = [(0.0, zero)]
     delay = -zero / (icp_up if zero < 0 else icp_dn)
     for step in range(SECANT_STEPS):
-        charge = pump_charge(env, lock, delay, f"offset_search{step}")
+        (charge,) = pump_charges(env, lock, [delay], f"offset_search{step}", SEARCH_CYCLES)
         points.append((delay, charge))
         if abs(charge) <= CHARGE_TOLERANCE:
             break
@@ -250,21 +274,37 @@ def static_offset(env, lock):
     return delay, charge, icp_up, icp_dn
 
 
-def ripple_deck(env, band, lock, delay):
-    stop = RELEASE + RIPPLE_CYCLES * PERIOD
+def ripple_deck(env, band, lock, delay, start, probe=False):
+    if probe:
+        stop, begin, name, vectors = PROBE_STOP, 0, "ripple_probe", "v(vctrl)"
+    else:
+        stop, begin, name = RELEASE + RIPPLE_CYCLES * PERIOD, RELEASE, "ripple"
+        vectors = "v(vctrl) v(lp) v(ln) v(ref) i(vpump) i(vpfd)"
     return f"""{frame(env, 'ripple at lock', band)}
 xfilter vctrl vss lf
 {detector(env, delay)}
-.ic v(vctrl)={lock:.5f} v(xfilter.zero)={lock:.5f}
+.ic v(vctrl)={start:.6f} v(xfilter.zero)={lock:.5f}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {RIPPLE_STEP} {stop} {RELEASE} {RIPPLE_STEP}
-wrdata ripple.txt v(vctrl) v(lp) v(ln) v(ref) i(vpump) i(vpfd)
+save {vectors}
+tran {RIPPLE_STEP} {stop} {begin} {RIPPLE_STEP}
+wrdata {name}.txt {vectors}
 .endc
 .end
 """
+
+
+def tank_lift(env, band, lock, delay):
+    spicerun.run(ripple_deck(env, band, lock, delay, lock, probe=True), "ripple_probe", env["dir"])
+    table = measure.load_table(env["dir"] / "ripple_probe.txt")
+    if "v(vctrl)" not in table:
+        raise ValueError("ripple_probe.txt lacks v(vctrl)")
+    settled = table["time"] >= PROBE_SETTLE
+    if np.count_nonzero(settled) < 2:
+        raise ValueError(f"the ripple probe ends before {PROBE_SETTLE * 1e9:.1f} ns")
+    return float(np.mean(table["v(vctrl)"][settled])) - lock
 
 
 def preset_deck(env, band, tap):
@@ -277,6 +317,7 @@ xfilter vctrl vss lf
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(vctrl) v(vpre) v(fb)
 tran {PRESET_STEP} {stop} 0 {PRESET_STEP}
 wrdata preset.txt v(vctrl) v(vpre) v(fb)
 .endc
@@ -307,7 +348,11 @@ def main():
           f"phase margin {margin:.1f} deg "
           f"(Icp {icp * 1e6:.0f} uA, kvco {kvco / 1e6:.0f} MHz/V, N {DIVIDE}, half-period detector delay)")
 
-    spicerun.run(ripple_deck(env, band, lock, delay), "ripple", env["dir"])
+    # the varactors lift vctrl as the tank starts, and the detector and filter take over ten cycles to pull it
+    # back, so vctrl starts that far below the lock voltage
+    lift = tank_lift(env, band, lock, delay)
+    print(f"info: the starting tank lifts vctrl by {lift * 1e3:.2f} mV, so the ripple run starts that far below lock")
+    spicerun.run(ripple_deck(env, band, lock, delay, lock - lift), "ripple", env["dir"])
     table = measure.load_table(env["dir"] / "ripple.txt")
     time, vctrl = table["time"], table["v(vctrl)"]
     window = time >= time[-1] - RIPPLE_WINDOW * PERIOD

@@ -1,0 +1,81 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import pump
+
+CASES = Path(__file__).resolve().parent / "cases"
+ENV = {"vdd": 1.8, "header": Path("header.spice"), "netlist": Path("cells.spice")}
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pulse_record(path, charges, width=200e-12, step=10e-12):
+    # one square current pulse a reference cycle, each carrying the given charge
+    time = np.arange(0, pump.RELEASE + len(charges) * pump.PERIOD + step / 2, step)
+    current = np.zeros(time.size)
+    for cycle, charge in enumerate(charges):
+        start = pump.RELEASE + cycle * pump.PERIOD + 1e-9
+        current[(time >= start) & (time < start + width)] = charge / width
+    return write_table(path, {"time": time, "i(vhold)": current})
+
+
+def test_charge_from_the_last_cycles(tmp_path):
+    # early cycles still settling must not count
+    charges = [-5e-15, -3e-15] + [2e-15] * (pump.OFFSET_CYCLES - 2)
+    assert pump.charge_per_cycle(pulse_record(tmp_path / "run.txt", charges)) == pytest.approx(2e-15, rel=0.02)
+
+
+def test_charge_sign_follows_the_current(tmp_path):
+    charges = [1e-15] * pump.OFFSET_CYCLES
+    assert pump.charge_per_cycle(pulse_record(tmp_path / "up.txt", charges)) > 0
+    negative = [-value for value in charges]
+    assert pump.charge_per_cycle(pulse_record(tmp_path / "down.txt", negative)) < 0
+
+
+def test_charge_needs_cycles_after_release(tmp_path):
+    with pytest.raises(ValueError):
+        pump.charge_per_cycle(pulse_record(tmp_path / "short.txt", [1e-15]))
+
+
+def test_charge_missing_or_garbled_record_fails(tmp_path):
+    path = write_table(tmp_path / "wrong.txt", {"time": np.linspace(0, 1e-7, 50), "i(vpump)": np.zeros(50)})
+    with pytest.raises(ValueError):
+        pump.charge_per_cycle(path)
+    with pytest.raises(ValueError):
+        pump.charge_per_cycle(tmp_path / "absent.txt")
+    with pytest.raises(ValueError):
+        pump.charge_per_cycle(CASES / "wrdata_text.txt")
+
+
+def test_offset_deck_runs_each_delay_in_order():
+    delays = [-0.5e-9, 0.0, 0.5e-9]
+    lines = pump.offset_deck(ENV, 0.9, delays, "gain", pump.OFFSET_CYCLES).splitlines()
+    alters = [line for line in lines if line.startswith("alter @vfb[sin]")]
+    runs = [line for line in lines if line.startswith("tran ")]
+    outputs = [line for line in lines if line.startswith("wrdata ")]
+    assert len(alters) == len(runs) == len(delays)
+    assert outputs == [f"wrdata gain_{index}.txt i(vhold)" for index in range(len(delays))]
+
+    # a later fb edge is a more negative sine phase, 0.5 ns being 22.5 degrees at 125 MHz
+    phases = [float(line.split()[-2]) for line in alters]
+    assert phases == pytest.approx([-67.5, -90.0, -112.5])
+
+
+def test_ripple_deck_starts_below_lock():
+    release = pump.RELEASE
+    main = pump.ripple_deck(ENV, 16, 0.95, 30e-12, 0.94)
+    assert ".ic v(vctrl)=0.940000 v(xfilter.zero)=0.95000" in main
+    assert f"tran {pump.RIPPLE_STEP} {release + pump.RIPPLE_CYCLES * pump.PERIOD} {release}" in main
+
+    # the probe ends before the detector is released
+    probe = pump.ripple_deck(ENV, 16, 0.95, 30e-12, 0.95, probe=True)
+    assert f"tran {pump.RIPPLE_STEP} {pump.PROBE_STOP} 0 " in probe
+    assert pump.PROBE_SETTLE < pump.PROBE_STOP < release
