@@ -409,17 +409,17 @@ class Decisions:
 
     def run(self, code, states, slope, per_code, cycles=0):
         targets = [(states[0][k] + states[1][k]) / 2 for k in (0, 1)]
-        starts = [(target - response) * math.exp(DECIDE / TAU) for target, response in zip(targets, self.response)]
         edges = [DECIDE, DECIDE + HOLD, DECIDE + 2 * HOLD]
-        reads = [edges[0], edges[2]]
-        stop = edges[-1] + READ + 0.1e-9
-        if cycles:
-            stop = max(stop, SETTLE + (cycles + 2) / OUTPUT)
+        reads = np.array([edges[0], edges[2]])
+        short = edges[-1] + READ + 0.1e-9
+        stop = max(short, SETTLE + (cycles + 2) / OUTPUT) if cycles else short
         title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
         wanted = targets[0] - targets[1]
         tolerance = max(TOLERANCE, SHARE * per_code)
+        record = None
 
         for attempt in range(RETRIES + 1):
+            starts = [(target - response) * math.exp(DECIDE / TAU) for target, response in zip(targets, self.response)]
             commands = [f"alterparam start_p={starts[0]:.6f}", f"alterparam start_n={starts[1]:.6f}", "reset"]
             commands += [alter_pwl(source, points) for source, points in code_points([(0.0, code)], self.vdd).items()]
             commands.append(alter_pwl("vclock", clock_points(edges, self.vdd)))
@@ -428,30 +428,34 @@ class Decisions:
             self.session.command("\n".join(commands))
             table = self.session.table(title)
             self.session.report(title if not attempt else f"{title}_again{attempt}")
+            if cycles and record is None:
+                worst, trimmable, intervals = spacing(table, stop - (cycles + 2) / OUTPUT, stop, self.vdd, cycles)
+                record = {"code": code, "cycles": cycles, "worst": worst, "trimmable": trimmable,
+                          "intervals": intervals, "skews": skews(intervals)}
 
-            # read just ahead of each clock edge, before the comparator kicks back onto the averages
-            held = [float(np.interp(time - EDGE, table["time"], table[AVERAGES[0]] - table[AVERAGES[1]])) for time in reads]
+            # read just ahead of each clock edge, before the comparator kicks back onto the averages; the
+            # start-up response seen here serves the next start, since it depends on where the averages stand
+            values = [np.interp(reads - EDGE, table["time"], table[column]) for column in AVERAGES]
+            self.response = [float(np.mean(value)) - start * math.exp(-DECIDE / TAU) for value, start in zip(values, starts)]
+            held = [float(value) for value in values[0] - values[1]]
             miss = max(abs(value - wanted) for value in held)
             if miss <= tolerance:
                 break
             if attempt == RETRIES:
                 raise ValueError(f"code {code}: the averages missed their settled values at the decisions by "
                                  f"{miss * 1e3:.2f} mV after {RETRIES + 1} starts")
-            at_reads = [np.mean(np.interp(np.array(reads) - EDGE, table["time"], table[column])) for column in AVERAGES]
-            starts = [start + (target - value) * math.exp(DECIDE / TAU)
-                      for start, target, value in zip(starts, targets, at_reads)]
+            # the spacing window is already measured, so a second start needs only the decisions
+            stop = short
 
         # the latch holds sense until the next decision, so it is read shortly after its own
-        samples = np.interp(np.array(reads) + READ, table["time"], table["v(sense)"])
+        samples = np.interp(reads + READ, table["time"], table["v(sense)"])
         if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
             raise ValueError(f"code {code}: sense output not at a logic level")
         ones = int(np.count_nonzero(samples > self.vdd / 2))
         result = {"code": code, "ones": ones, "count": len(samples), "held": held, "wanted": wanted, "tolerance": tolerance,
                   "step": direction(ones, len(samples), slope), "attempts": attempt + 1}
-        if cycles:
-            worst, trimmable, intervals = spacing(table, stop - (cycles + 2) / OUTPUT, stop, self.vdd, cycles)
-            result["record"] = {"code": code, "cycles": cycles, "worst": worst, "trimmable": trimmable,
-                                "intervals": intervals, "skews": skews(intervals)}
+        if record is not None:
+            result["record"] = record
         self.results[code] = result
         return result
 
