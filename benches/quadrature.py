@@ -407,16 +407,14 @@ class Decisions:
                          for column in AVERAGES]
         self.results = {}
 
-    def run(self, code, states, slope, per_code, cycles=0):
+    def run(self, code, states, slope, per_code):
         targets = [(states[0][k] + states[1][k]) / 2 for k in (0, 1)]
         edges = [DECIDE, DECIDE + HOLD, DECIDE + 2 * HOLD]
         reads = np.array([edges[0], edges[2]])
-        short = edges[-1] + READ + 0.1e-9
-        stop = max(short, SETTLE + (cycles + 2) / OUTPUT) if cycles else short
+        stop = edges[-1] + READ + 0.1e-9
         title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
         wanted = targets[0] - targets[1]
         tolerance = max(TOLERANCE, SHARE * per_code)
-        record = None
 
         for attempt in range(RETRIES + 1):
             starts = [(target - response) * math.exp(DECIDE / TAU) for target, response in zip(targets, self.response)]
@@ -428,10 +426,6 @@ class Decisions:
             self.session.command("\n".join(commands))
             table = self.session.table(title)
             self.session.report(title if not attempt else f"{title}_again{attempt}")
-            if cycles and record is None:
-                worst, trimmable, intervals = spacing(table, stop - (cycles + 2) / OUTPUT, stop, self.vdd, cycles)
-                record = {"code": code, "cycles": cycles, "worst": worst, "trimmable": trimmable,
-                          "intervals": intervals, "skews": skews(intervals)}
 
             # read just ahead of each clock edge, before the comparator kicks back onto the averages; the
             # start-up response seen here serves the next start, since it depends on where the averages stand
@@ -444,8 +438,6 @@ class Decisions:
             if attempt == RETRIES:
                 raise ValueError(f"code {code}: the averages missed their settled values at the decisions by "
                                  f"{miss * 1e3:.2f} mV after {RETRIES + 1} starts")
-            # the spacing window is already measured, so a second start needs only the decisions
-            stop = short
 
         # the latch holds sense until the next decision, so it is read shortly after its own
         samples = np.interp(reads + READ, table["time"], table["v(sense)"])
@@ -454,10 +446,22 @@ class Decisions:
         ones = int(np.count_nonzero(samples > self.vdd / 2))
         result = {"code": code, "ones": ones, "count": len(samples), "held": held, "wanted": wanted, "tolerance": tolerance,
                   "step": direction(ones, len(samples), slope), "attempts": attempt + 1}
-        if record is not None:
-            result["record"] = record
         self.results[code] = result
         return result
+
+
+def spacing_run(session, env, code):
+    """Spacing at a code the sweep did not reach, in a fresh run with the chop held."""
+    stop = SETTLE + (CYCLES + 2) / OUTPUT
+    title = f"spacing_{'m' if code < 0 else 'p'}{abs(code)}"
+    commands = ["reset"] + [alter_pwl(source, points) for source, points in code_points([(0.0, code)], env["vdd"]).items()]
+    commands += attach() + [f"save {' '.join(VECTORS)}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
+    session.command("\n".join(commands))
+    table = session.table(title)
+    session.report(title)
+    worst, trimmable, intervals = spacing(table, SETTLE, stop, env["vdd"], CYCLES)
+    return {"code": code, "cycles": CYCLES, "worst": worst, "trimmable": trimmable, "intervals": intervals,
+            "skews": skews(intervals)}
 
 
 def settled_states(record):
@@ -556,20 +560,22 @@ def main():
                 raise ValueError(f"the decisions found no pair of codes after stepping {STEPS} codes outward")
             known = {code: record for code, record in measured.items() if len(record.get("states", ())) == 2}
             states = settled_states(known[wanted]) if wanted in known else predicted_states(known, wanted)
-            spaced = wanted in measured and measured[wanted]["cycles"] >= CYCLES
-            result = decisions.run(wanted, states, slope, per_code, cycles=0 if spaced else CYCLES)
-            if "record" in result:
-                measured[wanted] = result["record"]
-            steps[wanted] = result["step"]
+            steps[wanted] = decisions.run(wanted, states, slope, per_code)["step"]
+
+        # spacing at visited codes that only the decisions reached
+        for code in visited:
+            if code not in measured or measured[code]["cycles"] < CYCLES:
+                measured[code] = spacing_run(session, env, code)
     finally:
         session.close()
 
     for code in sorted(decisions.results):
         result = decisions.results[code]
-        record = measured[code]
-        print(f"info: code {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, "
-              f"spacing {record['worst']:.3f} deg, trimmable {record['trimmable']:+.3f} deg, "
-              f"i/ib skew {record['skews'][0]:+.3f} deg, q/qb skew {record['skews'][1]:+.3f} deg, "
+        record = measured.get(code)
+        edges = (f"spacing {record['worst']:.3f} deg, trimmable {record['trimmable']:+.3f} deg, "
+                 f"i/ib skew {record['skews'][0]:+.3f} deg, q/qb skew {record['skews'][1]:+.3f} deg, "
+                 if record and record["cycles"] >= CYCLES else "")
+        print(f"info: code {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, {edges}"
               f"avp-avn at the decisions {result['held'][0] * 1e3:+.2f} and {result['held'][1] * 1e3:+.2f} mV "
               f"against {result['wanted'] * 1e3:+.2f} mV settled, {result['attempts']} start(s)")
     flip = (visited[0] + visited[-1]) / 2
