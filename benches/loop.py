@@ -33,6 +33,7 @@ POWER_ON = 40e-9
 SEARCH_WINDOW = 256
 CHOICE_WINDOW = 512
 VCO_STEP = 5e-12
+SETTLE_STEP = 40e-12
 
 def oscillator_frequency(params, band, vctrl, temp):
     offset = vctrl - params["vco_vmid"]
@@ -92,12 +93,15 @@ def band_sources(band, vdd):
     return "\n".join(digital(f"band{bit}", f"band{bit}", (band >> bit) & 1, vdd) for bit in range(5))
 
 
-def reference_sources(vdd, reference_delay):
+def reference_sources(vdd, reference_delay, probe=True):
     period = 1 / REFERENCE
-    return f"""* reference: kit buffers with real edges, first rising edge at the chosen delay
+    lines = f"""* reference: kit buffers with real edges, first rising edge at the chosen delay
 vrefsource refsource vss pulse(0 {vdd} {reference_delay} 40p 40p {period / 2 - 40e-12} {period})
 xrefbuffer refsource vss vss vload vload refbar sky130_fd_sc_hd__clkinv_2
-xrefdriver refbar vss vss vload vload ref sky130_fd_sc_hd__clkinv_2
+xrefdriver refbar vss vss vload vload ref sky130_fd_sc_hd__clkinv_2"""
+    if not probe:
+        return lines
+    return lines + f"""
 
 * a spare copy of the reference buffers, loaded like the ref pin, gives their delay
 vprobesource probesource vss pulse(0 {vdd} {PROBE} 40p 40p {period / 2 - 40e-12} {period})
@@ -107,8 +111,9 @@ xprobeload1 vload vss probe vload probe1 probe1b tspc
 xprobeload2 vload vss probe vload probe2 probe2b tspc"""
 
 
-def transistor_deck(env, band, vstart, release, reference_delay, stop, name):
+def transistor_deck(env, band, vstart, release, reference_delay, stop, name, probe=False):
     vdd = env["vdd"]
+    saved = "v(ref) v(fb) " + ("v(probe) " if probe else "") + "v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)"
     codes = "\n".join(digital(f"{side}{bit}", f"{side}{bit}", 0, vdd) for side in ("cp", "cn") for bit in range(4))
     loads = "\n".join(f"xload{node} {node} vss vss vload vload {node}_load sky130_fd_sc_hd__clkinv_8\n"
                       f"cwire{node} {node} vss 30f" for node in ("i", "ib", "q", "qb"))
@@ -122,7 +127,7 @@ vloadsupply vload vss {vdd}
 {band_sources(band, vdd)}
 {codes}
 
-{reference_sources(vdd, reference_delay)}
+{reference_sources(vdd, reference_delay, probe)}
 
 * preset holds vctrl at the tap and the detector in reset until just before the chosen edge
 vpreset presetsource vss pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)
@@ -135,7 +140,7 @@ xtwiq vdd vss ref lp ln i ib q qb fb clk62 band4 band3 band2 band1 band0 cp3 cp2
 .ic v(lp)={vdd / 2 + 0.2} v(ln)={vdd / 2 - 0.2}
 .nodeset v(xtwiq.vctrl)={vstart}
 .ic v(xtwiq.vctrl)={vstart} v(xtwiq.xlf.zero)={vstart}
-.save v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)
+.save {saved}
 .tran 2p {stop} 0 {VCO_STEP}
 .control
 set num_threads=1
@@ -143,7 +148,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata {name}.dat v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)
+wrdata {name}.dat {saved}
 .endc
 .end
 """
@@ -151,7 +156,7 @@ wrdata {name}.dat v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)
 
 def preset_run(env, band, vstart, name):
     # preset and a silent reference throughout, so this run matches the transistor run up to its release
-    spicerun.run(transistor_deck(env, band, vstart, 1.0, 1.0, PRESET_RUN, name), name, env["dir"])
+    spicerun.run(transistor_deck(env, band, vstart, 1.0, 1.0, PRESET_RUN, name, probe=True), name, env["dir"])
     table = measure.load_table(env["dir"] / f"{name}.dat")
     time = table["time"]
     level = env["vdd"] / 2
@@ -331,7 +336,7 @@ vground vss 0 0
 vloadsupply vload vss {vdd}
 vtemperature temperature vss {env['temp']}
 
-{reference_sources(vdd, reference_delay)}
+{reference_sources(vdd, reference_delay, probe=False)}
 
 * behavioural oscillator and dividers, fitted at this corner
 {bands}
@@ -349,8 +354,8 @@ xsettle vdd vss ref fb preset vctrl clk62 vhi_flag vlo_flag settle
 rpreset preset_drive preset 1k
 
 {start}
-.save v(ref) v(fb) v(probe) v(clk62) v(preset) v(vctrl){saved}
-.tran 10p {stop} 0 40p
+.save v(ref) v(fb) v(clk62) v(preset) v(vctrl){saved}
+.tran 10p {stop} 0 {SETTLE_STEP}
 .control
 pre_osdi {OSCILLATOR_MODEL}
 set num_threads=1
@@ -358,7 +363,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata {name}.dat v(ref) v(fb) v(probe) v(clk62) v(preset) v(vctrl){saved}
+wrdata {name}.dat v(ref) v(fb) v(clk62) v(preset) v(vctrl){saved}
 .endc
 .end
 """
@@ -439,26 +444,35 @@ def compare(name, measured, model, cycles):
     return value
 
 
-def stage(env, params):
-    from model import behavioural
-
-    spicerun.announce(env, CELLS)
-    temp = env["temp"]
+def chosen_band(params, temp):
     band = search_band(params, temp)
     print(f"info: band {band} from the controller's search on the fitted oscillator, "
           f"{oscillator_frequency(params, band, params['preset_v'], temp) / 1e9:.4f} GHz at the "
           f"{params['preset_v']:.3f} V tap, fitted lock voltage {lock_voltage(params, band, temp):.3f} V")
+    return band
 
+
+def settle_part(env, params, band):
     settle = settling_run(env, params, band)
     errors = settle["errors"]
-    lock_error = measure.worst(errors[-LAST_CYCLES:], "absmax") * 1e12
     print(f"info: settling run (behavioural oscillator and dividers, cells {' '.join(SETTLE_CELLS)} on transistors, "
           f"controller through d_cosim): preset released at {settle['release'] * 1e9:.1f} ns from "
           f"{settle['vtap']:.4f} V, edge error {settle['start_error'] * 1e12:.0f} ps at the first reference edge")
     print(f"info: settling run: within 50 ps after {measure.settle_cycles(errors, 50e-12)} reference cycles, "
           f"{errors[-1] * 1e12:.0f} ps after {SETTLE_CYCLES}, vctrl {settle['vctrl']:.4f} V at the end, "
           + (f"locked at {settle['locked'] * 1e6:.2f} us" if settle["locked"] else "lock not yet declared"))
+    print(f"info: settling run: edge errors over the last {LAST_CYCLES} cycles "
+          f"{' '.join(f'{value * 1e12:.1f}' for value in errors[-LAST_CYCLES:])} ps")
+    settle["lock_error"] = measure.worst(errors[-LAST_CYCLES:], "absmax") * 1e12
+    return settle
 
+
+def stage(env, params):
+    from model import behavioural
+
+    spicerun.announce(env, CELLS)
+    band = chosen_band(params, env["temp"])
+    settle = settle_part(env, params, band)
     transistor = transistor_run(env, params, band)
 
     folder = Path(env["dir"]) / "model_step"
@@ -467,7 +481,7 @@ def stage(env, params):
                                         SETTLE_CYCLES + 1, folder, "settle_model")
     transistor_model = behavioural.step_run(params, env, band, transistor["vfit"], transistor["start_error"],
                                             TRANSISTOR_CYCLES + 1, folder, "transistor_model")
-    settle_step = compare("settling run", errors, settle_model, SETTLE_CYCLES)
+    settle_step = compare("settling run", settle["errors"], settle_model, SETTLE_CYCLES)
     transistor_step = compare("transistor run", transistor["errors"], transistor_model, TRANSISTOR_CYCLES)
 
     counts = transistor["counts"]
@@ -476,10 +490,23 @@ def stage(env, params):
           "serializer loads on their own supply)")
     print("info: step_error_pct is the worse of the settling run and the transistor run, each against the model's "
           "run of the same step")
-    spicerun.figure("lock_error_ps", lock_error)
+    spicerun.figure("lock_error_ps", settle["lock_error"])
     spicerun.figure("count", max(counts, key=lambda value: abs(value - DIVIDE)))
     spicerun.figure("power_mw", transistor["power"])
     spicerun.figure("step_error_pct", max(settle_step, transistor_step))
+
+
+def settle_stage(env):
+    # the settling run alone, for the crossings, on parameters fitted at this corner
+    from model import fit
+
+    spicerun.announce(env, fit.cells(env))
+    params = fit.fit(env, loop_only=True)
+    spicerun.announce(env, SETTLE_CELLS)
+    settle = settle_part(env, params, chosen_band(params, env["temp"]))
+    print("info: lock_error_ps from the settling run, over its last ten reference cycles; the transistor run and "
+          "the comparison with the model are left to the full loop bench")
+    spicerun.figure("lock_error_ps", settle["lock_error"])
 
 
 def long_run(env, params):
@@ -498,11 +525,15 @@ if __name__ == "__main__":
     import json
     import sys
 
+    sys.path.insert(0, str(ROOT))
     try:
-        if sys.argv[1:] != ["long"]:
-            raise ValueError("usage: loop.py long (the model bench runs the loop stage)")
+        if sys.argv[1:] not in (["long"], ["settle"]):
+            raise ValueError("usage: loop.py long|settle (the model bench runs the whole loop stage)")
         environment = spicerun.environment()
-        with open(ROOT / "model" / "params" / f"{environment['corner']}.json") as handle:
-            long_run(environment, json.load(handle))
-    except (spicerun.SimulationError, ValueError, KeyError, OSError) as error:
+        if sys.argv[1] == "settle":
+            settle_stage(environment)
+        else:
+            with open(ROOT / "model" / "params" / f"{environment['corner']}.json") as handle:
+                long_run(environment, json.load(handle))
+    except (spicerun.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
         spicerun.fail(str(error))

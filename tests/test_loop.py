@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 import loop
@@ -48,3 +50,26 @@ def test_search_keeps_the_centre_band_on_a_tie():
     assert loop.feedback_count(params, 16, 0.9, 27, loop.CHOICE_WINDOW) == 514
     assert loop.search_band(params, 27) == 15
     assert loop.search_band(dict(params, vco_ftop_hz=top * 0.998), 27) == 16
+
+
+ENV = {"vdd": 1.8, "temp": 27.0, "header": Path("header.spice"), "netlist": Path("cells.spice")}
+FITTED = dict(START, feedback_delay_s=8.5e-10)
+
+
+def deck_lines(text, start):
+    return [line for line in text.splitlines() if line.startswith(start)]
+
+
+def test_settling_deck_leaves_the_probe_out():
+    text = loop.settle_deck(ENV, FITTED, 17, 1e-12, 0.9, 5e-9, 26e-9, 2.4e-6, "settle")
+    assert deck_lines(text, ".tran") == [f".tran 10p 2.4e-06 0 {loop.SETTLE_STEP}"]
+    assert deck_lines(text, "xrefdriver") and not deck_lines(text, "xprobe")
+    assert deck_lines(text, ".ic") == [".ic v(clk62)=0 v(vctrl)=0.900000 v(xsettle.xlf.zero)=0.900000"]
+
+
+def test_transistor_deck_carries_the_probe_only_when_asked():
+    held = loop.transistor_deck(ENV, 17, 0.89, 1.0, 1.0, 16e-9, "transistor_preset", probe=True)
+    run = loop.transistor_deck(ENV, 17, 0.89, 8e-9, 9e-9, 94e-9, "transistor")
+    assert deck_lines(held, "xprobebuffer") and "v(probe)" in deck_lines(held, "wrdata")[0]
+    assert not deck_lines(run, "xprobebuffer") and "v(probe)" not in deck_lines(run, "wrdata")[0]
+    assert deck_lines(run, ".save")[0] == ".save " + deck_lines(run, "wrdata")[0].split(" ", 2)[2]
