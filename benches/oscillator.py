@@ -7,7 +7,7 @@ CELLS = ["vco", "bias", "vref", "div2"]
 BANDS = 32
 STEP = 4e-12
 SETTLE = 0.3e-9
-STOP = 1.2e-9
+STOP = 1.05e-9
 KICK = 10.5e-3
 KICK_TIMING = "10p 10p 10p 100p"
 # amplitude windows for sizing the next kick, each longer than one cycle
