@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -73,3 +75,18 @@ def test_transistor_deck_carries_the_probe_only_when_asked():
     assert deck_lines(held, "xprobebuffer") and "v(probe)" in deck_lines(held, "wrdata")[0]
     assert not deck_lines(run, "xprobebuffer") and "v(probe)" not in deck_lines(run, "wrdata")[0]
     assert deck_lines(run, ".save")[0] == ".save " + deck_lines(run, "wrdata")[0].split(" ", 2)[2]
+
+
+@pytest.mark.parametrize("arguments", [[], ["bogus"], ["settle", "extra"]])
+def test_command_refuses_other_arguments(arguments):
+    result = subprocess.run([sys.executable, str(Path(loop.__file__)), *arguments], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "usage: loop.py long|settle" in result.stderr
+
+
+def test_settling_command_fails_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    result = subprocess.run([sys.executable, str(Path(loop.__file__)), "settle"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not run by signoff" in result.stderr
