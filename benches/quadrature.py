@@ -29,10 +29,12 @@ RESETTLE = 1.5e-9
 RELOAD = 2e-9
 
 # drive means are taken over 1 ns (whole 4 GHz periods) just before each chop toggle and at the end of
-# the window; the detector output is blanked for about 2 ns after a toggle and a few ns after start-up
+# the window; the detector output is disturbed for about 2 ns after a toggle and a few ns after start-up,
+# and the taps may load the clocks differently in the two chop states
 PART = 1e-9
-WAKE = 3e-9
+WAKE = 2e-9
 CLEAR = 2.5e-9
+SWITCH = 1e-9
 
 # decisions follow the start-up kick, which is over by about 2.7 ns at tt; a decision must see
 # its code's settled average within a quarter of the change per code (and never needs better than 1 mV)
@@ -47,7 +49,7 @@ RETRIES = 2
 RANGE = 15
 SWEEP = (0, -15, 15)
 SEARCH = 5
-STEPS = 4
+STEPS = 8
 FIRST_SEEDS = ("", "1")
 
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -351,12 +353,14 @@ class Sweep:
         if code != self.schedule[-1][1]:
             self.schedule.append((start + 2 * EDGE, code))
         first = start + settle
-        stop = first + (cycles + 2) / OUTPUT
         toggle = first + lead
         if chop:
-            if stop - PART - toggle < CLEAR:
-                raise ValueError(f"code {code}: the window leaves no clear part after its chop toggle")
+            # the spacing window follows the toggle, so that it lies in one chop state
+            first = toggle + SWITCH
             self.edges += [toggle - HOLD, toggle]
+        stop = first + (cycles + 2) / OUTPUT
+        if chop and stop - PART - toggle < CLEAR:
+            raise ValueError(f"code {code}: the window leaves no clear part after its chop toggle")
 
         commands = [alter_pwl(source, points) for source, points in code_points(self.schedule, self.vdd).items()]
         commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
@@ -450,18 +454,26 @@ class Decisions:
         return result
 
 
-def spacing_run(session, env, code):
-    """Spacing at a code the sweep did not reach, in a fresh run with the chop held."""
-    stop = SETTLE + (CYCLES + 2) / OUTPUT
-    title = f"spacing_{'m' if code < 0 else 'p'}{abs(code)}"
-    commands = ["reset"] + [alter_pwl(source, points) for source, points in code_points([(0.0, code)], env["vdd"]).items()]
-    commands += attach() + [f"save {' '.join(VECTORS)}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
+def spacing_run(session, env, codes):
+    """Spacing at codes the sweep did not reach, one window after another in a fresh run with the chop held."""
+    schedule, windows, time = [], [], 0.0
+    for code in codes:
+        settle = SETTLE if not schedule else RESETTLE
+        schedule.append((time + 2 * EDGE if schedule else 0.0, code))
+        windows.append((time + settle, time + settle + (CYCLES + 2) / OUTPUT))
+        time = windows[-1][1]
+    title = "spacing_" + "_".join(f"{'m' if code < 0 else 'p'}{abs(code)}" for code in codes)
+    commands = ["reset"] + [alter_pwl(source, points) for source, points in code_points(schedule, env["vdd"]).items()]
+    commands += attach() + [f"save {' '.join(VECTORS)}", f"tran {STEP} {time:.4e} 0 {STEP}"]
     session.command("\n".join(commands))
     table = session.table(title)
     session.report(title)
-    worst, trimmable, intervals = spacing(table, SETTLE, stop, env["vdd"], CYCLES)
-    return {"code": code, "cycles": CYCLES, "worst": worst, "trimmable": trimmable, "intervals": intervals,
-            "skews": skews(intervals)}
+    records = {}
+    for code, (first, stop) in zip(codes, windows):
+        worst, trimmable, intervals = spacing(table, first, stop, env["vdd"], CYCLES)
+        records[code] = {"code": code, "cycles": CYCLES, "worst": worst, "trimmable": trimmable, "intervals": intervals,
+                         "skews": skews(intervals)}
+    return records
 
 
 def settled_states(record):
@@ -563,9 +575,9 @@ def main():
             steps[wanted] = decisions.run(wanted, states, slope, per_code)["step"]
 
         # spacing at visited codes that only the decisions reached
-        for code in visited:
-            if code not in measured or measured[code]["cycles"] < CYCLES:
-                measured[code] = spacing_run(session, env, code)
+        missing = [code for code in visited if code not in measured or measured[code]["cycles"] < CYCLES]
+        if missing:
+            measured.update(spacing_run(session, env, missing))
     finally:
         session.close()
 
