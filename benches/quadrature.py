@@ -28,13 +28,11 @@ SETTLE = 4e-9
 RESETTLE = 1.5e-9
 RELOAD = 2e-9
 
-# drive means are taken over 1 ns (whole 4 GHz periods) just before each chop toggle and at the end of
-# the window; the detector output is disturbed for about 2 ns after a toggle and a few ns after start-up,
-# and the taps may load the clocks differently in the two chop states
+# drive means are taken over 1 ns (whole 4 GHz periods) at the end of the spacing window and again in the
+# other chop state once the detector output has recovered from the toggle, about 2 ns; the taps may load
+# the clocks differently in the two chop states, so spacing is always measured in the same one
 PART = 1e-9
-WAKE = 2e-9
 CLEAR = 2.5e-9
-SWITCH = 1e-9
 
 # decisions follow the start-up kick, which is over by about 2.7 ns at tt; a decision must see
 # its code's settled average within a quarter of the change per code (and never needs better than 1 mV)
@@ -336,7 +334,8 @@ def next_code(steps, detector):
 
 class Sweep:
     """One transient that visits codes in segments, paused between them so that later codes can
-    follow from the earlier ones. Each segment ends in a spacing window with a chop toggle at its middle."""
+    follow from the earlier ones. A segment holds a spacing window and, where the drive means are wanted,
+    a chop toggle and a part in the other state after it."""
 
     def __init__(self, session, env):
         self.session = session
@@ -348,24 +347,29 @@ class Sweep:
         self.table = None
         self.falls = 0
 
-    def segment(self, code, cycles, settle, lead=PART, chop=True, attached=True, extra=0.0):
+    def toggle(self, time):
+        self.edges += [time - HOLD, time]
+        self.falls += 1
+
+    def segment(self, code, cycles, settle, chop=True, attached=True, extra=0.0):
         start = self.time
         if code != self.schedule[-1][1]:
             self.schedule.append((start + 2 * EDGE, code))
+        # every spacing window lies in the chop state of the operating point, so the chop is put back first
         first = start + settle
-        toggle = first + lead
-        if chop:
-            # the spacing window follows the toggle, so that it lies in one chop state
-            first = toggle + SWITCH
-            self.edges += [toggle - HOLD, toggle]
+        if self.falls % 2:
+            self.toggle(start + 2 * EDGE + HOLD)
+            first = max(first, self.edges[-1] + RESETTLE)
         stop = first + (cycles + 2) / OUTPUT
-        if chop and stop - PART - toggle < CLEAR:
-            raise ValueError(f"code {code}: the window leaves no clear part after its chop toggle")
+        end = stop
+        if chop:
+            self.toggle(stop)
+            end = stop + CLEAR + PART
 
         commands = [alter_pwl(source, points) for source, points in code_points(self.schedule, self.vdd).items()]
         commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
         commands += attach(attached, extra)
-        commands += ["delete all", f"stop when time > {stop:.6e}"]
+        commands += ["delete all", f"stop when time > {end:.6e}"]
         if start == 0:
             commands += [f"save {' '.join(VECTORS)}", f"tran {STEP} {HORIZON:.4e} 0 {STEP}"]
         else:
@@ -374,17 +378,15 @@ class Sweep:
         self.table = self.session.table("sweep")
         self.time = float(self.table["time"][-1])
 
-        # chop state from the count of toggles: the state before this segment's toggle, then the other
         worst, trimmable, intervals = spacing(self.table, first, stop, self.vdd, cycles)
-        spans = {self.falls % 2: (stop - PART, stop)}
+        spans = {0: (stop - PART, stop)}
         if chop:
-            spans = {self.falls % 2: (toggle - PART, toggle), 1 - self.falls % 2: (stop - PART, stop)}
-            self.falls += 1
+            spans[1] = (end - PART, end)
         parts = {state: {"drive": tuple(mean(self.table, drive, low, high) for drive in DRIVES), "span": (low, high)}
                  for state, (low, high) in spans.items()}
         record = {"code": code, "cycles": cycles, "worst": worst, "trimmable": trimmable, "intervals": intervals,
                   "skews": skews(intervals), "attached": attached, "extra": extra, "window": (first, stop),
-                  "toggle": toggle, "states": parts}
+                  "states": parts}
         readings = {state: part["drive"][0] - part["drive"][1] for state, part in parts.items()}
         if len(readings) == 2:
             record["detector"] = float(np.mean(list(readings.values())))
@@ -502,7 +504,7 @@ def main():
     try:
         # code sweep
         sweep = Sweep(session, env)
-        sweep.segment(SWEEP[0], CYCLES, SETTLE, lead=WAKE)
+        sweep.segment(SWEEP[0], CYCLES, SETTLE)
         for code in SWEEP[1:]:
             sweep.segment(code, SHORT, RESETTLE, chop=False)
         by_code = {record["code"]: record for record in sweep.records}
@@ -515,9 +517,8 @@ def main():
         print(f"info: phase per code {slope:+.4f} deg, at code -15 {by_code[-RANGE]['trimmable']:+.3f} deg, "
               f"at code +15 {by_code[RANGE]['trimmable']:+.3f} deg")
         # equal weight to the two chop states
-        first, stop = untrimmed["window"]
         power = np.mean([measure.average_power_mw(sweep.table["time"], sweep.table["i(vsensor)"], vdd, low, high, sign=1)
-                         for low, high in ((first, untrimmed["toggle"]), (untrimmed["toggle"], stop))])
+                         for low, high in (part["span"] for part in untrimmed["states"].values())])
         print(f"info: sensor power {power:.3f} mW (code 0, both chop states)")
         i_skew, q_skew = untrimmed["skews"]
         print(f"info: skew at code +0: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg")
