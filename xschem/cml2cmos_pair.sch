@@ -6,8 +6,8 @@ S {}
 E {}
 C {devices/iopin.sym} -1200 -420 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1200 -390 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -1200 -150 0 0 {name=p3 lab=inp}
-C {devices/ipin.sym} -1200 100 0 0 {name=p4 lab=inn}
+C {devices/ipin.sym} -1200 100 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -1200 -150 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} 400 -250 0 1 {name=p5 lab=out}
 C {devices/opin.sym} 400 150 0 1 {name=p6 lab=outb}
 C {devices/ipin.sym} -1200 200 0 0 {name=p7 lab=nbias}
@@ -22,189 +22,230 @@ T {as R2} -780 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1020 -150 0 0 {name=M2 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1000 -150 0 1 {name=l5 sig_type=std_logic lab=vss}
 T {input pair, fully switched by 0.4 V} -1180 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 -150 0 1 {name=M3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -800 -150 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {as M2} -770 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -820 -150 0 0 {name=M3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -800 -150 0 1 {name=l6 sig_type=std_logic lab=vss}
+T {as M2} -790 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -920 -20 0 0 {name=M1 L=0.5 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -900 -20 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -900 10 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -900 10 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -900 -20 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {4 units of nbias, 200 uA} -1180 20 0 0 0.2 0.2 {}
-N -1000 -120 -1000 -90 {}
-N -1000 -90 -900 -90 {}
-N -900 -90 -840 -90 {}
-N -840 -90 -800 -90 {}
-N -800 -90 -800 -120 {}
-N -900 -90 -900 -50 {lab=tail}
 C {devices/capa.sym} -840 -40 0 0 {name=Cw1 m=1 value=1f}
 C {devices/lab_pin.sym} -840 -10 0 1 {name=l9 sig_type=std_logic lab=vss}
 T {wire} -820 -50 0 0 0.2 0.2 {}
-N -840 -90 -840 -70 {}
-N -1200 -150 -1040 -150 {}
-N -1200 100 -740 100 {}
-N -740 100 -740 -150 {}
-N -740 -150 -760 -150 {}
-N -1200 200 -960 200 {}
-N -960 200 -960 -20 {}
-N -960 -20 -940 -20 {}
-N -1000 -300 -1000 -180 {lab=pre_n}
-N -800 -300 -800 -180 {lab=pre_p}
-N -800 -300 -700 -300 {}
-N -700 -300 -700 -310 {}
-N -700 -310 -600 -310 {}
-N -700 -300 -700 -270 {}
 C {devices/capa.sym} -700 -240 0 0 {name=Cw2 m=1 value=3f}
 C {devices/lab_pin.sym} -700 -210 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {wire} -680 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 -280 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-T {ac coupling, drops the preamp offset} -570 -290 0 0 0.2 0.2 {}
-N -1000 -300 -1060 -300 {}
-N -1060 -300 -1060 60 {}
-N -1060 60 -700 60 {}
-N -700 60 -600 60 {}
-N -600 60 -600 90 {}
+T {ac coupling, drops the preamp offset} -570 -300 0 0 0.2 0.2 {}
 C {devices/capa.sym} -700 90 0 0 {name=Cw3 m=1 value=3f}
 C {devices/lab_pin.sym} -700 120 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {wire} -680 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 120 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-T {as C1} -570 110 0 0 0.2 0.2 {}
-N -600 -250 -580 -250 {}
-N -580 -250 -520 -250 {}
-N -520 -250 -460 -250 {}
-N -580 -250 -580 -220 {}
+T {as C1} -570 100 0 0 0.2 0.2 {}
 C {devices/capa.sym} -580 -190 0 0 {name=Cw4 m=1 value=1f}
 C {devices/lab_pin.sym} -580 -160 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {wire} -560 -200 0 0 0.2 0.2 {}
-N -460 -300 -460 -250 {}
-N -460 -250 -460 -200 {}
-N -460 -300 -440 -300 {}
-N -460 -200 -440 -200 {}
-C {sky130_fd_pr/pfet_01v8.sym} -420 -300 0 0 {name=M5 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -400 -300 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -400 -330 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {self-biased at its trip point, wide for matching} -390 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -420 -200 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -400 -200 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -400 -170 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {n:p 2:5 for mid-rail trip} -390 -190 0 0 0.2 0.2 {}
-N -400 -270 -400 -250 {lab=mid_a}
-N -400 -250 -400 -230 {lab=mid_a}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 -300 0 0 {name=M5 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -400 -330 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -400 -300 0 1 {name=l14 sig_type=std_logic lab=vdd}
+T {low threshold, so it has gain at ss and -40 C} -390 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 -200 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -400 -170 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -400 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {n:p 2:5, self-biased at its trip point} -390 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -520 -130 0 0 {name=R3 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -540 -130 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {23 kohm, settles in about 10 ns} -500 -140 0 0 0.2 0.2 {}
-N -520 -250 -520 -160 {lab=gate_a}
-N -520 -100 -440 -100 {}
-N -440 -100 -360 -100 {}
-N -360 -100 -360 -250 {}
-N -360 -250 -400 -250 {}
+T {23 kohm, settles in about 10 ns} -500 -120 0 0 0.2 0.2 {}
 C {devices/capa.sym} -440 -70 0 0 {name=Cw5 m=1 value=2f}
 C {devices/lab_pin.sym} -440 -40 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {wire} -420 -80 0 0 0.2 0.2 {}
-N -360 -250 -160 -250 {}
-N -160 -300 -160 -250 {}
-N -160 -250 -160 -200 {}
-N -160 -300 -140 -300 {}
-N -160 -200 -140 -200 {}
+C {sky130_fd_pr/pfet_01v8.sym} -260 -300 0 0 {name=M17 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -240 -330 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -240 -300 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {gain stage for ss at -40 C} -250 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -260 -200 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -240 -170 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -240 -200 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {n:p 2:5, trip near that of M4} -250 -150 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 -190 0 0 {name=Cw10 m=1 value=2f}
+C {devices/lab_pin.sym} -200 -160 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {wire} -180 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -120 -300 0 0 {name=M7 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -100 -300 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -100 -330 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {drives clkinv_8 and 30 fF} -90 -330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -100 -330 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -100 -300 0 1 {name=l25 sig_type=std_logic lab=vdd}
+T {drives clkinv_8 and 30 fF} -90 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -120 -200 0 0 {name=M6 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -100 -200 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -100 -170 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {as M7} -90 -190 0 0 0.2 0.2 {}
-N -100 -270 -100 -250 {}
-N -100 -250 -100 -230 {}
-N -100 -250 160 -250 {}
-N 160 -250 280 -250 {}
-N 280 -250 340 -250 {}
-N 340 -250 400 -250 {}
+C {devices/lab_pin.sym} -100 -170 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 -200 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {as M7} -90 -150 0 0 0.2 0.2 {}
 C {devices/capa.sym} 340 -220 0 0 {name=Cw6 m=1 value=3f}
-C {devices/lab_pin.sym} 340 -190 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 -190 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {wire} 360 -230 0 0 0.2 0.2 {}
-N -600 150 -580 150 {}
-N -580 150 -520 150 {}
-N -520 150 -460 150 {}
-N -580 150 -580 180 {}
 C {devices/capa.sym} -580 210 0 0 {name=Cw7 m=1 value=1f}
-C {devices/lab_pin.sym} -580 240 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -580 240 0 1 {name=l29 sig_type=std_logic lab=vss}
 T {wire} -560 200 0 0 0.2 0.2 {}
-N -460 100 -460 150 {}
-N -460 150 -460 200 {}
-N -460 100 -440 100 {}
-N -460 200 -440 200 {}
-C {sky130_fd_pr/pfet_01v8.sym} -420 100 0 0 {name=M9 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -400 100 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -400 70 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {as M5} -390 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -420 200 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -400 200 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -400 230 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {as M4} -390 210 0 0 0.2 0.2 {}
-N -400 130 -400 150 {lab=mid_b}
-N -400 150 -400 170 {lab=mid_b}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 100 0 0 {name=M9 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -400 70 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -400 100 0 1 {name=l31 sig_type=std_logic lab=vdd}
+T {as M5} -390 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 200 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -400 230 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -400 200 0 1 {name=l33 sig_type=std_logic lab=vss}
+T {as M4} -390 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -520 270 0 0 {name=R4 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -540 270 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -540 270 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {as R3} -500 260 0 0 0.2 0.2 {}
-N -520 150 -520 240 {lab=gate_b}
-N -520 300 -440 300 {}
-N -440 300 -360 300 {}
-N -360 300 -360 150 {}
-N -360 150 -400 150 {}
 C {devices/capa.sym} -440 330 0 0 {name=Cw8 m=1 value=2f}
-C {devices/lab_pin.sym} -440 360 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -440 360 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {wire} -420 320 0 0 0.2 0.2 {}
-N -360 150 -160 150 {}
-N -160 100 -160 150 {}
-N -160 150 -160 200 {}
-N -160 100 -140 100 {}
-N -160 200 -140 200 {}
+C {sky130_fd_pr/pfet_01v8.sym} -260 100 0 0 {name=M19 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -240 70 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -240 100 0 1 {name=l37 sig_type=std_logic lab=vdd}
+T {as M17} -250 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -260 200 0 0 {name=M18 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -240 230 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -240 200 0 1 {name=l39 sig_type=std_logic lab=vss}
+T {as M16} -250 250 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 210 0 0 {name=Cw11 m=1 value=2f}
+C {devices/lab_pin.sym} -200 240 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {wire} -180 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -120 100 0 0 {name=M11 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -100 100 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -100 70 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {as M7} -90 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -100 70 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -100 100 0 1 {name=l42 sig_type=std_logic lab=vdd}
+T {as M7} -90 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -120 200 0 0 {name=M10 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -100 200 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -100 230 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {as M7} -90 210 0 0 0.2 0.2 {}
-N -100 130 -100 150 {}
-N -100 150 -100 170 {}
-N -100 150 180 150 {}
-N 180 150 280 150 {}
-N 280 150 340 150 {}
-N 340 150 400 150 {}
+C {devices/lab_pin.sym} -100 230 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 200 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {as M7} -90 250 0 0 0.2 0.2 {}
 C {devices/capa.sym} 340 180 0 0 {name=Cw9 m=1 value=3f}
-C {devices/lab_pin.sym} 340 210 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 210 0 1 {name=l45 sig_type=std_logic lab=vss}
 T {wire} 360 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -190 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 240 -190 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 240 -220 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 -220 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 -190 0 1 {name=l47 sig_type=std_logic lab=vdd}
 T {a sixth of M7} 250 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -100 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 240 -100 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 240 -70 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 -70 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 -100 0 1 {name=l49 sig_type=std_logic lab=vss}
 T {a fifth of M6} 250 -90 0 0 0.2 0.2 {}
-N 240 -160 240 -145 {}
-N 240 -145 240 -130 {}
-N 240 -145 280 -145 {}
-N 280 -145 280 -250 {}
-N 180 -190 200 -190 {}
-N 180 -100 200 -100 {}
-N 180 -190 180 -100 {}
-N 180 -100 180 150 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 40 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 240 40 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 240 10 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 10 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 40 0 1 {name=l51 sig_type=std_logic lab=vdd}
 T {as M13} 250 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 130 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 240 130 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 240 160 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 160 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 130 0 1 {name=l53 sig_type=std_logic lab=vss}
 T {as M12} 250 140 0 0 0.2 0.2 {}
-N 240 70 240 85 {}
-N 240 85 240 100 {}
-N 240 85 280 85 {}
-N 280 85 280 150 {}
-N 160 40 200 40 {}
-N 160 130 200 130 {}
-N 160 40 160 130 {}
-N 160 40 160 -250 {}
+T {inp on M3, because three inversions follow the coupling} -1180 130 0 0 0.2 0.2 {}
 T {cross-coupled inverters hold out and outb complementary without setting their edges} 300 -40 0 0 0.2 0.2 {}
+N -1000 -120 -1000 -90 {lab=tail}
+N -1000 -90 -900 -90 {lab=tail}
+N -900 -90 -840 -90 {lab=tail}
+N -840 -90 -800 -90 {lab=tail}
+N -800 -120 -800 -90 {lab=tail}
+N -900 -90 -900 -50 {lab=tail}
+N -840 -90 -840 -70 {lab=tail}
+N -1200 -150 -1040 -150 {lab=inn}
+N -1200 100 -880 100 {lab=inp}
+N -880 -150 -880 100 {lab=inp}
+N -880 -150 -840 -150 {lab=inp}
+N -1200 200 -960 200 {lab=nbias}
+N -960 -20 -960 200 {lab=nbias}
+N -960 -20 -940 -20 {lab=nbias}
+N -1000 -300 -1000 -180 {lab=pre_n}
+N -1060 -300 -1000 -300 {lab=pre_n}
+N -1060 -300 -1060 60 {lab=pre_n}
+N -1060 60 -700 60 {lab=pre_n}
+N -700 60 -600 60 {lab=pre_n}
+N -600 60 -600 90 {lab=pre_n}
+N -800 -300 -800 -180 {lab=pre_p}
+N -800 -300 -700 -300 {lab=pre_p}
+N -700 -310 -700 -300 {lab=pre_p}
+N -700 -310 -600 -310 {lab=pre_p}
+N -700 -300 -700 -270 {lab=pre_p}
+N -600 -250 -580 -250 {lab=gate_a}
+N -580 -250 -520 -250 {lab=gate_a}
+N -520 -250 -460 -250 {lab=gate_a}
+N -580 -250 -580 -220 {lab=gate_a}
+N -460 -300 -460 -250 {lab=gate_a}
+N -460 -250 -460 -200 {lab=gate_a}
+N -460 -300 -440 -300 {lab=gate_a}
+N -460 -200 -440 -200 {lab=gate_a}
+N -520 -250 -520 -160 {lab=gate_a}
+N -400 -270 -400 -250 {lab=mid_a}
+N -400 -250 -400 -230 {lab=mid_a}
+N -520 -100 -440 -100 {lab=mid_a}
+N -440 -100 -360 -100 {lab=mid_a}
+N -360 -250 -360 -100 {lab=mid_a}
+N -400 -250 -360 -250 {lab=mid_a}
+N -360 -250 -300 -250 {lab=mid_a}
+N -300 -300 -300 -250 {lab=mid_a}
+N -300 -250 -300 -200 {lab=mid_a}
+N -300 -300 -280 -300 {lab=mid_a}
+N -300 -200 -280 -200 {lab=mid_a}
+N -240 -270 -240 -250 {lab=drive_a}
+N -240 -250 -240 -230 {lab=drive_a}
+N -240 -250 -200 -250 {lab=drive_a}
+N -200 -250 -160 -250 {lab=drive_a}
+N -200 -250 -200 -220 {lab=drive_a}
+N -160 -300 -160 -250 {lab=drive_a}
+N -160 -250 -160 -200 {lab=drive_a}
+N -160 -300 -140 -300 {lab=drive_a}
+N -160 -200 -140 -200 {lab=drive_a}
+N -100 -270 -100 -250 {lab=out}
+N -100 -250 -100 -230 {lab=out}
+N -100 -250 160 -250 {lab=out}
+N 160 -250 280 -250 {lab=out}
+N 280 -250 340 -250 {lab=out}
+N 340 -250 400 -250 {lab=out}
+N 240 -160 240 -145 {lab=out}
+N 240 -145 240 -130 {lab=out}
+N 240 -145 280 -145 {lab=out}
+N 280 -250 280 -145 {lab=out}
+N 160 40 200 40 {lab=out}
+N 160 130 200 130 {lab=out}
+N 160 40 160 130 {lab=out}
+N 160 -250 160 40 {lab=out}
+N -600 150 -580 150 {lab=gate_b}
+N -580 150 -520 150 {lab=gate_b}
+N -520 150 -460 150 {lab=gate_b}
+N -580 150 -580 180 {lab=gate_b}
+N -460 100 -460 150 {lab=gate_b}
+N -460 150 -460 200 {lab=gate_b}
+N -460 100 -440 100 {lab=gate_b}
+N -460 200 -440 200 {lab=gate_b}
+N -520 150 -520 240 {lab=gate_b}
+N -400 130 -400 150 {lab=mid_b}
+N -400 150 -400 170 {lab=mid_b}
+N -520 300 -440 300 {lab=mid_b}
+N -440 300 -360 300 {lab=mid_b}
+N -360 150 -360 300 {lab=mid_b}
+N -400 150 -360 150 {lab=mid_b}
+N -360 150 -300 150 {lab=mid_b}
+N -300 100 -300 150 {lab=mid_b}
+N -300 150 -300 200 {lab=mid_b}
+N -300 100 -280 100 {lab=mid_b}
+N -300 200 -280 200 {lab=mid_b}
+N -240 130 -240 150 {lab=drive_b}
+N -240 150 -240 170 {lab=drive_b}
+N -240 150 -200 150 {lab=drive_b}
+N -200 150 -160 150 {lab=drive_b}
+N -200 150 -200 180 {lab=drive_b}
+N -160 100 -160 150 {lab=drive_b}
+N -160 150 -160 200 {lab=drive_b}
+N -160 100 -140 100 {lab=drive_b}
+N -160 200 -140 200 {lab=drive_b}
+N -100 130 -100 150 {lab=outb}
+N -100 150 -100 170 {lab=outb}
+N -100 150 180 150 {lab=outb}
+N 180 150 280 150 {lab=outb}
+N 280 150 340 150 {lab=outb}
+N 340 150 400 150 {lab=outb}
+N 180 -190 200 -190 {lab=outb}
+N 180 -100 200 -100 {lab=outb}
+N 180 -190 180 -100 {lab=outb}
+N 180 -100 180 150 {lab=outb}
+N 240 70 240 85 {lab=outb}
+N 240 85 240 100 {lab=outb}
+N 240 85 280 85 {lab=outb}
+N 280 85 280 150 {lab=outb}
