@@ -357,9 +357,11 @@ class Sweep:
             self.schedule.append((start + 2 * EDGE, code))
         # every spacing window lies in the chop state of the operating point, so the chop is put back first
         first = start + settle
+        back = None
         if self.falls % 2:
-            self.toggle(start + 2 * EDGE + HOLD)
-            first = max(first, self.edges[-1] + RESETTLE)
+            back = start + 2 * EDGE + HOLD
+            self.toggle(back)
+            first = max(first, back + RESETTLE)
         stop = first + (cycles + 2) / OUTPUT
         end = stop
         if chop:
@@ -379,7 +381,8 @@ class Sweep:
         self.time = float(self.table["time"][-1])
 
         worst, trimmable, intervals = spacing(self.table, first, stop, self.vdd, cycles)
-        spans = {0: (stop - PART, stop)}
+        # the drive creeps for several ns after a toggle, so both states are read the same time after theirs
+        spans = {0: (back + CLEAR, back + CLEAR + PART) if back is not None else (stop - PART, stop)}
         if chop:
             spans[1] = (end - PART, end)
         parts = {state: {"drive": tuple(mean(self.table, drive, low, high) for drive in DRIVES), "span": (low, high)}
