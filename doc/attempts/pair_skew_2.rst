@@ -31,8 +31,8 @@ Result
        +10 to +18 ps with the integrator 0.75 to 0.88 V below the diode node, although the averages read the
        right sign.
    * - tt, seed 1, steering off
-     - The Q/Qb reading wanders between -8 and -30 mV at a steady -2.3 ps of skew. The capacitively held
-       latch does not flip cleanly on every 80 ps pulse.
+     - The Q/Qb reading wanders between -8 and -30 mV at a steady -2.3 ps of skew, which points to a
+       capacitively held latch that does not flip cleanly on every 80 ps pulse.
    * - tt, loop closed, operating point
      - The pulse gates see out and outb near mid-rail at the operating point, so the latch inputs are not idle
        there and the averages still start 165 mV apart.

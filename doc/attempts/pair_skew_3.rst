@@ -20,8 +20,8 @@ Result
 ------
 
 With 80 ps pulses the latch output rose to a 1.2 V plateau and finished only when the other side had fallen, so
-its edges were slow and mismatch-dependent: Q/Qb settled at +4.9 ps with the averages within 1.4 mV (seed 1). The
-130 ps pulse removed the plateau and brought that case to -1.3 to -1.6 ps.
+its edges were slow and mismatch-dependent: Q/Qb settled at +4.9 ps with the averages within 1.4 mV (seed 1). Pulses
+of 130 to 190 ps removed the plateau and brought that case to -1.6 and -1.3 ps.
 
 .. list-table:: Rising-edge skew in ps at tt after 40 ns, I/Ib and Q/Qb
    :header-rows: 1
