@@ -30,11 +30,10 @@ CHARGE_TOLERANCE = 0.1e-15
 SECANT_STEPS = 3
 
 RIPPLE_STEP = 5e-12
-RIPPLE_CYCLES = 8
+RIPPLE_CYCLES = 10
 RIPPLE_WINDOW = 2
-# the kicked tank is steady within 0.3 ns
-PROBE_SETTLE = 0.4e-9
-PROBE_STOP = 1e-9
+PROBE_SETTLE = 1e-9
+PROBE_STOP = 2e-9
 
 PRESET_CYCLES = 512
 PRESET_SETTLE = 8
@@ -276,7 +275,7 @@ def static_offset(env, lock):
 
 def ripple_deck(env, band, lock, delay, start, probe=False):
     if probe:
-        stop, begin, name, vectors = PROBE_STOP, 0, "ripple_probe", "v(vctrl)"
+        stop, begin, name, vectors = PROBE_STOP, 0, "ripple_probe", "v(vctrl) v(lp) v(ln)"
     else:
         stop, begin, name = RELEASE + RIPPLE_CYCLES * PERIOD, RELEASE, "ripple"
         vectors = "v(vctrl) v(lp) v(ln) v(ref) i(vpump) i(vpfd)"
@@ -296,15 +295,26 @@ wrdata {name}.txt {vectors}
 """
 
 
+def whole_period_mean(time, values, tank):
+    # vctrl carries the tank's 2f0 ripple, so it is averaged over whole tank periods only
+    edges = measure.crossings(time, tank, 0.0)
+    if edges.size < 2:
+        raise ValueError("the tank does not oscillate in the ripple probe")
+    inside = (time > edges[0]) & (time < edges[-1])
+    window_time = np.concatenate([[edges[0]], time[inside], [edges[-1]]])
+    window_value = np.interp(window_time, time, values)
+    return float(np.trapezoid(window_value, window_time) / (edges[-1] - edges[0]))
+
+
 def tank_lift(env, band, lock, delay):
     spicerun.run(ripple_deck(env, band, lock, delay, lock, probe=True), "ripple_probe", env["dir"])
     table = measure.load_table(env["dir"] / "ripple_probe.txt")
-    if "v(vctrl)" not in table:
-        raise ValueError("ripple_probe.txt lacks v(vctrl)")
+    missing = [name for name in ("v(vctrl)", "v(lp)", "v(ln)") if name not in table]
+    if missing:
+        raise ValueError("ripple_probe.txt lacks " + " ".join(missing))
     settled = table["time"] >= PROBE_SETTLE
-    if np.count_nonzero(settled) < 2:
-        raise ValueError(f"the ripple probe ends before {PROBE_SETTLE * 1e9:.1f} ns")
-    return float(np.mean(table["v(vctrl)"][settled])) - lock
+    tank = table["v(lp)"][settled] - table["v(ln)"][settled]
+    return whole_period_mean(table["time"][settled], table["v(vctrl)"][settled], tank) - lock
 
 
 def preset_deck(env, band, tap):
@@ -348,8 +358,8 @@ def main():
           f"phase margin {margin:.1f} deg "
           f"(Icp {icp * 1e6:.0f} uA, kvco {kvco / 1e6:.0f} MHz/V, N {DIVIDE}, half-period detector delay)")
 
-    # the varactors lift vctrl as the tank starts, and the detector and filter take over ten cycles to pull it
-    # back, so vctrl starts that far below the lock voltage
+    # the varactors lift vctrl as the tank starts, and the detector and filter take more than ten cycles to pull
+    # it back, so vctrl starts that far below the lock voltage
     lift = tank_lift(env, band, lock, delay)
     print(f"info: the starting tank lifts vctrl by {lift * 1e3:.2f} mV, so the ripple run starts that far below lock")
     spicerun.run(ripple_deck(env, band, lock, delay, lock - lift), "ripple", env["dir"])

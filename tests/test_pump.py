@@ -79,3 +79,18 @@ def test_ripple_deck_starts_below_lock():
     probe = pump.ripple_deck(ENV, 16, 0.95, 30e-12, 0.95, probe=True)
     assert f"tran {pump.RIPPLE_STEP} {pump.PROBE_STOP} 0 " in probe
     assert pump.PROBE_SETTLE < pump.PROBE_STOP < release
+
+
+def test_lift_averages_whole_tank_periods():
+    # a 12 mV lift under a 15 mV ripple at twice the tank frequency, read over a window of 3.3 periods
+    time = np.arange(1e-9, 2e-9, 5e-12)
+    tank = 1.1 * np.sin(2 * np.pi * 3.3e9 * time + 0.4)
+    vctrl = 0.912 + 0.015 * np.cos(2 * np.pi * 6.6e9 * time + 1.0)
+    assert pump.whole_period_mean(time, vctrl, tank) == pytest.approx(0.912, abs=2e-4)
+    assert pump.whole_period_mean(time, vctrl - 0.02, tank) == pytest.approx(0.892, abs=2e-4)
+
+
+def test_lift_needs_a_running_tank():
+    time = np.arange(1e-9, 2e-9, 5e-12)
+    with pytest.raises(ValueError):
+        pump.whole_period_mean(time, np.full(time.size, 0.9), np.zeros(time.size))
