@@ -106,7 +106,8 @@ one gate driving a tap, the delay from input to tap at vdd/2 was 20, 16 and 15 p
 barely falls with width because the junction capacitance grows with it. An nfet alone passes a falling edge in
 8 ps with 0.02 ps of sigma, but does not lift the tap above 1.0 V within a quarter period, and a pfet restorer
 fights the falling edge. If each offset is half the sum of the eight switch delays, taken with either sign, the
-3.36/5.04 um switches alone leave 0.17 to 0.27 degree of sigma. A swap after the first tap stage is worse: an
+3.36/5.04 um switches alone leave 0.17 to 0.27 degree of sigma. Switches of 6.72/10.08 um gave 0.10 to 0.15 ps of
+sigma over twelve samples, at twice the load on the clocks. A swap after the first tap stage is worse: an
 inverter of 3/6 um outside the chop, driven and loaded like a tap, gave 0.36 to 0.38 ps of sigma.
 
 The quarter-period windows barely form. Tap edges of 40 ps at tt and 60 ps at ss meet 62.5 ps windows, so the XOR
