@@ -28,3 +28,46 @@ Result
 The ten reference cycles and the 5 ps bound set the transistor run, and the preset run's window sets the
 transistor start, so neither was shortened. At this machine's load the two runs alone exceed 8 CPU-minutes a
 corner.
+
+Loop bench as it stands
+-----------------------
+
+CPU seconds of each run of the loop bench with the first XOR detector, read while the machine carried other
+simulations (load about 10 on 8 cores). The fits are those of the model bench's loop stage. The ff run carried the
+pair converter with its gain inverter, and the tt and ss runs the one before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - oscillator, filter, pump, detector and quadrature fits
+     - 121.6
+     - 114.2
+     - 113.6
+   * - filter capacitance, controller release, settling preset
+     - 8.9
+     - 7.7
+     - 9.0
+   * - settling run
+     - 403.8
+     - 358.5
+     - 368.4
+   * - transistor preset run
+     - 131.5
+     - 130.2
+     - 141.5
+   * - transistor run
+     - 641.3
+     - 596.5
+     - 673.0
+   * - model step runs
+     - 3.0
+     - 3.4
+     - 2.9
+   * - total
+     - 1310 (21.8 min)
+     - 1210 (20.2 min)
+     - 1308 (21.8 min)
