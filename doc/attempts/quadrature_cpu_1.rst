@@ -56,8 +56,10 @@ Result
      - 352 s (sweep 301 s, decisions 19, 19 and 13 s)
    * - this bench, first XOR detector and present pair converter, samples 1 to 5
      - 279, 356, 320, 380 and 332 s (sweeps 240 to 291 s, decisions of 17 to 22 s, one spacing run of 39 s)
-   * - the same at ss, samples 1 to 4
-     - 494, 433, 331 and 401 s (a sweep of 458 s where the drive means needed four searched codes)
+   * - the same at ss, samples 1 to 5
+     - 494, 433, 331, 401 and 392 s (a sweep of 458 s where the drive means needed four searched codes)
+   * - the same at ff, samples 1 to 5
+     - 436, 332, 277, 348 and 294 s (sample 4 stopped when its decision starts did not converge)
    * - this bench with the window detector since withdrawn, sample 1
      - 298 s (sweep 146 s, seven decisions of 12 to 14 s, spacing runs of 30 and 32 s)
 
