@@ -72,5 +72,5 @@ pair converter with its gain inverter, and the tt and ss runs the one before it.
      - 1210 (20.2 min)
      - 1308 (21.8 min)
 
-A later tt run with the gain-inverter pair converter, on a less busy machine, took 1181 s (19.7 min): 103.5 s of
+A later tt run with the gain-inverter pair converter, on a less busy machine, took 1180 s (19.7 min): 103.5 s of
 fits, 345.2 s settling, 119.2 s transistor preset and 601.7 s transistor run.
