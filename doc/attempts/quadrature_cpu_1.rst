@@ -36,7 +36,7 @@ so that later codes follow from earlier ones:
 
 Every spacing window lies in the chop state of the operating point, and each searched segment ends with a chop
 toggle. The drive creeps for several ns after a toggle, so the drive mean of each state is read over 1 ns, 2.5 ns
-after its own toggle. The comparator then decides in fresh runs of 4.3 ns, one decision in each chop state, with the averages started so
+after its own toggle. The comparator then decides in fresh runs of 4.5 ns, one decision in each chop state, with the averages started so
 that they stand at the code's settled values (the mean of the two states' drive means) when the comparator is
 clocked. A start that misses by more than a quarter of the change per code is repeated, and each run's start-up
 response sets the next start. While the decisions do not bracket, the codes step outward one at a time, up to
