@@ -37,9 +37,8 @@ PROBE_STOP = 2e-9
 
 PRESET_CYCLES = 512
 PRESET_SETTLE = 8
-# vctrl is held here, so a 2 ns step limit (four steps a reference cycle) loses nothing and keeps the 4 us run
-# short
-PRESET_STEP = 2e-9
+# vctrl is held here, but at ff a 2 ns step limit overflows the varactor model's cosh, so the step stays 0.5 ns
+PRESET_STEP = 0.5e-9
 FB_ERROR = 0.05
 
 NODE_FREQUENCY = 100e6
