@@ -49,6 +49,12 @@ Varactor Q too low
    cap_var_lvt at L = 0.5 um has a Q of 2 to 7 at 4 GHz, and the tank swing fell to 0.37 V at ss and 125 degrees C
    in band 0. L = 0.25 um devices give a Q of 8 to 15 and at least 0.57 V in band 0.
 
+Oscillator frequency read before the tank settled
+   An 8 mA single-ended kick started the tank at half its amplitude, which settles with a time constant of about
+   0.6 ns, so the vco bench read 1.3 to 2.7 MHz high. The tank now gets a differential kick sized from the
+   previous run's amplitude ratio, and the reading starts 0.3 ns into each 1.05 ns run. At -40 degrees C a slow
+   rise of about 0.35 MHz/ns remains from 2 to 4 ns, so that reading is about 1 MHz below a 4.5 ns run.
+
 Varactor multiplier counted twice
    The kit's cap_var_lvt symbol applies VM both as the model's multiplier and as m, so VM = 36 gave 1296 devices
    and 3.1 GHz. VM = 6 gives the intended 36 devices, and the value is noted beside each varactor.
@@ -200,10 +206,46 @@ Chopped rising-edge corrector
    averages sit about 95 mV apart whatever the skew, so holding the chopped ripple under 0.05 ps needs an
    integrator of microseconds. Hand-run decks read the skew 0.41 ps off at nominal. Not adopted.
 
+Pair stuck at ss, -40 degrees C and 1.71 V
+   At this crossing the self-biased inverters swung only 0.55 to 0.96 V and the cross-coupled output inverters
+   held their state, so the outputs never crossed vdd/2. The self-biased inverters are now low-threshold devices
+   and a 4/10 um gain inverter sits ahead of each driver, which gives a rail-to-rail output there (block decks,
+   schematic). Low-threshold drivers as well, or low-threshold inverters without the gain stage, still left the
+   swing short of the rails. The extra stage adds about 2 mW to the whole IP at tt and ff (``loop`` transistor
+   run).
+
+Unchopped rising-edge corrector
+   Three correctors on a NAND set-reset latch fired by the rising edges of out and outb were tried in block
+   decks: the latch driving the averages directly, an AC-coupled latch, and a latch on 130 ps pulses with a
+   clamped PI integrator steering current into the self-biased inverters. The latch state at the operating point
+   started the loop at full scale, full-scale steering stopped the I clock, short pulses left the latch on a
+   plateau, and a slow mirror pole made the loop run away. The last one halved the skew under mismatch (1.13 ps
+   rms against 2.07 ps, tt, four seeds) for 3.2 mW a pair and 30 ns of settling, with the detector's own offset
+   at 0.46 to 1.13 ps rms. None was adopted (``doc/attempts/pair_skew_*.rst``).
+
 Quadrature bench cost
    With the new cells the five-code sweep alone took 549 to 563 CPU-seconds a sample and every sample reached
    the 25 minute limit of the bench, because the predicted averages missed the decision runs by 13 to 115 mV and
-   decisions were repeated. The sweep now holds three codes, and the decision search is bounded.
+   decisions were repeated. The bench now runs one ngspice session a sample: a sweep that pauses between codes
+   and picks the next from the detector's drive means, the detached and 1 fF windows in the same transient, and
+   4.5 ns decision runs whose averages start where that code settles. A sample takes 270 to 500 CPU-seconds
+   under load, about three quarters of it in the sensor (4.5 CPU-seconds a nanosecond with it, 1.2 without).
+
+Decisions that read their own start
+   Decisions taken 8 ns into a chop state from predicted starts read about 12 mV off the settled averages, so
+   two tt samples never bracketed the null. Each decision run is now checked against the averages it should
+   hold and started again if it misses. At ff the start-up response of the averages is far from linear, and a
+   sample whose starts still miss after three tries fails its run.
+
+Detector drive read at unequal delays
+   The detector's drive is blanked for about 2 ns after each chop toggle and creeps for several nanoseconds. Drive
+   means of the two chop states read at unequal delays moved the detector's zero by 1.3 codes, so both states are
+   read 2.5 ns after their own toggle.
+
+Hand decks without the start-up file
+   ``signoff sim`` writes a start-up file that sets ``ngbehavior=hsa``. A hand deck without it moved operating
+   points by 20 to 40 mV and changed the pair skews, so hand runs set ``SPICE_USERINIT_DIR`` to the run's
+   ``spice`` folder.
 
 Spacing sensor
 --------------
@@ -214,6 +256,21 @@ Chopped single-AOI detector lost its pulses at ss
    little overdrive at mid-rail, so five tt mismatch samples gave 0.52 degree sigma, and at ss tap edges of 100
    to 150 ps against 125 ps windows left the AOI output stuck. The first detector was restored, so the sensor's
    power (2.2 mW) and offset rows of the plan stay open.
+
+Chop ahead of the taps with quarter-period windows
+   A 92-device detector with eight transmission gates swapping the inputs ahead of four equal taps, four NAND
+   quarter-period windows forming XOR and XNOR, an output swap and a C2MOS retiming flop read -0.002 degree at
+   tt without mismatch, but 0.30, 0.13 and 0.22 degree sigma over five samples at tt, ss and ff (block decks,
+   schematic). The gates' delay at mid-rail does not fall below about 14 ps whatever their width, and their
+   mismatch outside the chop alone gives 0.17 to 0.27 degree. The 62.5 ps windows barely form against 40 to
+   60 ps tap edges, so the averages sat near 0.5 V in the quadrature bench, where the comparator misreads by
+   about 25 mV. The first detector was restored (``doc/attempts/sensor_1.rst``).
+
+Comparator threshold
+   In the quadrature bench the comparator's threshold sits 9 to 31 mV from zero at the averages' common mode
+   (0.5 V with the window detector, near mid-rail with the first detector), which moves the loop one to four
+   codes from the detector's zero and gives sensor offsets of -1.8 to +1.4 degrees. Alone at 0.48 V common mode
+   the comparator's offset sigma is about 2 mV (eight tt samples), against the 1 mV of the plan.
 
 Chop clock inverter
    The two-transistor inverter of the chop clock moved from the sensor level into its own leaf cell,
@@ -257,6 +314,13 @@ Control node capacitance
    The varactors, pump, preset switch and window comparators put 1.10 to 1.25 pF on vctrl, so C2 is about
    1.7 pF in the fits rather than the planned 1.2 pF. The pole over zero is 15.8 at ff.
 
+Control voltage lifted by the starting tank
+   Starting the tank lifts vctrl by about 12 mV at tt, and the open loop takes more than ten reference cycles to
+   pull it back, so the ripple read in a short run was not the locked ripple. The pump bench measures the lift
+   in a 2 ns probe, averaged over whole tank periods because a plain mean carries up to 2 mV of the 2f0 ripple,
+   and starts the ripple run that far below lock. At ss the lift seen in the probe does not persist to the
+   release, so the ripple is read over the last two of ten cycles.
+
 Split loop bench
 ----------------
 
@@ -281,6 +345,14 @@ Transistor run started off frequency
    transistor run starts. The start is taken from the mean vctrl of a short preset run of the whole IP. The
    whole-IP oscillator still drifts up by about 7 MHz over 90 ns as the varactor bias settles, which keeps the
    ten-cycle comparison with the model above 20 % at tt and ff (``loop`` bench, CI run).
+
+Settling run cost
+   A time step of 100 to 200 ps moved the edge errors by 7 to 39 ps, because the behavioural feedback clock is
+   an ideal source and the kit inverters after it hold charges below chgtol, so step control never sees its
+   edges. Tighter chgtol, pacing sources and extra breakpoints cost more than the 40 ps step, which stays. The
+   slow tail through the filter zero takes 158 to 184 cycles to come within 1 ps, so the run keeps its 160
+   cycles (``doc/attempts/loop_cpu_*.rst``). The transistor runs keep their 5 ps step, because at 10 ps the
+   varactor model's cosh term overflowed.
 
 Jitter estimate
 ---------------
