@@ -35,13 +35,11 @@ PART = 1e-9
 CLEAR = 2.5e-9
 
 # decisions follow the start-up kick, which is over by about 2.7 ns at tt; a decision must see
-# its code's settled average within a quarter of the change per code (and never needs better than 1 mV).
-# The averages ripple at the clock rate, so both decisions fall a whole number of output cycles apart,
-# as the loop's do, and the level is checked over the cycle before each
+# its code's settled average within a quarter of the change per code (and never needs better than 1 mV)
 TAU = 40e-9
 DECIDE = 3e-9
-HOLD = 0.5e-9
-READ = 0.4e-9
+HOLD = 0.6e-9
+READ = 0.5e-9
 TOLERANCE = 1e-3
 SHARE = 0.25
 RETRIES = 2
@@ -438,11 +436,9 @@ class Decisions:
             table = self.session.table(title)
             self.session.report(title if not attempt else f"{title}_again{attempt}")
 
-            # read over the cycle ahead of each clock edge, before the comparator kicks back onto the averages;
-            # the start-up response seen here serves the next start, since it depends on where the averages stand
-            cycle = np.linspace(-1 / OUTPUT, 0, 101) - EDGE
-            values = [np.array([np.mean(np.interp(read + cycle, table["time"], table[column])) for read in reads])
-                      for column in AVERAGES]
+            # read just ahead of each clock edge, before the comparator kicks back onto the averages; the
+            # start-up response seen here serves the next start, since it depends on where the averages stand
+            values = [np.interp(reads - EDGE, table["time"], table[column]) for column in AVERAGES]
             self.response = [float(np.mean(value)) - start * math.exp(-DECIDE / TAU) for value, start in zip(values, starts)]
             held = [float(value) for value in values[0] - values[1]]
             miss = max(abs(value - wanted) for value in held)
