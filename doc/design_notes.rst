@@ -234,8 +234,17 @@ Quadrature bench cost
 Decisions that read their own start
    Decisions taken 8 ns into a chop state from predicted starts read about 12 mV off the settled averages, so
    two tt samples never bracketed the null. Each decision run is now checked against the averages it should
-   hold and started again if it misses. At ff the start-up response of the averages is far from linear, and a
-   sample whose starts still miss after three tries fails its run.
+   hold and started again if it misses. A sample whose starts still miss after three tries fails its run.
+
+Decision starts that do not converge
+   The start-up response of the averages in the 4.5 ns decision runs is far from linear, and at ff the averages
+   ripple at the output rate. With the decisions 1.2 ns apart and read at the clock edge, every ss sample
+   converged but ff samples 1, 3 and 4 missed by 1.9, 2.3 and 20 mV after three starts. With the decisions one
+   output cycle (1.0 ns) apart, ff samples 1 to 3 and 5 converged but ss samples 2 and 5 missed by 46 mV and ss
+   sample 4 stepped eight codes without a pair, whether the averages were read at the edge or over the cycle
+   before it (quadrature bench, schematic, runs of this revision). The 1.2 ns spacing stays, and the failing ff
+   samples stay in the spacing rows as failed runs. The decision run needs a start that does not rely on a
+   linear response, or decisions at the loop's own clk62 spacing.
 
 Detector drive read at unequal delays
    The detector's drive is blanked for about 2 ns after each chop toggle and creeps for several nanoseconds. Drive
