@@ -242,7 +242,8 @@ Decision starts that do not converge
    converged but ff samples 1, 3 and 4 missed by 1.9, 2.3 and 20 mV after three starts. With the decisions one
    output cycle (1.0 ns) apart, ff samples 1 to 3 and 5 converged but ss samples 2 and 5 missed by 46 mV and ss
    sample 4 stepped eight codes without a pair, whether the averages were read at the edge or over the cycle
-   before it (quadrature bench, schematic, runs of this revision). The 1.2 ns spacing stays, and the failing ff
+   before it (quadrature bench, schematic: the CI run of commit 189d7ca and ``signoff sim`` runs of both
+   readings at ss and ff). The 1.2 ns spacing stays, and the failing ff
    samples stay in the spacing rows as failed runs. The decision run needs a start that does not rely on a
    linear response, or decisions at the loop's own clk62 spacing.
 
