@@ -159,8 +159,8 @@ Quadrature generator
 
 The quadrature bench ran at each crossing, without mismatch, on commit f6cc293, which has one pair converter for
 each phase pair and the chopped single-AOI sensor detector. The plain XOR detector has since replaced that
-detector, so the sensor figures below do not describe the current one. The bench stops working at ``ss_cold`` and
-gave no spacing figure at the other crossings.
+detector, so the sensor figures below do not describe the current one. It stopped working at ``ss_cold`` and gave no
+spacing figure at the other crossings.
 
 .. list-table::
    :header-rows: 1
@@ -169,12 +169,12 @@ gave no spacing figure at the other crossings.
    * - Corner
      - Result
    * - ``ss_cold``
-     - No clocks. The pair converters do not toggle: after 10 ns, i stays between 0.00 and 0.34 V, ib between
-       1.01 and 1.68 V, q between 0.00 and 0.67 V and qb between 0.56 and 1.70 V, so none crosses vdd/2
-       (0.855 V) and the bench finds no whole I cycle. In an 8 ns run at the same corner the divider ahead of
-       them runs at 2.0 GHz with a 0.29 V differential peak, the corrector passes 0.22 V at 2.0 GHz, and the
-       single-ended converter on the feedback path toggles rail to rail, while i stays between 1.32 and
-       1.67 V and ib between 0.00 and 0.23 V.
+     - On commit f6cc293 the pair converters did not toggle: i stayed between 0.00 and 0.34 V and ib between
+       1.01 and 1.68 V, so the bench found no whole I cycle. The converter now has low-threshold self-biased
+       inverters and a gain inverter ahead of each driver (commit 6ee4064). One run of the nominal sample there,
+       with the quadrature bench as it stood after that commit, gave a spacing of 1.465° after trim, 0.061° at code 0, I/Ib
+       and Q/Qb skew of +0.027° and +0.038°, a sensor load of 0.004° and a sensor offset of -1.22°
+       (356 CPU-seconds).
    * - ``ff_hot_low``
      - Stopped at the bench's 25-minute limit (1396 CPU-seconds) during the trim search, after decisions at
        codes -1, 0, -2, +1, +2, +3, -1 and 0. The code sweep gives -0.38° a code and a trimmable error of
@@ -194,12 +194,13 @@ Open items
 
 The following are open at the crossings:
 
-* the pair converters of the quadrature generator do not toggle at ``ss_cold``;
 * the quadrature bench gives no spacing figure within its 25 minutes at ``ff_hot_low`` and ``ss_rc_low``, and
   the sensor's gain at ``ss_rc_low`` is a tenth of that at ``ff_hot_low``;
 * the quadrature bench has not been run at ``ff_rc_high``;
-* the loop bench is not run at the crossings, because it has no short form. It fits the behavioural model at the
-  corner and then runs the whole transistor IP, which takes tens of CPU-minutes a corner.
+* the loop bench's short form (``python3 benches/loop.py settle``, the settling run alone) is in the crossings
+  configuration but has not been run there through it. Run at ``ss_cold`` from a copy of the configuration, it
+  stops in the model's quadrature fit,
+  because the first divide-by-16 flop's delay (205.6 ps) is not below 0.8 of half its 2 GHz input period.
 
 CPU time
 --------
