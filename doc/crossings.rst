@@ -199,7 +199,8 @@ The following are open at the crossings:
 * the quadrature bench has not been run at ``ff_rc_high``;
 * the loop bench's short form (``python3 benches/loop.py settle``, the settling run alone) is in the crossings
   configuration but has not been run there through it. Run at ``ss_cold`` from a copy of the configuration, it
-  stops in the model's quadrature fit, because the first divide-by-16 flop's delay (205.6 ps) is not below 0.8 of half its 2 GHz input period.
+  stops in the model's quadrature fit, because the first divide-by-16 flop's delay (205.6 ps) is not below 0.8
+  of half its 2 GHz input period.
 
 CPU time
 --------
