@@ -53,7 +53,8 @@ Oscillator frequency read before the tank settled
    An 8 mA single-ended kick started the tank at half its amplitude, which settles with a time constant of about
    0.6 ns, so the vco bench read 1.3 to 2.7 MHz high. The tank now gets a differential kick sized from the
    previous run's amplitude ratio, and the reading starts 0.3 ns into each 1.05 ns run. At -40 degrees C a slow
-   rise of about 0.35 MHz/ns remains from 2 to 4 ns, so that reading is about 1 MHz below a 4.5 ns run.
+   rise of about 0.35 MHz/ns remains from 2 to 4 ns, so that reading is about 1 MHz below a 4.5 ns run (``vco``
+   bench at tt, schematic, runs of commits 4fcefaa and c26084d).
 
 Varactor multiplier counted twice
    The kit's cap_var_lvt symbol applies VM both as the model's multiplier and as m, so VM = 36 gave 1296 devices
@@ -280,7 +281,8 @@ Comparator threshold
    In the quadrature bench the comparator's threshold sits 9 to 31 mV from zero at the averages' common mode
    (0.5 V with the window detector, near mid-rail with the first detector), which moves the loop one to four
    codes from the detector's zero and gives sensor offsets of -1.8 to +1.4 degrees. Alone at 0.48 V common mode
-   the comparator's offset sigma is about 2 mV (eight tt samples), against the 1 mV of the plan.
+   the comparator's offset sigma is about 2 mV (eight tt samples), against the 1 mV of the plan (``quadrature``
+   bench and block decks, schematic, the CI run of commit 34f5fb0 for the offsets).
 
 Chop clock inverter
    The two-transistor inverter of the chop clock moved from the sensor level into its own leaf cell,
@@ -329,7 +331,8 @@ Control voltage lifted by the starting tank
    pull it back, so the ripple read in a short run was not the locked ripple. The pump bench measures the lift
    in a 2 ns probe, averaged over whole tank periods because a plain mean carries up to 2 mV of the 2f0 ripple,
    and starts the ripple run that far below lock. At ss the lift seen in the probe does not persist to the
-   release, so the ripple is read over the last two of ten cycles.
+   release, so the ripple is read over the last two of ten cycles (``pump`` bench at tt and ss, schematic, runs
+   of commit 7f78e41).
 
 Split loop bench
 ----------------
@@ -361,8 +364,8 @@ Settling run cost
    an ideal source and the kit inverters after it hold charges below chgtol, so step control never sees its
    edges. Tighter chgtol, pacing sources and extra breakpoints cost more than the 40 ps step, which stays. The
    slow tail through the filter zero takes 158 to 184 cycles to come within 1 ps, so the run keeps its 160
-   cycles (``doc/attempts/loop_cpu_*.rst``). The transistor runs keep their 5 ps step, because at 10 ps the
-   varactor model's cosh term overflowed.
+   cycles (``doc/attempts/loop_cpu_*.rst``, ``loop`` bench at tt, schematic). The transistor runs keep their
+   5 ps step, because at 10 ps the varactor model's cosh term overflowed.
 
 Jitter estimate
 ---------------
