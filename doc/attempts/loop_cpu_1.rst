@@ -2,9 +2,9 @@ Loop CPU attempt 1: a coarser time step in the settling run
 ============================================================
 
 The settling run holds its time step to 40 ps over about 2.4 us, of which the first 1.09 us is the controller's
-preset wait (64 clk62 cycles). It took 425 s at tt on a loaded machine, about a third of the loop bench. The aim
-was a coarse step through the preset wait and wherever the loop is idle, with the 40 ps bound kept only where the
-detector and pump act.
+preset wait (64 clk62 cycles). It took 425 s at tt on a loaded machine (``loop`` bench, schematic cells), about
+a third of the loop bench. The aim was a coarse step through the preset wait and wherever the loop is idle,
+with the 40 ps bound kept only where the detector and pump act.
 
 Method
 ------

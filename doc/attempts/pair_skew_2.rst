@@ -1,7 +1,7 @@
 Pair skew attempt 2: an AC-coupled latch, symmetric at the operating point
 ==========================================================================
 
-Block decks as in attempt 1, with the gain inverter of the present pair converter ahead of each driver.
+Schematic block decks as in attempt 1, with the gain inverter of the present pair converter ahead of each driver.
 
 Design
 ------

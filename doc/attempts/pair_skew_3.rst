@@ -1,7 +1,7 @@
 Pair skew attempt 3: a plain latch, wider pulses and a clamped PI integrator
 ============================================================================
 
-Block decks as in attempt 1, run for 48 ns, with the skew read over the last 8 ns. Each 48 ns deck took 100 to
+Schematic block decks as in attempt 1, run for 48 ns, with the skew read over the last 8 ns. Each 48 ns deck took 100 to
 190 CPU-seconds.
 
 Design
