@@ -60,6 +60,12 @@ def _integral(values, time):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
 
 
+def _mean(time, values, begin, end):
+    inside = (time > begin) & (time < end)
+    window_time = np.concatenate([[begin], time[inside], [end]])
+    return _integral(np.interp(window_time, time, values), window_time) / (end - begin)
+
+
 def _edges(time, values, level, edge):
     if edge == "rise":
         index = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
@@ -239,7 +245,10 @@ def spur_dbc(t, vctrl, fref, kvco_hz_per_v, periods=None):
     """Reference spur in dBc from the fref ripple on vctrl.
 
     Vm is the peak amplitude of the fref Fourier component of vctrl over the
-    last whole reference periods of the record (all of them, or `periods`).
+    last whole reference periods of the record (all of them, or `periods`,
+    at least two). A linear drift over the window is removed first: the
+    line joins the means of its first and last period, placed at their
+    centres, which is exact for any periodic ripple plus a linear drift.
     Narrow-band FM gives each sideband beta/2 with beta = Kvco*Vm/fref, so
     the result is 20*log10(Kvco*Vm/(2*fref)).
     """
@@ -253,6 +262,8 @@ def spur_dbc(t, vctrl, fref, kvco_hz_per_v, periods=None):
             raise ValueError("record is shorter than one reference period")
         periods = whole
     periods = _cycles(periods)
+    if periods < 2:
+        raise ValueError("the drift over the window needs at least two reference periods")
     if periods > whole:
         raise ValueError(f"record holds {whole} whole reference periods, need {periods}")
 
@@ -266,6 +277,13 @@ def spur_dbc(t, vctrl, fref, kvco_hz_per_v, periods=None):
         raise ValueError("vctrl is flat over the window")
     if np.max(np.diff(window_time)) > period / 8:
         raise ValueError("vctrl is sampled too coarsely (a step above an eighth of the reference period)")
+
+    # a least-squares line would take part of the ripple's sine term with the drift, and single end samples
+    # carry the tank's 2f0 ripple, so the line runs through whole-period means
+    first = _mean(window_time, window_value, start, start + period)
+    last = _mean(window_time, window_value, stop - period, stop)
+    slope = (last - first) / (stop - start - period)
+    window_value = window_value - slope * (window_time - start)
 
     phase = 2 * np.pi * frequency_ref * (window_time - start)
     span = stop - start

@@ -395,6 +395,50 @@ def test_spur_over_last_periods():
     assert measure.spur_dbc(time, vctrl, FREF, 210e6) > expected_dbc(4e-3, 210e6) + 3
 
 
+@pytest.mark.parametrize("amplitude, phase", [(4e-3, 0.0), (4e-3, 1.6), (2e-3, -1.2), (8e-3, 2.9)])
+@pytest.mark.parametrize("drift", [0.04, -0.04])
+def test_spur_ignores_linear_drift(amplitude, phase, drift):
+    # 40 mV over the record would move an undetrended reading by about 1.4 dB at 4 mV
+    time, vctrl = ripple([(amplitude, 1, phase), (3e-3, 2, 0.4)])
+    vctrl = vctrl + drift * time / time[-1]
+    assert measure.spur_dbc(time, vctrl, FREF, 210e6) == pytest.approx(expected_dbc(amplitude, 210e6), abs=0.01)
+    assert measure.spur_dbc(time, vctrl, FREF, 210e6, periods=2) == pytest.approx(expected_dbc(amplitude, 210e6),
+                                                                                   abs=0.01)
+
+
+def test_spur_with_drift_catches_doubled_ripple():
+    time, single = ripple([(2e-3, 1, 0.9)])
+    _, double = ripple([(4e-3, 1, 0.9)])
+    drift = 0.03 * time / time[-1]
+    low = measure.spur_dbc(time, single + drift, FREF, 210e6, periods=4)
+    high = measure.spur_dbc(time, double + drift, FREF, 210e6, periods=4)
+    assert high - low == pytest.approx(6.02, abs=0.01)
+
+
+def test_spur_with_drift_of_pump_pulses():
+    # narrow pulses are rich in harmonics, which a least-squares line would partly read as drift
+    period = 1 / FREF
+    width, height = 0.3e-9, 8e-3
+    time = grid(6 * period, step=5e-12)
+    starts = 1e-9 + period * np.arange(-1, 7)
+    corners, values = [], []
+    for start in starts:
+        corners += [start - EDGE / 2, start + EDGE / 2, start + width - EDGE / 2, start + width + EDGE / 2]
+        values += [0.0, height, height, 0.0]
+    vctrl = 0.9 + np.interp(time, corners, values) - 0.02 * time / time[-1]
+    fundamental = 2 * height / np.pi * np.sin(np.pi * width / period) * np.sinc(EDGE / period)
+    assert measure.spur_dbc(time, vctrl, FREF, 180e6, periods=2) == pytest.approx(expected_dbc(fundamental, 180e6),
+                                                                                   abs=0.01)
+
+
+def test_spur_drift_line_ignores_tank_ripple():
+    # a 15 mV peak to peak tank ripple at 2f0 would tilt a line drawn through the end samples
+    time = grid(4 / FREF + 0.1e-9, step=2e-12)
+    vctrl = 0.9 + 2e-3 * np.sin(2 * np.pi * FREF * time + 0.5) + 7.5e-3 * np.sin(2 * np.pi * 7.97e9 * time)
+    vctrl = vctrl + 0.01 * time / time[-1]
+    assert measure.spur_dbc(time, vctrl, FREF, 210e6, periods=4) == pytest.approx(expected_dbc(2e-3, 210e6), abs=0.1)
+
+
 def test_spur_rejects_bad_input():
     time, vctrl = ripple([(4e-3, 1, 0.0)])
     for fref, kvco in [(0, 210e6), (FREF, -210e6), (FREF, np.nan), (None, 210e6)]:
@@ -410,6 +454,16 @@ def test_spur_rejects_bad_input():
         measure.spur_dbc(time[::60], vctrl[::60], FREF, 210e6)
     with pytest.raises(ValueError):
         measure.spur_dbc(time, vctrl[:-1], FREF, 210e6)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(time, vctrl, FREF, 210e6, periods=1)
+    garbled = vctrl.copy()
+    garbled[len(garbled) // 2] = np.nan
+    with pytest.raises(ValueError):
+        measure.spur_dbc(time, garbled, FREF, 210e6)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(time, [str(value) for value in vctrl], FREF, 210e6)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(time[::-1], vctrl, FREF, 210e6)
 
 
 # average_power_mw
