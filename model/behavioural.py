@@ -17,13 +17,17 @@ PERIOD = 1 / REFERENCE
 DIVIDE = 32
 
 RESET_RELEASE = 100e-9
-LOCK_STOP = 45e-6
+# a lock later than 40 us fails its row whether or not it is seen
+LOCK_STOP = 41e-6
 RAMP = 100e-6
 RAMP_START = 40e-6
 RAMP_TAIL = 2e-6
 REFERENCE_DELAY = 1e-9
 EDGE = 40e-12
 POINTS_PER_CYCLE = 50
+# the lock and ramp runs read the same lock time, band, vctrl and trim code at 32 points a reference cycle
+# as at 50 and 100; at 25 and below the controller's window counts shift and lock moves by a microsecond or more
+LOOP_POINTS_PER_CYCLE = 32
 OUTPUT_STEP = 0.25e-9
 
 # XSPICE parts cut trtol to 1 unless told otherwise, which costs a third more steps in the long runs;
@@ -94,8 +98,8 @@ def temperature(params, ramp=None):
     return f"vtemp temp 0 pwl(0 {start} {begin} {start} {begin + RAMP} {end})"
 
 
-def deck(params, title, body, stop, name, options=LOOP_OPTIONS):
-    tmax = PERIOD / POINTS_PER_CYCLE
+def deck(params, title, body, stop, name, options=LOOP_OPTIONS, points=POINTS_PER_CYCLE):
+    tmax = PERIOD / points
     vectors = " ".join(f"v({node})" for node in SAVED)
     return f"""{title}
 vdd vdd 0 {params['vdd']}
@@ -112,7 +116,7 @@ write {name}.raw {vectors}
 """
 
 
-def simulate(params, title, body, stop, name, folder, options=LOOP_OPTIONS):
+def simulate(params, title, body, stop, name, folder, options=LOOP_OPTIONS, points=POINTS_PER_CYCLE):
     import spicerun
 
     # ngspice's OSDI loads run through OpenMP, which costs a third of the run even on one thread
@@ -121,7 +125,7 @@ def simulate(params, title, body, stop, name, folder, options=LOOP_OPTIONS):
     folder.mkdir(parents=True, exist_ok=True)
     if not OSCILLATOR.is_file():
         raise ModelError(f"{OSCILLATOR} is missing (make model)")
-    spicerun.run(deck(params, title, body, stop, name, options), name, folder)
+    spicerun.run(deck(params, title, body, stop, name, options, points), name, folder)
     raw = loopmeasure.read_raw(folder / f"{name}.raw")
     table = {"time": raw["time"]}
     for node in SAVED:
@@ -163,7 +167,7 @@ def lock_figures(params, table, name):
 def lock_run(params, folder, library=CONTROLLER, name="lock"):
     check_params(params)
     title = f"twiq behavioural loop: lock from reset at {params['temp']:g} C"
-    table = simulate(params, title, loop_body(params, library), LOCK_STOP, name, folder)
+    table = simulate(params, title, loop_body(params, library), LOCK_STOP, name, folder, points=LOOP_POINTS_PER_CYCLE)
     return lock_figures(params, table, name)
 
 
@@ -173,7 +177,7 @@ def ramp_run(params, start, end, folder, library=CONTROLLER, name=None):
     stop = RAMP_START + RAMP + RAMP_TAIL
     body = loop_body(params, library, ramp=(start, end, RAMP_START))
     title = f"twiq behavioural loop: lock at {start:g} C, then a ramp to {end:g} C in {RAMP * 1e6:g} us"
-    table = simulate(params, title, body, stop, name, folder)
+    table = simulate(params, title, body, stop, name, folder, points=LOOP_POINTS_PER_CYCLE)
     time = table["time"]
 
     # the ramp may only start once the loop is locked and trimmed

@@ -34,19 +34,21 @@ VCO_NEAR = (-3, 3)
 VCO_VOLTS = (0.4, 0.9, 1.4)
 VCO_STEP = 4e-12
 VCO_SETTLE = 1.5e-9
-VCO_STOP = 3.0e-9
+VCO_STOP = 2.5e-9
 
 # one long run at twice the step gives the time-step error (trapezoidal, as the step squared) and the
-# drift while the varactor gate bias settles, about 50 ns
+# drift while the varactor gate bias settles. The frequency still falls by about 0.002 % every 5 ns at
+# 40 ns, so the late window reads within 0.005 % of one 10 ns later
 DRIFT_STEP = 8e-12
-DRIFT_LATE = (40e-9, 50e-9)
-DRIFT_STOP = 50.3e-9
+DRIFT_LATE = (30e-9, 40e-9)
+DRIFT_STOP = 40.3e-9
 
 FILTER_FREQUENCIES = (1e3, 1e9)
 NODE_FREQUENCY = 100e6
 
 PFD_STEP = 5e-12
-PFD_CYCLES = 2
+# the pulses of the second reference edge end by 11.3 ns at ss, 1.71 V and -40 C
+PFD_STOP = 1.5 / REFERENCE
 
 # pi model of the off-chip coil: 2 nH, Q = 10 at 4 GHz, 50 fF each end
 COIL = """lcoil lp coil 2n
@@ -452,7 +454,7 @@ x{name}4 {name}_3 vss vss vdd vdd {node} sky130_fd_sc_hd__inv_2"""
 
 def pfd_deck(env, vmid):
     vdd = env["vdd"]
-    stop = PFD_CYCLES / REFERENCE
+    stop = PFD_STOP
     return f"""{header(env, 'detector reset', cells=True)}
 {supplies(env)}
 {references(env)}
@@ -640,30 +642,50 @@ def qgen_deck(env, schedule, stop, title, temp=None):
     return "\n".join(lines) + "\n", divided, inputs, stages
 
 
+def toggle_error(t, clock, output, level):
+    """Worst relative departure of the spacing of a divide-by-2 output's edges, either direction, from the
+    period of its clock's rising edges; 0 when the flop toggles exactly once per rising clock edge."""
+    time, (clock, output) = measure._waveforms(t, clock=clock, output=output)
+    rises = measure.crossings(time, clock, level, "rise")
+    edges = np.sort(np.concatenate([measure.crossings(time, output, level, edge) for edge in ("rise", "fall")]))
+    if rises.size < 2 or edges.size < 2:
+        raise ValueError("too few clock or output edges to see the division")
+    return float(np.max(np.abs(np.diff(edges) / np.mean(np.diff(rises)) - 1)))
+
+
 def feedback_delay(table, divided, inputs, stages, level):
     """Oscillator edge to fb edge: div2, the fbck driver and each flop of the divide-by-16 in turn.
 
-    Each stage is timed from the latest input crossing before its output edge, which is exact while
-    every stage is faster than half its input period; a stage slower than 0.8 of that fails.
+    Each stage is timed from the latest counted input crossing before its output edge. The div2 counts
+    both tank edges, because either may clock the latch that drives its output; the vsum and the fbck
+    driver follow their inputs, and the flops toggle on rising clock edges, so these count rising edges
+    alone. The pairing is exact while a delay is below the spacing of the counted crossings, and a
+    stage slower than 0.8 of that spacing fails. A TSPC flop's output inverter lies outside its toggle
+    loop, so its delay may pass half the input period while it still divides, and each flop is checked
+    for one output edge per rising input edge instead.
     """
     time = table["time"]
     tank = table["v(ckp)"] - table["v(ckn)"]
     pair = table[f"v(xqgen.{divided[0]})"] - table[f"v(xqgen.{divided[1]})"]
     feed = table[f"v(xqgen.{inputs[0]})"] - table[f"v(xqgen.{inputs[1]})"]
-    both = ("rise", "fall")
-    delays = [("div2", *edge_delays(time, tank, pair, 0.0, both, "rise"), 0.5 / QGEN_CLOCK),
-              ("fbck driver input", *edge_delays(time, pair, feed, 0.0, both, "rise"), 1 / QGEN_CLOCK),
-              ("fbck driver", *edge_delays(time, feed + level, table["v(fbck)"], level, both, "rise"), 1 / QGEN_CLOCK)]
+    delays = [("div2", *edge_delays(time, tank, pair, 0.0, ("rise", "fall"), "rise"), 0.5 / QGEN_CLOCK),
+              ("fbck driver input", *edge_delays(time, pair, feed, 0.0, ("rise",), "rise"), 2 / QGEN_CLOCK),
+              ("fbck driver", *edge_delays(time, feed + level, table["v(fbck)"], level, ("rise",), "rise"),
+               2 / QGEN_CLOCK)]
     clock, period = table["v(fbck)"], 2 / QGEN_CLOCK
     nodes = [f"v(xdivider.{nodes[4]})" for _, nodes, _ in stages[:-1]] + ["v(fb)"]
     for index, node in enumerate(nodes):
-        delays.append((f"divide-by-16 flop {index + 1}", *edge_delays(time, clock, table[node], level, ("rise",), "rise"),
-                       period / 2))
+        name = f"divide-by-16 flop {index + 1}"
+        error = toggle_error(time, clock, table[node], level)
+        if error > 0.1:
+            raise ValueError(f"{name} does not divide by 2: its edges stray {100 * error:.0f} % from one input period")
+        delays.append((name, *edge_delays(time, clock, table[node], level, ("rise",), "rise"), period))
         clock, period = table[node], 2 * period
-    for name, delay, spread, bound in delays:
-        if not 0 < delay < 0.8 * bound or spread > 0.2 * bound:
+    for name, delay, spread, spacing in delays:
+        if not 0 < delay < 0.8 * spacing or spread > 0.2 * spacing:
             raise ValueError(f"{name} delay {delay * 1e12:.1f} ps (spread {spread * 1e12:.1f} ps) is not below "
-                             f"0.8 of half its input period, so its edge can't be matched")
+                             f"0.8 of the {spacing * 1e12:.0f} ps between the input edges it is timed from, "
+                             f"so its edge can't be matched")
     print("info: feedback path delays: " + ", ".join(f"{name} {delay * 1e12:.1f} ps" for name, delay, _, _ in delays))
     return float(sum(delay for _, delay, _, _ in delays))
 

@@ -221,9 +221,47 @@ def test_feedback_delay_adds_the_stages(capsys):
     assert result == pytest.approx(sum(delays), rel=0.01)
 
 
+def test_feedback_delay_reads_a_slow_driver_and_flop(capsys):
+    # the fbck driver is slower than the 250 ps between its input edges, and the first flop than half its clock
+    delays = (35e-12, 80e-12, 260e-12, 300e-12, 150e-12, 155e-12, 140e-12)
+    table, total = chain_table(delays)
+    assert fit.feedback_delay(table, ["ip", "in"], ["i_p", "i_n"], STAGES, 0.9) == pytest.approx(total, rel=0.01)
+    assert "fbck driver 260" in capsys.readouterr().out
+
+
+def test_toggle_error_of_a_divider():
+    time = np.arange(0, 40e-9, 1e-12)
+    clock = square(time, 500e-12, 0.0)
+    assert fit.toggle_error(time, clock, square(time, 1e-9, 150e-12), 0.9) < 0.01
+    # a divide-by-3 output has its edges 1.5 clock periods apart
+    assert fit.toggle_error(time, clock, square(time, 1.5e-9, 150e-12), 0.9) == pytest.approx(0.5, abs=0.01)
+
+
+def test_toggle_error_finds_a_missed_edge_early_or_late():
+    time = np.arange(0, 40e-9, 1e-12)
+    clock = square(time, 500e-12, 0.0)
+    good = square(time, 1e-9, 150e-12)
+    for start, stop in ((5e-9, 6e-9), (33e-9, 34e-9)):
+        held = np.where((time >= start) & (time < stop), good[np.searchsorted(time, start)], good)
+        assert fit.toggle_error(time, clock, held, 0.9) > 0.4
+
+
+def test_toggle_error_fails_without_edges():
+    time = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(ValueError):
+        fit.toggle_error(time, square(time, 500e-12, 0.0), np.zeros_like(time), 0.9)
+    with pytest.raises(ValueError):
+        fit.toggle_error(time, square(time, 500e-12, 0.0), square(time, 1e-9, 0.0)[:-1], 0.9)
+
+
 def test_feedback_delay_fails_on_a_stage_it_cannot_match():
     table, _ = chain_table((110e-12, 80e-12, 90e-12, 130e-12, 150e-12, 155e-12, 140e-12))
     with pytest.raises(ValueError):
+        fit.feedback_delay(table, ["ip", "in"], ["i_p", "i_n"], STAGES, 0.9)
+    # a second flop that divides by 3
+    table, _ = chain_table((35e-12, 80e-12, 90e-12, 130e-12, 150e-12, 155e-12, 140e-12))
+    table["v(xdivider.d4)"] = square(table["time"], 3e-9, 300e-12)
+    with pytest.raises(ValueError, match="flop 2 does not divide"):
         fit.feedback_delay(table, ["ip", "in"], ["i_p", "i_n"], STAGES, 0.9)
     table, _ = chain_table((35e-12, 80e-12, 90e-12, 130e-12, 150e-12, 155e-12, 140e-12))
     del table["v(fb)"]
