@@ -23,13 +23,18 @@ build/vco.osdi: model/vco.va
 
 # vlnggen names its library after a .v source, so with .sv sources it writes a bare .so
 .PHONY: rtl
-rtl: build/twiq_ctrl_cosim.so
+rtl: build/twiq_ctrl_cosim.so build/twiq_ctrl_cosim_short.so
 
-build/twiq_ctrl_cosim.so: rtl/twiq_ctrl_cosim.sv rtl/twiq_ctrl.sv
-	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen ../../rtl/twiq_ctrl_cosim.sv ../../rtl/twiq_ctrl.sv > vlnggen.log 2>&1
-	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
-	mv build/cosim/.so $@
+# the loop bench's settling run starts at the tap, so its controller holds the preset for 8 clk62 cycles, not 64.
+# a hold of at least 5 outlasts the wrapper's band override, so no band search starts. ngspice reads its own
+# options up to the --
+build/twiq_ctrl_cosim_short.so: HOLD := -- -GPRESET_CYCLES=8
+
+build/twiq_ctrl_cosim.so build/twiq_ctrl_cosim_short.so: build/%.so: rtl/twiq_ctrl_cosim.sv rtl/twiq_ctrl.sv
+	rm -rf build/$*.obj && mkdir -p build/$*.obj
+	cd build/$*.obj && ngspice vlnggen $(HOLD) ../../rtl/twiq_ctrl_cosim.sv ../../rtl/twiq_ctrl.sv > vlnggen.log 2>&1
+	@test -f build/$*.obj/.so || { cat build/$*.obj/vlnggen.log; exit 1; }
+	mv build/$*.obj/.so $@
 
 setup:
 	@for tool in ngspice xschem signoff openvaf verilator iverilog; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done

@@ -2,7 +2,9 @@
 
 module twiq_ctrl #(
     // the schematic corrector narrows i to q as the code rises, so sense high steps the code up
-    parameter bit TRIM_POLARITY = 1'b1
+    parameter bit TRIM_POLARITY = 1'b1,
+    // clk62 cycles of preset hold after reset, at most 128
+    parameter int PRESET_CYCLES = 64
 ) (
     input  logic       clk62,
     input  logic       rst_n,
@@ -31,7 +33,6 @@ module twiq_ctrl #(
     localparam logic [3:0] ADDR_COUNT_HIGH = 4'h5;
 
     // timing in clk62 cycles
-    localparam int PRESET_CYCLES = 64;
     localparam int SETTLE_CYCLES = 4;
     localparam int SHORT_WINDOW = 128;
     localparam int LONG_WINDOW = 256;

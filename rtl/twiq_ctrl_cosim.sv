@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module twiq_ctrl_cosim #(
-    parameter bit TRIM_POLARITY = 1'b1
+    parameter bit TRIM_POLARITY = 1'b1,
+    parameter int PRESET_CYCLES = 64
 ) (
     input  logic [11:0] din,
     output logic [15:0] dout
@@ -41,7 +42,7 @@ module twiq_ctrl_cosim #(
         end
     end
 
-    twiq_ctrl #(.TRIM_POLARITY(TRIM_POLARITY)) ctrl (
+    twiq_ctrl #(.TRIM_POLARITY(TRIM_POLARITY), .PRESET_CYCLES(PRESET_CYCLES)) ctrl (
         .clk62(clk62),
         .rst_n(rst_n),
         .fb(din[9]),
