@@ -21,16 +21,18 @@ KVCO_STEP = 0.05
 
 PUMP_STEP = 10e-12
 RELEASE = 5e-9
-OFFSET_CYCLES = 6
+# the charge is read over the last cycle, by when the pump has settled to within 0.03 fC of its final value
+OFFSET_CYCLES = 5
 # runs near the static offset settle within two cycles of the release
-SEARCH_CYCLES = 4
-CHARGE_CYCLES = 2
+SEARCH_CYCLES = 3
+CHARGE_CYCLES = 1
 ICP_DELAY = 0.5e-9
 CHARGE_TOLERANCE = 0.1e-15
 SECANT_STEPS = 3
 
 RIPPLE_STEP = 5e-12
-RIPPLE_CYCLES = 10
+# the spur is read over the last two cycles, after the first pulse's kick has died away
+RIPPLE_CYCLES = 6
 RIPPLE_WINDOW = 2
 PROBE_SETTLE = 1e-9
 PROBE_STOP = 2e-9
@@ -99,7 +101,7 @@ def header(env, title):
     return f"""pump bench: {title}
 {spicerun.includes(env)}
 .include {STANDARD_CELLS}
-.options method=trap"""
+.options method=trap klu"""
 
 
 def lock_point(env):
@@ -232,8 +234,10 @@ def charge_per_cycle(path):
     time, current = table["time"], table["i(vhold)"]
     stop = time[-1]
     start = stop - CHARGE_CYCLES * PERIOD
-    if start < RELEASE:
-        raise ValueError(f"{path} ends before {CHARGE_CYCLES} cycles after the release")
+
+    # the first cycle after the release never counts
+    if start < RELEASE + PERIOD:
+        raise ValueError(f"{path} ends before {CHARGE_CYCLES + 1} cycles after the release")
     inside = time >= start
     window_time = np.concatenate([[start], time[inside]])
     window_current = np.concatenate([[np.interp(start, time, current)], current[inside]])
@@ -357,8 +361,8 @@ def main():
           f"phase margin {margin:.1f} deg "
           f"(Icp {icp * 1e6:.0f} uA, kvco {kvco / 1e6:.0f} MHz/V, N {DIVIDE}, half-period detector delay)")
 
-    # the varactors lift vctrl as the tank starts, and the detector and filter take more than ten cycles to pull
-    # it back, so vctrl starts that far below the lock voltage
+    # the varactors lift vctrl as the tank starts, and the open detector and filter would take many cycles to
+    # pull it back, so vctrl starts that far below the lock voltage
     lift = tank_lift(env, band, lock, delay)
     print(f"info: the starting tank lifts vctrl by {lift * 1e3:.2f} mV, so the ripple run starts that far below lock")
     spicerun.run(ripple_deck(env, band, lock, delay, lock - lift), "ripple", env["dir"])
