@@ -644,7 +644,9 @@ def qgen_deck(env, schedule, stop, title, temp=None):
 
 def toggle_error(t, clock, output, level):
     """Worst relative departure of the spacing of a divide-by-2 output's edges, either direction, from the
-    period of its clock's rising edges; 0 when the flop toggles exactly once per rising clock edge."""
+    period of its clock's rising edges. It is 0 for a flop that toggles once per rising clock edge with equal
+    rise and fall delays, their difference over the period otherwise, and at least 0.5 for a missed or
+    extra toggle."""
     time, (clock, output) = measure._waveforms(t, clock=clock, output=output)
     rises = measure.crossings(time, clock, level, "rise")
     edges = np.sort(np.concatenate([measure.crossings(time, output, level, edge) for edge in ("rise", "fall")]))
@@ -657,9 +659,9 @@ def feedback_delay(table, divided, inputs, stages, level):
     """Oscillator edge to fb edge: div2, the fbck driver and each flop of the divide-by-16 in turn.
 
     Each stage is timed from the latest counted input crossing before its output edge. The div2 counts
-    both tank edges, because either may clock the latch that drives its output; the vsum and the fbck
-    driver follow their inputs, and the flops toggle on rising clock edges, so these count rising edges
-    alone. The pairing is exact while a delay is below the spacing of the counted crossings, and a
+    both tank edges, because its ports do not tell which clock phase drives its output latch. The vsum
+    and the fbck driver follow their inputs, and the flops toggle on rising clock edges, so these count
+    rising edges alone. The pairing is exact while a delay is below the spacing of the counted crossings, and a
     stage slower than 0.8 of that spacing fails. A TSPC flop's output inverter lies outside its toggle
     loop, so its delay may pass half the input period while it still divides, and each flop is checked
     for one output edge per rising input edge instead.
@@ -677,7 +679,7 @@ def feedback_delay(table, divided, inputs, stages, level):
     for index, node in enumerate(nodes):
         name = f"divide-by-16 flop {index + 1}"
         error = toggle_error(time, clock, table[node], level)
-        if error > 0.1:
+        if error > 0.25:
             raise ValueError(f"{name} does not divide by 2: its edges stray {100 * error:.0f} % from one input period")
         delays.append((name, *edge_delays(time, clock, table[node], level, ("rise",), "rise"), period))
         clock, period = table[node], 2 * period

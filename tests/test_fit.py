@@ -233,6 +233,8 @@ def test_toggle_error_of_a_divider():
     time = np.arange(0, 40e-9, 1e-12)
     clock = square(time, 500e-12, 0.0)
     assert fit.toggle_error(time, clock, square(time, 1e-9, 150e-12), 0.9) < 0.01
+    # a fall 100 ps early, as from unequal rise and fall delays, moves each spacing by a fifth of the clock period
+    assert fit.toggle_error(time, clock, square(time, 1e-9, 150e-12, 0.4), 0.9) == pytest.approx(0.2, abs=0.01)
     # a divide-by-3 output has its edges 1.5 clock periods apart
     assert fit.toggle_error(time, clock, square(time, 1.5e-9, 150e-12), 0.9) == pytest.approx(0.5, abs=0.01)
 
