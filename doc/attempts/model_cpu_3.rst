@@ -33,6 +33,9 @@ Result
      - 0.0798 ps
      - 0.29231
 
-With two fitted cycles the mean sensitivity grows by 2.5 times and the oscillator contributor by 4 %, because
-the line through the crossings before a kick still carries the previous kick's settling. Two settling and three
-fitted cycles hold every contributor within 0.6 % and cut the run by a quarter, and are kept.
+The table is at tt. With two fitted cycles the mean sensitivity grows by 2.5 times and the oscillator contributor
+by 4 %, because the line through the crossings before a kick still carries the previous kick's settling. Two
+settling and three fitted cycles cut the run by a quarter and are kept. At ss they move the mean sensitivity from
+2.3e10 to 1.44e10 rad/C and the oscillator contributor from 0.1000 to 0.0957 ps, and jitter_ps by 0.16 %. Four
+settling and six fitted cycles at ss give 3.49e10 rad/C and 0.1077 ps, so the slow settling after a kick spreads
+the oscillator contributor by about 10 % whatever the spacing, more than the change.
