@@ -5,13 +5,23 @@ import spicerun
 
 CELLS = oscillator.CELLS
 BANDS = range(oscillator.BANDS)
-VCTRL = (0.4, 0.9, 1.4)
+# frequency rises with vctrl in every band, so the ends of the range give each band's limits
+VCTRL = (0.4, 1.4)
 FINE = tuple(round(0.4 + 0.1 * step, 2) for step in range(11))
 TARGET = 4.0e9
 
 
 def overlap_pct(ranges):
-    ordered = sorted(ranges, key=lambda pair: pair[0] + pair[1])
+    try:
+        array = np.asarray(ranges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("band ranges are not numeric") from error
+    if array.ndim != 2 or array.shape[1] != 2 or array.shape[0] < 2:
+        raise ValueError(f"need two or more (low, high) band ranges, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError("band ranges hold non-finite values")
+
+    ordered = sorted(array.tolist(), key=lambda pair: pair[0] + pair[1])
     least = None
     for (low_a, high_a), (low_b, high_b) in zip(ordered, ordered[1:]):
         narrower = min(high_a - low_a, high_b - low_b)
@@ -26,9 +36,10 @@ def main():
     env = spicerun.environment()
     spicerun.announce(env, CELLS)
 
-    # bands up at one voltage and down at the next, so that each run's kick suits the next
+    # bands down at one voltage and up at the next, so that each run's kick suits the next and both extremes
+    # follow a neighbouring band
     points = [(band, vctrl) for index, vctrl in enumerate(VCTRL)
-              for band in (BANDS if index % 2 == 0 else reversed(BANDS))]
+              for band in (reversed(BANDS) if index % 2 == 0 else BANDS)]
     sweep = oscillator.sweep(env, points, "vco_sweep")
     supply = oscillator.supply_currents(env, "vco_sweep")
     table = {(row["band"], row["vctrl"]): row for row in sweep}
@@ -38,19 +49,19 @@ def main():
         rows = [table[(band, vctrl)] for vctrl in VCTRL]
         frequencies = [row["f"] for row in rows]
         ranges.append((min(frequencies), max(frequencies)))
-        kvco = (frequencies[2] - frequencies[0]) / (VCTRL[2] - VCTRL[0])
+        kvco = (frequencies[-1] - frequencies[0]) / (VCTRL[-1] - VCTRL[0])
         amplitudes = [row["amplitude"] for row in rows]
         currents = [row["current"] for row in rows]
         print(f"info: band {band:2d}: " + " ".join(f"{f / 1e9:.4f}" for f in frequencies)
-              + f" GHz at {' '.join(f'{v:g}' for v in VCTRL)} V, kvco {kvco / 1e6:.0f} MHz/V at 0.9 V from the outer points,"
+              + f" GHz at {' '.join(f'{v:g}' for v in VCTRL)} V, kvco {kvco / 1e6:.0f} MHz/V between them,"
               f" amplitude {min(amplitudes):.3f} to {max(amplitudes):.3f} V, current {np.mean(currents) * 1e3:.2f} mA")
 
     order = sorted(BANDS, key=lambda band: sum(ranges[band]))
     if order != list(BANDS):
         print("info: bands out of code order by frequency: " + " ".join(map(str, order)))
 
-    # lock band: the one whose 0.9 V frequency is nearest the target
-    lock = min(BANDS, key=lambda band: abs(table[(band, 0.9)]["f"] - TARGET))
+    # lock band: the one whose range is centred nearest the target
+    lock = min(BANDS, key=lambda band: abs(sum(ranges[band]) / 2 - TARGET))
     extra = [(lock, vctrl) for vctrl in FINE if vctrl not in VCTRL]
     fine = {row["vctrl"]: row["f"] for row in oscillator.sweep(env, extra, "vco_lock_band")}
     fine.update({vctrl: table[(lock, vctrl)]["f"] for vctrl in VCTRL})
