@@ -235,8 +235,8 @@ def charge_per_cycle(path):
     stop = time[-1]
     start = stop - CHARGE_CYCLES * PERIOD
 
-    # the first cycle after the release never counts
-    if start < RELEASE + PERIOD:
+    # the first cycle after the release never counts; a picosecond covers rounding of the stop time
+    if start < RELEASE + PERIOD - 1e-12:
         raise ValueError(f"{path} ends before {CHARGE_CYCLES + 1} cycles after the release")
     inside = time >= start
     window_time = np.concatenate([[start], time[inside]])

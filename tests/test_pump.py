@@ -40,6 +40,11 @@ def test_charge_sign_follows_the_current(tmp_path):
     assert pump.charge_per_cycle(pulse_record(tmp_path / "down.txt", negative)) < 0
 
 
+def test_charge_skips_the_first_cycle(tmp_path):
+    record = pulse_record(tmp_path / "two.txt", [-6e-15, 3e-15])
+    assert pump.charge_per_cycle(record) == pytest.approx(3e-15, rel=0.02)
+
+
 def test_charge_needs_cycles_after_release(tmp_path):
     with pytest.raises(ValueError):
         pump.charge_per_cycle(pulse_record(tmp_path / "short.txt", [1e-15]))
