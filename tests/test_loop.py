@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import loop
@@ -90,3 +91,38 @@ def test_settling_command_fails_outside_signoff(monkeypatch):
     result = subprocess.run([sys.executable, str(Path(loop.__file__)), "settle"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "not run by signoff" in result.stderr
+
+
+def test_window_mean_extrapolates_a_ramp_to_the_whole_window():
+    # samples stop at 12 ns, and a ramp's mean over 6 to 16 ns is its value at 11 ns
+    times = np.linspace(0, 12e-9, 241)
+    values = 0.8 + 2e6 * times
+    assert loop.window_mean(times, values, 6e-9, 16e-9) == pytest.approx(0.8 + 2e6 * 11e-9, abs=1e-9)
+    assert loop.window_mean(times, 1.0 - 2e6 * times, 6e-9, 16e-9) == pytest.approx(1.0 - 2e6 * 11e-9, abs=1e-9)
+
+
+def test_window_mean_follows_a_settling_oscillator():
+    # 4 GHz rising by 3 MHz with a 6 ns time constant, edges placed by integrating the phase up to 12 ns
+    def frequency(time):
+        return 4.0e9 + 3e6 * (1 - np.exp(-time / 6e-9))
+
+    fine = np.linspace(0, 16e-9, 160001)
+    phase = np.concatenate([[0], np.cumsum((frequency(fine[1:]) + frequency(fine[:-1])) / 2 * np.diff(fine))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, fine)
+    inside = edges[(edges >= 6e-9) & (edges <= 16e-9)]
+    exact = (inside.size - 1) / (inside[-1] - inside[0])
+    edges = edges[edges <= 12e-9]
+    estimate = loop.window_mean((edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges), 6e-9, 16e-9)
+    assert estimate == pytest.approx(exact, abs=0.05e6)
+    assert abs(estimate - exact) < abs(1 / np.mean(np.diff(edges[edges >= 6e-9])) - exact) / 5
+
+
+@pytest.mark.parametrize("times, values, start, end", [
+    (np.linspace(0, 12e-9, 50), np.ones(50), 16e-9, 6e-9),
+    (np.linspace(0, 12e-9, 50), np.ones(49), 6e-9, 16e-9),
+    (np.linspace(0, 12e-9, 50), np.full(50, np.nan), 6e-9, 16e-9),
+    (np.linspace(0, 7e-9, 8), np.ones(8), 6e-9, 16e-9),
+])
+def test_window_mean_fails_on_bad_input(times, values, start, end):
+    with pytest.raises(ValueError):
+        loop.window_mean(times, values, start, end)
