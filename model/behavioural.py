@@ -30,9 +30,10 @@ POINTS_PER_CYCLE = 50
 LOOP_POINTS_PER_CYCLE = 32
 OUTPUT_STEP = 0.25e-9
 
-# XSPICE parts cut trtol to 1 unless told otherwise, which costs a third more steps in the long runs;
-# the step run is short and is compared with transistors, so it takes tight tolerances
-LOOP_OPTIONS = "xtrtol=7"
+# XSPICE parts cut trtol to 1 unless told otherwise, which costs a third more steps in the long runs. At 20
+# the long runs take a tenth fewer steps than at 7, with the same lock, band and ramp figures. The step run is
+# short and is compared with transistors, so it takes tight tolerances
+LOOP_OPTIONS = "xtrtol=20"
 STEP_OPTIONS = "trtol=1 reltol=1e-4"
 RAMP_ENDS = (-40.0, 125.0)
 
