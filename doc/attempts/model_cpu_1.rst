@@ -86,5 +86,7 @@ the feedback clock through an adc_bridge, which reads it only at time points, so
 feedback edges across the edges of its count windows. With a 1 ns bound the truncation error
 holds the lock time only at xtrtol of 2 or less, and a whole -40 to 125 C ramp then took 132 s against 95 s at
 the 160 ps bound. The 32-point bound gave the same ramp figures as the 160 ps bound (spacing 0.3047 degrees,
-vctrl within 0.3 mV) in 62 s and 64 s, and it is kept for the lock and ramp runs. The phase-step run that the
-``loop`` bench compares with transistors keeps 50 points.
+vctrl within 0.3 mV) in 62 s and 64 s, and it is kept for the lock and ramp runs. At that bound an xtrtol of 20
+instead of 7 took a tenth fewer steps (167079 against 184707 in the 36 us lock run) with the same lock time, band
+and vctrl at tt, -40 C and 125 C, and ramp figures within 0.3 mV of the 160 ps runs, so it is kept as well. The
+phase-step run that the ``loop`` bench compares with transistors keeps 50 points and its own tolerances.
