@@ -68,6 +68,6 @@ Why it misses
 The 32 um2 second-stage gates load the 80 kohm first-stage outputs. After a 2 mV step at the input, the
 second-stage difference reached half its final value after 26.8 ns at 0.5 V and 14.7 ns at 1.38 V common mode
 at tt, against 13.5 and 6.3 ns for the earlier cell. With the input changing sign every clock period (plus and
-minus 0.5 mV, ff), 8 of 10 decisions at 1.3 V still followed the previous input, against none for the present
+minus 0.5 mV, ff), 8 of 10 decisions at 1.3 V still followed the previous input, against none for the earlier
 cell. An 8/1 pair leaves the preamp 1.0 to 4.2 ns slower than the earlier cell and raises the worst offset sigma
 to 0.84 mV.

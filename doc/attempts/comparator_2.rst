@@ -10,8 +10,7 @@ Design
 ------
 
 The four fold mirror devices were 1/4 um in the first version and 2/4 um in the second, against 2/8 um in both the
-earlier and the committed cell. The
-block decks are those of attempt 1.
+earlier and the committed cell. The block decks are those of attempt 1.
 
 Results
 -------
