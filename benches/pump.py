@@ -27,8 +27,9 @@ OFFSET_CYCLES = 5
 SEARCH_CYCLES = 3
 CHARGE_CYCLES = 1
 ICP_DELAY = 0.5e-9
-CHARGE_TOLERANCE = 0.1e-15
-SECANT_STEPS = 3
+# 0.1 fC is about 0.5 ps of offset, which moved the ff spur by 0.4 dB
+CHARGE_TOLERANCE = 0.03e-15
+SECANT_STEPS = 4
 
 RIPPLE_STEP = 5e-12
 # the spur is read over the last two cycles, after the first pulse's kick has died away
