@@ -36,10 +36,10 @@ def main():
     env = spicerun.environment()
     spicerun.announce(env, CELLS)
 
-    # bands down at one voltage and up at the next, so that each run's kick suits the next and both extremes
-    # follow a neighbouring band
-    points = [(band, vctrl) for index, vctrl in enumerate(VCTRL)
-              for band in (reversed(BANDS) if index % 2 == 0 else BANDS)]
+    # bands up at each end of the range, so that each run's kick suits the next; band 0 runs twice at the high
+    # end, because its kick would otherwise be sized from the top band at the low end
+    low, high = VCTRL
+    points = [(band, low) for band in BANDS] + [(BANDS[0], high)] + [(band, high) for band in BANDS]
     sweep = oscillator.sweep(env, points, "vco_sweep")
     supply = oscillator.supply_currents(env, "vco_sweep")
     table = {(row["band"], row["vctrl"]): row for row in sweep}
