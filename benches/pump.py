@@ -21,13 +21,13 @@ KVCO_STEP = 0.05
 
 PUMP_STEP = 10e-12
 RELEASE = 5e-9
-# the charge is read over the last cycle, by when the pump has settled to within 0.03 fC of its final value
+# the charge is read over the last cycle, by when it has settled to about 0.1 fC of its final value
 OFFSET_CYCLES = 5
 # runs near the static offset settle within two cycles of the release
 SEARCH_CYCLES = 3
 CHARGE_CYCLES = 1
 ICP_DELAY = 0.5e-9
-# 0.1 fC is about 0.5 ps of offset, which moved the ff spur by 0.4 dB
+# 0.1 fC a cycle is about 0.5 ps of offset, enough to move the spur by 0.4 dB
 CHARGE_TOLERANCE = 0.03e-15
 SECANT_STEPS = 4
 
