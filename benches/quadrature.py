@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -34,9 +33,8 @@ RELOAD = 2e-9
 PART = 1e-9
 CLEAR = 2.5e-9
 
-# decisions follow the start-up kick, which is over by about 2.7 ns at tt; a decision must see
-# its code's settled average within a quarter of the change per code (and never needs better than 1 mV)
-TAU = 40e-9
+# decisions follow the detector's start-up, which is over by about 2.7 ns; a decision must see its
+# code's settled average within a quarter of the change per code (and never needs better than 1 mV)
 DECIDE = 3e-9
 HOLD = 0.6e-9
 READ = 0.5e-9
@@ -44,9 +42,16 @@ TOLERANCE = 1e-3
 SHARE = 0.25
 RETRIES = 2
 
+# the averages ripple by several mV at 4 GHz, so they are read as means over the output cycle before each
+# clock edge, as the comparator's preamplifier sees them
+#
+# every run with the sensor starts with the taps parked for five 4 GHz periods: from the operating point's
+# static clocks the detector would drive the averages about 20 mV apart, and the comparator's preamplifier,
+# which takes about 8 ns to settle, would still carry that start at the decisions
+PARK = 1.25e-9
+
 RANGE = 15
-SWEEP = (0, -15, 15)
-SEARCH = 5
+ENDS = (-15, 15)
 STEPS = 8
 FIRST_SEEDS = ("", "1")
 
@@ -54,7 +59,8 @@ CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TAPS = ("i", "ib", "q", "qb")
 AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
 DRIVES = ("v(xsensor.xdetector.rp)", "v(xsensor.xdetector.rn)")
-VECTORS = ("v(i)", "v(ib)", "v(q)", "v(qb)", "v(clk62)", "v(sense)", *AVERAGES, *DRIVES, "i(vsensor)")
+CLOCKS = ("v(i)", "v(ib)", "v(q)", "v(qb)")
+VECTORS = (*CLOCKS, "v(clk62)", "v(sense)", *AVERAGES, *DRIVES, "i(vsensor)")
 WIRE = 1e-3
 OPEN = 1e12
 EXTRA = 1e-15
@@ -68,9 +74,10 @@ class Session:
     # in pipe mode a bad command or vector only warns, so these count as failures too
     REFUSED = r"(?im)^.*\b(is not available|unknown command|no such vector|syntax error)\b.*$"
 
-    def __init__(self, text, name, folder):
+    def __init__(self, text, name, folder, vectors=None):
         self.name = name
         self.folder = Path(folder)
+        self.vectors = tuple(vectors or VECTORS)
         (self.folder / f"{name}.sp").write_text(text)
         self.log = open(self.folder / f"{name}.log", "w")
         try:
@@ -112,9 +119,9 @@ class Session:
         self.counted = used
 
     def table(self, title):
-        self.command(f"wrdata {title}.txt {' '.join(VECTORS)}")
+        self.command(f"wrdata {title}.txt {' '.join(self.vectors)}")
         table = measure.load_table(self.folder / f"{title}.txt")
-        missing = [name for name in VECTORS if name not in table]
+        missing = [name for name in self.vectors if name not in table]
         if missing:
             raise ValueError(f"{title}: no {', '.join(missing)} in the record")
         return table
@@ -183,9 +190,11 @@ def cell_library():
     return path
 
 
-def deck(env):
+def deck(env, sensor=True):
+    """The bench deck; without the sensor it serves the windows that read edge timing only."""
     vdd = env["vdd"]
-    lines = ["quadrature bench", spicerun.includes(env, LEVELS), f".include {cell_library()}",
+    lines = ["quadrature bench" if sensor else "quadrature bench without the sensor",
+             spicerun.includes(env, LEVELS), f".include {cell_library()}",
              ".options method=trap",
              f"vsupply vdd vss {vdd}", "vground vss 0 0",
              "xbias vdd vss nbias pbias ibias_cp ibias_div bias",
@@ -209,8 +218,11 @@ def deck(env):
     lines += ["cextra ib vss 0",
               "",
               "* divider feed: the first flop of the divide-by-16",
-              "xfeed vdd vss fbck vdd feed feedb tspc",
-              "",
+              "xfeed vdd vss fbck vdd feed feedb tspc"]
+    if not sensor:
+        # the sensor is the last instance, so the devices above draw the same mismatch as in the full deck
+        return "\n".join(lines + [".end"]) + "\n"
+    lines += ["",
               "* clk62 through 100 ohm: falling edges toggle the chop, rising edges clock the comparator",
               "vclock clock_source vss pwl(0 0 1 0)",
               "rclock clock_source clk62 100",
@@ -228,10 +240,11 @@ def deck(env):
     return "\n".join(lines) + "\n"
 
 
-def attach(attached=True, extra=0.0):
+def attach(attached=True, extra=0.0, sensor=True):
     lines = []
-    for net in TAPS:
-        lines += [f"alter rtap_{net} = {WIRE if attached else OPEN:g}", f"alter rpark_{net} = {OPEN if attached else WIRE:g}"]
+    if sensor:
+        for net in TAPS:
+            lines += [f"alter rtap_{net} = {WIRE if attached else OPEN:g}", f"alter rpark_{net} = {OPEN if attached else WIRE:g}"]
     return lines + [f"alter cextra capacitance = {extra:g}"]
 
 
@@ -316,32 +329,61 @@ def bracket(steps):
     return list(range(top, low + 1)), None
 
 
-def next_code(steps, detector):
-    """The next code for the drive-mean search: inside the bracket, nearest where the detector reads zero."""
-    codes, candidate = bracket(steps)
-    if codes is not None or candidate is None:
-        return candidate
-    top = max((code for code in steps if steps[code] > 0), default=None)
-    downs = [code for code in steps if steps[code] < 0 and (top is None or code > top)]
-    if top is None or not downs:
-        return candidate
-    low = min(downs)
-    zero = crossing({top: detector[top], low: detector[low]})
-    if zero is None:
-        return candidate
-    return int(min(max(round(zero), top + 1), low - 1))
+def cycle_means(time, values, edges):
+    """Mean of a waveform over the output cycle that ends just ahead of each clock edge."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("a waveform needs increasing times and one value for each")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the waveform holds non-finite values")
+    means = []
+    for edge in edges:
+        end = edge - EDGE
+        begin = end - 1 / OUTPUT
+        if begin < time[0] or end > time[-1]:
+            raise ValueError(f"the cycle before the edge at {edge:.3e} s is outside the record")
+        inside = (time > begin) & (time < end)
+        if np.count_nonzero(inside) < 20:
+            raise ValueError(f"too few samples in the cycle before the edge at {edge:.3e} s")
+        points = np.concatenate([[begin], time[inside], [end]])
+        means.append(float(np.trapezoid(np.interp(points, time, values), points) / (end - begin)))
+    return np.array(means)
+
+
+def time_constant(time, averages, drives, stop):
+    """Time constant of the RC averages from their own run: each moves by its drive's excess over it
+    integrated and divided by the time constant, fitted over both from the start to stop."""
+    time = np.asarray(time, dtype=float)
+    inside = time <= stop
+    if np.count_nonzero(inside) < 100:
+        raise ValueError("too few samples to fit the time constant of the averages")
+    moved, integrals = [], []
+    for average, drive in zip(averages, drives):
+        average = np.asarray(average, dtype=float)[inside]
+        drive = np.asarray(drive, dtype=float)[inside]
+        moved.append(average[-1] - average[0])
+        integrals.append(np.trapezoid(drive - average, time[inside]))
+    moved, integrals = np.array(moved), np.array(integrals)
+    if not np.all(np.isfinite(moved)) or not np.all(np.isfinite(integrals)) or np.sum(moved ** 2) < 1e-6:
+        raise ValueError("the averages moved too little to give their time constant")
+    tau = float(np.sum(integrals * moved) / np.sum(moved ** 2))
+    if not tau > 0:
+        raise ValueError(f"the averages gave a time constant of {tau:.3e} s")
+    return tau
 
 
 class Sweep:
     """One transient that visits codes in segments, paused between them so that later codes can
     follow from the earlier ones. A segment holds a spacing window and, where the drive means are wanted,
-    a chop toggle and a part in the other state after it."""
+    a chop toggle and a part in the other state after it. Without the sensor it reads edge timing only."""
 
-    def __init__(self, session, env):
+    def __init__(self, session, env, code, sensor=True):
         self.session = session
         self.vdd = env["vdd"]
+        self.sensor = sensor
         self.time = 0.0
-        self.schedule = [(0.0, SWEEP[0])]
+        self.schedule = [(0.0, code)]
         self.edges = []
         self.records = []
         self.table = None
@@ -355,6 +397,7 @@ class Sweep:
         start = self.time
         if code != self.schedule[-1][1]:
             self.schedule.append((start + 2 * EDGE, code))
+        chop = chop and self.sensor
         # every spacing window lies in the chop state of the operating point, so the chop is put back first
         first = start + settle
         back = None
@@ -369,28 +412,35 @@ class Sweep:
             end = stop + CLEAR + PART
 
         commands = [alter_pwl(source, points) for source, points in code_points(self.schedule, self.vdd).items()]
-        commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
-        commands += attach(attached, extra)
-        commands += ["delete all", f"stop when time > {end:.6e}"]
-        if start == 0:
-            commands += [f"save {' '.join(VECTORS)}", f"tran {STEP} {HORIZON:.4e} 0 {STEP}"]
-        else:
-            commands.append("resume")
+        if self.sensor:
+            commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
+        analysis = [f"save {' '.join(self.session.vectors)}", f"tran {STEP} {HORIZON:.4e} 0 {STEP}"]
+        if start == 0 and self.sensor:
+            # parked at first, as in the decision runs, whose start-up this run predicts
+            self.session.command("\n".join(commands + attach(False, extra) + ["delete all", f"stop when time > {PARK:.6e}"]
+                                           + analysis))
+            commands = []
+        commands += attach(attached, extra, self.sensor) + ["delete all", f"stop when time > {end:.6e}"]
+        commands += analysis if start == 0 and not self.sensor else ["resume"]
         self.session.command("\n".join(commands))
-        self.table = self.session.table("sweep")
+        self.table = self.session.table(self.session.name)
         self.time = float(self.table["time"][-1])
 
         worst, trimmable, intervals = spacing(self.table, first, stop, self.vdd, cycles)
+        record = {"code": code, "cycles": cycles, "worst": worst, "trimmable": trimmable, "intervals": intervals,
+                  "skews": skews(intervals), "attached": attached and self.sensor, "extra": extra,
+                  "window": (first, stop), "states": {}}
+        self.records.append(record)
+        if not self.sensor:
+            return record
+
         # the drive creeps for several ns after a toggle, so both states are read the same time after theirs
         spans = {0: (back + CLEAR, back + CLEAR + PART) if back is not None else (stop - PART, stop)}
         if chop:
             spans[1] = (end - PART, end)
-        parts = {state: {"drive": tuple(mean(self.table, drive, low, high) for drive in DRIVES), "span": (low, high)}
-                 for state, (low, high) in spans.items()}
-        record = {"code": code, "cycles": cycles, "worst": worst, "trimmable": trimmable, "intervals": intervals,
-                  "skews": skews(intervals), "attached": attached, "extra": extra, "window": (first, stop),
-                  "states": parts}
-        readings = {state: part["drive"][0] - part["drive"][1] for state, part in parts.items()}
+        record["states"] = {state: {"drive": tuple(mean(self.table, drive, low, high) for drive in DRIVES),
+                                    "span": (low, high)} for state, (low, high) in spans.items()}
+        readings = {state: part["drive"][0] - part["drive"][1] for state, part in record["states"].items()}
         if len(readings) == 2:
             record["detector"] = float(np.mean(list(readings.values())))
         else:
@@ -399,7 +449,6 @@ class Sweep:
             state, reading = next(iter(readings.items()))
             shares = {key: part["drive"][0] - part["drive"][1] for key, part in reference["states"].items()}
             record["detector"] = reading - (shares[state] - reference["detector"])
-        self.records.append(record)
         return record
 
 
@@ -407,40 +456,42 @@ class Decisions:
     """Comparator decisions at a code in short fresh analyses, each started so that the averages stand
     at that code's settled values when the comparator is clocked, once in each chop state."""
 
-    def __init__(self, session, env, sweep):
+    def __init__(self, session, env, table, tau):
         self.session = session
         self.vdd = env["vdd"]
-        # start-up response of each average from a zero start, from the sweep's first nanoseconds
-        table = sweep.table
-        self.response = [float(np.interp(DECIDE, table["time"], table[column]) - table[column][0] * math.exp(-DECIDE / TAU))
-                         for column in AVERAGES]
+        self.edges = [DECIDE, DECIDE + HOLD, DECIDE + 2 * HOLD]
+        self.reads = np.array([self.edges[0], self.edges[2]])
+        self.decay = float(np.mean(np.exp(-self.reads / tau)))
+        # start-up response of each average, first from the sweep's start and then from the latest run
+        self.response = [self.reached(table, column) - table[column][0] * self.decay for column in AVERAGES]
         self.results = {}
+
+    def reached(self, table, column):
+        return float(np.mean(cycle_means(table["time"], table[column], self.reads)))
 
     def run(self, code, states, slope, per_code):
         targets = [(states[0][k] + states[1][k]) / 2 for k in (0, 1)]
-        edges = [DECIDE, DECIDE + HOLD, DECIDE + 2 * HOLD]
-        reads = np.array([edges[0], edges[2]])
-        stop = edges[-1] + READ + 0.1e-9
+        stop = self.edges[-1] + READ + 0.1e-9
         title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
         wanted = targets[0] - targets[1]
         tolerance = max(TOLERANCE, SHARE * per_code)
 
         for attempt in range(RETRIES + 1):
-            starts = [(target - response) * math.exp(DECIDE / TAU) for target, response in zip(targets, self.response)]
+            starts = [(target - response) / self.decay for target, response in zip(targets, self.response)]
             commands = [f"alterparam start_p={starts[0]:.6f}", f"alterparam start_n={starts[1]:.6f}", "reset"]
             commands += [alter_pwl(source, points) for source, points in code_points([(0.0, code)], self.vdd).items()]
-            commands.append(alter_pwl("vclock", clock_points(edges, self.vdd)))
-            commands += attach()
-            commands += [f"save {' '.join(VECTORS)}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
+            commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
+            commands += attach(False) + ["delete all", f"stop when time > {PARK:.6e}"]
+            commands += [f"save {' '.join(self.session.vectors)}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
             self.session.command("\n".join(commands))
+            self.session.command("\n".join(attach() + ["delete all", "resume"]))
             table = self.session.table(title)
             self.session.report(title if not attempt else f"{title}_again{attempt}")
 
-            # read just ahead of each clock edge, before the comparator kicks back onto the averages; the
-            # start-up response seen here serves the next start, since it depends on where the averages stand
-            values = [np.interp(reads - EDGE, table["time"], table[column]) for column in AVERAGES]
-            self.response = [float(np.mean(value)) - start * math.exp(-DECIDE / TAU) for value, start in zip(values, starts)]
-            held = [float(value) for value in values[0] - values[1]]
+            # a miss is retried from where this run left the averages, since their start-up response
+            # depends on where they stand
+            self.response = [self.reached(table, column) - start * self.decay for column, start in zip(AVERAGES, starts)]
+            held = [float(value) for value in cycle_means(table["time"], table[AVERAGES[0]] - table[AVERAGES[1]], self.reads)]
             miss = max(abs(value - wanted) for value in held)
             if miss <= tolerance:
                 break
@@ -449,36 +500,15 @@ class Decisions:
                                  f"{miss * 1e3:.2f} mV after {RETRIES + 1} starts")
 
         # the latch holds sense until the next decision, so it is read shortly after its own
-        samples = np.interp(reads + READ, table["time"], table["v(sense)"])
+        samples = np.interp(self.reads + READ, table["time"], table["v(sense)"])
         if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
             raise ValueError(f"code {code}: sense output not at a logic level")
         ones = int(np.count_nonzero(samples > self.vdd / 2))
         result = {"code": code, "ones": ones, "count": len(samples), "held": held, "wanted": wanted, "tolerance": tolerance,
-                  "step": direction(ones, len(samples), slope), "attempts": attempt + 1}
+                  "step": direction(ones, len(samples), slope), "attempts": attempt + 1,
+                  "start": starts[0] - starts[1]}
         self.results[code] = result
         return result
-
-
-def spacing_run(session, env, codes):
-    """Spacing at codes the sweep did not reach, one window after another in a fresh run with the chop held."""
-    schedule, windows, time = [], [], 0.0
-    for code in codes:
-        settle = SETTLE if not schedule else RESETTLE
-        schedule.append((time + 2 * EDGE if schedule else 0.0, code))
-        windows.append((time + settle, time + settle + (CYCLES + 2) / OUTPUT))
-        time = windows[-1][1]
-    title = "spacing_" + "_".join(f"{'m' if code < 0 else 'p'}{abs(code)}" for code in codes)
-    commands = ["reset"] + [alter_pwl(source, points) for source, points in code_points(schedule, env["vdd"]).items()]
-    commands += attach() + [f"save {' '.join(VECTORS)}", f"tran {STEP} {time:.4e} 0 {STEP}"]
-    session.command("\n".join(commands))
-    table = session.table(title)
-    session.report(title)
-    records = {}
-    for code, (first, stop) in zip(codes, windows):
-        worst, trimmable, intervals = spacing(table, first, stop, env["vdd"], CYCLES)
-        records[code] = {"code": code, "cycles": CYCLES, "worst": worst, "trimmable": trimmable, "intervals": intervals,
-                         "skews": skews(intervals)}
-    return records
 
 
 def settled_states(record):
@@ -497,6 +527,25 @@ def predicted_states(records, code):
                  for state_low, state_high in zip(settled_states(records[low]), settled_states(records[high])))
 
 
+def detector_gain(records):
+    """Detector output per degree of trimmable error, a line fitted over the measured codes."""
+    points = [(record["trimmable"], record["detector"]) for record in records.values() if "detector" in record]
+    if len(points) < 2 or len({trimmable for trimmable, _ in points}) < 2:
+        raise ValueError("no two codes with drive means to give the detector gain")
+    trimmable, detector = np.array(points).T
+    return float(np.polyfit(trimmable, detector, 1)[0])
+
+
+def zero_code(records):
+    """Code at which a line fitted to the detector output over the measured codes reads zero; None if flat."""
+    points = [(code, record["detector"]) for code, record in records.items() if "detector" in record]
+    if len(points) < 2:
+        raise ValueError("no two codes with drive means to place the detector's zero")
+    codes, detector = np.array(points, dtype=float).T
+    rise, level = np.polyfit(codes, detector, 1)
+    return float(-level / rise) if abs(rise) > 1e-9 else None
+
+
 def main():
     env = spicerun.environment()
     spicerun.announce(env, CELLS)
@@ -504,19 +553,27 @@ def main():
     first_sample = env["seed"] in FIRST_SEEDS
 
     session = Session(deck(env), "quadrature", env["dir"])
+    bare = judge = None
     try:
-        # code sweep
-        sweep = Sweep(session, env)
-        sweep.segment(SWEEP[0], CYCLES, SETTLE)
-        for code in SWEEP[1:]:
-            sweep.segment(code, SHORT, RESETTLE, chop=False)
-        by_code = {record["code"]: record for record in sweep.records}
-        untrimmed = by_code[0]
+        # code 0 with the sensor
+        sweep = Sweep(session, env, 0)
+        untrimmed = sweep.segment(0, CYCLES, SETTLE)
+        tau = time_constant(sweep.table["time"], [sweep.table[name] for name in AVERAGES],
+                            [sweep.table[name] for name in DRIVES], untrimmed["window"][1])
+
+        # range ends in a deck without the sensor, which reads edge timing at a quarter of the cost
+        bare = Session(deck(env, sensor=False), "bare", env["dir"], CLOCKS)
+        ends = Sweep(bare, env, 0, sensor=False)
+        alone = ends.segment(0, SHORT, SETTLE)
+        for code in ENDS:
+            ends.segment(code, SHORT, RESETTLE)
+        by_code = {record["code"]: record for record in ends.records[1:]}
         slope = (by_code[RANGE]["trimmable"] - by_code[-RANGE]["trimmable"]) / (2 * RANGE)
         if slope == 0:
             raise ValueError("the corrector code does not move the spacing")
-        print("info: code sweep, trimmable error (mean of i->q and ib->qb less 90) in degrees: "
-              + ", ".join(f"{code:+d}: {by_code[code]['trimmable']:+.3f}" for code in sorted(by_code)))
+        print(f"info: code sweep, trimmable error (mean of i->q and ib->qb less 90) in degrees: "
+              f"-15: {by_code[-RANGE]['trimmable']:+.3f}, +0: {untrimmed['trimmable']:+.3f}, +15: {by_code[RANGE]['trimmable']:+.3f} "
+              f"(range ends without the sensor)")
         print(f"info: phase per code {slope:+.4f} deg, at code -15 {by_code[-RANGE]['trimmable']:+.3f} deg, "
               f"at code +15 {by_code[RANGE]['trimmable']:+.3f} deg")
         # equal weight to the two chop states
@@ -524,66 +581,64 @@ def main():
                          for low, high in (part["span"] for part in untrimmed["states"].values())])
         print(f"info: sensor power {power:.3f} mW (code 0, both chop states)")
         i_skew, q_skew = untrimmed["skews"]
-        print(f"info: skew at code +0: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg")
+        print(f"info: skew at code +0: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg; without the sensor "
+              f"{alone['skews'][0]:+.3f} and {alone['skews'][1]:+.3f} deg")
+        print(f"info: time constant of the averages {tau * 1e9:.1f} ns")
 
-        # search by drive means: the codes where the detector output changes sign
-        measured = {record["code"]: record for record in sweep.records}
-        for count in range(SEARCH + 1):
-            steps = {code: direction(int(record["detector"] > 0), 1, slope) for code, record in measured.items()}
-            codes, _ = bracket(steps)
-            wanted = next_code(steps, {code: record["detector"] for code, record in measured.items()})
-            if codes is not None:
-                short = [code for code in codes if measured[code]["cycles"] < CYCLES]
-                if not short:
-                    break
-                wanted = short[0]
-            if count == SEARCH:
-                raise ValueError(f"the drive-mean search found no pair of codes in {SEARCH} windows")
-            measured[wanted] = sweep.segment(wanted, CYCLES, RESETTLE)
-        center = crossing({code: record["trimmable"] for code, record in measured.items()})
-        if center is None:
-            center = float(RANGE if abs(by_code[RANGE]["trimmable"]) < abs(by_code[-RANGE]["trimmable"]) else -RANGE)
-        print(f"info: null by edge timing at code {center:+.2f}")
-        zero = crossing({code: record["detector"] for code, record in measured.items()})
-        differences = {code: record["detector"] for code, record in measured.items()}
-        gain = (differences[RANGE] - differences[-RANGE]) / (by_code[RANGE]["trimmable"] - by_code[-RANGE]["trimmable"])
-        print(f"info: detector gain {gain * 1e3:.2f} mV/deg; drive means read zero at code "
-              + (f"{zero:+.2f}, a detector offset of {(zero - center) * slope:+.3f} deg" if zero is not None
-                 else "beyond the range"))
-
-        # load cases at the last searched code, in the same transient
-        attached = sweep.records[-1]
-        fixed = attached["code"]
-        if attached["cycles"] < CYCLES:
-            raise ValueError("the sweep ended without a full window at a searched code")
-        detached = sweep.segment(fixed, CYCLES, RELOAD, chop=False, attached=False)
-        if first_sample:
-            loaded = sweep.segment(fixed, SHORT, RELOAD, chop=False, extra=EXTRA)
+        # drive means at a second code: the edge-timing null of the range ends and code 0 where code 0's
+        # drive means step toward it, else the code beside 0 that they step to; the whole window comes
+        # first because the drive read after a chop toggle depends on how long the state before it lasted
+        ends_trimmable = {code: record["trimmable"] for code, record in by_code.items()}
+        null = crossing({**ends_trimmable, 0: untrimmed["trimmable"]})
+        toward = direction(int(untrimmed["detector"] > 0), 1, slope)
+        second = int(round(null)) if null is not None and null * toward > 0 else 0
+        second = max(-RANGE, min(RANGE, second if second != 0 else toward))
+        measured = {0: untrimmed, second: sweep.segment(second, CYCLES, RESETTLE)}
+        gain = detector_gain(measured)
+        zero = zero_code(measured)
         session.report("sweep")
 
-        # comparator decisions at the codes the drive means bracket, then outward until the loop's pair shows
-        decisions = Decisions(session, env, sweep)
-        per_code = abs(differences[RANGE] - differences[-RANGE]) / (2 * RANGE)
+        # comparator decisions in a session of their own, so that the sweep can go on afterwards; from the
+        # code nearest the drive means' zero, outward until the loop's pair shows
+        judge = Session(deck(env), "decisions", env["dir"])
+        decisions = Decisions(judge, env, sweep.table, tau)
+        per_code = abs(gain * slope)
+        wanted = second if zero is None else int(max(-RANGE, min(RANGE, round(zero))))
         steps = {}
-        candidates = [code for code in (codes or []) if code in measured]
-        for code in candidates:
-            steps[code] = decisions.run(code, settled_states(measured[code]), slope, per_code)["step"]
         for count in range(STEPS + 1):
-            visited, wanted = bracket(steps) if steps else (None, candidates[0] if candidates else None)
+            states = settled_states(measured[wanted]) if wanted in measured else predicted_states(measured, wanted)
+            steps[wanted] = decisions.run(wanted, states, slope, per_code)["step"]
+            visited, wanted = bracket(steps)
             if visited is not None:
                 break
             if count == STEPS:
                 raise ValueError(f"the decisions found no pair of codes after stepping {STEPS} codes outward")
-            known = {code: record for code, record in measured.items() if len(record.get("states", ())) == 2}
-            states = settled_states(known[wanted]) if wanted in known else predicted_states(known, wanted)
-            steps[wanted] = decisions.run(wanted, states, slope, per_code)["step"]
+        judge.close()
 
-        # spacing at visited codes that only the decisions reached
-        missing = [code for code in visited if code not in measured or measured[code]["cycles"] < CYCLES]
-        if missing:
-            measured.update(spacing_run(session, env, missing))
+        # spacing at the visited codes, and the load cases at the first: 1 fF more on ib with the sensor,
+        # and without the sensor in its own deck
+        fixed = visited[0]
+        for code in visited:
+            if code not in measured or measured[code]["cycles"] < CYCLES:
+                measured[code] = sweep.segment(code, CYCLES, RESETTLE, chop=False)
+        if first_sample:
+            loaded = sweep.segment(fixed, SHORT, RELOAD, chop=False, extra=EXTRA)
+        session.report("sweep_end")
+        attached = measured[fixed]
+        detached = ends.segment(fixed, CYCLES, RELOAD)
+        bare.report("bare")
     finally:
-        session.close()
+        for each in (session, bare, judge):
+            if each is not None:
+                each.close()
+
+    center = crossing({**ends_trimmable, **{code: record["trimmable"] for code, record in measured.items()}})
+    if center is None:
+        center = float(RANGE if abs(by_code[RANGE]["trimmable"]) < abs(by_code[-RANGE]["trimmable"]) else -RANGE)
+    print(f"info: null by edge timing at code {center:+.2f}")
+    print(f"info: detector gain {gain * 1e3:.2f} mV/deg; drive means read zero at code "
+          + (f"{zero:+.2f}, a detector offset of {(zero - center) * slope:+.3f} deg" if zero is not None
+             else "nowhere, since they do not change with code"))
 
     for code in sorted(decisions.results):
         result = decisions.results[code]
@@ -593,7 +648,8 @@ def main():
                  if record and record["cycles"] >= CYCLES else "")
         print(f"info: code {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, {edges}"
               f"avp-avn at the decisions {result['held'][0] * 1e3:+.2f} and {result['held'][1] * 1e3:+.2f} mV "
-              f"against {result['wanted'] * 1e3:+.2f} mV settled, {result['attempts']} start(s)")
+              f"against {result['wanted'] * 1e3:+.2f} mV settled, started at {result['start'] * 1e3:+.2f} mV, "
+              f"{result['attempts']} start(s)")
     flip = (visited[0] + visited[-1]) / 2
     print(f"info: the loop alternates over codes {visited}; sensor offset {(flip - center) * slope:+.3f} deg "
           f"(decision flip against the edge-timing null, resolution half a code)")

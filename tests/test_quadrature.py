@@ -106,14 +106,6 @@ def test_bracket_rejects_no_or_crossed_steps(steps):
         quadrature.bracket(steps)
 
 
-def test_next_code_aims_at_the_detector_zero():
-    steps = {-15: 1, 0: -1, 15: -1}
-    # 190 mV at -15 and -21 mV at 0 read zero at -1.49
-    assert quadrature.next_code(steps, {-15: 0.190, 0: -0.021, 15: -0.2}) == -1
-    assert quadrature.next_code({-15: 1, 0: -1, 15: -1}, {-15: 0.021, 0: -0.190, 15: -0.4}) == -14
-    assert quadrature.next_code({-2: 1, 0: -1}, {-2: 0.007, 0: -0.021}) == -1
-
-
 def test_crossing_interpolates_in_both_orders():
     assert quadrature.crossing({0: 1.0, 4: -3.0}) == pytest.approx(1.0)
     assert quadrature.crossing({4: -3.0, 0: 1.0}) == pytest.approx(1.0)
@@ -169,3 +161,193 @@ def test_session_fails_on_a_simulator_error(tmp_path):
             session.command("tran 10p 1n 0 10p\nprint v(nowhere)")
     finally:
         session.close()
+
+
+# the averages' reading, time constant and start
+
+def rippled(constant=0.010, ripple=0.003, step=2e-12, stop=5e-9):
+    time = np.arange(0, stop, step)
+    return time, constant + ripple * np.sin(2 * np.pi * 4e9 * time + 0.7)
+
+
+def test_cycle_means_drop_the_4ghz_ripple():
+    time, values = rippled()
+    assert quadrature.cycle_means(time, values, [3.0e-9, 4.2e-9]) == pytest.approx([0.010, 0.010], abs=2e-5)
+
+
+def test_cycle_means_read_the_cycle_before_the_edge():
+    time = np.arange(0, 5e-9, 2e-12)
+    # a ramp of 1 mV/ns reads its value a quarter ns and one edge ahead of the clock edge
+    means = quadrature.cycle_means(time, 1e6 * time, [3.0e-9, 4.2e-9])
+    ahead = quadrature.EDGE + 0.25e-9
+    assert means == pytest.approx([1e6 * (3.0e-9 - ahead), 1e6 * (4.2e-9 - ahead)], abs=1e-6)
+
+
+@pytest.mark.parametrize("edges", [[0.3e-9], [5.1e-9]])
+def test_cycle_means_need_the_whole_cycle(edges):
+    time, values = rippled()
+    with pytest.raises(ValueError):
+        quadrature.cycle_means(time, values, edges)
+
+
+def test_cycle_means_reject_garbled_records():
+    time, values = rippled()
+    with pytest.raises(ValueError):
+        quadrature.cycle_means(time[::-1], values, [3e-9])
+    with pytest.raises(ValueError):
+        quadrature.cycle_means(time, values[:-1], [3e-9])
+    broken = values.copy()
+    broken[1500] = np.nan
+    with pytest.raises(ValueError):
+        quadrature.cycle_means(time, broken, [3.2e-9])
+    with pytest.raises(ValueError):
+        quadrature.cycle_means(time[::200], values[::200], [3e-9])
+
+
+def averages_of(tau, starts, drives, time):
+    """Exact RC response to a drive that is piecewise constant between samples."""
+    outputs = []
+    for start, drive in zip(starts, drives):
+        output = [start]
+        for k in range(1, time.size):
+            factor = np.exp(-(time[k] - time[k - 1]) / tau)
+            output.append(drive[k - 1] + (output[-1] - drive[k - 1]) * factor)
+        outputs.append(np.array(output))
+    return outputs
+
+
+def test_time_constant_of_an_rc_average():
+    time = np.arange(0, 12e-9, 5e-12)
+    # rail-to-rail pulses at 4 GHz with unequal duty cycles, as the chopped detector drives them
+    drives = [1.8 * ((time * 4e9) % 1 < duty) for duty in (0.55, 0.45)]
+    drives = [np.where(time < 0.8e-9, level, drive) for level, drive in zip((0.0, 1.8), drives)]
+    for tau in (30e-9, 60e-9):
+        averages = averages_of(tau, (1.44, 1.44), drives, time)
+        assert quadrature.time_constant(time, averages, drives, 11e-9) == pytest.approx(tau, rel=0.03)
+
+
+def test_time_constant_needs_the_averages_to_move():
+    time = np.arange(0, 12e-9, 5e-12)
+    still = [np.full(time.size, 0.9), np.full(time.size, 0.9)]
+    with pytest.raises(ValueError):
+        quadrature.time_constant(time, still, still, 11e-9)
+
+
+def test_zero_code_fits_a_line_over_the_codes():
+    # 7.5 mV at -1 and -12.5 mV at +3: zero at +0.5, in either order
+    assert quadrature.zero_code({-1: {"detector": 0.0075}, 3: {"detector": -0.0125}}) == pytest.approx(0.5)
+    assert quadrature.zero_code({3: {"detector": -0.0125}, -1: {"detector": 0.0075}}) == pytest.approx(0.5)
+    # beyond the measured codes
+    assert quadrature.zero_code({0: {"detector": -0.010}, 2: {"detector": -0.020}}) == pytest.approx(-2.0)
+    assert quadrature.zero_code({0: {"detector": 0.01}, 2: {"detector": 0.01}}) is None
+    with pytest.raises(ValueError):
+        quadrature.zero_code({0: {"detector": 0.01}, 2: {"trimmable": 0.3}})
+
+
+def test_detector_gain_fits_every_measured_code():
+    records = {code: {"trimmable": -0.4 * code, "detector": 0.002 - 0.008 * code} for code in (-1, 0, 3)}
+    assert quadrature.detector_gain(records) == pytest.approx(0.02)
+    with pytest.raises(ValueError):
+        quadrature.detector_gain({0: records[0]})
+    with pytest.raises(ValueError):
+        quadrature.detector_gain({0: records[0], 5: {"trimmable": 0.0, "detector": 0.01}})
+
+
+class FakeSession:
+    """Stands in for ngspice: RC averages from the start values toward their drives, a start-up kick that
+    may change from run to run, a 4 GHz ripple and a comparator with a known threshold."""
+
+    vectors = quadrature.VECTORS
+    drives = (1.424, 1.418)
+
+    def __init__(self, tau, kicks, threshold=0.0, sense_level=None):
+        self.tau, self.kicks, self.threshold = tau, list(kicks), threshold
+        self.sense_level = sense_level
+        self.starts = {}
+        self.runs = 0
+
+    def command(self, text):
+        for line in text.splitlines():
+            if line.startswith("alterparam"):
+                name, value = line.split()[1].split("=")
+                self.starts[name] = float(value)
+        return ""
+
+    def wave(self, starts, kick):
+        time = np.arange(0, 4.8e-9, 5e-12)
+        ripple = 0.003 * np.sin(2 * np.pi * 4e9 * time)
+        decay = np.exp(-time / self.tau)
+        ramp = np.minimum(time / 1e-9, 1)
+        avp = starts[0] * decay + self.drives[0] * (1 - decay) + kick[0] * ramp + ripple
+        avn = starts[1] * decay + self.drives[1] * (1 - decay) + kick[1] * ramp - ripple
+        return time, avp, avn
+
+    def table(self, title):
+        kick = self.kicks[min(self.runs, len(self.kicks) - 1)]
+        self.runs += 1
+        time, avp, avn = self.wave((self.starts["start_p"], self.starts["start_n"]), kick)
+        sense = np.full(time.size, 1.8)
+        for edge in (3.0e-9, 4.2e-9):
+            held = quadrature.cycle_means(time, avp - avn, [edge])[0]
+            level = 1.8 if held > self.threshold else 0.0
+            sense[time > edge + 0.1e-9] = level if self.sense_level is None else self.sense_level
+        return {"time": time, quadrature.AVERAGES[0]: avp, quadrature.AVERAGES[1]: avn, "v(sense)": sense}
+
+    def report(self, name):
+        pass
+
+
+def sweep_start(session, kick):
+    time, avp, avn = session.wave((1.44, 1.44), kick)
+    return {"time": time, quadrature.AVERAGES[0]: avp, quadrature.AVERAGES[1]: avn}
+
+
+STATES = ((1.425, 1.415), (1.423, 1.421))  # settled difference +6 mV
+
+
+def test_decisions_retry_from_where_the_failed_run_ended():
+    tau = 34e-9
+    # the sweep's start-up kick differs from the decision runs' by 8 mV, so the first start misses
+    session = FakeSession(tau, [(0.0, 0.020)])
+    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.012)), tau)
+    result = decisions.run(-1, STATES, -0.4, 0.008)
+    assert result["attempts"] == 2
+    assert result["wanted"] == pytest.approx(0.006)
+    assert result["held"] == pytest.approx([0.006, 0.006], abs=5e-4)
+    assert (result["ones"], result["step"]) == (2, 1)
+
+
+def test_decisions_read_through_the_ripple():
+    tau = 34e-9
+    session = FakeSession(tau, [(0.0, 0.020)])
+    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
+    result = decisions.run(2, STATES, -0.4, 0.004)
+    # 6 mV of ripple each way, read at the edge, would miss the 1 mV tolerance
+    assert result["attempts"] == 1
+    assert result["tolerance"] == pytest.approx(0.001)
+
+
+def test_decisions_below_the_threshold_step_down():
+    tau = 34e-9
+    session = FakeSession(tau, [(0.0, 0.020)], threshold=0.009)
+    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
+    result = decisions.run(0, STATES, -0.4, 0.008)
+    assert (result["ones"], result["step"]) == (0, -1)
+
+
+def test_decisions_fail_when_the_starts_never_land():
+    tau = 34e-9
+    kicks = [(0.0, 0.030 + 0.01 * run) for run in range(quadrature.RETRIES + 2)]
+    session = FakeSession(tau, kicks)
+    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
+    with pytest.raises(ValueError, match="missed"):
+        decisions.run(0, STATES, -0.4, 0.008)
+    assert session.runs == quadrature.RETRIES + 1
+
+
+def test_decisions_fail_on_a_sense_between_levels():
+    tau = 34e-9
+    session = FakeSession(tau, [(0.0, 0.020)], sense_level=0.9)
+    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
+    with pytest.raises(ValueError, match="logic level"):
+        decisions.run(0, STATES, -0.4, 0.008)
