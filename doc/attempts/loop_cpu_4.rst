@@ -51,12 +51,12 @@ Result
      - cycle 132, 24.7
      - cycle 151, 27.7
 
-The edge error at tt peaks near 30 ps by cycle 100 and then creeps down to 28 ps. At ss it is still rising
-through 12.6 ps at cycle 100 and 23.5 ps at cycle 140, and at ff it falls from the overshoot to 20 ps at cycle
-100 and rises again to 29 ps. lock_error_ps comes within 1 ps of its 160-cycle value only after 141 to 153
-cycles, which would save at most 19 cycles (about 23 CPU-seconds a corner). No rule held the figure within 1 ps at
-all three corners. The closest, 80 cycles inside 50 ps, read 2.0 ps high at tt and 2.8 ps low at ss, and the
-4 ps band over 10 cycles stopped on the flat top of the ff overshoot at cycle 42 with 111 ps. At ``ff_hot_low`` (1.71 V, 125 °C, the short form of the bench)
-the rules stopped between cycles 107 and 147 with 20.6 to 25.9 ps against 20.3 ps at 160 cycles.
+The edge error at tt peaks near 30 ps by cycle 100 and then creeps down to 28 ps. At ss it is still rising through
+12.6 ps at cycle 100 and 23.5 ps at cycle 140, and at ff it falls from the overshoot to 20 ps at cycle 100 and rises
+again to 29 ps. lock_error_ps comes within 1 ps of its 160-cycle value only after 141 to 153 cycles, which would
+save at most 19 cycles (about 23 CPU-seconds a corner). No rule held the figure within 1 ps at all three corners.
+The closest, 80 cycles inside 50 ps, read 2.0 ps high at tt and 2.8 ps low at ss, and the 4 ps band over 10 cycles
+stopped on the flat top of the ff overshoot at cycle 42 with 111 ps. At ``ff_hot_low`` (1.71 V, 125 °C, the short
+form of the bench) the rules stopped between cycles 107 and 147 with 20.6 to 25.9 ps against 20.3 ps at 160 cycles.
 
 The settling run keeps its 160 cycles.

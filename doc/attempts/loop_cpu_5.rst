@@ -63,11 +63,11 @@ runs of the same IP cut short, schematic cells, 185 MHz/V). The first feedback e
      - +0.06, +0.06 mV
      - +0.17 mV
 
-The preset run now stops at 12 ns with that extrapolation, which leaves 2428 or 2429 points against 3234. In the
-tt ``loop`` bench run (schematic cells) the start read 3.9996 GHz at 0.8887 V and 0.8909 V as before, and the transistor figures were
-unchanged (count 32, power_mw 19.578, step_error_pct 26.43 against 26.40). At ss the same deck run to 16 ns
-matched the 12 ns run point for point up to 12 ns, and its whole window gave a start 0.33 mV above the
-extrapolated one. The preset run took 93.1 s at ss, against 124.6 s for that 16 ns deck at the same machine load
+The preset run now stops at 12 ns with that extrapolation, which leaves 2428 or 2429 points against 3234. In the tt
+``loop`` bench run (schematic cells) the start read 3.9996 GHz at 0.8887 V and 0.8909 V as before, and the
+transistor figures were unchanged (count 32, power_mw 19.578, step_error_pct 26.43 against 26.40). At ss the same
+deck run to 16 ns matched the 12 ns run point for point up to 12 ns, and its whole window gave a start 0.33 mV above
+the extrapolated one. The preset run took 93.1 s at ss, against 124.6 s for that 16 ns deck at the same machine load
 (a load average of about 9 on 8 cores), and 119.7 to 150.5 s in the CI run.
 
 The start depends on the numerics of the tank kick, however. The ss deck run by hand without the compatibility
