@@ -48,5 +48,5 @@ Over the same ten draws at tt, the preamp's offset at its operating point differ
 0.27 mV rms at 1.4 V and 0.42 mV rms at 0.4 V, with single samples up to 0.84 mV apart. This is the latch's own
 offset divided by the preamp gain, which is 25 to 45. Doubling the second-stage loads to 120 kohm cut it to 0.07
 and 0.13 mV rms, but slowed the preamp by about 3 ns. StrongARM inputs of 8/0.5 um and a cross pair of 2/0.3 um
-cut it to 0.07 and 0.11 mV rms without slowing the preamp, for about 0.1 ns more decision time and 8 to 9 uW more
-supply power, and were committed.
+cut it to 0.07 and 0.11 mV rms without slowing the preamp, for 0.08 to 0.16 ns more decision time and 8 to 9 uW more
+supply power (7.6 uW at ss), and were committed.
