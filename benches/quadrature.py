@@ -434,8 +434,10 @@ class Sweep:
         if not self.sensor:
             return record
 
-        # the drive creeps for several ns after a toggle, so both states are read the same time after theirs
-        spans = {0: (back + CLEAR, back + CLEAR + PART) if back is not None else (stop - PART, stop)}
+        # the drive recovers for about 3 ns after a toggle and then creeps, and how it creeps depends on how long
+        # the state before lasted, so every code is read with one history: the first state at the end of its
+        # window and the other a fixed time after the toggle that ends it
+        spans = {0: (stop - PART, stop)}
         if chop:
             spans[1] = (end - PART, end)
         record["states"] = {state: {"drive": tuple(mean(self.table, drive, low, high) for drive in DRIVES),
@@ -536,6 +538,14 @@ def detector_gain(records):
     return float(np.polyfit(trimmable, detector, 1)[0])
 
 
+def second_code(null, toward):
+    """The second code for drive means: the edge-timing null where code 0's drive means step toward it,
+    else the code beside 0 that they step to."""
+    if null is not None and null * toward > 0 and round(null) != 0:
+        return int(max(-RANGE, min(RANGE, round(null))))
+    return toward
+
+
 def zero_code(records):
     """Code at which a line fitted to the detector output over the measured codes reads zero; None if flat."""
     points = [(code, record["detector"]) for code, record in records.items() if "detector" in record]
@@ -585,14 +595,11 @@ def main():
               f"{alone['skews'][0]:+.3f} and {alone['skews'][1]:+.3f} deg")
         print(f"info: time constant of the averages {tau * 1e9:.1f} ns")
 
-        # drive means at a second code: the edge-timing null of the range ends and code 0 where code 0's
-        # drive means step toward it, else the code beside 0 that they step to; the whole window comes
-        # first because the drive read after a chop toggle depends on how long the state before it lasted
+        # drive means at a second code, whose whole window comes first because the drive read after a chop
+        # toggle depends on how long the state before it lasted
         ends_trimmable = {code: record["trimmable"] for code, record in by_code.items()}
         null = crossing({**ends_trimmable, 0: untrimmed["trimmable"]})
-        toward = direction(int(untrimmed["detector"] > 0), 1, slope)
-        second = int(round(null)) if null is not None and null * toward > 0 else 0
-        second = max(-RANGE, min(RANGE, second if second != 0 else toward))
+        second = second_code(null, direction(int(untrimmed["detector"] > 0), 1, slope))
         measured = {0: untrimmed, second: sweep.segment(second, CYCLES, RESETTLE)}
         gain = detector_gain(measured)
         zero = zero_code(measured)

@@ -244,6 +244,16 @@ def test_zero_code_fits_a_line_over_the_codes():
         quadrature.zero_code({0: {"detector": 0.01}, 2: {"trimmable": 0.3}})
 
 
+@pytest.mark.parametrize("null, toward, second", [
+    (1.45, 1, 1), (-1.45, -1, -1), (-5.95, -1, -6),
+    # the drive means step away from the null, or it is too near 0 or missing
+    (1.45, -1, -1), (-2.23, 1, 1), (0.3, 1, 1), (None, -1, -1),
+    (22.0, 1, 15),
+])
+def test_second_code_follows_the_null_or_the_step(null, toward, second):
+    assert quadrature.second_code(null, toward) == second
+
+
 def test_detector_gain_fits_every_measured_code():
     records = {code: {"trimmable": -0.4 * code, "detector": 0.002 - 0.008 * code} for code in (-1, 0, 3)}
     assert quadrature.detector_gain(records) == pytest.approx(0.02)

@@ -54,8 +54,8 @@ of about 6 ns at ff, so at 3 ns it still carried about 0.6 of the start.
      - the decisions flipped where the start crossed about +5 mV, with the averages at -12 to -16 mV, so the
        loop's pair came out at codes 0 to 2, two to three codes above the drive means' zero
 
-The comparator thresholds of 9 to 31 mV and the sensor offsets of -1.8 to +1.4 degrees that earlier CI runs
-printed are likely to come mostly from this memory rather than from the comparator's offset.
+The comparator thresholds of 9 to 31 mV that earlier CI runs showed are likely to come mostly from this memory
+rather than from the comparator's offset.
 
 Why not adopted
 ---------------
@@ -64,3 +64,6 @@ Decisions late enough for the memory to fade, 8 to 12 ns into each run at ff, wo
 more for each decided code under CI load. The bench instead keeps the taps parked at vss for the first 1.25 ns of
 every run. With four equal inputs the detector drives no difference, so the averages held their start within
 0.1 mV until the taps were attached, and attaching them moved the difference by about 4 mV (ff sample 1, code -1).
+With that start the settled differences on either side of each flip were +1.2 and +4.8 mV (ff sample 1), +0.5 and
++9.4 mV (ff sample 4), -6.8 and +7.4 mV (ss sample 4), -11.6 and -1.1 mV (ss sample 5) and -4.2 and +9.6 mV (tt
+sample 1), and the loop's pair fell within a code of the drive means' zero.
