@@ -228,6 +228,10 @@ def transistor_run(env, params, band, cycles=TRANSISTOR_CYCLES, name="transistor
     phases = measure.cycle_phases(time[inside], oscillator[inside], reference[inside], vdd / 2, cycles)
     counts = [int(round(value)) for value in phases]
     power = measure.average_power_mw(time, table["i(vsupply)"], vdd, float(times[0]), float(times[-1]))
+    held = (time > SETTLED_TANK) & (time < release)
+    held_frequency = measure.frequency(time[held], table["v(lp)"][held] - table["v(ln)"][held], 0.0)
+    print(f"info: {name} run: {held_frequency / 1e9:.4f} GHz while held ({SETTLED_TANK * 1e9:.0f} ns to the release), "
+          f"which reads 1 to 2 MHz below a 6 to 16 ns mean because the tank is still settling")
 
     # a late fb needs a faster oscillator, so vctrl must move along the sign of error times gain
     moved = float(np.interp(times[3], time, vctrl) - np.interp(times[0], time, vctrl))
