@@ -482,7 +482,7 @@ def settle_part(env, params, band):
     settle = settling_run(env, params, band)
     errors = settle["errors"]
     print(f"info: settling run (behavioural oscillator and dividers, cells {' '.join(SETTLE_CELLS)} on transistors, "
-          f"controller through d_cosim): preset released at {settle['release'] * 1e9:.1f} ns from "
+          f"controller through d_cosim with an 8-cycle preset hold): released at {settle['release'] * 1e9:.1f} ns from "
           f"{settle['vtap']:.4f} V, edge error {settle['start_error'] * 1e12:.0f} ps at the first reference edge")
     print(f"info: settling run: within 50 ps after {measure.settle_cycles(errors, 50e-12)} reference cycles, "
           f"{errors[-1] * 1e12:.0f} ps after {SETTLE_CYCLES}, vctrl {settle['vctrl']:.4f} V at the end, "
