@@ -48,12 +48,12 @@ Block decks at tt, offsets in degrees of spacing, five mismatch samples:
      - 1.74 mW
      - 61 to 91 s
 
-The first detector drew 2.15 mW and took 173 s in the same deck. The drive means sat at 0.82 to 0.84 V, and the two
-chop states read +0.53 and -0.31 degree without mismatch. A first version drove the taps from clkinv_16 cells as in
-attempt 1. Their mismatch moves the falling edges against the rising edges, which the spacing error (rising edges
-only) does not see, and it added up to 0.6 degree to single samples, so the sources now drive the nodes directly.
-At ff in that first deck the gain was 25 mV per degree and the offset without mismatch +0.19 degree. The ss and ff
-mismatch runs were not made, because the design was set aside at tt.
+The first detector drew 2.15 mW in the same deck, and a run of it took 98 to 173 s. The drive means sat at 0.82
+to 0.84 V, and the two chop states read +0.53 and -0.31 degree without mismatch. A first version drove the taps
+from clkinv_16 cells as in attempt 1. Their mismatch moves the falling edges against the rising edges, which the
+spacing error (rising edges only) does not see, and it added up to 0.6 degree to single samples, so the sources now
+drive the nodes directly. At ff in that first deck the gain was 25 mV per degree and the offset without mismatch
++0.19 degree. The ss and ff mismatch runs were not made, because the design was set aside at tt.
 
 Why it misses
 -------------
