@@ -113,6 +113,12 @@ Control node larger than planned
    The vctrl node measured 0.62 to 0.80 pF against the planned 0.3 pF, so the drawn C2 was cut from 0.9 to
    0.53 pF to keep about 1.2 pF in all and a pole/zero ratio of 21 to 28.
 
+Window comparators on vctrl
+   The comparator's wider input pairs (120/1 um PMOS, 30/2 um NMOS) put 0.31 pF more on vctrl through the two
+   window comparators, which took the model's least phase margin at ff from 51.5 to 50.4 degrees. The drawn C2
+   was cut from 0.53 to 0.22 pF, so the node keeps its total (``model`` bench at ff, schematic, ``signoff sim``
+   runs before and after).
+
 Reset delay longer than planned
    The detector's reset path is four gates, 195 ps at tt, 265 ps at ss and 146 ps at ff, against a planned
    150 ps. The pump bench shows no dead zone: the charge is linear across 30 ps either side of zero.
@@ -277,12 +283,45 @@ Chop ahead of the taps with quarter-period windows
    60 ps tap edges, so the averages sat near 0.5 V in the quadrature bench, where the comparator misreads by
    about 25 mV. The first detector was restored (``doc/attempts/sensor_1.rst``).
 
-Comparator threshold
-   In the quadrature bench the comparator's threshold sits 9 to 31 mV from zero at the averages' common mode
-   (0.5 V with the window detector, near mid-rail with the first detector), which moves the loop one to four
-   codes from the detector's zero and gives sensor offsets of -1.8 to +1.4 degrees. Alone at 0.48 V common mode
-   the comparator's offset sigma is about 2 mV (eight tt samples), against the 1 mV of the plan (``quadrature``
-   bench and block decks, schematic, the CI run of commit 34f5fb0 for the offsets).
+Comparator offset at low common mode
+   Below about 0.6 V only the PMOS pair works, and with a 4/1 um second stage it gave 1.3 to 1.6 mV of preamp
+   sigma at 0.4 V. A 120/1 um PMOS pair and an 8/1 um second stage bring the comparator to 0.54 to 0.97 mV sigma
+   at every corner from 0.4 to 1.4 V (ten samples a corner, block decks, schematic). A 16/2 um second stage
+   halved the preamp's speed, and shorter fold mirrors raised the sigma (``doc/attempts/comparator_*.rst``).
+
+Latch offset through the preamp gain
+   The StrongARM's own offset over a preamp gain of 25 to 45 added 0.27 to 0.42 mV rms. Its inputs are 8/0.5 um
+   and its cross pair 2/0.3 um, which leaves 0.07 to 0.11 mV and costs 0.08 to 0.16 ns of decision time.
+
+Threshold seen in the quadrature bench
+   The 9 to 31 mV threshold seen in the quadrature bench came from decisions read 3.0 and 4.2 ns into runs, while
+   the preamp needs 6 to 18 ns to reach half of a step, so the decisions followed the averages' start. Alone, the
+   comparator's threshold sits within 0.03 mV of zero from 0.4 to 1.4 V without mismatch, and kickback moves the
+   averages by about 3 uV differential per decision.
+
+Slow detector edges
+   Tap, transmission gate and AOI22 in series left the XOR outputs swinging only 0.2 to 1.4 V. The detector now
+   buffers the multiplexer outputs with 2/4 um inverters ahead of a pass-gate XOR and XNOR and 2/4 um output
+   inverters.
+
+Glitch of the output swap
+   Driven straight from the chop, each toggle left 112 ps of full swing on the averages. The swap is driven
+   through a replica of the multiplexer, buffer, XOR and output path, which brings it to 18 to 24 ps.
+
+Pass-gate XOR asymmetry
+   The data and select inputs of a pass-gate XOR have different delays, which put the two chop states about
+   4 degrees apart. The XNOR takes its inputs in exchanged roles, which brings the states within 0.6 to
+   0.9 degree.
+
+Port order of a drawn cell
+   xschem orders subcircuit ports by the order of the pins in the file, so the chop landed on ``avp`` and never
+   toggled. The pins are written in interface order.
+
+Offset of the pass multiplexers
+   The eight 2 um nfet multiplexers ahead of the chop also set the rising edges, as source followers near the
+   buffer threshold, and their threshold mismatch gives most of the remaining 0.25 to 0.37 degree sigma (block
+   decks, schematic, ``doc/attempts/sensor_3.rst``). Taps of 3/6 um outside the chop with the swap after them
+   gave 0.32 degree at tt (``doc/attempts/sensor_2.rst``).
 
 Chop clock inverter
    The two-transistor inverter of the chop clock moved from the sensor level into its own leaf cell,
@@ -326,13 +365,56 @@ Control node capacitance
    The varactors, pump, preset switch and window comparators put 1.10 to 1.25 pF on vctrl, so C2 is about
    1.7 pF in the fits rather than the planned 1.2 pF. The pole over zero is 15.8 at ff.
 
+Feedback driver read 250 ps short at ss_cold
+   The fbck driver was timed from both input edges, which are 250 ps apart, and its 260 ps delay at ss, -40 C and
+   1.71 V was matched to the wrong edge, so the fitted feedback delay read 927 instead of 1177 ps. Stages that
+   follow their inputs are now timed from rising edges only.
+
+Divide-by-16 check at ss_cold
+   The check stopped the loop bench at ss_cold, where the first flop's delay was 205.6 ps against 0.8 of half its
+   input period. The divider divides correctly there: its outputs run at exactly 1, 2 and 4 ns, and the delay
+   includes the output inverter outside the toggle loop. The check now bounds each delay by the spacing of the
+   edges it is timed from and requires every flop to toggle once per rising input edge. The first flop divides
+   by 3 only with the tank at 4.8 GHz.
+
+Band search tie at ss
+   At ss and 125 C band 20 runs 15 MHz low and band 21 11.6 MHz high at the preset, and one count of the 512-cycle
+   window is 7.8 MHz, so band 21 reads one or two counts of error by phase and a tie keeps band 20. A 39 ppm
+   change of the fitted top frequency flips the choice, and ramp_vctrl_min_v reads 0.468 V (band 21) or 0.614 V
+   (band 20); both meet the row.
+
+Behavioural time step
+   Below 32 points a reference cycle the lock time moved by 0.3 to 14 us, because the controller's bridge reads
+   the feedback clock only at time points. The lock and ramp runs use 32 points a cycle with a truncation
+   tolerance of 20 (``doc/attempts/model_cpu_*.rst``).
+
 Control voltage lifted by the starting tank
    Starting the tank lifts vctrl by about 12 mV at tt, and the open loop takes more than ten reference cycles to
    pull it back, so the ripple read in a short run was not the locked ripple. The pump bench measures the lift
    in a 2 ns probe, averaged over whole tank periods because a plain mean carries up to 2 mV of the 2f0 ripple,
    and starts the ripple run that far below lock. At ss the lift seen in the probe does not persist to the
-   release, so the ripple is read over the last two of ten cycles (``pump`` bench at tt and ss, schematic, runs
-   of commit 7f78e41).
+   release, so the ripple is read over the last two cycles of the run (``pump`` bench at tt and ss, schematic,
+   runs of commit 7f78e41).
+
+Kick of the first pump pulse
+   The first pulse after release lifts vctrl by about 4 mV at tt, which dies away in about four cycles. Cycles 5
+   and 6 read the spur within 0.2 dB of cycles 9 and 10 at tt and ff and 0.1 dB at ss, so the ripple run is six
+   cycles long (``pump`` bench, schematic, ``signoff sim`` runs at tt, ss and ff).
+
+Spur read with the window's drift
+   vctrl drifting 0.09 mV a cycle over the two-cycle window made the spur read 0.57 dB low at tt. The window now
+   loses the line through the means of its first and last reference periods, which is exact for a periodic
+   ripple on a linear drift. A least-squares line takes part of the ripple's own sine term, and a line through
+   the end samples picks up the tank's 2f0 ripple.
+
+Spur spread at ss
+   At ss the spur moves between -68.1 and -69.7 dBc from one two-cycle window to the next while vctrl wanders by
+   4 mV and the tank runs about 5 MHz below 32 times the reference. About 0.8 dB either way is the reading's own
+   spread there.
+
+Offset search stopped short
+   With a tolerance of 0.1 fC a cycle the ff offset search stopped 0.5 ps from zero and moved the spur by 0.4 dB.
+   The search now runs to 0.03 fC with up to four secant steps.
 
 Split loop bench
 ----------------
@@ -358,6 +440,23 @@ Transistor run started off frequency
    transistor run starts. The start is taken from the mean vctrl of a short preset run of the whole IP. The
    whole-IP oscillator still drifts up by about 7 MHz over 90 ns as the varactor bias settles, which keeps the
    ten-cycle comparison with the model above 20 % at tt and ff (``loop`` bench, CI run).
+
+Preset hold in the settling run
+   The settling run starts at the tap, yet waited through the controller's 64-cycle preset hold, 146 of
+   331 CPU-seconds at tt. Its controller is built with an 8-cycle hold (``PRESET_CYCLES``); the logic bench and
+   the model's lock run keep 64. A hold under five cycles ends before the wrapper writes its band override.
+   ``ngspice vlnggen`` refused ``-G`` and silently built the default library, so the Verilator arguments go after
+   ``--``.
+
+Shorter transistor preset run
+   The tank drifts up about 1 MHz every 2.5 ns while its bias settles, so a 12 ns preset run read low over its
+   own window. A quadratic in time, fitted from 6 ns to the end of the run, is averaged over 6 to 16 ns and gives
+   the start of the 16 ns run within 0.33 mV.
+
+Transistor start at ff
+   Two preset runs in band 11 at ff read 3.98172 GHz at 0.9740 V and 3.98307 GHz at 1.0331 V, about 23 MHz/V
+   inside the IP against 185 MHz/V fitted, so the linear correction left the transistor run about 18 MHz slow
+   while held, which sets step_error_pct at ff (69.7 %).
 
 Settling run cost
    A time step of 100 to 200 ps moved the edge errors by 7 to 39 ps, because the behavioural feedback clock is
