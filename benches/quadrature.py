@@ -37,7 +37,6 @@ CLEAR = 2.5e-9
 # code's settled average within a quarter of the change per code (and never needs better than 1 mV)
 DECIDE = 3e-9
 HOLD = 0.6e-9
-READ = 0.5e-9
 TOLERANCE = 1e-3
 SHARE = 0.25
 RETRIES = 2
@@ -461,7 +460,7 @@ class Decisions:
     def __init__(self, session, env, table, tau):
         self.session = session
         self.vdd = env["vdd"]
-        self.edges = [DECIDE, DECIDE + HOLD, DECIDE + 2 * HOLD]
+        self.edges = [DECIDE + step * HOLD for step in range(4)]
         self.reads = np.array([self.edges[0], self.edges[2]])
         self.decay = float(np.mean(np.exp(-self.reads / tau)))
         # start-up response of each average, first from the sweep's start and then from the latest run
@@ -473,7 +472,7 @@ class Decisions:
 
     def run(self, code, states, slope, per_code):
         targets = [(states[0][k] + states[1][k]) / 2 for k in (0, 1)]
-        stop = self.edges[-1] + READ + 0.1e-9
+        stop = self.edges[-1] + HOLD
         title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
         wanted = targets[0] - targets[1]
         tolerance = max(TOLERANCE, SHARE * per_code)
@@ -501,16 +500,30 @@ class Decisions:
                 raise ValueError(f"code {code}: the averages missed their settled values at the decisions by "
                                  f"{miss * 1e3:.2f} mV after {RETRIES + 1} starts")
 
-        # the latch holds sense until the next decision, so it is read shortly after its own
-        samples = np.interp(self.reads + READ, table["time"], table["v(sense)"])
+        # sense may change only once the clock has fallen again, so each decision is read just ahead of
+        # the rising edge that would follow it
+        samples = np.interp(self.reads + 2 * HOLD - 2 * EDGE, table["time"], table["v(sense)"])
         if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
             raise ValueError(f"code {code}: sense output not at a logic level")
-        ones = int(np.count_nonzero(samples > self.vdd / 2))
-        result = {"code": code, "ones": ones, "count": len(samples), "held": held, "wanted": wanted, "tolerance": tolerance,
+        senses = [bool(sample > self.vdd / 2) for sample in samples]
+        ones = sum(senses)
+        result = {"code": code, "ones": ones, "count": len(samples), "held": held, "senses": senses,
+                  "wanted": wanted, "tolerance": tolerance,
                   "step": direction(ones, len(samples), slope), "attempts": attempt + 1,
                   "start": starts[0] - starts[1]}
         self.results[code] = result
         return result
+
+
+def contradiction(results, tolerance):
+    """A decision of 1 and one of 0 that the comparator cannot both have made if it follows the averages: the 1
+    with the averages more than twice the tolerance below the 0, as ((held, code), (held, code)); else None."""
+    ones = [(held, code) for code, result in results.items() for held, sense in zip(result["held"], result["senses"]) if sense]
+    zeros = [(held, code) for code, result in results.items() for held, sense in zip(result["held"], result["senses"]) if not sense]
+    if not ones or not zeros:
+        return None
+    low, high = min(ones), max(zeros)
+    return (low, high) if low[0] < high[0] - 2 * tolerance else None
 
 
 def settled_states(record):
@@ -614,7 +627,14 @@ def main():
         steps = {}
         for count in range(STEPS + 1):
             states = settled_states(measured[wanted]) if wanted in measured else predicted_states(measured, wanted)
-            steps[wanted] = decisions.run(wanted, states, slope, per_code)["step"]
+            result = decisions.run(wanted, states, slope, per_code)
+            steps[wanted] = result["step"]
+            disagree = contradiction(decisions.results, result["tolerance"])
+            if disagree:
+                (low, one), (high, zero) = disagree
+                raise ValueError(f"the comparator decided 1 with the averages {low * 1e3:+.2f} mV apart at code {one:+d} "
+                                 f"and 0 with them {high * 1e3:+.2f} mV apart at code {zero:+d}, so its decisions "
+                                 f"do not follow the averages")
             visited, wanted = bracket(steps)
             if visited is not None:
                 break

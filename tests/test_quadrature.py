@@ -284,7 +284,7 @@ class FakeSession:
         return ""
 
     def wave(self, starts, kick):
-        time = np.arange(0, 4.8e-9, 5e-12)
+        time = np.arange(0, 5.5e-9, 5e-12)
         ripple = 0.003 * np.sin(2 * np.pi * 4e9 * time)
         decay = np.exp(-time / self.tau)
         ramp = np.minimum(time / 1e-9, 1)
@@ -297,10 +297,11 @@ class FakeSession:
         self.runs += 1
         time, avp, avn = self.wave((self.starts["start_p"], self.starts["start_n"]), kick)
         sense = np.full(time.size, 1.8)
+        # the decision taken at each rising edge shows once the clock has fallen again
         for edge in (3.0e-9, 4.2e-9):
             held = quadrature.cycle_means(time, avp - avn, [edge])[0]
             level = 1.8 if held > self.threshold else 0.0
-            sense[time > edge + 0.1e-9] = level if self.sense_level is None else self.sense_level
+            sense[time > edge + 0.65e-9] = level if self.sense_level is None else self.sense_level
         return {"time": time, quadrature.AVERAGES[0]: avp, quadrature.AVERAGES[1]: avn, "v(sense)": sense}
 
     def report(self, name):
@@ -361,3 +362,24 @@ def test_decisions_fail_on_a_sense_between_levels():
     decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
     with pytest.raises(ValueError, match="logic level"):
         decisions.run(0, STATES, -0.4, 0.008)
+
+
+def decided(code, held, senses):
+    return {code: {"held": held, "senses": senses}}
+
+
+def test_contradiction_finds_a_one_below_a_zero():
+    results = {**decided(3, [-0.0346, -0.0336], [True, False]), **decided(4, [-0.0935, -0.0924], [True, False])}
+    (low, high) = quadrature.contradiction(results, 0.0177)
+    assert low == (pytest.approx(-0.0935), 4)
+    assert high == (pytest.approx(-0.0336), 3)
+    # the same decisions found in the other order
+    reordered = {4: results[4], 3: results[3]}
+    assert quadrature.contradiction(reordered, 0.0177)[0][1] == 4
+
+
+def test_contradiction_allows_splits_near_the_threshold():
+    results = {**decided(-1, [0.00344, 0.00344], [True, False]), **decided(-2, [0.0158, 0.0157], [True, True]),
+               **decided(0, [-0.0084, -0.0085], [False, False])}
+    assert quadrature.contradiction(results, 0.003) is None
+    assert quadrature.contradiction(decided(0, [0.01, 0.011], [True, True]), 0.003) is None

@@ -5,7 +5,8 @@ The quadrature bench takes the comparator's decisions at a code in short fresh r
 operating point with the RC averages set by ``.ic``, and the start is chosen so that the averages stand at the
 code's settled values (the mean of the two chop states' drive means) when the comparator is clocked at 3.0 and
 4.2 ns. A start that misses by more than a quarter of the detector's change per code is repeated from where the
-failed run left the averages. All figures below are schematic.
+failed run left the averages. All figures below are schematic, with the first XOR detector and the
+comparator that the sensor held before the present ones.
 
 Method
 ------
@@ -64,6 +65,45 @@ Decisions late enough for the memory to fade, 8 to 12 ns into each run at ff, wo
 more for each decided code under CI load. The bench instead keeps the taps parked at vss for the first 1.25 ns of
 every run. With four equal inputs the detector drives no difference, so the averages held their start within
 0.1 mV until the taps were attached, and attaching them moved the difference by about 4 mV (ff sample 1, code -1).
-With that start the settled differences on either side of each flip were +1.2 and +4.8 mV (ff sample 1), +0.5 and
-+9.4 mV (ff sample 4), -6.8 and +7.4 mV (ss sample 4), -11.6 and -1.1 mV (ss sample 5) and -4.2 and +9.6 mV (tt
-sample 1), and the loop's pair fell within a code of the drive means' zero.
+With that start the settled differences on either side of each flip were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and sample
+     - Below the flip (mV)
+     - Above the flip (mV)
+     - Loop's pair
+     - Drive means' zero
+   * - ff 1
+     - -6.0
+     - +7.6
+     - -1, 0
+     - -0.44
+   * - ff 3
+     - +0.0
+     - +2.1
+     - +1, +2
+     - +2.01
+   * - ff 4
+     - -8.4
+     - +15.8 (split at +3.7)
+     - -2 to 0
+     - -0.70
+   * - ss 2
+     - -9.4
+     - +4.0
+     - -4, -3
+     - -3.70
+   * - ss 4
+     - -12.8
+     - +4.5
+     - +1, +2
+     - +1.26
+   * - ss 5
+     - -11.6
+     - -1.1
+     - 0, +1
+     - -0.10
+
+Every pair lies within a code of the drive means' zero.
