@@ -10,8 +10,8 @@ N -200 -100 0 -100 {lab=vctrl}
 N 0 -100 400 -100 {lab=vctrl}
 N 0 -100 0 -30 {lab=vctrl}
 N 400 -100 400 -30 {lab=vctrl}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=1.41 L=38.7 model=res_high_po spiceprefix=X mult=1}
-T {9.2 kOhm at tt sets the zero with C1} 30 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=1.41 L=46.4 model=res_high_po spiceprefix=X mult=1}
+T {11 kOhm at tt sets the zero with C1, for 55 degrees of margin at ff} 30 -20 0 0 0.2 0.2 {}
 N 0 30 0 70 {lab=zero}
 C {devices/lab_wire.sym} 0 50 1 0 {name=l3 sig_type=std_logic lab=zero}
 N 0 70 0 100 {lab=zero}
