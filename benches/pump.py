@@ -40,7 +40,8 @@ PROBE_STOP = 2e-9
 
 PRESET_CYCLES = 512
 PRESET_SETTLE = 8
-# vctrl is held here, but at ff a 2 ns step limit overflows the varactor model's cosh, so the step stays 0.5 ns
+# vctrl is held here, but at ff a 2 ns step limit overflows the varactor model's cosh, so the step stays 0.5 ns.
+# KLU overflows it too in the first step at ss with low R and C, so the preset deck uses the sparse solver
 PRESET_STEP = 0.5e-9
 FB_ERROR = 0.05
 
@@ -61,9 +62,9 @@ def references():
 xvref vdd vss vctrl preset presetb vpre vlo vhi vvar2 vvar1 vvar0 vref"""
 
 
-def frame(env, title, band=None, shorted=False, preset=False):
+def frame(env, title, band=None, shorted=False, preset=False, klu=True):
     vdd = env["vdd"]
-    lines = [header(env, title), supplies(env), references()]
+    lines = [header(env, title, klu), supplies(env), references()]
     if band is not None:
         lines.append(oscillator.tank(band, vdd, shorted))
     lines += [oscillator.control("preset", preset, vdd), oscillator.control("presetb", not preset, vdd)]
@@ -98,11 +99,12 @@ xpfd vdd_pfd vss ref fb rst up upb dn dnb pfd
 xcp vdd_pump vss up upb dn dnb vctrl ibias_cp cp"""
 
 
-def header(env, title):
+def header(env, title, klu=True):
+    solver = " klu" if klu else ""
     return f"""pump bench: {title}
 {spicerun.includes(env)}
 .include {STANDARD_CELLS}
-.options method=trap klu"""
+.options method=trap{solver}"""
 
 
 def lock_point(env):
@@ -205,6 +207,8 @@ def loop_response(icp, kvco, resistance, series, shunt):
 
 def offset_deck(env, lock, delays, title, cycles):
     # one run a fb delay, the fb source altered between runs
+    # the sparse solver is kept here because with KLU a run at ff, 1.71 V and 125 C stopped at its last time
+    # point with "timestep too small" on vhold
     stop = RELEASE + cycles * PERIOD
     vdd = env["vdd"]
     runs = []
@@ -214,7 +218,7 @@ def offset_deck(env, lock, delays, title, cycles):
                  f"wrdata {title}_{index}.txt i(vhold)",
                  "destroy all"]
     run_lines = "\n".join(runs)
-    return f"""{frame(env, title)}
+    return f"""{frame(env, title, klu=False)}
 vhold vctrl vss {lock:.5f}
 {detector(env, delays[0])}
 .control
@@ -323,7 +327,7 @@ def tank_lift(env, band, lock, delay):
 
 def preset_deck(env, band, tap):
     stop = (PRESET_SETTLE + PRESET_CYCLES) * PERIOD
-    return f"""{frame(env, 'preset held', band, shorted=True, preset=True)}
+    return f"""{frame(env, 'preset held', band, shorted=True, preset=True, klu=False)}
 xfilter vctrl vss lf
 {detector(env, 0.0, fb_frequency=REFERENCE * (1 + FB_ERROR), held=True)}
 .ic v(vctrl)={tap:.6f} v(xfilter.zero)={tap:.6f}
