@@ -99,3 +99,13 @@ def test_lift_needs_a_running_tank():
     time = np.arange(1e-9, 2e-9, 5e-12)
     with pytest.raises(ValueError):
         pump.whole_period_mean(time, np.full(time.size, 0.9), np.zeros(time.size))
+
+
+def test_solver_of_each_deck():
+    # KLU stopped the offset and preset runs at two corner crossings, so only the ripple decks keep it
+    options = ".options method=trap"
+    offset = pump.offset_deck(ENV, 0.9, [0.0], "gain", pump.OFFSET_CYCLES).splitlines()
+    preset = pump.preset_deck(ENV, 16, 0.9).splitlines()
+    ripple = pump.ripple_deck(ENV, 16, 0.95, 30e-12, 0.94).splitlines()
+    assert options in offset and options in preset
+    assert f"{options} klu" in ripple and options not in ripple
