@@ -190,8 +190,7 @@ Decisions at the chop toggle
 
 Averages start at the rails
    The operating point leaves the RC averages at the rails. The quadrature bench starts them near their settled
-   value, cancels the start-up kick measured in a 1.5 ns run, and reruns a code whose start misses by more than
-   3 mV.
+   value and reruns a code whose start misses.
 
 
 Clock buffer pairs
@@ -244,15 +243,34 @@ Decisions that read their own start
    hold and started again if it misses. A sample whose starts still miss after three tries fails its run.
 
 Decision starts that do not converge
-   The start-up response of the averages in the 4.5 ns decision runs is far from linear, and at ff the averages
-   ripple at the output rate. With the decisions 1.2 ns apart and read at the clock edge, every ss sample
-   converged but ff samples 1, 3 and 4 missed by 1.9, 2.3 and 20 mV after three starts. With the decisions one
-   output cycle (1.0 ns) apart, ff samples 1 to 3 and 5 converged but ss samples 2 and 5 missed by 46 mV and ss
-   sample 4 stepped eight codes without a pair, whether the averages were read at the edge or over the cycle
-   before it (quadrature bench, schematic: the CI run of commit 189d7ca and ``signoff sim`` runs of both
-   readings at ss and ff). The 1.2 ns spacing stays, and the failing ff
-   samples stay in the spacing rows as failed runs. The decision run needs a start that does not rely on a
-   linear response, or decisions at the loop's own clk62 spacing.
+   With the decisions 1.2 ns apart and read at the clock edge, ff samples 1, 3 and 4 missed their starts by 1.9,
+   2.3 and 20 mV after three tries, and with the decisions one output cycle apart ss samples 2, 4 and 5 failed
+   instead (the CI runs of commits 34f5fb0 and 189d7ca). At ff the averages' difference ripples about 6 mV peak
+   to peak at 4 GHz, and two readings taken 15 ps before edges 4.8 ripple periods apart differed by up to 3.8 mV
+   against a tolerance of 1.7 to 2.2 mV. Each average is now read as its mean over the output cycle before the
+   edge, and a start that misses is retried from where the failed run left the averages.
+
+Decisions that followed their start
+   From the operating point's static clocks the detector drove the averages about 20 mV apart within 1 ns, and
+   the comparator's preamp, which settles with a time constant of about 6 ns, still carried about 0.6 of that
+   start at 3 ns. A run held at -5 mV decided 1 until 6.6 ns and 0 from 7.8 ns on. The taps now stay parked for
+   the first 1.25 ns of every run with the sensor, which holds the averages within 0.1 mV of their start.
+
+Sense read before the comparator's output follows
+   The comparator's output follows 0.4 to 0.7 ns after the rising edge of clk62, so a read 0.5 ns after the edge
+   took the previous decision and gave a false band of seven codes at ss sample 2. Each decision is read just
+   before the next rising edge, and a run fails when its decisions contradict the averages
+   (``doc/attempts/quadrature_decisions_*.rst``).
+
+Drive means with unequal histories
+   After a chop toggle the detector's drive recovers for about 3 ns and then creeps, and the creep depends on how
+   long the previous state lasted (-128 mV against -23 mV), so two-code lines gave detector gains from 4 to
+   35 mV/deg. Every code now reads its first state at the end of a full window.
+
+Parked sensor still costs its devices
+   The simulator evaluates a parked sensor as fully as a running one (4.5 to 5 CPU-seconds a nanosecond, against
+   0.7 to 1.0 without it), so the range ends and the detached window run in a second deck without the sensor,
+   which draws the same mismatch (skews within 0.02 degree at ff sample 1).
 
 Detector drive read at unequal delays
    The detector's drive is blanked for about 2 ns after each chop toggle and creeps for several nanoseconds. Drive
