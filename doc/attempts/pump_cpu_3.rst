@@ -1,8 +1,8 @@
 Pump CPU attempt 3: KLU withdrawn from the offset and preset decks
 ===================================================================
 
-KLU was adopted in every pump deck by attempt 1. After the loop filter change (C2 from 0.53 to 0.22 pF, R1 20 %
-longer) the bench stopped at two corner crossings, although it still ran at tt, ss and ff. Both stops came from
+KLU was adopted in every pump deck by attempt 1. After C2 of the loop filter was cut from 0.53 to 0.22 pF the
+bench stopped at two corner crossings, although it still ran at tt, ss and ff. Both stops came from
 KLU, and the same decks run to the end with the sparse solver. Every deck was rerun by hand with the start-up
 file that ``signoff`` writes, because ngspice's default compatibility mode let both decks pass.
 
@@ -23,8 +23,9 @@ file that ``signoff`` writes, because ngspice's default compatibility mode let b
      - runs to the end
 
 Neither stop follows a physical cause. The offset run passed with KLU when it ran for six cycles (53 ns) and
-stopped again with the stop time moved by one step (45.01 ns). The preset run passed with KLU when either the old
-C2 or the old R1 was put back alone, so the filter change only moved the first step onto a failing Newton path.
+stopped again with the stop time moved by one step (45.01 ns). The preset run passed with KLU when the old C2
+was put back, and also when R1 alone was made a sixth shorter, so the filter change only moved the first step onto
+a failing Newton path.
 The preset deck had already shown the same overflow with KLU when the divider was removed (attempt 1).
 
 Adopted
