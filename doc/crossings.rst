@@ -40,12 +40,14 @@ specification's limits for the binding rows and the project's own rows, at the c
 Results
 -------
 
-Every figure is from a schematic simulation, one run of the named bench at each corner, without mismatch. The
-oscillator, pump and window runs are of the cells as they stand with this document.
+Every figure is from a schematic simulation, one run of the named bench at each corner, without mismatch, with
+``signoff sim`` on the crossings configuration. The cells are those of commit 61208de (the chopped nfet-multiplexer
+detector, the resized comparator and the loop filter with C2 at 0.22 pF and R1 at 46.4 um). The pump bench ran on
+commit be57220, the quadrature bench on commit 5c30a10 and the loop bench's short form on commit 0c63e72; the
+oscillator and window runs are of the same oscillator, references and comparator cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 10 10 10 10 10
 
    * - Row
      - Limit
@@ -56,45 +58,45 @@ oscillator, pump and window runs are of the cells as they stand with this docume
      - Bench
    * - VCO lowest frequency, all bands, 0.4 to 1.4 V (GHz)
      - ≤ 3.92
-     - 3.708
-     - 3.543
+     - 3.707
+     - 3.542
      - 3.850
-     - 3.380
+     - 3.387
      - ``vco``
    * - VCO highest frequency (GHz)
      - ≥ 4.08
-     - 4.626
-     - 4.416
-     - 4.688
-     - 4.316
+     - 4.624
+     - 4.414
+     - 4.687
+     - 4.313
      - ``vco``
    * - least overlap of adjacent bands (%)
      - ≥ 50
-     - 87.2
+     - 87.1
      - 89.9
-     - 88.9
+     - 88.8
      - 87.4
      - ``vco``
    * - reference spur at the VCO output (dBc)
      - ≤ -40
-     - -66.1
-     - -75.0
-     - -65.5
-     - -80.5
+     - -61.8
+     - -74.0
+     - -62.8
+     - -73.4
      - ``pump``
    * - vctrl drift with preset asserted, fb 5 % off (mV, own row)
      - ≤ 5
-     - 1.4e-4
-     - 2.6e-5
-     - 5.7e-5
-     - 9.1e-5
+     - 1.3e-4
+     - 2.5e-5
+     - 5.2e-5
+     - 8.2e-5
      - ``pump``
    * - loop-filter pole over zero, vctrl node counted (own row)
      - ≥ 15
-     - 26.8
-     - 22.5
-     - 25.2
-     - 23.6
+     - 36.9
+     - 29.1
+     - 33.7
+     - 30.9
      - ``pump``
    * - wrong window-flag decisions (own row)
      - 0
@@ -103,6 +105,34 @@ oscillator, pump and window runs are of the cells as they stand with this docume
      - 0
      - 0
      - ``window``
+   * - edge error over the last ten cycles of the settling run (ps)
+     - ≤ 50
+     - 40.2
+     - 21.8
+     - 31.7
+     - 18.3
+     - ``loop settle``
+   * - spacing error after trim (°)
+     - ≤ 1.5
+     - 0.386
+     - 0.425
+     - 0.353
+     - 0.445
+     - ``quadrature``
+   * - spacing error at code 0 (°)
+     - none
+     - 0.061
+     - 0.416
+     - 0.032
+     - 0.143
+     - ``quadrature``
+   * - spacing change with the sensor attached (°, own row)
+     - ≤ 0.1
+     - 0.037
+     - **0.351**
+     - 0.016
+     - 0.017
+     - ``quadrature``
 
 The pump bench also reports the loop at the band and control voltage where the oscillator runs at 4.0 GHz. The
 pump current follows the bias resistor, so it is highest with low resistors and lowest with high ones.
@@ -119,88 +149,45 @@ pump current follows the bias resistor, so it is highest with low resistors and 
      - Phase margin (°)
    * - ``ss_cold``
      - 11
-     - 0.889
-     - 174
+     - 0.905
+     - 178
      - 156
-     - 1.89
-     - 57.8
+     - 2.13
+     - 64.2
    * - ``ff_hot_low``
      - 20
-     - 0.857
-     - 217
+     - 0.871
+     - 237
      - 191
-     - 3.03
-     - 62.4
+     - 3.91
+     - 65.3
    * - ``ss_rc_low``
      - 4
-     - 0.946
-     - 167
+     - 0.945
+     - 158
      - 238
-     - 2.45
-     - 56.9
+     - 2.60
+     - 62.3
    * - ``ff_rc_high``
      - 25
-     - 0.839
-     - 213
+     - 0.858
+     - 240
      - 153
-     - 2.51
-     - 63.4
+     - 3.36
+     - 66.4
 
 Margins
 -------
 
-The oscillator, pump, filter and window comparators meet every row at every crossing. The narrowest margin is
-the VCO's lowest frequency at ``ss_rc_low`` (3.850 GHz against 3.92 GHz), because low capacitors raise every band,
-and 4.0 GHz then falls in band 4 of 32.
-The smallest tank swing is at ``ff_rc_high`` (0.545 V differential peak, against 0.932 V at tt and 27 °C).
+The oscillator, pump, filter, window comparators, settling loop and trimmed spacing meet every row at every
+crossing. The narrowest margin is the VCO's lowest frequency at ``ss_rc_low`` (3.850 GHz against 3.92 GHz),
+because low capacitors raise every band, and 4.0 GHz then falls in band 4 of 32. The smallest tank swing is at
+``ff_rc_high`` (0.545 V differential peak, against 0.932 V at tt and 27 °C).
 
-Quadrature generator
---------------------
-
-The quadrature bench ran at each crossing, without mismatch, on commit f6cc293, which has one pair converter for
-each phase pair and the chopped single-AOI sensor detector. The plain XOR detector has since replaced that
-detector, so the sensor figures below do not describe the current one. It stopped working at ``ss_cold`` and gave no
-spacing figure at the other crossings.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 86
-
-   * - Corner
-     - Result
-   * - ``ss_cold``
-     - On commit f6cc293 the pair converters did not toggle: i stayed between 0.00 and 0.34 V and ib between
-       1.01 and 1.68 V, so the bench found no whole I cycle. The converter now has low-threshold self-biased
-       inverters and a gain inverter ahead of each driver (commit 6ee4064). One run of the nominal sample there,
-       with the quadrature bench as it stood after that commit, gave a spacing of 1.465° after trim, 0.061° at code 0, I/Ib
-       and Q/Qb skew of +0.027° and +0.038°, a sensor load of 0.004° and a sensor offset of -1.22°
-       (356 CPU-seconds).
-   * - ``ff_hot_low``
-     - Stopped at the bench's 25-minute limit (1396 CPU-seconds) during the trim search, after decisions at
-       codes -1, 0, -2, +1, +2, +3, -1 and 0. The code sweep gives -0.38° a code and a trimmable error of
-       -0.03° at code 0. The detector reads 129 mV/° with an offset of +0.41°.
-   * - ``ss_rc_low``
-     - Stopped at the bench's 25-minute limit (1412 CPU-seconds) during the trim search, which stepped from
-       code -1 down to -7 without a change of decision. The code sweep gives -0.33° a code and -0.01° at
-       code 0, but the detector reads only 13.1 mV/°, against 129 mV/° at ``ff_hot_low``, with an offset of
-       -0.92°.
-   * - ``ff_rc_high``
-     - Not run. The run was stopped during its code sweep to keep to two runs at a time.
-
-The spacing rows (at most 1.5° after trim, and at most 0.1° of sensor load) are therefore open at the crossings.
-
-Open items
-----------
-
-The following are open at the crossings:
-
-* the quadrature bench gives no spacing figure within its 25 minutes at ``ff_hot_low`` and ``ss_rc_low``, and
-  the sensor's gain at ``ss_rc_low`` is a tenth of that at ``ff_hot_low``;
-* the quadrature bench has not been run at ``ff_rc_high``;
-* the loop bench's short form (``python3 benches/loop.py settle``, the settling run alone) is in the crossings
-  configuration but has not been run there through it. Run at ``ss_cold`` from a copy of the configuration, it
-  stops in the model's quadrature fit, because the first divide-by-16 flop's delay (205.6 ps) is not below 0.8
-  of half its 2 GHz input period.
+At ``ff_hot_low`` the pair converters leave 1.9° of I to Ib skew without mismatch when the sensor is detached
+and 0.5° with it attached, so attaching the sensor moves the spacing by 0.35° against the 0.1° of the
+``sensor_load`` row. The converters' skew at this corner (fast devices, 125 °C, 1.71 V) follows their load, and
+the rising-edge skew corrector that would hold it is not built. The case stays open in ``signoff/pending``.
 
 CPU time
 --------
@@ -211,28 +198,36 @@ machine.
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Bench (CPU-seconds)
      - ``ss_cold``
      - ``ff_hot_low``
      - ``ss_rc_low``
      - ``ff_rc_high``
-   * - ``vco`` (s)
-     - 253
-     - 242
-     - 257
-     - 258
-   * - ``pump`` (s)
-     - 446
-     - 437
-     - 431
-     - 443
-   * - ``window`` (s)
-     - 10
-     - 9
-     - 10
-     - 12
-   * - ``quadrature`` (s)
-     - 270 (failed)
-     - 1396 (limit)
-     - 1412 (limit)
-     - not run
+   * - ``vco``
+     - 71
+     - 58
+     - 52
+     - 55
+   * - ``pump``
+     - 234
+     - 202
+     - 220
+     - 238
+   * - ``window``
+     - 11
+     - 11
+     - 11
+     - 11
+   * - ``quadrature``
+     - 154
+     - 169
+     - 179
+     - 190
+   * - ``loop settle``
+     - 309
+     - 276
+     - 322
+     - 335
+
+The edge error of the settling run is mostly the detector and pump's static phase offset, which the pump bench
+reads as 34 ps at ``ss_cold`` and 19 to 30 ps at the other crossings.
