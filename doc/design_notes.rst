@@ -267,6 +267,14 @@ Drive means with unequal histories
    long the previous state lasted (-128 mV against -23 mV), so two-code lines gave detector gains from 4 to
    35 mV/deg. Every code now reads its first state at the end of a full window.
 
+Detector zero moved by the pair skew
+   With the nfet-multiplexer detector the comparator's decisions bracket codes whose edge-timing error is -2.7 to
+   +2.4 degrees, largest in the samples with the largest I to Ib and Q to Qb skew, while the same detector's offset
+   in block decks driven from ideal sources is 0.25 to 0.37 degree sigma. The detector averages both edges of
+   its inputs and the spacing counts rising edges, so a pair's duty-cycle error moves its zero. In 9 of 15 samples
+   the trimmed spacing is larger than at code 0 (``quadrature`` bench, schematic, CI run of commit 4657dec). The
+   pair's rising-edge corrector is what the plan gives for this, and it is not built.
+
 Parked sensor still costs its devices
    The simulator evaluates a parked sensor as fully as a running one (4.5 to 5 CPU-seconds a nanosecond, against
    0.7 to 1.0 without it), so the range ends and the detached window run in a second deck without the sensor,
@@ -429,6 +437,13 @@ Spur spread at ss
    At ss the spur moves between -68.1 and -69.7 dBc from one two-cycle window to the next while vctrl wanders by
    4 mV and the tank runs about 5 MHz below 32 times the reference. About 0.8 dB either way is the reading's own
    spread there.
+
+KLU in the offset and preset decks
+   Under the sign-off start-up file (``ngbehavior=hsa``), KLU stopped the five-cycle offset gain run at its last
+   time point at ff, 1.71 V and 125 C with "timestep too small" on the held source, and overflowed the varactor
+   model's cosh at the first 5 ps step of the preset run at ss with low resistors and capacitors once C2 was cut
+   to 0.22 pF. Both decks use the default sparse solver; the ripple decks keep KLU (``pump`` bench at tt, ss, ff
+   and the four crossings, schematic).
 
 Offset search stopped short
    With a tolerance of 0.1 fC a cycle the ff offset search stopped 0.5 ps from zero and moved the spur by 0.4 dB.

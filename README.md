@@ -16,7 +16,7 @@ drive I, Q, Ib and Qb into the serializer. The loop locks from -40 to 125 °C on
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` in a fresh clone, `signoff run signoff/twiq.toml`, ending
-SIGNOFF OPEN) of commit 34f5fb0, whose benches and cells are those of this commit, at the corners of `signoff/twiq.limits.toml`: tt
+SIGNOFF OPEN) of commit 4657dec, whose benches and cells are those of this commit, at the corners of `signoff/twiq.limits.toml`: tt
 (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). No layout is
 drawn yet, so every transistor figure is schematic. Model figures come from the behavioural model, whose
 parameters the model bench fits at the same corner from transistor block runs of the schematic cells.
@@ -26,26 +26,26 @@ parameters the model bench fits at the same corner from transistor block runs of
 | VCO lowest frequency, all bands, 0.4 to 1.4 V, -40/27/125 °C | ≤ 3.92 GHz | 3.592 to 3.635 | 3.487 to 3.526 | 3.686 to 3.730 | schematic, `vco` |
 | VCO highest frequency | ≥ 4.08 GHz | 4.452 to 4.525 | 4.422 to 4.504 | 4.465 to 4.529 | schematic, `vco` |
 | least overlap of adjacent bands | ≥ 50 % | 88.1 | 84.5 | 90.2 | schematic, `vco` |
-| reference spur at the VCO output | ≤ -40 dBc | -72.7 | -69.1 | -74.7 | schematic, `pump` |
+| reference spur at the VCO output | ≤ -40 dBc | -69.3 | -65.2 | -72.1 | schematic, `pump` |
 | vctrl drift with preset asserted, fb 5 % off (own row) | ≤ 5 mV | 3e-5 | 8e-6 | 3e-4 | schematic, `pump` |
-| loop-filter pole over zero, vctrl node counted (own row) | ≥ 15 | 24.5 | 28.3 | 21.2 | schematic, `pump` |
+| loop-filter pole over zero, vctrl node counted (own row) | ≥ 15 | 32.4 | 39.6 | 26.7 | schematic, `pump` |
 | wrong window-flag decisions, -40 and 125 °C (own row) | 0 | 0 | 0 | 0 | schematic, `window` |
-| least closed-loop bandwidth over lockable bands | ≥ 1.5 MHz | 2.55 | 2.75 | 2.21 | model, `model` |
-| greatest closed-loop bandwidth | ≤ 6 MHz | 2.67 | 2.84 | 2.48 | model, `model` |
-| least phase margin | ≥ 50° | 58.3 | 61.4 | 51.5 | model, `model` |
-| random jitter at I, 10 kHz to 62.5 MHz (estimate) | ≤ 1.5 ps | 0.29 | 0.36 | 0.25 | model estimate, `model` |
+| least closed-loop bandwidth over lockable bands | ≥ 1.5 MHz | 3.02 | 3.36 | 2.52 | model, `model` |
+| greatest closed-loop bandwidth | ≤ 6 MHz | 3.17 | 3.43 | 2.82 | model, `model` |
+| least phase margin | ≥ 50° | 59.9 | 60.9 | 55.7 | model, `model` |
+| random jitter at I, 10 kHz to 62.5 MHz (estimate) | ≤ 1.5 ps | 0.30 | 0.38 | 0.25 | model estimate, `model` |
 | lock from reset, band search and trim included | ≤ 40 µs | 31.3 | 31.3 | 31.3 | model, `model` |
 | cycle slips in the 100 µs temperature ramps | 0 | 0 | 0 | 0 | model, `model` |
 | band changes in the ramps | 0 | 0 | 0 | 0 | model, `model` |
-| lowest and highest vctrl in the ramps | 0.4 to 1.4 V | 0.60 to 1.24 | 0.47 to 1.24 | 0.65 to 1.23 | model, `model` |
+| lowest and highest vctrl in the ramps | 0.4 to 1.4 V | 0.60 to 1.24 | 0.61 to 1.24 | 0.65 to 1.25 | model, `model` |
 | worst spacing in the ramps, trim running (stretch) | ≤ 1.5° | 0.30 | 0.24 | 0.38 | model, `model` |
-| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 30.1 | 27.6 | 28.5 | schematic and model, `loop` settling run |
+| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 27.7 | 23.7 | 29.5 | schematic and model, `loop` settling run |
 | VCO cycles in each of ten reference cycles | 32 | 32 | 32 | 32 | schematic, `loop` transistor run |
-| model against transistors, phase step | ≤ 20 % | 26.4 | 16.2 | 69.6 | schematic and model, `loop` |
-| whole IP supply power, serializer loads apart | ≤ 45 mW | 19.6 | 16.7 | 22.8 | schematic, `loop` transistor run |
-| spacing error after trim, 5 mismatch samples | ≤ 1.5° | 0.68 to 3.70 | 1.75 to 3.49 | 0.74 and 1.61 (3 samples failed) | schematic, `quadrature` |
-| spacing error at code 0 (printed) | | 0.70 to 2.94 | 0.95 to 3.13 | 0.37 and 2.54 | schematic, `quadrature` |
-| spacing change with the sensor attached (own row) | ≤ 0.1° | 0.010 to 0.073 | 0.012 to 0.210 | 0.039 and 0.077 | schematic, `quadrature` |
+| model against transistors, phase step | ≤ 20 % | 25.5 | 16.0 | 65.7 | schematic and model, `loop` |
+| whole IP supply power, serializer loads apart | ≤ 45 mW | 18.6 | 15.7 | 21.7 | schematic, `loop` transistor run |
+| spacing error after trim, 5 mismatch samples | ≤ 1.5° | 1.37 to 3.45 | 1.52 to 4.63 | 1.19 to 3.71 | schematic, `quadrature` |
+| spacing error at code 0 (printed) | | 0.72 to 2.91 | 0.90 to 3.11 | 0.40 to 3.00 | schematic, `quadrature` |
+| spacing change with the sensor attached (own row) | ≤ 0.1° | 0.017 to 0.129 | 0.015 to 0.112 | 0.004 to 0.126 | schematic, `quadrature` |
 | failed checks of the logic bench | 0 | 0 | | | logic, `logic` (Icarus) |
 | outputs unknown after reset | 0 | 0 | | | logic, `logic` (Icarus) |
 
@@ -60,11 +60,13 @@ own run of the same step. The tt settling run is plotted in `doc/plots/lock_tt.p
 and the phase noise by source at tt in `doc/plots/phase_noise_tt.png` by `doc/plots/plot_phase_noise.py`.
 
 The spacing rows miss because the clock buffer pairs leave up to 3.1° of I to Ib or Q to Qb skew under mismatch,
-which the trim can't see, and the sensor comparator's threshold puts the loop up to 1.8° from the detector's zero.
-At ff, samples 1, 3 and 4 stopped in their decision runs, whose starts did not reach the settled averages, so they
-give no spacing figure. The sensor is the first XOR detector, at 1.9 to 2.5 mW. What stays open is listed with
-its reason in `signoff/pending`. Design failures and their fixes are in `doc/design_notes.rst`, the attempts at
-open rows in `doc/attempts/`, and the crossings of the ranges in `doc/crossings.rst`.
+which the trim can't see, and the sensor's zero follows that skew: the detector's zero sits -2.7° to +2.4° from
+the edge-timing null, where its block-deck offset alone is 0.25° to 0.37° sigma. In 9 of the 15 samples the
+trimmed spacing is larger than the spacing at code 0. The rising-edge skew corrector of the pair converters is not
+built. The sensor's detector is a chopped pass-gate XOR behind nfet multiplexers (81 transistors), drawing 0.99
+to 1.40 mW in the quadrature bench against the plan's 0.5 mW. What stays open is listed with its reason in
+`signoff/pending`. Design failures and their fixes are in `doc/design_notes.rst`, the attempts at open rows in
+`doc/attempts/`, and the crossings of the ranges in `doc/crossings.rst`.
 
 ### CPU time of the CI run
 
@@ -73,19 +75,19 @@ reads about twice the unloaded figure.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| `quadrature` | 15 mismatch samples, 239 to 428 s each (three ff samples stopped in their decision runs) | 79.8 |
-| `loop` | 3 corners, 1168 to 1380 s each | 63.7 |
-| faults | `filter_units` (model bench at 3 corners) and `logic_even_decisions` | 18.7 |
-| `model` | 3 corners, 312 to 360 s each | 17.0 |
-| `pump` | 3 corners | 15.6 |
-| `vco` | 3 corners at -40, 27 and 125 °C, 71 to 90 s each | 11.9 |
+| `quadrature` | 15 mismatch samples, 177 to 237 s each | 50.8 |
+| `loop` | 3 corners, 872 to 976 s each | 46.3 |
+| `model` | 3 corners, 281 to 349 s each | 15.3 |
+| faults | `filter_units` (model bench at 3 corners) and `logic_even_decisions` | 14.5 |
+| `pump` | 3 corners, 232 to 273 s each | 12.7 |
+| `vco` | 3 corners at -40, 27 and 125 °C, 57 to 77 s each | 9.6 |
 | `window` | 3 corners at -40 and 125 °C | 1.0 |
-| `logic` | one run | 0.3 |
-| total | | 208.0 |
+| `logic` | one run | 0.4 |
+| total | | 150.6 |
 
-The run took 44 minutes on 8 cores. The total is over the 200 CPU-minutes that CI allows, which stands in
-`signoff/pending`. The sensor takes about three quarters of each quadrature run and a third of each whole-IP run
-of the loop bench.
+The run took 35 minutes on 8 cores, within the 200 CPU-minutes that CI allows. The quadrature bench runs its range
+ends and detached window in a deck without the sensor, and the loop bench's settling run uses a controller built
+with an 8-cycle preset hold, since it starts at the tap.
 
 ## Controller registers
 
