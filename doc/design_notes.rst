@@ -271,7 +271,8 @@ Detector zero moved by the pair skew
    With the nfet-multiplexer detector the comparator's decisions bracket codes whose edge-timing error is -2.7 to
    +2.4 degrees, largest in the samples with the largest I to Ib and Q to Qb skew, while the same detector's offset
    in block decks driven from ideal sources is 0.25 to 0.37 degree sigma. The detector averages both edges of
-   its inputs and the spacing counts rising edges, so a pair's duty-cycle error moves its zero. In 9 of 15 samples
+   its inputs while the spacing counts rising edges, which would let a pair's duty-cycle error move its zero; no
+   run has yet separated that cause from others. In 9 of 15 samples
    the trimmed spacing is larger than at code 0 (``quadrature`` bench, schematic, CI run of commit 4657dec). The
    pair's rising-edge corrector is what the plan gives for this, and it is not built.
 
