@@ -373,17 +373,20 @@ def test_spur_of_second_harmonic_is_far_lower():
     assert measure.spur_dbc(time, vctrl, FREF, 210e6) < expected_dbc(4e-3, 210e6) - 60
 
 
-def test_spur_of_pump_pulses():
+def pump_pulses(cycles, step, first, width, height):
     period = 1 / FREF
-    width, height = 0.4e-9, 10e-3
-    time = grid(16 * period, step=10e-12)
-    starts = 2e-9 + period * np.arange(-1, 17)
+    time = grid(cycles * period, step=step)
     corners, values = [], []
-    for start in starts:
+    for start in first + period * np.arange(-1, cycles + 1):
         corners += [start - EDGE / 2, start + EDGE / 2, start + width - EDGE / 2, start + width + EDGE / 2]
         values += [0.0, height, height, 0.0]
-    vctrl = 0.7 + np.interp(time, corners, values)
     fundamental = 2 * height / np.pi * np.sin(np.pi * width / period) * np.sinc(EDGE / period)
+    return time, np.interp(time, corners, values), fundamental
+
+
+def test_spur_of_pump_pulses():
+    time, pulses, fundamental = pump_pulses(16, 10e-12, 2e-9, 0.4e-9, 10e-3)
+    vctrl = 0.7 + pulses
     result = measure.spur_dbc(time, vctrl, FREF, 180e6, periods=15)
     assert result == pytest.approx(expected_dbc(fundamental, 180e6), abs=0.01)
 
@@ -417,16 +420,8 @@ def test_spur_with_drift_catches_doubled_ripple():
 
 def test_spur_with_drift_of_pump_pulses():
     # narrow pulses are rich in harmonics, which a least-squares line would partly read as drift
-    period = 1 / FREF
-    width, height = 0.3e-9, 8e-3
-    time = grid(6 * period, step=5e-12)
-    starts = 1e-9 + period * np.arange(-1, 7)
-    corners, values = [], []
-    for start in starts:
-        corners += [start - EDGE / 2, start + EDGE / 2, start + width - EDGE / 2, start + width + EDGE / 2]
-        values += [0.0, height, height, 0.0]
-    vctrl = 0.9 + np.interp(time, corners, values) - 0.02 * time / time[-1]
-    fundamental = 2 * height / np.pi * np.sin(np.pi * width / period) * np.sinc(EDGE / period)
+    time, pulses, fundamental = pump_pulses(6, 5e-12, 1e-9, 0.3e-9, 8e-3)
+    vctrl = 0.9 + pulses - 0.02 * time / time[-1]
     assert measure.spur_dbc(time, vctrl, FREF, 180e6, periods=2) == pytest.approx(expected_dbc(fundamental, 180e6),
                                                                                    abs=0.01)
 
