@@ -9,7 +9,8 @@ import oscillator
 import spicerun
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "vref", "pfd", "cp", "lf", "vco", "div2", "vsum", "idac", "cml2cmos", "tspc", "xorpd", "comp"]
+CELLS = ["bias", "vref", "pfd", "cp", "lf", "vco", "div2", "vsum", "idac", "cml2cmos", "cml2cmos_pair", "tspc", "chopclk", "xorpd",
+         "comp"]
 SETTLE_CELLS = ["bias", "vref", "pfd", "cp", "lf", "tspc", "comp"]
 LEVELS = ("div16", "qgen", "sensor", "twiq")
 STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
