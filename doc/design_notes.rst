@@ -265,7 +265,7 @@ Sense read before the comparator's output follows
 Drive means with unequal histories
    After a chop toggle the detector's drive recovers for about 3 ns and then creeps, and the creep depends on how
    long the previous state lasted (-128 mV against -23 mV), so two-code lines gave detector gains from 4 to
-   35 mV/deg. Every code now reads its first state at the end of a full window.
+   35 mV/deg (``quadrature`` bench at ff sample 1, hand runs of the bench's deck). Every code now reads its first state at the end of a full window.
 
 Detector zero moved by the pair skew
    With the nfet-multiplexer detector the comparator's decisions bracket codes whose edge-timing error is -2.7 to
@@ -318,7 +318,8 @@ Comparator offset at low common mode
 
 Latch offset through the preamp gain
    The StrongARM's own offset over a preamp gain of 25 to 45 added 0.27 to 0.42 mV rms. Its inputs are 8/0.5 um
-   and its cross pair 2/0.3 um, which leaves 0.07 to 0.11 mV and costs 0.08 to 0.16 ns of decision time.
+   and its cross pair 2/0.3 um, which leaves 0.07 to 0.11 mV and costs 0.08 to 0.16 ns of decision time (block
+   decks at tt, ss and ff, ten samples a corner, ``doc/attempts/comparator_3.rst``).
 
 Threshold seen in the quadrature bench
    The 9 to 31 mV threshold seen in the quadrature bench came from decisions read 3.0 and 4.2 ns into runs, while
@@ -329,16 +330,17 @@ Threshold seen in the quadrature bench
 Slow detector edges
    Tap, transmission gate and AOI22 in series left the XOR outputs swinging only 0.2 to 1.4 V. The detector now
    buffers the multiplexer outputs with 2/4 um inverters ahead of a pass-gate XOR and XNOR and 2/4 um output
-   inverters.
+   inverters (block decks at tt, ``doc/attempts/sensor_3.rst``).
 
 Glitch of the output swap
    Driven straight from the chop, each toggle left 112 ps of full swing on the averages. The swap is driven
-   through a replica of the multiplexer, buffer, XOR and output path, which brings it to 18 to 24 ps.
+   through a replica of the multiplexer, buffer, XOR and output path, which brings it to 18 to 24 ps (block decks at
+   tt, ss and ff, ``doc/attempts/sensor_3.rst``).
 
 Pass-gate XOR asymmetry
    The data and select inputs of a pass-gate XOR have different delays, which put the two chop states about
    4 degrees apart. The XNOR takes its inputs in exchanged roles, which brings the states within 0.6 to
-   0.9 degree.
+   0.9 degree (block decks at tt, ss and ff, ``doc/attempts/sensor_3.rst``).
 
 Port order of a drawn cell
    xschem orders subcircuit ports by the order of the pins in the file, so the chop landed on ``avp`` and never
@@ -394,8 +396,9 @@ Control node capacitance
 
 Feedback driver read 250 ps short at ss_cold
    The fbck driver was timed from both input edges, which are 250 ps apart, and its 260 ps delay at ss, -40 C and
-   1.71 V was matched to the wrong edge, so the fitted feedback delay read 927 instead of 1177 ps. Stages that
-   follow their inputs are now timed from rising edges only.
+   1.71 V was matched to the wrong edge, so the fitted feedback delay read 927 instead of 1177 ps (the model's fits
+   on the records of the loop bench's short form at ss_cold). Stages that follow their inputs are now timed from
+   rising edges only.
 
 Divide-by-16 check at ss_cold
    The check stopped the loop bench at ss_cold, where the first flop's delay was 205.6 ps against 0.8 of half its
@@ -431,7 +434,7 @@ Kick of the first pump pulse
 Spur read with the window's drift
    vctrl drifting 0.09 mV a cycle over the two-cycle window made the spur read 0.57 dB low at tt. The window now
    loses the line through the means of its first and last reference periods, which is exact for a periodic
-   ripple on a linear drift. A least-squares line takes part of the ripple's own sine term, and a line through
+   ripple on a linear drift (``pump`` bench at tt, ``signoff sim`` runs before and after). A least-squares line takes part of the ripple's own sine term, and a line through
    the end samples picks up the tank's 2f0 ripple.
 
 Spur spread at ss

@@ -5,6 +5,7 @@ The behavioural loop's lock and ramp runs were bound to 50 points a reference cy
 left that bound: the 10 us start of a lock run took 62572 time points, exactly the stop time over the bound. The
 runs cost about half of the model bench. The aim was a step set by the detector's edges and the ramp's slow drift,
 either through a looser bound or through the truncation error with a bound of 1 ns.
+The runs below are of the model bench's decks on the schematic cells, by hand and through ``signoff sim``.
 
 Method
 ------

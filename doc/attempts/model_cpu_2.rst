@@ -5,6 +5,7 @@ The quadrature fit takes the corrector's phase per code and its error at code 0 
 +8 and -8 (8 ns for the first code, 6 ns for each later one, six 2 GHz cycles read at the end of each), and the
 temperature coefficient from a second 8 ns run at code 0. The two cost 59 s at tt, about a sixth of the model
 bench. The aims were shorter segments or fewer averaged cycles, and one run for both temperatures.
+The runs below are of the model bench's decks on the schematic cells, by hand and through ``signoff sim``.
 
 Method
 ------

@@ -5,6 +5,7 @@ The impulse sensitivity comes from 20 charge kicks in one transient, each follow
 settle and cycles for straight-line fits of the zero crossings on either side of the next kick. Twenty is the
 least count that the jitter method allows, so the kick run can only be shortened between kicks. With three
 settling and four fitted cycles the run took 43 s at tt in the CI run.
+The runs below are of the model bench's decks on the schematic cells, by hand and through ``signoff sim``.
 
 Result
 ------

@@ -61,7 +61,7 @@ and the phase noise by source at tt in `doc/plots/phase_noise_tt.png` by `doc/pl
 
 The spacing rows miss because the clock buffer pairs leave up to 3.1° of I to Ib or Q to Qb skew under mismatch,
 which the trim can't see, and the sensor's zero follows that skew: the detector's zero sits -2.7° to +2.4° from
-the edge-timing null, where its block-deck offset alone is 0.25° to 0.37° sigma. In 9 of the 15 samples the
+the edge-timing null, where its offset alone is 0.25° to 0.37° sigma in block decks (schematic, `doc/attempts/sensor_3.rst`). In 9 of the 15 samples the
 trimmed spacing is larger than the spacing at code 0. The rising-edge skew corrector of the pair converters is not
 built. The sensor's detector is a chopped pass-gate XOR behind nfet multiplexers (81 transistors), drawing 0.99
 to 1.40 mW in the quadrature bench against the plan's 0.5 mW. What stays open is listed with its reason in
