@@ -341,3 +341,36 @@ C {devices/capa.sym} -300 0 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="c
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l206 lab=vctrl}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l207 lab=vss}
 T {wire estimate} -270 30 0 0 0.2 0.2 {}
+N 150 330 150 390 {lab=vctrl}
+C {sky130_fd_pr/diode.sym} 150 420 0 0 {name=D41 model=model__parasitic__diode_pd2nw area=80.55 perim=72.98 spiceprefix=X}
+C {devices/lab_pin.sym} 150 450 0 0 {name=lD41 lab=vss}
+T {n-well of C41 on the substrate, 80.55 um2 and 72.98 um, 38.1 fF at 0.9 V} 170 450 0 0 0.2 0.2 {}
+N 150 630 150 690 {lab=vctrl}
+C {sky130_fd_pr/diode.sym} 150 720 0 0 {name=D44 model=model__parasitic__diode_pd2nw area=80.55 perim=72.98 spiceprefix=X}
+C {devices/lab_pin.sym} 150 750 0 0 {name=lD44 lab=vss}
+T {n-well of C44 on the substrate, 80.55 um2 and 72.98 um, 38.1 fF at 0.9 V} 170 750 0 0 0.2 0.2 {}
+N 650 330 650 390 {lab=vctrl}
+C {sky130_fd_pr/diode.sym} 650 420 0 0 {name=D47 model=model__parasitic__diode_pd2nw area=68.6 perim=72.28 spiceprefix=X}
+C {devices/lab_pin.sym} 650 450 0 0 {name=lD47 lab=vss}
+T {n-well of C47 on the substrate, 68.6 um2 and 72.28 um, 37.1 fF at 0.9 V} 670 450 0 0 0.2 0.2 {}
+N 650 630 650 690 {lab=vctrl}
+C {sky130_fd_pr/diode.sym} 650 720 0 0 {name=D50 model=model__parasitic__diode_pd2nw area=68.6 perim=72.28 spiceprefix=X}
+C {devices/lab_pin.sym} 650 750 0 0 {name=lD50 lab=vss}
+T {n-well of C50 on the substrate, 68.6 um2 and 72.28 um, 37.1 fF at 0.9 V} 670 750 0 0 0.2 0.2 {}
+N 1150 330 1150 390 {lab=vctrl}
+C {sky130_fd_pr/diode.sym} 1150 420 0 0 {name=D53 model=model__parasitic__diode_pd2nw area=80.55 perim=72.98 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 450 0 0 {name=lD53 lab=vss}
+T {n-well of C53 on the substrate, 80.55 um2 and 72.98 um, 38.1 fF at 0.9 V} 1170 450 0 0 0.2 0.2 {}
+N 1150 630 1150 690 {lab=vctrl}
+C {sky130_fd_pr/diode.sym} 1150 720 0 0 {name=D56 model=model__parasitic__diode_pd2nw area=80.55 perim=72.98 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 750 0 0 {name=lD56 lab=vss}
+T {n-well of C56 on the substrate, 80.55 um2 and 72.98 um, 38.1 fF at 0.9 V} 1170 750 0 0 0.2 0.2 {}
+T {varactor wells
+each segment side has its own well, 36 gates of L=0.25 in one row with shared contacted taps
+(0.68 um between gates and 0.485 um at the ends, as the kit's varactor generator draws them)
+and the well 0.18 um over the tap (diff/tap.10), so 34.13 um by W + 0.36 um.
+the benches' kit models the n-well to substrate junction as sky130_fd_pr__model__parasitic__diode_pd2nw
+(combined/continuous/models_diodes.spice), the same junction as the ngspice library's diode_ps2nw, which
+the continuous models leave out. at tt it gives 0.0900 fF/um2 and 0.582 fF/um at 0 V (mj 0.451, mjsw 0.243,
+pb 0.535 V). both terms follow sw_nw_pw_cj (continuous/parameters_fet_*.spice), 13 % up at ss and 14 % down at ff.
+the six wells put 226 fF on vctrl at 0.9 V, 254 fF at 0.4 V and 209 fF at 1.4 V (tt, 27 C)} 0 900 0 0 0.2 0.2 {}
