@@ -52,11 +52,11 @@ C {sky130_fd_pr/res_xhigh_po.sym} 700 -250 0 0 {name=R1 W=0.35 L=6 model=res_xhi
 C {devices/lab_pin.sym} 700 -280 0 0 {name=l35 lab=nbias}
 C {devices/lab_pin.sym} 700 -220 0 0 {name=l36 lab=tailgate}
 C {devices/lab_pin.sym} 680 -250 0 0 {name=l37 lab=vss}
-T {with C1 filters bias noise near 3 MHz} 760 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -250 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {44 kohm, with C1 and the M5 gate a 1.0 MHz corner, a third of the loop bandwidth} 760 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -250 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -280 0 0 {name=l38 lab=tailgate}
 C {devices/lab_pin.sym} 900 -220 0 0 {name=l39 lab=vss}
-T {tail gate filter} 960 -220 0 0 0.2 0.2 {}
+T {3.2 pF beside 0.44 pF of M5 gate, tau 0.16 us, settled well inside the 1 us preset} 960 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -600 0 0 {name=C2 model=cap_mim_m3_1 W=11.65 L=11.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -630 0 0 {name=l40 lab=lp}
 C {devices/lab_pin.sym} 1100 -570 0 0 {name=l41 lab=ln}
