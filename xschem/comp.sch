@@ -319,7 +319,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 3100 1500 0 0 {name=M41 L=0.15 W=2 body=vdd nf=1
 C {sky130_fd_pr/nfet3_01v8.sym} 3100 1700 0 0 {name=M42 L=0.15 W=1 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 3250 1500 0 0 {name=M43 L=0.15 W=2 body=vdd nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 3250 1700 0 0 {name=M44 L=0.15 W=1 body=vss nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {457k xhigh_po: about 2.5 uA} 110 240 0 0 0.2 0.2 {}
+T {590k xhigh_po: about 1.9 uA} 110 240 0 0 0.2 0.2 {}
 T {M1, M3: 2/2 diode and copy, long for mirror match} 140 950 0 0 0.2 0.2 {}
 T {8/1 pmos diode} 330 190 0 0 0.2 0.2 {}
 T {80k loads: 0.4 V drop,} 610 80 0 0 0.2 0.2 {}

@@ -73,12 +73,12 @@ C {sky130_fd_pr/res_high_po.sym} 1220 -780 0 0 {name=R1 W=1.41 L=4.59 model=res_
 C {devices/lab_pin.sym} 1220 -810 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -750 0 1 {name=l38 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 1200 -780 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {1.3 kohm, pole near 2 GHz makes the outputs sinusoidal} 1200 -735 0 0 0.2 0.2 {}
+T {1.3 kohm, with C1 and the converter inputs a pole near 0.9 GHz makes the outputs sinusoidal} 1200 -735 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 -780 0 0 {name=R2 W=1.41 L=4.59 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 -810 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 -750 0 1 {name=l41 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1540 -780 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {1.3 kohm, pole near 2 GHz makes the outputs sinusoidal} 1540 -735 0 0 0.2 0.2 {}
+T {1.3 kohm, with C1 and the converter inputs a pole near 0.9 GHz makes the outputs sinusoidal} 1540 -735 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -780 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -810 0 1 {name=l43 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 1900 -750 0 1 {name=l44 sig_type=std_logic lab=on}
