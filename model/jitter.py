@@ -45,22 +45,27 @@ NOISE_SWEEP = "dec 10 1k 20g"
 VARACTOR_GATES = ["gp0", "gn0", "gp1", "gn1", "gp2", "gn2"]
 KVCO_ENDS = (150e6, 210e6)
 
-# dividers and buffers: where each sits in the loop, clock rate, capacitance of each output node, slew rate at the
-# crossing (differential for CML) and number of output nodes. Capacitances and slew rates other than the div2's are
-# assumed from the cell design; the div2's slew rate is measured in the kick run
+# edge jitter of the dividers, buffers and reference path: where each stage sits, capacitance of each output node,
+# slew rate at the crossing (differential for CML) and number of output nodes. The div2's slew rate is measured in
+# the kick run. The reference buffers' slew rates come from a tt transient of the two kit inverters into the pfd and
+# the clk62 flop; the other capacitances and slew rates are assumed from the cell design
 STAGES = [
-    ("divider", "div2", "tank", 2e9, 40e-15, None, 2),
-    ("buffers", "vsum", "output", 2e9, 60e-15, 9e9, 2),
-    ("buffers", "cml2cmos_pair preamp", "output", 2e9, 30e-15, 13e9, 2),
-    ("buffers", "cml2cmos_pair driver", "output", 2e9, 50e-15, 43e9, 1),
-    ("feedback", "cml2cmos feed", "feedback", 2e9, 30e-15, 43e9, 1),
-    ("feedback", "div16 stage 1", "feedback", 1e9, 10e-15, 36e9, 1),
-    ("feedback", "div16 stage 2", "feedback", 500e6, 10e-15, 36e9, 1),
-    ("feedback", "div16 stage 3", "feedback", 250e6, 10e-15, 36e9, 1),
-    ("feedback", "div16 stage 4", "feedback", 125e6, 10e-15, 36e9, 1),
-    ("feedback", "pfd flop", "feedback", 125e6, 10e-15, 36e9, 1),
+    ("divider", "div2", "loop", 40e-15, None, 2),
+    ("buffers", "vsum", "loop", 60e-15, 9e9, 2),
+    ("buffers", "cml2cmos_pair preamp", "output", 30e-15, 13e9, 2),
+    ("buffers", "cml2cmos_pair driver", "output", 50e-15, 43e9, 1),
+    ("feedback", "cml2cmos feed", "detector", 30e-15, 43e9, 1),
+    ("feedback", "div16 stage 1", "detector", 10e-15, 36e9, 1),
+    ("feedback", "div16 stage 2", "detector", 10e-15, 36e9, 1),
+    ("feedback", "div16 stage 3", "detector", 10e-15, 36e9, 1),
+    ("feedback", "div16 stage 4", "detector", 10e-15, 36e9, 1),
+    ("feedback", "pfd feedback flop", "detector", 10e-15, 36e9, 1),
+    ("reference_input", "reference buffer", "detector", 8e-15, 60e9, 1),
+    ("reference_input", "reference driver", "detector", 15e-15, 40e9, 1),
+    ("reference_flop", "pfd reference flop", "detector", 10e-15, 36e9, 1),
 ]
 EXCESS_NOISE = 1.0
+OUTPUT_RATE = 2e9
 
 PARAMETERS = ["vdd", "temp", "vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc", "icp_a",
               "icp_tc", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "feedback_delay_s"]
@@ -105,12 +110,24 @@ def lock_point(values):
     return band, vctrl, equations.oscillator_gain_hz_per_v(values, band, vctrl, temp)
 
 
-def transfers(values, kvco, frequency):
-    """Squared magnitudes from each kind of source to the oscillator phase."""
+def lock_values(params, vctrl):
+    """Pump current (A) and vctrl node capacitance (F) at the lock voltage."""
+    # icp_a and c2_f are the values at 0.9 V, so a lock away from 0.9 V is shaped with the pump and node there
+    scalars = {key: _number(params, key) for key in ("temp", "icp_a", "icp_tc", "c2_f")}
+    values = {"icp": equations.pump_current(scalars, scalars["temp"]), "c2": scalars["c2_f"]}
+    for key, value in values.items():
+        if not value > 0:
+            raise NoiseError(f"loop value {key} at {vctrl:.3f} V is not positive: {value!r}")
+    return values
+
+
+def transfers(values, loop, kvco, frequency):
+    """Squared magnitudes from each kind of source to the oscillator phase, with the pump and node of the lock."""
     frequency = np.asarray(frequency, dtype=float)
     s = 2j * np.pi * frequency
-    gain = equations.open_loop(frequency, values, kvco, values["temp"])
-    impedance = equations.filter_impedance(s, values["r_ohm"], values["c1_f"], values["c2_f"])
+    impedance = equations.filter_impedance(s, values["r_ohm"], values["c1_f"], loop["c2"])
+    gain = (equations.pump_gain(loop["icp"]) * impedance * equations.oscillator_gain(s, kvco) / equations.DIVIDE
+            * equations.detector_delay(s, values))
     high_pass = 1 / (1 + gain)
     return {
         "tank": np.abs(high_pass) ** 2,
@@ -438,15 +455,15 @@ def tank_points(time, positive, negative, period, before, phases=PHASES):
 
 
 def stage_jitter(temp, divider_slew):
-    """Per-edge rms jitter of each divider and buffer stage: kT/C noise with excess factor over the slew rate."""
+    """Per-edge rms jitter of each divider, buffer and reference stage: kT/C noise with excess factor over the slew."""
     kelvin = temp + 273.15
     rows = []
-    for group, stage, where, rate, capacitance, slew, sides in STAGES:
+    for group, stage, where, capacitance, slew, sides in STAGES:
         slew = divider_slew if slew is None else slew
         if not slew > 0:
             raise NoiseError(f"{stage} has no slew rate")
         sigma = math.sqrt(sides * (1 + EXCESS_NOISE) * BOLTZMANN * kelvin / capacitance) / slew
-        rows.append((group, stage, where, rate, sigma))
+        rows.append((group, stage, where, sigma))
     return rows
 
 
@@ -479,23 +496,80 @@ def oscillator_noise(isf, tank_densities, phases, varactor_density, kvco, kelvin
     return tank, varactor
 
 
-CONTRIBUTORS = ["oscillator", "varactor_bias", "pump", "filter", "divider", "feedback", "buffers"]
+CONTRIBUTORS = ["oscillator", "varactor_bias", "pump", "filter", "divider", "feedback", "buffers", "reference_input",
+                "reference_flop"]
+STAGE_GROUPS = ["divider", "feedback", "buffers", "reference_input", "reference_flop"]
 
 
-def loop_jitter(values, kvco, sources, frequency):
+def stage_phase(where, sigma, shaping):
+    """Phase density on the 4 GHz carrier (rad^2/Hz, one-sided) of a stage's white edge jitter, at the I output."""
+    # the serializer takes every I edge, 2 GHz, and the detector one edge of each reference and feedback stage a
+    # reference period, 125 MHz. The div2 and the I path's vsum sit in the loop ahead of both: their edges reach the
+    # output at 2 GHz through the high-pass, and the detector's sampling of one edge in 16 adds the difference of
+    # the two densities through the low-pass
+    per_hertz = 2 * sigma ** 2 * (2 * math.pi * TARGET) ** 2
+    if where == "output":
+        return per_hertz / OUTPUT_RATE * shaping["output"]
+    if where == "detector":
+        return per_hertz / REFERENCE * shaping["feedback"]
+    if where == "loop":
+        return per_hertz * (shaping["tank"] / OUTPUT_RATE + shaping["feedback"] * (1 / REFERENCE - 1 / OUTPUT_RATE))
+    raise NoiseError(f"stage place {where!r} is not loop, output or detector")
+
+
+def _density(sources, name, frequency):
+    if name not in sources:
+        raise NoiseError(f"source {name} is missing")
+    try:
+        density = np.asarray(sources[name], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise NoiseError(f"source {name} is not numeric") from error
+    if density.shape != frequency.shape:
+        raise NoiseError(f"source {name} has {density.size} points against {frequency.size} frequencies")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise NoiseError(f"source {name} holds negative or non-finite density")
+    return density
+
+
+def loop_jitter(values, loop, kvco, sources, frequency):
     """Closed-loop phase noise at the oscillator (dBc/Hz on 4 GHz) and rms jitter (s) of each contributor."""
-    shaping = transfers(values, kvco, frequency)
-    omega_carrier = 2 * math.pi * TARGET
+    return assemble(sources, transfers(values, loop, kvco, frequency), kvco, frequency)
+
+
+def assemble(sources, shaping, kvco, frequency):
+    """Each source through its shaping, as phase noise (dBc/Hz on 4 GHz) and rms jitter (s) of each contributor."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not isinstance(sources, dict):
+        raise NoiseError("sources must be a dict")
+    if not isinstance(kvco, (int, float)) or not kvco > 0 or not math.isfinite(kvco):
+        raise NoiseError(f"oscillator gain is not a positive number: {kvco!r}")
+    reference_gain = sources.get("kvco")
+    if isinstance(reference_gain, bool) or not isinstance(reference_gain, (int, float)) or not reference_gain > 0:
+        raise NoiseError(f"source kvco is missing or not positive: {reference_gain!r}")
+    shaping = {name: _density(shaping, name, frequency) for name in ("tank", "output", "feedback", "control")}
+
     phase = {
-        "oscillator": 2 * sources["oscillator"] * shaping["tank"],
-        "varactor_bias": 2 * sources["varactor_bias"] * (kvco / sources["kvco"]) ** 2 * shaping["tank"],
-        "pump": sources["pump"] * shaping["control"],
-        "filter": sources["filter"] * shaping["control"],
+        "oscillator": 2 * _density(sources, "oscillator", frequency) * shaping["tank"],
+        "varactor_bias": 2 * _density(sources, "varactor_bias", frequency) * (kvco / reference_gain) ** 2
+        * shaping["tank"],
+        "pump": _density(sources, "pump", frequency) * shaping["control"],
+        "filter": _density(sources, "filter", frequency) * shaping["control"],
     }
-    for group in ["divider", "feedback", "buffers"]:
+    for group in STAGE_GROUPS:
         phase[group] = np.zeros_like(frequency)
-    for group, _, where, rate, sigma in sources["stages"]:
-        phase[group] = phase[group] + 2 * sigma ** 2 / rate * omega_carrier ** 2 * shaping[where]
+    stages = sources.get("stages")
+    if not isinstance(stages, (list, tuple)) or not stages:
+        raise NoiseError("stage rows are missing")
+    for row in stages:
+        if not isinstance(row, (list, tuple)) or len(row) != 4:
+            raise NoiseError(f"stage row {row!r} is not group, stage, place and sigma")
+        group, stage, where, sigma = row
+        if group not in STAGE_GROUPS:
+            raise NoiseError(f"stage {stage} is in no contributor group: {group!r}")
+        if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) or not math.isfinite(sigma) or sigma < 0:
+            raise NoiseError(f"stage {stage} has no usable edge jitter: {sigma!r}")
+        phase[group] = phase[group] + stage_phase(where, sigma, shaping)
+
     noise = {name: dbc(phase[name] / 2) for name in CONTRIBUTORS}
     jitter = {name: integrate_jitter(frequency, noise[name], TARGET) for name in CONTRIBUTORS}
     noise["total"] = dbc(sum(phase.values()) / 2)
@@ -516,7 +590,9 @@ def jitter_estimate(env, params, folder):
     if kvco <= 0:
         raise NoiseError(f"oscillator gain at lock is not positive: {kvco}")
     kelvin = env["temp"] + 273.15
-    print(f"info: jitter estimate at band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e6:.0f} MHz/V from the parameters")
+    loop = lock_values(params, vctrl)
+    print(f"info: jitter estimate at band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e6:.0f} MHz/V, "
+          f"Icp {loop['icp'] * 1e6:.1f} uA, C2 {loop['c2'] * 1e12:.3f} pF from the parameters")
 
     # impulse sensitivity from charge kicks
     kicks = kick_times(equations.oscillator_frequency(values, band, vctrl, values["temp"]))
@@ -553,7 +629,7 @@ def jitter_estimate(env, params, folder):
                "filter": read_spectrum(folder / "jitter_filter.txt", frequency),
                "stages": stage_jitter(env["temp"], divider_slew)}
 
-    noise, jitter = loop_jitter(values, kvco, sources, frequency)
+    noise, jitter = loop_jitter(values, loop, kvco, sources, frequency)
     noise["frequency_hz"] = frequency
     noise["free_running"] = dbc(tank + varactor)
     contributors = {name: jitter[name] * 1e12 for name in CONTRIBUTORS}
@@ -565,7 +641,7 @@ def jitter_estimate(env, params, folder):
     # the same sources in a loop at each end of the planned oscillator gain
     ends = {}
     for gain in KVCO_ENDS:
-        _, parts = loop_jitter(values, gain, sources, frequency)
+        _, parts = loop_jitter(values, loop, gain, sources, frequency)
         ends[gain] = {"contributors": {name: value * 1e12 for name, value in parts.items()},
                       "total_ps": math.sqrt(sum(value ** 2 for value in parts.values())) * 1e12}
     return {"contributors": contributors, "total_ps": total, "noise": noise, "kvco_ends": ends,

@@ -62,13 +62,35 @@ def test_lock_point_of_the_start_values():
 
 def test_loop_shaping_ends():
     values = jitter.check_params(START)
-    shaping = jitter.transfers(values, 180e6, np.array([1e3, 100e6]))
+    shaping = jitter.transfers(values, jitter.lock_values(START, 0.9), 180e6, np.array([1e3, 100e6]))
     assert shaping["feedback"][0] == pytest.approx(1, rel=1e-3)
     assert shaping["tank"][0] < 1e-4
     assert shaping["tank"][1] == pytest.approx(1, rel=0.05)
     assert shaping["feedback"][1] < 0.01
     # in band a pump current shows as N / Icp in oscillator phase, 2 pi 32 / 200 uA
     assert math.sqrt(shaping["control"][0]) == pytest.approx(2 * math.pi * 32 / 200e-6, rel=0.01)
+
+
+def test_shaping_follows_the_pump_and_node_of_the_lock():
+    values = jitter.check_params(START)
+    loop = jitter.lock_values(START, 0.9)
+    assert loop == pytest.approx({"icp": 200e-6, "c2": 1.2e-12})
+    stronger = jitter.transfers(values, dict(loop, icp=400e-6), 180e6, np.array([1e3]))
+    assert math.sqrt(stronger["control"][0]) == pytest.approx(2 * math.pi * 32 / 400e-6, rel=0.01)
+
+    # a larger node capacitance lowers the filter pole, so the control path falls faster above it
+    base = jitter.transfers(values, loop, 180e6, np.array([50e6]))
+    loaded = jitter.transfers(values, dict(loop, c2=2.4e-12), 180e6, np.array([50e6]))
+    assert loaded["control"][0] < 0.5 * base["control"][0]
+
+
+def test_lock_values_missing_or_garbled():
+    with pytest.raises(jitter.NoiseError, match="icp_a"):
+        jitter.lock_values({key: value for key, value in START.items() if key != "icp_a"}, 0.9)
+    with pytest.raises(jitter.NoiseError, match="c2_f"):
+        jitter.lock_values(dict(START, c2_f="1.2p"), 0.9)
+    with pytest.raises(jitter.NoiseError, match="c2"):
+        jitter.lock_values(dict(START, c2_f=-1e-12), 0.9)
 
 
 def test_parameters_missing_or_garbled():
@@ -212,9 +234,126 @@ def test_stage_jitter_from_slew_rate():
 
     # kT/C over the slew rate, each output node counted, at 300 K
     rows = jitter.stage_jitter(300 - 273.15, slew)
-    group, stage, where, rate, sigma = rows[0]
-    assert (group, where, rate) == ("divider", "tank", 2e9)
+    group, stage, where, sigma = rows[0]
+    assert (group, stage, where) == ("divider", "div2", "loop")
     expected = math.sqrt(2 * (1 + jitter.EXCESS_NOISE) * jitter.BOLTZMANN * 300 / 40e-15) / slew
     assert sigma == pytest.approx(expected, rel=1e-9)
     with pytest.raises(jitter.NoiseError):
         jitter.stage_jitter(27, 0.0)
+
+
+# assembly of the contributors
+
+BAND = jitter.HIGH - jitter.LOW
+FLAT = np.logspace(math.log10(jitter.LOW), math.log10(jitter.HIGH), 121)
+
+
+def unit_shaping(**overrides):
+    shaping = {name: np.ones_like(FLAT) for name in ("tank", "output", "feedback", "control")}
+    shaping.update({name: np.full_like(FLAT, value) for name, value in overrides.items()})
+    return shaping
+
+
+def quiet_sources(stages, **overrides):
+    sources = {name: np.zeros_like(FLAT) for name in ("oscillator", "varactor_bias", "pump", "filter")}
+    sources.update({"kvco": 180e6, "stages": stages})
+    sources.update(overrides)
+    return sources
+
+
+def test_flat_oscillator_noise_through_a_unit_transfer():
+    # -100 dBc/Hz single sideband over the band: sqrt(2 1e-10 62.49 MHz) rad over 2 pi 4 GHz
+    sources = quiet_sources([("feedback", "quiet", "detector", 0.0)], oscillator=np.full_like(FLAT, 1e-10))
+    noise, result = jitter.assemble(sources, unit_shaping(), 180e6, FLAT)
+    assert result["oscillator"] == pytest.approx(math.sqrt(2e-10 * BAND) / (2 * math.pi * 4e9), rel=2e-3)
+    assert result["oscillator"] == pytest.approx(4.448e-12, rel=2e-3)
+    assert noise["oscillator"] == pytest.approx(np.full_like(FLAT, -100.0), abs=1e-3)
+    assert noise["total"] == pytest.approx(np.full_like(FLAT, -100.0), abs=1e-3)
+    assert result["feedback"] < 1e-100
+
+
+def test_detector_stage_is_sampled_at_the_reference():
+    # 1 ps a reference period, white over 0 to 62.5 MHz, so nearly all of it falls in the band
+    sigma = 1e-12
+    for group in ["feedback", "reference_input", "reference_flop"]:
+        _, result = jitter.assemble(quiet_sources([(group, "flop", "detector", sigma)]), unit_shaping(), 180e6, FLAT)
+        assert result[group] == pytest.approx(sigma * math.sqrt(2 * BAND / 125e6), rel=2e-3)
+        assert result[group] == pytest.approx(1e-12, rel=2e-3)
+
+    # the loop's low-pass carries it, the high-pass does not
+    _, result = jitter.assemble(quiet_sources([("feedback", "flop", "detector", sigma)]),
+                                unit_shaping(feedback=0.25, tank=0.0), 180e6, FLAT)
+    assert result["feedback"] == pytest.approx(0.5e-12, rel=2e-3)
+
+
+def test_output_and_loop_stages_at_the_output_rate():
+    sigma = 1e-12
+    at_output = sigma * math.sqrt(2 * BAND / 2e9)
+    _, result = jitter.assemble(quiet_sources([("buffers", "driver", "output", sigma)]),
+                                unit_shaping(tank=0.0, feedback=0.0), 180e6, FLAT)
+    assert result["buffers"] == pytest.approx(at_output, rel=2e-3)
+    assert result["buffers"] == pytest.approx(0.25e-12, rel=2e-3)
+
+    # in the loop: 2 GHz through the high-pass, the detector's extra 15/16 of the 125 MHz density through the low-pass
+    _, result = jitter.assemble(quiet_sources([("divider", "div2", "loop", sigma)]),
+                                unit_shaping(output=0.0, feedback=0.0), 180e6, FLAT)
+    assert result["divider"] == pytest.approx(at_output, rel=2e-3)
+    _, result = jitter.assemble(quiet_sources([("divider", "div2", "loop", sigma)]),
+                                unit_shaping(output=0.0, tank=0.0), 180e6, FLAT)
+    assert result["divider"] == pytest.approx(sigma * math.sqrt(2 * BAND * (1 / 125e6 - 1 / 2e9)), rel=2e-3)
+    assert result["divider"] == pytest.approx(math.sqrt(15 / 16) * 1e-12, rel=2e-3)
+
+
+def test_loop_stage_in_band_sees_the_detector_samples():
+    # deep in band the loop copies the sampled edge onto the 15 other edges of each reference period
+    values = jitter.check_params(START)
+    loop = jitter.lock_values(START, 0.9)
+    frequency = np.array([1e4, 2e4])
+    shaping = jitter.transfers(values, loop, 180e6, frequency)
+    density = jitter.stage_phase("loop", 1e-12, shaping) / (2 * math.pi * 4e9) ** 2
+    assert density == pytest.approx(2 * 1e-24 * 15 / 2e9, rel=0.01)
+    with pytest.raises(jitter.NoiseError):
+        jitter.stage_phase("tank", 1e-12, shaping)
+
+
+def test_unequal_stages_in_either_order():
+    small, large = 0.3e-12, 0.7e-12
+    expected = math.sqrt(small ** 2 + large ** 2) * math.sqrt(2 * BAND / 125e6)
+    rows = [("feedback", "div16 stage 1", "detector", small), ("reference_input", "reference driver", "detector", large),
+            ("feedback", "pfd feedback flop", "detector", large), ("reference_flop", "pfd reference flop", "detector",
+                                                                   small)]
+    for order in (rows, rows[::-1]):
+        _, result = jitter.assemble(quiet_sources(order), unit_shaping(), 180e6, FLAT)
+        assert result["feedback"] == pytest.approx(expected, rel=2e-3)
+        assert result["reference_input"] == pytest.approx(large / small * result["reference_flop"], rel=1e-6)
+        assert result["reference_input"] > result["reference_flop"]
+
+
+def test_assembly_refuses_missing_or_garbled_input():
+    rows = [("feedback", "flop", "detector", 1e-12)]
+    good = quiet_sources(rows)
+    jitter.assemble(good, unit_shaping(), 180e6, FLAT)
+    bad_sources = [
+        {key: value for key, value in good.items() if key != "pump"},
+        {key: value for key, value in good.items() if key != "stages"},
+        dict(good, filter=np.full_like(FLAT, np.nan)),
+        dict(good, oscillator=np.full_like(FLAT, -1e-12)),
+        dict(good, varactor_bias=np.zeros(FLAT.size - 1)),
+        dict(good, pump="quiet"),
+        dict(good, kvco=0.0),
+        dict(good, stages=[]),
+        dict(good, stages=[("feedback", "flop", "detector")]),
+        dict(good, stages=[("feedback", "flop", "detector", float("nan"))]),
+        dict(good, stages=[("feedback", "flop", "detector", "1p")]),
+        dict(good, stages=[("clock", "flop", "detector", 1e-12)]),
+        dict(good, stages=[("feedback", "flop", "tank", 1e-12)]),
+    ]
+    for sources in bad_sources:
+        with pytest.raises(jitter.NoiseError):
+            jitter.assemble(sources, unit_shaping(), 180e6, FLAT)
+    with pytest.raises(jitter.NoiseError):
+        jitter.assemble(good, {key: value for key, value in unit_shaping().items() if key != "feedback"}, 180e6, FLAT)
+    with pytest.raises(jitter.NoiseError):
+        jitter.assemble(good, unit_shaping(), float("nan"), FLAT)
+    with pytest.raises(jitter.NoiseError):
+        jitter.assemble(good, unit_shaping(), 180e6, FLAT[FLAT > 1e5])
