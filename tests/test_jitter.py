@@ -357,3 +357,66 @@ def test_assembly_refuses_missing_or_garbled_input():
         jitter.assemble(good, unit_shaping(), float("nan"), FLAT)
     with pytest.raises(jitter.NoiseError):
         jitter.assemble(good, unit_shaping(), 180e6, FLAT[FLAT > 1e5])
+
+
+# table for the phase noise plot
+
+def plot_reader():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "doc" / "plots" / "plot_phase_noise.py"
+    spec = importlib.util.spec_from_file_location("plot_phase_noise", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_phase_noise_table_reads_back(tmp_path):
+    noise = {name: np.full(3, -120.0 - index) for index, name in enumerate(jitter.CONTRIBUTORS + ["total",
+                                                                                                    "free_running"])}
+    noise["frequency_hz"] = np.array([1e4, 1e6, 62.5e6])
+    env = {"corner": "ss", "vdd": 1.71, "temp": 125.0}
+    jitter.write_table(tmp_path / "phase_noise.txt", noise, env, 12, 1.234, 187.6e6, 0.4321)
+    lock, table = plot_reader().read(tmp_path / "phase_noise.txt")
+    assert lock == {"corner": "ss", "supply": "1.71 V, 125 C", "band": "12", "vctrl": "1.234", "kvco": "188",
+                    "total": "0.432"}
+    assert table["reference_flop"] == pytest.approx([-128.0] * 3)
+    assert table["frequency_hz"][-1] == pytest.approx(62.5e6)
+
+
+def test_phase_noise_table_missing_or_garbled(tmp_path):
+    reader = plot_reader()
+    with pytest.raises(SystemExit):
+        reader.read(tmp_path / "absent.txt")
+    path = tmp_path / "phase_noise.txt"
+    names = " ".join(["frequency_hz"] + jitter.CONTRIBUTORS + ["total", "free_running"])
+    row = " ".join(["1e4"] + ["-120"] * (len(jitter.CONTRIBUTORS) + 2))
+    path.write_text(f"# phase noise without its lock point\n{names}\n{row}\n{row}\n")
+    with pytest.raises(SystemExit, match="kvco"):
+        reader.read(path)
+    header = ("# phase noise at corner tt (1.8 V, 27 C), band 16, vctrl 0.956 V, kvco 188 MHz/V, "
+              "0.301 ps rms from 10 kHz to 62.5 MHz")
+    path.write_text(f"{header}\n{names}\n{row}\n{row.replace('-120', 'abc', 1)}\n")
+    with pytest.raises(SystemExit, match="not numbers"):
+        reader.read(path)
+    path.write_text(f"{header}\n{names.replace(' reference_flop', '')}\n{row.rsplit(' ', 1)[0]}\n"
+                    f"{row.rsplit(' ', 1)[0]}\n")
+    with pytest.raises(SystemExit, match="reference_flop"):
+        reader.read(path)
+
+
+def test_plot_finds_one_table_for_its_corner(tmp_path):
+    reader = plot_reader()
+    for corner in ("tt", "ss"):
+        folder = tmp_path / "twiq" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "phase_noise.txt").write_text("# table\n")
+    assert reader.find_table(tmp_path, "ss", "model", "phase_noise.txt") == \
+        tmp_path / "twiq" / "spec" / "model" / "ss" / "phase_noise.txt"
+    with pytest.raises(SystemExit):
+        reader.find_table(tmp_path, "ff", "model", "phase_noise.txt")
+    (tmp_path / "again" / "model" / "tt_temp_27").mkdir(parents=True)
+    (tmp_path / "again" / "model" / "tt_temp_27" / "phase_noise.txt").write_text("# table\n")
+    with pytest.raises(SystemExit, match="found"):
+        reader.find_table(tmp_path, "tt", "model", "phase_noise.txt")
