@@ -319,9 +319,10 @@ def test_loop_stage_in_band_sees_the_detector_samples():
 def test_unequal_stages_in_either_order():
     small, large = 0.3e-12, 0.7e-12
     expected = math.sqrt(small ** 2 + large ** 2) * math.sqrt(2 * BAND / 125e6)
-    rows = [("feedback", "div16 stage 1", "detector", small), ("reference_input", "reference driver", "detector", large),
-            ("feedback", "pfd feedback flop", "detector", large), ("reference_flop", "pfd reference flop", "detector",
-                                                                   small)]
+    rows = [("feedback", "div16 stage 1", "detector", small),
+            ("reference_input", "reference driver", "detector", large),
+            ("feedback", "pfd feedback flop", "detector", large),
+            ("reference_flop", "pfd reference flop", "detector", small)]
     for order in (rows, rows[::-1]):
         _, result = jitter.assemble(quiet_sources(order), unit_shaping(), 180e6, FLAT)
         assert result["feedback"] == pytest.approx(expected, rel=2e-3)
