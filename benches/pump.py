@@ -1,5 +1,7 @@
 import math
 import os
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -7,9 +9,7 @@ import measure
 import oscillator
 import spicerun
 
-CELLS = ["pfd", "cp", "lf", "bias", "vref", "vco", "div2"]
-STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+CELLS = ["pfd", "cp", "lf", "bias", "vref", "vco", "div2", "comp"]
 
 REFERENCE = 125e6
 PERIOD = 1 / REFERENCE
@@ -47,6 +47,14 @@ FB_ERROR = 0.05
 
 NODE_FREQUENCY = 100e6
 LOW_FREQUENCY = 10e3
+CLOCK_STATES = ("low", "high")
+
+
+def standard_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ValueError("PDK_ROOT is unset, so the sky130_fd_sc_hd SPICE library can't be found")
+    return os.path.join(root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 def supplies(env):
     return f"""vsupply vdd vss {env['vdd']}
@@ -103,7 +111,7 @@ def header(env, title, klu=True):
     solver = " klu" if klu else ""
     return f"""pump bench: {title}
 {spicerun.includes(env)}
-.include {STANDARD_CELLS}
+.include {standard_cells()}
 .options method=trap{solver}"""
 
 
@@ -137,14 +145,30 @@ def lock_point(env):
     return band, lock, kvco
 
 
+def comparator_cells(env):
+    # the window comparators sit on vctrl in the IP; a netlist without comp takes the schematic that make writes
+    if re.search(r"(?im)^\.subckt\s+comp\s", Path(env["netlist"]).read_text()):
+        return ""
+    netlist = spicerun.ROOT / "build" / "comp.spice"
+    if not netlist.is_file():
+        raise ValueError(f"comp is not among the bench's cells and {netlist} is missing")
+    print(f"info: comp is not among the bench's cells, so the window comparators come from {netlist}")
+    return f".include {netlist}"
+
+
 def node_deck(env, band, lock):
     vdd = env["vdd"]
+    low, high = CLOCK_STATES
     return f"""{frame(env, 'vctrl node', band, shorted=True)}
+{comparator_cells(env)}
 {oscillator.control('rst', 1, vdd)}
 vref_idle ref vss 0
 vfb_idle fb vss 0
 xpfd vdd_pfd vss ref fb rst up upb dn dnb pfd
 xcp vdd_pump vss up upb dn dnb vctrl ibias_cp cp
+{oscillator.control('clk62', 0, vdd)}
+xwindowhigh vdd vss vctrl vhi clk62 vhi_flag comp
+xwindowlow vdd vss vlo vctrl clk62 vlo_flag comp
 vnode vctrl vss dc {lock:.5f} ac 1
 vfilter filter vss dc {lock:.5f} ac 1
 xfilter filter vss lf
@@ -157,26 +181,43 @@ ac lin 1 {NODE_FREQUENCY} {NODE_FREQUENCY}
 let node_imag = imag(i(vnode))
 let filter_real = real(i(vfilter))
 let filter_imag = imag(i(vfilter))
-echo "node_current = $&node_imag"
+echo "node_current_{low} = $&node_imag"
 echo "filter_current = $&filter_real $&filter_imag"
 ac lin 1 {LOW_FREQUENCY} {LOW_FREQUENCY}
 let low_imag = imag(i(vfilter))
 echo "filter_low = $&low_imag"
+alter vclk62 dc={vdd}
+ac lin 1 {NODE_FREQUENCY} {NODE_FREQUENCY}
+let node_imag = imag(i(vnode))
+echo "node_current_{high} = $&node_imag"
 .endc
 .end
 """
 
 
+def node_capacitance(text):
+    # the comparators' input capacitance follows the clock, so the node is read with clk62 held at each level
+    # and the larger reading is kept, which gives the lower pole/zero ratio
+    omega = 2 * math.pi * NODE_FREQUENCY
+    readings = {}
+    for state in CLOCK_STATES:
+        (node_imag,) = spicerun.echoed(text, f"node_current_{state}", 1)
+
+        # a source's current is counted into its positive node from outside, so a capacitor reads negative
+        readings[state] = -node_imag / omega
+    return measure.worst(list(readings.values()), "max"), readings
+
+
 def filter_values(env, band, lock):
     text = spicerun.run(node_deck(env, band, lock), "vctrl_node", env["dir"])
     omega = 2 * math.pi * NODE_FREQUENCY
-    (node_imag,) = spicerun.echoed(text, "node_current", 1)
     filter_real, filter_imag = spicerun.echoed(text, "filter_current", 2)
     (low_imag,) = spicerun.echoed(text, "filter_low", 1)
     (tap,) = spicerun.echoed(text, "preset_tap", 1)
+    cnode, readings = node_capacitance(text)
+    print("info: vctrl node with clk62 held " + ", ".join(f"{state} {value * 1e12:.3f} pF"
+                                                        for state, value in readings.items()))
 
-    # a source's current is counted into its positive node from outside, so a capacitor reads negative
-    cnode = -node_imag / omega
     shunt = -filter_imag / omega
     total = -low_imag / (2 * math.pi * LOW_FREQUENCY)
     series = total - shunt
@@ -409,6 +450,7 @@ def main():
     spicerun.figure("icp_ua", icp * 1e6)
     spicerun.figure("cnode_pf", cnode * 1e12)
     spicerun.figure("pole_zero_ratio", ratio)
+    spicerun.figure("static_offset_ps", delay * 1e12)
 
 
 if __name__ == "__main__":

@@ -109,3 +109,73 @@ def test_solver_of_each_deck():
     ripple = pump.ripple_deck(ENV, 16, 0.95, 30e-12, 0.94).splitlines()
     assert options in offset and options in preset
     assert f"{options} klu" in ripple and options not in ripple
+
+
+def node_log(low, high):
+    return f"preset_tap = 0.9\nnode_current_low = {low}\nnode_current_high = {high}\n"
+
+
+def test_node_keeps_the_larger_clock_state():
+    # 1 pF and 1.3 pF at 100 MHz, in both orders
+    omega = 2 * np.pi * pump.NODE_FREQUENCY
+    small, large = -omega * 1.0e-12, -omega * 1.3e-12
+    for low, high in ((small, large), (large, small)):
+        cnode, readings = pump.node_capacitance(node_log(low, high))
+        assert cnode == pytest.approx(1.3e-12, rel=1e-6)
+        assert sorted(readings.values()) == pytest.approx([1.0e-12, 1.3e-12], rel=1e-6)
+
+
+def test_node_capacitance_sign():
+    # a capacitor draws current that leads, which the source reads as a negative imaginary part
+    omega = 2 * np.pi * pump.NODE_FREQUENCY
+    cnode, _ = pump.node_capacitance(node_log(-omega * 0.8e-12, -omega * 0.5e-12))
+    assert cnode > 0
+
+
+def test_node_missing_or_garbled_state_fails():
+    with pytest.raises(pump.spicerun.SimulationError):
+        pump.node_capacitance("node_current_low = -6e-4\n")
+    with pytest.raises(pump.spicerun.SimulationError):
+        pump.node_capacitance("node_current_low = -6e-4\nnode_current_high = nan\n")
+    with pytest.raises(pump.spicerun.SimulationError):
+        pump.node_capacitance("node_current_low = -6e-4\nnode_current_high = -6e-4 -7e-4\n")
+
+
+def test_node_deck_clocks_both_window_comparators(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt comp vdd vss inp inn clk out\n.ends\n")
+    lines = pump.node_deck(dict(ENV, netlist=netlist), 16, 0.95).splitlines()
+    assert "xwindowhigh vdd vss vctrl vhi clk62 vhi_flag comp" in lines
+    assert "xwindowlow vdd vss vlo vctrl clk62 vlo_flag comp" in lines
+
+    # the node is read with clk62 low, then high
+    assert "vclk62 clk62_drive vss 0" in lines
+    alter = lines.index(f"alter vclk62 dc={ENV['vdd']}")
+    assert lines.index('echo "node_current_low = $&node_imag"') < alter
+    assert lines.index('echo "node_current_high = $&node_imag"') > alter
+
+
+def test_comparator_cells_from_the_netlist_or_the_build(tmp_path, monkeypatch):
+    listed = tmp_path / "listed.spice"
+    listed.write_text("* cells\n.SUBCKT comp vdd vss inp inn clk out\n.ends\n")
+    assert pump.comparator_cells(dict(ENV, netlist=listed)) == ""
+
+    # a netlist without comp takes the build's schematic, and fails when there is none
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".subckt comparator vdd vss\n.ends\n")
+    monkeypatch.setattr(pump.spicerun, "ROOT", tmp_path)
+    with pytest.raises(ValueError):
+        pump.comparator_cells(dict(ENV, netlist=bare))
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "comp.spice").write_text(".subckt comp vdd vss inp inn clk out\n.ends\n")
+    assert pump.comparator_cells(dict(ENV, netlist=bare)) == f".include {tmp_path / 'build' / 'comp.spice'}"
+
+
+def test_standard_cells_need_the_kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits/sky130")
+    assert pump.standard_cells() == "/kits/sky130/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(ValueError, match="PDK_ROOT"):
+        pump.standard_cells()
+    with pytest.raises(ValueError, match="PDK_ROOT"):
+        pump.offset_deck(ENV, 0.9, [0.0], "gain", pump.OFFSET_CYCLES)
