@@ -241,253 +241,253 @@ N 1300 360 1252 360 {lab=rst}
 N 1252 360 1252 3550 {lab=rst}
 N -400 -360 -400 3550 {lab=rst}
 N -400 3550 1260 3550 {lab=rst}
-N -20 0 -76 0 {lab=reset}
-N -76 0 -76 3570 {lab=reset}
-N -20 720 -84 720 {lab=reset}
-N -84 720 -84 3570 {lab=reset}
-N 420 0 364 0 {lab=reset}
-N 364 0 364 3570 {lab=reset}
-N 420 720 356 720 {lab=reset}
-N 356 720 356 3570 {lab=reset}
-N 1340 750 1468 750 {lab=reset}
-N 1468 750 1468 3570 {lab=reset}
-N 1340 1110 1476 1110 {lab=reset}
-N 1476 1110 1476 3570 {lab=reset}
-N 1340 1410 1484 1410 {lab=reset}
-N 1484 1410 1484 3570 {lab=reset}
-N 2640 1410 2752 1410 {lab=reset}
-N 2752 1410 2752 3570 {lab=reset}
-N -84 3570 2752 3570 {lab=reset}
-N 1340 30 1492 30 {lab=rstb}
-N 1492 30 1492 3590 {lab=rstb}
-N 1340 330 1500 330 {lab=rstb}
-N 1500 330 1500 3590 {lab=rstb}
-N 1300 1080 1244 1080 {lab=rstb}
-N 1244 1080 1244 3590 {lab=rstb}
-N 1300 1800 1236 1800 {lab=rstb}
-N 1236 1800 1236 3590 {lab=rstb}
-N 1236 3590 1500 3590 {lab=rstb}
-N -20 2160 -92 2160 {lab=upstate}
-N -92 2160 -92 3610 {lab=upstate}
-N -20 2520 -100 2520 {lab=upstate}
-N -100 2520 -100 3610 {lab=upstate}
-N 20 2910 204 2910 {lab=upstate}
-N 204 2910 204 3610 {lab=upstate}
-N 20 3210 212 3210 {lab=upstate}
-N 212 3210 212 3610 {lab=upstate}
-N 860 0 820 0 {lab=upstate}
-N 820 0 820 3610 {lab=upstate}
-N 860 720 812 720 {lab=upstate}
-N 812 720 812 3610 {lab=upstate}
-N 1740 0 1684 0 {lab=upstate}
-N 1684 0 1684 3610 {lab=upstate}
-N 1740 360 1676 360 {lab=upstate}
-N 1676 360 1676 3610 {lab=upstate}
-N 1780 1470 1932 1470 {lab=upstate}
-N 1932 1470 1932 3610 {lab=upstate}
-N 1780 1770 1940 1770 {lab=upstate}
-N 1940 1770 1940 3610 {lab=upstate}
-N 2640 690 2760 690 {lab=upstate}
-N 2760 690 2760 3610 {lab=upstate}
-N -100 3610 2760 3610 {lab=upstate}
-N 420 2160 348 2160 {lab=dnstate}
-N 348 2160 348 3630 {lab=dnstate}
-N 420 2520 340 2520 {lab=dnstate}
-N 340 2520 340 3630 {lab=dnstate}
-N 460 2910 644 2910 {lab=dnstate}
-N 644 2910 644 3630 {lab=dnstate}
-N 460 3210 652 3210 {lab=dnstate}
-N 652 3210 652 3630 {lab=dnstate}
-N 860 360 804 360 {lab=dnstate}
-N 804 360 804 3630 {lab=dnstate}
-N 860 1080 796 1080 {lab=dnstate}
-N 796 1080 796 3630 {lab=dnstate}
-N 2180 0 2124 0 {lab=dnstate}
-N 2124 0 2124 3630 {lab=dnstate}
-N 2180 360 2116 360 {lab=dnstate}
-N 2116 360 2116 3630 {lab=dnstate}
-N 2220 1470 2372 1470 {lab=dnstate}
-N 2372 1470 2372 3630 {lab=dnstate}
-N 2220 1770 2380 1770 {lab=dnstate}
-N 2380 1770 2380 3630 {lab=dnstate}
-N 2640 1050 2768 1050 {lab=dnstate}
-N 2768 1050 2768 3630 {lab=dnstate}
-N 340 3630 2768 3630 {lab=dnstate}
-N 1780 750 1948 750 {lab=up}
-N 1948 750 1948 3650 {lab=up}
-N 1780 1050 1956 1050 {lab=up}
-N 1956 1050 1956 3650 {lab=up}
-N 2640 1770 2776 1770 {lab=up}
-N 2776 1770 2776 3650 {lab=up}
-N 3040 -400 3040 3650 {lab=up}
-N 1948 3650 3040 3650 {lab=up}
-N 1780 2190 1964 2190 {lab=upb}
-N 1964 2190 1964 3670 {lab=upb}
-N 1780 2490 1972 2490 {lab=upb}
-N 1972 2490 1972 3670 {lab=upb}
-N 2640 2130 2784 2130 {lab=upb}
-N 2784 2130 2784 3670 {lab=upb}
-N 3060 -440 3060 3670 {lab=upb}
-N 1964 3670 3060 3670 {lab=upb}
-N 2220 750 2388 750 {lab=dn}
-N 2388 750 2388 3690 {lab=dn}
-N 2220 1050 2396 1050 {lab=dn}
-N 2396 1050 2396 3690 {lab=dn}
-N 2640 2490 2792 2490 {lab=dn}
-N 2792 2490 2792 3690 {lab=dn}
-N 3080 -480 3080 3690 {lab=dn}
-N 2388 3690 3080 3690 {lab=dn}
-N 2220 2190 2404 2190 {lab=dnb}
-N 2404 2190 2404 3710 {lab=dnb}
-N 2220 2490 2412 2490 {lab=dnb}
-N 2412 2490 2412 3710 {lab=dnb}
-N 2640 2850 2800 2850 {lab=dnb}
-N 2800 2850 2800 3710 {lab=dnb}
-N 3100 -520 3100 3710 {lab=dnb}
-N 2404 3710 3100 3710 {lab=dnb}
-N 20 30 220 30 {lab=uphead}
-N 220 30 220 3730 {lab=uphead}
-N 20 330 228 330 {lab=uphead}
-N 228 330 228 3730 {lab=uphead}
-N 220 3730 228 3730 {lab=uphead}
-N 20 390 236 390 {lab=upready}
-N 236 390 236 3750 {lab=upready}
-N 20 690 244 690 {lab=upready}
-N 244 690 244 3750 {lab=upready}
-N -20 1080 -108 1080 {lab=upready}
-N -108 1080 -108 3750 {lab=upready}
-N -20 1440 -116 1440 {lab=upready}
-N -116 1440 -116 3750 {lab=upready}
-N -116 3750 244 3750 {lab=upready}
-N 20 1110 252 1110 {lab=upsetb}
-N 252 1110 252 3770 {lab=upsetb}
-N 20 1410 260 1410 {lab=upsetb}
-N 260 1410 260 3770 {lab=upsetb}
-N 20 2190 268 2190 {lab=upsetb}
-N 268 2190 268 3770 {lab=upsetb}
-N 20 2490 276 2490 {lab=upsetb}
-N 276 2490 276 3770 {lab=upsetb}
-N -20 2880 -124 2880 {lab=upsetb}
-N -124 2880 -124 3770 {lab=upsetb}
-N -20 3240 -132 3240 {lab=upsetb}
-N -132 3240 -132 3770 {lab=upsetb}
-N 2640 -30 2808 -30 {lab=upsetb}
-N 2808 -30 2808 3770 {lab=upsetb}
-N -132 3770 2808 3770 {lab=upsetb}
-N 20 1470 284 1470 {lab=upfoot}
-N 284 1470 284 3790 {lab=upfoot}
-N 20 1770 292 1770 {lab=upfoot}
-N 292 1770 292 3790 {lab=upfoot}
-N 284 3790 292 3790 {lab=upfoot}
-N 460 30 660 30 {lab=dnhead}
-N 660 30 660 3810 {lab=dnhead}
-N 460 330 668 330 {lab=dnhead}
-N 668 330 668 3810 {lab=dnhead}
-N 660 3810 668 3810 {lab=dnhead}
-N 460 390 676 390 {lab=dnready}
-N 676 390 676 3830 {lab=dnready}
-N 460 690 684 690 {lab=dnready}
-N 684 690 684 3830 {lab=dnready}
-N 420 1080 332 1080 {lab=dnready}
-N 332 1080 332 3830 {lab=dnready}
-N 420 1440 324 1440 {lab=dnready}
-N 324 1440 324 3830 {lab=dnready}
-N 324 3830 684 3830 {lab=dnready}
-N 460 1110 692 1110 {lab=dnsetb}
-N 692 1110 692 3850 {lab=dnsetb}
-N 460 1410 700 1410 {lab=dnsetb}
-N 700 1410 700 3850 {lab=dnsetb}
-N 460 2190 708 2190 {lab=dnsetb}
-N 708 2190 708 3850 {lab=dnsetb}
-N 460 2490 716 2490 {lab=dnsetb}
-N 716 2490 716 3850 {lab=dnsetb}
-N 420 2880 316 2880 {lab=dnsetb}
-N 316 2880 316 3850 {lab=dnsetb}
-N 420 3240 308 3240 {lab=dnsetb}
-N 308 3240 308 3850 {lab=dnsetb}
-N 2640 330 2816 330 {lab=dnsetb}
-N 2816 330 2816 3850 {lab=dnsetb}
-N 308 3850 2816 3850 {lab=dnsetb}
-N 460 1470 724 1470 {lab=dnfoot}
-N 724 1470 724 3870 {lab=dnfoot}
-N 460 1770 732 1770 {lab=dnfoot}
-N 732 1770 732 3870 {lab=dnfoot}
-N 724 3870 732 3870 {lab=dnfoot}
-N 900 30 1060 30 {lab=bothb}
-N 1060 30 1060 3890 {lab=bothb}
-N 900 390 1068 390 {lab=bothb}
-N 1068 390 1068 3890 {lab=bothb}
-N 900 690 1076 690 {lab=bothb}
-N 1076 690 1076 3890 {lab=bothb}
-N 860 1440 788 1440 {lab=bothb}
-N 788 1440 788 3890 {lab=bothb}
-N 860 1800 780 1800 {lab=bothb}
-N 780 1800 780 3890 {lab=bothb}
-N 780 3890 1076 3890 {lab=bothb}
-N 900 750 1084 750 {lab=andfoot}
-N 1084 750 1084 3910 {lab=andfoot}
-N 900 1050 1092 1050 {lab=andfoot}
-N 1092 1050 1092 3910 {lab=andfoot}
-N 1084 3910 1092 3910 {lab=andfoot}
-N 900 1470 1100 1470 {lab=delay}
-N 1100 1470 1100 3930 {lab=delay}
-N 900 1770 1108 1770 {lab=delay}
-N 1108 1770 1108 3930 {lab=delay}
-N 860 2160 772 2160 {lab=delay}
-N 772 2160 772 3930 {lab=delay}
-N 860 2520 764 2520 {lab=delay}
-N 764 2520 764 3930 {lab=delay}
-N 764 3930 1108 3930 {lab=delay}
-N 900 2190 1116 2190 {lab=delayb}
-N 1116 2190 1116 3950 {lab=delayb}
-N 900 2490 1124 2490 {lab=delayb}
-N 1124 2490 1124 3950 {lab=delayb}
-N 1300 720 1228 720 {lab=delayb}
-N 1228 720 1228 3950 {lab=delayb}
-N 1300 1440 1220 1440 {lab=delayb}
-N 1220 1440 1220 3950 {lab=delayb}
-N 1116 3950 1228 3950 {lab=delayb}
-N 1340 1470 1508 1470 {lab=resetfoot}
-N 1508 1470 1508 3970 {lab=resetfoot}
-N 1340 1770 1516 1770 {lab=resetfoot}
-N 1516 1770 1516 3970 {lab=resetfoot}
-N 1508 3970 1516 3970 {lab=resetfoot}
-N 1780 30 1980 30 {lab=upinv}
-N 1980 30 1980 3990 {lab=upinv}
-N 1780 330 1988 330 {lab=upinv}
-N 1988 330 1988 3990 {lab=upinv}
-N 1740 720 1668 720 {lab=upinv}
-N 1668 720 1668 3990 {lab=upinv}
-N 1740 1080 1660 1080 {lab=upinv}
-N 1660 1080 1660 3990 {lab=upinv}
-N 1660 3990 1988 3990 {lab=upinv}
-N 1780 1410 1996 1410 {lab=uppass}
-N 1996 1410 1996 4010 {lab=uppass}
-N 1780 1830 2004 1830 {lab=uppass}
-N 2004 1830 2004 4010 {lab=uppass}
-N 1740 2160 1652 2160 {lab=uppass}
-N 1652 2160 1652 4010 {lab=uppass}
-N 1740 2520 1644 2520 {lab=uppass}
-N 1644 2520 1644 4010 {lab=uppass}
-N 1644 4010 2004 4010 {lab=uppass}
-N 2220 30 2420 30 {lab=dninv}
-N 2420 30 2420 4030 {lab=dninv}
-N 2220 330 2428 330 {lab=dninv}
-N 2428 330 2428 4030 {lab=dninv}
-N 2180 720 2108 720 {lab=dninv}
-N 2108 720 2108 4030 {lab=dninv}
-N 2180 1080 2100 1080 {lab=dninv}
-N 2100 1080 2100 4030 {lab=dninv}
-N 2100 4030 2428 4030 {lab=dninv}
-N 2220 1410 2436 1410 {lab=dnpass}
-N 2436 1410 2436 4050 {lab=dnpass}
-N 2220 1830 2444 1830 {lab=dnpass}
-N 2444 1830 2444 4050 {lab=dnpass}
-N 2180 2160 2092 2160 {lab=dnpass}
-N 2092 2160 2092 4050 {lab=dnpass}
-N 2180 2520 2084 2520 {lab=dnpass}
-N 2084 2520 2084 4050 {lab=dnpass}
-N 2084 4050 2444 4050 {lab=dnpass}
+N 1780 750 1932 750 {lab=up}
+N 1932 750 1932 3570 {lab=up}
+N 1780 1050 1940 1050 {lab=up}
+N 1940 1050 1940 3570 {lab=up}
+N 2640 1770 2752 1770 {lab=up}
+N 2752 1770 2752 3570 {lab=up}
+N 3040 -400 3040 3570 {lab=up}
+N 1932 3570 3040 3570 {lab=up}
+N 1780 2190 1948 2190 {lab=upb}
+N 1948 2190 1948 3590 {lab=upb}
+N 1780 2490 1956 2490 {lab=upb}
+N 1956 2490 1956 3590 {lab=upb}
+N 2640 2130 2760 2130 {lab=upb}
+N 2760 2130 2760 3590 {lab=upb}
+N 3060 -440 3060 3590 {lab=upb}
+N 1948 3590 3060 3590 {lab=upb}
+N 2220 750 2372 750 {lab=dn}
+N 2372 750 2372 3610 {lab=dn}
+N 2220 1050 2380 1050 {lab=dn}
+N 2380 1050 2380 3610 {lab=dn}
+N 2640 2490 2768 2490 {lab=dn}
+N 2768 2490 2768 3610 {lab=dn}
+N 3080 -480 3080 3610 {lab=dn}
+N 2372 3610 3080 3610 {lab=dn}
+N 2220 2190 2388 2190 {lab=dnb}
+N 2388 2190 2388 3630 {lab=dnb}
+N 2220 2490 2396 2490 {lab=dnb}
+N 2396 2490 2396 3630 {lab=dnb}
+N 2640 2850 2776 2850 {lab=dnb}
+N 2776 2850 2776 3630 {lab=dnb}
+N 3100 -520 3100 3630 {lab=dnb}
+N 2388 3630 3100 3630 {lab=dnb}
+N 20 30 204 30 {lab=net5}
+N 204 30 204 3650 {lab=net5}
+N 20 330 212 330 {lab=net5}
+N 212 330 212 3650 {lab=net5}
+N 204 3650 212 3650 {lab=net5}
+N -20 0 -76 0 {lab=net1}
+N -76 0 -76 3670 {lab=net1}
+N -20 720 -84 720 {lab=net1}
+N -84 720 -84 3670 {lab=net1}
+N 420 0 364 0 {lab=net1}
+N 364 0 364 3670 {lab=net1}
+N 420 720 356 720 {lab=net1}
+N 356 720 356 3670 {lab=net1}
+N 1340 750 1468 750 {lab=net1}
+N 1468 750 1468 3670 {lab=net1}
+N 1340 1110 1476 1110 {lab=net1}
+N 1476 1110 1476 3670 {lab=net1}
+N 1340 1410 1484 1410 {lab=net1}
+N 1484 1410 1484 3670 {lab=net1}
+N 2640 1410 2784 1410 {lab=net1}
+N 2784 1410 2784 3670 {lab=net1}
+N -84 3670 2784 3670 {lab=net1}
+N 20 390 220 390 {lab=net6}
+N 220 390 220 3690 {lab=net6}
+N 20 690 228 690 {lab=net6}
+N 228 690 228 3690 {lab=net6}
+N -20 1080 -92 1080 {lab=net6}
+N -92 1080 -92 3690 {lab=net6}
+N -20 1440 -100 1440 {lab=net6}
+N -100 1440 -100 3690 {lab=net6}
+N -100 3690 228 3690 {lab=net6}
+N 20 1110 236 1110 {lab=net7}
+N 236 1110 236 3710 {lab=net7}
+N 20 1410 244 1410 {lab=net7}
+N 244 1410 244 3710 {lab=net7}
+N 20 2190 252 2190 {lab=net7}
+N 252 2190 252 3710 {lab=net7}
+N 20 2490 260 2490 {lab=net7}
+N 260 2490 260 3710 {lab=net7}
+N -20 2880 -108 2880 {lab=net7}
+N -108 2880 -108 3710 {lab=net7}
+N -20 3240 -116 3240 {lab=net7}
+N -116 3240 -116 3710 {lab=net7}
+N 2640 -30 2792 -30 {lab=net7}
+N 2792 -30 2792 3710 {lab=net7}
+N -116 3710 2792 3710 {lab=net7}
+N 20 1470 268 1470 {lab=net8}
+N 268 1470 268 3730 {lab=net8}
+N 20 1770 276 1770 {lab=net8}
+N 276 1770 276 3730 {lab=net8}
+N 268 3730 276 3730 {lab=net8}
+N -20 2160 -124 2160 {lab=net3}
+N -124 2160 -124 3750 {lab=net3}
+N -20 2520 -132 2520 {lab=net3}
+N -132 2520 -132 3750 {lab=net3}
+N 20 2910 284 2910 {lab=net3}
+N 284 2910 284 3750 {lab=net3}
+N 20 3210 292 3210 {lab=net3}
+N 292 3210 292 3750 {lab=net3}
+N 860 0 820 0 {lab=net3}
+N 820 0 820 3750 {lab=net3}
+N 860 720 812 720 {lab=net3}
+N 812 720 812 3750 {lab=net3}
+N 1740 0 1684 0 {lab=net3}
+N 1684 0 1684 3750 {lab=net3}
+N 1740 360 1676 360 {lab=net3}
+N 1676 360 1676 3750 {lab=net3}
+N 1780 1470 1964 1470 {lab=net3}
+N 1964 1470 1964 3750 {lab=net3}
+N 1780 1770 1972 1770 {lab=net3}
+N 1972 1770 1972 3750 {lab=net3}
+N 2640 690 2800 690 {lab=net3}
+N 2800 690 2800 3750 {lab=net3}
+N -132 3750 2800 3750 {lab=net3}
+N 460 30 644 30 {lab=net9}
+N 644 30 644 3770 {lab=net9}
+N 460 330 652 330 {lab=net9}
+N 652 330 652 3770 {lab=net9}
+N 644 3770 652 3770 {lab=net9}
+N 460 390 660 390 {lab=net10}
+N 660 390 660 3790 {lab=net10}
+N 460 690 668 690 {lab=net10}
+N 668 690 668 3790 {lab=net10}
+N 420 1080 348 1080 {lab=net10}
+N 348 1080 348 3790 {lab=net10}
+N 420 1440 340 1440 {lab=net10}
+N 340 1440 340 3790 {lab=net10}
+N 340 3790 668 3790 {lab=net10}
+N 460 1110 676 1110 {lab=net11}
+N 676 1110 676 3810 {lab=net11}
+N 460 1410 684 1410 {lab=net11}
+N 684 1410 684 3810 {lab=net11}
+N 460 2190 692 2190 {lab=net11}
+N 692 2190 692 3810 {lab=net11}
+N 460 2490 700 2490 {lab=net11}
+N 700 2490 700 3810 {lab=net11}
+N 420 2880 332 2880 {lab=net11}
+N 332 2880 332 3810 {lab=net11}
+N 420 3240 324 3240 {lab=net11}
+N 324 3240 324 3810 {lab=net11}
+N 2640 330 2808 330 {lab=net11}
+N 2808 330 2808 3810 {lab=net11}
+N 324 3810 2808 3810 {lab=net11}
+N 460 1470 708 1470 {lab=net12}
+N 708 1470 708 3830 {lab=net12}
+N 460 1770 716 1770 {lab=net12}
+N 716 1770 716 3830 {lab=net12}
+N 708 3830 716 3830 {lab=net12}
+N 420 2160 316 2160 {lab=net4}
+N 316 2160 316 3850 {lab=net4}
+N 420 2520 308 2520 {lab=net4}
+N 308 2520 308 3850 {lab=net4}
+N 460 2910 724 2910 {lab=net4}
+N 724 2910 724 3850 {lab=net4}
+N 460 3210 732 3210 {lab=net4}
+N 732 3210 732 3850 {lab=net4}
+N 860 360 804 360 {lab=net4}
+N 804 360 804 3850 {lab=net4}
+N 860 1080 796 1080 {lab=net4}
+N 796 1080 796 3850 {lab=net4}
+N 2180 0 2124 0 {lab=net4}
+N 2124 0 2124 3850 {lab=net4}
+N 2180 360 2116 360 {lab=net4}
+N 2116 360 2116 3850 {lab=net4}
+N 2220 1470 2404 1470 {lab=net4}
+N 2404 1470 2404 3850 {lab=net4}
+N 2220 1770 2412 1770 {lab=net4}
+N 2412 1770 2412 3850 {lab=net4}
+N 2640 1050 2816 1050 {lab=net4}
+N 2816 1050 2816 3850 {lab=net4}
+N 308 3850 2816 3850 {lab=net4}
+N 900 30 1060 30 {lab=net13}
+N 1060 30 1060 3870 {lab=net13}
+N 900 390 1068 390 {lab=net13}
+N 1068 390 1068 3870 {lab=net13}
+N 900 690 1076 690 {lab=net13}
+N 1076 690 1076 3870 {lab=net13}
+N 860 1440 788 1440 {lab=net13}
+N 788 1440 788 3870 {lab=net13}
+N 860 1800 780 1800 {lab=net13}
+N 780 1800 780 3870 {lab=net13}
+N 780 3870 1076 3870 {lab=net13}
+N 900 750 1084 750 {lab=net14}
+N 1084 750 1084 3890 {lab=net14}
+N 900 1050 1092 1050 {lab=net14}
+N 1092 1050 1092 3890 {lab=net14}
+N 1084 3890 1092 3890 {lab=net14}
+N 900 1470 1100 1470 {lab=net15}
+N 1100 1470 1100 3910 {lab=net15}
+N 900 1770 1108 1770 {lab=net15}
+N 1108 1770 1108 3910 {lab=net15}
+N 860 2160 772 2160 {lab=net15}
+N 772 2160 772 3910 {lab=net15}
+N 860 2520 764 2520 {lab=net15}
+N 764 2520 764 3910 {lab=net15}
+N 764 3910 1108 3910 {lab=net15}
+N 900 2190 1116 2190 {lab=net16}
+N 1116 2190 1116 3930 {lab=net16}
+N 900 2490 1124 2490 {lab=net16}
+N 1124 2490 1124 3930 {lab=net16}
+N 1300 720 1244 720 {lab=net16}
+N 1244 720 1244 3930 {lab=net16}
+N 1300 1440 1236 1440 {lab=net16}
+N 1236 1440 1236 3930 {lab=net16}
+N 1116 3930 1244 3930 {lab=net16}
+N 1340 30 1492 30 {lab=net2}
+N 1492 30 1492 3950 {lab=net2}
+N 1340 330 1500 330 {lab=net2}
+N 1500 330 1500 3950 {lab=net2}
+N 1300 1080 1228 1080 {lab=net2}
+N 1228 1080 1228 3950 {lab=net2}
+N 1300 1800 1220 1800 {lab=net2}
+N 1220 1800 1220 3950 {lab=net2}
+N 1220 3950 1500 3950 {lab=net2}
+N 1340 1470 1508 1470 {lab=net17}
+N 1508 1470 1508 3970 {lab=net17}
+N 1340 1770 1516 1770 {lab=net17}
+N 1516 1770 1516 3970 {lab=net17}
+N 1508 3970 1516 3970 {lab=net17}
+N 1780 30 1980 30 {lab=net18}
+N 1980 30 1980 3990 {lab=net18}
+N 1780 330 1988 330 {lab=net18}
+N 1988 330 1988 3990 {lab=net18}
+N 1740 720 1668 720 {lab=net18}
+N 1668 720 1668 3990 {lab=net18}
+N 1740 1080 1660 1080 {lab=net18}
+N 1660 1080 1660 3990 {lab=net18}
+N 1660 3990 1988 3990 {lab=net18}
+N 1780 1410 1996 1410 {lab=net19}
+N 1996 1410 1996 4010 {lab=net19}
+N 1780 1830 2004 1830 {lab=net19}
+N 2004 1830 2004 4010 {lab=net19}
+N 1740 2160 1652 2160 {lab=net19}
+N 1652 2160 1652 4010 {lab=net19}
+N 1740 2520 1644 2520 {lab=net19}
+N 1644 2520 1644 4010 {lab=net19}
+N 1644 4010 2004 4010 {lab=net19}
+N 2220 30 2420 30 {lab=net20}
+N 2420 30 2420 4030 {lab=net20}
+N 2220 330 2428 330 {lab=net20}
+N 2428 330 2428 4030 {lab=net20}
+N 2180 720 2108 720 {lab=net20}
+N 2108 720 2108 4030 {lab=net20}
+N 2180 1080 2100 1080 {lab=net20}
+N 2100 1080 2100 4030 {lab=net20}
+N 2100 4030 2428 4030 {lab=net20}
+N 2220 1410 2436 1410 {lab=net21}
+N 2436 1410 2436 4050 {lab=net21}
+N 2220 1830 2444 1830 {lab=net21}
+N 2444 1830 2444 4050 {lab=net21}
+N 2180 2160 2092 2160 {lab=net21}
+N 2092 2160 2092 4050 {lab=net21}
+N 2180 2520 2084 2520 {lab=net21}
+N 2084 2520 2084 4050 {lab=net21}
+N 2084 4050 2444 4050 {lab=net21}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 360 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -528,8 +528,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1760 720 0 0 {name=M37 L=0.15 W=1.0 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 1760 1080 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 1440 0 0 {name=M39 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 1800 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 2160 0 0 {name=M41 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 2520 0 0 {name=M42 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 2160 0 0 {name=M41 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 2520 0 0 {name=M42 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M43 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 360 0 0 {name=M44 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 720 0 0 {name=M45 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -596,11 +596,12 @@ up and down charge match} 1800 1120 0 0 0.2 0.2 {}
 T {pass gate matches the
 first stage delay} 1800 1480 0 0 0.2 0.2 {}
 T {pass gate} 1800 1840 0 0 0.2 0.2 {}
-T {4.5 um: the up switch turns off at its
+T {3 um: the up switch turns off at its
 threshold within 20 ps of the down
 switch at every corner} 1800 2200 0 0 0.2 0.2 {}
-T {6 um into 16 um of switch gate,
-fast turn-on} 1800 2560 0 0 0.2 0.2 {}
+T {3 um into 16 um of switch gate; a faster
+fall kicks charge into vctrl as the
+up switch turns on} 1800 2560 0 0 0.2 0.2 {}
 T {0.5 um, slow rise: the down turn-off
 follows the pmos corner as the
 up turn-off does} 2240 40 0 0 0.2 0.2 {}
