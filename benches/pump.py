@@ -1,7 +1,5 @@
 import math
 import os
-import re
-from pathlib import Path
 
 import numpy as np
 
@@ -145,22 +143,10 @@ def lock_point(env):
     return band, lock, kvco
 
 
-def comparator_cells(env):
-    # the window comparators sit on vctrl in the IP; a netlist without comp takes the schematic that make writes
-    if re.search(r"(?im)^\.subckt\s+comp\s", Path(env["netlist"]).read_text()):
-        return ""
-    netlist = spicerun.ROOT / "build" / "comp.spice"
-    if not netlist.is_file():
-        raise ValueError(f"comp is not among the bench's cells and {netlist} is missing")
-    print(f"info: comp is not among the bench's cells, so the window comparators come from {netlist}")
-    return f".include {netlist}"
-
-
 def node_deck(env, band, lock):
     vdd = env["vdd"]
     low, high = CLOCK_STATES
     return f"""{frame(env, 'vctrl node', band, shorted=True)}
-{comparator_cells(env)}
 {oscillator.control('rst', 1, vdd)}
 vref_idle ref vss 0
 vfb_idle fb vss 0

@@ -155,22 +155,6 @@ def test_node_deck_clocks_both_window_comparators(tmp_path):
     assert lines.index('echo "node_current_high = $&node_imag"') > alter
 
 
-def test_comparator_cells_from_the_netlist_or_the_build(tmp_path, monkeypatch):
-    listed = tmp_path / "listed.spice"
-    listed.write_text("* cells\n.SUBCKT comp vdd vss inp inn clk out\n.ends\n")
-    assert pump.comparator_cells(dict(ENV, netlist=listed)) == ""
-
-    # a netlist without comp takes the build's schematic, and fails when there is none
-    bare = tmp_path / "bare.spice"
-    bare.write_text(".subckt comparator vdd vss\n.ends\n")
-    monkeypatch.setattr(pump.spicerun, "ROOT", tmp_path)
-    with pytest.raises(ValueError):
-        pump.comparator_cells(dict(ENV, netlist=bare))
-    (tmp_path / "build").mkdir()
-    (tmp_path / "build" / "comp.spice").write_text(".subckt comp vdd vss inp inn clk out\n.ends\n")
-    assert pump.comparator_cells(dict(ENV, netlist=bare)) == f".include {tmp_path / 'build' / 'comp.spice'}"
-
-
 def test_standard_cells_need_the_kit(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kits/sky130")
     assert pump.standard_cells() == "/kits/sky130/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
