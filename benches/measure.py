@@ -422,3 +422,32 @@ def cycle_phases(t, vco, ref, level, cycles=10):
         raise ValueError("the vco record does not cover the ref periods")
     phase = index + (bounds - edge_vco[index]) / (edge_vco[index + 1] - edge_vco[index])
     return np.diff(phase)
+
+
+def divide_counts(t, vco, fb, vco_level, fb_level, cycles=10):
+    """Oscillator rising crossings between successive fb rising edges, for
+    the first `cycles` fb periods in the record. Each period runs from one
+    fb rising edge up to, not including, the next, so an oscillator edge
+    that falls exactly on an fb edge counts once, in the period it starts.
+    Returns a list of ints, oldest period first."""
+    count = _cycles(cycles)
+    time, (oscillator, feedback) = _waveforms(t, vco=vco, fb=fb)
+    edge_vco = _edges(time, oscillator, _scalar("vco_level", vco_level), "rise")
+    edge_fb = _edges(time, feedback, _scalar("fb_level", fb_level), "rise")
+    if edge_fb.size < count + 1:
+        raise ValueError(f"{max(edge_fb.size - 1, 0)} whole fb periods, need {count}")
+    if edge_vco.size == 0:
+        raise ValueError("vco has no rising edge")
+    bounds = edge_fb[:count + 1]
+    if edge_vco[0] > bounds[0] or edge_vco[-1] < bounds[-1]:
+        raise ValueError("the vco record does not cover the fb periods")
+    return [int(n) for n in np.diff(np.searchsorted(edge_vco, bounds, side="left"))]
+
+
+def worst_count(counts, divide):
+    """The count furthest from the divide ratio, the first of equals."""
+    values = _vector("counts", counts)
+    target = _scalar("divide", divide, positive=True)
+    if np.any(values != np.round(values)):
+        raise ValueError("counts are not whole numbers")
+    return int(values[int(np.argmax(np.abs(values - target)))])

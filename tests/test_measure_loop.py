@@ -110,3 +110,69 @@ def test_cycle_phases_short_record_fails():
         measure.cycle_phases(time, late, reference, LEVEL, 4)
     with pytest.raises(ValueError):
         measure.cycle_phases(time, oscillator(time, 4e9), reference, LEVEL, 8)
+
+
+def divided(ratio, periods=12, delay=60e-12, step=1e-12):
+    # a 4 GHz differential tank and an fb clock that rises a fixed delay after every ratio-th tank edge
+    time = np.arange(0, (periods * ratio + 8) / 4e9, step)
+    tank = 0.4 * np.sin(2 * np.pi * 4e9 * (time - 0.1e-9))
+    rises = 0.1e-9 + np.arange(2, periods * ratio, ratio) / 4e9 + delay
+    return time, tank, clock(time, rises, width=ratio / 8e9)
+
+
+@pytest.mark.parametrize("ratio", [32, 30, 34])
+def test_divide_counts_read_the_divide_ratio(ratio):
+    time, tank, feedback = divided(ratio)
+    counts = measure.divide_counts(time, tank, feedback, 0.0, LEVEL, 10)
+    assert counts == [ratio] * 10
+    assert measure.worst_count(counts, 32) == ratio
+
+
+def test_divide_counts_see_one_missing_cycle():
+    time, tank, _ = divided(32)
+    rises = 0.1e-9 + np.cumsum([2] + [32] * 4 + [31] + [32] * 6) / 4e9 + 60e-12
+    counts = measure.divide_counts(time, tank, clock(time, rises, width=4e-9), 0.0, LEVEL, 10)
+    assert counts == [32] * 4 + [31] + [32] * 5
+
+
+def test_divide_counts_with_fb_edges_on_tank_edges():
+    # both waveforms cross their levels exactly on samples, at the same instants
+    step = 250e-12 / 8
+    time = np.arange(0, 11 * 8e-9 + 2e-9, step)
+    phase = np.arange(time.size) % 8
+    tank = np.select([phase == 0, phase < 4, phase == 4], [0.0, 0.4, 0.0], -0.4)
+    tank[0] = -0.4
+    feedback = np.where((np.arange(time.size) // 128) % 2 == 1, 0.0, HIGH)
+    feedback[np.arange(time.size) % 128 == 0] = LEVEL
+    feedback[:129] = 0.0
+    counts = measure.divide_counts(time, tank, feedback, 0.0, LEVEL, 10)
+    assert counts == [32] * 10
+
+
+def test_worst_count_picks_the_furthest_in_either_order():
+    assert measure.worst_count([32, 31, 34, 32], 32) == 34
+    assert measure.worst_count([32, 34, 31, 32], 32) == 34
+    assert measure.worst_count([32, 33, 29], 32) == 29
+    assert measure.worst_count([29, 33, 32], 32) == 29
+
+
+def test_divide_counts_fail_on_missing_or_garbled_input():
+    time, tank, feedback = divided(32)
+    with pytest.raises(ValueError):
+        measure.divide_counts(time, tank, feedback, 0.0, LEVEL, 12)
+    with pytest.raises(ValueError):
+        measure.divide_counts(time, tank[:-1], feedback, 0.0, LEVEL, 10)
+    with pytest.raises(ValueError):
+        measure.divide_counts(time, np.where(time > 5e-9, np.nan, tank), feedback, 0.0, LEVEL, 10)
+    with pytest.raises(ValueError):
+        measure.divide_counts(time, tank, np.zeros_like(time), 0.0, LEVEL, 10)
+    with pytest.raises(ValueError):
+        measure.divide_counts(time, np.where(time < 10e-9, 0.0, tank), feedback, 0.0, LEVEL, 10)
+    with pytest.raises(ValueError):
+        measure.divide_counts(None, tank, feedback, 0.0, LEVEL, 10)
+    with pytest.raises(ValueError):
+        measure.worst_count([], 32)
+    with pytest.raises(ValueError):
+        measure.worst_count([32, 31.5], 32)
+    with pytest.raises(ValueError):
+        measure.worst_count([32, float("nan")], 32)
