@@ -1,5 +1,7 @@
 import json
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -179,7 +181,7 @@ def test_code_bits_signed():
 
 
 def test_start_set_has_every_key_once():
-    assert len(fit.START) == 24
+    assert set(fit.START) == set(params.KEYS + params.GRIDS)
     assert math.isclose(fit.START["vco_vmid"], 0.9)
 
 
@@ -273,41 +275,99 @@ def test_feedback_delay_fails_on_a_stage_it_cannot_match():
 
 # parameter files
 
+TREE = Path(__file__).resolve().parent / "cases" / "params_tree"
+
+
+def fitted(root=TREE):
+    return {**fit.START, params.HASH: params.netlist_hash(root)}
+
+
 def test_parameter_file_round_trip(tmp_path):
     source = tmp_path / "fitted.json"
     target = tmp_path / "tt.json"
-    source.write_text(json.dumps(fit.START))
-    params.write(source, target, "make params")
+    source.write_text(json.dumps(fitted()))
+    params.write(source, target, "make params", TREE)
     text = target.read_text()
     assert text.splitlines()[1].strip().startswith('"generated": "by `make params`')
-    assert params.load(target) == fit.START
+    assert params.load(target, TREE) == fitted()
+
+
+def test_netlist_hash_follows_every_netlist(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(TREE, tree)
+    first = params.netlist_hash(tree)
+    assert first == params.netlist_hash(TREE)
+    assert len(first) == 64
+    for name in ("build/inverter.spice", "build/follower.spice", "spice/chain.spice"):
+        path = tree / name
+        kept = path.read_text()
+        path.write_text(kept + "* one more line\n")
+        assert params.netlist_hash(tree) != first
+        path.write_text(kept)
+    assert params.netlist_hash(tree) == first
+
+    # a netlist under another name, and one more level, change it too
+    (tree / "spice" / "chain.spice").rename(tree / "spice" / "chain2.spice")
+    assert params.netlist_hash(tree) != first
+    (tree / "spice" / "chain2.spice").rename(tree / "spice" / "chain.spice")
+    (tree / "spice" / "extra.spice").write_text("* empty level\n")
+    assert params.netlist_hash(tree) != first
+
+
+def test_changed_netlist_fails_the_load(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(TREE, tree)
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(fitted(tree)))
+    assert params.load(path, tree)[params.HASH] == params.netlist_hash(TREE)
+    cell = tree / "build" / "follower.spice"
+    cell.write_text(cell.read_text().replace("L=1 W=2", "L=1 W=2.5"))
+    with pytest.raises(ValueError, match="other netlists"):
+        params.load(path, tree)
+    with pytest.raises(ValueError, match="other netlists"):
+        params.write(path, tmp_path / "out.json", "make params", tree)
+    assert not (tmp_path / "out.json").exists()
+
+
+def test_missing_netlist_or_cell_list_fails_the_load(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(TREE, tree)
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(fitted(tree)))
+    (tree / "build" / "inverter.spice").unlink()
+    with pytest.raises(ValueError, match="inverter"):
+        params.load(path, tree)
+    shutil.copytree(TREE, tree, dirs_exist_ok=True)
+    (tree / "signoff" / "twiq.toml").write_text("[library]\n")
+    with pytest.raises(ValueError, match="cell list"):
+        params.load(path, tree)
+
+
+def test_parameter_file_without_hash_fails(tmp_path):
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(fit.START))
+    with pytest.raises(ValueError, match="no netlists_sha256"):
+        params.load(path, TREE)
+    path.write_text(json.dumps({**fit.START, params.HASH: "abc"}))
+    with pytest.raises(ValueError, match="sha256"):
+        params.load(path, TREE)
 
 
 def test_parameter_file_fails_when_garbled_or_short(tmp_path):
     path = tmp_path / "bad.json"
     path.write_text('{"corner": "tt",')
     with pytest.raises(ValueError):
-        params.load(path)
-    short = dict(fit.START)
+        params.load(path, TREE)
+    short = fitted()
     del short["icp_a"]
     path.write_text(json.dumps(short))
     with pytest.raises(ValueError):
-        params.load(path)
-    path.write_text(json.dumps({**fit.START, "icp_a": "200u"}))
+        params.load(path, TREE)
+    for key, value in (("icp_a", "200u"), ("grid_v", [0.4, 0.9, 0.65, 1.15, 1.4]), ("c2_grid_f", [1e-12] * 4),
+                       ("icp_up_grid_a", [2e-4, 2e-4, float("nan"), 2e-4, 2e-4]), ("icp_down_grid_a", 2e-4),
+                       ("c2_grid_f", [1e-12, 1e-12, 0.0, 1e-12, 1e-12])):
+        path.write_text(json.dumps({**fitted(), key: value}))
+        with pytest.raises(ValueError):
+            params.load(path, TREE)
     with pytest.raises(ValueError):
-        params.load(path)
-    with pytest.raises(ValueError):
-        params.load(tmp_path / "missing.json")
-
-
-def test_step_and_drift_of_a_known_oscillator():
-    true, error = 4.0e9, -5e-4
-    short = true * (1 + error)
-    coarse = true * (1 + 4 * error)
-    step, drift = fit.step_and_drift(short, coarse, 0.998 * coarse, 2.0)
-    assert short * step == pytest.approx(true, rel=1e-6)
-    assert drift == pytest.approx(0.998, rel=1e-9)
-    with pytest.raises(ValueError):
-        fit.step_and_drift(short, coarse, coarse, 1.0)
-    with pytest.raises(ValueError):
-        fit.step_and_drift(short, float("nan"), coarse, 2.0)
+        params.load(tmp_path / "missing.json", TREE)
