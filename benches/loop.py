@@ -13,8 +13,6 @@ CELLS = ["bias", "vref", "pfd", "cp", "lf", "vco", "div2", "vsum", "idac", "cml2
          "comp"]
 SETTLE_CELLS = ["bias", "vref", "pfd", "cp", "lf", "tspc", "comp"]
 LEVELS = ("div16", "qgen", "sensor", "twiq")
-STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 OSCILLATOR_MODEL = ROOT / "build" / "vco.osdi"
 # the settling run starts at the tap, so its controller is built with an 8-cycle preset hold in place of 64;
 # the full hold is left to the logic bench and the model's lock run
@@ -25,9 +23,9 @@ TARGET = 4.0e9
 DIVIDE = 32
 PHASE_ERROR = -200e-12
 PROBE = 2e-9
-SETTLED_TANK = 6e-9
-PRESET_RUN = 12e-9
-PRESET_WINDOW = 16e-9
+# the transistor runs time their release from the first fb edge after this, while the preset holds vctrl
+ARM = 3e-9
+RELEASE_LEAD = 1e-9
 TRANSISTOR_CYCLES = 10
 SETTLE_CYCLES = 160
 LONG_CYCLES = 60
@@ -38,6 +36,18 @@ SEARCH_WINDOW = 256
 CHOICE_WINDOW = 512
 VCO_STEP = 5e-12
 SETTLE_STEP = 40e-12
+NODE_FREQUENCY = 100e6
+
+
+def standard_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise spicerun.SimulationError("PDK_ROOT is unset, so the kit's standard cells can't be found")
+    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise spicerun.SimulationError(f"no standard cell netlist at {path} (PDK_ROOT {root})")
+    return path
+
 
 def oscillator_frequency(params, band, vctrl, temp):
     offset = vctrl - params["vco_vmid"]
@@ -115,15 +125,20 @@ xprobeload1 vload vss probe vload probe1 probe1b tspc
 xprobeload2 vload vss probe vload probe2 probe2b tspc"""
 
 
-def transistor_deck(env, band, vstart, release, reference_delay, stop, name, probe=False):
+def transistor_deck(env, band, vstart, phase_error, feedback_period, cycles, name):
+    # the run stops at the first fb edge after ARM, then places the preset release and the reference one fb
+    # period later and runs on; every run of a pair is the same up to that point
     vdd = env["vdd"]
-    saved = "v(ref) v(fb) " + ("v(probe) " if probe else "") + "v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)"
+    level = vdd / 2
+    period = 1 / REFERENCE
+    saved = "v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)"
     codes = "\n".join(digital(f"{side}{bit}", f"{side}{bit}", 0, vdd) for side in ("cp", "cn") for bit in range(4))
     loads = "\n".join(f"xload{node} {node} vss vss vload vload {node}_load sky130_fd_sc_hd__clkinv_8\n"
                       f"cwire{node} {node} vss 30f" for node in ("i", "ib", "q", "qb"))
+    bound = ARM + 2 * feedback_period + (cycles + 1) * period
     return f"""loop bench: {name}
 {spicerun.includes(env, LEVELS)}
-.include {STANDARD_CELLS}
+.include {standard_cells()}
 .options method=trap klu
 vsupply vdd vss {vdd}
 vground vss 0 0
@@ -131,10 +146,10 @@ vloadsupply vload vss {vdd}
 {band_sources(band, vdd)}
 {codes}
 
-{reference_sources(vdd, reference_delay, probe)}
+{reference_sources(vdd, 1.0)}
 
 * preset holds vctrl at the tap and the detector in reset until just before the chosen edge
-vpreset presetsource vss pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)
+vpreset presetsource vss pwl(0 {vdd} 1 {vdd} 1.00000005 0)
 rpreset presetsource preset 1k
 
 xtwiq vdd vss ref lp ln i ib q qb fb clk62 band4 band3 band2 band1 band0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0
@@ -145,128 +160,133 @@ xtwiq vdd vss ref lp ln i ib q qb fb clk62 band4 band3 band2 band1 band0 cp3 cp2
 .nodeset v(xtwiq.vctrl)={vstart}
 .ic v(xtwiq.vctrl)={vstart} v(xtwiq.xlf.zero)={vstart}
 .save {saved}
-.tran 2p {stop} 0 {VCO_STEP}
+.tran 2p {bound:.6e} 0 {VCO_STEP}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+stop when time > {ARM:.6e} when v(fb) < {level}
 run
+delete all
+stop when v(fb) > {level}
+resume
+delete all
+let feedback_edge = time[length(time) - 1]
+meas tran probe_edge when v(probe)={level} rise=1
+let compared = feedback_edge + {feedback_period:.9e}
+let release = compared - {RELEASE_LEAD:.6e}
+let release_end = release + 5e-11
+let reference_delay = compared - {phase_error:.6e} - probe_edge + {PROBE:.6e}
+let finish = reference_delay + {(cycles + 0.6) * period:.9e}
+alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]
+alter @vrefsource[pulse] = [ 0 {vdd} $&reference_delay 40p 40p {period / 2 - 40e-12:.6e} {period:.6e} ]
+echo "timing = $&feedback_edge $&probe_edge $&release $&reference_delay $&finish"
+stop when time > $&finish
+resume
 wrdata {name}.dat {saved}
 .endc
 .end
 """
 
 
-def window_mean(times, values, start, end):
-    # a quadratic fitted to the samples from start on, averaged over start to end
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.shape != values.shape or not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)):
-        raise ValueError("window_mean needs finite times and values of one length")
-    if end <= start:
-        raise ValueError(f"window end {end:g} s is not after its start {start:g} s")
-    used = times >= start
-    if np.count_nonzero(used) < 8:
-        raise ValueError(f"{np.count_nonzero(used)} samples after {start:g} s, need 8")
-    span = (end - start) * 1e9
-    integral = np.polyint(np.polyfit((times[used] - start) * 1e9, values[used], 2))
-    return float(np.polyval(integral, span) - np.polyval(integral, 0)) / span
-
-
-def preset_run(env, band, vstart, name):
-    # preset and a silent reference throughout, so this run matches the transistor run up to its release
-    spicerun.run(transistor_deck(env, band, vstart, 1.0, 1.0, PRESET_RUN, name, probe=True), name, env["dir"])
-    table = measure.load_table(env["dir"] / f"{name}.dat")
-    time = table["time"]
-    level = env["vdd"] / 2
-    feedback = measure.crossings(time, table["v(fb)"], level, "rise")
-    probe = measure.crossings(time, table["v(probe)"], level, "rise")
-    feedback = feedback[feedback > SETTLED_TANK]
-    if feedback.size == 0 or probe.size == 0:
-        raise spicerun.SimulationError(f"{name}: no feedback or reference edge while preset")
-
-    # the tank still drifts up as its bias settles, so the means over the 6 to 16 ns window are extrapolated
-    # from a run that stops at 12 ns; they come within 0.4 mV of the start that the whole window gives
-    edges = measure.crossings(time, table["v(lp)"] - table["v(ln)"], 0.0, "rise")
-    frequency = window_mean((edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges), SETTLED_TANK, PRESET_WINDOW)
-    vctrl = window_mean(time, table["v(xtwiq.vctrl)"], SETTLED_TANK, PRESET_WINDOW)
-    return float(feedback[0]), float(probe[0]) - PROBE, frequency, vctrl
-
-
-def transistor_run(env, params, band, cycles=TRANSISTOR_CYCLES, name="transistor"):
+def transistor_run(env, params, band, vstart, phase_error, cycles=TRANSISTOR_CYCLES, name="transistor"):
     vdd = env["vdd"]
-    temp = env["temp"]
-
-    # a short run of the whole IP started at the fitted lock voltage corrects it to the transistor oscillator;
-    # the preset switch pulls vctrl toward the tap meanwhile, so the frequency is taken against the mean vctrl
-    vfit = lock_voltage(params, band, temp)
-    gain = oscillator_gain(params, band, vfit, temp)
-    feedback_edge, buffer_delay, frequency, vmean = preset_run(env, band, vfit, f"{name}_preset")
-    vstart = vmean + (TARGET - frequency) / gain
-    print(f"info: {name} run: {frequency / 1e9:.4f} GHz inside the IP at {vmean:.4f} V, started from the fitted "
-          f"lock voltage {vfit:.4f} V, so started at {vstart:.4f} V ({gain / 1e6:.0f} MHz/V fitted)")
-
-    # the fb edge of the preset run is moved as far as the corrected frequency moves it
-    feedback_edge *= frequency / TARGET
-    release = feedback_edge - 1e-9
-    reference_delay = feedback_edge - PHASE_ERROR - buffer_delay
-    stop = reference_delay + (cycles + 0.6) / REFERENCE
-
-    spicerun.run(transistor_deck(env, band, vstart, release, reference_delay, stop, name), name, env["dir"])
+    level = vdd / 2
+    feedback_period = DIVIDE / oscillator_frequency(params, band, vstart, env["temp"])
+    deck = transistor_deck(env, band, vstart, phase_error, feedback_period, cycles, name)
+    text = spicerun.run(deck, name, env["dir"])
+    feedback_edge, probe_edge, release, reference_delay, finish = spicerun.echoed(text, "timing", 5)
+    if not ARM < feedback_edge < ARM + 2 * feedback_period:
+        raise spicerun.SimulationError(f"{name}: no fb edge between {ARM * 1e9:g} ns and two fb periods later "
+                                       f"({feedback_edge * 1e9:.3f} ns)")
     table = measure.load_table(env["dir"] / f"{name}.dat")
     time = table["time"]
+    if time[-1] < finish - 1e-12:
+        raise spicerun.SimulationError(f"{name}: the record ends at {time[-1] * 1e9:.2f} ns, before {finish * 1e9:.2f} ns")
     reference, feedback = table["v(ref)"], table["v(fb)"]
     vctrl = table["v(xtwiq.vctrl)"]
-    oscillator = table["v(lp)"] - table["v(ln)"] + vdd / 2
+    tank = table["v(lp)"] - table["v(ln)"]
 
-    times, errors = measure.edge_errors(time, reference, feedback, vdd / 2, after=release)
+    times, errors = measure.edge_errors(time, reference, feedback, level, after=release)
     if times.size < cycles + 1:
         raise spicerun.SimulationError(f"{name}: {times.size} reference edges after release, need {cycles + 1}")
     times, errors = times[:cycles + 1], errors[:cycles + 1]
-    inside = time <= times[-1] + 0.5 / REFERENCE
-    edges = measure.cycle_counts(time[inside], oscillator[inside], reference[inside], vdd / 2, cycles)
-    phases = measure.cycle_phases(time[inside], oscillator[inside], reference[inside], vdd / 2, cycles)
-    counts = [int(round(value)) for value in phases]
+    after = time >= release
+    counts = measure.divide_counts(time[after], tank[after], feedback[after], 0.0, level, cycles)
     power = measure.average_power_mw(time, table["i(vsupply)"], vdd, float(times[0]), float(times[-1]))
-    held = (time > SETTLED_TANK) & (time < release)
-    held_frequency = measure.frequency(time[held], table["v(lp)"][held] - table["v(ln)"][held], 0.0)
-    print(f"info: {name} run: {held_frequency / 1e9:.4f} GHz while held ({SETTLED_TANK * 1e9:.0f} ns to the release), "
-          f"which reads 1 to 2 MHz below a 6 to 16 ns mean because the tank is still settling")
+    print(f"info: {name} run: held at {vstart:.4f} V, first fb edge after {ARM * 1e9:g} ns at "
+          f"{feedback_edge * 1e9:.3f} ns, reference buffers {(probe_edge - PROBE) * 1e12:.0f} ps, released at "
+          f"{release * 1e9:.3f} ns with vctrl at {np.interp(release, time, vctrl):.4f} V, edge error "
+          f"{errors[0] * 1e12:.0f} ps at the first reference edge")
+    print(f"info: {name} run: oscillator cycles between fb edges {' '.join(str(value) for value in counts)}")
+    print(f"info: {name} run: edge errors {' '.join(f'{value * 1e12:.0f}' for value in errors)} ps")
+    return {"times": times, "errors": errors, "start_error": float(errors[0]), "counts": counts, "power": power,
+            "release": release, "vrelease": float(np.interp(release, time, vctrl)),
+            "vctrl": [float(np.interp(edge, time, vctrl)) for edge in times]}
+
+
+def transistor_pair(env, params, band):
+    # the step response is the run with the step less the same run without it
+    temp = env["temp"]
+    vfit = lock_voltage(params, band, temp)
+    gain = oscillator_gain(params, band, vfit, temp)
+    print(f"info: transistor runs start from the fitted lock voltage {vfit:.4f} V ({gain / 1e6:.0f} MHz/V fitted), "
+          f"with and without the {abs(PHASE_ERROR) * 1e12:.0f} ps step")
+    step = transistor_run(env, params, band, vfit, PHASE_ERROR, name="transistor")
+    still = transistor_run(env, params, band, vfit, 0.0, name="transistor_still")
+    if abs(step["release"] - still["release"]) > 1e-12:
+        raise spicerun.SimulationError("the transistor runs with and without the step were released apart: "
+                                       f"{step['release'] * 1e9:.4f} and {still['release'] * 1e9:.4f} ns")
+    difference = step["errors"] - still["errors"]
 
     # a late fb needs a faster oscillator, so vctrl must move along the sign of error times gain
-    moved = float(np.interp(times[3], time, vctrl) - np.interp(times[0], time, vctrl))
-    expected = math.copysign(1, errors[0]) * math.copysign(1, gain)
-    right = moved * expected > 0
-    print(f"info: {name} run: edge error at release {errors[0] * 1e12:.0f} ps, vctrl moved "
-          f"{moved * 1e3:+.1f} mV over three cycles, the {'right' if right else 'wrong'} way")
-    # while the loop corrects, a reference edge can fall just after a VCO edge and drop it from the edge count
-    print(f"info: {name} run: VCO cycles a reference cycle {' '.join(f'{value:.3f}' for value in phases)} "
-          f"(rising edges {' '.join(str(value) for value in edges)})")
-    print(f"info: {name} run: edge errors {' '.join(f'{value * 1e12:.0f}' for value in errors)} ps")
+    moved = (step["vctrl"][3] - step["vctrl"][0]) - (still["vctrl"][3] - still["vctrl"][0])
+    right = moved * difference[0] * gain > 0
+    print(f"info: transistor runs: step {difference[0] * 1e12:.0f} ps, vctrl moved {moved * 1e3:+.2f} mV against the "
+          f"run without it over three cycles, the {'right' if right else 'wrong'} way")
+    print(f"info: transistor runs: step response {' '.join(f'{value * 1e12:.1f}' for value in difference)} ps")
     if not right:
         raise spicerun.SimulationError("the transistor loop corrects the phase error the wrong way")
-    return {"vstart": vstart, "vfit": vfit, "start_error": float(errors[0]), "errors": errors, "counts": counts,
-            "power": power}
+    return {"step": step, "still": still, "difference": difference, "vstart": still["vrelease"],
+            "counts": step["counts"] + still["counts"], "power": step["power"]}
 
 
-def filter_capacitance(env):
-    # the behavioural oscillator has no varactors, so the vctrl node gets the rest of c2_f as a capacitor
-    deck = f"""loop bench: shunt capacitor of the loop filter
-{spicerun.includes(env)}
-vprobe probe vss dc {env['vdd'] / 2} ac 1
+def node_capacitance(env, vctrl):
+    # the settling deck's own vctrl node, probed as the model fit probes the whole node: preset open, the
+    # detector's outputs low, vctrl held
+    vdd = env["vdd"]
+    deck = f"""loop bench: vctrl node of the settling deck
+{spicerun.includes(env, ("settle",))}
+.include {standard_cells()}
+vsupply vdd vss {vdd}
 vground vss 0 0
-xlf probe vss lf
+vref_idle ref vss 0
+vfb_idle fb vss 0
+vpreset preset vss 0
+xsettle vdd vss ref fb preset vctrl clk62 vhi_flag vlo_flag settle
+vnode vctrl vss dc {vctrl:.5f} ac 1
+.nodeset v(xsettle.up)=0 v(xsettle.dn)=0 v(xsettle.upb)={vdd} v(xsettle.dnb)={vdd}
 .control
 set num_threads=1
-ac lin 1 1e9 1e9
-let capacitance = abs(imag(i(vprobe))) / (2 * pi * 1e9)
-echo "filter_capacitance = $&capacitance"
+op
+let outputs = v(xsettle.up) + v(xsettle.dn)
+echo "detector_outputs = $&outputs"
+ac lin 1 {NODE_FREQUENCY:g} {NODE_FREQUENCY:g}
+let node = -imag(i(vnode)) / (2 * pi * {NODE_FREQUENCY:g})
+echo "settle_node = $&node"
 .endc
 .end
 """
-    text = spicerun.run(deck, "filter_capacitance", env["dir"])
-    return parse_value(text, "filter_capacitance")
+    text = spicerun.run(deck, "settle_node", env["dir"])
+    (outputs,) = spicerun.echoed(text, "detector_outputs", 1)
+    if outputs > 0.1 * vdd:
+        raise spicerun.SimulationError(f"the settling deck's detector holds a pump switch on while its node is probed "
+                                       f"(up plus down {outputs:.3f} V)")
+    (node,) = spicerun.echoed(text, "settle_node", 1)
+    if node <= 0:
+        raise spicerun.SimulationError(f"the settling deck's vctrl node capacitance is not positive: {node}")
+    return node
 
 
 def parse_value(text, name):
@@ -356,7 +376,7 @@ def settle_deck(env, params, band, extra_capacitance, vtap, reference_delay, res
         start += f" v(vctrl)={vtap:.6f} v(xsettle.xlf.zero)={vtap:.6f}"
     return f"""loop bench: {name}
 {spicerun.includes(env, ("settle",))}
-.include {STANDARD_CELLS}
+.include {standard_cells()}
 .options method=trap klu
 vsupply vdd vss {vdd}
 vground vss 0 0
@@ -396,21 +416,29 @@ wrdata {name}.dat v(ref) v(fb) v(clk62) v(preset) v(vctrl){saved}
 """
 
 
-def settling_run(env, params, band):
+def varactor_capacitance(env, params, band):
+    # the fit's whole node at the band's lock voltage, drawn C2 included, less what the settling deck holds
+    from model import equations
+
+    vlock = lock_voltage(params, band, env["temp"])
+    whole = equations.loop_values(params, vlock, env["temp"])["c2"]
+    own = node_capacitance(env, vlock)
+    extra = whole - own
+    print(f"info: settling run: the fit's whole vctrl node with drawn C2 reads {whole * 1e12:.3f} pF at {vlock:.3f} V "
+          f"and the settling deck's own node {own * 1e12:.3f} pF, so {extra * 1e12:.3f} pF stands in for the "
+          f"varactors")
+    if extra < 0:
+        raise spicerun.SimulationError("the settling deck holds more vctrl capacitance than the fit's whole node")
+    return extra
+
+
+def settle_timing(env, params, band, extra):
+    # a short run with preset held gives the tap voltage, the buffer delays and the parity of clk62
     vdd = env["vdd"]
-    temp = env["temp"]
     level = vdd / 2
-    period = 1 / REFERENCE
     for path in (OSCILLATOR_MODEL, CONTROLLER):
         if not Path(path).is_file():
             raise spicerun.SimulationError(f"settling run needs {path}, which is missing")
-
-    extra = params["c2_f"] - filter_capacitance(env)
-    if extra < 0:
-        raise spicerun.SimulationError(f"c2_f {params['c2_f']:.4g} F is below the drawn shunt capacitor")
-    cycles = release_cycles(env, band)
-
-    # a short run with preset held gives the tap voltage, the buffer delays and the parity of clk62
     probe_delay = 2e-9
     name = "settle_preset"
     spicerun.run(settle_deck(env, params, band, extra, None, probe_delay, 0, 40e-9, name, controlled=False),
@@ -423,24 +451,31 @@ def settling_run(env, params, band):
     clock = measure.crossings(time, table["v(clk62)"], level, "rise")
     if reference.size < 3 or feedback.size < 2 or clock.size < 1:
         raise spicerun.SimulationError(f"{name}: too few ref, fb or clk62 edges")
-    buffer_delay = float(reference[0] - probe_delay)
-    parity = int(np.argmin(abs(reference - clock[0]))) % 2
-    feedback_period = DIVIDE / oscillator_frequency(params, band, vtap, temp)
+    return {"probe_delay": probe_delay, "vtap": vtap, "buffer_delay": float(reference[0] - probe_delay),
+            "parity": int(np.argmin(abs(reference - clock[0]))) % 2, "anchor": float(feedback[-1]),
+            "feedback_period": DIVIDE / oscillator_frequency(params, band, vtap, env["temp"]),
+            "cycles": release_cycles(env, band)}
+
+
+def settling_run(env, params, band, extra, timing, phase_error, name):
+    level = env["vdd"] / 2
+    period = 1 / REFERENCE
+    probe_delay, buffer_delay, parity = timing["probe_delay"], timing["buffer_delay"], timing["parity"]
 
     # reset is released between clk62 edges, and the preset falls on a counted one of them
     reset_release = probe_delay + buffer_delay + (parity + 3) * period
-    release_edge = parity + 2 + 2 * cycles
+    release_edge = parity + 2 + 2 * timing["cycles"]
 
-    # the first reference edge that the detector sees is moved to lead its fb edge by the phase error
+    # the first reference edge that the detector sees is moved to lead its fb edge by the phase error; the fb
+    # edge is the step run's in both runs
     seen = probe_delay + buffer_delay + (release_edge + 1) * period
-    anchor = feedback[-1]
+    anchor, feedback_period = timing["anchor"], timing["feedback_period"]
     target = anchor + round((seen + PHASE_ERROR - anchor) / feedback_period) * feedback_period
-    reference_delay = probe_delay + target - PHASE_ERROR - seen
+    reference_delay = probe_delay + target - phase_error - seen
     stop = target + (SETTLE_CYCLES + 0.6) * period
 
-    name = "settle"
-    spicerun.run(settle_deck(env, params, band, extra, vtap, reference_delay, reset_release, stop, name), name,
-                 env["dir"])
+    spicerun.run(settle_deck(env, params, band, extra, timing["vtap"], reference_delay, reset_release, stop, name),
+                 name, env["dir"])
     table = measure.load_table(env["dir"] / f"{name}.dat")
     time = table["time"]
     falls = measure.crossings(time, table["v(preset)"], level, "fall")
@@ -456,8 +491,9 @@ def settling_run(env, params, band):
     if bands != band:
         raise spicerun.SimulationError(f"{name}: the controller ended in band {bands}, not the forced {band}")
     locked = measure.crossings(time, table["v(locked)"], level, "rise")
-    return {"vtap": vtap, "release": release, "times": times, "errors": errors, "start_error": float(errors[0]),
-            "locked": float(locked[0]) if locked.size else None, "vctrl": float(table["v(vctrl)"][-1])}
+    return {"vtap": timing["vtap"], "release": release, "times": times, "errors": errors,
+            "start_error": float(errors[0]), "locked": float(locked[0]) if locked.size else None,
+            "vctrl": float(table["v(vctrl)"][-1])}
 
 
 def compare(name, measured, model, cycles):
@@ -479,8 +515,10 @@ def chosen_band(params, temp):
     return band
 
 
-def settle_part(env, params, band):
-    settle = settling_run(env, params, band)
+def settle_part(env, params, band, differenced=True):
+    extra = varactor_capacitance(env, params, band)
+    timing = settle_timing(env, params, band, extra)
+    settle = settling_run(env, params, band, extra, timing, PHASE_ERROR, "settle")
     errors = settle["errors"]
     print(f"info: settling run (behavioural oscillator and dividers, cells {' '.join(SETTLE_CELLS)} on transistors, "
           f"controller through d_cosim with an 8-cycle preset hold): released at {settle['release'] * 1e9:.1f} ns from "
@@ -491,34 +529,54 @@ def settle_part(env, params, band):
     print(f"info: settling run: edge errors over the last {LAST_CYCLES} cycles "
           f"{' '.join(f'{value * 1e12:.1f}' for value in errors[-LAST_CYCLES:])} ps")
     settle["lock_error"] = measure.worst(errors[-LAST_CYCLES:], "absmax") * 1e12
+    if differenced:
+        still = settling_run(env, params, band, extra, timing, 0.0, "settle_still")
+        settle["still"] = still
+        settle["difference"] = errors - still["errors"]
+        print(f"info: settling run without the step: edge error {still['start_error'] * 1e12:.0f} ps at the first "
+              f"reference edge, {np.mean(still['errors'][-LAST_CYCLES:]) * 1e12:.2f} ps over the last {LAST_CYCLES} "
+              f"cycles")
     return settle
 
 
-def stage(env, params):
+def model_difference(params, env, band, vstart, step, still, cycles, folder, name):
     from model import behavioural
 
+    times, errors = behavioural.step_run(params, env, band, vstart, step, cycles, folder, name)
+    _, resting = behavioural.step_run(params, env, band, vstart, still, cycles, folder, f"{name}_still")
+    return times, errors - resting, resting
+
+
+def stage(env, params):
     spicerun.announce(env, CELLS)
     band = chosen_band(params, env["temp"])
     settle = settle_part(env, params, band)
-    transistor = transistor_run(env, params, band)
+    transistor = transistor_pair(env, params, band)
 
     folder = Path(env["dir"]) / "model_step"
     folder.mkdir(exist_ok=True)
-    settle_model = behavioural.step_run(params, env, band, settle["vtap"], settle["start_error"],
-                                        SETTLE_CYCLES + 1, folder, "settle_model")
-    transistor_model = behavioural.step_run(params, env, band, transistor["vfit"], transistor["start_error"],
-                                            TRANSISTOR_CYCLES + 1, folder, "transistor_model")
-    settle_step = compare("settling run", settle["errors"], settle_model, SETTLE_CYCLES)
-    transistor_step = compare("transistor run", transistor["errors"], transistor_model, TRANSISTOR_CYCLES)
+    settle_model = model_difference(params, env, band, settle["vtap"], settle["start_error"],
+                                    settle["still"]["start_error"], SETTLE_CYCLES + 1, folder, "settle_model")
+    transistor_model = model_difference(params, env, band, transistor["vstart"], transistor["step"]["start_error"],
+                                        transistor["still"]["start_error"], TRANSISTOR_CYCLES + 1, folder,
+                                        "transistor_model")
+    settle_step = compare("settling run", settle["difference"], settle_model[:2], SETTLE_CYCLES)
+    transistor_step = compare("transistor run", transistor["difference"], transistor_model[:2], TRANSISTOR_CYCLES)
+
+    print(f"info: static phase offset (fb late): fitted {params['static_offset_s'] * 1e12:.2f} ps from zero pump charge "
+          f"into a held vctrl, settling run without the step "
+          f"{np.mean(settle['still']['errors'][-LAST_CYCLES:]) * 1e12:.2f} ps and the model's same run "
+          f"{np.mean(settle_model[2][-LAST_CYCLES:]) * 1e12:.2f} ps, each the mean of the last {LAST_CYCLES} cycles")
 
     counts = transistor["counts"]
     print("info: lock_error_ps from the settling run, over its last ten reference cycles")
-    print("info: count and power_mw from the transistor run (whole IP on transistors, ten reference cycles, "
-          "serializer loads on their own supply)")
-    print("info: step_error_pct is the worse of the settling run and the transistor run, each against the model's "
-          "run of the same step")
+    print("info: count from both transistor runs (whole IP on transistors, ten reference cycles each), the count of "
+          "oscillator cycles between successive fb edges furthest from 32; power_mw from the run with the step "
+          "(serializer loads on their own supply)")
+    print("info: step_error_pct is the worse of the settling run and the transistor runs against the model, each as "
+          "the run with the step less the same run without it")
     spicerun.figure("lock_error_ps", settle["lock_error"])
-    spicerun.figure("count", max(counts, key=lambda value: abs(value - DIVIDE)))
+    spicerun.figure("count", measure.worst_count(counts, DIVIDE))
     spicerun.figure("power_mw", transistor["power"])
     spicerun.figure("step_error_pct", max(settle_step, transistor_step))
 
@@ -530,26 +588,33 @@ def settle_stage(env):
     spicerun.announce(env, fit.cells(env))
     params = fit.fit(env, loop_only=True)
     spicerun.announce(env, SETTLE_CELLS)
-    settle = settle_part(env, params, chosen_band(params, env["temp"]))
+    settle = settle_part(env, params, chosen_band(params, env["temp"]), differenced=False)
     print("info: lock_error_ps from the settling run, over its last ten reference cycles; the transistor run and "
           "the comparison with the model are left to the full loop bench")
     spicerun.figure("lock_error_ps", settle["lock_error"])
 
 
-def long_run(env, params):
+def long_run(env, path):
+    from model import params as parameter_sets
+
+    params = parameter_sets.load(path)
+    if params["corner"] != env["corner"]:
+        raise spicerun.SimulationError(f"{path} is for corner {params['corner']}, not {env['corner']}")
     spicerun.announce(env, CELLS)
     band = search_band(params, env["temp"])
-    print(f"info: long run of the whole IP on transistors, band {band} from the search on {params['generated']}")
-    result = transistor_run(env, params, band, LONG_CYCLES, "long")
+    vfit = lock_voltage(params, band, env["temp"])
+    print(f"info: long run of the whole IP on transistors, band {band} from the search on the parameter set {path} "
+          f"(netlists sha256 {params[parameter_sets.HASH][:12]}, the present ones), started at its fitted lock "
+          f"voltage {vfit:.4f} V")
+    result = transistor_run(env, params, band, vfit, PHASE_ERROR, LONG_CYCLES, "long")
     errors = result["errors"]
     print(f"info: long run: within 50 ps after {measure.settle_cycles(errors, 50e-12)} reference cycles")
     spicerun.figure("lock_error_ps", measure.worst(errors[-LAST_CYCLES:], "absmax") * 1e12)
-    spicerun.figure("count", max(result["counts"][-LAST_CYCLES:], key=lambda value: abs(value - DIVIDE)))
+    spicerun.figure("count", measure.worst_count(result["counts"], DIVIDE))
     spicerun.figure("power_mw", result["power"])
 
 
 if __name__ == "__main__":
-    import json
     import sys
 
     sys.path.insert(0, str(ROOT))
@@ -560,7 +625,6 @@ if __name__ == "__main__":
         if sys.argv[1] == "settle":
             settle_stage(environment)
         else:
-            with open(ROOT / "model" / "params" / f"{environment['corner']}.json") as handle:
-                long_run(environment, json.load(handle))
+            long_run(environment, ROOT / "model" / "params" / f"{environment['corner']}.json")
     except (spicerun.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
         spicerun.fail(str(error))

@@ -28,11 +28,12 @@ def loop_figures(params):
     rows = equations.bands_at_lock(params, temp)
     for row in rows:
         print(f"info: band {row['band']:2d}: lock at {row['vctrl']:.3f} V, kvco {row['kvco'] / 1e6:.0f} MHz/V, "
+              f"Icp {row['icp'] * 1e6:.1f} uA, C2 {row['c2'] * 1e12:.3f} pF, "
               f"unity gain {row['unity'] / 1e6:.2f} MHz, bandwidth {row['bandwidth'] / 1e6:.2f} MHz, "
               f"margin {row['margin']:.1f} deg")
-    print(f"info: phase-domain loop at {temp:g} C, Icp {equations.pump_current(params, temp) * 1e6:.1f} uA, "
-          f"{len(rows)} bands lock at {equations.TARGET / 1e9:.1f} GHz within {equations.VCTRL_LOW} to "
-          f"{equations.VCTRL_HIGH} V")
+    print(f"info: phase-domain loop at {temp:g} C, each band with the pump current and vctrl node at its own lock "
+          f"voltage ({' '.join(f'{volts:g}' for volts in params['grid_v'])} V grid), {len(rows)} bands lock at "
+          f"{equations.TARGET / 1e9:.1f} GHz within {equations.VCTRL_LOW} to {equations.VCTRL_HIGH} V")
     print("info: bandwidth and margin are model figures: phase-domain equations on parameters fitted to schematic runs")
     for name, value in equations.summary(rows).items():
         spicerun.figure(name, value)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loopmeasure
+from . import equations, loopmeasure
 from .params import check as check_params, load as load_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,6 +36,7 @@ OUTPUT_STEP = 0.25e-9
 LOOP_OPTIONS = "xtrtol=20"
 STEP_OPTIONS = "trtol=1 reltol=1e-4"
 RAMP_ENDS = (-40.0, 125.0)
+SETTLED_CYCLES = 10
 
 SAVED = ["phase", "vctrl", "temp", "bandcode", "code", "locked", "preset", "calfail"]
 
@@ -55,6 +56,19 @@ def spacing_error_deg(params, temp, code):
             + params["trim_deg_per_code"] * np.asarray(code))
 
 
+def detector_offset(params):
+    """Offset of the detector's fb input that makes the model settle at the fitted static phase offset.
+
+    The model's pump mismatch alone leaves fb late by the reset time times (down - up) / up, so the
+    detector takes the rest."""
+    scale = 1 + params["icp_tc"] * (params["temp"] - 27)
+    up = (params["icp_a"] + 0.5 * params["icp_mismatch_a"]) * scale
+    down = (params["icp_a"] - 0.5 * params["icp_mismatch_a"]) * scale
+    if up <= 0 or down <= 0:
+        raise ModelError(f"pump currents are not positive: up {up:.3g}, down {down:.3g} A")
+    return params["static_offset_s"] - params["pfd_reset_s"] * (down - up) / up
+
+
 def loop_cells(params, delay=REFERENCE_DELAY):
     keys = ["vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc", "feedback_delay_s",
             "icp_a", "icp_mismatch_a", "icp_tc", "pfd_reset_s", "preset_v", "trim_deg_per_code",
@@ -63,7 +77,8 @@ def loop_cells(params, delay=REFERENCE_DELAY):
     return f"""* oscillator, reference, detector, pump, preset switch, sensor and window comparators
 nloop vdd 0 vctrl temp band4 band3 band2 band1 band0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 preset
 + ref fb phase sense vhi vlo bandcode code twiq_loop
-.model twiq_loop twiq_loop {values} ref_hz={REFERENCE:.9g} ref_delay_s={delay:.12g}
+.model twiq_loop twiq_loop {values} detector_offset_s={detector_offset(params):.9g}
++ ref_hz={REFERENCE:.9g} ref_delay_s={delay:.12g}
 
 * filter
 rzero vctrl zero {params['r_ohm']}
@@ -188,6 +203,8 @@ def ramp_run(params, start, end, folder, library=CONTROLLER, name=None):
                          f"later than the ramp start")
     during = (time >= RAMP_START) & (time <= RAMP_START + RAMP)
     edges = reference_edges(stop)
+    before = edges[edges < RAMP_START][-SETTLED_CYCLES:]
+    settled = loopmeasure.edge_errors(time, table["phase"], before, params["feedback_delay_s"], DIVIDE)
     edges = edges[(edges >= RAMP_START) & (edges <= RAMP_START + RAMP)]
     errors = loopmeasure.edge_errors(time, table["phase"], edges, params["feedback_delay_s"], DIVIDE)
     spacing = spacing_error_deg(params, table["temp"][during], np.round(table["code"][during]))
@@ -198,7 +215,16 @@ def ramp_run(params, start, end, folder, library=CONTROLLER, name=None):
             "vctrl_min_v": lowest,
             "vctrl_max_v": highest,
             "spacing_deg": loopmeasure.worst_spacing_deg(spacing),
-            "edge_max_ps": float(np.max(np.abs(errors))) * 1e12}
+            "edge_max_ps": float(np.max(np.abs(errors))) * 1e12,
+            "settled_ps": float(np.mean(settled)) * 1e12}
+
+
+def at_voltage(params, vctrl):
+    """The parameters with the pump currents and C2 of the grid at vctrl, for a run that stays near it."""
+    up, down = equations.pump_currents(params, vctrl, params["temp"])
+    scale = 1 + params["icp_tc"] * (params["temp"] - 27)
+    return dict(params, icp_a=(up + down) / 2 / scale, icp_mismatch_a=(up - down) / scale,
+                c2_f=equations.loop_values(params, vctrl, params["temp"])["c2"])
 
 
 def step_run(params, env, band, vstart, phase_error_s, cycles, folder, name="step"):
@@ -206,12 +232,14 @@ def step_run(params, env, band, vstart, phase_error_s, cycles, folder, name="ste
 
     Preset holds vctrl at vstart and the detector in reset until a quarter of a reference
     period before the first compared edge, where the feedback edge is phase_error_s late
-    (negative for early). Returns the times of the compared reference edges, counted from
-    the first, and the edge error (feedback minus reference) at each."""
+    (negative for early). The pump currents and C2 are the grid's at vstart. Returns the times
+    of the compared reference edges, counted from the first, and the edge error (feedback minus
+    reference) at each."""
     check_params(params)
     params = dict(params, preset_v=vstart)
     if env is not None:
         params.update(vdd=env["vdd"], temp=env["temp"])
+    params = at_voltage(params, vstart)
     vdd = params["vdd"]
 
     # reference placed against the feedback edges of the oscillator held at vstart
@@ -254,6 +282,9 @@ def corner_runs(params, folder, library=CONTROLLER):
               f"band {ramp['lock']['band']}, vctrl {ramp['vctrl_min_v']:.3f} to {ramp['vctrl_max_v']:.3f} V, "
               f"{ramp['slips']} slips, {ramp['band_changes']} band changes, worst edge error "
               f"{ramp['edge_max_ps']:.1f} ps, worst spacing {ramp['spacing_deg']:.2f} deg (model)")
+        print(f"info: static phase offset before the ramp from {ramp['start']:g} C: {ramp['settled_ps']:.2f} ps "
+              f"(model, fb late, mean of {SETTLED_CYCLES} cycles), fitted {params['static_offset_s'] * 1e12:.2f} ps "
+              f"at {params['temp']:g} C")
     results = {"lock_us": lock["lock_us"]}
     results.update(loopmeasure.ramp_figures(ramps))
     return results, lock, ramps

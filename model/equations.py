@@ -58,6 +58,22 @@ def pump_current(params, temp):
     return params["icp_a"] * (1 + params["icp_tc"] * (temp - NOMINAL_TEMP))
 
 
+def pump_currents(params, vctrl, temp):
+    """Up and down pump currents at vctrl, from the grid fitted at the corner temperature and scaled by icp_tc."""
+    grid = np.asarray(params["grid_v"], dtype=float)
+    scale = ((1 + params["icp_tc"] * (temp - NOMINAL_TEMP))
+             / (1 + params["icp_tc"] * (params["temp"] - NOMINAL_TEMP)))
+    up = float(np.interp(vctrl, grid, params["icp_up_grid_a"])) * scale
+    down = float(np.interp(vctrl, grid, params["icp_down_grid_a"])) * scale
+    return up, down
+
+
+def loop_values(params, vctrl, temp):
+    """Pump current (mean of up and down) and the shunt capacitance of the whole vctrl node, at vctrl."""
+    up, down = pump_currents(params, vctrl, temp)
+    return {"icp": (up + down) / 2, "c2": float(np.interp(vctrl, params["grid_v"], params["c2_grid_f"]))}
+
+
 def pump_gain(icp):
     return icp / (2 * math.pi)
 
@@ -76,14 +92,17 @@ def detector_delay(s, params):
     return np.exp(-s * (0.5 / REFERENCE + params["feedback_delay_s"]))
 
 
-def open_loop(frequency, params, kvco, temp):
+def open_loop(frequency, params, kvco, temp, values=None):
+    """Open-loop gain, with the scalar pump current and C2 unless values gives them ({"icp", "c2"})."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return (pump_gain(pump_current(params, temp)) * filter_impedance(s, params["r_ohm"], params["c1_f"], params["c2_f"])
+    icp = pump_current(params, temp) if values is None else values["icp"]
+    c2 = params["c2_f"] if values is None else values["c2"]
+    return (pump_gain(icp) * filter_impedance(s, params["r_ohm"], params["c1_f"], c2)
             * oscillator_gain(s, kvco) / DIVIDE * detector_delay(s, params))
 
 
-def closed_loop(frequency, params, kvco, temp):
-    gain = open_loop(frequency, params, kvco, temp)
+def closed_loop(frequency, params, kvco, temp, values=None):
+    gain = open_loop(frequency, params, kvco, temp, values)
     return DIVIDE * gain / (1 + gain)
 
 
@@ -97,31 +116,34 @@ def _first_crossing(function, low, high, points=2000):
     return brentq(function, grid[index], grid[index + 1], xtol=1e-6, rtol=1e-12)
 
 
-def loop_response(params, kvco, temp):
+def loop_response(params, kvco, temp, values=None):
     """Unity-gain frequency, closed-loop -3 dB bandwidth (Hz) and phase margin (deg)."""
     if kvco <= 0:
         raise ValueError("oscillator gain is not positive")
-    unity = _first_crossing(lambda f: abs(open_loop(f, params, kvco, temp)) - 1, *SPAN)
+    unity = _first_crossing(lambda f: abs(open_loop(f, params, kvco, temp, values)) - 1, *SPAN)
     if unity is None:
         raise ValueError("open-loop gain never crosses unity")
-    margin = 180 + math.degrees(np.angle(open_loop(unity, params, kvco, temp)))
-    corner = _first_crossing(lambda f: abs(closed_loop(f, params, kvco, temp)) / DIVIDE - 1 / math.sqrt(2), *SPAN)
+    margin = 180 + math.degrees(np.angle(open_loop(unity, params, kvco, temp, values)))
+    corner = _first_crossing(lambda f: abs(closed_loop(f, params, kvco, temp, values)) / DIVIDE - 1 / math.sqrt(2),
+                             *SPAN)
     if corner is None:
         raise ValueError("closed-loop response never falls 3 dB")
     return unity, corner, margin
 
 
 def bands_at_lock(params, temp, target=TARGET):
-    """Every band that locks at the target within the vctrl range, with its lock voltage, Kvco and loop."""
+    """Every band that locks at the target within the vctrl range, with its lock voltage, Kvco, the pump
+    current and node capacitance there, and its loop."""
     rows = []
     for band in BANDS:
         vctrl = lock_voltage(params, band, temp, target)
         if vctrl is None:
             continue
         kvco = oscillator_gain_hz_per_v(params, band, vctrl, temp)
-        unity, bandwidth, margin = loop_response(params, kvco, temp)
-        rows.append({"band": band, "vctrl": vctrl, "kvco": kvco, "unity": unity, "bandwidth": bandwidth,
-                     "margin": margin})
+        values = loop_values(params, vctrl, temp)
+        unity, bandwidth, margin = loop_response(params, kvco, temp, values)
+        rows.append({"band": band, "vctrl": vctrl, "kvco": kvco, "icp": values["icp"], "c2": values["c2"],
+                     "unity": unity, "bandwidth": bandwidth, "margin": margin})
     if not rows:
         raise ValueError(f"no band locks at {target / 1e9:.2f} GHz within {VCTRL_LOW} to {VCTRL_HIGH} V")
     return rows

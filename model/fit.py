@@ -7,10 +7,20 @@ from scipy.optimize import least_squares
 
 import measure
 import spicerun
+from model.params import HASH, netlist_hash
 
 ROOT = Path(__file__).resolve().parent.parent
-STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def standard_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ValueError("PDK_ROOT is unset, so the kit's standard cells can't be found")
+    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise ValueError(f"no standard cell netlist at {path} (PDK_ROOT {root})")
+    return path
+
 
 REFERENCE = 125e6
 TARGET = 4.0e9
@@ -47,10 +57,12 @@ DRIFT_STOP = 40.3e-9
 
 FILTER_FREQUENCIES = (1e3, 1e9)
 NODE_FREQUENCY = 100e6
+GRID = (0.4, 0.65, 0.9, 1.15, 1.4)
 
 PFD_STEP = 5e-12
-# the pulses of the second reference edge end by 11.3 ns at ss, 1.71 V and -40 C
-PFD_STOP = 1.5 / REFERENCE
+# the pulses of the second reference edge end by 11.3 ns at ss, 1.71 V and -40 C, and the charge is read over
+# the reference period centred on that edge
+PFD_WINDOW = (0.75 / REFERENCE, 1.75 / REFERENCE)
 
 # pi model of the off-chip coil: 2 nH, Q = 10 at 4 GHz, 50 fF each end
 COIL = """lcoil lp coil 2n
@@ -223,7 +235,7 @@ def control(name, level, vdd):
 def header(env, title, levels=(), cells=False):
     lines = [f"model fits: {title}", spicerun.includes(env, levels)]
     if cells:
-        lines.append(f".include {STANDARD_CELLS}")
+        lines.append(f".include {standard_cells()}")
     lines.append(".options method=trap")
     return "\n".join(lines)
 
@@ -348,6 +360,9 @@ def measure_oscillator(env, vmid):
 
 def filter_deck(env, band, vmid):
     vdd = env["vdd"]
+    grid_lines = "\n".join(f"alter vnode dc={volts:.5f}\nac lin 1 {NODE_FREQUENCY:g} {NODE_FREQUENCY:g}\n"
+                           f"let node_imag = -imag(i(vnode))\necho \"node_{index} = $&node_imag\""
+                           for index, volts in enumerate(GRID))
     return f"""{header(env, 'filter and vctrl node')}
 {supplies(env)}
 {references(env)}
@@ -379,6 +394,7 @@ let filter_real = -real(i(vfilter))
 let filter_imag = -imag(i(vfilter))
 let node_imag = -imag(i(vnode))
 wrdata filter.txt filter_real filter_imag node_imag
+{grid_lines}
 .endc
 .end
 """
@@ -396,7 +412,15 @@ def measure_filter(env, band, vmid):
         raise ValueError(f"vctrl node capacitance is not positive: {node}")
     print(f"info: filter R {resistance / 1e3:.3f} kOhm, C1 {series * 1e12:.3f} pF, C2 {shunt * 1e12:.3f} pF drawn, "
           f"vctrl node {node * 1e12:.3f} pF at {frequency[index] / 1e6:.0f} MHz (band {band}, {vmid:g} V)")
-    return {"r_ohm": resistance, "c1_f": series, "c2_f": shunt + node,
+    grid = []
+    for number, volts in enumerate(GRID):
+        (current,) = spicerun.echoed(text, f"node_{number}", 1)
+        if current <= 0:
+            raise ValueError(f"vctrl node capacitance is not positive at {volts:g} V: {current}")
+        grid.append(shunt + current / (2 * np.pi * NODE_FREQUENCY))
+    print("info: C2 drawn plus the vctrl node on the grid: "
+          + ", ".join(f"{value * 1e12:.3f} pF at {volts:g} V" for volts, value in zip(GRID, grid)))
+    return {"r_ohm": resistance, "c1_f": series, "c2_f": shunt + node, "grid_v": list(GRID), "c2_grid_f": grid,
             "preset_v": tap, "window_low_v": low, "window_high_v": high}
 
 
@@ -419,6 +443,13 @@ def pump_deck(env, vmid):
             lines += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",
                       f"alter vdn dc={vdd * down}", f"alter vdnb dc={vdd * (1 - down)}", "op",
                       "let current = i(vhold)", f"echo \"pump_{state}_{int(temp + 100)} = $&current\"", "destroy all"]
+    lines.append(f"option temp={env['temp']:g}")
+    for index, volts in enumerate(GRID):
+        lines.append(f"alter vhold dc={volts:.5f}")
+        for state, (up, down) in PUMP_STATES.items():
+            lines += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",
+                      f"alter vdn dc={vdd * down}", f"alter vdnb dc={vdd * (1 - down)}", "op",
+                      "let current = i(vhold)", f"echo \"grid_{state}_{index} = $&current\"", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -439,7 +470,20 @@ def measure_pump(env, vmid):
     if corner not in TEMPERATURES:
         raise ValueError(f"corner temperature {corner:g} C is not one of the pump runs")
     base, tc = fit_temperature(TEMPERATURES, means, corner)
-    return {"icp_a": base, "icp_tc": tc, "icp_mismatch_a": up[corner] - down[corner]}
+
+    grid_up, grid_down = [], []
+    for index, volts in enumerate(GRID):
+        (source,) = spicerun.echoed(text, f"grid_up_{index}", 1)
+        (sink,) = spicerun.echoed(text, f"grid_down_{index}", 1)
+        if source <= 0 or -sink <= 0:
+            raise ValueError(f"pump current has the wrong sign at {volts:g} V: up {source:.3g}, down {-sink:.3g} A")
+        grid_up.append(source)
+        grid_down.append(-sink)
+    print(f"info: pump at {corner:g} C on the grid: "
+          + ", ".join(f"{volts:g} V up {source * 1e6:.1f} down {sink * 1e6:.1f} uA"
+                      for volts, source, sink in zip(GRID, grid_up, grid_down)))
+    return {"icp_a": base, "icp_tc": tc, "icp_mismatch_a": up[corner] - down[corner], "icp_up_grid_a": grid_up,
+            "icp_down_grid_a": grid_down}
 
 
 # detector reset pulse
@@ -455,56 +499,80 @@ x{name}4 {name}_3 vss vss vdd vdd {node} sky130_fd_sc_hd__inv_2"""
 
 
 def pfd_deck(env, vmid):
+    # each detector output drives a pump of its own, the other branch of that pump held idle, so the charge
+    # into each held vctrl is one branch's alone; each pump has its own bias cell, as in the IP
     vdd = env["vdd"]
-    stop = PFD_STOP
     return f"""{header(env, 'detector reset', cells=True)}
 {supplies(env)}
 {references(env)}
 xdivider_bias ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2
+xbias_down vdd vss nbias_down pbias_down ibias_cp_down ibias_div_down bias
+xdivider_bias_down ibias_div_down ibias_div_down vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2
 {clock('ref', 'ref', vdd)}
 {clock('fb', 'fb', vdd)}
 {control('rst', 0, vdd)}
 xpfd vdd vss ref fb rst up upb dn dnb pfd
-xcp vdd vss up upb dn dnb vctrl ibias_cp cp
-vhold vctrl vss {vmid:.5f}
+xcp_up vdd vss up upb vss vdd vctrl_up ibias_cp cp
+xcp_down vdd vss vss vdd dn dnb vctrl_down ibias_cp_down cp
+vhold_up vctrl_up vss {vmid:.5f}
+vhold_down vctrl_down vss {vmid:.5f}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {PFD_STEP} {stop:.4e} 0 {PFD_STEP}
-wrdata pfd.txt v(up) v(dn) v(ref)
+tran {PFD_STEP} {PFD_WINDOW[1] + 50e-12:.4e} 0 {PFD_STEP}
+wrdata pfd.txt i(vhold_up) i(vhold_down) v(up) v(dn)
 .endc
 .end
 """
 
 
-def measure_pfd(env, vmid):
+def window_charge(t, current, start, end):
+    """Charge of a current over [start, end], trapezoidal, the ends interpolated."""
+    time, (values,) = measure._waveforms(t, current=current)
+    if not time[0] <= start < end <= time[-1]:
+        raise ValueError(f"window {start:g} to {end:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < end)
+    window = np.concatenate([[start], time[inside], [end]])
+    samples = np.interp(window, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(window)) / 2)
+
+
+def reset_time(up_charge, down_charge, up_current, down_current):
+    """Conduction time of each branch with ref and fb together, as its charge over its static current, and
+    their mean, which the model's detector takes as the time both branches conduct."""
+    for name, value in (("up charge", up_charge), ("down charge", down_charge), ("up current", up_current),
+                        ("down current", down_current)):
+        measure._scalar(name, value, positive=True)
+    up, down = up_charge / up_current, down_charge / down_current
+    return up, down, (up + down) / 2
+
+
+def measure_pfd(env, vmid, up_current, down_current):
     spicerun.run(pfd_deck(env, vmid), "pfd", env["dir"])
     table = measure.load_table(env["dir"] / "pfd.txt")
-    level = env["vdd"] / 2
-    late = table["time"] > 1e-9
-    time = table["time"][late]
-    up_rise, up_fall = pulses(time, table["v(up)"][late], level)
-    down_rise, down_fall = pulses(time, table["v(dn)"][late], level)
 
-    # each up pulse is paired with the down pulse it overlaps
-    pairs = []
-    for rise, fall in zip(up_rise, up_fall):
-        overlapping = np.flatnonzero((down_rise < fall) & (down_fall > rise))
-        if overlapping.size == 1:
-            pairs.append((rise, fall, down_rise[overlapping[0]], down_fall[overlapping[0]]))
-    if not pairs:
-        raise ValueError("up and down pulses do not overlap with ref and fb together")
-    up_rise, up_fall, down_rise, down_fall = (np.array(column) for column in zip(*pairs))
-    rises = np.maximum(up_rise, down_rise)
-    falls = np.minimum(up_fall, down_fall)
+    # positive source current is charge into vctrl, so the down branch reads negative
+    up_charge = window_charge(table["time"], table["i(vhold_up)"], *PFD_WINDOW)
+    down_charge = -window_charge(table["time"], table["i(vhold_down)"], *PFD_WINDOW)
+    if up_charge <= 0 or down_charge <= 0:
+        raise ValueError(f"a pump branch delivers no charge with ref and fb together: up {up_charge * 1e15:.2f} fC, "
+                         f"down {down_charge * 1e15:.2f} fC")
+    up, down, reset = reset_time(up_charge, down_charge, up_current, down_current)
+    print(f"info: detector with ref and fb together: up branch {up_charge * 1e15:.2f} fC over {up_current * 1e6:.1f} uA "
+          f"is {up * 1e12:.1f} ps, down branch {down_charge * 1e15:.2f} fC over {down_current * 1e6:.1f} uA is "
+          f"{down * 1e12:.1f} ps, reset time {reset * 1e12:.1f} ps as their mean")
+    return {"pfd_reset_s": reset}
 
-    # the model's reset is the time both pump branches conduct, and their skew is only printed
-    overlap = float(np.mean(falls - rises))
-    print(f"info: detector with ref and fb together: up {np.mean(up_fall - up_rise) * 1e12:.1f} ps, "
-          f"down {np.mean(down_fall - down_rise) * 1e12:.1f} ps, both on {overlap * 1e12:.1f} ps, "
-          f"down rises {np.mean(up_rise - down_rise) * 1e12:+.1f} ps before up")
-    return {"pfd_reset_s": overlap}
+
+def measure_static_offset(env, vmid):
+    # the pump bench's search for zero net charge into a held vctrl
+    import pump
+
+    delay, charge, up, down = pump.static_offset(env, vmid)
+    print(f"info: static phase offset {delay * 1e12:.2f} ps (fb late) at {vmid:g} V, {charge * 1e15:.3f} fC a cycle "
+          f"left, charge slopes up {up * 1e6:.1f} uA and down {down * 1e6:.1f} uA")
+    return {"static_offset_s": delay}
 
 
 # the whole set at one corner
@@ -512,13 +580,17 @@ def measure_pfd(env, vmid):
 def fit(env, loop_only=False):
     """The parameter set at the corner of env; loop_only leaves the corrector and sensor at their start values."""
     params = dict(START)
-    params.update({"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"]})
+    params.update({"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"],
+                   HASH: netlist_hash()})
     vmid = params["vco_vmid"]
+    standard_cells()
 
     params.update(measure_oscillator(env, vmid))
     params.update(measure_filter(env, lock_band(params, vmid, env["temp"]), vmid))
     params.update(measure_pump(env, vmid))
-    params.update(measure_pfd(env, vmid))
+    params.update(measure_pfd(env, vmid, float(np.interp(vmid, GRID, params["icp_up_grid_a"])),
+                              float(np.interp(vmid, GRID, params["icp_down_grid_a"]))))
+    params.update(measure_static_offset(env, vmid))
     params.update(measure_quadrature(env, loop_only))
 
     if loop_only:
@@ -528,7 +600,9 @@ def fit(env, loop_only=False):
         print("info: sensor_offset_deg not fitted (0): its null needs comparator decisions over the 40 ns averages, "
               "beyond the fits' CPU budget")
     for key, value in params.items():
-        if isinstance(value, str):
+        if isinstance(value, list):
+            print(f"info: fit {key} = {' '.join(f'{item:.6g}' for item in value)}")
+        elif isinstance(value, str):
             print(f"info: fit {key} = {value}")
         else:
             print(f"info: fit {key} = {value:.6g}")

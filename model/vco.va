@@ -66,6 +66,7 @@ module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, 
     parameter real icp_mismatch_a = 0.0;
     parameter real icp_tc = 0.0;
     parameter real pfd_reset_s = 150e-12 from (0:inf);
+    parameter real detector_offset_s = 0.0;
     parameter real preset_v = 0.9;
     parameter real preset_ohm = 1e3 from (0:inf);
     parameter real pump_headroom_v = 0.15 from [0:inf);
@@ -81,7 +82,7 @@ module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, 
     parameter real edge_latency_s = 80e-12 from [0:inf);
     parameter real edge_width = 0.15 from (0:inf);
 
-    real supply, half, low, band_number, code_number, freq, ref_level, fb_level;
+    real supply, half, low, band_number, code_number, freq, ref_level, fb_level, seen_level;
     real ref_high, ref_open, fb_high, fb_open, clear, both, fire, idle, pump, spacing;
 
     analog function real step;
@@ -114,11 +115,15 @@ module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, 
         ref_level = half * (1 + tanh(fb_sharpness * sin(`M_TWO_PI * ref_hz * ($abstime - ref_delay_s))));
         V(ref, vss) <+ ref_level;
 
+        // the detector sees fb detector_offset_s early, so the loop settles with fb that much late
+        seen_level = half * (1 + tanh(fb_sharpness * sin((V(theta) - `M_TWO_PI * freq
+                     * (feedback_delay_s - detector_offset_s)) / 32)));
+
         // each master closes at 0.3 vdd, below the slave's vdd/2, so no edge ripples through both
         ref_high = step(ref_level - half, edge_width);
         ref_open = 1 - step(ref_level - low, edge_width);
-        fb_high = step(fb_level - half, edge_width);
-        fb_open = 1 - step(fb_level - low, edge_width);
+        fb_high = step(seen_level - half, edge_width);
+        fb_open = 1 - step(seen_level - low, edge_width);
         clear = 1 - (1 - V(reset)) * (1 - step(V(preset, vss) - half, edge_width));
 
         // detector flops with D high

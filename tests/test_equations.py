@@ -7,7 +7,8 @@ from model import equations
 
 PARAMS = {"vco_ftop_hz": 4.35e9, "vco_kband": 0.0128, "vco_kv1": 0.11, "vco_kv2": -0.003, "vco_vmid": 0.9,
           "vco_tc": -7e-5, "icp_a": 197e-6, "icp_tc": 2e-3, "r_ohm": 9.2e3, "c1_f": 28.8e-12, "c2_f": 1.7e-12,
-          "feedback_delay_s": 0.0}
+          "feedback_delay_s": 0.0, "temp": 27.0, "grid_v": [0.4, 0.65, 0.9, 1.15, 1.4],
+          "icp_up_grid_a": [199e-6] * 5, "icp_down_grid_a": [195e-6] * 5, "c2_grid_f": [1.7e-12] * 5}
 
 
 def test_lock_voltage_puts_the_band_on_target():
@@ -110,3 +111,42 @@ def test_every_lockable_band_reported():
     assert bands == sorted(bands) and len(bands) >= 4
     assert all(0.4 <= row["vctrl"] <= 1.4 for row in rows)
     assert np.all(np.diff([row["vctrl"] for row in rows]) < 0)
+
+
+def test_loop_values_interpolate_the_grid():
+    params = {**PARAMS, "temp": 125.0, "icp_up_grid_a": [150e-6, 180e-6, 200e-6, 210e-6, 214e-6],
+              "icp_down_grid_a": [230e-6, 215e-6, 200e-6, 180e-6, 140e-6],
+              "c2_grid_f": [1.9e-12, 1.8e-12, 1.7e-12, 1.65e-12, 1.6e-12]}
+    values = equations.loop_values(params, 0.9, 125.0)
+    assert values["icp"] == pytest.approx(200e-6)
+    assert values["c2"] == pytest.approx(1.7e-12)
+    between = equations.loop_values(params, 0.525, 125.0)
+    assert between["icp"] == pytest.approx((165e-6 + 222.5e-6) / 2)
+    assert between["c2"] == pytest.approx(1.85e-12)
+    assert equations.pump_currents(params, 1.4, 125.0) == pytest.approx((214e-6, 140e-6))
+
+    # the grid is at the corner's 125 C, and icp_tc carries it to 27 C
+    cold = equations.loop_values(params, 0.9, 27.0)
+    assert cold["icp"] == pytest.approx(200e-6 / (1 + 2e-3 * 98))
+    assert equations.loop_values(params, 0.2, 125.0)["c2"] == pytest.approx(1.9e-12)
+
+
+def test_each_band_takes_its_own_pump_current_and_node():
+    params = {**PARAMS, "icp_up_grid_a": [100e-6, 150e-6, 200e-6, 250e-6, 300e-6],
+              "icp_down_grid_a": [100e-6, 150e-6, 200e-6, 250e-6, 300e-6]}
+    rows = equations.bands_at_lock(params, 27.0)
+    flat = equations.bands_at_lock({**params, "icp_up_grid_a": [200e-6] * 5, "icp_down_grid_a": [200e-6] * 5}, 27.0)
+    for row, same in zip(rows, flat):
+        assert row["icp"] == pytest.approx(np.interp(row["vctrl"], params["grid_v"], params["icp_up_grid_a"]))
+        if row["vctrl"] > 0.95:
+            assert row["unity"] > same["unity"]
+        elif row["vctrl"] < 0.85:
+            assert row["unity"] < same["unity"]
+
+
+def test_loop_values_fail_without_the_grid():
+    short = {key: value for key, value in PARAMS.items() if key != "c2_grid_f"}
+    with pytest.raises(KeyError):
+        equations.loop_values(short, 0.9, 27.0)
+    with pytest.raises(ValueError):
+        equations.loop_values({**PARAMS, "grid_v": [0.4, 0.9]}, 0.9, 27.0)

@@ -130,17 +130,26 @@ def test_edge_delay_of_a_known_shift():
         fit.edge_delays(time, cause, np.zeros_like(time), 0.9)
 
 
-def test_detector_overlap_either_branch_first(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, 24e-9, 1e-12)
-    early = square(time, 8e-9, 1.0e-9, 0.05)
-    late = square(time, 8e-9, 1.3e-9, 0.02)
-    for up, down in ((early, late), (late, early)):
-        table = ["time v(up) v(dn) v(ref)"] + [f"{t:.6e} {u:g} {d:g} 0" for t, u, d in zip(time, up, down)]
+def test_detector_reset_from_each_branch_charge(tmp_path, monkeypatch, capsys):
+    # up conducts 300 ps at 200 uA and down 500 ps at 180 uA around the edge at 10 ns, outside the window a
+    # pulse that must not count
+    time = np.arange(0, 14.05e-9, 1e-12)
+    up = np.where((time >= 10e-9) & (time < 10.3e-9), 200e-6, 0.0) + np.where(time < 2.2e-9, 200e-6, 0.0)
+    down = -np.where((time >= 10e-9) & (time < 10.5e-9), 180e-6, 0.0)
+    monkeypatch.setattr(fit, "standard_cells", lambda: Path("cells.spice"))
+    monkeypatch.setattr(fit.spicerun, "run", lambda *args: "")
+    env = {"vdd": 1.8, "dir": tmp_path, "header": "header.spice", "netlist": "cells.spice"}
+    for first, second in ((up, down), (down, up)):
+        table = ["time i(vhold_up) i(vhold_down) v(up) v(dn)"]
+        table += [f"{t:.6e} {u:g} {d:g} 0 0" for t, u, d in zip(time, first, second)]
         (tmp_path / "pfd.txt").write_text("\n".join(table) + "\n")
-        monkeypatch.setattr(fit.spicerun, "run", lambda *args: "")
-        result = fit.measure_pfd({"vdd": 1.8, "dir": tmp_path, "header": None, "netlist": None}, 0.9)
-        # both branches conduct from the later rise to the earlier fall
-        assert result["pfd_reset_s"] == pytest.approx(0.1e-9, rel=0.02)
+        if first is up:
+            result = fit.measure_pfd(env, 0.9, 200e-6, 180e-6)
+            assert result["pfd_reset_s"] == pytest.approx(400e-12, rel=0.01)
+        else:
+            # branches swapped: each reads no charge in the right direction
+            with pytest.raises(ValueError):
+                fit.measure_pfd(env, 0.9, 200e-6, 180e-6)
 
 
 # corrector trim
@@ -371,3 +380,38 @@ def test_parameter_file_fails_when_garbled_or_short(tmp_path):
             params.load(path, TREE)
     with pytest.raises(ValueError):
         params.load(tmp_path / "missing.json", TREE)
+
+
+# detector reset from charge
+
+def test_window_charge_of_a_known_pulse():
+    time = np.arange(0, 16e-9, 5e-12)
+    current = np.where((time >= 10e-9) & (time < 10.3e-9), 200e-6, 0.0)
+    assert fit.window_charge(time, current, 6e-9, 14e-9) == pytest.approx(60e-15, rel=0.02)
+    assert fit.window_charge(time, -current, 6e-9, 14e-9) == pytest.approx(-60e-15, rel=0.02)
+    assert fit.window_charge(time, current, 6e-9, 9e-9) == 0.0
+    assert fit.window_charge(time, np.full_like(time, 1e-6), 6.0025e-9, 14e-9) == pytest.approx(7.9975e-15)
+
+
+def test_window_charge_fails_outside_the_record_or_on_bad_input():
+    time = np.arange(0, 16e-9, 5e-12)
+    with pytest.raises(ValueError):
+        fit.window_charge(time, np.zeros_like(time), 6e-9, 17e-9)
+    with pytest.raises(ValueError):
+        fit.window_charge(time, np.zeros_like(time), 14e-9, 6e-9)
+    with pytest.raises(ValueError):
+        fit.window_charge(time, np.zeros(10), 6e-9, 14e-9)
+    with pytest.raises(ValueError):
+        fit.window_charge(time, np.full_like(time, np.nan), 6e-9, 14e-9)
+
+
+def test_reset_time_is_each_branch_charge_over_its_current():
+    up, down, reset = fit.reset_time(60e-15, 90e-15, 200e-6, 180e-6)
+    assert up == pytest.approx(300e-12)
+    assert down == pytest.approx(500e-12)
+    assert reset == pytest.approx(400e-12)
+    assert fit.reset_time(90e-15, 60e-15, 180e-6, 200e-6)[:2] == pytest.approx((500e-12, 300e-12))
+    for values in ((0.0, 60e-15, 2e-4, 2e-4), (60e-15, -1e-15, 2e-4, 2e-4), (60e-15, 60e-15, 0.0, 2e-4),
+                   (60e-15, 60e-15, 2e-4, float("nan")), (None, 60e-15, 2e-4, 2e-4)):
+        with pytest.raises(ValueError):
+            fit.reset_time(*values)

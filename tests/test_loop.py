@@ -2,7 +2,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 import loop
@@ -63,19 +62,33 @@ def deck_lines(text, start):
     return [line for line in text.splitlines() if line.startswith(start)]
 
 
-def test_settling_deck_leaves_the_probe_out():
+def test_settling_deck_leaves_the_probe_out(monkeypatch):
+    monkeypatch.setattr(loop, "standard_cells", lambda: Path("cells.spice"))
     text = loop.settle_deck(ENV, FITTED, 17, 1e-12, 0.9, 5e-9, 26e-9, 2.4e-6, "settle")
     assert deck_lines(text, ".tran") == [f".tran 10p 2.4e-06 0 {loop.SETTLE_STEP}"]
     assert deck_lines(text, "xrefdriver") and not deck_lines(text, "xprobe")
     assert deck_lines(text, ".ic") == [".ic v(clk62)=0 v(vctrl)=0.900000 v(xsettle.xlf.zero)=0.900000"]
 
 
-def test_transistor_deck_carries_the_probe_only_when_asked():
-    held = loop.transistor_deck(ENV, 17, 0.89, 1.0, 1.0, 16e-9, "transistor_preset", probe=True)
-    run = loop.transistor_deck(ENV, 17, 0.89, 8e-9, 9e-9, 94e-9, "transistor")
-    assert deck_lines(held, "xprobebuffer") and "v(probe)" in deck_lines(held, "wrdata")[0]
-    assert not deck_lines(run, "xprobebuffer") and "v(probe)" not in deck_lines(run, "wrdata")[0]
-    assert deck_lines(run, ".save")[0] == ".save " + deck_lines(run, "wrdata")[0].split(" ", 2)[2]
+def test_transistor_decks_of_a_pair_differ_only_in_the_step(monkeypatch):
+    monkeypatch.setattr(loop, "standard_cells", lambda: Path("cells.spice"))
+    step = loop.transistor_deck(ENV, 17, 0.89, -200e-12, 8e-9, 10, "transistor")
+    still = loop.transistor_deck(ENV, 17, 0.89, 0.0, 8e-9, 10, "transistor")
+    changed = [(first, second) for first, second in zip(step.splitlines(), still.splitlines()) if first != second]
+    assert len(changed) == 1
+    assert changed[0][0].startswith("let reference_delay = compared - -2.000000e-10 - probe_edge")
+    assert deck_lines(step, "xprobebuffer") and "v(probe)" in deck_lines(step, "wrdata")[0]
+    assert deck_lines(step, ".save")[0] == ".save " + deck_lines(step, "wrdata")[0].split(" ", 2)[2]
+    assert deck_lines(step, "stop when time > 3.000000e-09 when v(fb) < 0.9")
+    assert deck_lines(step, "let compared = feedback_edge + 8.000000000e-09")
+
+
+def test_decks_fail_without_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(loop.spicerun.SimulationError, match="PDK_ROOT is unset"):
+        loop.transistor_deck(ENV, 17, 0.89, 0.0, 8e-9, 10, "transistor")
+    with pytest.raises(loop.spicerun.SimulationError, match="PDK_ROOT is unset"):
+        loop.node_capacitance({**ENV, "dir": Path("nowhere")}, 0.9)
 
 
 @pytest.mark.parametrize("arguments", [[], ["bogus"], ["settle", "extra"]])
@@ -91,38 +104,3 @@ def test_settling_command_fails_outside_signoff(monkeypatch):
     result = subprocess.run([sys.executable, str(Path(loop.__file__)), "settle"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "not run by signoff" in result.stderr
-
-
-def test_window_mean_extrapolates_a_ramp_to_the_whole_window():
-    # samples stop at 12 ns, and a ramp's mean over 6 to 16 ns is its value at 11 ns
-    times = np.linspace(0, 12e-9, 241)
-    values = 0.8 + 2e6 * times
-    assert loop.window_mean(times, values, 6e-9, 16e-9) == pytest.approx(0.8 + 2e6 * 11e-9, abs=1e-9)
-    assert loop.window_mean(times, 1.0 - 2e6 * times, 6e-9, 16e-9) == pytest.approx(1.0 - 2e6 * 11e-9, abs=1e-9)
-
-
-def test_window_mean_follows_a_settling_oscillator():
-    # 4 GHz rising by 3 MHz with a 6 ns time constant, edges placed by integrating the phase up to 12 ns
-    def frequency(time):
-        return 4.0e9 + 3e6 * (1 - np.exp(-time / 6e-9))
-
-    fine = np.linspace(0, 16e-9, 160001)
-    phase = np.concatenate([[0], np.cumsum((frequency(fine[1:]) + frequency(fine[:-1])) / 2 * np.diff(fine))])
-    edges = np.interp(np.arange(1, int(phase[-1])), phase, fine)
-    inside = edges[(edges >= 6e-9) & (edges <= 16e-9)]
-    exact = (inside.size - 1) / (inside[-1] - inside[0])
-    edges = edges[edges <= 12e-9]
-    estimate = loop.window_mean((edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges), 6e-9, 16e-9)
-    assert estimate == pytest.approx(exact, abs=0.05e6)
-    assert abs(estimate - exact) < abs(1 / np.mean(np.diff(edges[edges >= 6e-9])) - exact) / 5
-
-
-@pytest.mark.parametrize("times, values, start, end", [
-    (np.linspace(0, 12e-9, 50), np.ones(50), 16e-9, 6e-9),
-    (np.linspace(0, 12e-9, 50), np.ones(49), 6e-9, 16e-9),
-    (np.linspace(0, 12e-9, 50), np.full(50, np.nan), 6e-9, 16e-9),
-    (np.linspace(0, 7e-9, 8), np.ones(8), 6e-9, 16e-9),
-])
-def test_window_mean_fails_on_bad_input(times, values, start, end):
-    with pytest.raises(ValueError):
-        loop.window_mean(times, values, start, end)
