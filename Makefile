@@ -69,10 +69,10 @@ params: netlists
 	done; \
 	if [ -n "$$failed" ]; then echo "no fitted parameters at:$$failed"; exit 1; fi
 
-# the whole IP on transistors for 60 reference cycles at tt, outside CI (40 to 60 CPU-minutes); the loop bench
-# entry is copied with its command swapped and a longer time-out, so the run gets the same models and cells
+# the whole IP on transistors for 60 reference cycles at tt, outside CI (40 to 60 CPU-minutes). Its configuration
+# holds the loop bench entry with the command swapped and a longer time-out, so the run gets the same models and
+# cells, and of the loop rows only lock, lock_count and power, which are all that the long run prints
 .PHONY: settle60
 settle60: netlists
-	sed -e '/benches\/model.py loop/,/minutes/s/minutes = .*/minutes = 120/' \
-	  -e 's#python3 benches/model.py loop#python3 benches/loop.py long#' signoff/twiq.toml > build/settle60.toml
+	python3 benches/loop.py config > build/settle60.toml
 	signoff sim build/settle60.toml loop --corner tt --out build/settle60 -j 1

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 from pathlib import Path
@@ -614,13 +615,62 @@ def long_run(env, path):
     spicerun.figure("power_mw", result["power"])
 
 
+LONG_ROWS = ("lock", "lock_count", "power")
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise ValueError(f"no TOML form for {value!r}")
+
+
+def table_lines(header, table):
+    return [header] + [f"{key} = {toml_value(value)}" for key, value in table.items()] + [""]
+
+
+def long_config(project, corner="tt", minutes=120):
+    """A configuration for the long run alone: the loop bench's entry with its command swapped, and of the
+    loop rows only those that the long run prints figures for, read unchanged from the locked limits."""
+    import tomllib
+
+    config = tomllib.loads((ROOT / project).read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    bench = next(entry for entry in config["bench"] if entry["name"] == "loop")
+    rows = [row for row in limits["spec"] if row["name"] in LONG_ROWS]
+    if sorted(row["name"] for row in rows) != sorted(LONG_ROWS):
+        raise ValueError(f"{config['include']} lacks a row of {' '.join(LONG_ROWS)}")
+    corners = [entry for entry in limits["corner"] if entry["name"] == corner]
+    if len(corners) != 1:
+        raise ValueError(f"{config['include']} has no corner {corner}")
+    lines = [f"kind = {toml_value(limits['kind'])}", f"kit = {toml_value(limits['kit'])}", ""]
+    lines += table_lines("[models]", limits["models"])
+    lines += table_lines("[[corner]]", corners[0])
+    lines += table_lines("[library]", config["library"])
+    lines += table_lines("[spice]", config["spice"])
+    lines += table_lines("[[bench]]", {**bench, "command": "python3 benches/loop.py long", "minutes": minutes})
+    for row in rows:
+        lines += table_lines("[[spec]]", row)
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
     import sys
 
     sys.path.insert(0, str(ROOT))
     try:
-        if sys.argv[1:] not in (["long"], ["settle"]):
-            raise ValueError("usage: loop.py long|settle (the model bench runs the whole loop stage)")
+        if sys.argv[1:] not in (["long"], ["settle"], ["config"]):
+            raise ValueError("usage: loop.py long|settle|config (the model bench runs the whole loop stage)")
+        if sys.argv[1] == "config":
+            print(long_config("signoff/twiq.toml"), end="")
+            sys.exit(0)
         environment = spicerun.environment()
         if sys.argv[1] == "settle":
             settle_stage(environment)

@@ -95,7 +95,7 @@ def test_decks_fail_without_the_kit(monkeypatch):
 def test_command_refuses_other_arguments(arguments):
     result = subprocess.run([sys.executable, str(Path(loop.__file__)), *arguments], capture_output=True, text=True)
     assert result.returncode != 0
-    assert "usage: loop.py long|settle" in result.stderr
+    assert "usage: loop.py long|settle|config" in result.stderr
 
 
 def test_settling_command_fails_outside_signoff(monkeypatch):
@@ -104,3 +104,27 @@ def test_settling_command_fails_outside_signoff(monkeypatch):
     result = subprocess.run([sys.executable, str(Path(loop.__file__)), "settle"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "not run by signoff" in result.stderr
+
+
+def test_long_configuration_holds_only_the_rows_the_long_run_prints():
+    import tomllib
+
+    config = tomllib.loads(loop.long_config("signoff/twiq.toml"))
+    limits = tomllib.loads((loop.ROOT / "signoff" / "twiq.limits.toml").read_text())
+    assert [row["name"] for row in config["spec"]] == ["lock", "lock_count", "power"]
+    for row in config["spec"]:
+        assert row == next(locked for locked in limits["spec"] if locked["name"] == row["name"])
+    assert "include" not in config and [corner["name"] for corner in config["corner"]] == ["tt"]
+    (bench,) = config["bench"]
+    assert bench["name"] == "loop" and bench["command"] == "python3 benches/loop.py long"
+
+
+def test_toml_values_round_trip():
+    import tomllib
+
+    table = {"name": 'a "quoted" name', "low": -40, "high": 1.25e-9, "on": True, "cells": ["x", "y"],
+             "at": {"temp": [-40, 125]}}
+    text = "\n".join(loop.table_lines("[row]", table))
+    assert tomllib.loads(text)["row"] == table
+    with pytest.raises(ValueError):
+        loop.toml_value(None)
