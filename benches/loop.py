@@ -38,6 +38,10 @@ CHOICE_WINDOW = 512
 VCO_STEP = 5e-12
 SETTLE_STEP = 40e-12
 NODE_FREQUENCY = 100e6
+NODE_AMPLITUDE = 1e-3
+NODE_START = 10e-9
+NODE_PERIODS = 2
+NODE_STEP = 10e-12
 
 
 def standard_cells():
@@ -254,37 +258,42 @@ def transistor_pair(env, params, band):
 
 
 def node_capacitance(env, vctrl):
-    # the settling deck's own vctrl node, probed as the model fit probes the whole node: preset open, the
-    # detector's outputs low, vctrl held
+    # the settling deck's own vctrl node at the fit's probe frequency, preset open and the detector idle. Its
+    # detector has no reset of its own, so a DC operating point leaves the reset loop half way; a preset pulse
+    # clears it and the node is probed by a small sine in a transient
     vdd = env["vdd"]
+    period = 1 / NODE_FREQUENCY
     deck = f"""loop bench: vctrl node of the settling deck
 {spicerun.includes(env, ("settle",))}
 .include {standard_cells()}
+.options method=trap
 vsupply vdd vss {vdd}
 vground vss 0 0
 vref_idle ref vss 0
 vfb_idle fb vss 0
-vpreset preset vss 0
+vpreset preset_drive vss pwl(0 {vdd} {NODE_START / 2:.4e} {vdd} {NODE_START / 2 + 50e-12:.4e} 0)
+rpreset preset_drive preset 1k
 xsettle vdd vss ref fb preset vctrl clk62 vhi_flag vlo_flag settle
-vnode vctrl vss dc {vctrl:.5f} ac 1
-.nodeset v(xsettle.up)=0 v(xsettle.dn)=0 v(xsettle.upb)={vdd} v(xsettle.dnb)={vdd}
+vnode vctrl vss sin({vctrl:.5f} {NODE_AMPLITUDE:g} {NODE_FREQUENCY:g} {NODE_START:.4e} 0 0)
 .control
 set num_threads=1
-op
-let outputs = v(xsettle.up) + v(xsettle.dn)
-echo "detector_outputs = $&outputs"
-ac lin 1 {NODE_FREQUENCY:g} {NODE_FREQUENCY:g}
-let node = -imag(i(vnode)) / (2 * pi * {NODE_FREQUENCY:g})
-echo "settle_node = $&node"
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran {NODE_STEP:g} {NODE_START + NODE_PERIODS * period + 0.1e-9:.4e} 0 {NODE_STEP:g}
+wrdata settle_node.txt i(vnode) v(xsettle.up) v(xsettle.dn)
 .endc
 .end
 """
-    text = spicerun.run(deck, "settle_node", env["dir"])
-    (outputs,) = spicerun.echoed(text, "detector_outputs", 1)
+    spicerun.run(deck, "settle_node", env["dir"])
+    table = measure.load_table(env["dir"] / "settle_node.txt")
+    probed = table["time"] >= NODE_START
+    outputs = max(np.max(table["v(xsettle.up)"][probed]), np.max(table["v(xsettle.dn)"][probed]))
     if outputs > 0.1 * vdd:
         raise spicerun.SimulationError(f"the settling deck's detector holds a pump switch on while its node is probed "
-                                       f"(up plus down {outputs:.3f} V)")
-    (node,) = spicerun.echoed(text, "settle_node", 1)
+                                       f"({outputs:.3f} V on up or down)")
+    node = measure.probe_capacitance(table["time"], table["i(vnode)"], NODE_START, NODE_FREQUENCY, NODE_AMPLITUDE,
+                                     NODE_PERIODS)
     if node <= 0:
         raise spicerun.SimulationError(f"the settling deck's vctrl node capacitance is not positive: {node}")
     return node

@@ -451,3 +451,23 @@ def worst_count(counts, divide):
     if np.any(values != np.round(values)):
         raise ValueError("counts are not whole numbers")
     return int(values[int(np.argmax(np.abs(values - target)))])
+
+
+def probe_capacitance(t, current, start, frequency, amplitude, periods):
+    """Capacitance seen by a source v = V + amplitude * sin(2 pi frequency (t - start)), from the part of its
+    current in quadrature with the sine over whole periods from start. The current is the source's own, as
+    ngspice reports it (into its positive terminal from the circuit), so a capacitor reads positive. A
+    resistive or steady current adds nothing."""
+    time, (values,) = _waveforms(t, current=current)
+    begin = _scalar("start", start)
+    rate = _scalar("frequency", frequency, positive=True)
+    size = _scalar("amplitude", amplitude, positive=True)
+    end = begin + _cycles(periods) / rate
+    if begin < time[0] or end > time[-1] * (1 + 1e-9):
+        raise ValueError(f"{periods} periods from {begin:g} s run past the record ({time[0]:g} to {time[-1]:g} s)")
+    end = min(end, time[-1])
+    inside = (time > begin) & (time < end)
+    window = np.concatenate([[begin], time[inside], [end]])
+    samples = np.interp(window, time, values) * np.cos(2 * np.pi * rate * (window - begin))
+    quadrature = -2 * _integral(samples, window) / (end - begin)
+    return float(quadrature / (2 * np.pi * rate * size))

@@ -176,3 +176,35 @@ def test_divide_counts_fail_on_missing_or_garbled_input():
         measure.worst_count([32, 31.5], 32)
     with pytest.raises(ValueError):
         measure.worst_count([32, float("nan")], 32)
+
+
+def probed(capacitance, conductance=50e-6, steady=3e-6, start=10e-9, stop=30e-9, step=10e-12):
+    time = np.arange(0, stop + step / 2, step)
+    phase = 2 * np.pi * 100e6 * (time - start)
+    voltage = np.where(time >= start, 1e-3 * np.sin(phase), 0.0)
+    slope = np.where(time >= start, 1e-3 * 2 * np.pi * 100e6 * np.cos(phase), 0.0)
+    return time, -(capacitance * slope + conductance * voltage + steady)
+
+
+def test_probe_capacitance_reads_a_known_capacitor():
+    time, current = probed(1.7e-12)
+    assert measure.probe_capacitance(time, current, 10e-9, 100e6, 1e-3, 2) == pytest.approx(1.7e-12, rel=1e-3)
+    time, current = probed(0.4e-12, conductance=0.0, steady=0.0)
+    assert measure.probe_capacitance(time, current, 10e-9, 100e6, 1e-3, 2) == pytest.approx(0.4e-12, rel=1e-3)
+    # an amplitude twice the true one halves the reading, and the current's sign flips it
+    assert measure.probe_capacitance(time, current, 10e-9, 100e6, 2e-3, 2) == pytest.approx(0.2e-12, rel=1e-3)
+    assert measure.probe_capacitance(time, -current, 10e-9, 100e6, 1e-3, 2) == pytest.approx(-0.4e-12, rel=1e-3)
+
+
+def test_probe_capacitance_fails_on_a_short_or_garbled_record():
+    time, current = probed(1.7e-12)
+    with pytest.raises(ValueError):
+        measure.probe_capacitance(time, current, 10e-9, 100e6, 1e-3, 3)
+    with pytest.raises(ValueError):
+        measure.probe_capacitance(time, current[:-1], 10e-9, 100e6, 1e-3, 2)
+    with pytest.raises(ValueError):
+        measure.probe_capacitance(time, np.where(time > 15e-9, np.nan, current), 10e-9, 100e6, 1e-3, 2)
+    with pytest.raises(ValueError):
+        measure.probe_capacitance(time, current, 10e-9, 100e6, 0.0, 2)
+    with pytest.raises(ValueError):
+        measure.probe_capacitance(time, current, 10e-9, 100e6, 1e-3, 0)
