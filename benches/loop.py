@@ -24,7 +24,8 @@ TARGET = 4.0e9
 DIVIDE = 32
 PHASE_ERROR = -200e-12
 PROBE = 2e-9
-# the transistor runs time their release from the first fb edge after this, while the preset holds vctrl
+# the transistor runs time their release from the first falling fb edge after this, while the preset holds
+# vctrl. fb starts high and first falls at about 5 ns, so the compared rising edge comes at about 9 ns
 ARM = 3e-9
 RELEASE_LEAD = 1e-9
 TRANSISTOR_CYCLES = 10
@@ -131,8 +132,8 @@ xprobeload2 vload vss probe vload probe2 probe2b tspc"""
 
 
 def transistor_deck(env, band, vstart, phase_error, feedback_period, cycles, name):
-    # the run stops at the first fb edge after ARM, then places the preset release and the reference one fb
-    # period later and runs on; every run of a pair is the same up to that point
+    # the run stops at the first falling fb edge after ARM, then places the preset release and the reference
+    # at the rising edge half an fb period later and runs on; every run of a pair is the same up to that point
     vdd = env["vdd"]
     level = vdd / 2
     period = 1 / REFERENCE
@@ -171,15 +172,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-stop when time > {ARM:.6e} when v(fb) < {level}
+stop when time > {ARM:.6e} when v(fb) > {level}
 run
 delete all
-stop when v(fb) > {level}
+stop when v(fb) < {level}
 resume
 delete all
 let feedback_edge = time[length(time) - 1]
 meas tran probe_edge when v(probe)={level} rise=1
-let compared = feedback_edge + {feedback_period:.9e}
+let compared = feedback_edge + {feedback_period / 2:.9e}
 let release = compared - {RELEASE_LEAD:.6e}
 let release_end = release + 5e-11
 let reference_delay = compared - {phase_error:.6e} - probe_edge + {PROBE:.6e}
@@ -203,8 +204,8 @@ def transistor_run(env, params, band, vstart, phase_error, cycles=TRANSISTOR_CYC
     text = spicerun.run(deck, name, env["dir"])
     feedback_edge, probe_edge, release, reference_delay, finish = spicerun.echoed(text, "timing", 5)
     if not ARM < feedback_edge < ARM + 2 * feedback_period:
-        raise spicerun.SimulationError(f"{name}: no fb edge between {ARM * 1e9:g} ns and two fb periods later "
-                                       f"({feedback_edge * 1e9:.3f} ns)")
+        raise spicerun.SimulationError(f"{name}: no falling fb edge between {ARM * 1e9:g} ns and two fb periods "
+                                       f"later ({feedback_edge * 1e9:.3f} ns)")
     table = measure.load_table(env["dir"] / f"{name}.dat")
     time = table["time"]
     if time[-1] < finish - 1e-12:
@@ -220,7 +221,7 @@ def transistor_run(env, params, band, vstart, phase_error, cycles=TRANSISTOR_CYC
     after = time >= release
     counts = measure.divide_counts(time[after], tank[after], feedback[after], 0.0, level, cycles)
     power = measure.average_power_mw(time, table["i(vsupply)"], vdd, float(times[0]), float(times[-1]))
-    print(f"info: {name} run: held at {vstart:.4f} V, first fb edge after {ARM * 1e9:g} ns at "
+    print(f"info: {name} run: held at {vstart:.4f} V, first falling fb edge after {ARM * 1e9:g} ns at "
           f"{feedback_edge * 1e9:.3f} ns, reference buffers {(probe_edge - PROBE) * 1e12:.0f} ps, released at "
           f"{release * 1e9:.3f} ns with vctrl at {np.interp(release, time, vctrl):.4f} V, edge error "
           f"{errors[0] * 1e12:.0f} ps at the first reference edge")

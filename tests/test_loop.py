@@ -79,8 +79,9 @@ def test_transistor_decks_of_a_pair_differ_only_in_the_step(monkeypatch):
     assert changed[0][0].startswith("let reference_delay = compared - -2.000000e-10 - probe_edge")
     assert deck_lines(step, "xprobebuffer") and "v(probe)" in deck_lines(step, "wrdata")[0]
     assert deck_lines(step, ".save")[0] == ".save " + deck_lines(step, "wrdata")[0].split(" ", 2)[2]
-    assert deck_lines(step, "stop when time > 3.000000e-09 when v(fb) < 0.9")
-    assert deck_lines(step, "let compared = feedback_edge + 8.000000000e-09")
+    assert deck_lines(step, "stop when time > 3.000000e-09 when v(fb) > 0.9")
+    assert deck_lines(step, "stop when v(fb) < 0.9")
+    assert deck_lines(step, "let compared = feedback_edge + 4.000000000e-09")
 
 
 def test_decks_fail_without_the_kit(monkeypatch):
