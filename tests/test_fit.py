@@ -415,3 +415,12 @@ def test_reset_time_is_each_branch_charge_over_its_current():
                    (60e-15, 60e-15, 2e-4, float("nan")), (None, 60e-15, 2e-4, 2e-4)):
         with pytest.raises(ValueError):
             fit.reset_time(*values)
+
+
+def test_decks_fail_without_the_kit(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ValueError, match="PDK_ROOT is unset"):
+        fit.header({"header": "header.spice", "netlist": "cells.spice"}, "detector reset", cells=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ValueError, match="no standard cell netlist"):
+        fit.standard_cells()
