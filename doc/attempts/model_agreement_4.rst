@@ -26,9 +26,11 @@ the reference delay.
 Result
 ------
 
-``step_error_pct`` is met at every corner that was run (``loop`` bench, schematic and model). The settled edge
-error of the settling run without the step gives the static phase offset on transistors, and the model's run
-without the step settles within 0.9 to 4.3 ps of it.
+``step_error_pct`` is met at tt, ss and ff (``loop`` bench, schematic and model). The edge error over the last
+ten cycles of the settling run without the step is the transistor loop's static phase offset where the loop has
+settled, and the model's run without the step comes within 0.8 to 4.3 ps of it. At ss the band residual is still
+being pulled in at cycle 160 (the run without the step still rises 3 ps over its last ten cycles), so both read
+about 20 ps there against the 28.92 ps fitted at 0.9 V. At tt it still rises 1.3 ps over the same cycles.
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +47,12 @@ without the step settles within 0.9 to 4.3 ps of it.
      - 6.14
      - 28.68, 26.58, 27.52 ps
      - 1331 s
+   * - ss
+     - 7.6 %
+     - 2.2 %
+     - 7.57
+     - 28.92, 19.86, 20.64 ps
+     - 1076 s
    * - ff
      - 2.8 %
      - 2.2 %
@@ -57,6 +65,7 @@ transistor loop reads 3 ps and the model 15 ps. The ten-cycle comparison, which 
 before, now reads 0.5 % and 2.2 %. At ff the run without the step still drifts to +139 ps within seven cycles,
 because the whole IP at the fitted lock voltage runs fast, but the drift is the same in the run with the step.
 
-The runs were ``signoff sim signoff/twiq.toml loop --corner tt -j 1`` and the same at ff, each with its own
-``--out`` folder, on commit 1b49e02, two at a time on a shared machine (load average 3 to 4 on 8 cores). The two
-ten-cycle runs took 937 s at tt and 1003 s at ff of the figures above, and the two settling runs 282 s and 292 s.
+The runs were ``signoff sim signoff/twiq.toml loop --corner tt -j 1`` and the same at ss and ff, each with its
+own ``--out`` folder, on commit 1b49e02, two at a time on a shared machine (load average 3 to 4 on 8 cores). The
+two ten-cycle runs took 937 s at tt, 710 s at ss and 1003 s at ff of the figures above, and the two settling runs
+282 s, 271 s and 292 s. The three corners came to 63.6 CPU-minutes at that load.
