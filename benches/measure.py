@@ -422,3 +422,52 @@ def cycle_phases(t, vco, ref, level, cycles=10):
         raise ValueError("the vco record does not cover the ref periods")
     phase = index + (bounds - edge_vco[index]) / (edge_vco[index + 1] - edge_vco[index])
     return np.diff(phase)
+
+
+def divide_counts(t, vco, fb, vco_level, fb_level, cycles=10):
+    """Oscillator rising crossings between successive fb rising edges, for
+    the first `cycles` fb periods in the record. Each period runs from one
+    fb rising edge up to, not including, the next, so an oscillator edge
+    that falls exactly on an fb edge counts once, in the period it starts.
+    Returns a list of ints, oldest period first."""
+    count = _cycles(cycles)
+    time, (oscillator, feedback) = _waveforms(t, vco=vco, fb=fb)
+    edge_vco = _edges(time, oscillator, _scalar("vco_level", vco_level), "rise")
+    edge_fb = _edges(time, feedback, _scalar("fb_level", fb_level), "rise")
+    if edge_fb.size < count + 1:
+        raise ValueError(f"{max(edge_fb.size - 1, 0)} whole fb periods, need {count}")
+    if edge_vco.size == 0:
+        raise ValueError("vco has no rising edge")
+    bounds = edge_fb[:count + 1]
+    if edge_vco[0] > bounds[0] or edge_vco[-1] < bounds[-1]:
+        raise ValueError("the vco record does not cover the fb periods")
+    return [int(n) for n in np.diff(np.searchsorted(edge_vco, bounds, side="left"))]
+
+
+def worst_count(counts, divide):
+    """The count furthest from the divide ratio, the first of equals."""
+    values = _vector("counts", counts)
+    target = _scalar("divide", divide, positive=True)
+    if np.any(values != np.round(values)):
+        raise ValueError("counts are not whole numbers")
+    return int(values[int(np.argmax(np.abs(values - target)))])
+
+
+def probe_capacitance(t, current, start, frequency, amplitude, periods):
+    """Capacitance seen by a source v = V + amplitude * sin(2 pi frequency (t - start)), from the part of its
+    current in quadrature with the sine over whole periods from start. The current is the source's own, as
+    ngspice reports it (into its positive terminal from the circuit), so a capacitor reads positive. A
+    resistive or steady current adds nothing."""
+    time, (values,) = _waveforms(t, current=current)
+    begin = _scalar("start", start)
+    rate = _scalar("frequency", frequency, positive=True)
+    size = _scalar("amplitude", amplitude, positive=True)
+    end = begin + _cycles(periods) / rate
+    if begin < time[0] or end > time[-1] * (1 + 1e-9):
+        raise ValueError(f"{periods} periods from {begin:g} s run past the record ({time[0]:g} to {time[-1]:g} s)")
+    end = min(end, time[-1])
+    inside = (time > begin) & (time < end)
+    window = np.concatenate([[begin], time[inside], [end]])
+    samples = np.interp(window, time, values) * np.cos(2 * np.pi * rate * (window - begin))
+    quadrature = -2 * _integral(samples, window) / (end - begin)
+    return float(quadrature / (2 * np.pi * rate * size))

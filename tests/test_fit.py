@@ -1,5 +1,7 @@
 import json
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -128,17 +130,26 @@ def test_edge_delay_of_a_known_shift():
         fit.edge_delays(time, cause, np.zeros_like(time), 0.9)
 
 
-def test_detector_overlap_either_branch_first(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, 24e-9, 1e-12)
-    early = square(time, 8e-9, 1.0e-9, 0.05)
-    late = square(time, 8e-9, 1.3e-9, 0.02)
-    for up, down in ((early, late), (late, early)):
-        table = ["time v(up) v(dn) v(ref)"] + [f"{t:.6e} {u:g} {d:g} 0" for t, u, d in zip(time, up, down)]
+def test_detector_reset_from_each_branch_charge(tmp_path, monkeypatch, capsys):
+    # up conducts 300 ps at 200 uA and down 500 ps at 180 uA around the edge at 10 ns, outside the window a
+    # pulse that must not count
+    time = np.arange(0, 14.05e-9, 1e-12)
+    up = np.where((time >= 10e-9) & (time < 10.3e-9), 200e-6, 0.0) + np.where(time < 2.2e-9, 200e-6, 0.0)
+    down = -np.where((time >= 10e-9) & (time < 10.5e-9), 180e-6, 0.0)
+    monkeypatch.setattr(fit, "standard_cells", lambda: Path("cells.spice"))
+    monkeypatch.setattr(fit.spicerun, "run", lambda *args: "")
+    env = {"vdd": 1.8, "dir": tmp_path, "header": "header.spice", "netlist": "cells.spice"}
+    for first, second in ((up, down), (down, up)):
+        table = ["time i(vhold_up) i(vhold_down) v(up) v(dn)"]
+        table += [f"{t:.6e} {u:g} {d:g} 0 0" for t, u, d in zip(time, first, second)]
         (tmp_path / "pfd.txt").write_text("\n".join(table) + "\n")
-        monkeypatch.setattr(fit.spicerun, "run", lambda *args: "")
-        result = fit.measure_pfd({"vdd": 1.8, "dir": tmp_path, "header": None, "netlist": None}, 0.9)
-        # both branches conduct from the later rise to the earlier fall
-        assert result["pfd_reset_s"] == pytest.approx(0.1e-9, rel=0.02)
+        if first is up:
+            result = fit.measure_pfd(env, 0.9, 200e-6, 180e-6)
+            assert result["pfd_reset_s"] == pytest.approx(400e-12, rel=0.01)
+        else:
+            # branches swapped: each reads no charge in the right direction
+            with pytest.raises(ValueError):
+                fit.measure_pfd(env, 0.9, 200e-6, 180e-6)
 
 
 # corrector trim
@@ -179,7 +190,7 @@ def test_code_bits_signed():
 
 
 def test_start_set_has_every_key_once():
-    assert len(fit.START) == 24
+    assert set(fit.START) == set(params.KEYS + params.GRIDS)
     assert math.isclose(fit.START["vco_vmid"], 0.9)
 
 
@@ -273,41 +284,143 @@ def test_feedback_delay_fails_on_a_stage_it_cannot_match():
 
 # parameter files
 
+TREE = Path(__file__).resolve().parent / "cases" / "params_tree"
+
+
+def fitted(root=TREE):
+    return {**fit.START, params.HASH: params.netlist_hash(root)}
+
+
 def test_parameter_file_round_trip(tmp_path):
     source = tmp_path / "fitted.json"
     target = tmp_path / "tt.json"
-    source.write_text(json.dumps(fit.START))
-    params.write(source, target, "make params")
+    source.write_text(json.dumps(fitted()))
+    params.write(source, target, "make params", TREE)
     text = target.read_text()
     assert text.splitlines()[1].strip().startswith('"generated": "by `make params`')
-    assert params.load(target) == fit.START
+    assert params.load(target, TREE) == fitted()
+
+
+def test_netlist_hash_follows_every_netlist(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(TREE, tree)
+    first = params.netlist_hash(tree)
+    assert first == params.netlist_hash(TREE)
+    assert len(first) == 64
+    for name in ("build/inverter.spice", "build/follower.spice", "spice/chain.spice"):
+        path = tree / name
+        kept = path.read_text()
+        path.write_text(kept + "* one more line\n")
+        assert params.netlist_hash(tree) != first
+        path.write_text(kept)
+    assert params.netlist_hash(tree) == first
+
+    # a netlist under another name, and one more level, change it too
+    (tree / "spice" / "chain.spice").rename(tree / "spice" / "chain2.spice")
+    assert params.netlist_hash(tree) != first
+    (tree / "spice" / "chain2.spice").rename(tree / "spice" / "chain.spice")
+    (tree / "spice" / "extra.spice").write_text("* empty level\n")
+    assert params.netlist_hash(tree) != first
+
+
+def test_changed_netlist_fails_the_load(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(TREE, tree)
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(fitted(tree)))
+    assert params.load(path, tree)[params.HASH] == params.netlist_hash(TREE)
+    cell = tree / "build" / "follower.spice"
+    cell.write_text(cell.read_text().replace("L=1 W=2", "L=1 W=2.5"))
+    with pytest.raises(ValueError, match="other netlists"):
+        params.load(path, tree)
+    with pytest.raises(ValueError, match="other netlists"):
+        params.write(path, tmp_path / "out.json", "make params", tree)
+    assert not (tmp_path / "out.json").exists()
+
+
+def test_missing_netlist_or_cell_list_fails_the_load(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(TREE, tree)
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(fitted(tree)))
+    (tree / "build" / "inverter.spice").unlink()
+    with pytest.raises(ValueError, match="inverter"):
+        params.load(path, tree)
+    shutil.copytree(TREE, tree, dirs_exist_ok=True)
+    (tree / "signoff" / "twiq.toml").write_text("[library]\n")
+    with pytest.raises(ValueError, match="cell list"):
+        params.load(path, tree)
+
+
+def test_parameter_file_without_hash_fails(tmp_path):
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(fit.START))
+    with pytest.raises(ValueError, match="no netlists_sha256"):
+        params.load(path, TREE)
+    path.write_text(json.dumps({**fit.START, params.HASH: "abc"}))
+    with pytest.raises(ValueError, match="sha256"):
+        params.load(path, TREE)
 
 
 def test_parameter_file_fails_when_garbled_or_short(tmp_path):
     path = tmp_path / "bad.json"
     path.write_text('{"corner": "tt",')
     with pytest.raises(ValueError):
-        params.load(path)
-    short = dict(fit.START)
+        params.load(path, TREE)
+    short = fitted()
     del short["icp_a"]
     path.write_text(json.dumps(short))
     with pytest.raises(ValueError):
-        params.load(path)
-    path.write_text(json.dumps({**fit.START, "icp_a": "200u"}))
+        params.load(path, TREE)
+    for key, value in (("icp_a", "200u"), ("grid_v", [0.4, 0.9, 0.65, 1.15, 1.4]), ("c2_grid_f", [1e-12] * 4),
+                       ("icp_up_grid_a", [2e-4, 2e-4, float("nan"), 2e-4, 2e-4]), ("icp_down_grid_a", 2e-4),
+                       ("c2_grid_f", [1e-12, 1e-12, 0.0, 1e-12, 1e-12])):
+        path.write_text(json.dumps({**fitted(), key: value}))
+        with pytest.raises(ValueError):
+            params.load(path, TREE)
     with pytest.raises(ValueError):
-        params.load(path)
-    with pytest.raises(ValueError):
-        params.load(tmp_path / "missing.json")
+        params.load(tmp_path / "missing.json", TREE)
 
 
-def test_step_and_drift_of_a_known_oscillator():
-    true, error = 4.0e9, -5e-4
-    short = true * (1 + error)
-    coarse = true * (1 + 4 * error)
-    step, drift = fit.step_and_drift(short, coarse, 0.998 * coarse, 2.0)
-    assert short * step == pytest.approx(true, rel=1e-6)
-    assert drift == pytest.approx(0.998, rel=1e-9)
+# detector reset from charge
+
+def test_window_charge_of_a_known_pulse():
+    time = np.arange(0, 16e-9, 5e-12)
+    current = np.where((time >= 10e-9) & (time < 10.3e-9), 200e-6, 0.0)
+    assert fit.window_charge(time, current, 6e-9, 14e-9) == pytest.approx(60e-15, rel=0.02)
+    assert fit.window_charge(time, -current, 6e-9, 14e-9) == pytest.approx(-60e-15, rel=0.02)
+    assert fit.window_charge(time, current, 6e-9, 9e-9) == 0.0
+    assert fit.window_charge(time, np.full_like(time, 1e-6), 6.0025e-9, 14e-9) == pytest.approx(7.9975e-15)
+
+
+def test_window_charge_fails_outside_the_record_or_on_bad_input():
+    time = np.arange(0, 16e-9, 5e-12)
     with pytest.raises(ValueError):
-        fit.step_and_drift(short, coarse, coarse, 1.0)
+        fit.window_charge(time, np.zeros_like(time), 6e-9, 17e-9)
     with pytest.raises(ValueError):
-        fit.step_and_drift(short, float("nan"), coarse, 2.0)
+        fit.window_charge(time, np.zeros_like(time), 14e-9, 6e-9)
+    with pytest.raises(ValueError):
+        fit.window_charge(time, np.zeros(10), 6e-9, 14e-9)
+    with pytest.raises(ValueError):
+        fit.window_charge(time, np.full_like(time, np.nan), 6e-9, 14e-9)
+
+
+def test_reset_time_is_each_branch_charge_over_its_current():
+    up, down, reset = fit.reset_time(60e-15, 90e-15, 200e-6, 180e-6)
+    assert up == pytest.approx(300e-12)
+    assert down == pytest.approx(500e-12)
+    assert reset == pytest.approx(400e-12)
+    assert fit.reset_time(90e-15, 60e-15, 180e-6, 200e-6)[:2] == pytest.approx((500e-12, 300e-12))
+    for values in ((0.0, 60e-15, 2e-4, 2e-4), (60e-15, -1e-15, 2e-4, 2e-4), (60e-15, 60e-15, 0.0, 2e-4),
+                   (60e-15, 60e-15, 2e-4, float("nan")), (None, 60e-15, 2e-4, 2e-4)):
+        with pytest.raises(ValueError):
+            fit.reset_time(*values)
+
+
+def test_decks_fail_without_the_kit(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ValueError, match="PDK_ROOT is unset"):
+        fit.header({"header": "header.spice", "netlist": "cells.spice"}, "detector reset", cells=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ValueError, match="no standard cell netlist"):
+        fit.standard_cells()
