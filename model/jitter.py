@@ -71,6 +71,9 @@ PARAMETERS = ["vdd", "temp", "vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "
               "icp_tc", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "feedback_delay_s"]
 
 
+GRID_KEYS = ["grid_v", "icp_up_grid_a", "icp_down_grid_a", "c2_grid_f"]
+
+
 class NoiseError(ValueError):
     pass
 
@@ -112,13 +115,28 @@ def lock_point(values):
 
 def lock_values(params, vctrl):
     """Pump current (A) and vctrl node capacitance (F) at the lock voltage."""
-    # icp_a and c2_f are the values at 0.9 V, so a lock away from 0.9 V is shaped with the pump and node there
-    scalars = {key: _number(params, key) for key in ("temp", "icp_a", "icp_tc", "c2_f")}
-    values = {"icp": equations.pump_current(scalars, scalars["temp"]), "c2": scalars["c2_f"]}
+    temp = _number(params, "temp")
+    _number(params, "icp_tc")
+    grid = [_series(params, key) for key in GRID_KEYS]
+    if len({len(series) for series in grid}) != 1 or len(grid[0]) < 2 or np.any(np.diff(grid[0]) <= 0):
+        raise NoiseError("the vctrl grid and its values must be series of one length, at rising voltages")
+    values = equations.loop_values(params, vctrl, temp)
     for key, value in values.items():
         if not value > 0:
             raise NoiseError(f"loop value {key} at {vctrl:.3f} V is not positive: {value!r}")
     return values
+
+
+def _series(params, key):
+    if key not in params:
+        raise NoiseError(f"parameter {key} is missing")
+    try:
+        series = np.asarray(params[key], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise NoiseError(f"parameter {key} is not a series of numbers: {params[key]!r}") from error
+    if series.ndim != 1 or not np.all(np.isfinite(series)):
+        raise NoiseError(f"parameter {key} is not a series of finite numbers: {params[key]!r}")
+    return series
 
 
 def transfers(values, loop, kvco, frequency):

@@ -9,6 +9,8 @@ START = {
     "corner": "tt", "vdd": 1.8, "temp": 27, "vco_ftop_hz": 4.5e9, "vco_kband": 0.0172, "vco_kv1": 0.09,
     "vco_kv2": 0.0, "vco_vmid": 0.9, "vco_tc": -1.1e-4, "icp_a": 200e-6, "icp_mismatch_a": 0.0, "icp_tc": 0.0,
     "r_ohm": 9.2e3, "c1_f": 28.8e-12, "c2_f": 1.2e-12, "pfd_reset_s": 150e-12, "feedback_delay_s": 600e-12,
+    "grid_v": [0.4, 0.9, 1.4], "icp_up_grid_a": [190e-6, 200e-6, 210e-6], "icp_down_grid_a": [190e-6, 200e-6, 210e-6],
+    "c2_grid_f": [1.4e-12, 1.2e-12, 1.0e-12],
 }
 
 GRID = np.logspace(3, 8, 501)
@@ -84,13 +86,23 @@ def test_shaping_follows_the_pump_and_node_of_the_lock():
     assert loaded["control"][0] < 0.5 * base["control"][0]
 
 
+def test_lock_values_follow_the_grid():
+    assert jitter.lock_values(START, 0.9) == pytest.approx({"icp": 200e-6, "c2": 1.2e-12})
+    assert jitter.lock_values(START, 1.15) == pytest.approx({"icp": 205e-6, "c2": 1.1e-12})
+    assert jitter.lock_values(START, 0.4) == pytest.approx({"icp": 190e-6, "c2": 1.4e-12})
+
+
 def test_lock_values_missing_or_garbled():
-    with pytest.raises(jitter.NoiseError, match="icp_a"):
-        jitter.lock_values({key: value for key, value in START.items() if key != "icp_a"}, 0.9)
-    with pytest.raises(jitter.NoiseError, match="c2_f"):
-        jitter.lock_values(dict(START, c2_f="1.2p"), 0.9)
+    with pytest.raises(jitter.NoiseError, match="c2_grid_f"):
+        jitter.lock_values({key: value for key, value in START.items() if key != "c2_grid_f"}, 0.9)
+    with pytest.raises(jitter.NoiseError, match="icp_up_grid_a"):
+        jitter.lock_values(dict(START, icp_up_grid_a=["190u", "200u", "210u"]), 0.9)
+    with pytest.raises(jitter.NoiseError, match="one length"):
+        jitter.lock_values(dict(START, icp_down_grid_a=[200e-6, 200e-6]), 0.9)
+    with pytest.raises(jitter.NoiseError, match="rising"):
+        jitter.lock_values(dict(START, grid_v=[1.4, 0.9, 0.4]), 0.9)
     with pytest.raises(jitter.NoiseError, match="c2"):
-        jitter.lock_values(dict(START, c2_f=-1e-12), 0.9)
+        jitter.lock_values(dict(START, c2_grid_f=[-1e-12] * 3), 0.9)
 
 
 def test_parameters_missing_or_garbled():
