@@ -69,3 +69,8 @@ The runs were ``signoff sim signoff/twiq.toml loop --corner tt -j 1`` and the sa
 own ``--out`` folder, on commit 1b49e02, two at a time on a shared machine (load average 3 to 4 on 8 cores). The
 two ten-cycle runs took 937 s at tt, 710 s at ss and 1003 s at ff of the figures above, and the two settling runs
 282 s, 271 s and 292 s. The three corners came to 63.6 CPU-minutes at that load.
+
+The same tt run on commit 37b98ed, with the pump's class-AB idle-branch buffer, the matched detector drivers and
+C1 of 43.2 pF, read 3.86 % (3.9 % for the settling run and 1.1 % for the ten cycles) in 1370 CPU-s. Its static
+phase offset was fitted at 3.80 ps, and the settling run without the step ended at -13.02 ps against -11.40 ps
+for the model, both still settling at cycle 160.
