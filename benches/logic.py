@@ -9,8 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 from spicerun import SimulationError, fail, figure  # noqa: E402
+from model import params as parameter_sets  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 KEYS = [
@@ -25,20 +27,13 @@ RESET_TEST = TB / "twiq_ctrl_reset.sv"
 BENCH = TB / "twiq_ctrl_bench.sv"
 
 
-def load_params(path, corner):
+def load_params(path, corner, root=ROOT):
     try:
-        params = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
+        params = parameter_sets.load(path, root)
+    except ValueError as error:
         raise SimulationError(f"{path}: {error}") from error
-    if params.get("corner") != corner:
-        raise SimulationError(f"{path}: corner is {params.get('corner')!r}, expected {corner!r}")
-    missing = [key for key in KEYS if key not in params]
-    if missing:
-        raise SimulationError(f"{path}: missing keys {', '.join(missing)}")
-    for key in KEYS:
-        value = params[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SimulationError(f"{path}: {key} is not a finite number: {value!r}")
+    if params["corner"] != corner:
+        raise SimulationError(f"{path}: corner is {params['corner']!r}, expected {corner!r}")
     return params
 
 

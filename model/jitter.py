@@ -679,14 +679,15 @@ def write_table(path, noise, env, band, vctrl, kvco, total):
 
 
 def main(arguments):
-    import json
     import os
+
+    from model import params as parameter_sets
 
     if len(arguments) not in (3, 4):
         raise NoiseError("usage: python3 -m model.jitter SIGNOFF_RUN_FOLDER CORNER OUTPUT_FOLDER [PARAMS_JSON]")
     run_folder, corner, output = Path(arguments[0]), arguments[1], Path(arguments[2])
     params_path = Path(arguments[3]) if len(arguments) == 4 else ROOT / "model" / "params" / f"{corner}.json"
-    params = json.loads(params_path.read_text())
+    params = parameter_sets.load(params_path)
 
     # signoff's start-up lines sit in the spice folder beside spec/
     if "SPICE_USERINIT_DIR" not in os.environ:

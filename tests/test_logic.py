@@ -1,38 +1,60 @@
 import json
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 import logic
+from model import params as parameter_sets
 from spicerun import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
+TREE = CASES / "params_tree"
 
 
 def text(name):
     return (CASES / name).read_text()
 
 
-def test_params_good():
-    params = logic.load_params(CASES / "logic_params_tt.json", "tt")
+def hashed(name, folder, root=TREE):
+    # the case files carry no hash, so each is tied here to the netlists of the small tree
+    data = json.loads(text(name))
+    data[parameter_sets.HASH] = parameter_sets.netlist_hash(root)
+    path = folder / name
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_params_good(tmp_path):
+    params = logic.load_params(hashed("logic_params_tt.json", tmp_path), "tt", TREE)
     assert params["vco_ftop_hz"] == 4.5e9
     assert params["trim_deg_per_code"] == 0.35
 
 
-def test_params_missing_key():
+def test_params_missing_key(tmp_path):
     with pytest.raises(SimulationError, match="trim_deg_per_code"):
-        logic.load_params(CASES / "logic_params_missing.json", "tt")
+        logic.load_params(hashed("logic_params_missing.json", tmp_path), "tt", TREE)
 
 
-def test_params_text_value():
+def test_params_text_value(tmp_path):
     with pytest.raises(SimulationError, match="vco_kv1"):
-        logic.load_params(CASES / "logic_params_text.json", "tt")
+        logic.load_params(hashed("logic_params_text.json", tmp_path), "tt", TREE)
 
 
-def test_params_wrong_corner():
+def test_params_wrong_corner(tmp_path):
     with pytest.raises(SimulationError, match="corner"):
-        logic.load_params(CASES / "logic_params_tt.json", "ss")
+        logic.load_params(hashed("logic_params_tt.json", tmp_path), "ss", TREE)
+
+
+def test_params_from_other_netlists(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(TREE, tree)
+    path = hashed("logic_params_tt.json", tmp_path, tree)
+    cell = tree / "build" / "inverter.spice"
+    cell.write_text(cell.read_text() + "* one more line\n")
+    with pytest.raises(SimulationError, match="other netlists"):
+        logic.load_params(path, "tt", tree)
 
 
 def test_params_missing_file(tmp_path):
