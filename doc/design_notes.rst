@@ -81,6 +81,16 @@ Preset through the loop-filter zero
    time constant of its own, so C1 reaches about 91 % of the preset step in 1 us whatever the switch. The lock
    sequence must allow for this.
 
+Varactor wells left off vctrl
+   The kit's cap_var_lvt model carries almost no capacitance from its n-well to the substrate, and the wells sit
+   on vctrl. Each of the six segments now carries the kit's n-well junction diode with its drawn area and
+   perimeter, 0.18 to 0.29 pF in all over corner and vctrl (schematic, ``.op`` of the vco cell).
+
+Tail filter at the loop bandwidth
+   The tail filter's corner was 2.9 MHz once the tail gate's 0.44 pF was counted, at the loop bandwidth rather
+   than below it. C1 is now 3.22 pF, which puts the corner at 1.0 MHz at every corner and settles the tail gate in
+   0.16 us, inside the preset.
+
 Detector, pump and filter
 -------------------------
 
@@ -127,6 +137,28 @@ Divider held in reset during the band search
    The first top level held the feedback divider in reset with the preset, so fb stopped while the band search
    must count it. The divider now runs free, and the loop bench places the preset release just before a
    feedback edge instead.
+
+Idle-branch buffer short of the pump current
+   The two five-transistor amplifiers drove about 48 uA against the 200 uA pump, so a one-sided pulse drooped the
+   idle node and charge was shared at every switch change, which left 27 to 30 ps of static phase offset. The
+   buffer is now two stages with a class-AB output: an NMOS and a low-threshold PMOS input pair whose currents are
+   mirrored into a floating-biased push-pull output, with two Miller capacitors and series resistors. Its idle
+   offset is -1.7 to +2.5 mV over 0.4 to 1.4 V at tt, ss and ff and at -40 and 125 degrees C, and it holds
+   within 15 mV while carrying the pump current (hand DC and AC decks of the cp cell, schematic). With 300 uA
+   drawn out at ss, 125 degrees C and vctrl = 1.4 V it falls 83 mV short, because 1.71 V leaves no headroom.
+
+Unequal detector drivers
+   The up driver (1/3 um into 16 um of PMOS switch gate) and the down driver (6/0.5 um into 4.8 um of NMOS) gave
+   pulses of 258 and 469 ps at vdd/2. Sized for each switch's own load, the conduction windows taken at each
+   switch's threshold match within 10 ps at tt, ss at 125 degrees C and ff at -40 degrees C at 0.95 V. At ss and
+   -40 degrees C they differ by 27 ps, and over 0.4 to 1.4 V by up to 79 ps, because the switch thresholds follow
+   vctrl. A 6 um upb pull-down matched the windows too but kicked charge into vctrl at turn-on. The static phase
+   offset that the pump bench finds fell from 29.8, 29.0 and 26.7 ps to 4.7, -5.7 and 9.1 ps at tt, ss and ff.
+
+Whole control node below the pole/zero row
+   With both window comparators and the varactor wells counted, the node reads 1.67 to 1.74 pF and 16 units of
+   C1 gave a pole/zero ratio of 14.1 at ff, below 15. C1 is now 24 units (43.2 pF), which gives 23.4, 26.1 and
+   20.8 at tt, ss and ff (``pump`` bench, schematic, ``signoff sim`` runs of commit 60f860a).
 
 Closed loop
 -----------
@@ -379,6 +411,12 @@ Phase node at the operating point
    OpenVAF's ``analysis("static")`` has no effect under ngspice, so the phase node was singular at the operating
    point and started at 251306 rad. The phase is now ``idt`` of the frequency with a zero initial condition.
 
+Static phase offset
+   The behavioural detector had no offset, while the transistor pump settles a few to 30 ps from zero. The model
+   takes the fb delay at which the pump's net charge into a held vctrl is zero, less the share that its own pump
+   mismatch already gives, and the reset time from each branch's charge with ref and fb together over its static
+   current, in place of the idle switch's gate at vdd/2.
+
 Detector latches half set
    The model's detector flip-flops had no regeneration and sat half set under a partial reset. A hold term pulls
    each latch to the nearer rail, and the reset is held until both outputs have fallen.
@@ -469,8 +507,9 @@ Feedback edges off by 30 ps
 
 Cycle count of 31 in a correcting cycle
    Counting oscillator edges between reference edges gave 31 whenever a reference edge fell just after an
-   oscillator edge. The count is now the phase-based number of cycles in each reference period, rounded, and the
-   edge counts are printed beside it.
+   oscillator edge. A phase-based count in each reference period followed, but in a run started on frequency it
+   reads 32 whatever the divider does. The count is now the number of tank cycles between successive fb rising
+   edges, which a divide-by-15 or -17 stage moves to 30 or 34.
 
 Transistor run started off frequency
    The preset switch pulls vctrl toward the tap within a few nanoseconds, so the ``.ic`` value is not where the
@@ -503,6 +542,18 @@ Settling run cost
    cycles (``doc/attempts/loop_cpu_*.rst``, ``loop`` bench at tt, schematic). The transistor runs keep their
    5 ps step, because at 10 ps the varactor model's cosh term overflowed.
 
+Control node counted twice in the settling run
+   The settling run added the fitted node less the drawn filter, though the fit held the pump, preset switch and
+   window comparators that the settling deck has on transistors, 1.48 pF where 0.66 pF was missing at tt. The
+   deck's own node is now read and only the difference is added. Its detector has no reset state at the
+   operating point, so the node is read from a 1 mV sine after a preset pulse instead of an AC analysis.
+
+Step response differenced
+   The ten-cycle comparison read 25.5 % at tt and 65.7 % at ff because the transistor run started off frequency
+   and the oscillator settled inside the IP. Each run is now paired with the same run without the step, and the
+   model's run likewise, so the start, the settling and the static offset drop out. No preset run is needed, and
+   the ten-cycle comparison reads 0.5 to 2.2 % (``doc/attempts/model_agreement_4.rst``).
+
 Jitter estimate
 ---------------
 
@@ -514,3 +565,9 @@ Pump noise folded through its pulses
 Coil noise with the tank held
    With the tank held by sources for ``.noise``, the coil's resistor noise reads as v/R at low frequency. The
    coil is left out of the noise deck and its noise is added at the carrier by formula.
+
+Feedback stages at their own rate
+   Each feedback stage's density was taken at its own clock, but the detector samples every feedback edge once a
+   reference period, so the divider feed was 16 times low. Feedback and reference stages now use 125 MHz. The
+   divide-by-2 and the I path's corrector reach the output at 2 GHz and the feedback at 125 MHz. The effect is
+   about 0.01 ps at tt.

@@ -163,3 +163,67 @@ had no part in it, which gave cases 15 to 19.
      - A budget that adds up to 200, and one quadrature run timed with the new cells before the method was
        chosen.
      - The timed quadrature run in the design notes, and the CPU table in the README.
+
+Third round
+-----------
+
+The model, controller and corners were read after they landed (every netlist, most of the benches and the CI
+logs), which gave cases 20 to 24. Each fix below is in the design, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The transistor run's count was oscillator cycles per reference period, rounded, in a run started on
+       frequency. A div16 dividing by 15 or 17 (N = 30 or 34) moves vctrl by a few mV in ten cycles, while the
+       rounded count changes only beyond 62.5 MHz, so ``count`` read 32.
+     - high
+     - Tank cycles between successive fb rising edges, 32 in each of the ten cycles of both transistor runs.
+     - ``tests/test_measure_loop.py`` (ratios of 30 and 34 read as such, one missing cycle, fb on a tank edge);
+       ``loop`` bench figure ``count`` (row ``lock_count``).
+   * - 21
+     - The settling run added the fitted node capacitance less the drawn filter, though the fit held the pump, the
+       preset switch and both window comparators that the settling deck has on transistors, so about 0.8 pF too
+       much shunted vctrl. The pump bench's node had no window comparators (pole/zero 39.6 at ss), and the kit's
+       varactor model carries almost no well capacitance.
+     - high
+     - The settling run adds the fit's whole node less its own deck's node, read at the same frequency. The pump
+       bench puts both clocked comparators on vctrl, the vco cell carries its wells as the kit's n-well diode,
+       and C1 grew to 24 units (43.2 pF) so that pole/zero stays above 20.
+     - ``loop`` bench prints both node readings; ``pump`` bench figure ``pole_zero_ratio`` (row ``pole_zero``)
+       with the whole node, which falls to 4.7 at tt with the ``filter_units`` fault applied.
+   * - 22
+     - The idle-branch buffer drove about 48 uA against the 200 uA pump, and the up and down drivers were sized
+       unequally, so the pump left 27 to 30 ps of static phase offset that the model lacked. The model's reset
+       time read the idle switch's gate at vdd/2.
+     - high
+     - A class-AB buffer that sources and sinks the pump current; drivers sized for matched conduction windows at
+       each switch's own threshold; the reset time and the static offset fitted from charge into a held vctrl,
+       and the offset carried by the behavioural detector.
+     - ``pump`` bench figure ``static_offset_ps`` at every corner; ``model`` and ``loop`` benches print the
+       fitted offset and the model's own settled offset; ``tests/test_behavioural.py``.
+   * - 23
+     - Bandwidth and margin took the pump current and the node capacitance at 0.9 V for every band, while bands
+       lock anywhere from 0.4 to 1.4 V. The parameter sets that the logic bench and the long run read were
+       written about 100 commits before the present filter.
+     - medium
+     - Up and down currents and the node on a grid of five vctrl values, each band taken at its lock voltage.
+       Parameter sets carry the sha256 of the netlists they were fitted from, and every loader refuses a set
+       whose netlists differ.
+     - ``model`` bench prints each band's lock voltage, Icp and C2 beside its bandwidth and margin;
+       ``tests/test_equations.py``, ``tests/test_fit.py`` (a changed netlist fails the load) and
+       ``tests/test_logic.py``.
+   * - 24
+     - Each feedback stage's jitter density used its own clock rate, while the detector samples every feedback
+       edge once a reference period, so the divider feed was 16 times low. The reference path had no term, and
+       the assembly had no known-answer test.
+     - low
+     - Feedback and reference stages at 125 MHz, the divide-by-2 and corrector at both rates, output stages at
+       2 GHz; reference input and reference flop as contributors.
+     - ``tests/test_jitter.py`` known-answer cases of the assembly; ``model`` bench prints every contributor.
