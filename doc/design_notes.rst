@@ -417,6 +417,13 @@ Static phase offset
    mismatch already gives, and the reset time from each branch's charge with ref and fb together over its static
    current, in place of the idle switch's gate at vdd/2.
 
+Cold end of the ss ramp near the vctrl limit
+   At ss the search now picks band 21, which locks at 0.786 V at 125 degrees C, 69 mV below the tap, where band
+   20 locks 80 mV above it. The ramp to -40 degrees C then takes vctrl down by 0.336 V to 0.450 V, 50 mV inside
+   the 0.4 V row (``model`` bench at ss, model). The oscillator drifts 0.34 V times Kvco over the range against
+   the plan's 0.25 V, so a band chosen below the tap at the hot end leaves little margin. Before the varactor
+   wells and the larger C1, the same ramp ended at 0.61 V (``model`` bench at ss on commit 1b49e02).
+
 Detector latches half set
    The model's detector flip-flops had no regeneration and sat half set under a partial reset. A hold term pulls
    each latch to the nearer rail, and the reset is held until both outputs have fallen.

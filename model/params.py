@@ -34,14 +34,20 @@ def netlist_files(root=ROOT):
     return [root / "build" / f"{cell}.spice" for cell in leaf_cells(root)] + levels
 
 
+def circuit_lines(text):
+    # xschem heads each netlist with the path of its schematic, so comments and blank lines are left out and a
+    # checkout in another folder hashes the same
+    return "".join(line.rstrip() + "\n" for line in text.splitlines() if line.strip() and not line.startswith("*"))
+
+
 def netlist_hash(root=ROOT):
-    """sha256 over every leaf cell's netlist and every level above, in a fixed order, each with its path."""
+    """sha256 over the circuit lines of every leaf cell's netlist and every level above, in a fixed order."""
     root = Path(root)
     digest = hashlib.sha256()
     for path in netlist_files(root):
         try:
-            data = path.read_bytes()
-        except OSError as error:
+            data = circuit_lines(path.read_text()).encode()
+        except (OSError, UnicodeDecodeError) as error:
             raise ValueError(f"netlist {path} can't be read (make netlists): {error}") from error
         name = path.relative_to(root).as_posix().encode()
         digest.update(b"%d:%s:%d:" % (len(name), name, len(data)))

@@ -310,7 +310,7 @@ def test_netlist_hash_follows_every_netlist(tmp_path):
     for name in ("build/inverter.spice", "build/follower.spice", "spice/chain.spice"):
         path = tree / name
         kept = path.read_text()
-        path.write_text(kept + "* one more line\n")
+        path.write_text(kept + "R9 a b 1k\n")
         assert params.netlist_hash(tree) != first
         path.write_text(kept)
     assert params.netlist_hash(tree) == first
@@ -321,6 +321,15 @@ def test_netlist_hash_follows_every_netlist(tmp_path):
     (tree / "spice" / "chain2.spice").rename(tree / "spice" / "chain.spice")
     (tree / "spice" / "extra.spice").write_text("* empty level\n")
     assert params.netlist_hash(tree) != first
+
+
+def test_netlist_hash_ignores_the_schematic_path(tmp_path):
+    # xschem writes the schematic's folder into the first line, which differs from one checkout to the next
+    tree = tmp_path / "tree"
+    shutil.copytree(TREE, tree)
+    path = tree / "build" / "inverter.spice"
+    path.write_text(f"** sch_path: {tmp_path}/xschem/inverter.sch\n" + path.read_text() + "\n* end\n")
+    assert params.netlist_hash(tree) == params.netlist_hash(TREE)
 
 
 def test_changed_netlist_fails_the_load(tmp_path):

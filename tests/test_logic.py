@@ -52,7 +52,7 @@ def test_params_from_other_netlists(tmp_path):
     shutil.copytree(TREE, tree)
     path = hashed("logic_params_tt.json", tmp_path, tree)
     cell = tree / "build" / "inverter.spice"
-    cell.write_text(cell.read_text() + "* one more line\n")
+    cell.write_text(cell.read_text() + "R9 a b 1k\n")
     with pytest.raises(SimulationError, match="other netlists"):
         logic.load_params(path, "tt", tree)
 

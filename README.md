@@ -53,11 +53,16 @@ The loop bench splits the closed loop in two runs, as the specification allows w
 would take more than 30 minutes a corner to settle. The settling run holds the detector, pump, filter, bias,
 references and window comparators on transistors, with the Verilog-A oscillator and dividers fitted at that corner
 and the controller acting through d_cosim. It starts from the vdd/2 tap in the band that the search picks, with a
-200 ps phase error, and gives the edge error. The transistor run holds the whole IP for ten reference cycles,
-started where the transistor oscillator with its real load runs on frequency, and gives the cycle count, the
-sign of the correction and the power. The model agreement is the worse of the two comparisons with the model's
-own run of the same step. The tt settling run is plotted in `doc/plots/lock_tt.png` by `doc/plots/plot_lock.py`,
-and the phase noise by source at tt in `doc/plots/phase_noise_tt.png` by `doc/plots/plot_phase_noise.py`.
+200 ps phase error, and gives the edge error. Its vctrl node gets only the capacitance that the behavioural blocks
+leave out, the fit's whole node less the deck's own. The transistor run holds the whole IP for ten reference
+cycles, started at the fitted lock voltage, and gives the count of tank cycles between successive fb edges, the
+sign of the correction and the power. Every run is paired with the same run without the step, and the step
+response is their difference, so a start off frequency, the oscillator's settling inside the IP and the static
+phase offset drop out. The model agreement is the worse of the two comparisons with the model's own differenced
+run, whose detector carries the static offset fitted from the pump's charge into a held vctrl. The tt settling
+run is plotted in `doc/plots/lock_tt.png` by `doc/plots/plot_lock.py`, and the phase noise by source at tt in
+`doc/plots/phase_noise_tt.png` by `doc/plots/plot_phase_noise.py`, each from the CI run's output folder
+(`python3 doc/plots/plot_lock.py build/signoff/twiq "RUN"`), with the run named under the plot.
 
 The spacing rows miss because the clock buffer pairs leave up to 3.1° of I to Ib or Q to Qb skew under mismatch,
 which the trim can't see, and the sensor's zero follows that skew: the detector's zero sits -2.7° to +2.4° from
@@ -122,8 +127,10 @@ Tests (pytest, then the whole sign-off run on `signoff/twiq.toml`, which prints 
 `.ci/run` runs these two on a fresh machine. The project needs `signoff`, the sign-off command of this workplace,
 on PATH, together with ngspice, xschem, OpenVAF, Verilator, Icarus and the SKY130 PDK under `$PDK_ROOT`. `make`
 also compiles the Verilog-A model (`build/vco.osdi`) and the controller's d_cosim library. `make params` rewrites
-`model/params/*.json`, the fitted parameter sets that the logic bench reads, and `make crossings` and
-`make settle60` run the crossings of the ranges and the 60-cycle whole-transistor settling run outside CI. Only a last line of SIGNOFF PASS
+`model/params/*.json`, the fitted parameter sets that the logic bench, the jitter command and the long run read.
+Each set carries the sha256 of the netlists it was fitted from, and every loader refuses it once a netlist
+differs. `make crossings` and `make settle60` run the crossings of the ranges and the 60-cycle whole-transistor
+settling run outside CI; the long run is judged on its own rows (lock, lock_count and power). Only a last line of SIGNOFF PASS
 from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ## Layout of the repository
