@@ -561,6 +561,13 @@ Step response differenced
    model's run likewise, so the start, the settling and the static offset drop out. No preset run is needed, and
    the ten-cycle comparison reads 0.5 to 2.2 % (``doc/attempts/model_agreement_4.rst``).
 
+Slower settling tail with the larger C1
+   With C1 at 43.2 pF the zero sits near 0.33 MHz, and the run from the tap to the lock voltage leaves a tail
+   with a time constant of about 60 reference cycles. At ss, where the chosen band locks 69 mV below the tap,
+   the settling run comes within 50 ps only after 129 cycles and ends at -35 ps after 160, so the lock row reads
+   39.1 ps where it read 23.7 ps with 28.8 pF. At tt and ff the last ten cycles read 12.3 and 10.4 ps (``loop``
+   bench, schematic and model, CI run of commit ffd2bde).
+
 Jitter estimate
 ---------------
 

@@ -16,33 +16,35 @@ drive I, Q, Ib and Qb into the serializer. The loop locks from -40 to 125 °C on
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` in a fresh clone, `signoff run signoff/twiq.toml`, ending
-SIGNOFF OPEN) of commit 4657dec, whose benches and cells are those of this commit, at the corners of `signoff/twiq.limits.toml`: tt
+SIGNOFF OPEN) of commit ffd2bde, whose benches and cells are those of this commit, at the corners of `signoff/twiq.limits.toml`: tt
 (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). No layout is
 drawn yet, so every transistor figure is schematic. Model figures come from the behavioural model, whose
 parameters the model bench fits at the same corner from transistor block runs of the schematic cells.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| VCO lowest frequency, all bands, 0.4 to 1.4 V, -40/27/125 °C | ≤ 3.92 GHz | 3.592 to 3.635 | 3.487 to 3.526 | 3.686 to 3.730 | schematic, `vco` |
-| VCO highest frequency | ≥ 4.08 GHz | 4.452 to 4.525 | 4.422 to 4.504 | 4.465 to 4.529 | schematic, `vco` |
+| VCO lowest frequency, all bands, 0.4 to 1.4 V, -40/27/125 °C | ≤ 3.92 GHz | 3.592 to 3.637 | 3.488 to 3.528 | 3.687 to 3.731 | schematic, `vco` |
+| VCO highest frequency | ≥ 4.08 GHz | 4.452 to 4.528 | 4.423 to 4.511 | 4.464 to 4.530 | schematic, `vco` |
 | least overlap of adjacent bands | ≥ 50 % | 88.1 | 84.5 | 90.2 | schematic, `vco` |
-| reference spur at the VCO output | ≤ -40 dBc | -69.3 | -65.2 | -72.1 | schematic, `pump` |
-| vctrl drift with preset asserted, fb 5 % off (own row) | ≤ 5 mV | 3e-5 | 8e-6 | 3e-4 | schematic, `pump` |
-| loop-filter pole over zero, vctrl node counted (own row) | ≥ 15 | 32.4 | 39.6 | 26.7 | schematic, `pump` |
+| reference spur at the VCO output | ≤ -40 dBc | -74.1 | -69.9 | -77.2 | schematic, `pump` |
+| vctrl drift with preset asserted, fb 5 % off (own row) | ≤ 5 mV | 3e-5 | 1.2e-3 | 3e-4 | schematic, `pump` |
+| loop-filter pole over zero, whole vctrl node counted (own row) | ≥ 15 | 23.4 | 26.1 | 20.8 | schematic, `pump` |
+| vctrl node with both window comparators and the varactor wells (printed) | | 1.70 pF | 1.67 pF | 1.74 pF | schematic, `pump` |
+| static phase offset of the pump, fb late (printed) | | 4.7 ps | -5.7 ps | 9.1 ps | schematic, `pump` |
 | wrong window-flag decisions, -40 and 125 °C (own row) | 0 | 0 | 0 | 0 | schematic, `window` |
-| least closed-loop bandwidth over lockable bands | ≥ 1.5 MHz | 3.02 | 3.36 | 2.52 | model, `model` |
-| greatest closed-loop bandwidth | ≤ 6 MHz | 3.17 | 3.43 | 2.82 | model, `model` |
-| least phase margin | ≥ 50° | 59.9 | 60.9 | 55.7 | model, `model` |
-| random jitter at I, 10 kHz to 62.5 MHz (estimate) | ≤ 1.5 ps | 0.30 | 0.38 | 0.25 | model estimate, `model` |
+| least closed-loop bandwidth over lockable bands | ≥ 1.5 MHz | 2.89 | 3.33 | 2.32 | model, `model` |
+| greatest closed-loop bandwidth | ≤ 6 MHz | 3.12 | 3.39 | 2.70 | model, `model` |
+| least phase margin | ≥ 50° | 62.1 | 60.8 | 60.4 | model, `model` |
+| random jitter at I, 10 kHz to 62.5 MHz (estimate) | ≤ 1.5 ps | 0.40 | 0.51 | 0.32 | model estimate, `model` |
 | lock from reset, band search and trim included | ≤ 40 µs | 31.3 | 31.3 | 31.3 | model, `model` |
 | cycle slips in the 100 µs temperature ramps | 0 | 0 | 0 | 0 | model, `model` |
 | band changes in the ramps | 0 | 0 | 0 | 0 | model, `model` |
-| lowest and highest vctrl in the ramps | 0.4 to 1.4 V | 0.60 to 1.24 | 0.61 to 1.24 | 0.65 to 1.25 | model, `model` |
+| lowest and highest vctrl in the ramps | 0.4 to 1.4 V | 0.59 to 1.24 | 0.45 to 1.23 | 0.65 to 1.25 | model, `model` |
 | worst spacing in the ramps, trim running (stretch) | ≤ 1.5° | 0.30 | 0.24 | 0.38 | model, `model` |
-| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 27.7 | 23.7 | 29.5 | schematic and model, `loop` settling run |
-| VCO cycles in each of ten reference cycles | 32 | 32 | 32 | 32 | schematic, `loop` transistor run |
-| model against transistors, phase step | ≤ 20 % | 25.5 | 16.0 | 65.7 | schematic and model, `loop` |
-| whole IP supply power, serializer loads apart | ≤ 45 mW | 18.6 | 15.7 | 21.7 | schematic, `loop` transistor run |
+| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 12.3 | 39.1 | 10.4 | schematic and model, `loop` settling run |
+| tank cycles between successive fb edges, each of ten cycles | 32 | 32 | 32 | 32 | schematic, `loop` transistor runs |
+| model against transistors, differenced phase step | ≤ 20 % | 3.9 | 4.7 | 3.7 | schematic and model, `loop` |
+| whole IP supply power, serializer loads apart | ≤ 45 mW | 18.9 | 16.0 | 22.0 | schematic, `loop` transistor run |
 | spacing error after trim, 5 mismatch samples | ≤ 1.5° | 1.37 to 3.45 | 1.52 to 4.63 | 1.19 to 3.71 | schematic, `quadrature` |
 | spacing error at code 0 (printed) | | 0.72 to 2.91 | 0.90 to 3.11 | 0.40 to 3.00 | schematic, `quadrature` |
 | spacing change with the sensor attached (own row) | ≤ 0.1° | 0.017 to 0.129 | 0.015 to 0.112 | 0.004 to 0.126 | schematic, `quadrature` |
@@ -62,7 +64,11 @@ phase offset drop out. The model agreement is the worse of the two comparisons w
 run, whose detector carries the static offset fitted from the pump's charge into a held vctrl. The tt settling
 run is plotted in `doc/plots/lock_tt.png` by `doc/plots/plot_lock.py`, and the phase noise by source at tt in
 `doc/plots/phase_noise_tt.png` by `doc/plots/plot_phase_noise.py`, each from the CI run's output folder
-(`python3 doc/plots/plot_lock.py build/signoff/twiq "RUN"`), with the run named under the plot.
+(`python3 doc/plots/plot_lock.py build/signoff/twiq/spec "RUN"`), with the run named under the plot.
+
+The 60-cycle run of the whole IP on transistors (`make settle60`, tt, schematic, commit 7d6dde0, whose cells and fitted
+parameters are those of this commit) came within 50 ps after 11 reference cycles and gave 23.2 ps over its last ten,
+32 tank cycles between fb edges in each of the 60 cycles and 18.9 mW, in 2074 CPU-s.
 
 The spacing rows miss because the clock buffer pairs leave up to 3.1° of I to Ib or Q to Qb skew under mismatch,
 which the trim can't see, and the sensor's zero follows that skew: the detector's zero sits -2.7° to +2.4° from
@@ -80,19 +86,21 @@ reads about twice the unloaded figure.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| `quadrature` | 15 mismatch samples, 177 to 237 s each | 50.8 |
-| `loop` | 3 corners, 872 to 976 s each | 46.3 |
-| `model` | 3 corners, 281 to 349 s each | 15.3 |
-| faults | `filter_units` (model bench at 3 corners) and `logic_even_decisions` | 14.5 |
-| `pump` | 3 corners, 232 to 273 s each | 12.7 |
-| `vco` | 3 corners at -40, 27 and 125 °C, 57 to 77 s each | 9.6 |
-| `window` | 3 corners at -40 and 125 °C | 1.0 |
-| `logic` | one run | 0.4 |
-| total | | 150.6 |
+| `loop` | 3 corners, 1352 to 1588 s each, two settling runs and two ten-cycle transistor runs a corner | 73.3 |
+| `quadrature` | 15 mismatch samples, 133 to 208 s each | 42.5 |
+| `model` | 3 corners, 280 to 391 s each | 17.3 |
+| faults | `filter_units` (model bench at 3 corners) and `logic_even_decisions` | 15.8 |
+| `pump` | 3 corners, 230 to 286 s each | 12.9 |
+| `vco` | 3 corners at -40, 27 and 125 °C, 37 to 52 s each | 6.6 |
+| `window` | 3 corners at -40 and 125 °C | 0.9 |
+| `logic` | one run | 0.2 |
+| total | | 169.6 |
 
-The run took 35 minutes on 8 cores, within the 200 CPU-minutes that CI allows. The quadrature bench runs its range
-ends and detached window in a deck without the sensor, and the loop bench's settling run uses a controller built
-with an 8-cycle preset hold, since it starts at the tap.
+The run took 40 minutes on 8 cores, within the 200 CPU-minutes that CI allows. The loop bench pairs each run with
+the same run without the step, which doubles its settling and transistor runs; the ten-cycle transistor runs
+start at the fitted lock voltage, with no preset run of their own. The quadrature bench runs its range ends and
+detached window in a deck without the sensor, and the loop bench's settling run uses a controller built with an
+8-cycle preset hold, since it starts at the tap.
 
 ## Controller registers
 
