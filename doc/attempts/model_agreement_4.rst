@@ -74,3 +74,42 @@ The same tt run on commit 37b98ed, with the pump's class-AB idle-branch buffer, 
 C1 of 43.2 pF, read 3.86 % (3.9 % for the settling run and 1.1 % for the ten cycles) in 1370 CPU-s. Its static
 phase offset was fitted at 3.80 ps, and the settling run without the step ended at -13.02 ps against -11.40 ps
 for the model, both still settling at cycle 160.
+
+What the row can see
+--------------------
+
+The model's runs of the tt loop bench in the CI run of commit ffd2bde were repeated on that run's own settling
+and transistor waveforms, with one model parameter scaled and nothing else changed (hand runs of
+``benches/loop.py`` stage functions with the transistor and settling decks read back from that run's folder,
+model). Unscaled, the replay gives the CI figure again, 3.86 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model parameter
+     - Settling run
+     - Ten cycles
+     - step_error_pct
+   * - none
+     - 3.9 %
+     - 1.1 %
+     - 3.86, met
+   * - pump current halved
+     - 32.5 %
+     - 26.8 %
+     - 32.5, missed
+   * - pump current doubled
+     - 38.7 %
+     - 37.7 %
+     - 38.7, missed
+   * - C1 halved
+     - 13.9 %
+     - 3.5 %
+     - 13.9, met
+   * - C1 quartered
+     - 30.0 %
+     - 7.8 %
+     - 30.0, missed
+
+A loop-gain error of a factor of 2 fails the row, but a model with half of C1 still passes it, because the zero
+moves little of the first 20 cycles' response and the settling comparison reads the peak error over the step.
