@@ -111,5 +111,5 @@ model). Unscaled, the replay gives the CI figure again, 3.86 %.
      - 7.8 %
      - 30.0, missed
 
-A loop-gain error of a factor of 2 fails the row, but a model with half of C1 still passes it, because the zero
-moves little of the first 20 cycles' response and the settling comparison reads the peak error over the step.
+A loop-gain error of a factor of 2 fails the row, while a model with half of C1 still passes it at 13.9 %, and
+a quarter of C1 is needed before it fails.
