@@ -585,3 +585,9 @@ Feedback stages at their own rate
    reference period, so the divider feed was 16 times low. Feedback and reference stages now use 125 MHz. The
    divide-by-2 and the I path's corrector reach the output at 2 GHz and the feedback at 125 MHz. The effect is
    about 0.01 ps at tt.
+
+Pump term after the pump and detector changes
+   The estimate's pump term rose from 0.27 to 0.38 ps at tt (0.49 ps at ss), while the other terms moved by
+   under 0.01 ps. The reset time is now read from each branch's charge, 403 ps at tt where the idle switch's gate
+   gave about 260 ps, and the pump's on-state noise scales with it; the class-AB buffer is in the pump's noise
+   deck too. The two causes were not separated (``model`` bench, model estimate, CI runs of 4657dec and ffd2bde).
