@@ -89,7 +89,7 @@ Varactor wells left off vctrl
 Tail filter at the loop bandwidth
    The tail filter's corner was 2.9 MHz once the tail gate's 0.44 pF was counted, at the loop bandwidth rather
    than below it. C1 is now 3.22 pF, which puts the corner at 1.0 MHz at every corner and settles the tail gate in
-   0.16 us, inside the preset.
+   0.16 us, inside the preset (hand ``.ac`` runs of the vco cell from nbias to the tail gate, schematic).
 
 Detector, pump and filter
 -------------------------
@@ -153,7 +153,9 @@ Unequal detector drivers
    switch's threshold match within 10 ps at tt, ss at 125 degrees C and ff at -40 degrees C at 0.95 V. At ss and
    -40 degrees C they differ by 27 ps, and over 0.4 to 1.4 V by up to 79 ps, because the switch thresholds follow
    vctrl. A 6 um upb pull-down matched the windows too but kicked charge into vctrl at turn-on. The static phase
-   offset that the pump bench finds fell from 29.8, 29.0 and 26.7 ps to 4.7, -5.7 and 9.1 ps at tt, ss and ff.
+   offset that the pump bench finds fell from 29.8, 29.0 and 26.7 ps to 4.7, -5.7 and 9.1 ps at tt, ss and ff
+   (windows from hand decks of the pfd and cp cells; offsets from the ``pump`` bench, schematic, CI runs of
+   4657dec and ffd2bde).
 
 Whole control node below the pole/zero row
    With both window comparators and the varactor wells counted, the node reads 1.67 to 1.74 pF and 16 units of

@@ -197,7 +197,8 @@ logs), which gave cases 20 to 24. Each fix below is in the design, and no limit 
        bench puts both clocked comparators on vctrl, the vco cell carries its wells as the kit's n-well diode,
        and C1 grew to 24 units (43.2 pF) so that pole/zero stays above 20.
      - ``loop`` bench prints both node readings; ``pump`` bench figure ``pole_zero_ratio`` (row ``pole_zero``)
-       with the whole node, which falls to 4.7 at tt with the ``filter_units`` fault applied.
+       with the whole node, which falls to 4.7 at tt with the ``filter_units`` fault applied (a ``signoff sim`` run
+       of the pump bench on a patched copy, schematic).
    * - 22
      - The idle-branch buffer drove about 48 uA against the 200 uA pump, and the up and down drivers were sized
        unequally, so the pump left 27 to 30 ps of static phase offset that the model lacked. The model's reset
