@@ -25,6 +25,10 @@ CYCLES = 16
 SHORT = 4
 SETTLE = 4e-9
 RESETTLE = 1.5e-9
+# a code step moves the corrector outputs' common mode, which the AC-coupled pair converters turn into skew for
+# about 4 ns at tt and 5 ns at ss and -40 C, so a window after a code change waits 5 ns, and more for a larger step
+CODE_SETTLE = 5e-9
+JUMP = 0.15e-9
 RELOAD = 2e-9
 
 # drive means are taken over 1 ns (whole 4 GHz periods) at the end of the spacing window and again in the
@@ -209,7 +213,9 @@ def deck(env, sensor=True):
         for bit in (3, 2, 1, 0):
             lines += [f"v{name}{bit} {name}{bit}_drive vss pwl(0 0 1 0)", f"r{name}{bit} {name}{bit}_drive {name}{bit} 1k"]
     lines += ["",
-              "xqgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 i ib q qb fbck nbias ibias_div qgen",
+              "* pair skew trims at code 0",
+              "xqgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vss vss vss vss vss vss vss vss vss vss "
+              "i ib q qb fbck nbias ibias_div qgen",
               "",
               "* serializer load on each clock"]
     for net in TAPS:
@@ -395,6 +401,7 @@ class Sweep:
     def segment(self, code, cycles, settle, chop=True, attached=True, extra=0.0):
         start = self.time
         if code != self.schedule[-1][1]:
+            settle = max(settle, CODE_SETTLE + JUMP * (abs(code - self.schedule[-1][1]) - 1))
             self.schedule.append((start + 2 * EDGE, code))
         chop = chop and self.sensor
         # every spacing window lies in the chop state of the operating point, so the chop is put back first

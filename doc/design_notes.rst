@@ -593,3 +593,55 @@ Pump term after the pump and detector changes
    under 0.01 ps. The reset time is now read from each branch's charge, 403 ps at tt where the idle switch's gate
    gave about 260 ps, and the pump's on-state noise scales with it; the class-AB buffer is in the pump's noise
    deck too. The two causes were not separated (``model`` bench, model estimate, CI runs of 4657dec and ffd2bde).
+
+Pair converters with the skew trim
+----------------------------------
+
+Figures here come from the pair decks (``benches/pair.py``, schematic), through ``make pair-decks`` or run by hand
+with the header and start-up file that ``signoff sim`` writes for the bench. Skew sigma is over eight mismatch
+samples.
+
+Coupling ratio of the first converter
+   The gate swing of the first converter was 0.84 of the preamp swing, not 0.7, and the preamp gave only 0.30 V
+   peak to peak at 2 GHz from its 440 MHz load pole. With four times the gate area on the same 2.4 kOhm and
+   200 uA the preamp swing fell to 0.19 V. The preamp now carries 500 uA into 1.4 kOhm (0.37 V, gain 1.3 at
+   2 GHz), and 11 x 11 um coupling capacitors give a ratio of 0.72.
+
+Gain inverter as a copy of the self-biased one
+   A low-threshold gain inverter with the self-biased inverter's sizes tracked its trip point, but its gate load
+   cut the first stage's gain at 2 GHz to 1.6, and the skew sigma rose to 2.21 ps at tt. The gain inverter is a
+   regular-threshold 8/20 um pair at minimum length.
+
+Gain inverter at twice the length
+   A regular-threshold gain inverter at L = 0.3 um tripped well above the self-biased level, so its output sat
+   near 0.27 V on average and the outputs swung only from 0.8 to 1.8 V at tt. Minimum length with n:p 2:5 keeps
+   the trip near the self-biased level.
+
+Wide inverters at minimum length
+   Four times the width at minimum length in both inverters gave 0.67 ps at tt but 7.7 mW a pair, because the
+   self-biased inverters draw their full standing current at the trip point. Their W and L are doubled instead.
+
+Trim windows read before the banks settle
+   The first 2 ns after a full-scale code change read up to 0.35 ps short of the settled skew, and the step
+   across the most significant bit depended on the direction of the sweep. A bank left floating takes about 2 ns
+   to find its level at tt, so every code is now held for 2 ns before its window.
+
+Trims reversed by the output cross-coupling
+   With cross-coupling at half the drivers the trims moved the skew the wrong way at ss and -40 C (51 wrong
+   steps), and the step ranged from 0.26 ps at ff to 1.46 ps at ss. A bank slows both edges of its node, and the
+   cross-coupling carries the late falling edge of out over to the rising edge of outb, which outweighs the
+   delay of out's own edge where the drive edges are slow. Banks that pass the node to a grounded unit through
+   their switches load one edge more than the other, but nfet switches reversed the trims at tt and regular pfet
+   switches did not switch at ss and -40 C. The cross-coupling is now a third of the drivers, which keeps the
+   sign everywhere but raises the raw skew (1.20 ps at tt, 2.33 ps at ss) and leaves five wrong-way steps near
+   the range ends at ss and -40 C (``doc/attempts/pair_skew_4.rst`` and ``pair_skew_5.rst``).
+
+Power at ff
+   At 600 uA the pair took 4.78 mW at ff. The preamp now carries 500 uA, and the pair takes 4.46 mW there
+   (5.80 mW at ff and 125 C).
+
+Input load of the single converter
+   With the pair's new preamp, the single converter loaded the sum 1.5 to 3 fF more than the pair at 2 GHz. It
+   now has a 10.7 um input pair at 300 uA into 2 kOhm, the pair's coupling capacitor and self-biased inverter,
+   and a 5.5 x 5.5 um capacitor that balances the other preamp output. At the bias point it loads each input with
+   15.10 and 15.19 fF against the pair's 15.18 fF at tt, and within 0.5 fF of the pair at ss and ff.

@@ -622,8 +622,9 @@ QGEN_CYCLES = 6
 QGEN_SETTLED = 5e-9
 TRIM_CODES = (0, 8, -8)
 TRIM_TEMPERATURE = 27.0
-QGEN_NETS = {"vdd", "vss", "ckp", "ckn", "i", "ib", "q", "qb", "fbck", "nbias", "pbias", "ibias_div", "ibias_cp",
-             "clk62", "clk"} | {f"{side}{bit}" for side in ("cp", "cn") for bit in range(4)}
+PAIR_TRIMS = [f"{side}{bit}" for side in ("ti", "tq") for bit in range(4)] + ["ti_sign", "tq_sign"]
+QGEN_NETS = ({"vdd", "vss", "ckp", "ckn", "i", "ib", "q", "qb", "fbck", "nbias", "pbias", "ibias_div", "ibias_cp",
+              "clk62", "clk"} | {f"{side}{bit}" for side in ("cp", "cn") for bit in range(4)} | set(PAIR_TRIMS))
 
 
 def subcircuit(path, name):
@@ -700,6 +701,8 @@ def qgen_deck(env, schedule, stop, title, temp=None):
              f"vckn ckn_source vss sin({vdd / 2} {QGEN_SWING} {QGEN_CLOCK} 0 0 180)",
              "rckp ckp_source ckp 100", "rckn ckn_source ckn 100",
              code_drives(schedule, vdd),
+             "* pair trims at code 0",
+             *(control(net, 0, vdd) for net in PAIR_TRIMS),
              f"vclock clock_source vss pulse(0 {vdd} 4n 30p 30p {0.5 / 62.5e6 - 30e-12:.4e} {1 / 62.5e6:.4e})",
              "rclock clock_source clk62 100", "vclk clk clk62 0",
              f"xqgen {' '.join(ports)} qgen",

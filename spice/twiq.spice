@@ -16,7 +16,9 @@ xlf vctrl vss lf
 
 * oscillator and quadrature outputs
 xvco vdd vss lp ln vctrl band4 band3 band2 band1 band0 vvar2 vvar1 vvar0 nbias vco
-xqgen vdd vss lp ln cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 i ib q qb fbck nbias ibias_div qgen
+* pair skew trims held at code 0 until the sensor reads the pairs
+xqgen vdd vss lp ln cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vss vss vss vss vss vss vss vss vss vss
++ i ib q qb fbck nbias ibias_div qgen
 
 * feedback divider, free-running so that the band search can count it during the preset
 xdiv16 vdd vss fbck vdd fb div16
