@@ -406,6 +406,16 @@ Trim polarity
    polarity bit resets to step the code up on a high sense. With the opposite reset value the behavioural loop
    ran the code to +15 and raised the failure flag.
 
+Failure flag at a null near the end of the range
+   The flag rose when the code stood at +15 or -15 in 8 of the last 16 steps, so a loop alternating between 14
+   and 15 at a null inside the range was flagged. A step now counts only where the code stands at an end and the
+   sensor asks past it. The logic bench's ``end_toggle`` case (null at code -14.5) and ``end_ripple`` case (null
+   0.6 code past -15, with chop ripple that splits the decisions there) expect no flag, and both raise it with
+   the earlier rule at tt, ss and ff (``signoff sim signoff/twiq.toml logic`` on a copy with the earlier
+   controller). The ``cal_fail_toggle`` case, which expected a flag with the null 0.6 code past the end, now puts
+   it 1.5 codes past, where the sensor asks past the end in every step, and the null of these three cases
+   includes the corner's temperature term.
+
 Behavioural model
 -----------------
 
@@ -645,3 +655,60 @@ Input load of the single converter
    now has a 10.7 um input pair at 300 uA into 2 kOhm, the pair's coupling capacitor and self-biased inverter,
    and a 5.5 x 5.5 um capacitor that balances the other preamp output. At the bias point it loads each input with
    15.10 and 15.19 fF against the pair's 15.18 fF at tt, and within 0.5 fF of the pair at ss and ff.
+
+The trim is wired through ``qgen`` to the IP's level and held at code 0 there, because the sensor in place can't
+read the pairs. Its largest step is 1.01 ps at tt, 2.10 ps at ss and 0.41 ps at ff. With a fixed 4-bit code a step
+of at most 0.3 ps and a range of at least 4.5 ps hold together only where the step is exactly 0.3 ps, so a trim
+whose step spreads sevenfold over the corners can't meet both, and the item stays in ``signoff/pending``.
+
+Corrector step
+--------------
+
+Alpha units on another device length
+   The DAC units and the alpha idle sources were L = 4 um devices on the nbias diode (W = 2 um, L = 0.5 um), so
+   their ratio to the beta tail moved with corner and temperature and the phase per code read 0.32 to 0.42
+   degree. Each idac and vsum now copies one tail device, turns it through a 2 to 1 pfet mirror into a local
+   diode of ten tail devices, and draws its units and idle sources as tail devices on that diode, so a unit is
+   1/20 of a tail device. Operating-point runs give a unit within 4 % of 1/20 of the tail at tt, ss (-40 and
+   125 C) and ff (-40 and 125 C). The turns cost about 70 uA in each of the six cells.
+
+Phase per code through the converters
+   With the first loop's converters the CMOS outputs moved 1.39 to 1.62 times the phase per code of the
+   corrector outputs, depending on corner, and ss at -40 C read 0.356 degree a code. With the present converters
+   the phase per code from the range ends reads 0.387 to 0.445 degree over tt (-40, 27 and 125 C), ss and ff
+   (-40 and 125 C), and 0.401 to 0.475 degree between codes -1 and +1, above 0.45 at ss and -40 C (edge timing in
+   the quadrature bench's deck without the sensor, no mismatch, schematic).
+
+A code step kicks the converters
+   A step of one alpha code moves the corrector outputs' common mode by about 1.6 mV and charges the switch's
+   source node through the alpha pair. The AC-coupled pair converters turn that into up to 3.6 degrees of Q/Qb
+   skew, which dies away in about 4 ns at tt and 5 ns at ss and -40 C, and a step of fifteen codes drops Q edges
+   for about 3 ns at ss and -40 C. The quadrature bench waits 5 ns after a step of one code and 0.15 ns more for
+   each further code. In lock the controller steps the code at most every 16 clk62 cycles, so a step disturbs
+   the outputs for about 2 % of the time.
+
+Rising-edge sensor, not adopted
+-------------------------------
+
+A rising-edge detector was drawn and simulated in block decks and in the quadrature bench
+(``doc/attempts/sensor_4.rst``). Each clock reaches its channel through a selector of four transmission gates,
+a NAND with three inverters makes a pulse of about 100 ps on each rising edge, and four NOR set-reset latches span
+the rising-edge intervals, blanked around each rotation and demodulated ahead of the averages. It nulled the
+quadrature intervals within 0.05 degree at tt and ff without mismatch, and the null stayed within 0.0011 degree as
+the chop edge swept one I cycle. It is not in place for four reasons.
+
+* At ss its gain fell to 0.67 mV/ps against 6.17 at tt, probably because the 100 ps pulse outlasts the 125 ps
+  interval there, so the latch follows the pulse width.
+* Falling edges reach the channel nodes through the selector's shared gate lines: a 10 ps duty error on q and qb
+  moved the null 0.42 degree.
+* It drew 1.3 to 1.7 mW against 1 mW, and its averages settled with about 125 ns against 40, because the
+  comparator's input pairs load them with about 0.85 pF.
+* Its 370 transistors ran the quadrature deck at about 5.5 CPU-seconds a nanosecond against 0.85 without it,
+  which put a quadrature sample at 10 to 22 CPU-minutes against about 4 (``doc/attempts/quadrature_cpu_2.rst``).
+  The cost is the device count, not the step: an 8 ns block-deck run took 2300 time points at the 5 ps limit with
+  3.7 Newton iterations each.
+
+With it in the quadrature bench at tt, sample 1, the pair loops stood 7 to 9 codes from their edge-timing nulls
+and the spacing after trim read 4.7 degrees (``doc/attempts/spacing_4.rst``). The controller's three trims in turn,
+with one decision from each chop state and a failure flag for each trim, were written for this sensor and are not
+in place either.

@@ -168,7 +168,10 @@ Third round
 -----------
 
 The model, controller and corners were read after they landed (every netlist, most of the benches and the CI
-logs), which gave cases 20 to 24. Each fix below is in the design, and no limit was eased.
+logs), which gave cases 20 to 26, and a reading of the changed plan gave cases 27 to 31. Case 32 was found while
+the fixes of cases 25 to 27 were built. Cases 20 to 24 and 31 are fixed in the design. The fixes of cases 25, 27
+and 28 were built and simulated but not adopted, and cases 26, 29, 30 and 32 are in part open; each open part is
+in ``signoff/pending``. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +231,67 @@ logs), which gave cases 20 to 24. Each fix below is in the design, and no limit 
      - Feedback and reference stages at 125 MHz, the divide-by-2 and corrector at both rates, output stages at
        2 GHz; reference input and reference flop as contributors.
      - ``tests/test_jitter.py`` known-answer cases of the assembly; ``model`` bench prints every contributor.
+   * - 25
+     - The XOR detector is high from I to Q on both edges, so its null is the mean of the rising and falling
+       intervals and follows each pair's duty error, while the spacing row counts rising edges. In CI at tt,
+       sample 2, the edge-timing null lay at code -3.6 and the decisions at +2.2, and 9 of 15 samples got worse
+       with the trim.
+     - high
+     - A detector whose null is the trimmable null by rising edges, chopped by a rotation of the clocks.
+     - Open. A detector of rising-edge pulses into set-reset latches was built and not adopted: its gain fell
+       tenfold at ss, a 10 ps duty error moved its null 0.42 degree, and it ran the quadrature deck about six
+       times slower (``doc/attempts/sensor_4.rst``). Pending items ``sensor_redesign`` and ``spacing``.
+   * - 26
+     - Each output of the pair converter is decided by a single-ended threshold on an AC-coupled sine of about
+       1.8 mV/ps, so a trip mismatch of a few mV moves its rising and falling edges apart (1.5 to 2.2 ps sigma a
+       pair), which cross-coupling can't remove. Half the sum of the two skews reached 2.37 degrees.
+     - high
+     - A preamp with gain at 2 GHz, four times the threshold devices' area and a signed 4-bit skew trim in each
+       pair, read by the sensor's pair modes.
+     - Pair decks (``make pair-decks``, eight samples a corner): raw skew sigma 1.20 and 0.95 ps at tt, 2.33 and
+       1.89 ps at ss, 0.88 and 0.64 ps at ff. The trim is built and held at code 0 until a sensor reads the pairs.
+       Pending items ``pair_trim_loop`` and ``pair_trim_step``.
+   * - 27
+     - A chop rotation moves each flop's clock by one interval while the ring runs, which adds up to 0.7 degree
+       to the quadrature null and 3.9 to 7.8 ps to the pair nulls, with a sign that drifts with corner.
+     - high
+     - Rotation retimed on the I clock, outputs blanked for two I cycles after each rotation.
+     - The detector of attempt 4 retimes and blanks its rotation, and the chop edge swept across one I cycle in
+       25 ps steps moved its quadrature null by at most 0.0011 degree (block deck, tt). Not adopted with it.
+   * - 28
+     - With demodulation after the averages, a 16 ns chop state against a 40 ns average gives sign(0.2S + D) and
+       sign(0.2S - D), a dead zone of five times the mismatch D.
+     - high
+     - Demodulation ahead of the averages, and one decision from each chop state for every step.
+     - The detector of attempt 4 demodulates ahead of its averages, and a controller taking one decision from
+       each chop state was written for it. Neither is in place (pending ``sensor_redesign``).
+   * - 29
+     - At 0.3 degree a code, code 15 reaches 4.5 degrees, the worst untrimmed error with no margin. A loop that
+       alternates between 14 and 15 stands at 15 in 8 of 16 steps, so the failure rule flags a trimmed sample.
+     - medium
+     - DAC units copied from the beta pair's bias and length, 0.37 to 0.45 degree a code. A failure only when
+       the code stands at 15 and the sensor still asks for more.
+     - The units copy the tail device. The phase per code reads 0.387 to 0.445 degree between the range ends
+       at tt, ss and ff at both temperature ends, but 0.475 degree between codes -1 and +1 at ss and -40 C
+       (pending ``alpha_step``). A step counts toward the failure only where the code stands at an end and the
+       sensor asks past it: ``logic`` bench cases ``end_toggle`` and ``end_ripple`` (no flag, both flagged by
+       the earlier rule) and ``cal_fail_toggle`` (flag).
+   * - 30
+     - The spacing sum took half a step of dither where ``spacing_deg`` takes the worse of two codes, and a
+       sensor sigma beside a worst-of-15 skew. Restated it summed to 1.30 degrees.
+     - medium
+     - Whole steps and worst-of-15 terms, 1.10 degrees.
+     - The budget only. Spacing itself is pending.
+   * - 31
+     - The differential step response needs each ten-cycle whole-IP run twice, which put the CI at 220 to 250
+       CPU-minutes.
+     - medium
+     - No on-frequency search runs, the loop bench timed on one corner before adoption.
+     - The README's CPU table from the CI log.
+   * - 32
+     - The pair trim's step spreads about sevenfold over the corners (1.01 ps at tt, 2.10 ps at ss, 0.41 ps at
+       ff), because a bank's delay depends on the drive edges. With a fixed 4-bit code a step of at most 0.3 ps
+       and a range of at least 4.5 ps hold together only where the step is exactly 0.3 ps.
+     - medium
+     - None yet. A step that tracks the drive over the corners, or more bits.
+     - Pair decks; pending ``pair_trim_step``.

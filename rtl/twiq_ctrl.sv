@@ -409,6 +409,11 @@ module twiq_ctrl #(
         end
     end
 
+    // a step counts against the range only where the code stands at an end and the sensor asks past it, so a loop
+    // alternating between 14 and 15 at a null inside the range raises no failure
+    wire step_down = sense_s ^ ctrl_polarity;
+    wire past_end = (step_down && code == CODE_MIN) || (!step_down && code == CODE_MAX);
+
     always_comb begin
         limit_steps = '0;
         for (int i = 0; i < 16; i++) limit_steps = limit_steps + {4'b0, limit_history[i]};
@@ -431,9 +436,8 @@ module twiq_ctrl #(
                 limit_history <= '0;
                 cal_fail <= 1'b0;
             end else if (trim_running && decide) begin
-                limit_history <= {limit_history[14:0], code_next == CODE_MAX || code_next == CODE_MIN};
-                cal_fail <= limit_steps + {4'b0, code_next == CODE_MAX || code_next == CODE_MIN}
-                            - {4'b0, limit_history[15]} >= 5'd8;
+                limit_history <= {limit_history[14:0], past_end};
+                cal_fail <= limit_steps + {4'b0, past_end} - {4'b0, limit_history[15]} >= 5'd8;
             end
 
             if (!trim_running) trim_phase <= 5'd1;

@@ -290,9 +290,15 @@ module twiq_ctrl_bench;
               $sformatf("STATUS %02h, last count %0d", status, {count_high[1:0], count_low}));
     endtask
 
-    // trim with the corrector and sensor keys changed from the corner's
+    // error at code 0 that puts the null at a given code, at the corner's temperature
+    function automatic real code0_for_null(input real null_code, input real offset_deg);
+        return offset_deg - p_trim_error_tc * (p_temp - 27.0) - p_trim_deg_per_code * null_code;
+    endfunction
+
+    // trim with the corrector and sensor keys changed from the corner's; outcome 0 for a trimmed code and no
+    // failure, 1 for a failure, 2 for no failure with the code held at the end of the range
     task automatic trim_case(input string name, input real code0_deg, input real offset_deg, input real ripple_deg,
-                             input bit expect_fail);
+                             input integer outcome);
         real saved_code0, saved_offset, elapsed;
         saved_code0 = p_trim_error_code0_deg;
         saved_offset = p_sensor_offset_deg;
@@ -302,12 +308,17 @@ module twiq_ctrl_bench;
         start(5.3);
         wait_lock(45.0, elapsed);
         watch_trim(10.0);
-        if (expect_fail)
+        if (outcome == 1)
             check(name, cal_fail === 1'b1 && locked === 1'b1,
                   $sformatf("cal_fail %b with codes %0d to %0d, null at code %.1f, locked %b", cal_fail, code_low,
                             code_high, (offset_deg - spacing_error(0)) / p_trim_deg_per_code, locked));
         else begin
-            check_trim(name, ripple_deg);
+            if (outcome == 2)
+                check({name, "_end"}, (code_low == -15 || code_high == 15) && locked === 1'b1,
+                      $sformatf("codes %0d to %0d, null at code %.1f, locked %b", code_low, code_high,
+                                (offset_deg - spacing_error(0)) / p_trim_deg_per_code, locked));
+            else
+                check_trim(name, ripple_deg);
             check({name, "_flag"}, cal_fail_rises == 0 && cal_fail === 1'b0,
                   $sformatf("cal_fail %b, raised %0d times", cal_fail, cal_fail_rises));
         end
@@ -540,10 +551,16 @@ module twiq_ctrl_bench;
             trim_case({"offset_", corner_name}, p_sensor_offset_deg + 0.6 + 9.7 * p_trim_deg_per_code,
                       p_sensor_offset_deg + 0.6, 0.15, 0);
             trim_case({"cal_fail_", corner_name}, 7.0 * p_trim_deg_per_code / 0.35, p_sensor_offset_deg, 0.0, 1);
-            trim_case({"cal_fail_toggle_", corner_name}, p_sensor_offset_deg + 0.6 + 15.6 * p_trim_deg_per_code,
+            // the chop ripple splits the decisions at -15 when the null lies 0.6 code past it, so the sensor asks
+            // past the end in fewer than 8 of 16 steps and no failure is due; 1.5 codes past, it asks in every one
+            trim_case({"end_ripple_", corner_name}, code0_for_null(-15.6, p_sensor_offset_deg + 0.6),
+                      p_sensor_offset_deg + 0.6, 0.3 * p_trim_deg_per_code / 0.35, 2);
+            trim_case({"cal_fail_toggle_", corner_name}, code0_for_null(-16.5, p_sensor_offset_deg + 0.6),
                       p_sensor_offset_deg + 0.6, 0.3 * p_trim_deg_per_code / 0.35, 1);
             trim_case({"near_end_", corner_name}, p_sensor_offset_deg + 13.5 * p_trim_deg_per_code,
                       p_sensor_offset_deg, 0.0, 0);
+            trim_case({"end_toggle_", corner_name}, code0_for_null(-14.5, p_sensor_offset_deg), p_sensor_offset_deg,
+                      0.0, 0);
         end
 
         load_corner(0);
