@@ -189,6 +189,39 @@ and 0.5° with it attached, so attaching the sensor moves the spacing by 0.35° 
 ``sensor_load`` row. The converters' skew at this corner (fast devices, 125 °C, 1.71 V) follows their load, and
 the rising-edge skew corrector that would hold it is not built. The case stays open in ``signoff/pending``.
 
+Quadrature bench with the preamp pair converters
+------------------------------------------------
+
+The quadrature bench was run again at ``ff_hot_low`` alone on the pair converters with the preamp and the skew
+trim held at code 0, the corrector units copied from the tail device and the detector of sensor attempt 3,
+without mismatch (``signoff sim benches/crossings/twiq_crossings.toml quadrature --corner ff_hot_low``, schematic,
+commit dc39532, 225 CPU-seconds). The other benches and crossings were not run on these cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - spacing error at code 0 (°)
+     - none
+     - 0.138
+   * - spacing error after trim (°)
+     - ≤ 1.5
+     - 0.450
+   * - spacing change with the sensor attached (°, own row)
+     - ≤ 0.1
+     - **0.135**
+   * - I/Ib and Q/Qb skew at code 0 without the sensor, with it (°)
+     -
+     - 0.394 and 0.975, 0.008 and 0.227
+   * - sensor offset against the edge-timing null (°)
+     -
+     - -0.189
+
+Attaching the sensor moves the spacing by 0.135° against 0.351° with the converters of the first loop, still
+above the 0.1° of the ``sensor_load`` row, so the case stays open in ``signoff/pending``.
+
 CPU time
 --------
 
