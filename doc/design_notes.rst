@@ -646,6 +646,36 @@ Trims reversed by the output cross-coupling
    sign everywhere but raises the raw skew (1.20 ps at tt, 2.33 ps at ss) and leaves five wrong-way steps near
    the range ends at ss and -40 C (``doc/attempts/pair_skew_4.rst`` and ``pair_skew_5.rst``).
 
+Gate-capacitor trim units
+   Banks of 1 x 1 um MIM units step 1.01 ps at tt, 2.10 ps at ss and 125 C and 0.41 ps at ff, and no smaller MIM
+   unit exists. Units made of the gates of small nfets, their channel nodes pulled to vss when selected and held at
+   vdd otherwise, stepped at most 0.24 ps at tt and 0.40 ps at ss and 125 C. Their step fell to about 0.08 ps a
+   code at ss and -40 C, a range of 1.1 ps there, and the range at tt was 3.2 ps. The channel forms only while the
+   drive node is a threshold above the channel node, so the units' effect depends on the threshold against the
+   swing. The cell keeps the MIM banks (``doc/attempts/pair_skew_6.rst`` and ``pair_skew_7.rst``).
+
+Floating channel nodes
+   Gate units whose channel nodes floated when not selected, as the MIM units' nodes do, gave 0.07 ps a code at
+   tt, and the same bank read 1.17 and 0.71 ps at full scale with the codes in opposite order. Gate units need
+   every channel node driven.
+
+Code 0 offset from the hold pfets
+   A pfet on the bit in parallel with a pfet on the bank's sign held the unselected channel nodes through one pfet
+   in bank a and two in bank b at code 0. The weaker hold lets its nodes follow the drive node, so code 0 sat at
+   +0.32 ps with 1 x 0.3 um units, and tsign with a zero magnitude read 0.17 ps away from code 0 with
+   0.42 x 0.3 um units. A series pair on the sign and the bit's inverse, off in both banks while the bit is low,
+   removed the offset.
+
+Hand-run trim decks at the wrong supply
+   Hand-run copies of the trim deck with a fixed 1.8 V supply showed gate units 0.65 to 1 um wide keeping 84 to 91
+   % of their ss, 125 C step at ss and -40 C. At the corner's 1.71 V the same kind of unit kept about a fifth of
+   it. Hand runs must take the supply of the corner they stand for.
+
+Mismatch samples after a change of the converter
+   Mismatch values are drawn in netlist order, so devices added to the converter give the q pair's devices new
+   draws while the i pair, which comes first in the deck, keeps its own. Compare a change of the converter on the
+   i pair's samples.
+
 Power at ff
    At 600 uA the pair took 4.78 mW at ff. The preamp now carries 500 uA, and the pair takes 4.46 mW there
    (5.80 mW at ff and 125 C).
@@ -708,7 +738,14 @@ the chop edge swept one I cycle. It is not in place for four reasons.
   The cost is the device count, not the step: an 8 ns block-deck run took 2300 time points at the 5 ps limit with
   3.7 Newton iterations each.
 
-With it in the quadrature bench at tt, sample 1, the pair loops stood 7 to 9 codes from their edge-timing nulls
+A second rising-edge detector (``doc/attempts/sensor_5.rst``) takes the interval from a NAND of two channel
+levels, with no pulses or latches, and holds its select lines with capacitors. It kept its gain at every corner
+(4.05 to 4.84 mV/ps) and a 10 ps duty error moved its null 0.045 degree at tt and 0.061 degree at ff, and it ran
+its block deck at about 1.6 CPU-seconds a nanosecond with 223 transistors. Its pair-mode offsets without mismatch
+(-0.56 to +0.35 ps), its mismatch offsets (0.54 degree sigma over three tt samples), and its supply (1.23 to
+1.50 mW) miss, so it is not in place either.
+
+With the first of them in the quadrature bench at tt, sample 1, the pair loops stood 7 to 9 codes from their edge-timing nulls
 and the spacing after trim read 4.7 degrees (``doc/attempts/spacing_4.rst``). The controller's three trims in turn,
 with one decision from each chop state and a failure flag for each trim, were written for this sensor and are not
 in place either.

@@ -16,7 +16,7 @@ drive I, Q, Ib and Qb into the serializer. The loop locks from -40 to 125 °C on
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` in a fresh clone, `signoff run signoff/twiq.toml`, ending
-SIGNOFF OPEN) of commit ffd2bde, whose benches and cells are those of this commit, at the corners of `signoff/twiq.limits.toml`: tt
+SIGNOFF OPEN) of commit fd866fb, whose benches and cells are those of this commit, at the corners of `signoff/twiq.limits.toml`: tt
 (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). No layout is
 drawn yet, so every transistor figure is schematic. Model figures come from the behavioural model, whose
 parameters the model bench fits at the same corner from transistor block runs of the schematic cells.
@@ -34,20 +34,20 @@ parameters the model bench fits at the same corner from transistor block runs of
 | wrong window-flag decisions, -40 and 125 °C (own row) | 0 | 0 | 0 | 0 | schematic, `window` |
 | least closed-loop bandwidth over lockable bands | ≥ 1.5 MHz | 2.89 | 3.33 | 2.32 | model, `model` |
 | greatest closed-loop bandwidth | ≤ 6 MHz | 3.12 | 3.39 | 2.70 | model, `model` |
-| least phase margin | ≥ 50° | 62.1 | 60.8 | 60.4 | model, `model` |
+| least phase margin | ≥ 50° | 62.0 | 60.8 | 60.4 | model, `model` |
 | random jitter at I, 10 kHz to 62.5 MHz (estimate) | ≤ 1.5 ps | 0.40 | 0.51 | 0.32 | model estimate, `model` |
 | lock from reset, band search and trim included | ≤ 40 µs | 31.3 | 31.3 | 31.3 | model, `model` |
 | cycle slips in the 100 µs temperature ramps | 0 | 0 | 0 | 0 | model, `model` |
 | band changes in the ramps | 0 | 0 | 0 | 0 | model, `model` |
 | lowest and highest vctrl in the ramps | 0.4 to 1.4 V | 0.59 to 1.24 | 0.45 to 1.23 | 0.65 to 1.25 | model, `model` |
-| worst spacing in the ramps, trim running (stretch) | ≤ 1.5° | 0.30 | 0.24 | 0.38 | model, `model` |
-| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 12.3 | 39.1 | 10.4 | schematic and model, `loop` settling run |
+| worst spacing in the ramps, trim running (stretch) | ≤ 1.5° | 0.33 | 0.50 | 0.40 | model, `model` |
+| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 12.4 | 39.2 | 9.7 | schematic and model, `loop` settling run |
 | tank cycles between successive fb edges, each of ten cycles | 32 | 32 | 32 | 32 | schematic, `loop` transistor runs |
-| model against transistors, differenced phase step | ≤ 20 % | 3.9 | 4.7 | 3.7 | schematic and model, `loop` |
-| whole IP supply power, serializer loads apart | ≤ 45 mW | 18.9 | 16.0 | 22.0 | schematic, `loop` transistor run |
-| spacing error after trim, 5 mismatch samples | ≤ 1.5° | 1.37 to 3.45 | 1.52 to 4.63 | 1.19 to 3.71 | schematic, `quadrature` |
-| spacing error at code 0 (printed) | | 0.72 to 2.91 | 0.90 to 3.11 | 0.40 to 3.00 | schematic, `quadrature` |
-| spacing change with the sensor attached (own row) | ≤ 0.1° | 0.017 to 0.129 | 0.015 to 0.112 | 0.004 to 0.126 | schematic, `quadrature` |
+| model against transistors, differenced phase step | ≤ 20 % | 3.9 | 4.5 | 3.3 | schematic and model, `loop` |
+| whole IP supply power, serializer loads apart | ≤ 45 mW | 22.1 | 19.3 | 25.2 | schematic, `loop` transistor run |
+| spacing error after trim, 5 mismatch samples | ≤ 1.5° | 0.86 to 1.51 | 0.83 to 1.98 | 0.62 to 1.12 | schematic, `quadrature` |
+| spacing error at code 0 (printed) | | 0.58 to 1.73 | 1.47 to 3.45 | 0.54 to 1.34 | schematic, `quadrature` |
+| spacing change with the sensor attached (own row) | ≤ 0.1° | 0.024 to 0.139 | 0.010 to 0.105 | 0.018 to 0.104 | schematic, `quadrature` |
 | failed checks of the logic bench | 0 | 0 | | | logic, `logic` (Icarus) |
 | outputs unknown after reset | 0 | 0 | | | logic, `logic` (Icarus) |
 
@@ -66,18 +66,21 @@ run is plotted in `doc/plots/lock_tt.png` by `doc/plots/plot_lock.py`, and the p
 `doc/plots/phase_noise_tt.png` by `doc/plots/plot_phase_noise.py`, each from the CI run's output folder
 (`python3 doc/plots/plot_lock.py build/signoff/twiq/spec "RUN"`), with the run named under the plot.
 
-The 60-cycle run of the whole IP on transistors (`make settle60`, tt, schematic, commit 7d6dde0, whose cells and fitted
-parameters are those of this commit) came within 50 ps after 11 reference cycles and gave 23.2 ps over its last ten,
-32 tank cycles between fb edges in each of the 60 cycles and 18.9 mW, in 2074 CPU-s.
+The 60-cycle run of the whole IP on transistors (`make settle60`, tt, schematic, commit 7d6dde0) came within 50 ps
+after 11 reference cycles and gave 23.2 ps over its last ten, 32 tank cycles between fb edges in each of the 60
+cycles and 18.9 mW, in 2074 CPU-s. It ran on the pair converters and corrector units before the present ones and
+has not been run on these.
 
-The spacing rows miss because the clock buffer pairs leave up to 3.1° of I to Ib or Q to Qb skew under mismatch,
-which the trim can't see, and the sensor's zero follows that skew: the detector's zero sits -2.7° to +2.4° from
-the edge-timing null, where its offset alone is 0.25° to 0.37° sigma in block decks (schematic, `doc/attempts/sensor_3.rst`). In 9 of the 15 samples the
-trimmed spacing is larger than the spacing at code 0. The rising-edge skew corrector of the pair converters is not
-built. The sensor's detector is a chopped pass-gate XOR behind nfet multiplexers (81 transistors), drawing 0.99
-to 1.40 mW in the quadrature bench against the plan's 0.5 mW. What stays open is listed with its reason in
-`signoff/pending`. Design failures and their fixes are in `doc/design_notes.rst`, the attempts at open rows in
-`doc/attempts/`, and the crossings of the ranges in `doc/crossings.rst`.
+The pair converters have a preamp with gain at 2 GHz ahead of their thresholds, which brought the worst spacing
+after trim from 4.63° to 1.98°, but four of the 15 samples still miss 1.5°, three of them at ss. The converters
+leave up to 1.84° of I to Ib or Q to Qb skew at the loop's codes, which the α code can't see, and their signed
+skew trims are held at code 0, because the sensor in place can't read the pairs. Its detector, a chopped
+pass-gate XOR behind nfet multiplexers, nulls the mean of the rising and falling intervals, so its offset against
+the edge-timing null reads -0.88° to +0.88°, and in 6 of the 15 samples the trimmed spacing is larger than at
+code 0. A rising-edge detector with pair modes and a controller running the three trims in turn were built and
+simulated, and are not in place (`doc/attempts/sensor_4.rst`, `doc/attempts/spacing_4.rst`). What stays open is
+listed with its reason in `signoff/pending`. Design failures and their fixes are in `doc/design_notes.rst`, the
+attempts at open rows in `doc/attempts/`, and the crossings of the ranges in `doc/crossings.rst`.
 
 ### CPU time of the CI run
 
@@ -86,17 +89,19 @@ reads about twice the unloaded figure.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| `loop` | 3 corners, 1352 to 1588 s each, two settling runs and two ten-cycle transistor runs a corner | 73.3 |
-| `quadrature` | 15 mismatch samples, 133 to 208 s each | 42.5 |
-| `model` | 3 corners, 280 to 391 s each | 17.3 |
-| faults | `filter_units` (model bench at 3 corners) and `logic_even_decisions` | 15.8 |
-| `pump` | 3 corners, 230 to 286 s each | 12.9 |
-| `vco` | 3 corners at -40, 27 and 125 °C, 37 to 52 s each | 6.6 |
-| `window` | 3 corners at -40 and 125 °C | 0.9 |
+| `loop` | 3 corners, 1164 to 1236 s each, two settling runs and two ten-cycle transistor runs a corner | 59.6 |
+| `quadrature` | 15 mismatch samples, 119 to 215 s each | 42.0 |
+| faults | `filter_units` (model bench at 3 corners) and `logic_even_decisions` | 12.8 |
+| `model` | 3 corners, 217 to 291 s each | 12.5 |
+| `pump` | 3 corners, 130 to 184 s each | 8.1 |
+| `vco` | 3 corners at -40, 27 and 125 °C, 45 to 56 s each | 7.5 |
+| `window` | 3 corners at -40 and 125 °C | 0.6 |
 | `logic` | one run | 0.2 |
-| total | | 169.6 |
+| total | | 143.4 |
 
-The run took 40 minutes on 8 cores, within the 200 CPU-minutes that CI allows. The loop bench pairs each run with
+The run of fd866fb took 35 minutes on 8 cores, within the 200 CPU-minutes that CI allows. A CI run of dc39532,
+with the same cells and benches, shared the machine with other simulations and read 172.0 CPU-minutes before its
+fault stage was stopped (loop 73.5, quadrature 61.8), so under full load the total can come close to the limit. The loop bench pairs each run with
 the same run without the step, which doubles its settling and transistor runs; the ten-cycle transistor runs
 start at the fitted lock voltage, with no preset run of their own. The quadrature bench runs its range ends and
 detached window in a deck without the sensor, and the loop bench's settling run uses a controller built with an
@@ -120,7 +125,8 @@ counts and then keeps the nearest of the chosen band and its two neighbours from
 declared after three successive 256-cycle windows within one count, and lost on an error of two counts or a
 window flag held for 1 µs. The sign-sign trim starts at the preset release and keeps running in lock, with
 decisions 17 and 15 cycles apart so that they alternate between the sensor's chop states. A calibration failure is
-flagged when the code stands at ±15 in at least 8 of 16 successive steps.
+flagged when, in at least 8 of 16 successive steps, the code stands at ±15 and the sensor asks for a step past it, so
+a loop alternating between 14 and 15 at a null inside the range is not flagged.
 
 ## Use
 
@@ -138,7 +144,9 @@ also compiles the Verilog-A model (`build/vco.osdi`) and the controller's d_cosi
 `model/params/*.json`, the fitted parameter sets that the logic bench, the jitter command and the long run read.
 Each set carries the sha256 of the netlists it was fitted from, and every loader refuses it once a netlist
 differs. `make crossings` and `make settle60` run the crossings of the ranges and the 60-cycle whole-transistor
-settling run outside CI; the long run is judged on its own rows (lock, lock_count and power). Only a last line of SIGNOFF PASS
+settling run outside CI; the long run is judged on its own rows (lock, lock_count and power). `make pair-decks`
+runs the pair converters' block decks outside CI (skew over eight mismatch samples, the trim sweep, power and input
+capacitance at tt, ss and ff). Only a last line of SIGNOFF PASS
 from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ## Layout of the repository
