@@ -414,7 +414,8 @@ Failure flag at a null near the end of the range
    the earlier rule at tt, ss and ff (``signoff sim signoff/twiq.toml logic`` on a copy with the earlier
    controller). The ``cal_fail_toggle`` case, which expected a flag with the null 0.6 code past the end, now puts
    it 1.5 codes past, where the sensor asks past the end in every step, and the null of these three cases
-   includes the corner's temperature term.
+   includes the corner's temperature term. Without that term, the refitted ss parameters put that case's null at
+   code -14.1, inside the range, and the logic bench failed it in the CI run of dc39532.
 
 Behavioural model
 -----------------
