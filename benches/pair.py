@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,9 +5,9 @@ import numpy as np
 
 import measure
 import spicerun
+from quadrature import cell_library
 
 CELLS = ["div2", "vsum", "idac", "cml2cmos", "cml2cmos_pair", "tspc", "xorpd", "bias"]
-CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 CLOCK = 4.0e9
 OUTPUT = CLOCK / 2
@@ -126,16 +125,6 @@ def trim_figures(codes, skews):
     wrong = int(np.count_nonzero(steps <= 0))
     reach = min(table[-RANGE] - table[0], table[0] - table[RANGE])
     return float(np.max(np.abs(steps))), float(reach), wrong
-
-
-def cell_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise spicerun.SimulationError("PDK_ROOT is unset, so the serializer load cell can't be found")
-    path = Path(root) / CELL_LIBRARY
-    if not path.is_file():
-        raise spicerun.SimulationError(f"no standard-cell library at {path}")
-    return path
 
 
 def drive_lines(vdd):
