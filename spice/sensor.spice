@@ -1,4 +1,6 @@
-.subckt sensor vdd vss i ib q qb clk62 sense
+.subckt sensor vdd vss i ib q qb clk62 mode1 mode0 sense
+
+* mode1 and mode0 are not read yet: the detector compares i to q in every mode
 
 * the chop toggles on falling edges of clk62, so every decision falls mid-state
 xclock vdd vss clk62 clk62b chopclk
