@@ -76,3 +76,13 @@ params: netlists
 settle60: netlists
 	python3 benches/loop.py config > build/settle60.toml
 	signoff sim build/settle60.toml loop --corner tt --out build/settle60 -j 1
+
+# the sensor's block decks, outside CI: nominal offsets and power, mismatch samples, the skew and duty case, a
+# slowed latch and the chop edge swept across the I cycle (about 3 CPU-hours in all)
+.PHONY: sensor-decks
+sensor-decks: netlists
+	python3 benches/sensor.py config > build/sensor.toml
+	@failed=""; for bench in nominal mismatch skew_duty slowed sweep_quadrature sweep_i_pair sweep_q_pair; do \
+	  signoff sim build/sensor.toml sensor_$$bench --out build/sensor_$$bench -j 1 || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "sensor decks failed:$$failed"; exit 1; fi
