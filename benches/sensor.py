@@ -239,7 +239,7 @@ def comparator_offset(env):
              "rclock clock_source clk vss 100".replace(" vss 100", " 100"),
              "xcomparator vdd vss inp inn clk out comp", "cout out vss 5f",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"tran 20p {stop:.4e}", "wrdata comparator.txt v(inp) v(inn) v(clk) v(out)", ".endc", ".end"]
+             f"tran 10p {stop:.4e}", "wrdata comparator.txt v(inp) v(inn) v(clk) v(out)", ".endc", ".end"]
     spicerun.run("\n".join(lines) + "\n", "comparator", env["dir"])
     table = measure.load_table(env["dir"] / "comparator.txt")
     return decision_flip(table["time"], table["v(inp)"] - table["v(inn)"], table["v(clk)"], table["v(out)"], vdd / 2)
