@@ -50,7 +50,7 @@ def clock_source(name, rise, fall, vdd):
 
 
 def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phase=CHOP_PHASE, stop=37e-9,
-         extra="", vectors=None, title="sensor bench"):
+         extra="", vectors=None, title="sensor bench", chop=CHOP):
     """The block deck: four clocks with rising and falling edges moved by rise and fall (seconds, in the order
     i, q, ib, qb), clk62, the mode bits and the sensor, run for stop and written to sensor.txt."""
     vdd = env["vdd"]
@@ -62,9 +62,9 @@ def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phas
         lines.append(clock_source(tap, start + rise[index], start + PERIOD / 2 + fall[index], vdd))
         lines += [f"r{tap} {tap}_source {tap} {SOURCE:g}",
                   f"xload_{tap} {tap} vss vss vdd vdd load_{tap} sky130_fd_sc_hd__clkinv_8", f"cwire_{tap} {tap} vss 30f"]
-    low = CHOP / 2 - 50e-12
+    low = chop / 2 - 50e-12
     lines += ["", "* clk62 through 100 ohm, falling first at chop_phase",
-              f"vclock clock_source vss pulse({vdd} 0 {chop_phase - 25e-12:.6e} 50p 50p {low:.6e} {CHOP:.6e})",
+              f"vclock clock_source vss pulse({vdd} 0 {chop_phase - 25e-12:.6e} 50p 50p {low:.6e} {chop:.6e})",
               "rclock clock_source clk62 100",
               f"vmode1 mode1 vss {vdd * bits[0]}", f"vmode0 mode0 vss {vdd * bits[1]}",
               "vsensor vdd sensor_vdd 0",
@@ -166,9 +166,10 @@ def late(mode, amount):
     return {"quadrature": (0, amount, 0, amount), "i_pair": (0, 0, amount, 0), "q_pair": (0, 0, 0, amount)}[mode]
 
 
-def run_point(env, name, mode, rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phase=CHOP_PHASE, extra=""):
+def run_point(env, name, mode, rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phase=CHOP_PHASE, extra="", chop=CHOP):
     """One run: the measured interval error, the settled drive difference over one chop period and the power."""
-    text = deck(env, mode, rise=rise, fall=fall, chop_phase=chop_phase, extra=extra, title=f"sensor bench {name}")
+    text = deck(env, mode, rise=rise, fall=fall, chop_phase=chop_phase, extra=extra, title=f"sensor bench {name}",
+                chop=chop, stop=chop_phase + 2 * chop + 2.5e-9)
     spicerun.run(text, name, env["dir"])
     table = measure.load_table(env["dir"] / "sensor.txt")
     (env["dir"] / "sensor.txt").rename(env["dir"] / f"{name}.txt")
@@ -180,13 +181,13 @@ def run_point(env, name, mode, rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phase=
     return {"error": error, "difference": difference, "power": power}
 
 
-def offset(env, mode, prefix="", extra="", chop_phase=CHOP_PHASE, gain=None):
+def offset(env, mode, prefix="", extra="", chop_phase=CHOP_PHASE, gain=None, chop=CHOP):
     """The sensor's null against the edge-timing null (seconds of the compared interval) and the gain (V/s); with
     gain given, one run at no skew."""
-    base = run_point(env, f"{prefix}{mode}", mode, chop_phase=chop_phase, extra=extra)
+    base = run_point(env, f"{prefix}{mode}", mode, chop_phase=chop_phase, extra=extra, chop=chop)
     if gain is None:
         step = run_point(env, f"{prefix}{mode}_late", mode, rise=late(mode, STEP_SKEW), fall=late(mode, STEP_SKEW),
-                         chop_phase=chop_phase, extra=extra)
+                         chop_phase=chop_phase, extra=extra, chop=chop)
         zero, gain = null([(base["error"], base["difference"]), (step["error"], step["difference"])])
     else:
         zero = base["error"] - base["difference"] / gain
@@ -203,16 +204,26 @@ def report_offset(mode, zero, gain, tag=""):
     print(f"info: {mode}{tag}: gain {gain * 1e-12 * 1e3:.3f} mV/ps")
 
 
+# the fit's runs chop at 125 MHz, so a whole chop period (five counted I cycles a state) fits in 11 ns
+FAST_CHOP = 8e-9
+
+
 def nominal_offsets(env, folder=None):
     """Nominal offsets of every mode at the corner of env, for the model's fit: degrees in quadrature mode and ps in
-    the pair modes. Six runs, about 60 CPU-seconds each at tt."""
+    the pair modes. Four 11 ns runs, the pair-mode gains scaled from the quadrature gain."""
     if folder is not None:
         env = {**env, "dir": Path(folder)}
-    result = {}
-    for mode in MODES:
-        zero, gain, power = offset(env, mode, prefix="fit_")
-        result[mode] = zero * UNITS[mode][1]
+    zero, gain, _ = offset(env, "quadrature", prefix="fit_", chop=FAST_CHOP)
+    result = {"quadrature": zero * DEGREES}
+    for mode in ("i_pair", "q_pair"):
+        zero, _, _ = offset(env, mode, prefix="fit_", chop=FAST_CHOP, gain=gain * PAIR_GAIN)
+        result[mode] = zero * 1e12
     return result
+
+
+def case_fit(env):
+    for mode, value in nominal_offsets(env).items():
+        spicerun.figure(f"fit_{mode}_offset_{UNITS[mode][0]}", value)
 
 
 def case_nominal(env):
@@ -397,7 +408,7 @@ def main(argv):
         print(config(), end="")
         return
     cases = {"nominal": case_nominal, "mismatch": case_mismatch, "skew_duty": case_skew_duty,
-             "slowed": case_slowed}
+             "slowed": case_slowed, "fit": case_fit}
     for mode in MODES:
         cases[f"sweep_{mode}"] = lambda env, mode=mode: case_sweep(env, mode, 25e-12 if mode == "quadrature" else 100e-12)
     if len(argv) != 1 or argv[0] not in cases:

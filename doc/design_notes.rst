@@ -593,3 +593,61 @@ Pump term after the pump and detector changes
    under 0.01 ps. The reset time is now read from each branch's charge, 403 ps at tt where the idle switch's gate
    gave about 260 ps, and the pump's on-state noise scales with it; the class-AB buffer is in the pump's noise
    deck too. The two causes were not separated (``model`` bench, model estimate, CI runs of 4657dec and ffd2bde).
+
+Rising-edge sensor
+------------------
+
+The sensor compares rising-edge intervals only. Each of the four clocks reaches its own channel through a
+selector of four full transmission gates (5/7.5 um), one of which is never on, so that every channel and every
+clock sees the same gates in both chop states. In each channel a NAND of the clock and the clock delayed and
+inverted by three inverters gives a pulse of about 100 ps at tt on every rising edge, and an inverter drives it
+onto two set-reset latches. Latch k is set by the pulse of channel k-1 and reset by that of channel k, so it is
+high for one rising-edge interval plus a fixed time, and all four latches are alike. The pulses start only on
+rising edges, so falling edges and the duty cycle never reach the latches. A NOR gate passes each latch's
+interval and its complement unless the blank is asserted, and a crossbar of four transmission gates sends the
+interval to one average and the complement to the other, swapped in the other chop state. Each average sums
+four 120 um res_high_po resistors in a node (rp, rn) that drives a 60 um resistor into a 16 by 16 um
+cap_mim_m3_1 (avp, avn).
+
+The chop toggles on falling edges of clk62 and is retimed by five TSPC flops on a buffered I clock, whose input
+inverter is copied on Q, Ib and Qb. The rotation of the clocks' assignment (one position in quadrature mode,
+two in the pair modes) and the crossbar follow the third flop, and the blank is open from the second flop's
+change to the fifth's, one I cycle before the rotation and two after it. Each chop state then counts the same
+whole number of I cycles wherever the clk62 edge falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Meaning
+   * - ``xsensor.avp``, ``xsensor.avn``
+     - the averages at the comparator's inputs
+   * - ``xsensor.rp``, ``xsensor.rn``
+     - the demodulated drive sums ahead of the series resistors; a third of each is its average
+       (30 kohm of summing resistors against 60 kohm), which is taken out before their means are compared
+
+Closed flop ring
+   A ring of four TSPC flops in which each flop takes the previous one's output one cycle late carries five
+   bits (the four flops and one link in flight), so the wanted pattern is one of 32 states and a disturbed ring
+   never returns to it. A ring with one free-running toggle flop and three followers returns within three
+   cycles, but its link chains of four 0.5 um inverters took 560 ps at tt and the followers took their data a
+   cycle late, which inverted the pulses.
+
+TSPC rise and fall times in the intervals
+   A TSPC output rises one stage after the clock and falls two stages after it, about 40 ps apart at tt. Each flop
+   toggles every cycle, so adjacent flops' intervals alternated between 166 and 84 ps at tt, and one pair of the
+   four always has the opposite polarity, which gave chop states 30 ps apart. The weaker pulses were lost in
+   the XOR gates (pass-gate and AOI forms with edges of 150 to 300 ps). Pulses started by rising edges and four
+   identical set-reset latches replace the flops and the XOR gates, so every interval has the same edges.
+
+Latch too slow for the interval
+   A NAND latch set and reset by the active-low pulses flipped only after about 100 ps and was reset before its
+   complement fell. The latch is now two NOR gates, reset by the later channel's pulse directly (reset wins an
+   overlap), and it is read on the set side, which falls one gate after the set pulse and rises two gates after
+   the reset pulse, so the read pulse is longer than the interval, not shorter.
+
+Rotation ahead of the blank
+   With the rotation and the blank both taken from the second retiming flop, the crossbar swapped about 40 ps
+   before the blank closed the gates, and the quadrature null sat 0.22 ps (0.16 degree) from the edge-timing
+   null at tt with no mismatch. The rotation now follows the third flop, a cycle inside the blank, and the null
+   moved to -0.06 ps (block deck, tt, nominal, 5 ps step; the same at 2.5 ps).
