@@ -328,14 +328,34 @@ def case_sweep(env, mode, step=25e-12):
 
 
 def case_slowed(env):
-    """One interval latch slowed by 2 fF more on its output, about 1 ps."""
+    """One interval latch slowed by a load on its read node, on a copy of the cells' netlist."""
     zero, gain, _ = offset(env, "quadrature", prefix="plain_")
-    slowed, _, _ = offset(env, "quadrature", prefix="slowed_", extra=SLOW, gain=gain)
-    print(f"info: slowed latch moves the null {(slowed - zero) * DEGREES:+.4f} deg")
+    patched = env["dir"] / "cells_slowed.spice"
+    patched.write_text(slowed_netlist(env["netlist"].read_text()))
+    slowed, _, _ = offset({**env, "netlist": patched}, "quadrature", prefix="slowed_", gain=gain)
+    print(f"info: {SLOW_LOAD} more on the read node of the latch of Q to Ib moves the null {(slowed - zero) * DEGREES:+.4f} deg")
     spicerun.figure("slowed_shift_deg", abs(slowed - zero) * DEGREES)
 
 
-SLOW = "cslow xsensor.xdetector.w1 vss 2f"
+# XM105 is the set-side NOR's nfet of the second latch (set by channel 0, reset by channel 1); its drain is the
+# node read for that latch's interval
+SLOW_DEVICE = "XM105"
+SLOW_LOAD = "0.5f"
+
+
+def slowed_netlist(text):
+    lines = text.splitlines()
+    inside = False
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[:2] == [".subckt", "xorpd"]:
+            inside = True
+        elif inside and fields and fields[0] == ".ends":
+            raise ValueError(f"no {SLOW_DEVICE} in xorpd")
+        elif inside and fields and fields[0].upper() == SLOW_DEVICE:
+            lines.insert(index + 1, f"cslow {fields[1]} vss {SLOW_LOAD}")
+            return "\n".join(lines) + "\n"
+    raise ValueError("no xorpd subcircuit in the netlist")
 
 
 ROWS = [

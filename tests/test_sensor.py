@@ -142,3 +142,27 @@ def test_decisions_that_change_twice_fail():
     out = np.where(time > 200e-9, 0.0, out)
     with pytest.raises(ValueError):
         sensor.decision_flip(time, difference, clock, out, 0.9)
+
+
+NETLIST = """.subckt comp vdd vss inp inn clk out
+XM105 a b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+.subckt xorpd vdd vss i q ib qb
+XM104 n7 n8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26
+XM105 net39 net14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+"""
+
+
+def test_slowed_netlist_loads_the_named_device_in_xorpd():
+    lines = sensor.slowed_netlist(NETLIST).splitlines()
+    index = lines.index("cslow net39 vss " + sensor.SLOW_LOAD)
+    assert lines[index - 1].startswith("XM105 net39")
+    assert sum(line.startswith("cslow") for line in lines) == 1
+
+
+def test_slowed_netlist_without_the_device_fails():
+    with pytest.raises(ValueError):
+        sensor.slowed_netlist(NETLIST.replace("XM105 net39", "XM106 net39"))
+    with pytest.raises(ValueError):
+        sensor.slowed_netlist(NETLIST.replace(".subckt xorpd", ".subckt other"))
