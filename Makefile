@@ -82,7 +82,7 @@ settle60: netlists
 .PHONY: sensor-decks
 sensor-decks: netlists
 	python3 benches/sensor.py config > build/sensor.toml
-	@failed=""; for bench in nominal mismatch skew_duty slowed sweep_quadrature sweep_i_pair sweep_q_pair; do \
+	@failed=""; for bench in nominal mismatch skew_duty slowed sweep_quadrature sweep_i_pair sweep_q_pair fit; do \
 	  signoff sim build/sensor.toml sensor_$$bench --out build/sensor_$$bench -j 1 || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "sensor decks failed:$$failed"; exit 1; fi

@@ -381,7 +381,9 @@ ROWS = [
      "corners": ["tt"], "reason": "the chop edge's phase, not the corner, is swept",
      "about": "q-pair null spread with the chop edge anywhere in the I cycle (100 ps steps)"},
 ]
-BENCHES = ["nominal", "mismatch", "skew_duty", "slowed", "sweep_quadrature", "sweep_i_pair", "sweep_q_pair"]
+ROWS.append({"name": "sensor_fit", "figure": "sensor_fit.fit_quadrature_offset_deg", "max": 0.15, "unit": "deg",
+             "stretch": True, "about": "the model fit's quadrature offset from the 125 MHz chop decks"})
+BENCHES = ["nominal", "mismatch", "skew_duty", "slowed", "sweep_quadrature", "sweep_i_pair", "sweep_q_pair", "fit"]
 
 
 def toml_value(value):

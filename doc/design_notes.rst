@@ -651,3 +651,21 @@ Rotation ahead of the blank
    before the blank closed the gates, and the quadrature null sat 0.22 ps (0.16 degree) from the edge-timing
    null at tt with no mismatch. The rotation now follows the third flop, a cycle inside the blank, and the null
    moved to -0.06 ps (block deck, tt, nominal, 5 ps step; the same at 2.5 ps).
+
+Averages slowed by the comparator
+   With the averages near 0.86 V both of the comparator's input pairs conduct, and their gates add about 0.85 pF
+   to the 0.53 pF capacitor. Behind 91 kohm the averages settle with a time constant of about 125 ns at tt, read
+   from the difference of the runs with and without a 2 ps skew (``sensor_nominal``, tt). Decisions are valid 32
+   clk62 cycles after a mode change, when a full-range difference left by the previous mode has fallen below
+   2 %. About 30 kohm in all, or the capacitor left out, would give the planned 40 ns and 10 cycles.
+
+Falling edges through the selector
+   A 10 ps duty error on q and qb moved the quadrature null by 0.42 degree at tt (``sensor_skew_duty``). No logic
+   gate sees a falling edge, but each channel node rises over about 80 ps behind its selector, and the edges of
+   the other clocks reach it through the shared select lines: the channel carrying Q crossed 0.84 ps earlier
+   when q and qb fell 10 ps late (flat copy of the cell). Drivers of its own for every selector gate made the two
+   chop states agree in the I pair but did not move its 0.27 ps offset, so the path is not fully known.
+
+Comparator deck at 20 ps steps
+   The comparator's offset deck stopped with a time step too small at a clock edge when it ran at 20 ps; it runs
+   at 10 ps.
