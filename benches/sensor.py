@@ -333,7 +333,7 @@ def case_slowed(env):
     patched = env["dir"] / "cells_slowed.spice"
     patched.write_text(slowed_netlist(env["netlist"].read_text()))
     slowed, _, _ = offset({**env, "netlist": patched}, "quadrature", prefix="slowed_", gain=gain)
-    print(f"info: {SLOW_LOAD} more on the read node of the latch of Q to Ib moves the null {(slowed - zero) * DEGREES:+.4f} deg")
+    print(f"info: {SLOW_LOAD} more on the read node of the second latch (channels 0 to 1) moves the null {(slowed - zero) * DEGREES:+.4f} deg")
     spicerun.figure("slowed_shift_deg", abs(slowed - zero) * DEGREES)
 
 
