@@ -669,3 +669,9 @@ Falling edges through the selector
 Comparator deck at 20 ps steps
    The comparator's offset deck stopped with a time step too small at a clock edge when it ran at 20 ps; it runs
    at 10 ps.
+
+Edge pulse longer than the interval at ss
+   The rising-edge pulse is about 100 ps at tt, and at ss it outlasts the 125 ps interval, so each latch's set
+   side stays low until its set pulse ends. The gain fell from 6.17 mV/ps at tt to 0.67 mV/ps at ss and the pair
+   offsets rose to 2.3 and 5.5 ps (``sensor_nominal``, ss). This is open: the reset side of the latch, which the
+   reset pulse ends one gate after its edge whatever the set pulse does, is the side to read.

@@ -51,9 +51,17 @@ Block decks without mismatch (``make sensor-decks``, benches ``sensor_nominal`` 
      - +0.654 ps
      - 6.17, 3.48, 3.51 mV/ps
      - 1.50 mW
+   * - ss
+     - +0.366 deg
+     - +2.32 ps
+     - +5.50 ps
+     - 0.67, 0.38, 0.38 mV/ps
+     - 1.31 mW
 
 A 2 ps rising-edge skew on q and qb moved the drive difference by 6.43 mV/ps, and a 10 ps duty error on q and
-qb (falling edges late) by -0.355 mV/ps, so the null moved 0.42 degree for the duty error (tt).
+qb (falling edges late) by -0.355 mV/ps, so the null moved 0.42 degree for the duty error (tt). A 0.5 fF load on
+the read node of one latch moved the quadrature null by 0.0008 degree (``sensor_slowed``, tt); the delay that the
+load adds was not measured.
 
 Mismatch at tt, three of the eight samples (``sensor_mismatch``; the run was stopped to free its core):
 
@@ -87,6 +95,12 @@ about 5.5 minutes.
 
 Why it misses
 -------------
+
+At ss the gain falls tenfold. The edge pulse is set by three inverters, a NAND and an inverter, about 100 ps at
+tt and probably 160 to 180 ps at ss, longer than the 125 ps interval. The set pulse of a latch then outlasts the
+reset pulse's start, and the set side that is read stays low until the set pulse ends, so its width follows the
+pulse width and not the interval. Reading the reset side, which falls one gate after the reset pulse whatever the
+set pulse does, or a pulse shorter than the interval at ss, is the next step; neither was simulated.
 
 The pulses and latches are chopped, but the selector gates and the clock nodes behind them are not. Each channel
 node carries four gates' junctions and rises over about 80 ps at tt, so the charge that other clocks' edges push
