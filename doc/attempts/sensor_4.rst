@@ -57,6 +57,12 @@ Block decks without mismatch (``make sensor-decks``, benches ``sensor_nominal`` 
      - +5.50 ps
      - 0.67, 0.38, 0.38 mV/ps
      - 1.31 mW
+   * - ff
+     - -0.047 deg
+     - +0.477 ps
+     - +0.292 ps
+     - 10.03, 5.77, 5.79 mV/ps
+     - 1.71 mW
 
 A 2 ps rising-edge skew on q and qb moved the drive difference by 6.43 mV/ps, and a 10 ps duty error on q and
 qb (falling edges late) by -0.355 mV/ps, so the null moved 0.42 degree for the duty error (tt). A 0.5 fF load on
