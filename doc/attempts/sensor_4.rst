@@ -106,7 +106,9 @@ At ss the gain falls tenfold. The edge pulse is set by three inverters, a NAND a
 tt and probably 160 to 180 ps at ss, longer than the 125 ps interval. The set pulse of a latch then outlasts the
 reset pulse's start, and the set side that is read stays low until the set pulse ends, so its width follows the
 pulse width and not the interval. Reading the reset side, which falls one gate after the reset pulse whatever the
-set pulse does, or a pulse shorter than the interval at ss, is the next step; neither was simulated.
+set pulse does, is the next step and was not simulated. A pulse from one 0.5 um inverter instead of three
+minimum ones gave no gain at ss (0.03 mV/ps, two runs of a flat copy of the cell), because the shorter pulse no
+longer flips the latch.
 
 The pulses and latches are chopped, but the selector gates and the clock nodes behind them are not. Each channel
 node carries four gates' junctions and rises over about 80 ps at tt, so the charge that other clocks' edges push
