@@ -204,19 +204,17 @@ def report_offset(mode, zero, gain, tag=""):
     print(f"info: {mode}{tag}: gain {gain * 1e-12 * 1e3:.3f} mV/ps")
 
 
-# the fit's runs chop at 125 MHz, so a whole chop period (five counted I cycles a state) fits in 11 ns
-FAST_CHOP = 8e-9
-
-
 def nominal_offsets(env, folder=None):
     """Nominal offsets of every mode at the corner of env, for the model's fit: degrees in quadrature mode and ps in
-    the pair modes. Four 11 ns runs, the pair-mode gains scaled from the quadrature gain."""
+    the pair modes. Four 37 ns runs (about 6 CPU-minutes at tt), the pair-mode gains scaled from the quadrature gain.
+    A 125 MHz chop in 20 ns runs read -0.093 degree, 0.63 and 1.46 ps at tt against -0.052 degree, 0.27 and 0.65 ps
+    here, so the chop is kept at clk62's rate."""
     if folder is not None:
         env = {**env, "dir": Path(folder)}
-    zero, gain, _ = offset(env, "quadrature", prefix="fit_", chop=FAST_CHOP)
+    zero, gain, _ = offset(env, "quadrature", prefix="fit_")
     result = {"quadrature": zero * DEGREES}
     for mode in ("i_pair", "q_pair"):
-        zero, _, _ = offset(env, mode, prefix="fit_", chop=FAST_CHOP, gain=gain * PAIR_GAIN)
+        zero, _, _ = offset(env, mode, prefix="fit_", gain=gain * PAIR_GAIN)
         result[mode] = zero * 1e12
     return result
 
