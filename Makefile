@@ -78,7 +78,7 @@ settle60: netlists
 	signoff sim build/settle60.toml loop --corner tt --out build/settle60 -j 1
 
 # the sensor's block decks, outside CI: nominal offsets and power, mismatch samples, the skew and duty case, a
-# slowed latch and the chop edge swept across the I cycle (about 3 CPU-hours in all)
+# slowed latch, the chop edge swept across the I cycle and the fit's offsets (about 4 CPU-hours in all)
 .PHONY: sensor-decks
 sensor-decks: netlists
 	python3 benches/sensor.py config > build/sensor.toml
