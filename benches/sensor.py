@@ -31,6 +31,7 @@ MODES = {"quadrature": (0, 0), "i_pair": (0, 1), "q_pair": (1, 0)}
 DRIVES = ("v(xsensor.rp)", "v(xsensor.rn)")
 AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
 CLOCKS = tuple(f"v({tap})" for tap in TAPS)
+RECORD = (*CLOCKS, *DRIVES, *AVERAGES, "v(sense)", "v(clk62)", "v(xsensor.sa)", "i(vsensor)")
 
 
 def cell_library():
@@ -56,12 +57,14 @@ def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phas
     vdd = env["vdd"]
     bits = MODES[mode]
     lines = [title, spicerun.includes(env, LEVELS), f".include {cell_library()}", ".options method=trap",
-             f"vsupply vdd vss {vdd}", "vground vss 0 0", "", "* clocks through the source impedance, each with the serializer load"]
+             f"vsupply vdd vss {vdd}", "vground vss 0 0", "",
+             "* clocks through the source impedance, each with the serializer load"]
     for index, tap in enumerate(TAPS):
         start = FIRST + index * PERIOD / 4
         lines.append(clock_source(tap, start + rise[index], start + PERIOD / 2 + fall[index], vdd))
         lines += [f"r{tap} {tap}_source {tap} {SOURCE:g}",
-                  f"xload_{tap} {tap} vss vss vdd vdd load_{tap} sky130_fd_sc_hd__clkinv_8", f"cwire_{tap} {tap} vss 30f"]
+                  f"xload_{tap} {tap} vss vss vdd vdd load_{tap} sky130_fd_sc_hd__clkinv_8",
+                  f"cwire_{tap} {tap} vss 30f"]
     low = chop / 2 - 50e-12
     lines += ["", "* clk62 through 100 ohm, falling first at chop_phase",
               f"vclock clock_source vss pulse({vdd} 0 {chop_phase - 25e-12:.6e} 50p 50p {low:.6e} {chop:.6e})",
@@ -73,7 +76,7 @@ def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phas
               f".ic {AVERAGES[0]}={0.48 * vdd:.4f} {AVERAGES[1]}={0.48 * vdd:.4f}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:.3e} {stop:.6e}",
-              f"wrdata sensor.txt {' '.join(vectors or (*CLOCKS, *DRIVES, *AVERAGES, 'v(sense)', 'v(clk62)', 'v(xsensor.sa)', 'i(vsensor)'))}",
+              f"wrdata sensor.txt {' '.join(vectors or RECORD)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -331,7 +334,8 @@ def case_slowed(env):
     patched = env["dir"] / "cells_slowed.spice"
     patched.write_text(slowed_netlist(env["netlist"].read_text()))
     slowed, _, _ = offset({**env, "netlist": patched}, "quadrature", prefix="slowed_", gain=gain)
-    print(f"info: {SLOW_LOAD} more on the read node of the second latch (channels 0 to 1) moves the null {(slowed - zero) * DEGREES:+.4f} deg")
+    print(f"info: {SLOW_LOAD} more on the read node of the second latch (channels 0 to 1) moves the null "
+          f"{(slowed - zero) * DEGREES:+.4f} deg")
     spicerun.figure("slowed_shift_deg", abs(slowed - zero) * DEGREES)
 
 
@@ -430,7 +434,8 @@ def main(argv):
     cases = {"nominal": case_nominal, "mismatch": case_mismatch, "skew_duty": case_skew_duty,
              "slowed": case_slowed, "fit": case_fit}
     for mode in MODES:
-        cases[f"sweep_{mode}"] = lambda env, mode=mode: case_sweep(env, mode, 25e-12 if mode == "quadrature" else 100e-12)
+        step = 25e-12 if mode == "quadrature" else 100e-12
+        cases[f"sweep_{mode}"] = lambda env, mode=mode, step=step: case_sweep(env, mode, step)
     if len(argv) != 1 or argv[0] not in cases:
         raise ValueError("usage: sensor.py " + "|".join(cases))
     env = spicerun.environment()
