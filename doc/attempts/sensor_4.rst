@@ -69,6 +69,10 @@ qb (falling edges late) by -0.355 mV/ps, so the null moved 0.42 degree for the d
 the read node of one latch moved the quadrature null by 0.0008 degree (``sensor_slowed``, tt); the delay that the
 load adds was not measured.
 
+With the clk62 edge moved across one I cycle, the quadrature null stayed within 0.0011 degree of its value at the
+first position in 25 ps steps, and the I-pair null within 0.004 ps in 100 ps steps (``sensor_sweep_quadrature``
+and ``sensor_sweep_i_pair``, tt, 2270 and 610 CPU-s). The Q-pair sweep was not run.
+
 Mismatch at tt, three of the eight samples (``sensor_mismatch``; the run was stopped to free its core):
 
 .. list-table::
