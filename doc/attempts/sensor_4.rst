@@ -71,7 +71,7 @@ load adds was not measured.
 
 With the clk62 edge moved across one I cycle, the quadrature null stayed within 0.0011 degree of its value at the
 first position in 25 ps steps, and the I-pair null within 0.004 ps in 100 ps steps (``sensor_sweep_quadrature``
-and ``sensor_sweep_i_pair``, tt, 2270 and 610 CPU-s). The Q-pair sweep was not run.
+and ``sensor_sweep_i_pair``, tt, 1963 and 583 CPU-s). The Q-pair sweep was not run.
 
 Mismatch at tt, three of the eight samples (``sensor_mismatch``; the run was stopped to free its core):
 
