@@ -29,9 +29,10 @@ CHOP_PHASE = 1.0e-9 + FIRST + 60e-12
 
 MODES = {"quadrature": (0, 0), "i_pair": (0, 1), "q_pair": (1, 0)}
 DRIVES = ("v(xsensor.rp)", "v(xsensor.rn)")
+SERIES = ("v(xsensor.sp)", "v(xsensor.sn)")
 AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
 CLOCKS = tuple(f"v({tap})" for tap in TAPS)
-RECORD = (*CLOCKS, *DRIVES, *AVERAGES, "v(sense)", "v(clk62)", "v(xsensor.sa)", "i(vsensor)")
+RECORD = (*CLOCKS, *DRIVES, *SERIES, *AVERAGES, "v(sense)", "v(clk62)", "v(xsensor.sa)", "i(vsensor)")
 
 
 def cell_library():
@@ -152,16 +153,17 @@ def null(points):
     return x0 - d0 / gain, gain
 
 
-# rp is the drive sum seen through the series resistor, so it carries a third of the average (four 120 um
-# resistors in parallel against one of 60 um); that share is taken out before the drives are compared
-SHARE = 1.0 / 3.0
+# the drive sum (20 kohm) reaches each average through the blank switch and a 20 kohm resistor, so the voltage
+# across that resistor is half the sum's pull away from the average; it is zero while the blank holds the averages
+SCALE = 2.0
 
 
 def settled_difference(t, table, begin, end):
-    """The time mean of the drive sum's difference over [begin, end] with the averages' share removed, in volts."""
-    drive = drive_difference(t, table[DRIVES[0]], table[DRIVES[1]], begin, end)
-    average = drive_difference(t, table[AVERAGES[0]], table[AVERAGES[1]], begin, end)
-    return (drive - SHARE * average) / (1 - SHARE)
+    """The time mean over [begin, end] of the drive sums' pull on their averages, rp side less rn side, in volts of
+    the drive sum."""
+    pull = drive_difference(t, table[SERIES[0]], table[AVERAGES[0]], begin, end)
+    push = drive_difference(t, table[SERIES[1]], table[AVERAGES[1]], begin, end)
+    return SCALE * (pull - push)
 
 
 def late(mode, amount):

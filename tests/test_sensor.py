@@ -86,12 +86,15 @@ def test_drive_difference_needs_samples():
         sensor.drive_difference(time, time, time, 20e-9, 30e-9)
 
 
-def test_settled_difference_removes_the_average_share():
+def test_settled_difference_is_the_pull_on_the_averages():
     time = np.linspace(0, 10e-9, 1001)
-    table = {sensor.DRIVES[0]: np.full_like(time, 0.9 * 2 / 3 + 0.3 / 3), sensor.DRIVES[1]: np.full_like(time, 0.3),
+    # rp side: a drive sum of 0.9 V on an average at 0.3 V for the first half, then held by the blank
+    series_p = np.where(time < 5e-9, (0.9 + 0.3) / 2, 0.3)
+    table = {sensor.SERIES[0]: series_p, sensor.SERIES[1]: np.full_like(time, 0.3),
              sensor.AVERAGES[0]: np.full_like(time, 0.3), sensor.AVERAGES[1]: np.full_like(time, 0.3)}
-    # a drive sum of 0.9 V against 0.3 V, both averages at 0.3 V
-    assert sensor.settled_difference(time, table, 0, 10e-9) == pytest.approx(0.6, abs=1e-6)
+    assert sensor.settled_difference(time, table, 0, 10e-9) == pytest.approx(0.3, abs=2e-3)
+    table[sensor.SERIES[0]], table[sensor.SERIES[1]] = table[sensor.SERIES[1]], table[sensor.SERIES[0]]
+    assert sensor.settled_difference(time, table, 0, 10e-9) == pytest.approx(-0.3, abs=2e-3)
 
 
 def test_chop_window_spans_two_rotations():
