@@ -32,7 +32,8 @@ DRIVES = ("v(xsensor.rp)", "v(xsensor.rn)")
 SERIES = ("v(xsensor.sp)", "v(xsensor.sn)")
 AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
 CLOCKS = tuple(f"v({tap})" for tap in TAPS)
-RECORD = (*CLOCKS, *DRIVES, *SERIES, *AVERAGES, "v(sense)", "v(clk62)", "v(xsensor.sa)", "i(vsensor)")
+BLANK = "v(xsensor.bl)"
+RECORD = (*CLOCKS, *DRIVES, *SERIES, *AVERAGES, BLANK, "v(sense)", "v(clk62)", "v(xsensor.sa)", "i(vsensor)")
 
 
 def cell_library():
@@ -49,6 +50,10 @@ def clock_source(name, rise, fall, vdd):
     """A 2 GHz pulse whose rising edge starts at rise and falling edge at fall (mid-edge times less half an edge)."""
     width = (fall - rise) % PERIOD - EDGE
     return f"v{name} {name}_source vss pulse(0 {vdd} {rise:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {PERIOD:.6e})"
+
+
+# the averages start near their settled level (tt), so that both drift little over the run
+LEVEL = 0.53
 
 
 def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phase=CHOP_PHASE, stop=37e-9,
@@ -74,7 +79,7 @@ def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phas
               "vsensor vdd sensor_vdd 0",
               "xsensor sensor_vdd vss i ib q qb clk62 mode1 mode0 sense sensor",
               "csense sense vss 5f", extra,
-              f".ic {AVERAGES[0]}={0.48 * vdd:.4f} {AVERAGES[1]}={0.48 * vdd:.4f}",
+              f".ic {AVERAGES[0]}={LEVEL * vdd:.4f} {AVERAGES[1]}={LEVEL * vdd:.4f}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:.3e} {stop:.6e}",
               f"wrdata sensor.txt {' '.join(vectors or RECORD)}",
@@ -154,16 +159,18 @@ def null(points):
 
 
 # the drive sum (20 kohm) reaches each average through the blank switch and a 20 kohm resistor, so the voltage
-# across that resistor is half the sum's pull away from the average; it is zero while the blank holds the averages
+# across that resistor is half of the sum's pull on the average; it is zero while the blank holds the averages
 SCALE = 2.0
 
 
-def settled_difference(t, table, begin, end):
-    """The time mean over [begin, end] of the drive sums' pull on their averages, rp side less rn side, in volts of
-    the drive sum."""
+def settled_difference(t, table, begin, end, vdd=1.8):
+    """The time mean over [begin, end] of the drive sums' difference, rp side less rn side, in volts, counted while
+    the averages are connected: the pull on each average plus, while connected, the averages' own difference."""
     pull = drive_difference(t, table[SERIES[0]], table[AVERAGES[0]], begin, end)
     push = drive_difference(t, table[SERIES[1]], table[AVERAGES[1]], begin, end)
-    return SCALE * (pull - push)
+    connected = (np.asarray(table[BLANK]) < vdd / 2).astype(float)
+    held = drive_difference(t, connected * table[AVERAGES[0]], connected * table[AVERAGES[1]], begin, end)
+    return SCALE * (pull - push) + held
 
 
 def late(mode, amount):
@@ -181,7 +188,7 @@ def run_point(env, name, mode, rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phase=
     t, vdd = table["time"], env["vdd"]
     begin, end = chop_window(rotations(t, table["v(xsensor.sa)"], vdd / 2), chop_phase - 0.2e-9)
     error = interval_error(t, [table[clock] for clock in CLOCKS], vdd / 2, mode, begin, end)
-    difference = settled_difference(t, table, begin, end)
+    difference = settled_difference(t, table, begin, end, vdd)
     power = measure.average_power_mw(t, table["i(vsensor)"], vdd, begin, end, sign=1)
     return {"error": error, "difference": difference, "power": power}
 

@@ -88,13 +88,30 @@ def test_drive_difference_needs_samples():
 
 def test_settled_difference_is_the_pull_on_the_averages():
     time = np.linspace(0, 10e-9, 1001)
-    # rp side: a drive sum of 0.9 V on an average at 0.3 V for the first half, then held by the blank
-    series_p = np.where(time < 5e-9, (0.9 + 0.3) / 2, 0.3)
-    table = {sensor.SERIES[0]: series_p, sensor.SERIES[1]: np.full_like(time, 0.3),
-             sensor.AVERAGES[0]: np.full_like(time, 0.3), sensor.AVERAGES[1]: np.full_like(time, 0.3)}
+    # rp side: a drive sum of 0.9 V on an average at 0.3 V, held by the blank over the second half
+    blank = np.where(time < 5e-9, 0.0, 1.8)
+    table = {sensor.SERIES[0]: np.where(time < 5e-9, (0.9 + 0.3) / 2, 0.3), sensor.SERIES[1]: np.full_like(time, 0.3),
+             sensor.AVERAGES[0]: np.full_like(time, 0.3), sensor.AVERAGES[1]: np.full_like(time, 0.3),
+             sensor.BLANK: blank}
     assert sensor.settled_difference(time, table, 0, 10e-9) == pytest.approx(0.3, abs=2e-3)
     table[sensor.SERIES[0]], table[sensor.SERIES[1]] = table[sensor.SERIES[1]], table[sensor.SERIES[0]]
     assert sensor.settled_difference(time, table, 0, 10e-9) == pytest.approx(-0.3, abs=2e-3)
+
+
+def test_settled_difference_counts_the_averages_own_difference():
+    time = np.linspace(0, 10e-9, 1001)
+    # equal drive sums of 0.8 V, with avp 20 mV below avn, pull avp 10 mV harder through the halving resistor
+    table = {sensor.SERIES[0]: np.full_like(time, (0.8 + 0.5) / 2), sensor.SERIES[1]: np.full_like(time, (0.8 + 0.52) / 2),
+             sensor.AVERAGES[0]: np.full_like(time, 0.5), sensor.AVERAGES[1]: np.full_like(time, 0.52),
+             sensor.BLANK: np.zeros_like(time)}
+    assert sensor.settled_difference(time, table, 0, 10e-9) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_settled_difference_without_the_blank_fails():
+    time = np.linspace(0, 10e-9, 101)
+    table = {name: np.full_like(time, 0.5) for name in (*sensor.SERIES, *sensor.AVERAGES)}
+    with pytest.raises(KeyError):
+        sensor.settled_difference(time, table, 0, 10e-9)
 
 
 def test_chop_window_spans_two_rotations():
