@@ -57,7 +57,7 @@ LEVEL = 0.53
 
 
 def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phase=CHOP_PHASE, stop=37e-9,
-         extra="", vectors=None, title="sensor bench", chop=CHOP):
+         extra="", vectors=None, title="sensor bench", chop=CHOP, split=0.0):
     """The block deck: four clocks with rising and falling edges moved by rise and fall (seconds, in the order
     i, q, ib, qb), clk62, the mode bits and the sensor, run for stop and written to sensor.txt."""
     vdd = env["vdd"]
@@ -79,7 +79,7 @@ def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phas
               "vsensor vdd sensor_vdd 0",
               "xsensor sensor_vdd vss i ib q qb clk62 mode1 mode0 sense sensor",
               "csense sense vss 5f", extra,
-              f".ic {AVERAGES[0]}={LEVEL * vdd:.4f} {AVERAGES[1]}={LEVEL * vdd:.4f}",
+              f".ic {AVERAGES[0]}={LEVEL * vdd + split / 2:.4f} {AVERAGES[1]}={LEVEL * vdd - split / 2:.4f}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:.3e} {stop:.6e}",
               f"wrdata sensor.txt {' '.join(vectors or RECORD)}",
@@ -320,6 +320,37 @@ def case_skew_duty(env):
 
 
 DUTY_PS = 10e-12
+
+
+def settle_time(t, difference, begin, end):
+    """The time constant of an exponential decay of difference over [begin, end], from a straight-line fit to its
+    logarithm."""
+    t, difference = np.asarray(t), np.asarray(difference)
+    keep = (t >= begin) & (t <= end)
+    if keep.sum() < 10:
+        raise ValueError(f"no samples between {begin:.3e} and {end:.3e} s")
+    values = difference[keep]
+    if np.any(values <= 0) or values[-1] > 0.8 * values[0]:
+        raise ValueError("the averages' difference does not decay through the window")
+    slope = np.polyfit(t[keep], np.log(values), 1)[0]
+    return -1.0 / slope
+
+
+# the averages start 100 mV apart and the run lasts about one and a half time constants
+SPLIT = 0.1
+SETTLE_STOP = 60e-9
+SETTLE_LEFT = 0.02
+
+
+def case_settle(env):
+    """The averages' time constant in quadrature mode, and the wait after a mode change in clk62 cycles."""
+    text = deck(env, "quadrature", stop=SETTLE_STOP, split=SPLIT, title="sensor bench settle")
+    spicerun.run(text, "settle", env["dir"])
+    table = measure.load_table(env["dir"] / "sensor.txt")
+    t = table["time"]
+    tau = settle_time(t, table[AVERAGES[0]] - table[AVERAGES[1]], 2e-9, t[-1])
+    spicerun.figure("settle_ns", tau * 1e9)
+    spicerun.figure("settle_cycles", float(np.ceil(tau * np.log(1 / SETTLE_LEFT) / CHOP)))
 DUTY = (0, DUTY_PS, 0, DUTY_PS)
 
 
@@ -394,7 +425,10 @@ ROWS = [
 ]
 ROWS.append({"name": "sensor_fit", "figure": "sensor_fit.fit_quadrature_offset_deg", "max": 0.15, "unit": "deg",
              "stretch": True, "about": "the model fit's quadrature offset from the 125 MHz chop decks"})
-BENCHES = ["nominal", "mismatch", "skew_duty", "slowed", "sweep_quadrature", "sweep_i_pair", "sweep_q_pair", "fit"]
+ROWS.append({"name": "sensor_settle", "figure": "sensor_settle.settle_cycles", "max": 16, "unit": "cycles",
+             "about": "clk62 cycles after a mode change until a full-range difference falls below 2 %"})
+BENCHES = ["nominal", "mismatch", "skew_duty", "slowed", "sweep_quadrature", "sweep_i_pair", "sweep_q_pair", "fit",
+           "settle"]
 
 
 def toml_value(value):
@@ -441,7 +475,7 @@ def main(argv):
         print(config(), end="")
         return
     cases = {"nominal": case_nominal, "mismatch": case_mismatch, "skew_duty": case_skew_duty,
-             "slowed": case_slowed, "fit": case_fit}
+             "slowed": case_slowed, "fit": case_fit, "settle": case_settle}
     for mode in MODES:
         step = 25e-12 if mode == "quadrature" else 100e-12
         cases[f"sweep_{mode}"] = lambda env, mode=mode, step=step: case_sweep(env, mode, step)

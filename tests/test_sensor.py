@@ -186,3 +186,17 @@ def test_slowed_netlist_without_the_device_fails():
         sensor.slowed_netlist(NETLIST.replace("XM105 net39", "XM106 net39"))
     with pytest.raises(ValueError):
         sensor.slowed_netlist(NETLIST.replace(".subckt xorpd", ".subckt other"))
+
+
+def test_settle_time_reads_a_known_decay():
+    time = np.linspace(0, 60e-9, 601)
+    assert sensor.settle_time(time, 0.1 * np.exp(-time / 40e-9), 2e-9, 60e-9) == pytest.approx(40e-9, rel=1e-3)
+    assert sensor.settle_time(time, 0.1 * np.exp(-time / 20e-9), 2e-9, 60e-9) == pytest.approx(20e-9, rel=1e-3)
+
+
+def test_settle_time_without_a_decay_fails():
+    time = np.linspace(0, 60e-9, 601)
+    with pytest.raises(ValueError):
+        sensor.settle_time(time, np.full_like(time, 0.1), 2e-9, 60e-9)
+    with pytest.raises(ValueError):
+        sensor.settle_time(time, -0.1 * np.exp(-time / 40e-9), 2e-9, 60e-9)
