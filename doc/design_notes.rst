@@ -597,23 +597,23 @@ Pump term after the pump and detector changes
 Rising-edge sensor
 ------------------
 
-The sensor compares rising-edge intervals only. Each of the four clocks reaches its own channel through a
-selector of four full transmission gates (5/7.5 um), one of which is never on, so that every channel and every
-clock sees the same gates in both chop states. In each channel a NAND of the clock and the clock delayed and
-inverted by three inverters gives a pulse of about 100 ps at tt on every rising edge, and an inverter drives it
-onto two set-reset latches. Latch k is set by the pulse of channel k-1 and reset by that of channel k, so it is
-high for one rising-edge interval plus a fixed time, and all four latches are alike. The pulses start only on
-rising edges, so falling edges and the duty cycle never reach the latches. A NOR gate passes each latch's
-interval and its complement unless the blank is asserted, and a crossbar of four transmission gates sends the
-interval to one average and the complement to the other, swapped in the other chop state. Each average sums
-four 120 um res_high_po resistors in a node (rp, rn) that drives a 60 um resistor into a 16 by 16 um
-cap_mim_m3_1 (avp, avn).
+The sensor compares rising-edge intervals only. Each of the four clocks reaches three channels through full
+transmission gates (5/7.5 um), so that every channel and every clock carries the same three gates. Channel k
+takes clock k in chop state a and clock k+1 (quadrature mode) or k+2 (pair modes) in state b. Each select line
+carries a 0.55 pF cap_mim_m3_1 and a 5/10 um driver.
 
-The chop toggles on falling edges of clk62 and is retimed by five TSPC flops on a buffered I clock, whose input
-inverter is copied on Q, Ib and Qb. The rotation of the clocks' assignment (one position in quadrature mode,
-two in the pair modes) and the crossbar follow the third flop, and the blank is open from the second flop's
-change to the fifth's, one I cycle before the rotation and two after it. Each chop state then counts the same
-whole number of I cycles wherever the clk62 edge falls.
+Interval gate k is a NAND of channel k-1, delayed by two inverters, and channel k, inverted by one. It is low
+from the rising edge of channel k-1 to that of channel k, and both of its transitions are set by rising edges:
+it falls while channel k has been low for a quarter cycle, and it has risen before the falling edge of channel
+k-1 arrives. Each gate drives one of two 60 kohm res_high_po resistors, into the sum rp or rn, through
+transmission gates set by the routing lines, which follow the mode and the chop state. With a third 60 kohm
+resistor to vss, each sum has a Thevenin resistance of 20 kohm. A transmission gate between each sum and its 20
+kohm series resistor (nodes sp, sn) opens during the blank, so the averages avp and avn, each with an 8.5 by 8.5
+um cap_mim_m3_1, hold while the clocks are rotated.
+
+The chop toggles on falling edges of clk62 and is retimed by six TSPC flops on the inverted I clock, whose input
+inverter is copied on Q, Ib and Qb. The second flop starts the blank, the third rotates the clocks and the
+routing, and the sixth ends the blank three I cycles after the rotation.
 
 .. list-table::
    :header-rows: 1
@@ -623,8 +623,10 @@ whole number of I cycles wherever the clk62 edge falls.
    * - ``xsensor.avp``, ``xsensor.avn``
      - the averages at the comparator's inputs
    * - ``xsensor.rp``, ``xsensor.rn``
-     - the demodulated drive sums ahead of the series resistors; a third of each is its average
-       (30 kohm of summing resistors against 60 kohm), which is taken out before their means are compared
+     - the demodulated drive sums (20 kohm Thevenin) ahead of the blank switches
+   * - ``xsensor.sp``, ``xsensor.sn``
+     - the blank switches' far ends; the voltage from each to its average is half the sum's pull on it while the
+       switch is closed, and zero while it is open
 
 Closed flop ring
    A ring of four TSPC flops in which each flop takes the previous one's output one cycle late carries five
@@ -673,5 +675,40 @@ Comparator deck at 20 ps steps
 Edge pulse longer than the interval at ss
    The rising-edge pulse is about 100 ps at tt, and at ss it outlasts the 125 ps interval, so each latch's set
    side stays low until its set pulse ends. The gain fell from 6.17 mV/ps at tt to 0.67 mV/ps at ss and the pair
-   offsets rose to 2.3 and 5.5 ps (``sensor_nominal``, ss). This is open: the reset side of the latch, which the
-   reset pulse ends one gate after its edge whatever the set pulse does, is the side to read.
+   offsets rose to 2.3 and 5.5 ps (``sensor_nominal``, ss). The pulses and latches were replaced by gates that take
+   the channel levels directly, whose gain at ss is within 20 % of tt.
+
+Runt intervals from a pfet stack
+   Latches of two NOR gates taking the channel levels (set by channel k-1, reset by channel k) and read on the
+   reset side gave full-swing edges only on one latch of four at tt. The read node rises through the 1.68 um
+   pfet stack after the other NOR falls, and the interval ended before it reached 1.2 V, so the quadrature gain
+   was 1.0 mV/ps and the null 17.8 degrees off. A NOR of the inverted earlier channel and the later channel
+   (pfets of 2.52 um) still peaked at 1.1 V. A NAND, whose slow transition is a single pfet, replaced both.
+
+Interval ended by a falling edge
+   A NAND of channel k-1 and the inverted channel k rose about 100 ps after channel k, while channel k-1 was
+   already falling a quarter cycle after it, so the pfet of channel k-1 helped end the interval. A 10 ps duty
+   error on q and qb moved the quadrature null by 0.58 degree (``sensor_skew_duty``, tt). Channel k-1 now
+   reaches the gate through two inverters, which start the interval two inverter delays late and keep its
+   falling edge away from the gate's rise, and the shift fell to 0.23 degree.
+
+Clock edges on the select lines
+   The other 0.23 degree came from the select lines. With q and qb falling 10 ps late, the channels carrying Q
+   and Qb rose 0.63 ps early and those carrying I and Ib 0.07 ps late (5 ns probe deck, tt), because the falling
+   edge of Q no longer met the rising edge of Qb on their shared line and the line's bump changed the
+   conductance of the gate passing Qb. A 0.55 pF cap_mim_m3_1 and a 5/10 um driver on each of the six lines
+   cut the channel shifts to 0.03 ps and the null shift to 0.026 degree.
+
+Select lines settling past the blank
+   The loaded lines take about a nanosecond to settle, and with the blank ending two cycles after the rotation
+   the first 2 ns after one of the blanks averaged -49 mV against +0.6 mV for the rest of the state, which put the
+   quadrature null at +0.57 degree (``sensor_nominal``, tt). The blank now ends three cycles after the rotation,
+   the rotation flop's output inverter is 1.68/3.36 um, and the null is at -0.03 degree.
+
+Blank edges in the pair modes
+   The blank's two edges come through different paths of the pass-gate XOR, so the blanks last 1.919 and 1.985 ns
+   against 2 ns at tt. The drive difference carries a square wave of about 0.6 V at the channel spacing, and its
+   content over the missing fraction of a cycle falls at the same phase in both chop states, so it is not
+   cancelled. In the pair modes it accounts for about -0.38 ps of the -0.56 ps I-pair null (the null read
+   without the first 2 ns and the last 0.5 ns of each state is -0.18 ps). This is open: the sums need a filter
+   capacitor, or the blank's two edges a matched path.
