@@ -63,3 +63,17 @@ Block decks without mismatch (benches ``sensor_nominal`` and ``sensor_skew_duty`
      - 4.17, 2.16, 2.16 mV/ps
      - 0.045 deg
      - 1.38 mW
+   * - ss
+     - +0.102 deg
+     - +0.349 ps
+     - +0.259 ps
+     - 4.84, 2.49, 2.49 mV/ps
+     - DUTY_SS
+     - 1.23 mW
+   * - ff
+     - -0.050 deg
+     - -0.016 ps
+     - -0.138 ps
+     - 4.05, 2.03, 2.03 mV/ps
+     - DUTY_FF
+     - 1.50 mW
