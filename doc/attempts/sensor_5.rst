@@ -68,12 +68,12 @@ Block decks without mismatch (benches ``sensor_nominal`` and ``sensor_skew_duty`
      - +0.349 ps
      - +0.259 ps
      - 4.84, 2.49, 2.49 mV/ps
-     - DUTY_SS
+     - 0.047 deg
      - 1.23 mW
    * - ff
      - -0.050 deg
      - -0.016 ps
      - -0.138 ps
      - 4.05, 2.03, 2.03 mV/ps
-     - DUTY_FF
+     - 0.061 deg
      - 1.50 mW
