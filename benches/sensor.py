@@ -374,14 +374,14 @@ def case_slowed(env):
     patched = env["dir"] / "cells_slowed.spice"
     patched.write_text(slowed_netlist(env["netlist"].read_text()))
     slowed, _, _ = offset({**env, "netlist": patched}, "quadrature", prefix="slowed_", gain=gain)
-    print(f"info: {SLOW_LOAD} more on the read node of the second latch (channels 0 to 1) moves the null "
+    print(f"info: {SLOW_LOAD} more on the output of the second interval gate (channels 0 to 1) moves the null "
           f"{(slowed - zero) * DEGREES:+.4f} deg")
     spicerun.figure("slowed_shift_deg", abs(slowed - zero) * DEGREES)
 
 
-# XM105 is the set-side NOR's nfet of the second latch (set by channel 0, reset by channel 1); its drain is the
-# node read for that latch's interval
-SLOW_DEVICE = "XM105"
+# XM55 is the output nfet of the second interval gate (channels 0 to 1); its drain is the
+# node that carries its interval
+SLOW_DEVICE = "XM55"
 SLOW_LOAD = "0.5f"
 
 

@@ -165,11 +165,11 @@ def test_decisions_that_change_twice_fail():
 
 
 NETLIST = """.subckt comp vdd vss inp inn clk out
-XM105 a b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XM55 a b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .ends
 .subckt xorpd vdd vss i q ib qb
 XM104 n7 n8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26
-XM105 net39 net14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XM55 net39 net14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .ends
 """
 
@@ -177,13 +177,13 @@ XM105 net39 net14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 def test_slowed_netlist_loads_the_named_device_in_xorpd():
     lines = sensor.slowed_netlist(NETLIST).splitlines()
     index = lines.index("cslow net39 vss " + sensor.SLOW_LOAD)
-    assert lines[index - 1].startswith("XM105 net39")
+    assert lines[index - 1].startswith("XM55 net39")
     assert sum(line.startswith("cslow") for line in lines) == 1
 
 
 def test_slowed_netlist_without_the_device_fails():
     with pytest.raises(ValueError):
-        sensor.slowed_netlist(NETLIST.replace("XM105 net39", "XM106 net39"))
+        sensor.slowed_netlist(NETLIST.replace("XM55 net39", "XM56 net39"))
     with pytest.raises(ValueError):
         sensor.slowed_netlist(NETLIST.replace(".subckt xorpd", ".subckt other"))
 

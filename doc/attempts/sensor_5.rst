@@ -77,3 +77,62 @@ Block decks without mismatch (benches ``sensor_nominal`` and ``sensor_skew_duty`
      - 4.05, 2.03, 2.03 mV/ps
      - 0.061 deg
      - 1.50 mW
+
+The gains of the pair modes are read from their own runs with Ib or Qb 2 ps late. The duty shift is the null's
+move when the falling edges of q and qb are 10 ps late, against a run with their rising edges 2 ps late; the
+load moved the rising edges at the clock nodes by less than 0.01 ps. The supply is the worst mode's mean sensor
+current, the comparator included, over one chop period.
+
+Read without the first 2 ns and the last 0.5 ns of each chop state, the tt nulls are -0.087 ps in quadrature
+mode (-0.063 degree), -0.176 ps in the I pair and -0.140 ps in the Q pair (the same runs, analysed again). The
+rest of each pair-mode offset comes from the blank's edges (see below).
+
+A 35.7 ns block-deck run took 50 to 70 s of CPU on the shared machine, 1.55 to 1.72 CPU-s a nanosecond on
+average over the six runs of ``sensor_nominal`` at each corner, against 75 to 105 s for 37 ns in attempt 4. The
+quadrature deck was not run with this sensor.
+
+SETTLE_TEXT
+
+MISMATCH_TEXT
+
+Tried and not kept
+------------------
+
+Each was simulated at tt in the block decks or in a 5 ns probe deck with the same sources and loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - NOR latches on the channel levels, read on the reset side
+     - read node peaked at 0.5 to 1.3 V, quadrature gain 1.0 mV/ps, null 17.8 degree
+   * - NOR of the inverted earlier channel and the later channel (2.52 um pfets)
+     - read node peaked at 1.1 V
+   * - NAND of the earlier channel and the inverted later channel, no delay
+     - duty shift 0.58 degree (drive difference read without the averages' own difference)
+   * - the same with the earlier channel through two inverters
+     - quadrature null -0.14 degree, I pair -0.027 ps, duty shift 0.23 degree
+   * - select-line capacitors with the blank ending two cycles after the rotation
+     - duty shift 0.026 degree, quadrature null +0.57 degree, pair nulls +0.47 and -0.47 ps
+   * - 50 fF cap_mim_m3_1 on rp and rn against the blank-edge ripple
+     - I-pair null -2.95 ps (-1.26 ps without the state edges)
+
+Why it misses
+-------------
+
+The pair-mode offsets reach 0.56 ps at tt and 0.35 ps at ss against a 0.1 ps sigma. The blank switch opens when
+the pass-gate XOR's output rises and closes when it falls, through different paths, so the two blanks of a chop
+period last 1.919 and 1.985 ns at tt instead of 2 ns. The drive difference carries a square wave of about 0.6 V
+at the channel spacing, and the part of it in the missing fraction falls at the same phase of the clocks in both
+chop states, so the chop does not remove it. A blank whose two edges pass matched paths (for example two switches
+in series, one opened and one closed by the rising output of identical XOR cells) is the next step. The steady
+part of each state still leaves about -0.15 ps in the pair modes, whose source was not found.
+
+The supply is 1.23 to 1.50 mW against 1 mW. Six TSPC flops and their clock buffer run at 2 GHz all the time and
+probably take a third of it, and the interval gates' inverters most of the rest. A retiming chain on a 1 GHz copy
+of I, and gates of about two thirds the present widths, would likely meet the budget but were not tried.
+
+The detector and its control hold 223 transistors against about 150, because the select lines' drivers, the
+routing multiplexers and the six flops of the retiming chain were kept. The duty shift at ff is 0.061 degree
+against 0.05.
