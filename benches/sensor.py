@@ -369,7 +369,7 @@ def case_sweep(env, mode, step=25e-12):
 
 
 def case_slowed(env):
-    """One interval latch slowed by a load on its read node, on a copy of the cells' netlist."""
+    """One interval gate slowed by a load on its output, on a copy of the cells' netlist."""
     zero, gain, _ = offset(env, "quadrature", prefix="plain_")
     patched = env["dir"] / "cells_slowed.spice"
     patched.write_text(slowed_netlist(env["netlist"].read_text()))
@@ -412,7 +412,7 @@ ROWS = [
     {"name": "sensor_duty", "figure": "sensor_skew_duty.duty_shift_deg", "max": 0.05, "unit": "deg",
      "about": "null shift from 10 ps of duty error on q and qb"},
     {"name": "sensor_slowed", "figure": "sensor_slowed.slowed_shift_deg", "max": 0.1, "unit": "deg",
-     "about": "null shift with one interval latch about 1 ps slow"},
+     "about": "null shift with one interval gate about 1 ps slow"},
     {"name": "sensor_sweep_quadrature", "figure": "sensor_sweep_quadrature.quadrature_sweep_deg", "max": 0.05,
      "unit": "deg", "corners": ["tt"], "reason": "20 runs a mode; the chop edge's phase, not the corner, is swept",
      "about": "null spread with the chop edge anywhere in the I cycle"},
