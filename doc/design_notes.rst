@@ -659,7 +659,9 @@ Averages slowed by the comparator
    to the 0.53 pF capacitor. Behind 91 kohm the averages settle with a time constant of about 125 ns at tt, read
    from the difference of the runs with and without a 2 ps skew (``sensor_nominal``, tt). Decisions are valid 32
    clk62 cycles after a mode change, when a full-range difference left by the previous mode has fallen below
-   2 %. About 30 kohm in all, or the capacitor left out, would give the planned 40 ns and 10 cycles.
+   2 %. The averages are now fed through 40 kohm in all (20 kohm of sum and 20 kohm in series) and carry 0.15 pF
+   each. Started 100 mV apart, their difference decays with a time constant of 51 ns at tt, the blank's holds
+   included (``sensor_settle``), so decisions are valid 13 clk62 cycles after a mode change.
 
 Falling edges through the selector
    A 10 ps duty error on q and qb moved the quadrature null by 0.42 degree at tt (``sensor_skew_duty``). No logic

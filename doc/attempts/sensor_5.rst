@@ -91,7 +91,10 @@ A 35.7 ns block-deck run took 50 to 70 s of CPU on the shared machine, 1.55 to 1
 average over the six runs of ``sensor_nominal`` at each corner, against 75 to 105 s for 37 ns in attempt 4. The
 quadrature deck was not run with this sensor.
 
-SETTLE_TEXT
+With the averages started 100 mV apart in quadrature mode, their difference decayed with a time constant of 51 ns
+at tt, read from a straight-line fit to its logarithm from 2 ns to the end of a 60 ns run (``sensor_settle``, 87
+CPU-s). The blank's holds, 4 of every 32 I cycles, are included. A full-range difference falls below 2 % in 13
+clk62 cycles, which is the settling wait after a mode change.
 
 MISMATCH_TEXT
 
