@@ -682,10 +682,10 @@ Edge pulse longer than the interval at ss
 
 Runt intervals from a pfet stack
    Latches of two NOR gates taking the channel levels (set by channel k-1, reset by channel k) and read on the
-   reset side gave full-swing edges only on one latch of four at tt. The read node rises through the 1.68 um
-   pfet stack after the other NOR falls, and the interval ended before it reached 1.2 V, so the quadrature gain
-   was 1.0 mV/ps and the null 17.8 degrees off. A NOR of the inverted earlier channel and the later channel
-   (pfets of 2.52 um) still peaked at 1.1 V. A NAND, whose slow transition is a single pfet, replaced both.
+   reset side never reached the rail at tt: the read nodes peaked at 0.5 to 1.3 V (5 ns probe deck). The read
+   node rises through the 1.68 um pfet stack after the other NOR falls, and the interval ends first, so the
+   quadrature gain was 1.0 mV/ps and the null 17.8 degrees off (``sensor_nominal``, tt). A NOR of the inverted earlier channel and the later channel
+   (pfets of 2.52 um) left two of the four gates peaking at 1.1 V. A NAND, whose slow transition is a single pfet, replaced both.
 
 Interval ended by a falling edge
    A NAND of channel k-1 and the inverted channel k rose about 100 ps after channel k, while channel k-1 was
@@ -703,8 +703,9 @@ Clock edges on the select lines
 
 Select lines settling past the blank
    The loaded lines take about a nanosecond to settle, and with the blank ending two cycles after the rotation
-   the first 2 ns after one of the blanks averaged -49 mV against +0.6 mV for the rest of the state, which put the
-   quadrature null at +0.57 degree (``sensor_nominal``, tt). The blank now ends three cycles after the rotation,
+   the first 2 ns after one of the blanks averaged -49 mV against +0.6 mV for the rest of the state
+   (``sensor_skew_duty``, tt, the run without skew), and the quadrature null was at +0.57 degree
+   (``sensor_nominal``, tt). The blank now ends three cycles after the rotation,
    the rotation flop's output inverter is 1.68/3.36 um, and the null is at -0.03 degree.
 
 Blank edges in the pair modes

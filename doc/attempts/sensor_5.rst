@@ -132,6 +132,8 @@ chop states, so the chop does not remove it. A blank whose two edges pass matche
 in series, one opened and one closed by the rising output of identical XOR cells) is the next step. The steady
 part of each state still leaves about -0.15 ps in the pair modes, whose source was not found.
 
+The chop-edge sweeps, the slowed-gate case and the fit's offsets were not run with this design.
+
 The supply is 1.23 to 1.50 mW against 1 mW. Six TSPC flops and their clock buffer run at 2 GHz all the time and
 probably take a third of it, and the interval gates' inverters most of the rest. A retiming chain on a 1 GHz copy
 of I, and gates of about two thirds the present widths, would likely meet the budget but were not tried.
