@@ -89,7 +89,8 @@ rest of each pair-mode offset comes from the blank's edges (see below).
 
 A 35.7 ns block-deck run took 50 to 70 s of CPU on the shared machine, 1.55 to 1.72 CPU-s a nanosecond on
 average over the six runs of ``sensor_nominal`` at each corner, against 75 to 105 s for 37 ns in attempt 4. The
-quadrature deck was not run with this sensor.
+quadrature deck, the chop-edge sweeps, the slowed-gate case and the fit's offsets were not run with this
+design.
 
 With the averages started 100 mV apart in quadrature mode, their difference decayed with a time constant of 51 ns
 at tt, read from a straight-line fit to its logarithm from 2 ns to the end of a 60 ns run (``sensor_settle``, 87
@@ -131,8 +132,6 @@ at the channel spacing, and the part of it in the missing fraction falls at the 
 chop states, so the chop does not remove it. A blank whose two edges pass matched paths (for example two switches
 in series, one opened and one closed by the rising output of identical XOR cells) is the next step. The steady
 part of each state still leaves about -0.15 ps in the pair modes, whose source was not found.
-
-The chop-edge sweeps, the slowed-gate case and the fit's offsets were not run with this design.
 
 The supply is 1.23 to 1.50 mW against 1 mW. Six TSPC flops and their clock buffer run at 2 GHz all the time and
 probably take a third of it, and the interval gates' inverters most of the rest. A retiming chain on a 1 GHz copy
