@@ -656,9 +656,9 @@ Rotation ahead of the blank
 
 Averages slowed by the comparator
    With the averages near 0.86 V both of the comparator's input pairs conduct, and their gates add about 0.85 pF
-   to the 0.53 pF capacitor. Behind 91 kohm the averages settle with a time constant of about 125 ns at tt, read
-   from the difference of the runs with and without a 2 ps skew (``sensor_nominal``, tt). Decisions are valid 32
-   clk62 cycles after a mode change, when a full-range difference left by the previous mode has fallen below
+   to the 0.53 pF capacitor. Behind 91 kohm the averages settled with a time constant of about 125 ns at tt, read
+   from the difference of the runs with and without a 2 ps skew (``sensor_nominal``, tt). Decisions were valid 32
+   clk62 cycles after a mode change, when a full-range difference left by the previous mode had fallen below
    2 %. The averages are now fed through 40 kohm in all (20 kohm of sum and 20 kohm in series) and carry 0.15 pF
    each. Started 100 mV apart, their difference decays with a time constant of 51 ns at tt, the blank's holds
    included (``sensor_settle``), so decisions are valid 13 clk62 cycles after a mode change.
