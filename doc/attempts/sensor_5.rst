@@ -97,7 +97,36 @@ at tt, read from a straight-line fit to its logarithm from 2 ns to the end of a 
 CPU-s). The blank's holds, 4 of every 32 I cycles, are included. A full-range difference falls below 2 % in 13
 clk62 cycles, which is the settling wait after a mode change.
 
-MISMATCH_TEXT
+Mismatch at tt, three of the eight samples (``sensor_mismatch``; the run was stopped after the third sample, and
+the pair-mode gains are the quadrature gain scaled by 0.57):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Comparator
+     - Quadrature, detector and with comparator
+     - I pair
+     - Q pair
+   * - 1
+     - +0.25 mV
+     - +0.899, +0.856 deg
+     - +1.835, +1.731 ps
+     - +1.765, +1.660 ps
+   * - 2
+     - +0.75 mV
+     - +0.031, -0.099 deg
+     - -0.405, -0.721 ps
+     - -0.928, -1.244 ps
+   * - 3
+     - -0.75 mV
+     - +0.688, +0.818 deg
+     - +0.821, +1.137 ps
+     - +1.342, +1.658 ps
+
+The quadrature offset with the comparator has a standard deviation of 0.54 degree over these three samples, and
+the pair offsets 1.28 and 1.68 ps, against 0.15 degree and 0.1 ps. A sample (comparator deck and four runs) took
+about 4 CPU-minutes.
 
 Tried and not kept
 ------------------
@@ -125,7 +154,14 @@ Each was simulated at tt in the block decks or in a 5 ns probe deck with the sam
 Why it misses
 -------------
 
-The pair-mode offsets reach 0.56 ps at tt and 0.35 ps at ss against a 0.1 ps sigma. The blank switch opens when
+The offsets with mismatch are three to seventeen times their limits. The resistors that set the sums' level
+(60 kohm from rp and from rn to vss) are fixed to one side and outside the chop, so a mismatch of 1 % between
+them moves the difference of the sums by about 3 mV, or about 1.3 ps in a pair mode. This is the likely cause,
+because the I-pair and Q-pair offsets of each sample have the same sign and similar size, but it was not
+simulated on its own. Sums whose level is set by the chopped paths alone (for example each gate's complement
+on the other side, as in attempt 4) would remove it.
+
+Without mismatch, the pair-mode offsets reach 0.56 ps at tt and 0.35 ps at ss. The blank switch opens when
 the pass-gate XOR's output rises and closes when it falls, through different paths, so the two blanks of a chop
 period last 1.919 and 1.985 ns at tt instead of 2 ns. The drive difference carries a square wave of about 0.6 V
 at the channel spacing, and the part of it in the missing fraction falls at the same phase of the clocks in both
