@@ -715,3 +715,10 @@ Blank edges in the pair modes
    cancelled. In the pair modes it accounts for about -0.38 ps of the -0.56 ps I-pair null (the null read
    without the first 2 ns and the last 0.5 ns of each state is -0.18 ps). This is open: the sums need a filter
    capacitor, or the blank's two edges a matched path.
+
+Level resistors outside the chop
+   The 60 kohm resistors from rp and rn to vss, which bring the sums to half the supply, stay on their sides in
+   both chop states, so their mismatch is not chopped: 1 % moves the sums' difference by about 3 mV. Three
+   mismatch samples at tt gave quadrature offsets of +0.86, -0.10 and +0.82 degree and pair offsets of -1.2 to
+   +1.7 ps, the two pairs of a sample alike (``sensor_mismatch``). This is open and probably the main part of
+   those offsets. Sums whose level comes from chopped paths only would remove it.

@@ -156,7 +156,7 @@ Why it misses
 
 The offsets with mismatch are three to seventeen times their limits. The resistors that set the sums' level
 (60 kohm from rp and from rn to vss) are fixed to one side and outside the chop, so a mismatch of 1 % between
-them moves the difference of the sums by about 3 mV, or about 1.3 ps in a pair mode. This is the likely cause,
+them moves the difference of the sums by about 3 mV, or about 1.5 ps in a pair mode. This is the likely cause,
 because the I-pair and Q-pair offsets of each sample have the same sign and similar size, but it was not
 simulated on its own. Sums whose level is set by the chopped paths alone (for example each gate's complement
 on the other side, as in attempt 4) would remove it.
