@@ -56,6 +56,7 @@ FIRST_SEEDS = ("", "1")
 
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TAPS = ("i", "ib", "q", "qb")
+TRIMS = ("ti3", "ti2", "ti1", "ti0", "ti_sign", "tq3", "tq2", "tq1", "tq0", "tq_sign")
 AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
 DRIVES = ("v(xsensor.xdetector.rp)", "v(xsensor.xdetector.rn)")
 CLOCKS = ("v(i)", "v(ib)", "v(q)", "v(qb)")
@@ -208,8 +209,10 @@ def deck(env, sensor=True):
     for name in ("cp", "cn"):
         for bit in (3, 2, 1, 0):
             lines += [f"v{name}{bit} {name}{bit}_drive vss pwl(0 0 1 0)", f"r{name}{bit} {name}{bit}_drive {name}{bit} 1k"]
+    for name in TRIMS:
+        lines += [f"v{name} {name}_drive vss pwl(0 0 1 0)", f"r{name} {name}_drive {name} 1k"]
     lines += ["",
-              "xqgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 i ib q qb fbck nbias ibias_div qgen",
+              f"xqgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 {' '.join(TRIMS)} i ib q qb fbck nbias ibias_div qgen",
               "",
               "* serializer load on each clock"]
     for net in TAPS:

@@ -1,4 +1,5 @@
-.subckt qgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 i ib q qb fbck nbias ibias_div
+.subckt qgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 ti3 ti2 ti1 ti0 ti_sign tq3 tq2 tq1 tq0 tq_sign
++ i ib q qb fbck nbias ibias_div
 
 xdivider vdd vss ckp ckn ip in qp qn ibias_div div2
 
