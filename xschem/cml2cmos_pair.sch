@@ -11,6 +11,11 @@ C {devices/ipin.sym} -1200 -150 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} 400 -250 0 1 {name=p5 lab=out}
 C {devices/opin.sym} 400 150 0 1 {name=p6 lab=outb}
 C {devices/ipin.sym} -1200 200 0 0 {name=p7 lab=nbias}
+C {devices/ipin.sym} -1200 300 0 0 {name=p8 lab=t3}
+C {devices/ipin.sym} -1200 330 0 0 {name=p9 lab=t2}
+C {devices/ipin.sym} -1200 360 0 0 {name=p10 lab=t1}
+C {devices/ipin.sym} -1200 390 0 0 {name=p11 lab=t0}
+C {devices/ipin.sym} -1200 420 0 0 {name=p12 lab=tsign}
 C {sky130_fd_pr/res_high_po.sym} -1000 -330 0 0 {name=R2 W=0.69 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1020 -330 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -1000 -360 0 1 {name=l2 sig_type=std_logic lab=vdd}
