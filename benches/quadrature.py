@@ -233,7 +233,9 @@ def deck(env, sensor=True):
     for net in TAPS:
         lines += [f"rtap_{net} {net} tap_{net} {WIRE}", f"rpark_{net} tap_{net} vss {OPEN}"]
     lines += ["vsensor vdd sensor_vdd 0",
-              "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 sense sensor",
+              "vmode1 mode1_drive vss pwl(0 0 1 0)", "rmode1 mode1_drive mode1 1k",
+              "vmode0 mode0_drive vss pwl(0 0 1 0)", "rmode0 mode0_drive mode0 1k",
+              "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 mode1 mode0 sense sensor",
               "csense sense vss 5f",
               "",
               f".param start_p={0.8 * vdd:.5f} start_n={0.8 * vdd:.5f}",

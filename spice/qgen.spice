@@ -14,8 +14,8 @@ xdac_i_pos vdd vss vss vss vss vss i_pos nbias idac
 xdac_i_neg vdd vss vss vss vss vss i_neg nbias idac
 
 * one converter for each phase pair, and single-ended ones for the divider feed and its dummy
-xbuffer_i vdd vss i_p i_n i ib nbias cml2cmos_pair
-xbuffer_q vdd vss q_p q_n q qb nbias cml2cmos_pair
+xbuffer_i vdd vss i_p i_n i ib nbias ti3 ti2 ti1 ti0 ti_sign cml2cmos_pair
+xbuffer_q vdd vss q_p q_n q qb nbias tq3 tq2 tq1 tq0 tq_sign cml2cmos_pair
 xbuffer_fb vdd vss i_p i_n fbck nbias cml2cmos
 xbuffer_dummy vdd vss q_p q_n dummy nbias cml2cmos
 
