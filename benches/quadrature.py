@@ -56,6 +56,7 @@ FIRST_SEEDS = ("", "1")
 
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TAPS = ("i", "ib", "q", "qb")
+TRIMS = ("ti3", "ti2", "ti1", "ti0", "ti_sign", "tq3", "tq2", "tq1", "tq0", "tq_sign")
 AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
 DRIVES = ("v(xsensor.xdetector.rp)", "v(xsensor.xdetector.rn)")
 CLOCKS = ("v(i)", "v(ib)", "v(q)", "v(qb)")
@@ -208,8 +209,10 @@ def deck(env, sensor=True):
     for name in ("cp", "cn"):
         for bit in (3, 2, 1, 0):
             lines += [f"v{name}{bit} {name}{bit}_drive vss pwl(0 0 1 0)", f"r{name}{bit} {name}{bit}_drive {name}{bit} 1k"]
+    for name in TRIMS:
+        lines += [f"v{name} {name}_drive vss pwl(0 0 1 0)", f"r{name} {name}_drive {name} 1k"]
     lines += ["",
-              "xqgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 i ib q qb fbck nbias ibias_div qgen",
+              f"xqgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 {' '.join(TRIMS)} i ib q qb fbck nbias ibias_div qgen",
               "",
               "* serializer load on each clock"]
     for net in TAPS:
@@ -230,7 +233,9 @@ def deck(env, sensor=True):
     for net in TAPS:
         lines += [f"rtap_{net} {net} tap_{net} {WIRE}", f"rpark_{net} tap_{net} vss {OPEN}"]
     lines += ["vsensor vdd sensor_vdd 0",
-              "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 sense sensor",
+              "vmode1 mode1_drive vss pwl(0 0 1 0)", "rmode1 mode1_drive mode1 1k",
+              "vmode0 mode0_drive vss pwl(0 0 1 0)", "rmode0 mode0_drive mode0 1k",
+              "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 mode1 mode0 sense sensor",
               "csense sense vss 5f",
               "",
               f".param start_p={0.8 * vdd:.5f} start_n={0.8 * vdd:.5f}",
