@@ -623,8 +623,9 @@ QGEN_CYCLES = 6
 QGEN_SETTLED = 5e-9
 TRIM_CODES = (0, 8, -8)
 TRIM_TEMPERATURE = 27.0
-QGEN_NETS = {"vdd", "vss", "ckp", "ckn", "i", "ib", "q", "qb", "fbck", "nbias", "pbias", "ibias_div", "ibias_cp",
-             "clk62", "clk"} | {f"{side}{bit}" for side in ("cp", "cn") for bit in range(4)}
+PAIR_TRIMS = [f"{side}{bit}" for side in ("ti", "tq") for bit in range(4)] + ["ti_sign", "tq_sign"]
+QGEN_NETS = ({"vdd", "vss", "ckp", "ckn", "i", "ib", "q", "qb", "fbck", "nbias", "pbias", "ibias_div", "ibias_cp",
+              "clk62", "clk"} | {f"{side}{bit}" for side in ("cp", "cn") for bit in range(4)} | set(PAIR_TRIMS))
 
 
 def subcircuit(path, name):
@@ -701,6 +702,8 @@ def qgen_deck(env, schedule, stop, title, temp=None):
              f"vckn ckn_source vss sin({vdd / 2} {QGEN_SWING} {QGEN_CLOCK} 0 0 180)",
              "rckp ckp_source ckp 100", "rckn ckn_source ckn 100",
              code_drives(schedule, vdd),
+             "* pair trims at code 0",
+             *(control(net, 0, vdd) for net in PAIR_TRIMS),
              f"vclock clock_source vss pulse(0 {vdd} 4n 30p 30p {0.5 / 62.5e6 - 30e-12:.4e} {1 / 62.5e6:.4e})",
              "rclock clock_source clk62 100", "vclk clk clk62 0",
              f"xqgen {' '.join(ports)} qgen",
@@ -781,7 +784,7 @@ def quadrature_run(env, codes, stop, title, temp=None):
     time = table["time"]
     at = f" at {temp:g} C" if temp is not None else ""
 
-    errors = []
+    errors, spacings = [], []
     for code, end in zip(codes, ends):
         inside = (time >= end - (QGEN_CYCLES + 1.5) / (QGEN_CLOCK / 2)) & (time <= end)
         try:
@@ -793,16 +796,27 @@ def quadrature_run(env, codes, stop, title, temp=None):
             raise ValueError(f"quadrature chain at code {code:+d}{at} gives no usable clocks ({error}): {swing}") from error
         # the corrector moves i->q and ib->qb together, so their mean is the trimmable error
         errors.append((intervals[0] + intervals[2]) / 2 - 90)
+        spacings.append(intervals)
         print(f"info: code {code:+d}{at}: intervals " + " ".join(f"{value:.3f}" for value in intervals)
               + f" deg, trimmable error {errors[-1]:+.3f} deg")
-    return table, errors, (divided, inputs, stages)
+    return table, errors, (divided, inputs, stages), spacings
+
+
+def pair_skews_ps(intervals, frequency=QGEN_CLOCK / 2):
+    """Rising-edge skew of the I and Q pairs in ps from the four intervals I->Q, Q->Ib, Ib->Qb, Qb->I in deg:
+    how far Ib (Qb) lies from half a period after I (Q), positive when late."""
+    values = measure._vector("intervals", intervals)
+    if values.size != 4 or abs(np.sum(values) - 360) > 1e-6 * 360 or np.any(values <= 0):
+        raise ValueError(f"four positive intervals summing to 360 deg are needed, got {values}")
+    scale = 1e12 / 360 / measure._scalar("frequency", frequency, positive=True)
+    return float((values[0] + values[1] - 180) * scale), float((values[1] + values[2] - 180) * scale)
 
 
 def measure_quadrature(env, loop_only=False):
     """Feedback delay, and unless loop_only the corrector's phase per code and the error at code 0
     against temperature (code 0 again at a second temperature)."""
     codes = (0,) if loop_only else TRIM_CODES
-    table, errors, chain = quadrature_run(env, codes, QGEN_LONE, "quadrature")
+    table, errors, chain, spacings = quadrature_run(env, codes, QGEN_LONE, "quadrature")
     print("info: quadrature chain without the sensor taps (their load moves the spacing by under 0.1 deg)")
 
     # the i path carries no code, so every settled fb edge counts
@@ -814,10 +828,14 @@ def measure_quadrature(env, loop_only=False):
 
     slope, intercept = fit_trim(codes, errors)
     print(f"info: corrector {slope:+.4f} deg per code, {intercept:+.3f} deg at code 0 from the line")
+    skew_i, skew_q = pair_skews_ps(spacings[codes.index(0)])
+    print(f"info: pair skews at code 0 without mismatch: Ib {skew_i:+.3f} ps and Qb {skew_q:+.3f} ps from the "
+          f"half period")
+    result.update({"pair_skew_i_ps": skew_i, "pair_skew_q_ps": skew_q})
     # second temperature, 27 C or else 125 C
     corner = env["temp"]
     other = TRIM_TEMPERATURE if corner != TRIM_TEMPERATURE else TEMPERATURES[-1]
-    _, (far,), _ = quadrature_run(env, (0,), QGEN_FIRST, "quadrature_temperature", other)
+    _, (far,), _, _ = quadrature_run(env, (0,), QGEN_FIRST, "quadrature_temperature", other)
     near = errors[codes.index(0)]
     slope_per_degree = (far - near) / (other - corner)
     result.update({"trim_deg_per_code": slope, "trim_error_tc": slope_per_degree,

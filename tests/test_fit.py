@@ -433,3 +433,30 @@ def test_decks_fail_without_the_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(ValueError, match="no standard cell netlist"):
         fit.standard_cells()
+
+
+def test_pair_skews_of_a_late_ib_and_an_early_qb():
+    # Ib 1 ps late moves Q->Ib up and Ib->Qb down by 0.72 deg; Qb 0.5 ps early moves Ib->Qb down and Qb->I up
+    intervals = [90.0, 90.72, 90.0 - 0.72 - 0.36, 90.36]
+    skew_i, skew_q = fit.pair_skews_ps(intervals)
+    assert skew_i == pytest.approx(1.0)
+    assert skew_q == pytest.approx(-0.5)
+    assert fit.pair_skews_ps([90.0] * 4) == pytest.approx((0.0, 0.0))
+
+
+def test_pair_skews_follow_the_clock_frequency():
+    intervals = [90.0, 90.72, 89.28, 90.0]
+    assert fit.pair_skews_ps(intervals, 1e9)[0] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("intervals", [[90.0, 90.0, 90.0], [90.0, 90.0, 90.0, 91.0], [90.0, 90.0, math.nan, 90.0],
+                                       [180.0, 0.0, 180.0, 0.0], None, ["a", "b", "c", "d"]])
+def test_pair_skews_fail_on_garbled_intervals(intervals):
+    with pytest.raises(ValueError):
+        fit.pair_skews_ps(intervals)
+
+
+def test_model_bench_drives_every_qgen_port():
+    ports, _, _, _ = fit.qgen_chain()
+    assert set(fit.PAIR_TRIMS) <= set(ports)
+    assert all(port in fit.QGEN_NETS for port in ports)
