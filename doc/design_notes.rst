@@ -593,3 +593,25 @@ Pump term after the pump and detector changes
    under 0.01 ps. The reset time is now read from each branch's charge, 403 ps at tt where the idle switch's gate
    gave about 260 ps, and the pump's on-state noise scales with it; the class-AB buffer is in the pump's noise
    deck too. The two causes were not separated (``model`` bench, model estimate, CI runs of 4657dec and ffd2bde).
+
+Controller trims
+----------------
+
+First decision of a turn inside the sensor's wait
+   The turn's wait was counted as the mode wait plus the two flops of the sense synchroniser, but the first
+   decision that the controller then used was made by the comparator one cycle before the wait ended, because
+   the synchroniser samples the comparator's output a cycle after its decision. In the logic bench, whose sensor
+   reads the wrong way until its wait is over, the first step of every turn saw two disagreeing decisions and
+   ended at once, and the I pair trim only started after the Q and α turns. The wait is now the mode wait plus
+   three cycles, and the bench's turns case fails with one cycle less.
+
+Two decisions from one chop state
+   With both decisions of a step taken two cycles apart they read the same chop state, and a chop ripple larger
+   than the error at the null walked the code 2 to 3 steps off it in the logic bench's chop_hold cases. Taken on
+   successive cycles, the two decisions disagree there and the code holds. This is the planted fault
+   ``logic_even_decisions``.
+
+Unknown-value test in the logic bench
+   Icarus returned true from ``$isunknown`` on the concatenation of the code outputs inside a bench function at
+   the clock edge where a watch began, with every bit known, so the watch started from code 0 and the trim cases
+   failed. The bench tests the reduction XOR of the outputs against x instead.

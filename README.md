@@ -109,18 +109,29 @@ cycle after reset release, and read data appears one clk62 edge after the addres
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0x0 | CTRL | read/write | 0 enable (reset 1; 0 holds the preset), 1 restart (write 1), 2 trim enable (reset 1), 3 trim polarity (reset 1: a high sense steps the code up), 4 band override (reset 0), 5 hold on loss (reset 0: a loss of lock restarts the preset and search; 1: the preset stays released and lock is declared again after three good windows) |
-| 0x1 | STATUS | read, write 1 to clear bits 1 and 6 | 0 locked, 1 lock lost (sticky), 2 calibration failure, 3 vhi_flag, 4 vlo_flag, 5 search done, 6 window fault (sticky), 7 preset |
+| 0x0 | CTRL | read/write | 0 enable (reset 1; 0 holds the preset), 1 restart (write 1), 2 trim enable (reset 1), 3 α trim polarity (reset 1: a high sense in quadrature mode steps the α code up), 4 band override (reset 0), 5 hold on loss (reset 0: a loss of lock restarts the preset and search; 1: the preset stays released and lock is declared again after three good windows) |
+| 0x1 | STATUS | read, write 1 to clear bits 1 and 6 | 0 locked, 1 lock lost (sticky), 2 trim failure (any of the three flags in TRIM), 3 vhi_flag, 4 vlo_flag, 5 search done, 6 window fault (sticky), 7 preset |
 | 0x2 | BAND | read/write | read: band in use; write: override band [4:0] |
-| 0x3 | CODE | read/write | read: [7] forced, [6:0] signed code; write: [7] = 1 forces code [4:0] and holds the trim, [7] = 0 resumes the trim from the present code |
+| 0x3 | CODE | read/write | α code. Read: [7] forced, [6:0] signed code; write: [7] = 1 forces code [4:0] and holds this trim, [7] = 0 resumes it from the present code |
 | 0x4, 0x5 | COUNT_LOW, COUNT_HIGH | read | feedback count of the last window, [7:0] and [9:8] |
+| 0x6 | CODE_I | read/write | I pair trim code (ti, ti_sign), as CODE |
+| 0x7 | CODE_Q | read/write | Q pair trim code (tq, tq_sign), as CODE |
+| 0x8 | TRIM | read | 0 I pair failure, 1 Q pair failure, 2 α failure, [5:4] sensor mode |
 
 After reset the controller holds the preset for 64 clk62 cycles, runs a binary band search of five 256-cycle
 counts and then keeps the nearest of the chosen band and its two neighbours from 512-cycle counts. Lock is
 declared after three successive 256-cycle windows within one count, and lost on an error of two counts or a
-window flag held for 1 µs. The sign-sign trim starts at the preset release and keeps running in lock, with
-decisions 17 and 15 cycles apart so that they alternate between the sensor's chop states. A calibration failure is
-flagged when the code stands at ±15 in at least 8 of 16 successive steps.
+window flag held for 1 µs.
+
+Three sign-sign trims start with the band search and keep running in lock. They take turns in the order I pair,
+Q pair, α, with the sensor in the matching mode (01, 10 and 00). A turn begins with a wait of 16 clk62 cycles for
+the sensor's averages, which the `MODE_WAIT` parameter sets, and then steps its code by one every 16 cycles. Each
+step takes two successive decisions, which fall in opposite chop states, and moves only when both ask the same way.
+A turn ends at its first reversal, at a step whose two decisions disagree, or at a step that the ±15 range stops.
+A pair code is signed, with ti or tq holding the magnitude and ti_sign or tq_sign set for a negative code, and
+sense high in a pair mode steps that code up. A forced code is skipped in the turns. A trim's failure flag is
+raised when its code stands at ±15 and both decisions still ask for more in at least 8 of its last 16 steps, so
+a code alternating between 14 and 15 is never flagged.
 
 ## Use
 
