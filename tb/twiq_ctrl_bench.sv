@@ -660,7 +660,7 @@ module twiq_ctrl_bench;
               $sformatf("ti %0d, ti_sign %b, CODE_I %02h, %0d steps", ti, ti_sign, value, code_changes[TRIM_I]));
         read_register(4'h7, value);
         check("code_force_q", tq == 4'd15 && tq_sign == 1'b1 && code_changes[TRIM_Q] == 0 && value == 8'hf1
-              && mode === 2'b00 && cosim_out[8:4] == 5'b00000,
+              && mode === 2'b00,
               $sformatf("tq %0d, tq_sign %b, CODE_Q %02h, %0d steps, mode %b", tq, tq_sign, value,
                         code_changes[TRIM_Q], mode));
         write_register(4'h3, 8'h00);
@@ -672,12 +672,15 @@ module twiq_ctrl_bench;
               $sformatf("%0d alpha and %0d Q steps after release, %0d I steps, CODE %02h", code_changes[TRIM_ALPHA],
                         code_changes[TRIM_Q], code_changes[TRIM_I], value));
         write_register(4'h6, 8'h00);
-        watch_trim(4.0);
-        check("code_release_i", code_changes[TRIM_I] > 2, $sformatf("%0d I steps after release", code_changes[TRIM_I]));
+        watch_trim(8.0);
+        check("code_release_i", code_changes[TRIM_I] > 4, $sformatf("%0d I steps after release", code_changes[TRIM_I]));
 
-        // the wrapper's trim outputs follow the controller's
-        check("cosim_trims", cosim_out[15:14] == 2'b00 || cosim_out[15:14] == 2'b01 || cosim_out[15:14] == 2'b10,
-              $sformatf("wrapper mode %b", cosim_out[15:14]));
+        // the wrapper's vector carries its controller's trim outputs in order
+        check("cosim_trims", cosim_out[23:3] === {wrapper.ctrl.cp, wrapper.ctrl.cn, wrapper.ctrl.mode, wrapper.ctrl.ti,
+                                                  wrapper.ctrl.ti_sign, wrapper.ctrl.tq, wrapper.ctrl.tq_sign,
+                                                  wrapper.ctrl.locked}
+              && cosim_out[2:0] === {wrapper.ctrl.trim_fail[2], wrapper.ctrl.trim_fail[0], wrapper.ctrl.trim_fail[1]},
+              $sformatf("wrapper vector %b", cosim_out));
 
         // unused addresses read zero
         read_register(4'hb, value);
