@@ -101,7 +101,8 @@ def loop_cells(params, delay=REFERENCE_DELAY):
     keys = ["vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc", "feedback_delay_s",
             "icp_a", "icp_mismatch_a", "icp_tc", "pfd_reset_s", "preset_v", "trim_deg_per_code",
             "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg", "window_low_v", "window_high_v",
-            "pair_step_ps", "pair_skew_i_ps", "pair_skew_q_ps", "sensor_offset_ps"]
+            "pair_step_ps", "pair_skew_i_ps", "pair_skew_q_ps", "sensor_offset_i_ps",
+            "sensor_offset_q_ps"]
     values = " ".join(f"{key}={params[key]:.9g}" for key in keys)
     return f"""* oscillator, reference, detector, pump, preset switch, sensor and window comparators
 nloop vdd 0 vctrl temp band4 band3 band2 band1 band0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 preset
@@ -313,7 +314,7 @@ def corner_runs(params, folder, library=CONTROLLER):
           f"{MISMATCH_QUADRATURE_DEG:+g}), pair skews I {params['pair_skew_i_ps']:+.3f} ps and Q "
           f"{params['pair_skew_q_ps']:+.3f} ps (fitted {MISMATCH_SKEW_PS:+g} and {-MISMATCH_SKEW_PS:+g}), pair trim "
           f"step {params['pair_step_ps']:.3f} ps, sensor offsets {params['sensor_offset_deg']:+.3f} deg and "
-          f"{params['sensor_offset_ps']:+.3f} ps")
+          f"{params['sensor_offset_i_ps']:+.3f} and {params['sensor_offset_q_ps']:+.3f} ps")
     low, high = RAMP_ENDS
     ramps = [ramp_run(params, low, high, folder, library), ramp_run(params, high, low, folder, library)]
 

@@ -36,7 +36,8 @@ START = {
     "pfd_reset_s": 150e-12, "static_offset_s": 0.0, "feedback_delay_s": 600e-12,
     "trim_deg_per_code": 0.35, "trim_error_code0_deg": 1.0, "trim_error_tc": 0.0, "sensor_offset_deg": 0.0,
     "preset_v": 0.9, "window_low_v": 0.432, "window_high_v": 1.332,
-    "pair_step_ps": 0.3, "pair_skew_i_ps": 0.0, "pair_skew_q_ps": 0.0, "sensor_offset_ps": 0.0,
+    "pair_step_ps": 0.3, "pair_skew_i_ps": 0.0, "pair_skew_q_ps": 0.0, "sensor_offset_i_ps": 0.0,
+    "sensor_offset_q_ps": 0.0,
     "grid_v": [0.4, 0.65, 0.9, 1.15, 1.4], "icp_up_grid_a": [200e-6] * 5, "icp_down_grid_a": [200e-6] * 5,
     "c2_grid_f": [1.2e-12] * 5,
 }

@@ -80,7 +80,8 @@ module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, 
     parameter real pair_step_ps = 0.3;
     parameter real pair_skew_i_ps = 0.0;
     parameter real pair_skew_q_ps = 0.0;
-    parameter real sensor_offset_ps = 0.0;
+    parameter real sensor_offset_i_ps = 0.0;
+    parameter real sensor_offset_q_ps = 0.0;
     parameter real window_low_v = 0.432;
     parameter real window_high_v = 1.332;
     parameter real latch_tau = 100e-12 from (0:inf);
@@ -178,8 +179,8 @@ module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, 
         V(code, vss) <+ code_number;
         V(codei, vss) <+ code_i;
         V(codeq, vss) <+ code_q;
-        V(sense, vss) <+ supply * step(quadrature * (spacing - sensor_offset_deg) + pair_i * (skew_i - sensor_offset_ps)
-                                       + pair_q * (skew_q - sensor_offset_ps), 0.005);
+        V(sense, vss) <+ supply * step(quadrature * (spacing - sensor_offset_deg) + pair_i * (skew_i - sensor_offset_i_ps)
+                                       + pair_q * (skew_q - sensor_offset_q_ps), 0.005);
 
         // window comparators
         V(vhi, vss) <+ supply * step(V(vctrl, vss) - window_high_v, 0.002);

@@ -14,7 +14,7 @@ module twiq_ctrl_bench;
     real p_r_ohm, p_c1_f, p_c2_f, p_pfd_reset_s, p_feedback_delay_s;
     real p_trim_deg_per_code, p_trim_error_code0_deg, p_trim_error_tc, p_sensor_offset_deg;
     real p_preset_v, p_window_low_v, p_window_high_v;
-    real p_pair_step_ps, p_pair_skew_i_ps, p_pair_skew_q_ps, p_sensor_offset_ps;
+    real p_pair_step_ps, p_pair_skew_i_ps, p_pair_skew_q_ps, p_sensor_offset_i_ps, p_sensor_offset_q_ps;
 
     `include "twiq_params.svh"
     integer corner_index = 0;
@@ -149,8 +149,8 @@ module twiq_ctrl_bench;
     // what the sensor compares in each mode: deg in quadrature mode, ps of rising-edge skew in the pair modes
     function automatic real trim_error(input integer which, input integer code);
         case (which)
-            TRIM_I: return p_pair_skew_i_ps - p_pair_step_ps * code - p_sensor_offset_ps;
-            TRIM_Q: return p_pair_skew_q_ps - p_pair_step_ps * code - p_sensor_offset_ps;
+            TRIM_I: return p_pair_skew_i_ps - p_pair_step_ps * code - p_sensor_offset_i_ps;
+            TRIM_Q: return p_pair_skew_q_ps - p_pair_step_ps * code - p_sensor_offset_q_ps;
             default: return spacing_error(code) - p_sensor_offset_deg;
         endcase
     endfunction
@@ -162,8 +162,8 @@ module twiq_ctrl_bench;
     // untrimmed error that puts the trim's null at the given code
     task automatic place_null(input integer which, input real null_code);
         case (which)
-            TRIM_I: p_pair_skew_i_ps = p_sensor_offset_ps + p_pair_step_ps * null_code;
-            TRIM_Q: p_pair_skew_q_ps = p_sensor_offset_ps + p_pair_step_ps * null_code;
+            TRIM_I: p_pair_skew_i_ps = p_sensor_offset_i_ps + p_pair_step_ps * null_code;
+            TRIM_Q: p_pair_skew_q_ps = p_sensor_offset_q_ps + p_pair_step_ps * null_code;
             default: p_trim_error_code0_deg = p_sensor_offset_deg - p_trim_deg_per_code * null_code
                                               - p_trim_error_tc * (p_temp - 27.0);
         endcase
@@ -226,13 +226,19 @@ module twiq_ctrl_bench;
 
     function automatic real spacing_now();
         real pair_i, pair_q;
-        pair_i = magnitude(trim_error(TRIM_I, code_of(TRIM_I)) + p_sensor_offset_ps) * 0.72;
-        pair_q = magnitude(trim_error(TRIM_Q, code_of(TRIM_Q)) + p_sensor_offset_ps) * 0.72;
+        pair_i = magnitude(trim_error(TRIM_I, code_of(TRIM_I)) + p_sensor_offset_i_ps) * 0.72;
+        pair_q = magnitude(trim_error(TRIM_Q, code_of(TRIM_Q)) + p_sensor_offset_q_ps) * 0.72;
         return magnitude(spacing_error(trim_code())) + (pair_i + pair_q) / 2.0;
     endfunction
 
     integer present, previous, wanted;
     logic watch_start = 1'b0;
+
+    // a whole step (or the given number of α steps) and the sensor's offset on each trim
+    function automatic real spacing_bound(input real alpha_steps);
+        return alpha_steps * magnitude(p_trim_deg_per_code) + magnitude(p_sensor_offset_deg)
+               + 0.72 * (p_pair_step_ps + (magnitude(p_sensor_offset_i_ps) + magnitude(p_sensor_offset_q_ps)) / 2.0);
+    endfunction
 
     // a step is wrong when it moves away from the null from outside the chop ripple
     always @(posedge clk62) begin
@@ -371,8 +377,8 @@ module twiq_ctrl_bench;
     endtask
 
     task automatic mismatch_case();
-        p_pair_skew_i_ps = p_sensor_offset_ps + MISMATCH_SKEW_PS;
-        p_pair_skew_q_ps = p_sensor_offset_ps - MISMATCH_SKEW_PS;
+        p_pair_skew_i_ps = p_sensor_offset_i_ps + MISMATCH_SKEW_PS;
+        p_pair_skew_q_ps = p_sensor_offset_q_ps - MISMATCH_SKEW_PS;
         p_trim_error_code0_deg = p_trim_error_code0_deg + MISMATCH_QUADRATURE_DEG;
     endtask
 
@@ -399,7 +405,7 @@ module twiq_ctrl_bench;
         check_band({"band_", tag});
         watch_trim(10.0);
         for (integer which = 0; which < 3; which++) check_trim({"trim_", trim_names[which], "_", tag}, which);
-        check({"spacing_", tag}, worst_error <= magnitude(p_trim_deg_per_code) + 0.72 * p_pair_step_ps + 1e-9,
+        check({"spacing_", tag}, worst_error <= spacing_bound(1.0) + 1e-9,
               $sformatf("worst spacing error in lock %.3f deg", worst_error));
         check({"hold_", tag}, lock_drops == 0 && locked === 1'b1 && trim_fail === 3'b000,
               $sformatf("%0d lock drops, trim_fail %b", lock_drops, trim_fail));
@@ -596,7 +602,7 @@ module twiq_ctrl_bench;
         watching = 0;
         check($sformatf("drift_%0d_%0d", from_c, to_c), elapsed > 0.0 && lock_drops == 0 && locked === 1'b1
               && plant_band() == start_band && wrong_steps == 0
-              && worst_error <= 1.5 * magnitude(p_trim_deg_per_code) + 0.72 * p_pair_step_ps,
+              && worst_error <= spacing_bound(1.5),
               $sformatf("100 us ramp, band %0d, %0d lock drops, alpha codes %0d to %0d, worst spacing %.2f deg, vctrl %.3f V",
                         plant_band(), lock_drops, code_low[TRIM_ALPHA], code_high[TRIM_ALPHA], worst_error, vctrl));
         load_corner(corner_index);

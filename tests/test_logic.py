@@ -116,7 +116,8 @@ def test_reset_missing_and_repeated():
 
 def test_bench_keys_are_parameter_keys():
     assert set(logic.KEYS) <= set(parameter_sets.KEYS)
-    assert {"pair_step_ps", "pair_skew_i_ps", "pair_skew_q_ps", "sensor_offset_ps"} <= set(logic.KEYS)
+    assert {"pair_step_ps", "pair_skew_i_ps", "pair_skew_q_ps", "sensor_offset_i_ps",
+            "sensor_offset_q_ps"} <= set(logic.KEYS)
 
 
 def test_bench_declares_every_key():
