@@ -596,11 +596,10 @@ def fit(env, loop_only=False):
     params.update(measure_quadrature(env, loop_only))
 
     if loop_only:
-        print("info: loop stage fits the oscillator, filter, pump, detector and feedback delay; the corrector and "
-              "sensor keys keep their start values because the settling run has no quadrature chain")
+        print("info: loop stage fits the oscillator, filter, pump, detector and feedback delay; the corrector, pair "
+              "trim and sensor keys keep their start values because the settling run has no quadrature chain")
     else:
-        print("info: sensor_offset_deg not fitted (0): its null needs comparator decisions over the 40 ns averages, "
-              "beyond the fits' CPU budget")
+        params.update(measure_sensor_and_pairs(env))
     for key, value in params.items():
         if isinstance(value, list):
             print(f"info: fit {key} = {' '.join(f'{item:.6g}' for item in value)}")
@@ -609,6 +608,39 @@ def fit(env, loop_only=False):
         else:
             print(f"info: fit {key} = {value:.6g}")
     return params
+
+
+# sensor offsets and pair trim step, from the block decks of those cells
+
+def sensor_and_pair_values(offsets, trim):
+    """Parameter values from the sensor's nominal offsets by mode and the pair trim fit."""
+    try:
+        values = {"sensor_offset_deg": offsets["quadrature"], "sensor_offset_i_ps": offsets["i_pair"],
+                  "sensor_offset_q_ps": offsets["q_pair"], "pair_step_ps": trim["step_ps"]}
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"sensor offsets {offsets!r} or pair trim fit {trim!r} lack a value: {error}") from error
+    for key, value in values.items():
+        values[key] = measure._scalar(key, value)
+    if values["pair_step_ps"] <= 0:
+        raise ValueError(f"the pair trim step is {values['pair_step_ps']:.4g} ps, so a positive code does not "
+                         f"shorten the skew")
+    return values
+
+
+def measure_sensor_and_pairs(env):
+    # the two block benches own their decks; a missing function fails here rather than leaving a key at 0
+    import pair
+    import sensor
+
+    folder = Path(env["dir"]) / "blocks"
+    folder.mkdir(exist_ok=True)
+    offsets = sensor.nominal_offsets(env, folder)
+    trim = pair.trim_fit(env, folder)
+    values = sensor_and_pair_values(offsets, trim)
+    print(f"info: sensor offsets from the sensor's block deck: {values['sensor_offset_deg']:+.4f} deg in quadrature "
+          f"mode, {values['sensor_offset_i_ps']:+.4f} ps (I pair) and {values['sensor_offset_q_ps']:+.4f} ps (Q pair); "
+          f"pair trim step {values['pair_step_ps']:.4f} ps a code from the pair's block deck at codes 0 and +-15")
+    return values
 
 
 # quadrature chain, feedback delay and corrector trim

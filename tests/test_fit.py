@@ -460,3 +460,43 @@ def test_model_bench_drives_every_qgen_port():
     ports, _, _, _ = fit.qgen_chain()
     assert set(fit.PAIR_TRIMS) <= set(ports)
     assert all(port in fit.QGEN_NETS for port in ports)
+
+
+def test_sensor_and_pair_values_come_from_the_block_fits():
+    values = fit.sensor_and_pair_values({"quadrature": 0.04, "i_pair": -0.06, "q_pair": 0.02}, {"step_ps": 0.27,
+                                                                                              "skew_ps": 0.1})
+    assert values == {"sensor_offset_deg": 0.04, "sensor_offset_i_ps": -0.06, "sensor_offset_q_ps": 0.02,
+                      "pair_step_ps": 0.27}
+
+
+@pytest.mark.parametrize("offsets,trim", [({"quadrature": 0.04, "i_pair": -0.06}, {"step_ps": 0.27}),
+                                          ({"quadrature": 0.04, "i_pair": -0.06, "q_pair": 0.02}, {}),
+                                          ({"quadrature": "x", "i_pair": -0.06, "q_pair": 0.02}, {"step_ps": 0.27}),
+                                          ({"quadrature": 0.04, "i_pair": math.nan, "q_pair": 0.02}, {"step_ps": 0.27}),
+                                          ({"quadrature": 0.04, "i_pair": -0.06, "q_pair": 0.02}, {"step_ps": -0.27}),
+                                          (None, {"step_ps": 0.27})])
+def test_sensor_and_pair_values_fail_on_garbled_fits(offsets, trim):
+    with pytest.raises(ValueError):
+        fit.sensor_and_pair_values(offsets, trim)
+
+
+def test_model_fit_calls_the_block_functions_by_name(tmp_path, monkeypatch):
+    import sys
+    import types
+
+    calls = []
+    sensor = types.ModuleType("sensor")
+    sensor.nominal_offsets = lambda env, folder: calls.append(("sensor", folder)) or {
+        "quadrature": 0.1, "i_pair": 0.2, "q_pair": -0.3}
+    pair = types.ModuleType("pair")
+    pair.trim_fit = lambda env, folder: calls.append(("pair", folder)) or {"step_ps": 0.25, "skew_ps": 0.0}
+    monkeypatch.setitem(sys.modules, "sensor", sensor)
+    monkeypatch.setitem(sys.modules, "pair", pair)
+    values = fit.measure_sensor_and_pairs({"dir": tmp_path})
+    assert values["sensor_offset_q_ps"] == -0.3 and values["pair_step_ps"] == 0.25
+    assert [name for name, _ in calls] == ["sensor", "pair"] and calls[0][1] == tmp_path / "blocks"
+
+    # without the function the fit fails instead of keeping the start value
+    del pair.trim_fit
+    with pytest.raises(AttributeError):
+        fit.measure_sensor_and_pairs({"dir": tmp_path})
