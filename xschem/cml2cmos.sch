@@ -10,12 +10,12 @@ C {devices/ipin.sym} 0 -940 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} 0 -910 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} 0 -880 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} 0 -850 0 0 {name=p6 lab=nbias}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1000 0 0 {name=M1 L=0.5 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1000 0 0 {name=M1 L=0.5 W=2 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l2 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 220 -970 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -1000 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {4 units, 200 uA} 180 -955 0 0 0.2 0.2 {}
+T {12 units, 600 uA, so the inputs load the sum as the pair does} 180 -955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -1000 0 0 {name=M2 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -1030 0 1 {name=l5 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 520 -1000 0 0 {name=l6 sig_type=std_logic lab=inp}
@@ -28,16 +28,16 @@ C {devices/lab_pin.sym} 860 -1000 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 900 -970 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 900 -1000 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {input pair, switches fully on 0.4 V} 860 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 -1000 0 0 {name=R1 W=0.69 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 -1000 0 0 {name=R1 W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 -1030 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -970 0 1 {name=l14 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1200 -1000 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {2.4 kohm, 0.5 V preamp swing} 1200 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 -1000 0 0 {name=R2 W=0.69 L=4 model=res_high_po spiceprefix=X mult=1}
+T {1.4 kohm, as in the pair} 1200 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 -1000 0 0 {name=R2 W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 -1030 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 -970 0 1 {name=l17 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1540 -1000 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {2.4 kohm, 0.5 V preamp swing} 1540 -955 0 0 0.2 0.2 {}
+T {1.4 kohm, as in the pair} 1540 -955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -1000 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -1030 0 1 {name=l19 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1900 -970 0 1 {name=l20 sig_type=std_logic lab=gate}
