@@ -76,3 +76,13 @@ params: netlists
 settle60: netlists
 	python3 benches/loop.py config > build/settle60.toml
 	signoff sim build/settle60.toml loop --corner tt --out build/settle60 -j 1
+
+# the pair converters' decks at each corner, outside CI: skew over eight mismatch samples, the trim sweep at the
+# corner's own temperature and at both ends, power and input capacitance
+.PHONY: pair-decks
+pair-decks: netlists
+	python3 benches/pair.py config > build/pair.toml
+	@failed=""; for corner in tt ss ff; do \
+	  signoff sim build/pair.toml pair --corner $$corner --out build/pair_$$corner -j 1 || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "pair decks failed at:$$failed"; exit 1; fi

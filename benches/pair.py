@@ -19,8 +19,8 @@ RAMP = 50e-12
 # the coupled inputs settle from power-up in about 10 ns
 SETTLE = 11e-9
 CYCLES = 4
-# a code change moves the edges within a cycle or two, because the banks sit on driven nodes
-RESETTLE = 0.5e-9
+# a switched bank node that is left floating takes about 2 ns to find its level, so each code gets 2 ns first
+RESETTLE = 2e-9
 WINDOW = CYCLES / OUTPUT
 GAP = 0.05e-9
 # mismatch runs read the skew over the last 8 cycles
