@@ -32,7 +32,7 @@ RANGE = 15
 # the i pair walks up through every code and the q pair down, in the same transient; "-0" is tsign with a zero
 # magnitude
 SWEEP = ["-0"] + list(range(-RANGE, RANGE + 1))
-FIT_CODES = [0, RANGE, -RANGE]
+FIT_CODES = [RANGE, -RANGE, 0]
 
 PROBE = 2e9
 SAMPLES = 8
@@ -94,6 +94,17 @@ def pair_skew_ps(time, out, outb, level, start, stop):
     if np.any(phase >= 1):
         raise ValueError("outb misses a rising edge in an out cycle")
     return float(np.mean(phase * period - period / 2) * 1e12)
+
+
+def period_spread_ps(time, out, level, start, stop):
+    """Largest less smallest period of out in ps over [start, stop]; a relaxation of the middle nodes, which the
+    cross-coupling once caused at about 400 MHz, shows as a spread of many ps."""
+    rises = measure.crossings(time, out, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise ValueError(f"{max(rises.size - 1, 0)} whole cycles of out in the window, need 2")
+    periods = np.diff(rises)
+    return float((periods.max() - periods.min()) * 1e12)
 
 
 def trim_figures(codes, skews):
@@ -210,17 +221,20 @@ def capacitance_deck(env):
         ".endc", ".end"]) + "\n"
 
 
-def schedules(codes):
+def schedules(codes, held=False):
     """Code schedules for both pairs and the measuring windows: the i pair takes each code and the q pair its
-    negative, so one transient checks both banks of both pairs."""
-    time = SETTLE
-    plan = {"i": [(0.0, 0)], "q": [(0.0, 0)]}
+    negative, so one transient checks both banks of both pairs. With held, the first code is applied from the
+    start and read as soon as the inputs have settled."""
+    plan = {"i": [(0.0, codes[0] if held else 0)], "q": [(0.0, negated(codes[0]) if held else 0)]}
     windows = []
-    for code in codes:
-        plan["i"].append((time, code))
-        plan["q"].append((time, code if code in ("-0", 0) else -code))
-        windows.append((code, time + RESETTLE, time + RESETTLE + WINDOW))
-        time += RESETTLE + WINDOW + GAP
+    time = SETTLE
+    for number, code in enumerate(codes):
+        wait = 0.0 if held and number == 0 else RESETTLE
+        if wait:
+            plan["i"].append((time, code))
+            plan["q"].append((time, negated(code)))
+        windows.append((code, time + wait, time + wait + WINDOW))
+        time += wait + WINDOW + GAP
     return plan, windows, time
 
 
@@ -228,8 +242,8 @@ def negated(code):
     return code if code in ("-0", 0) else -code
 
 
-def run_sweep(env, codes, name):
-    plan, windows, stop = schedules(codes)
+def run_sweep(env, codes, name, held=False):
+    plan, windows, stop = schedules(codes, held)
     spicerun.run(deck(env, plan, stop, f"pair converters, trim codes {codes[0]} to {codes[-1]}"), name, env["dir"])
     table = measure.load_table(env["dir"] / "pair.txt")
     level = env["vdd"] / 2
@@ -241,10 +255,10 @@ def run_sweep(env, codes, name):
 
 
 def trim_fit(env, folder):
-    """Nominal trim step in ps a code and skew at code 0, from codes 0 and +-15 on both pairs (about 40
-    CPU-seconds). env is spicerun.environment()'s dict; the deck and its table are written in folder."""
+    """Nominal trim step in ps a code and skew at code 0, from codes +-15 and 0 on both pairs. env is
+    spicerun.environment()'s dict; the deck and its table are written in folder."""
     env = {**env, "dir": Path(folder)}
-    readings, _, _ = run_sweep(env, FIT_CODES, "pair_fit")
+    readings, _, _ = run_sweep(env, FIT_CODES, "pair_fit", held=True)
     steps = [(reading[-RANGE] - reading[RANGE]) / (2 * RANGE) for reading in readings.values()]
     return {"step_ps": float(np.mean(steps)), "skew_ps": float(np.mean([reading[0] for reading in readings.values()]))}
 
@@ -257,6 +271,8 @@ def sample_run(env):
     level = env["vdd"] / 2
     spicerun.figure("skew_i_ps", pair_skew_ps(table["time"], table["v(i)"], table["v(ib)"], level, start, end))
     spicerun.figure("skew_q_ps", pair_skew_ps(table["time"], table["v(q)"], table["v(qb)"], level, start, end))
+    print("info: spread of the output periods at code 0: "
+          + ", ".join(f"{net} {period_spread_ps(table['time'], table[f'v({net})'], level, start, end):.2f} ps" for net in LOADS))
 
 
 def nominal_run(env):
@@ -274,6 +290,9 @@ def nominal_run(env):
 
     # power of each pair with its load, at code 0
     code_zero = next((start, end) for code, start, end in windows if code == 0)
+    print("info: spread of the output periods at code 0: "
+          + ", ".join(f"{net} {period_spread_ps(table['time'], table[f'v({net})'], env['vdd'] / 2, *code_zero):.2f} ps"
+                      for net in LOADS))
     power = [measure.average_power_mw(table["time"], table[f"i(vpair_{name})"], env["vdd"], *code_zero) for name in PAIRS]
     print(f"info: pair power at code 0: i {power[0]:.3f} mW, q {power[1]:.3f} mW")
     spicerun.figure("power_mw", max(power))

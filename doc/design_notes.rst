@@ -593,3 +593,47 @@ Pump term after the pump and detector changes
    under 0.01 ps. The reset time is now read from each branch's charge, 403 ps at tt where the idle switch's gate
    gave about 260 ps, and the pump's on-state noise scales with it; the class-AB buffer is in the pump's noise
    deck too. The two causes were not separated (``model`` bench, model estimate, CI runs of 4657dec and ffd2bde).
+
+Pair converters with the skew trim
+----------------------------------
+
+Figures here come from the pair decks (``benches/pair.py``, schematic), run by hand with the header and start-up
+file that ``signoff sim`` writes for the bench or through ``make pair-decks``. Skew sigma is over seeds 1 to 8 and
+both pairs.
+
+Coupling ratio of the first converter
+   The gate swing of the first converter was 0.84 of the preamp swing, not 0.7, and the preamp gave only 0.30 V
+   peak to peak at 2 GHz from its 440 MHz load pole. With four times the gate area on the same 2.4 kOhm and
+   200 uA the preamp swing fell to 0.19 V. The preamp now carries 600 uA into 1.4 kOhm (0.46 V, gain 1.7 at
+   2 GHz), and 11 x 11 um coupling capacitors give a ratio of 0.72.
+
+Gain inverter as a copy of the self-biased one
+   A low-threshold gain inverter with the self-biased inverter's sizes tracked its trip point, but its gate load
+   cut the first stage's gain at 2 GHz to 1.6, and the skew sigma rose to 2.21 ps at tt. The gain inverter is a
+   regular-threshold 8/20 um pair at minimum length.
+
+Gain inverter at twice the length
+   A regular-threshold gain inverter at L = 0.3 um tripped well above the self-biased level, so its output sat
+   near 0.27 V on average and the outputs swung only from 0.8 to 1.8 V at tt. Minimum length with n:p 2:5 keeps
+   the trip near the self-biased level.
+
+Wide inverters at minimum length
+   Four times the width at minimum length in both inverters gave 0.67 ps at tt but 7.7 mW a pair, because the
+   self-biased inverters draw their full standing current at the trip point. Their W and L are doubled instead
+   (0.74 ps, 4.1 mW).
+
+Trim windows read before the banks settle
+   The first 2 ns after a full-scale code change read up to 0.35 ps short of the settled skew, and the step
+   across the most significant bit depended on the direction of the sweep. A bank left floating takes about 2 ns
+   to find its level, so every code is now held for 2 ns before its window.
+
+Trim step across corners
+   The step of a 1 x 1 um unit is 0.42 ps at tt, about 1.1 ps at ss and 0.14 ps at ff. The output cross-coupling
+   pulls the edges of out and outb together and removes more of a bank's delay at ff; with a fifth of the drivers
+   the ratio of ss to ff falls from 8.5 to 4.5. It is not fixed (``doc/attempts/pair_skew_4.rst``).
+
+Input load of the single converter
+   With the pair's new preamp, the single converter loaded the sum 1.5 to 3 fF more than the pair at 2 GHz. It
+   now has an 11 um input pair at 300 uA into 2 kOhm, the pair's coupling capacitor and self-biased inverter, and
+   a 5.5 x 5.5 um capacitor that balances the other preamp output: 15.52 and 15.62 fF against the pair's 15.54 fF
+   at tt, within 0.6 fF at ss and ff (small-signal at the bias point).

@@ -128,3 +128,18 @@ def test_code_points_follow_the_schedule():
     assert [level for _, level in points["0"]] == [0.0, 0.0, 1.8, 1.8, 0.0]
     assert [level for _, level in points["1"]] == [0.0, 0.0, 0.0, 0.0, 1.8]
     assert points["3"][2][0] == pytest.approx(1e-9 + pair.RAMP)
+
+
+def test_period_spread_known_answer():
+    time = np.arange(0, 6e-9, STEP)
+    steady = clock(time, 37e-12)
+    assert pair.period_spread_ps(time, steady, 0.9, 1e-9, 5.5e-9) == pytest.approx(0.0, abs=0.05)
+    # one edge 20 ps late makes one period 20 ps long and the next 20 ps short
+    late = np.where((time > 2.4e-9) & (time < 2.6e-9), clock(time, 37e-12 + 20e-12), steady)
+    assert pair.period_spread_ps(time, late, 0.9, 1e-9, 5.5e-9) == pytest.approx(40.0, abs=0.5)
+
+
+def test_period_spread_needs_cycles():
+    time = np.arange(0, 6e-9, STEP)
+    with pytest.raises(ValueError):
+        pair.period_spread_ps(time, np.zeros_like(time), 0.9, 1e-9, 5.5e-9)
