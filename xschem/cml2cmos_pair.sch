@@ -350,3 +350,11 @@ N 300 -640 300 -580 {lab=tsign}
 N 260 -610 300 -610 {lab=tsign}
 C {devices/lab_pin.sym} 260 -610 0 0 {name=lt41 sig_type=std_logic lab=tsign}
 T {tsign inverter, selects bank a} 360 -700 0 0 0.2 0.2 {}
+N 240 -760 300 -760 {lab=drive_a}
+C {devices/capa.sym} 300 -730 0 0 {name=Cw12 m=1 value=2f}
+C {devices/lab_pin.sym} 300 -700 0 1 {name=lt200 sig_type=std_logic lab=vss}
+T {bank wire} 320 -790 0 0 0.2 0.2 {}
+N 240 960 300 960 {lab=drive_b}
+C {devices/capa.sym} 300 990 0 0 {name=Cw13 m=1 value=2f}
+C {devices/lab_pin.sym} 300 1020 0 1 {name=lt201 sig_type=std_logic lab=vss}
+T {bank wire} 320 1000 0 0 0.2 0.2 {}
