@@ -18,10 +18,10 @@ C {sky130_fd_pr/res_high_po.sym} -800 -330 0 0 {name=R1 W=0.69 L=3 model=res_hig
 C {devices/lab_pin.sym} -820 -330 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -800 -360 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {as R2} -780 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1020 -150 0 0 {name=M2 L=0.15 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1020 -150 0 0 {name=M2 L=0.15 W=10.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1000 -150 0 1 {name=l5 sig_type=std_logic lab=vss}
-T {W = 11 at half the current loads the sum as the pair does} -1180 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -820 -150 0 0 {name=M3 L=0.15 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W = 10.7 at 300 uA loads the sum as the pair does} -1180 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -820 -150 0 0 {name=M3 L=0.15 W=10.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -800 -150 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {as M2} -790 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -920 -20 0 0 {name=M1 L=0.5 W=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

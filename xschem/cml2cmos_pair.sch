@@ -19,7 +19,7 @@ C {devices/ipin.sym} -1200 520 0 0 {name=p12 lab=tsign}
 C {sky130_fd_pr/res_high_po.sym} -1000 -330 0 0 {name=R2 W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1020 -330 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -1000 -360 0 1 {name=l2 sig_type=std_logic lab=vdd}
-T {1.4 kohm, gain 1.7 at 2 GHz into the coupling load} -980 -340 0 0 0.2 0.2 {}
+T {1.4 kohm, gain 1.3 at 2 GHz into the coupling load} -980 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -800 -330 0 0 {name=R1 W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -820 -330 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -800 -360 0 1 {name=l4 sig_type=std_logic lab=vdd}
@@ -30,10 +30,10 @@ T {input pair, linear over the sum's 0.28 V swing} -1180 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -820 -150 0 0 {name=M3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -800 -150 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {as M2} -790 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -920 -20 0 0 {name=M1 L=0.5 W=2 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -920 -20 0 0 {name=M1 L=0.5 W=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -900 10 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -900 -20 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {12 units of nbias, 600 uA for the larger coupling load} -1180 20 0 0 0.2 0.2 {}
+T {10 units of nbias, 500 uA for the larger coupling load} -1180 20 0 0 0.2 0.2 {}
 C {devices/capa.sym} -840 -40 0 0 {name=Cw1 m=1 value=1f}
 C {devices/lab_pin.sym} -840 -10 0 1 {name=l9 sig_type=std_logic lab=vss}
 T {wire} -820 -50 0 0 0.2 0.2 {}
@@ -125,19 +125,19 @@ T {as M6} -90 250 0 0 0.2 0.2 {}
 C {devices/capa.sym} 340 180 0 0 {name=Cw9 m=1 value=3f}
 C {devices/lab_pin.sym} 340 210 0 1 {name=l45 sig_type=std_logic lab=vss}
 T {wire} 360 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -190 0 0 {name=M13 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -190 0 0 {name=M13 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -220 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 -190 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {half of M7} 250 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 -100 0 0 {name=M12 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {a third of M7, so that the trims keep their sign at ss and -40 C} 250 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -100 0 0 {name=M12 L=0.15 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -70 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 -100 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {half of M6} 250 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 40 0 0 {name=M15 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {a third of M6} 250 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 40 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 10 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 40 0 1 {name=l51 sig_type=std_logic lab=vdd}
 T {as M13} 250 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 130 0 0 {name=M14 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 130 0 0 {name=M14 L=0.15 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 160 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 130 0 1 {name=l53 sig_type=std_logic lab=vss}
 T {as M12} 250 140 0 0 0.2 0.2 {}
