@@ -597,14 +597,14 @@ Pump term after the pump and detector changes
 Pair converters with the skew trim
 ----------------------------------
 
-Figures here come from the pair decks (``benches/pair.py``, schematic), run by hand with the header and start-up
-file that ``signoff sim`` writes for the bench or through ``make pair-decks``. Skew sigma is over seeds 1 to 8 and
-both pairs.
+Figures here come from the pair decks (``benches/pair.py``, schematic), through ``make pair-decks`` or run by hand
+with the header and start-up file that ``signoff sim`` writes for the bench. Skew sigma is over eight mismatch
+samples.
 
 Coupling ratio of the first converter
    The gate swing of the first converter was 0.84 of the preamp swing, not 0.7, and the preamp gave only 0.30 V
    peak to peak at 2 GHz from its 440 MHz load pole. With four times the gate area on the same 2.4 kOhm and
-   200 uA the preamp swing fell to 0.19 V. The preamp now carries 600 uA into 1.4 kOhm (0.46 V, gain 1.7 at
+   200 uA the preamp swing fell to 0.19 V. The preamp now carries 500 uA into 1.4 kOhm (0.37 V, gain 1.3 at
    2 GHz), and 11 x 11 um coupling capacitors give a ratio of 0.72.
 
 Gain inverter as a copy of the self-biased one
@@ -619,21 +619,27 @@ Gain inverter at twice the length
 
 Wide inverters at minimum length
    Four times the width at minimum length in both inverters gave 0.67 ps at tt but 7.7 mW a pair, because the
-   self-biased inverters draw their full standing current at the trip point. Their W and L are doubled instead
-   (0.74 ps, 4.1 mW).
+   self-biased inverters draw their full standing current at the trip point. Their W and L are doubled instead.
 
 Trim windows read before the banks settle
    The first 2 ns after a full-scale code change read up to 0.35 ps short of the settled skew, and the step
    across the most significant bit depended on the direction of the sweep. A bank left floating takes about 2 ns
-   to find its level, so every code is now held for 2 ns before its window.
+   to find its level at tt, so every code is now held for 2 ns before its window.
 
-Trim step across corners
-   The step of a 1 x 1 um unit is 0.42 ps at tt, about 1.1 ps at ss and 0.14 ps at ff. The output cross-coupling
-   pulls the edges of out and outb together and removes more of a bank's delay at ff; with a fifth of the drivers
-   the ratio of ss to ff falls from 8.5 to 4.5. It is not fixed (``doc/attempts/pair_skew_4.rst``).
+Trims reversed by the output cross-coupling
+   With cross-coupling at half the drivers the trims moved the skew the wrong way at ss and -40 C (51 wrong
+   steps), and the step ranged from 0.26 ps at ff to 1.46 ps at ss. A bank slows both edges of its node, and the
+   cross-coupling carries the late falling edge of out over to the rising edge of outb, which outweighs the
+   delay of out's own edge where the drive edges are slow. Banks that pass the node to a grounded unit through
+   their switches load one edge more than the other, but nfet switches reversed the trims at tt and regular pfet
+   switches did not switch at ss and -40 C. The cross-coupling is now a third of the drivers
+   (``doc/attempts/pair_skew_4.rst``).
+
+Power at ff
+   At 600 uA the pair took 4.78 mW at ff. The preamp now carries 500 uA.
 
 Input load of the single converter
    With the pair's new preamp, the single converter loaded the sum 1.5 to 3 fF more than the pair at 2 GHz. It
-   now has an 11 um input pair at 300 uA into 2 kOhm, the pair's coupling capacitor and self-biased inverter, and
-   a 5.5 x 5.5 um capacitor that balances the other preamp output: 15.52 and 15.62 fF against the pair's 15.54 fF
-   at tt, within 0.6 fF at ss and ff (small-signal at the bias point).
+   now has a 10.7 um input pair at 300 uA into 2 kOhm, the pair's coupling capacitor and self-biased inverter,
+   and a 5.5 x 5.5 um capacitor that balances the other preamp output. At the bias point it loads each input with
+   15.10 and 15.19 fF against the pair's 15.18 fF at tt, and within 0.5 fF of the pair at ss and ff.
