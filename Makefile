@@ -86,3 +86,13 @@ sensor-decks: netlists
 	  signoff sim build/sensor.toml sensor_$$bench --out build/sensor_$$bench -j 1 || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "sensor decks failed:$$failed"; exit 1; fi
+
+# the pair converters' decks at each corner, outside CI: skew over eight mismatch samples, the trim sweep at the
+# corner's own temperature and at both ends, power and input capacitance
+.PHONY: pair-decks
+pair-decks: netlists
+	python3 benches/pair.py config > build/pair.toml
+	@failed=""; for corner in tt ss ff; do \
+	  signoff sim build/pair.toml pair --corner $$corner --out build/pair_$$corner -j 1 || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "pair decks failed at:$$failed"; exit 1; fi
