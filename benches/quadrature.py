@@ -20,16 +20,23 @@ STEP = 5e-12
 RAMP = 100e-12
 EDGE = 15e-12
 
-# window lengths in output cycles: spacing figures over 16, the phase at the range ends and the 1 fF skew over 4
+# window lengths in output cycles: spacing figures over 16, the range ends and the 1 fF skew over 4, the pair
+# trims' drive means over 2
 CYCLES = 16
 SHORT = 4
+PAIR_CYCLES = 2
 SETTLE = 4e-9
 RESETTLE = 1.5e-9
 RELOAD = 2e-9
 
-# drive means are taken over 1 ns (whole 4 GHz periods) at the end of the spacing window and again in the
-# other chop state once the detector output has recovered from the toggle, about 2 ns; the taps may load
-# the clocks differently in the two chop states, so spacing is always measured in the same one
+# the converters start late at ff, 1.71 V and 125 C (about 5 ns), so the first window waits until every
+# clock has swung rail to rail for a whole nanosecond, in steps of STARTUP up to LATEST
+STARTUP = 2e-9
+LATEST = 16e-9
+
+# drive means are taken over 1 ns (whole 4 GHz periods) at the end of each window and again in the other
+# chop state once the detector output has recovered from the toggle; the taps may load the clocks
+# differently in the two chop states, so spacing is always measured in the same one
 PART = 1e-9
 CLEAR = 2.5e-9
 
@@ -45,18 +52,25 @@ RETRIES = 2
 # clock edge, as the comparator's preamplifier sees them
 #
 # every run with the sensor starts with the taps parked for five 4 GHz periods: from the operating point's
-# static clocks the detector would drive the averages about 20 mV apart, and the comparator's preamplifier,
-# which takes about 8 ns to settle, would still carry that start at the decisions
+# static clocks the detector would drive the averages apart, and the comparator's preamplifier, which takes
+# about 8 ns to settle, would still carry that start at the decisions
 PARK = 1.25e-9
 
 RANGE = 15
-ENDS = (-15, 15)
 STEPS = 8
 FIRST_SEEDS = ("", "1")
 
+# the three trims, the sensor mode (mode1, mode0) that reads each, and the order the controller runs them in
+TRIMS = ("i", "q", "alpha")
+MODES = {"alpha": (0, 0), "i": (0, 1), "q": (1, 0)}
+NAMES = {"alpha": "alpha code", "i": "I pair trim", "q": "Q pair trim"}
+ERRORS = {"alpha": "trimmable error", "i": "I/Ib skew", "q": "Q/Qb skew"}
+ZERO = {"alpha": 0, "i": 0, "q": 0, "mode": "alpha"}
+
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TAPS = ("i", "ib", "q", "qb")
-TRIMS = ("ti3", "ti2", "ti1", "ti0", "ti_sign", "tq3", "tq2", "tq1", "tq0", "tq_sign")
+BITS = ("cp3", "cp2", "cp1", "cp0", "cn3", "cn2", "cn1", "cn0",
+        "ti3", "ti2", "ti1", "ti0", "ti_sign", "tq3", "tq2", "tq1", "tq0", "tq_sign")
 AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
 DRIVES = ("v(xsensor.xdetector.rp)", "v(xsensor.xdetector.rn)")
 CLOCKS = ("v(i)", "v(ib)", "v(q)", "v(qb)")
@@ -65,6 +79,7 @@ WIRE = 1e-3
 OPEN = 1e12
 EXTRA = 1e-15
 HORIZON = 1e-6
+DEGREES_PS = 360 * OUTPUT * 1e-12
 
 
 class Session:
@@ -147,19 +162,36 @@ def bits(code):
     return [(positive >> bit) & 1 for bit in (3, 2, 1, 0)], [(negative >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def code_points(schedule, vdd):
-    """PWL points for cp3..cp0 and cn3..cn0 from a list of (start time, code)."""
-    sources = {}
-    for side, name in ((0, "cp"), (1, "cn")):
-        for position, bit in enumerate((3, 2, 1, 0)):
-            points = []
-            for start, code in schedule:
-                level = vdd * bits(code)[side][position]
-                if points:
-                    points += [(start, points[-1][1]), (start + RAMP, level)]
-                else:
-                    points.append((0.0, level))
-            sources[f"v{name}{bit}"] = points
+def levels(setting):
+    """Logic levels (0 or 1) of every code bit and of the mode pins for a setting of the three codes and the mode."""
+    for trim in TRIMS:
+        code = setting[trim]
+        if not isinstance(code, (int, np.integer)) or abs(code) > RANGE:
+            raise ValueError(f"{trim} code {code!r} is not an integer within +-{RANGE}")
+    positive, negative = bits(setting["alpha"])
+    result = dict(zip(BITS[:8], positive + negative))
+    for trim in ("i", "q"):
+        code = setting[trim]
+        magnitude = [(abs(code) >> bit) & 1 for bit in (3, 2, 1, 0)]
+        names = [f"t{trim}{bit}" for bit in (3, 2, 1, 0)] + [f"t{trim}_sign"]
+        result.update(zip(names, magnitude + [int(code < 0)]))
+    result["mode1"], result["mode0"] = MODES[setting.get("mode", "alpha")]
+    return result
+
+
+def code_points(schedule, vdd, sensor=True):
+    """PWL points for every code bit (and the mode pins with the sensor) from a list of (start time, setting)."""
+    names = BITS + (("mode1", "mode0") if sensor else ())
+    sources = {f"v{name}": [] for name in names}
+    for start, setting in schedule:
+        state = levels(setting)
+        for name in names:
+            points = sources[f"v{name}"]
+            level = vdd * state[name]
+            if points:
+                points += [(start, points[-1][1]), (start + RAMP, level)]
+            else:
+                points.append((0.0, level))
     return sources
 
 
@@ -206,13 +238,10 @@ def deck(env, sensor=True):
              "rckp ckp_source ckp 100", "rckn ckn_source ckn 100",
              "",
              "* code bits through 1 kohm, set by alter before each analysis"]
-    for name in ("cp", "cn"):
-        for bit in (3, 2, 1, 0):
-            lines += [f"v{name}{bit} {name}{bit}_drive vss pwl(0 0 1 0)", f"r{name}{bit} {name}{bit}_drive {name}{bit} 1k"]
-    for name in TRIMS:
+    for name in BITS:
         lines += [f"v{name} {name}_drive vss pwl(0 0 1 0)", f"r{name} {name}_drive {name} 1k"]
     lines += ["",
-              f"xqgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 {' '.join(TRIMS)} i ib q qb fbck nbias ibias_div qgen",
+              f"xqgen vdd vss ckp ckn {' '.join(BITS)} i ib q qb fbck nbias ibias_div qgen",
               "",
               "* serializer load on each clock"]
     for net in TAPS:
@@ -229,12 +258,14 @@ def deck(env, sensor=True):
               "vclock clock_source vss pwl(0 0 1 0)",
               "rclock clock_source clk62 100",
               "",
+              "* mode pins through 1 kohm",
+              "vmode1 mode1_drive vss pwl(0 0 1 0)", "rmode1 mode1_drive mode1 1k",
+              "vmode0 mode0_drive vss pwl(0 0 1 0)", "rmode0 mode0_drive mode0 1k",
+              "",
               "* the taps reach the clocks through 1 mohm, so one netlist also serves the detached case"]
     for net in TAPS:
         lines += [f"rtap_{net} {net} tap_{net} {WIRE}", f"rpark_{net} tap_{net} vss {OPEN}"]
     lines += ["vsensor vdd sensor_vdd 0",
-              "vmode1 mode1_drive vss pwl(0 0 1 0)", "rmode1 mode1_drive mode1 1k",
-              "vmode0 mode0_drive vss pwl(0 0 1 0)", "rmode0 mode0_drive mode0 1k",
               "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 mode1 mode0 sense sensor",
               "csense sense vss 5f",
               "",
@@ -260,6 +291,14 @@ def window(table, start, stop):
     return inside
 
 
+def running(table, start, stop, vdd):
+    """True when every clock swings from below a tenth to above nine tenths of vdd between start and stop."""
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        return False
+    return all(np.min(table[name][inside]) < 0.1 * vdd and np.max(table[name][inside]) > 0.9 * vdd for name in CLOCKS)
+
+
 def spacing(table, start, stop, vdd, cycles):
     inside = window(table, start, stop)
     worst, intervals = measure.spacing_error_deg(table["time"][inside], table["v(i)"][inside], table["v(q)"][inside],
@@ -281,6 +320,14 @@ def skews(intervals):
     return float(values[0] + values[1] - 180), float(values[1] + values[2] - 180)
 
 
+def errors(intervals):
+    """What each trim's sensor mode compares, in degrees, positive where the sensor should read 1:
+    the trimmable error (mean of I->Q and Ib->Qb less 90) and the I/Ib and Q/Qb skews."""
+    i_skew, q_skew = skews(intervals)
+    values = np.asarray(intervals, dtype=float)
+    return {"alpha": float((values[0] + values[2]) / 2 - 90), "i": i_skew, "q": q_skew}
+
+
 def mean(table, name, start, stop):
     inside = window(table, start, stop)
     time = table["time"][inside]
@@ -292,7 +339,7 @@ def direction(ones, count, slope):
     balance = 2 * ones - count
     if balance == 0:
         return 0
-    # sense = 1 means i->q is wide, so the loop steps toward a smaller trimmable error
+    # sense = 1 means the compared error is positive, so the loop steps toward a smaller error
     return int(np.sign(balance) * -np.sign(slope))
 
 
@@ -307,6 +354,22 @@ def crossing(points):
     if ordered and ordered[-1][1] == 0:
         return float(ordered[-1][0])
     return None
+
+
+def null_code(points):
+    """The edge-timing null of a code from its errors at measured codes: the zero crossing, else the range end
+    nearer to it."""
+    if len(points) < 2:
+        raise ValueError("no two codes to place a null between")
+    center = crossing(points)
+    if center is not None:
+        return center
+    low, high = min(points), max(points)
+    return float(high if abs(points[high]) < abs(points[low]) else low)
+
+
+def nearest(center):
+    return int(max(-RANGE, min(RANGE, round(center))))
 
 
 def bracket(steps):
@@ -331,6 +394,16 @@ def bracket(steps):
     if missing:
         return None, missing[0]
     return list(range(top, low + 1)), None
+
+
+def worse_code(codes, error):
+    """Of the codes a pair loop alternates between, the one with the larger error by edge timing (error is a
+    function of code); the lower code where they are equal."""
+    if not codes:
+        raise ValueError("no codes to choose from")
+    if len(codes) == 1:
+        return codes[0]
+    return max(sorted(codes), key=lambda code: abs(error(code)))
 
 
 def cycle_means(time, values, edges):
@@ -378,16 +451,16 @@ def time_constant(time, averages, drives, stop):
 
 
 class Sweep:
-    """One transient that visits codes in segments, paused between them so that later codes can
+    """One transient that visits settings in segments, paused between them so that later settings can
     follow from the earlier ones. A segment holds a spacing window and, where the drive means are wanted,
     a chop toggle and a part in the other state after it. Without the sensor it reads edge timing only."""
 
-    def __init__(self, session, env, code, sensor=True):
+    def __init__(self, session, env, setting, sensor=True):
         self.session = session
         self.vdd = env["vdd"]
         self.sensor = sensor
         self.time = 0.0
-        self.schedule = [(0.0, code)]
+        self.schedule = [(0.0, dict(setting))]
         self.edges = []
         self.records = []
         self.table = None
@@ -397,14 +470,19 @@ class Sweep:
         self.edges += [time - HOLD, time]
         self.falls += 1
 
-    def segment(self, code, cycles, settle, chop=True, attached=True, extra=0.0):
+    def run_to(self, end, commands):
+        self.session.command("\n".join(commands + ["delete all", f"stop when time > {end:.6e}", "resume"]))
+        self.table = self.session.table(self.session.name)
+        self.time = float(self.table["time"][-1])
+
+    def segment(self, setting, cycles, settle, chop=True, attached=True, extra=0.0):
+        setting = {**ZERO, **setting}
         start = self.time
-        if code != self.schedule[-1][1]:
-            self.schedule.append((start + 2 * EDGE, code))
+        if setting != self.schedule[-1][1]:
+            self.schedule.append((start + 2 * EDGE, setting))
         chop = chop and self.sensor
         # every spacing window lies in the chop state of the operating point, so the chop is put back first
         first = start + settle
-        back = None
         if self.falls % 2:
             back = start + 2 * EDGE + HOLD
             self.toggle(back)
@@ -415,30 +493,37 @@ class Sweep:
             self.toggle(stop)
             end = stop + CLEAR + PART
 
-        commands = [alter_pwl(source, points) for source, points in code_points(self.schedule, self.vdd).items()]
+        commands = [alter_pwl(source, points) for source, points in code_points(self.schedule, self.vdd, self.sensor).items()]
         if self.sensor:
             commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
         analysis = [f"save {' '.join(self.session.vectors)}", f"tran {STEP} {HORIZON:.4e} 0 {STEP}"]
-        if start == 0 and self.sensor:
-            # parked at first, as in the decision runs, whose start-up this run predicts
-            self.session.command("\n".join(commands + attach(False, extra) + ["delete all", f"stop when time > {PARK:.6e}"]
-                                           + analysis))
+        if start == 0:
+            # the first analysis starts parked with the sensor, as in the decision runs whose start-up it predicts
+            stop_first = PARK if self.sensor else first
+            self.session.command("\n".join(commands + attach(False, extra, self.sensor)
+                                           + ["delete all", f"stop when time > {stop_first:.6e}"] + analysis))
             commands = []
-        commands += attach(attached, extra, self.sensor) + ["delete all", f"stop when time > {end:.6e}"]
-        commands += analysis if start == 0 and not self.sensor else ["resume"]
-        self.session.command("\n".join(commands))
-        self.table = self.session.table(self.session.name)
-        self.time = float(self.table["time"][-1])
+            if not self.sensor:
+                self.table = self.session.table(self.session.name)
+                self.time = float(self.table["time"][-1])
+                # a late start moves every later part of this segment
+                while not running(self.table, self.time - 1e-9, self.time, self.vdd):
+                    if self.time >= LATEST:
+                        raise ValueError(f"the clocks are not running {LATEST * 1e9:.0f} ns into the run")
+                    self.run_to(self.time + STARTUP, [])
+                moved = self.time - first
+                first, stop, end = first + moved, stop + moved, end + moved
+        self.run_to(end, commands + attach(attached, extra, self.sensor))
 
         worst, trimmable, intervals = spacing(self.table, first, stop, self.vdd, cycles)
-        record = {"code": code, "cycles": cycles, "worst": worst, "trimmable": trimmable, "intervals": intervals,
-                  "skews": skews(intervals), "attached": attached and self.sensor, "extra": extra,
-                  "window": (first, stop), "states": {}}
+        record = {"setting": setting, "cycles": cycles, "worst": worst, "trimmable": trimmable, "intervals": intervals,
+                  "skews": skews(intervals), "errors": errors(intervals), "attached": attached and self.sensor,
+                  "extra": extra, "window": (first, stop), "states": {}}
         self.records.append(record)
         if not self.sensor:
             return record
 
-        # the drive recovers for about 3 ns after a toggle and then creeps, and how it creeps depends on how long
+        # the drive recovers for a few ns after a toggle and then creeps, and how it creeps depends on how long
         # the state before lasted, so every code is read with one history: the first state at the end of its
         # window and the other a fixed time after the toggle that ends it
         spans = {0: (stop - PART, stop)}
@@ -449,12 +534,6 @@ class Sweep:
         readings = {state: part["drive"][0] - part["drive"][1] for state, part in record["states"].items()}
         if len(readings) == 2:
             record["detector"] = float(np.mean(list(readings.values())))
-        else:
-            # one chop state only: less that state's share as the first window measured it
-            reference = self.records[0]
-            state, reading = next(iter(readings.items()))
-            shares = {key: part["drive"][0] - part["drive"][1] for key, part in reference["states"].items()}
-            record["detector"] = reading - (shares[state] - reference["detector"])
         return record
 
 
@@ -475,17 +554,18 @@ class Decisions:
     def reached(self, table, column):
         return float(np.mean(cycle_means(table["time"], table[column], self.reads)))
 
-    def run(self, code, states, slope, per_code):
+    def run(self, code, states, slope, per_code, setting=None, trim="alpha"):
         targets = [(states[0][k] + states[1][k]) / 2 for k in (0, 1)]
         stop = self.edges[-1] + HOLD
-        title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
+        title = f"decide_{'' if trim == 'alpha' else trim + '_'}{'m' if code < 0 else 'p'}{abs(code)}"
         wanted = targets[0] - targets[1]
         tolerance = max(TOLERANCE, SHARE * per_code)
+        setting = {**ZERO, **(setting or {}), trim: code, "mode": trim}
 
         for attempt in range(RETRIES + 1):
             starts = [(target - response) / self.decay for target, response in zip(targets, self.response)]
             commands = [f"alterparam start_p={starts[0]:.6f}", f"alterparam start_n={starts[1]:.6f}", "reset"]
-            commands += [alter_pwl(source, points) for source, points in code_points([(0.0, code)], self.vdd).items()]
+            commands += [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
             commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
             commands += attach(False) + ["delete all", f"stop when time > {PARK:.6e}"]
             commands += [f"save {' '.join(self.session.vectors)}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
@@ -502,14 +582,14 @@ class Decisions:
             if miss <= tolerance:
                 break
             if attempt == RETRIES:
-                raise ValueError(f"code {code}: the averages missed their settled values at the decisions by "
+                raise ValueError(f"{NAMES[trim]} {code}: the averages missed their settled values at the decisions by "
                                  f"{miss * 1e3:.2f} mV after {RETRIES + 1} starts")
 
         # sense may change only once the clock has fallen again, so each decision is read just ahead of
         # the rising edge that would follow it
         samples = np.interp(self.reads + 2 * HOLD - 2 * EDGE, table["time"], table["v(sense)"])
         if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
-            raise ValueError(f"code {code}: sense output not at a logic level")
+            raise ValueError(f"{NAMES[trim]} {code}: sense output not at a logic level")
         senses = [bool(sample > self.vdd / 2) for sample in samples]
         ones = sum(senses)
         result = {"code": code, "ones": ones, "count": len(samples), "held": held, "senses": senses,
@@ -538,30 +618,22 @@ def settled_states(record):
 
 def predicted_states(records, code):
     """Drive means at an undecided code, by a line through the two measured codes nearest it."""
-    nearest = sorted(records, key=lambda known: (abs(known - code), known))[:2]
-    if len(nearest) < 2:
+    nearest_codes = sorted(records, key=lambda known: (abs(known - code), known))[:2]
+    if len(nearest_codes) < 2:
         raise ValueError(f"no two measured codes to predict code {code:+d} from")
-    low, high = sorted(nearest)
+    low, high = sorted(nearest_codes)
     weight = (code - low) / (high - low)
     return tuple(tuple((1 - weight) * a + weight * b for a, b in zip(state_low, state_high))
                  for state_low, state_high in zip(settled_states(records[low]), settled_states(records[high])))
 
 
-def detector_gain(records):
-    """Detector output per degree of trimmable error, a line fitted over the measured codes."""
-    points = [(record["trimmable"], record["detector"]) for record in records.values() if "detector" in record]
-    if len(points) < 2 or len({trimmable for trimmable, _ in points}) < 2:
+def detector_gain(records, trim="alpha"):
+    """Detector output per degree of the compared error, a line fitted over the measured codes."""
+    points = [(record["errors"][trim], record["detector"]) for record in records.values() if "detector" in record]
+    if len(points) < 2 or len({error for error, _ in points}) < 2:
         raise ValueError("no two codes with drive means to give the detector gain")
-    trimmable, detector = np.array(points).T
-    return float(np.polyfit(trimmable, detector, 1)[0])
-
-
-def second_code(null, toward):
-    """The second code for drive means: the edge-timing null where code 0's drive means step toward it,
-    else the code beside 0 that they step to."""
-    if null is not None and null * toward > 0 and round(null) != 0:
-        return int(max(-RANGE, min(RANGE, round(null))))
-    return toward
+    error, detector = np.array(points).T
+    return float(np.polyfit(error, detector, 1)[0])
 
 
 def zero_code(records):
@@ -574,133 +646,198 @@ def zero_code(records):
     return float(-level / rise) if abs(rise) > 1e-9 else None
 
 
+def edge_timing(env):
+    """Errors of the three codes at their range ends by edge timing, in a deck without the sensor: the pair trims
+    first with the alpha code at 0, then the alpha code with the pair trims at their nearest codes."""
+    bare = Session(deck(env, sensor=False), "bare", env["dir"], CLOCKS)
+    try:
+        sweep = Sweep(bare, env, ZERO, sensor=False)
+        start = sweep.segment(ZERO, CYCLES, SETTLE)
+        points = {trim: {0: start["errors"][trim]} for trim in ("i", "q")}
+        for code in (-RANGE, RANGE):
+            record = sweep.segment({"i": code, "q": code}, SHORT, RESETTLE)
+            for trim in ("i", "q"):
+                points[trim][code] = record["errors"][trim]
+        held = {trim: nearest(null_code(points[trim])) for trim in ("i", "q")}
+        points["alpha"] = {code: sweep.segment({"alpha": code, **held}, SHORT, RESETTLE)["errors"]["alpha"]
+                           for code in (-RANGE, RANGE)}
+        bare.report("edges")
+    finally:
+        bare.close()
+
+    slopes = {trim: (values[RANGE] - values[-RANGE]) / (2 * RANGE) for trim, values in points.items()}
+    for trim, slope in slopes.items():
+        if slope == 0:
+            raise ValueError(f"the {NAMES[trim]} does not move the {ERRORS[trim]}")
+    return {"points": points, "slopes": slopes, "nulls": {trim: null_code(values) for trim, values in points.items()},
+            "held": held, "started": start["window"][0], "untrimmed": start}
+
+
+def first_codes(trim, sweep, base, center, settle):
+    """Drive means at the two codes beside the edge-timing null, in the trim's sensor mode; the alpha code's
+    windows are long enough for its spacing figure."""
+    low = max(-RANGE, min(int(np.floor(center)), RANGE - 1))
+    cycles = CYCLES if trim == "alpha" else PAIR_CYCLES
+    measured = {}
+    for code in (low, low + 1):
+        measured[code] = sweep.segment({**base, trim: code, "mode": trim}, cycles, settle)
+        settle = RESETTLE
+    return measured
+
+
+def trim_loop(trim, measured, decisions, base, slope):
+    """Comparator decisions from the code nearest the drive means' zero, outward until the loop's codes show."""
+    low = min(measured)
+    gain = detector_gain(measured, trim)
+    zero = zero_code(measured)
+    per_code = abs(gain * slope)
+    wanted = low if zero is None else nearest(zero)
+    steps = {}
+    for count in range(STEPS + 1):
+        states = settled_states(measured[wanted]) if wanted in measured else predicted_states(measured, wanted)
+        result = decisions.run(wanted, states, slope, per_code, base, trim)
+        steps[wanted] = result["step"]
+        disagree = contradiction(decisions.results, result["tolerance"])
+        if disagree:
+            (low_held, one), (high_held, nought) = disagree
+            raise ValueError(f"{NAMES[trim]}: the comparator decided 1 with the averages {low_held * 1e3:+.2f} mV apart "
+                             f"at code {one:+d} and 0 with them {high_held * 1e3:+.2f} mV apart at code {nought:+d}, so "
+                             f"its decisions do not follow the averages")
+        visited, wanted = bracket(steps)
+        if visited is not None:
+            break
+        if count == STEPS:
+            raise ValueError(f"{NAMES[trim]}: the decisions found no pair of codes after stepping {STEPS} codes outward")
+    return {"measured": measured, "visited": visited, "gain": gain, "zero": zero, "decisions": decisions.results}
+
+
+def report_loop(trim, loop, timing):
+    slope = timing["slopes"][trim]
+    measured = loop["measured"]
+    center = crossing({code: record["errors"][trim] for code, record in measured.items()})
+    if center is None:
+        center = timing["nulls"][trim]
+    for code in sorted(loop["decisions"]):
+        result = loop["decisions"][code]
+        record = measured.get(code)
+        edges = f"{ERRORS[trim]} {record['errors'][trim]:+.3f} deg, " if record else ""
+        print(f"info: {NAMES[trim]} {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, {edges}"
+              f"avp-avn at the decisions {result['held'][0] * 1e3:+.2f} and {result['held'][1] * 1e3:+.2f} mV "
+              f"against {result['wanted'] * 1e3:+.2f} mV settled, {result['attempts']} start(s)")
+    flip = (loop["visited"][0] + loop["visited"][-1]) / 2
+    offset = (flip - center) * slope
+    unit = "" if trim == "alpha" else f", {offset / DEGREES_PS:+.2f} ps"
+    zero = (f"{loop['zero']:+.2f}" if loop["zero"] is not None else "nowhere")
+    print(f"info: {NAMES[trim]}: null by edge timing at code {center:+.2f} with the sensor attached; detector gain "
+          f"{loop['gain'] * 1e3:.2f} mV/deg, drive means zero at code {zero}; the loop alternates over codes "
+          f"{loop['visited']}; sensor offset {offset:+.3f} deg{unit} (decision flip against the edge-timing null, "
+          f"resolution half a code)")
+    return offset
+
+
 def main():
     env = spicerun.environment()
     spicerun.announce(env, CELLS)
     vdd = env["vdd"]
     first_sample = env["seed"] in FIRST_SEEDS
 
+    timing = edge_timing(env)
+    points, slopes, nulls = timing["points"], timing["slopes"], timing["nulls"]
+    for trim in TRIMS:
+        ends = f"{points[trim][-RANGE]:+.3f} and {points[trim][RANGE]:+.3f} deg at codes -15 and +15"
+        step = f"{slopes[trim]:+.4f} deg" + ("" if trim == "alpha" else f" ({slopes[trim] / DEGREES_PS:+.3f} ps)")
+        print(f"info: {NAMES[trim]}: {ERRORS[trim]} {ends}, {step} a code, edge-timing null at code {nulls[trim]:+.2f} "
+              f"(without the sensor)")
+    print(f"info: phase per code {slopes['alpha']:+.4f} deg, at code -15 {points['alpha'][-RANGE]:+.3f} deg, "
+          f"at code +15 {points['alpha'][RANGE]:+.3f} deg")
+
     session = Session(deck(env), "quadrature", env["dir"])
-    bare = judge = None
+    judge = None
     try:
-        # code 0 with the sensor
-        sweep = Sweep(session, env, 0)
-        untrimmed = sweep.segment(0, CYCLES, SETTLE)
-        tau = time_constant(sweep.table["time"], [sweep.table[name] for name in AVERAGES],
-                            [sweep.table[name] for name in DRIVES], untrimmed["window"][1])
-
-        # range ends in a deck without the sensor, which reads edge timing at a quarter of the cost
-        bare = Session(deck(env, sensor=False), "bare", env["dir"], CLOCKS)
-        ends = Sweep(bare, env, 0, sensor=False)
-        alone = ends.segment(0, SHORT, SETTLE)
-        for code in ENDS:
-            ends.segment(code, SHORT, RESETTLE)
-        by_code = {record["code"]: record for record in ends.records[1:]}
-        slope = (by_code[RANGE]["trimmable"] - by_code[-RANGE]["trimmable"]) / (2 * RANGE)
-        if slope == 0:
-            raise ValueError("the corrector code does not move the spacing")
-        print(f"info: code sweep, trimmable error (mean of i->q and ib->qb less 90) in degrees: "
-              f"-15: {by_code[-RANGE]['trimmable']:+.3f}, +0: {untrimmed['trimmable']:+.3f}, +15: {by_code[RANGE]['trimmable']:+.3f} "
-              f"(range ends without the sensor)")
-        print(f"info: phase per code {slope:+.4f} deg, at code -15 {by_code[-RANGE]['trimmable']:+.3f} deg, "
-              f"at code +15 {by_code[RANGE]['trimmable']:+.3f} deg")
-        # equal weight to the two chop states
-        power = np.mean([measure.average_power_mw(sweep.table["time"], sweep.table["i(vsensor)"], vdd, low, high, sign=1)
-                         for low, high in (part["span"] for part in untrimmed["states"].values())])
-        print(f"info: sensor power {power:.3f} mW (code 0, both chop states)")
-        i_skew, q_skew = untrimmed["skews"]
-        print(f"info: skew at code +0: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg; without the sensor "
-              f"{alone['skews'][0]:+.3f} and {alone['skews'][1]:+.3f} deg")
-        print(f"info: time constant of the averages {tau * 1e9:.1f} ns")
-
-        # drive means at a second code, whose whole window comes first because the drive read after a chop
-        # toggle depends on how long the state before it lasted
-        ends_trimmable = {code: record["trimmable"] for code, record in by_code.items()}
-        null = crossing({**ends_trimmable, 0: untrimmed["trimmable"]})
-        second = second_code(null, direction(int(untrimmed["detector"] > 0), 1, slope))
-        measured = {0: untrimmed, second: sweep.segment(second, CYCLES, RESETTLE)}
-        gain = detector_gain(measured)
-        zero = zero_code(measured)
-        session.report("sweep")
-
-        # comparator decisions in a session of their own, so that the sweep can go on afterwards; from the
-        # code nearest the drive means' zero, outward until the loop's pair shows
-        judge = Session(deck(env), "decisions", env["dir"])
-        decisions = Decisions(judge, env, sweep.table, tau)
-        per_code = abs(gain * slope)
-        wanted = second if zero is None else int(max(-RANGE, min(RANGE, round(zero))))
-        steps = {}
-        for count in range(STEPS + 1):
-            states = settled_states(measured[wanted]) if wanted in measured else predicted_states(measured, wanted)
-            result = decisions.run(wanted, states, slope, per_code)
-            steps[wanted] = result["step"]
-            disagree = contradiction(decisions.results, result["tolerance"])
-            if disagree:
-                (low, one), (high, zero) = disagree
-                raise ValueError(f"the comparator decided 1 with the averages {low * 1e3:+.2f} mV apart at code {one:+d} "
-                                 f"and 0 with them {high * 1e3:+.2f} mV apart at code {zero:+d}, so its decisions "
-                                 f"do not follow the averages")
-            visited, wanted = bracket(steps)
-            if visited is not None:
-                break
-            if count == STEPS:
-                raise ValueError(f"the decisions found no pair of codes after stepping {STEPS} codes outward")
+        # pair trims first, each with the other codes where the loops left them, then the alpha code; the first
+        # segment waits for the clocks as the edge-timing run found them, and the averages' start gives their
+        # time constant
+        sweep = Sweep(session, env, {**ZERO, **timing["held"], "mode": "i"})
+        final = {"alpha": 0, **timing["held"]}
+        loops = {}
+        settle = max(SETTLE, timing["started"])
+        for trim in TRIMS:
+            base = {key: value for key, value in final.items() if key != trim}
+            if judge is None:
+                loops[trim] = {"measured": first_codes(trim, sweep, base, nulls[trim], settle)}
+                start_table = sweep.table
+                first = loops[trim]["measured"][min(loops[trim]["measured"])]
+                tau = time_constant(start_table["time"], [start_table[name] for name in AVERAGES],
+                                    [start_table[name] for name in DRIVES], first["window"][1])
+                judge = Session(deck(env), "decisions", env["dir"])
+            else:
+                loops[trim] = {"measured": first_codes(trim, sweep, base, nulls[trim], CLEAR)}
+            session.report(f"sweep_{trim}")
+            decisions = Decisions(judge, env, start_table, tau)
+            loops[trim].update(trim_loop(trim, loops[trim]["measured"], decisions, base, slopes[trim]))
+            if trim != "alpha":
+                measured = loops[trim]["measured"]
+                final[trim] = worse_code(loops[trim]["visited"], lambda code: measured[code]["errors"][trim] if code in measured
+                                         else np.interp(code, sorted(points[trim]), [points[trim][key] for key in sorted(points[trim])]))
         judge.close()
+        judge = None
 
-        # spacing at the visited codes, and the load cases at the first: 1 fF more on ib with the sensor,
-        # and without the sensor in its own deck
-        fixed = visited[0]
+        # spacing at the codes the alpha loop alternates over, with the pair trims at the worse of theirs, then
+        # the taps detached and, on the first sample, 1 fF more on ib
+        alpha = loops["alpha"]["measured"]
+        visited = loops["alpha"]["visited"]
         for code in visited:
-            if code not in measured or measured[code]["cycles"] < CYCLES:
-                measured[code] = sweep.segment(code, CYCLES, RESETTLE, chop=False)
+            if code not in alpha:
+                alpha[code] = sweep.segment({**final, "alpha": code}, CYCLES, RESETTLE, chop=False)
+        fixed = visited[0]
+        setting = {**final, "alpha": fixed}
+        detached = sweep.segment(setting, CYCLES, RELOAD, chop=False, attached=False)
         if first_sample:
-            loaded = sweep.segment(fixed, SHORT, RELOAD, chop=False, extra=EXTRA)
+            loaded = sweep.segment(setting, SHORT, RELOAD, chop=False, extra=EXTRA)
         session.report("sweep_end")
-        attached = measured[fixed]
-        detached = ends.segment(fixed, CYCLES, RELOAD)
-        bare.report("bare")
     finally:
-        for each in (session, bare, judge):
+        for each in (session, judge):
             if each is not None:
                 each.close()
 
-    center = crossing({**ends_trimmable, **{code: record["trimmable"] for code, record in measured.items()}})
-    if center is None:
-        center = float(RANGE if abs(by_code[RANGE]["trimmable"]) < abs(by_code[-RANGE]["trimmable"]) else -RANGE)
-    print(f"info: null by edge timing at code {center:+.2f}")
-    print(f"info: detector gain {gain * 1e3:.2f} mV/deg; drive means read zero at code "
-          + (f"{zero:+.2f}, a detector offset of {(zero - center) * slope:+.3f} deg" if zero is not None
-             else "nowhere, since they do not change with code"))
+    # equal weight to the two chop states, in each mode
+    table = sweep.table
+    powers = {}
+    for trim in TRIMS:
+        record = loops[trim]["measured"][min(loops[trim]["measured"])]
+        powers[trim] = np.mean([measure.average_power_mw(table["time"], table["i(vsensor)"], vdd, low, high, sign=1)
+                                for low, high in (part["span"] for part in record["states"].values())])
+    print(f"info: sensor power {powers['alpha']:.3f} mW in quadrature mode, {powers['i']:.3f} and {powers['q']:.3f} mW "
+          f"in the I and Q pair modes (both chop states)")
+    print(f"info: time constant of the averages {tau * 1e9:.1f} ns")
 
-    for code in sorted(decisions.results):
-        result = decisions.results[code]
-        record = measured.get(code)
-        edges = (f"spacing {record['worst']:.3f} deg, trimmable {record['trimmable']:+.3f} deg, "
-                 f"i/ib skew {record['skews'][0]:+.3f} deg, q/qb skew {record['skews'][1]:+.3f} deg, "
-                 if record and record["cycles"] >= CYCLES else "")
-        print(f"info: code {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, {edges}"
-              f"avp-avn at the decisions {result['held'][0] * 1e3:+.2f} and {result['held'][1] * 1e3:+.2f} mV "
-              f"against {result['wanted'] * 1e3:+.2f} mV settled, started at {result['start'] * 1e3:+.2f} mV, "
-              f"{result['attempts']} start(s)")
-    flip = (visited[0] + visited[-1]) / 2
-    print(f"info: the loop alternates over codes {visited}; sensor offset {(flip - center) * slope:+.3f} deg "
-          f"(decision flip against the edge-timing null, resolution half a code)")
+    offsets = {trim: report_loop(trim, loops[trim], timing) for trim in TRIMS}
+    codes = ", ".join(f"{NAMES[trim]} {final[trim]:+d}" for trim in ("i", "q"))
+    print(f"info: pair trims held at the worse of their loops' codes: {codes}")
 
-    attached_worst = attached["worst"]
-    print(f"info: spacing at code {fixed:+d} {attached_worst:.3f} deg with the sensor, {detached['worst']:.3f} deg without")
-    before = attached["skews"][0]
+    attached = alpha[fixed]
+    untrimmed = timing["untrimmed"]
+    i_before, q_before = untrimmed["skews"]
+    i_after, q_after = attached["skews"]
+    print(f"info: skews at code 0, I/Ib {i_before:+.3f} deg, Q/Qb {q_before:+.3f} deg (without the sensor); after the "
+          f"pair trims, at alpha code {fixed:+d}, I/Ib {i_after:+.3f} deg, Q/Qb {q_after:+.3f} deg")
+    for code in visited:
+        record = alpha[code]
+        print(f"info: alpha code {code:+d}: spacing {record['worst']:.3f} deg, trimmable {record['trimmable']:+.3f} deg, "
+              f"intervals {' '.join(f'{value:.3f}' for value in record['intervals'])} deg")
+    print(f"info: spacing at code 0 {untrimmed['worst']:.3f} deg without the sensor; at alpha code {fixed:+d} {attached['worst']:.3f} deg "
+          f"with the sensor, {detached['worst']:.3f} deg without")
     if first_sample:
-        after = loaded["skews"][0]
-        print(f"info: i/ib skew at code {fixed:+d} {before:+.3f} deg, {after:+.3f} deg with 1 fF more on ib "
-              f"({after - before:+.3f} deg), run on the first sample only")
+        change = loaded["skews"][0] - i_after
+        print(f"info: I/Ib skew at alpha code {fixed:+d} {i_after:+.3f} deg, {loaded['skews'][0]:+.3f} deg with 1 fF more "
+              f"on ib ({change:+.3f} deg), run on the first sample only")
     else:
-        print(f"info: i/ib skew at code {fixed:+d} {before:+.3f} deg; the 1 fF on ib case runs on the first sample only")
-    i_skew, q_skew = attached["skews"]
-    print(f"info: skew at code {fixed:+d}: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg")
+        print("info: the 1 fF on ib case runs on the first sample only")
+    print("info: sensor offsets " + ", ".join(f"{NAMES[trim]} {offsets[trim]:+.3f} deg" for trim in TRIMS))
 
     spicerun.figure("untrimmed_deg", untrimmed["worst"])
-    spicerun.figure("spacing_deg", max(measured[code]["worst"] for code in visited))
-    spicerun.figure("sensor_load_deg", abs(attached_worst - detached["worst"]))
+    spicerun.figure("spacing_deg", max(alpha[code]["worst"] for code in visited))
+    spicerun.figure("sensor_load_deg", abs(attached["worst"] - detached["worst"]))
 
 
 if __name__ == "__main__":

@@ -56,6 +56,50 @@ def test_garbled_intervals_fail(intervals):
         quadrature.skews(intervals)
 
 
+def test_errors_of_known_intervals():
+    # ib 5 degrees late and qb 2 early against q: the trimmable error is the mean of i->q and ib->qb less 90
+    errors = quadrature.errors([92, 93, 86, 89])
+    assert errors == pytest.approx({"alpha": -1.0, "i": 5.0, "q": -1.0})
+    assert quadrature.errors([88, 90, 92, 90]) == pytest.approx({"alpha": 0.0, "i": -2.0, "q": 2.0})
+    with pytest.raises(ValueError):
+        quadrature.errors([90, 90, 90, 91])
+
+
+def test_null_code_interpolates_or_takes_the_nearer_end():
+    assert quadrature.null_code({-15: 6.0, 15: -6.0}) == pytest.approx(0.0)
+    assert quadrature.null_code({15: -3.0, -15: 9.0}) == pytest.approx(7.5)
+    assert quadrature.null_code({-15: 0.4, 0: 2.0, 15: 3.0}) == -15
+    assert quadrature.null_code({15: 3.0, 0: 2.0, -15: 3.5}) == 15
+    with pytest.raises(ValueError):
+        quadrature.null_code({0: 1.0})
+
+
+def test_nearest_code_is_clamped():
+    assert quadrature.nearest(2.6) == 3
+    assert quadrature.nearest(-2.4) == -2
+    assert quadrature.nearest(22.0) == 15
+    assert quadrature.nearest(-17.2) == -15
+
+
+def test_worse_code_takes_the_larger_error_in_both_orders():
+    skew = {3: -0.05, 4: 0.21}
+    assert quadrature.worse_code([3, 4], skew.get) == 4
+    assert quadrature.worse_code([4, 3], skew.get) == 4
+    assert quadrature.worse_code([4, 3], {3: 0.3, 4: -0.1}.get) == 3
+    assert quadrature.worse_code([5], skew.get) == 5
+    with pytest.raises(ValueError):
+        quadrature.worse_code([], skew.get)
+
+
+def test_running_needs_every_clock_to_swing():
+    time, waves = clocks((0, 0, 0, 0), cycles=4)
+    table = {"time": time, **dict(zip(("v(i)", "v(q)", "v(ib)", "v(qb)"), waves))}
+    assert quadrature.running(table, 0.5e-9, 1.5e-9, 1.8)
+    table["v(qb)"] = 0.2 + 0.5 * waves[3]
+    assert not quadrature.running(table, 0.5e-9, 1.5e-9, 1.8)
+    assert not quadrature.running(table, 5e-9, 6e-9, 1.8)
+
+
 def test_cell_library_needs_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spicerun.SimulationError):
@@ -124,10 +168,34 @@ def test_predicted_states_lie_on_the_line():
 
 
 def test_code_points_ramp_each_bit():
-    sources = quadrature.code_points([(0.0, 0), (10e-9, -5), (20e-9, 6)], 1.8)
+    settings = [(0.0, {"alpha": 0}), (10e-9, {"alpha": -5}), (20e-9, {"alpha": 6})]
+    sources = quadrature.code_points([(time, {**quadrature.ZERO, **setting}) for time, setting in settings], 1.8)
     assert sources["vcn2"] == [(0.0, 0.0), (10e-9, 0.0), (10.1e-9, 1.8), (20e-9, 1.8), (20.1e-9, 0.0)]
     assert sources["vcp1"][-1] == (20.1e-9, 1.8)
     assert sources["vcp3"][-1] == (20.1e-9, 0.0)
+    assert "vmode0" not in quadrature.code_points([(0.0, quadrature.ZERO)], 1.8, sensor=False)
+
+
+def test_levels_of_the_pair_trims_are_sign_and_magnitude():
+    state = quadrature.levels({"alpha": 0, "i": -6, "q": 9, "mode": "alpha"})
+    assert [state[f"ti{bit}"] for bit in (3, 2, 1, 0)] + [state["ti_sign"]] == [0, 1, 1, 0, 1]
+    assert [state[f"tq{bit}"] for bit in (3, 2, 1, 0)] + [state["tq_sign"]] == [1, 0, 0, 1, 0]
+    assert [state[f"cp{bit}"] for bit in (3, 2, 1, 0)] + [state[f"cn{bit}"] for bit in (3, 2, 1, 0)] == [0] * 8
+
+
+@pytest.mark.parametrize("mode, pins", [("alpha", (0, 0)), ("i", (0, 1)), ("q", (1, 0))])
+def test_levels_set_the_sensor_mode(mode, pins):
+    state = quadrature.levels({"alpha": 3, "i": 0, "q": 0, "mode": mode})
+    assert (state["mode1"], state["mode0"]) == pins
+    assert [state[f"cp{bit}"] for bit in (3, 2, 1, 0)] == [0, 0, 1, 1]
+
+
+@pytest.mark.parametrize("setting", [{"alpha": 16, "i": 0, "q": 0}, {"alpha": 0, "i": -16, "q": 0},
+                                     {"alpha": 0, "i": 0, "q": 1.5}, {"alpha": 0, "i": 0},
+                                     {"alpha": 0, "i": 0, "q": 0, "mode": "both"}])
+def test_levels_reject_garbled_settings(setting):
+    with pytest.raises((ValueError, KeyError)):
+        quadrature.levels(setting)
 
 
 def test_clock_starts_low_and_alternates():
@@ -244,23 +312,15 @@ def test_zero_code_fits_a_line_over_the_codes():
         quadrature.zero_code({0: {"detector": 0.01}, 2: {"trimmable": 0.3}})
 
 
-@pytest.mark.parametrize("null, toward, second", [
-    (1.45, 1, 1), (-1.45, -1, -1), (-5.95, -1, -6),
-    # the drive means step away from the null, or it is too near 0 or missing
-    (1.45, -1, -1), (-2.23, 1, 1), (0.3, 1, 1), (None, -1, -1),
-    (22.0, 1, 15),
-])
-def test_second_code_follows_the_null_or_the_step(null, toward, second):
-    assert quadrature.second_code(null, toward) == second
-
-
 def test_detector_gain_fits_every_measured_code():
-    records = {code: {"trimmable": -0.4 * code, "detector": 0.002 - 0.008 * code} for code in (-1, 0, 3)}
+    records = {code: {"errors": {"alpha": -0.4 * code, "i": 0.3 * code}, "detector": 0.002 - 0.008 * code}
+               for code in (-1, 0, 3)}
     assert quadrature.detector_gain(records) == pytest.approx(0.02)
+    assert quadrature.detector_gain(records, "i") == pytest.approx(-0.008 / 0.3)
     with pytest.raises(ValueError):
         quadrature.detector_gain({0: records[0]})
     with pytest.raises(ValueError):
-        quadrature.detector_gain({0: records[0], 5: {"trimmable": 0.0, "detector": 0.01}})
+        quadrature.detector_gain({0: records[0], 5: {"errors": {"alpha": 0.0}, "detector": 0.01}})
 
 
 class FakeSession:
@@ -354,6 +414,23 @@ def test_decisions_fail_when_the_starts_never_land():
     with pytest.raises(ValueError, match="missed"):
         decisions.run(0, STATES, -0.4, 0.008)
     assert session.runs == quadrature.RETRIES + 1
+
+
+def test_decisions_in_a_pair_mode_set_its_pins_and_code():
+    tau = 34e-9
+    session = FakeSession(tau, [(0.0, 0.020)])
+    commands = []
+    command = session.command
+    session.command = lambda text: commands.append(text) or command(text)
+    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
+    result = decisions.run(-3, STATES, -0.2, 0.008, {"alpha": 2, "q": 5}, "i")
+    sent = "\n".join(commands)
+    assert "alter vmode0 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vmode1 pwl = [ 0.000000e+00 0 ]" in sent
+    assert "alter vti_sign pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vtq0 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vcp1 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert (result["code"], result["step"]) == (-3, 1)
 
 
 def test_decisions_fail_on_a_sense_between_levels():
