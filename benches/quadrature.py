@@ -661,6 +661,10 @@ def edge_timing(env):
         held = {trim: nearest(null_code(points[trim])) for trim in ("i", "q")}
         points["alpha"] = {code: sweep.segment({"alpha": code, **held}, SHORT, RESETTLE)["errors"]["alpha"]
                            for code in (-RANGE, RANGE)}
+
+        # the detached case of the sensor load, at the codes the loops will most likely stand at
+        likely = {"alpha": nearest(null_code(points["alpha"])), **held}
+        detached = sweep.segment(likely, CYCLES, RESETTLE)
         bare.report("edges")
     finally:
         bare.close()
@@ -670,7 +674,7 @@ def edge_timing(env):
         if slope == 0:
             raise ValueError(f"the {NAMES[trim]} does not move the {ERRORS[trim]}")
     return {"points": points, "slopes": slopes, "nulls": {trim: null_code(values) for trim, values in points.items()},
-            "held": held, "started": start["window"][0], "untrimmed": start}
+            "held": held, "started": start["window"][0], "untrimmed": start, "detached": detached}
 
 
 def first_codes(trim, sweep, base, center, settle):
@@ -678,10 +682,17 @@ def first_codes(trim, sweep, base, center, settle):
     windows are long enough for its spacing figure."""
     low = max(-RANGE, min(int(np.floor(center)), RANGE - 1))
     cycles = CYCLES if trim == "alpha" else PAIR_CYCLES
-    measured = {}
-    for code in (low, low + 1):
-        measured[code] = sweep.segment({**base, trim: code, "mode": trim}, cycles, settle)
-        settle = RESETTLE
+    measured = {low: sweep.segment({**base, trim: low, "mode": trim}, cycles, settle)}
+
+    # the second code is read in the first chop state only: the other state's drive is taken to differ from it
+    # as at the first code, since the detector's mismatch hardly changes in one code
+    reference = measured[low]
+    record = sweep.segment({**base, trim: low + 1, "mode": trim}, cycles, RESETTLE, chop=False)
+    shift = [b - a for a, b in zip(*settled_states(reference))]
+    first = record["states"][0]["drive"]
+    record["states"][1] = {"drive": tuple(value + change for value, change in zip(first, shift)), "span": None}
+    record["detector"] = float(np.mean([first[0] - first[1], record["states"][1]["drive"][0] - record["states"][1]["drive"][1]]))
+    measured[low + 1] = record
     return measured
 
 
@@ -789,9 +800,14 @@ def main():
         for code in visited:
             if code not in alpha:
                 alpha[code] = sweep.segment({**final, "alpha": code}, CYCLES, RESETTLE, chop=False)
-        fixed = visited[0]
+        # the taps are detached in the same deck only when the loops stand away from the codes of the
+        # edge-timing run's detached window
+        detached = timing["detached"]
+        fixed = detached["setting"]["alpha"]
+        if {**detached["setting"], "mode": "alpha"} != {**final, "alpha": fixed, "mode": "alpha"} or fixed not in alpha:
+            fixed = visited[0]
+            detached = sweep.segment({**final, "alpha": fixed}, CYCLES, RELOAD, chop=False, attached=False)
         setting = {**final, "alpha": fixed}
-        detached = sweep.segment(setting, CYCLES, RELOAD, chop=False, attached=False)
         if first_sample:
             loaded = sweep.segment(setting, SHORT, RELOAD, chop=False, extra=EXTRA)
         session.report("sweep_end")
