@@ -686,14 +686,22 @@ def first_codes(trim, sweep, base, center, settle):
 
     # the second code is read in the first chop state only: the other state's drive is taken to differ from it
     # as at the first code, since the detector's mismatch hardly changes in one code
-    reference = measured[low]
     record = sweep.segment({**base, trim: low + 1, "mode": trim}, cycles, RESETTLE, chop=False)
-    shift = [b - a for a, b in zip(*settled_states(reference))]
     first = record["states"][0]["drive"]
-    record["states"][1] = {"drive": tuple(value + change for value, change in zip(first, shift)), "span": None}
-    record["detector"] = float(np.mean([first[0] - first[1], record["states"][1]["drive"][0] - record["states"][1]["drive"][1]]))
+    second = other_state(measured[low], first)
+    record["states"][1] = {"drive": second, "span": None}
+    record["detector"] = float(np.mean([first[0] - first[1], second[0] - second[1]]))
     measured[low + 1] = record
     return measured
+
+
+def other_state(reference, drive):
+    """Drive means (p, n) in the second chop state from those in the first, moved as at the reference record."""
+    first, second = settled_states(reference)
+    values = [*first, *second, *drive]
+    if len(drive) != 2 or not all(np.isfinite(values)):
+        raise ValueError(f"drive means garbled: {reference['states']!r} and {drive!r}")
+    return tuple(value + after - before for value, before, after in zip(drive, first, second))
 
 
 def trim_loop(trim, measured, decisions, base, slope):

@@ -167,6 +167,17 @@ def test_predicted_states_lie_on_the_line():
         quadrature.predicted_states({0: records[0]}, 1)
 
 
+def test_other_state_moves_as_at_the_reference():
+    reference = {"states": {0: {"drive": (1.0, 0.9)}, 1: {"drive": (0.95, 0.97)}}}
+    assert quadrature.other_state(reference, (1.1, 0.8)) == pytest.approx((1.05, 0.87))
+    with pytest.raises(KeyError):
+        quadrature.other_state({"states": {0: {"drive": (1.0, 0.9)}}}, (1.1, 0.8))
+    with pytest.raises(ValueError):
+        quadrature.other_state(reference, (1.1, float("nan")))
+    with pytest.raises(ValueError):
+        quadrature.other_state(reference, (1.1,))
+
+
 def test_code_points_ramp_each_bit():
     settings = [(0.0, {"alpha": 0}), (10e-9, {"alpha": -5}), (20e-9, {"alpha": 6})]
     sources = quadrature.code_points([(time, {**quadrature.ZERO, **setting}) for time, setting in settings], 1.8)
