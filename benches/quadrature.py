@@ -29,6 +29,11 @@ SETTLE = 4e-9
 RESETTLE = 1.5e-9
 RELOAD = 2e-9
 
+# a step of the alpha code kicks the corrector outputs through the DAC switches' charge, and the AC-coupled
+# converters take about 4 ns (tt) to 5 ns (ss, -40 C) to recover from one code, 7 ns from fifteen
+ALPHA_SETTLE = 5e-9
+JUMP = 0.15e-9
+
 # the converters start late at ff, 1.71 V and 125 C (about 5 ns), so the first window waits until every
 # clock has swung rail to rail for a whole nanosecond, in steps of STARTUP up to LATEST
 STARTUP = 2e-9
@@ -299,6 +304,22 @@ def running(table, start, stop, vdd):
     return all(np.min(table[name][inside]) < 0.1 * vdd and np.max(table[name][inside]) > 0.9 * vdd for name in CLOCKS)
 
 
+def onset(table, vdd, step=0.1e-9):
+    """The first time from which every clock swings rail to rail in every output period up to the end of the
+    record, to within a period."""
+    end = float(table["time"][-1])
+    times = np.arange(0.0, end - 1 / OUTPUT + step / 2, step)
+    if not times.size:
+        raise ValueError("the record is shorter than an output period")
+    good = [running(table, time, time + 1 / OUTPUT, vdd) for time in times]
+    if not good[-1]:
+        raise ValueError("the clocks are not running at the end of the record")
+    index = len(good) - 1
+    while index > 0 and good[index - 1]:
+        index -= 1
+    return float(times[index])
+
+
 def spacing(table, start, stop, vdd, cycles):
     inside = window(table, start, stop)
     worst, intervals = measure.spacing_error_deg(table["time"][inside], table["v(i)"][inside], table["v(q)"][inside],
@@ -478,6 +499,9 @@ class Sweep:
     def segment(self, setting, cycles, settle, chop=True, attached=True, extra=0.0):
         setting = {**ZERO, **setting}
         start = self.time
+        change = abs(setting["alpha"] - self.schedule[-1][1]["alpha"])
+        if change:
+            settle = max(settle, ALPHA_SETTLE + JUMP * (change - 1))
         if setting != self.schedule[-1][1]:
             self.schedule.append((start + 2 * EDGE, setting))
         chop = chop and self.sensor
@@ -504,14 +528,14 @@ class Sweep:
                                            + ["delete all", f"stop when time > {stop_first:.6e}"] + analysis))
             commands = []
             if not self.sensor:
+                # the window starts SETTLE after the clocks first run, however late that is
                 self.table = self.session.table(self.session.name)
                 self.time = float(self.table["time"][-1])
-                # a late start moves every later part of this segment
                 while not running(self.table, self.time - 1e-9, self.time, self.vdd):
                     if self.time >= LATEST:
                         raise ValueError(f"the clocks are not running {LATEST * 1e9:.0f} ns into the run")
                     self.run_to(self.time + STARTUP, [])
-                moved = self.time - first
+                moved = onset(self.table, self.vdd) + settle - first
                 first, stop, end = first + moved, stop + moved, end + moved
         self.run_to(end, commands + attach(attached, extra, self.sensor))
 

@@ -100,6 +100,18 @@ def test_running_needs_every_clock_to_swing():
     assert not quadrature.running(table, 5e-9, 6e-9, 1.8)
 
 
+def test_onset_of_late_clocks():
+    time, waves = clocks((0, 0, 0, 0), cycles=12)
+    names = ("v(i)", "v(q)", "v(ib)", "v(qb)")
+    table = {"time": time, **{name: np.where(time < 2.3e-9, 0.9, wave) for name, wave in zip(names, waves)}}
+    assert 1.8e-9 <= quadrature.onset(table, 1.8) <= 2.3e-9
+    table["v(q)"] = np.where(time < 3.1e-9, 0.9, waves[1])
+    assert 2.6e-9 <= quadrature.onset(table, 1.8) <= 3.1e-9
+    table["v(ib)"] = np.where(time > 5e-9, 0.9, waves[2])
+    with pytest.raises(ValueError):
+        quadrature.onset(table, 1.8)
+
+
 def test_cell_library_needs_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spicerun.SimulationError):
