@@ -672,23 +672,24 @@ def zero_code(records):
 
 def edge_timing(env):
     """Errors of the three codes at their range ends by edge timing, in a deck without the sensor: the pair trims
-    first with the alpha code at 0, then the alpha code with the pair trims at their nearest codes."""
+    with the alpha code at 0, then the alpha code with the pair trims at their nearest codes."""
     bare = Session(deck(env, sensor=False), "bare", env["dir"], CLOCKS)
     try:
         sweep = Sweep(bare, env, ZERO, sensor=False)
         start = sweep.segment(ZERO, CYCLES, SETTLE)
-        points = {trim: {0: start["errors"][trim]} for trim in ("i", "q")}
+        points = {trim: {0: start["errors"][trim]} for trim in TRIMS}
         for code in (-RANGE, RANGE):
             record = sweep.segment({"i": code, "q": code}, SHORT, RESETTLE)
             for trim in ("i", "q"):
                 points[trim][code] = record["errors"][trim]
         held = {trim: nearest(null_code(points[trim])) for trim in ("i", "q")}
-        points["alpha"] = {code: sweep.segment({"alpha": code, **held}, SHORT, RESETTLE)["errors"]["alpha"]
-                           for code in (-RANGE, RANGE)}
+        points["alpha"][-RANGE] = sweep.segment({"alpha": -RANGE, **held}, SHORT, RESETTLE)["errors"]["alpha"]
 
-        # the detached case of the sensor load, at the codes the loops will most likely stand at
+        # the detached case of the sensor load, at the codes the loops will most likely stand at, from the
+        # trimmable error at code 0 (pair trims at 0) and at -15
         likely = {"alpha": nearest(null_code(points["alpha"])), **held}
-        detached = sweep.segment(likely, CYCLES, RESETTLE)
+        detached = start if likely == {trim: 0 for trim in TRIMS} else sweep.segment(likely, CYCLES, RESETTLE)
+        points["alpha"][RANGE] = sweep.segment({"alpha": RANGE, **held}, SHORT, RESETTLE)["errors"]["alpha"]
         bare.report("edges")
     finally:
         bare.close()
