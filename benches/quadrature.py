@@ -40,10 +40,11 @@ STARTUP = 2e-9
 LATEST = 16e-9
 
 # drive means are taken over 1 ns (whole 4 GHz periods) at the end of each window and again in the other
-# chop state once the detector output has recovered from the toggle; the taps may load the clocks
-# differently in the two chop states, so spacing is always measured in the same one
+# chop state once the detector output has recovered from the toggle, which the rotation's retiming and
+# blanking stretch to about 3.5 ns; the taps may load the clocks differently in the two chop states, so
+# spacing is always measured in the same one
 PART = 1e-9
-CLEAR = 2.5e-9
+CLEAR = 3.5e-9
 
 # decisions follow the detector's start-up, which is over by about 2.7 ns; a decision must see its
 # code's settled average within a quarter of the change per code (and never needs better than 1 mV)
@@ -77,7 +78,7 @@ TAPS = ("i", "ib", "q", "qb")
 BITS = ("cp3", "cp2", "cp1", "cp0", "cn3", "cn2", "cn1", "cn0",
         "ti3", "ti2", "ti1", "ti0", "ti_sign", "tq3", "tq2", "tq1", "tq0", "tq_sign")
 AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
-DRIVES = ("v(xsensor.xdetector.rp)", "v(xsensor.xdetector.rn)")
+DRIVES = ("v(xsensor.rp)", "v(xsensor.rn)")
 CLOCKS = ("v(i)", "v(ib)", "v(q)", "v(qb)")
 VECTORS = (*CLOCKS, "v(clk62)", "v(sense)", *AVERAGES, *DRIVES, "i(vsensor)")
 WIRE = 1e-3
@@ -398,7 +399,8 @@ def bracket(steps):
 
     Returns (codes, None) when the steps show them: the highest code stepping up, the lowest code
     above it stepping down and any split codes between, or the range end the loop runs into.
-    Otherwise (None, code) with the next code to look at.
+    Otherwise (None, code) with the next code to look at: the next code outward, or the middle of the
+    undecided codes between a step up and a step down.
     """
     codes = sorted(steps)
     if not codes:
@@ -413,7 +415,7 @@ def bracket(steps):
         raise ValueError(f"the steps over codes {codes[0]:+d} to {codes[-1]:+d} do not change monotonically")
     missing = [code for code in range(top + 1, low) if code not in steps]
     if missing:
-        return None, missing[0]
+        return None, missing[(len(missing) - 1) // 2]
     return list(range(top, low + 1)), None
 
 
@@ -683,13 +685,13 @@ def edge_timing(env):
             for trim in ("i", "q"):
                 points[trim][code] = record["errors"][trim]
         held = {trim: nearest(null_code(points[trim])) for trim in ("i", "q")}
-        points["alpha"][-RANGE] = sweep.segment({"alpha": -RANGE, **held}, SHORT, RESETTLE)["errors"]["alpha"]
+        for code in (-RANGE, RANGE):
+            points["alpha"][code] = sweep.segment({"alpha": code, **held}, SHORT, RESETTLE)["errors"]["alpha"]
 
-        # the detached case of the sensor load, at the codes the loops will most likely stand at, from the
-        # trimmable error at code 0 (pair trims at 0) and at -15
+        # the detached case of the sensor load, at the codes the loops will most likely stand at, with the
+        # trimmable error at code 0 taken with the pair trims at 0
         likely = {"alpha": nearest(null_code(points["alpha"])), **held}
         detached = start if likely == {trim: 0 for trim in TRIMS} else sweep.segment(likely, CYCLES, RESETTLE)
-        points["alpha"][RANGE] = sweep.segment({"alpha": RANGE, **held}, SHORT, RESETTLE)["errors"]["alpha"]
         bare.report("edges")
     finally:
         bare.close()
@@ -699,7 +701,8 @@ def edge_timing(env):
         if slope == 0:
             raise ValueError(f"the {NAMES[trim]} does not move the {ERRORS[trim]}")
     return {"points": points, "slopes": slopes, "nulls": {trim: null_code(values) for trim, values in points.items()},
-            "held": held, "started": start["window"][0], "untrimmed": start, "detached": detached}
+            "held": held, "likely": likely["alpha"], "started": start["window"][0], "untrimmed": start,
+            "detached": detached}
 
 
 def first_codes(trim, sweep, base, center, settle):
@@ -750,6 +753,12 @@ def trim_loop(trim, measured, decisions, base, slope):
         visited, wanted = bracket(steps)
         if visited is not None:
             break
+        # a loop still stepping outward after three codes is tried at the range end it runs toward, and the
+        # codes between are then halved
+        outward = wanted < min(steps) or wanted > max(steps)
+        if outward and len(steps) >= 3 and all(step == steps[wanted + 1 if wanted < min(steps) else wanted - 1]
+                                               for step in steps.values()):
+            wanted = -RANGE if wanted < min(steps) else RANGE
         if count == STEPS:
             raise ValueError(f"{NAMES[trim]}: the decisions found no pair of codes after stepping {STEPS} codes outward")
     return {"measured": measured, "visited": visited, "gain": gain, "zero": zero, "decisions": decisions.results}
@@ -796,58 +805,68 @@ def main():
           f"at code +15 {points['alpha'][RANGE]:+.3f} deg")
 
     session = Session(deck(env), "quadrature", env["dir"])
-    judge = None
     try:
-        # pair trims first, each with the other codes where the loops left them, then the alpha code; the first
-        # segment waits for the clocks as the edge-timing run found them, and the averages' start gives their
-        # time constant
-        sweep = Sweep(session, env, {**ZERO, **timing["held"], "mode": "i"})
-        final = {"alpha": 0, **timing["held"]}
+        # drive means of the three trims in one transient, pair trims first, every other code at its nearest code
+        # by edge timing; the first segment waits for the clocks as the edge-timing run found them, and the
+        # averages' start gives their time constant
+        held = {"alpha": timing["likely"], **timing["held"]}
+        sweep = Sweep(session, env, {**held, "alpha": 0, "mode": "i"})
         loops = {}
         settle = max(SETTLE, timing["started"])
         for trim in TRIMS:
-            base = {key: value for key, value in final.items() if key != trim}
-            if judge is None:
-                loops[trim] = {"measured": first_codes(trim, sweep, base, nulls[trim], settle)}
+            base = {key: value for key, value in held.items() if key != trim}
+            if trim != "alpha":
+                base["alpha"] = 0
+            loops[trim] = {"measured": first_codes(trim, sweep, base, nulls[trim], settle), "base": base}
+            settle = CLEAR
+            if trim == TRIMS[0]:
                 start_table = sweep.table
                 first = loops[trim]["measured"][min(loops[trim]["measured"])]
                 tau = time_constant(start_table["time"], [start_table[name] for name in AVERAGES],
                                     [start_table[name] for name in DRIVES], first["window"][1])
-                judge = Session(deck(env), "decisions", env["dir"])
-            else:
-                loops[trim] = {"measured": first_codes(trim, sweep, base, nulls[trim], CLEAR)}
-            session.report(f"sweep_{trim}")
-            decisions = Decisions(judge, env, start_table, tau)
-            loops[trim].update(trim_loop(trim, loops[trim]["measured"], decisions, base, slopes[trim]))
+        alpha = loops["alpha"]["measured"]
+        if first_sample:
+            loaded = sweep.segment(held, SHORT, RELOAD, chop=False, extra=EXTRA)
+        session.report("sweep")
+        table = sweep.table
+
+        # decisions in fresh analyses of the same simulator, now that the sweep is over
+        final = dict(held)
+        for trim in TRIMS:
+            decisions = Decisions(session, env, start_table, tau)
+            loops[trim].update(trim_loop(trim, loops[trim]["measured"], decisions, loops[trim]["base"], slopes[trim]))
             if trim != "alpha":
                 measured = loops[trim]["measured"]
                 final[trim] = worse_code(loops[trim]["visited"], lambda code: measured[code]["errors"][trim] if code in measured
                                          else np.interp(code, sorted(points[trim]), [points[trim][key] for key in sorted(points[trim])]))
-        judge.close()
-        judge = None
 
-        # spacing at the codes the alpha loop alternates over, with the pair trims at the worse of theirs, then
-        # the taps detached and, on the first sample, 1 fF more on ib
-        alpha = loops["alpha"]["measured"]
+        # spacing at the codes the alpha loop alternates over, with the pair trims at the worse of theirs; a
+        # fresh transient only where the sweep did not stand there
         visited = loops["alpha"]["visited"]
+        spacing_records = {}
+        again = None
         for code in visited:
-            if code not in alpha:
-                alpha[code] = sweep.segment({**final, "alpha": code}, CYCLES, RESETTLE, chop=False)
-        # the taps are detached in the same deck only when the loops stand away from the codes of the
-        # edge-timing run's detached window
-        detached = timing["detached"]
-        fixed = detached["setting"]["alpha"]
-        if {**detached["setting"], "mode": "alpha"} != {**final, "alpha": fixed, "mode": "alpha"} or fixed not in alpha:
-            fixed = visited[0]
-            detached = sweep.segment({**final, "alpha": fixed}, CYCLES, RELOAD, chop=False, attached=False)
-        setting = {**final, "alpha": fixed}
-        if first_sample:
-            loaded = sweep.segment(setting, SHORT, RELOAD, chop=False, extra=EXTRA)
-        session.report("sweep_end")
+            wanted = {**final, "alpha": code, "mode": "alpha"}
+            if code in alpha and alpha[code]["setting"] == wanted:
+                spacing_records[code] = alpha[code]
+                continue
+            if again is None:
+                session.command("reset")
+                again = Sweep(session, env, wanted)
+                spacing_records[code] = again.segment(wanted, CYCLES, settle=max(SETTLE, timing["started"]), chop=False)
+            else:
+                spacing_records[code] = again.segment(wanted, CYCLES, RESETTLE, chop=False)
+        if again is not None:
+            session.report("spacing")
     finally:
-        for each in (session, judge):
-            if each is not None:
-                each.close()
+        session.close()
+
+    # sensor load at the codes of the edge-timing run's detached window, which the alpha sweep always holds
+    detached = timing["detached"]
+    fixed = detached["setting"]["alpha"]
+    attached = alpha[fixed]
+    if {**attached["setting"], "mode": "alpha"} != {**detached["setting"], "mode": "alpha"}:
+        raise ValueError("the attached and detached windows of the sensor load stand at different codes")
 
     # equal weight to the two chop states, in each mode
     table = sweep.table
@@ -864,14 +883,13 @@ def main():
     codes = ", ".join(f"{NAMES[trim]} {final[trim]:+d}" for trim in ("i", "q"))
     print(f"info: pair trims held at the worse of their loops' codes: {codes}")
 
-    attached = alpha[fixed]
     untrimmed = timing["untrimmed"]
     i_before, q_before = untrimmed["skews"]
     i_after, q_after = attached["skews"]
     print(f"info: skews at code 0, I/Ib {i_before:+.3f} deg, Q/Qb {q_before:+.3f} deg (without the sensor); after the "
           f"pair trims, at alpha code {fixed:+d}, I/Ib {i_after:+.3f} deg, Q/Qb {q_after:+.3f} deg")
     for code in visited:
-        record = alpha[code]
+        record = spacing_records[code]
         print(f"info: alpha code {code:+d}: spacing {record['worst']:.3f} deg, trimmable {record['trimmable']:+.3f} deg, "
               f"intervals {' '.join(f'{value:.3f}' for value in record['intervals'])} deg")
     print(f"info: spacing at code 0 {untrimmed['worst']:.3f} deg without the sensor; at alpha code {fixed:+d} {attached['worst']:.3f} deg "
@@ -885,7 +903,7 @@ def main():
     print("info: sensor offsets " + ", ".join(f"{NAMES[trim]} {offsets[trim]:+.3f} deg" for trim in TRIMS))
 
     spicerun.figure("untrimmed_deg", untrimmed["worst"])
-    spicerun.figure("spacing_deg", max(alpha[code]["worst"] for code in visited))
+    spicerun.figure("spacing_deg", max(spacing_records[code]["worst"] for code in visited))
     spicerun.figure("sensor_load_deg", abs(attached["worst"] - detached["worst"]))
 
 
