@@ -637,3 +637,34 @@ Input load of the single converter
    now has an 11 um input pair at 300 uA into 2 kOhm, the pair's coupling capacitor and self-biased inverter, and
    a 5.5 x 5.5 um capacitor that balances the other preamp output: 15.52 and 15.62 fF against the pair's 15.54 fF
    at tt, within 0.6 fF at ss and ff (small-signal at the bias point).
+
+Corrector step and quadrature bench
+-----------------------------------
+
+Alpha units on another device length
+   The DAC units and the alpha idle sources were L = 4 um devices on the nbias diode (W = 2 um, L = 0.5 um), so
+   their ratio to the beta tail moved with corner and temperature and the phase per code read 0.32 to 0.42
+   degree. Each idac and vsum now copies one tail device, turns it through a 2 to 1 pfet mirror into a local
+   diode of ten tail devices, and draws its units and idle sources as tail devices on that diode, so that a unit
+   is 1/20 of a tail device. Operating-point runs give a unit within 4 % of 1/20 of the tail at tt, ss (-40 and
+   125 C) and ff (-40 and 125 C). The turns cost about 70 uA from each of the six cells.
+
+Phase per code through the converters
+   With the converter pair of the first loop the CMOS outputs moved 1.39 to 1.62 times the phase per code of the
+   corrector outputs, depending on corner, and ss at -40 C read 0.356 degree a code against 0.440 at ff and -40 C.
+   With the pair converter of commit 4b7d56d and its trim, the phase per code from the range ends reads 0.387 to
+   0.445 degree over tt (-40, 27 and 125 C), ss and ff (-40 and 125 C, 1.71 V, ff also at 1.89 V and -40 C), and
+   0.401 to 0.475 degree between codes -1 and +1, above 0.45 at ss and -40 C. These are edge-timing runs of the
+   quadrature bench's deck without the sensor, without mismatch.
+
+A code step kicks the converters
+   A step of one alpha code moves the corrector outputs' common mode by about 1.6 mV (the unit's current in the
+   loads) and the switch's source node charges from ground through the alpha pair. The AC-coupled pair converters
+   of commit 4b7d56d turn that into up to 3.6 degrees of Q/Qb skew, which dies away in about 4 ns at tt and 5 ns
+   at ss and -40 C, and a step of fifteen codes drops Q edges for about 3 ns at ss and -40 C. The quadrature bench
+   therefore waits 5 ns after a step of one code and 0.15 ns more for each further code. In lock the controller
+   steps the code every 16 clk62 cycles, so each step disturbs the outputs for about 2 % of the time.
+
+Late start at ff, 1.71 V and 125 C
+   The converters start swinging about 5 ns into the run at ff, 1.71 V and 125 C, and their timing settles about
+   4 ns later. The bench's first window starts 4 ns after every clock first swings rail to rail.
