@@ -512,7 +512,7 @@ class Sweep:
         if self.falls % 2:
             back = start + 2 * EDGE + HOLD
             self.toggle(back)
-            first = max(first, back + RESETTLE)
+            first = max(first, back + CLEAR)
         stop = first + (cycles + 2) / OUTPUT
         end = stop
         if chop:
