@@ -25,6 +25,10 @@ EDGE = 15e-12
 CYCLES = 16
 SHORT = 4
 PAIR_CYCLES = 2
+
+# codes between the two drive-mean windows: the pair modes' drive moves only about 2 mV a code, so their windows
+# stand three codes apart
+SPAN = {"alpha": 1, "i": 3, "q": 3}
 SETTLE = 4e-9
 RESETTLE = 1.5e-9
 RELOAD = 2e-9
@@ -708,19 +712,26 @@ def edge_timing(env):
 def first_codes(trim, sweep, base, center, settle):
     """Drive means at the two codes beside the edge-timing null, in the trim's sensor mode; the alpha code's
     windows are long enough for its spacing figure."""
-    low = max(-RANGE, min(int(np.floor(center)), RANGE - 1))
+    low, high = drive_codes(center, SPAN[trim])
     cycles = CYCLES if trim == "alpha" else PAIR_CYCLES
     measured = {low: sweep.segment({**base, trim: low, "mode": trim}, cycles, settle)}
 
     # the second code is read in the first chop state only: the other state's drive is taken to differ from it
     # as at the first code, since the detector's mismatch hardly changes in one code
-    record = sweep.segment({**base, trim: low + 1, "mode": trim}, cycles, RESETTLE, chop=False)
+    record = sweep.segment({**base, trim: high, "mode": trim}, cycles, RESETTLE, chop=False)
     first = record["states"][0]["drive"]
     second = other_state(measured[low], first)
     record["states"][1] = {"drive": second, "span": None}
     record["detector"] = float(np.mean([first[0] - first[1], second[0] - second[1]]))
-    measured[low + 1] = record
+    measured[high] = record
     return measured
+
+
+def drive_codes(center, span):
+    """The two codes for drive means: span codes apart, around the edge-timing null and within the range."""
+    low = int(np.floor(center)) - (span - 1) // 2
+    low = max(-RANGE, min(low, RANGE - span))
+    return low, low + span
 
 
 def other_state(reference, drive):
@@ -736,6 +747,11 @@ def trim_loop(trim, measured, decisions, base, slope):
     """Comparator decisions from the code nearest the drive means' zero, outward until the loop's codes show."""
     low = min(measured)
     gain = detector_gain(measured, trim)
+    if gain <= 0:
+        readings = ", ".join(f"{record['detector'] * 1e3:+.2f} mV at code {code:+d} ({ERRORS[trim]} "
+                             f"{record['errors'][trim]:+.3f} deg)" for code, record in sorted(measured.items()))
+        raise ValueError(f"{NAMES[trim]}: the drive means do not rise with the {ERRORS[trim]} ({readings}), so the "
+                         f"sensor can't lead the loop to its null")
     zero = zero_code(measured)
     per_code = abs(gain * slope)
     wanted = low if zero is None else nearest(zero)

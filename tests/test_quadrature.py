@@ -74,6 +74,22 @@ def test_null_code_interpolates_or_takes_the_nearer_end():
         quadrature.null_code({0: 1.0})
 
 
+@pytest.mark.parametrize("center, span, codes", [
+    (0.3, 1, (0, 1)), (-2.6, 1, (-3, -2)), (0.3, 3, (-1, 2)), (-0.2, 3, (-2, 1)),
+    (14.7, 1, (14, 15)), (14.7, 3, (12, 15)), (-15.0, 3, (-15, -12)), (-40.0, 1, (-15, -14)),
+])
+def test_drive_codes_stand_around_the_null(center, span, codes):
+    assert quadrature.drive_codes(center, span) == codes
+
+
+def test_trim_loop_refuses_drive_means_that_fall_with_the_error():
+    # the skew falls 0.3 degree a code while the drive means rise, in either order of the codes
+    measured = {0: {"errors": {"i": 0.34}, "detector": -0.0009}, 3: {"errors": {"i": -0.56}, "detector": 0.0012}}
+    for records in (measured, dict(reversed(list(measured.items())))):
+        with pytest.raises(ValueError, match="do not rise"):
+            quadrature.trim_loop("i", records, None, {}, -0.3)
+
+
 def test_nearest_code_is_clamped():
     assert quadrature.nearest(2.6) == 3
     assert quadrature.nearest(-2.4) == -2
