@@ -66,6 +66,12 @@ RETRIES = 2
 # about 8 ns to settle, would still carry that start at the decisions
 PARK = 1.25e-9
 
+# in the IP the chop toggles on every falling edge of clk62, so a state lasts one clk62 period, and the comparator
+# decides on the rising edge half a period later
+CHOP_STATE = 16e-9
+MIDSTATE = 8e-9
+SPLIT = 2e-3
+
 RANGE = 15
 STEPS = 8
 FIRST_SEEDS = ("", "1")
@@ -564,16 +570,20 @@ class Sweep:
         readings = {state: part["drive"][0] - part["drive"][1] for state, part in record["states"].items()}
         if len(readings) == 2:
             record["detector"] = float(np.mean(list(readings.values())))
+            record["delay"] = rotation_delay(self.table["time"], self.table[DRIVES[0]] - self.table[DRIVES[1]], stop,
+                                             readings[0], readings[1])
         return record
 
 
 class Decisions:
-    """Comparator decisions at a code in short fresh analyses, each started so that the averages stand
-    at that code's settled values when the comparator is clocked, once in each chop state."""
+    """Comparator decisions at a code in short fresh analyses, each started so that the averages stand at the
+    values they hold at a decision of the IP, once in each chop state. Where the two states' drive means differ,
+    the averages ripple at the chop rate, so each state gets its own run."""
 
     def __init__(self, session, env, table, tau):
         self.session = session
         self.vdd = env["vdd"]
+        self.tau = tau
         self.edges = [DECIDE + step * HOLD for step in range(4)]
         self.reads = np.array([self.edges[0], self.edges[2]])
         self.decay = float(np.mean(np.exp(-self.reads / tau)))
@@ -584,14 +594,9 @@ class Decisions:
     def reached(self, table, column):
         return float(np.mean(cycle_means(table["time"], table[column], self.reads)))
 
-    def run(self, code, states, slope, per_code, setting=None, trim="alpha"):
-        targets = [(states[0][k] + states[1][k]) / 2 for k in (0, 1)]
+    def decide(self, targets, setting, tolerance, title, label):
         stop = self.edges[-1] + HOLD
-        title = f"decide_{'' if trim == 'alpha' else trim + '_'}{'m' if code < 0 else 'p'}{abs(code)}"
         wanted = targets[0] - targets[1]
-        tolerance = max(TOLERANCE, SHARE * per_code)
-        setting = {**ZERO, **(setting or {}), trim: code, "mode": trim}
-
         for attempt in range(RETRIES + 1):
             starts = [(target - response) / self.decay for target, response in zip(targets, self.response)]
             commands = [f"alterparam start_p={starts[0]:.6f}", f"alterparam start_n={starts[1]:.6f}", "reset"]
@@ -612,22 +617,80 @@ class Decisions:
             if miss <= tolerance:
                 break
             if attempt == RETRIES:
-                raise ValueError(f"{NAMES[trim]} {code}: the averages missed their settled values at the decisions by "
+                raise ValueError(f"{label}: the averages missed their settled values at the decisions by "
                                  f"{miss * 1e3:.2f} mV after {RETRIES + 1} starts")
 
         # sense may change only once the clock has fallen again, so each decision is read just ahead of
         # the rising edge that would follow it
         samples = np.interp(self.reads + 2 * HOLD - 2 * EDGE, table["time"], table["v(sense)"])
         if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
-            raise ValueError(f"{NAMES[trim]} {code}: sense output not at a logic level")
-        senses = [bool(sample > self.vdd / 2) for sample in samples]
+            raise ValueError(f"{label}: sense output not at a logic level")
+        return held, [bool(sample > self.vdd / 2) for sample in samples], attempt + 1, starts[0] - starts[1]
+
+    def run(self, code, states, slope, per_code, setting=None, trim="alpha", delay=None):
+        title = f"decide_{'' if trim == 'alpha' else trim + '_'}{'m' if code < 0 else 'p'}{abs(code)}"
+        label = f"{NAMES[trim]} {code}"
+        tolerance = max(TOLERANCE, SHARE * per_code)
+        setting = {**ZERO, **(setting or {}), trim: code, "mode": trim}
+        if delay is None:
+            targets = [tuple((states[0][k] + states[1][k]) / 2 for k in (0, 1))] * 2
+        else:
+            targets = list(periodic_targets(states, self.tau, delay))
+        wanted = [target[0] - target[1] for target in targets]
+
+        if abs(wanted[0] - wanted[1]) <= tolerance:
+            middle = tuple((targets[0][k] + targets[1][k]) / 2 for k in (0, 1))
+            held, senses, attempts, start = self.decide(middle, setting, tolerance, title, label)
+            wanted = [middle[0] - middle[1]] * 2
+        else:
+            # one run for each state's averages, each giving its first decision
+            held, senses, attempts, start = [], [], 0, None
+            for state, target in enumerate(targets):
+                state_held, state_senses, state_attempts, state_start = self.decide(
+                    target, setting, tolerance, f"{title}_state{state}", f"{label} (chop state {state})")
+                held.append(state_held[0])
+                senses.append(state_senses[0])
+                attempts += state_attempts
+                start = state_start if start is None else start
         ones = sum(senses)
-        result = {"code": code, "ones": ones, "count": len(samples), "held": held, "senses": senses,
+        result = {"code": code, "ones": ones, "count": len(senses), "held": held, "senses": senses,
                   "wanted": wanted, "tolerance": tolerance,
-                  "step": direction(ones, len(samples), slope), "attempts": attempt + 1,
-                  "start": starts[0] - starts[1]}
+                  "step": direction(ones, len(senses), slope), "attempts": attempts, "start": start}
         self.results[code] = result
         return result
+
+
+def periodic_targets(states, tau, delay):
+    """The averages (p, n) at the decision in each chop state once they ripple periodically about the mean of the
+    two states' drive means: a state starts delay after the clk62 falling edge and lasts CHOP_STATE, and the
+    comparator decides MIDSTATE after that edge."""
+    if not tau > 0 or not 0 <= delay < MIDSTATE:
+        raise ValueError(f"time constant {tau!r} or rotation delay {delay!r} out of range")
+    factor = np.exp(-CHOP_STATE / tau)
+    decay = np.exp(-(MIDSTATE - delay) / tau)
+    first, second = [], []
+    for a, b in zip(states[0], states[1]):
+        start_of_first = (b + a * factor) / (1 + factor)
+        start_of_second = (a + b * factor) / (1 + factor)
+        first.append(float(a + (start_of_first - a) * decay))
+        second.append(float(b + (start_of_second - b) * decay))
+    return tuple(first), tuple(second)
+
+
+def rotation_delay(time, difference, toggle, before, after, step=0.1e-9):
+    """Time from a chop toggle until the drive difference first passes halfway from its level before (before) to
+    its level after (after), in means over step; None when the two levels are within SPLIT of each other."""
+    if abs(after - before) < SPLIT:
+        return None
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    for start in np.arange(toggle, toggle + CLEAR, step):
+        inside = (time >= start) & (time < start + step)
+        if not np.any(inside):
+            raise ValueError(f"no samples {start:.3e} s after the toggle")
+        if (np.mean(difference[inside]) - before) / (after - before) >= 0.5:
+            return float(start + step / 2 - toggle)
+    raise ValueError(f"the drive difference did not pass halfway within {CLEAR * 1e9:.1f} ns of the toggle")
 
 
 def contradiction(results, tolerance):
@@ -746,6 +809,7 @@ def other_state(reference, drive):
 def trim_loop(trim, measured, decisions, base, slope):
     """Comparator decisions from the code nearest the drive means' zero, outward until the loop's codes show."""
     low = min(measured)
+    delay = measured[low].get("delay")
     gain = detector_gain(measured, trim)
     if gain <= 0:
         readings = ", ".join(f"{record['detector'] * 1e3:+.2f} mV at code {code:+d} ({ERRORS[trim]} "
@@ -758,7 +822,7 @@ def trim_loop(trim, measured, decisions, base, slope):
     steps = {}
     for count in range(STEPS + 1):
         states = settled_states(measured[wanted]) if wanted in measured else predicted_states(measured, wanted)
-        result = decisions.run(wanted, states, slope, per_code, base, trim)
+        result = decisions.run(wanted, states, slope, per_code, base, trim, delay)
         steps[wanted] = result["step"]
         disagree = contradiction(decisions.results, result["tolerance"])
         if disagree:
@@ -777,7 +841,8 @@ def trim_loop(trim, measured, decisions, base, slope):
             wanted = -RANGE if wanted < min(steps) else RANGE
         if count == STEPS:
             raise ValueError(f"{NAMES[trim]}: the decisions found no pair of codes after stepping {STEPS} codes outward")
-    return {"measured": measured, "visited": visited, "gain": gain, "zero": zero, "decisions": decisions.results}
+    return {"measured": measured, "visited": visited, "gain": gain, "zero": zero, "decisions": decisions.results,
+            "delay": delay}
 
 
 def report_loop(trim, loop, timing):
@@ -792,11 +857,16 @@ def report_loop(trim, loop, timing):
         edges = f"{ERRORS[trim]} {record['errors'][trim]:+.3f} deg, " if record else ""
         print(f"info: {NAMES[trim]} {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, {edges}"
               f"avp-avn at the decisions {result['held'][0] * 1e3:+.2f} and {result['held'][1] * 1e3:+.2f} mV "
-              f"against {result['wanted'] * 1e3:+.2f} mV settled, {result['attempts']} start(s)")
+              f"against {result['wanted'][0] * 1e3:+.2f} and {result['wanted'][1] * 1e3:+.2f} mV in the IP, "
+              f"{result['attempts']} start(s)")
     flip = (loop["visited"][0] + loop["visited"][-1]) / 2
     offset = (flip - center) * slope
     unit = "" if trim == "alpha" else f", {offset / DEGREES_PS:+.2f} ps"
     zero = (f"{loop['zero']:+.2f}" if loop["zero"] is not None else "nowhere")
+    record = loop["measured"][min(loop["measured"])]
+    split = record["states"][0]["drive"][0] - record["states"][0]["drive"][1] - (record["states"][1]["drive"][0] - record["states"][1]["drive"][1])
+    delay = "" if loop["delay"] is None else f", the rotation {loop['delay'] * 1e9:.2f} ns after the clk62 edge"
+    print(f"info: {NAMES[trim]}: drive difference {split * 1e3:+.2f} mV between the chop states{delay}")
     print(f"info: {NAMES[trim]}: null by edge timing at code {center:+.2f} with the sensor attached; detector gain "
           f"{loop['gain'] * 1e3:.2f} mV/deg, drive means zero at code {zero}; the loop alternates over codes "
           f"{loop['visited']}; sensor offset {offset:+.3f} deg{unit} (decision flip against the edge-timing null, "

@@ -423,7 +423,7 @@ def test_decisions_retry_from_where_the_failed_run_ended():
     decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.012)), tau)
     result = decisions.run(-1, STATES, -0.4, 0.008)
     assert result["attempts"] == 2
-    assert result["wanted"] == pytest.approx(0.006)
+    assert result["wanted"] == pytest.approx([0.006, 0.006])
     assert result["held"] == pytest.approx([0.006, 0.006], abs=5e-4)
     assert (result["ones"], result["step"]) == (2, 1)
 
@@ -471,6 +471,50 @@ def test_decisions_in_a_pair_mode_set_its_pins_and_code():
     assert "alter vtq0 pwl = [ 0.000000e+00 1.8 ]" in sent
     assert "alter vcp1 pwl = [ 0.000000e+00 1.8 ]" in sent
     assert (result["code"], result["step"]) == (-3, 1)
+
+
+def test_decisions_run_each_chop_state_where_the_averages_ripple():
+    tau = 34e-9
+    session = FakeSession(tau, [(0.0, 0.020)])
+    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
+    # 0.6 V between the states' drive differences: the decisions, 1 ns late in each state, see the ripple's
+    # -0.6 and +0.6 mV about the +6 mV mean
+    states = ((1.575, 1.265), (1.273, 1.571))
+    result = decisions.run(1, states, -0.4, 0.004, delay=1e-9)
+    first, second = quadrature.periodic_targets(states, tau, 1e-9)
+    assert result["wanted"] == pytest.approx([first[0] - first[1], second[0] - second[1]])
+    assert result["wanted"][0] - result["wanted"][1] == pytest.approx(-0.0012, abs=1e-4)
+    assert session.runs == 2
+    assert result["count"] == 2
+
+
+def test_periodic_targets_of_known_ripple():
+    states = ((1.2, 0.8), (0.8, 1.2))
+    tau = 53e-9
+    first, second = quadrature.periodic_targets(states, tau, 0.0)
+    root = np.exp(-8e-9 / tau)
+    excess = 0.4 * (0.5 - root / (1 + root ** 2))
+    assert first == pytest.approx((1.0 + excess, 1.0 - excess))
+    assert second == pytest.approx((1.0 - excess, 1.0 + excess))
+    # equal states, or averages far slower than the chop, hold the mean
+    assert np.ravel(quadrature.periodic_targets(((1.0, 0.9), (1.0, 0.9)), tau, 1e-9)) == pytest.approx([1.0, 0.9, 1.0, 0.9])
+    assert quadrature.periodic_targets(states, 1e3, 1e-9)[0] == pytest.approx((1.0, 1.0))
+    # a later rotation leaves less of the state before the decision
+    assert quadrature.periodic_targets(states, tau, 2e-9)[0][0] < first[0]
+    with pytest.raises(ValueError):
+        quadrature.periodic_targets(states, tau, 9e-9)
+
+
+def test_rotation_delay_of_a_step():
+    time = np.arange(0, 10e-9, 5e-12)
+    difference = np.where(time < 4.2e-9, -0.005, 0.005)
+    assert quadrature.rotation_delay(time, difference, 3e-9, -0.005, 0.005) == pytest.approx(1.25e-9)
+    assert quadrature.rotation_delay(time, -difference, 3e-9, 0.005, -0.005) == pytest.approx(1.25e-9)
+    assert quadrature.rotation_delay(time, difference, 3e-9, 0.0005, -0.0005) is None
+    with pytest.raises(ValueError):
+        quadrature.rotation_delay(time, np.full(time.size, -0.005), 3e-9, -0.005, 0.005)
+    with pytest.raises(ValueError):
+        quadrature.rotation_delay(time[:700], difference[:700], 3e-9, -0.005, 0.005)
 
 
 def test_decisions_fail_on_a_sense_between_levels():
