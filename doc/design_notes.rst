@@ -668,3 +668,17 @@ A code step kicks the converters
 Late start at ff, 1.71 V and 125 C
    The converters start swinging about 5 ns into the run at ff, 1.71 V and 125 C, and their timing settles about
    4 ns later. The bench's first window starts 4 ns after every clock first swings rail to rail.
+
+Drive read too soon after the chop was put back
+   The quadrature bench put the chop back at the start of a code's segment and read the drive means 1.5 ns later,
+   while the rotating detector's drive recovers from a toggle for about 3.5 ns. In the I pair mode at tt the two
+   codes then read 55 mV apart for 0.3 degree of skew, about nine times the detector's gain, and the Q pair mode
+   read the wrong sign. Every window after a toggle now waits 3.5 ns.
+
+Averages that ripple at the chop rate
+   With the detector of commit 68d1bfd the drive difference of the I pair mode reads +377 mV in one chop state and
+   -359 mV in the other at ss, sample 1, so the averages ripple about their mean at the chop rate and the
+   comparator, clocked half a clk62 period after each toggle, reads a few mV either side of it. The decision runs
+   started both states' decisions at the mean of the two drive means. Each state now gets its own run, started
+   at the value that the averages hold at that state's decision in the IP, from their RC response to the two
+   states' drive means with the rotation delay read from the sweep.
