@@ -3,7 +3,7 @@ Quadrature bench CPU attempt 2: three trims with the rotating detector
 
 The bench was rebuilt for the pair trims and the rising-edge detector, against about 4 CPU-minutes a run under
 full load (60 CPU-minutes for the 15 runs). It misses that by about three times. All figures are schematic, at
-tt without mismatch, with the detector of commit 6a8736a and the pair converter of commit 8044e22, timed with
+tt without mismatch, with the detector of commit 68d1bfd and the pair converter of commit 8044e22, timed with
 four to five other simulations on the 8 cores.
 
 Method
