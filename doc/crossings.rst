@@ -189,6 +189,52 @@ and 0.5° with it attached, so attaching the sensor moves the spacing by 0.35° 
 ``sensor_load`` row. The converters' skew at this corner (fast devices, 125 °C, 1.71 V) follows their load, and
 the rising-edge skew corrector that would hold it is not built. The case stays open in ``signoff/pending``.
 
+Quadrature bench with the pair trims
+------------------------------------
+
+The quadrature bench was run again at ``ff_hot_low`` alone, on the pair converters with their skew trims
+(commit 8044e22), the rotating detector (commit 68d1bfd) and the corrector units copied from the tail, without
+mismatch (``signoff sim benches/crossings/twiq_crossings.toml quadrature --corner ff_hot_low``). The other benches
+and crossings were not run on these cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Bench of commit 8984ebc
+   * - spacing error at code 0 (°)
+     - none
+     - 0.017
+   * - spacing change with the sensor attached (°, own row)
+     - ≤ 0.1
+     - 0.008
+   * - spacing error after trim (°)
+     - ≤ 1.5
+     - **7.008**
+   * - phase per code, range ends (°)
+     - 0.37 to 0.45
+     - 0.408
+   * - pair trim step, I and Q (ps)
+     - ≤ 0.3
+     - **0.411 and 0.414**
+   * - pair loop codes and sensor offset, I and Q
+     -
+     - -2 and -1, +0.58 ps; -2 and -1, +0.61 ps
+   * - sensor power, quadrature mode (mW)
+     - 1
+     - **1.392**
+   * - CPU (s)
+     -
+     - 700
+
+Attaching the sensor now moves the spacing by 0.008°, against 0.351° with the converters of the first loop,
+because the new converters' skew no longer follows their load. The spacing after trim misses because the
+quadrature mode's drive means rose with the alpha code (+1.45 mV at code -1, +4.60 mV at code 0) while the
+trimmable error fell, so the decisions stepped the code to +15. Run again with the bench of commit 1174a52, which
+stops such a run, it read the same drive means (+1.59 mV at code -1, +4.62 mV at code 0) and stopped after 535
+CPU-seconds without a spacing figure. The pair trims' decisions fell at the same codes (-2 and -1) in both runs.
+
 CPU time
 --------
 
