@@ -35,6 +35,12 @@ decision flip against the edge-timing null, to half a code.
      - I and Q run to -15 (offsets +4.3 and +3.1 degree)
      - -4 and -3, +0.56 degree
      - 4.505
+   * - tt, sample 1
+     - 68d1bfd, commit 1174a52
+     - 1.559
+     - I at -8 and -7, +2.51 degree (3.48 ps); Q at -10 and -9, +1.79 degree (2.49 ps)
+     - -5 to -2 (split decisions at -4 and -3), +0.56 degree
+     - 4.698 (3.695 at code -2), sensor load 0.024
    * - tt, sample 2
      - 68d1bfd, commit 1174a52
      - edge timing only
@@ -51,3 +57,12 @@ The pair modes' detector gain is about 6 mV a degree of skew (4 mV/ps), so a few
 offset moves the pair loops by several codes. In sample 1 the I pair's drive means at codes 0 and +1 read 1.2 mV
 the wrong way round, and the loop was driven to the range end from extrapolated drive means. The bench now stops
 such a run with a message and reads the pair modes' drive means three codes apart.
+
+With the bench of commit 1174a52, tt sample 1 read its pair drive means three codes apart and its decisions
+with the averages started at each chop state's value. The drive difference between the chop states was -157 mV
+(I pair), -97 mV (Q pair) and -247 mV (quadrature mode), so the averages ripple at the chop rate, and in
+quadrature mode the two states' decisions split at codes -4 and -3 (averages +8.6 and -2.1 mV, +4.1 and -6.6 mV
+apart at the decisions), which leaves the alpha loop wandering over four codes. The pair loops stood 8.6 and 6.9
+codes from their edge-timing nulls, outside the 0.3 degree of the plan's pair residual, and the Qb to I interval
+read 85.3 degrees. That run took 1304 CPU-seconds (edge timing 59, sweep 337, 26 decision runs, and 219 for the
+spacing at the loops' codes).
