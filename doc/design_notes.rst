@@ -632,11 +632,13 @@ Trims reversed by the output cross-coupling
    cross-coupling carries the late falling edge of out over to the rising edge of outb, which outweighs the
    delay of out's own edge where the drive edges are slow. Banks that pass the node to a grounded unit through
    their switches load one edge more than the other, but nfet switches reversed the trims at tt and regular pfet
-   switches did not switch at ss and -40 C. The cross-coupling is now a third of the drivers
-   (``doc/attempts/pair_skew_4.rst``).
+   switches did not switch at ss and -40 C. The cross-coupling is now a third of the drivers, which keeps the
+   sign everywhere but raises the raw skew (1.20 ps at tt, 2.33 ps at ss) and leaves five wrong-way steps near
+   the range ends at ss and -40 C (``doc/attempts/pair_skew_4.rst`` and ``pair_skew_5.rst``).
 
 Power at ff
-   At 600 uA the pair took 4.78 mW at ff. The preamp now carries 500 uA.
+   At 600 uA the pair took 4.78 mW at ff. The preamp now carries 500 uA, and the pair takes 4.46 mW there
+   (5.80 mW at ff and 125 C).
 
 Input load of the single converter
    With the pair's new preamp, the single converter loaded the sum 1.5 to 3 fF more than the pair at 2 GHz. It

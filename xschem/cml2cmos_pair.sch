@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} -800 -360 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {as R2} -780 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1020 -150 0 0 {name=M2 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1000 -150 0 1 {name=l5 sig_type=std_logic lab=vss}
-T {input pair, linear over the sum's 0.28 V swing} -1180 -120 0 0 0.2 0.2 {}
+T {input pair, as in the first converter} -1180 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -820 -150 0 0 {name=M3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -800 -150 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {as M2} -790 -130 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-Pair skew attempt 4: a linear preamp, larger inverters and half-strength cross-coupling
+Pair skew attempt 4: a faster preamp, larger inverters and half-strength cross-coupling
 =======================================================================================
 
 The pair decks of ``benches/pair.py`` through ``signoff sim build/pair.toml pair --corner C -j 2`` (the
