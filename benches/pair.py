@@ -19,8 +19,7 @@ RAMP = 50e-12
 # the coupled inputs settle from power-up in about 10 ns
 SETTLE = 11e-9
 CYCLES = 4
-# each code is held for 2 ns before its window, because banks with floating nodes once read short of the settled
-# skew for that long
+# a switched bank node that is left floating takes about 2 ns to find its level, so each code gets 2 ns first
 RESETTLE = 2e-9
 WINDOW = CYCLES / OUTPUT
 GAP = 0.05e-9

@@ -636,30 +636,30 @@ Trims reversed by the output cross-coupling
    sign everywhere but raises the raw skew (1.20 ps at tt, 2.33 ps at ss) and leaves five wrong-way steps near
    the range ends at ss and -40 C (``doc/attempts/pair_skew_4.rst`` and ``pair_skew_5.rst``).
 
-Trim step of the MIM banks
-   Banks of 1 x 1 um MIM units stepped 1.01 ps at tt, 2.10 ps at ss and 125 C and 0.41 ps at ff, and no smaller
-   MIM unit exists. The units are now the gates of small nfets on the gain-inverter outputs, their channel nodes
-   pulled to vss when selected and held at vdd otherwise. The channel forms only above the threshold, so a
-   selected unit loads the falling edge of its drive node more than the rising edge. The mean step now spreads
-   by a factor of about 2.4 from ss at 125 C to ff at -40 C, against about 5 with the MIM banks
-   (``doc/attempts/pair_skew_6.rst`` and ``pair_skew_7.rst``).
+Gate-capacitor trim units
+   Banks of 1 x 1 um MIM units step 1.01 ps at tt, 2.10 ps at ss and 125 C and 0.41 ps at ff, and no smaller
+   MIM unit exists. Units made of the gates of small nfets, their channel nodes pulled to vss when selected and
+   held at vdd otherwise, stepped at most 0.24 ps at tt and ss, but their step fell to about 0.07 ps a code at ss
+   and -40 C, a range of 1.1 ps there, and to 3.2 ps of range at tt. The channel forms only while the drive node
+   is a threshold above the channel node, so the units' effect depends on the threshold against the swing. The
+   cell keeps the MIM banks (``doc/attempts/pair_skew_6.rst`` and ``pair_skew_7.rst``).
 
 Floating channel nodes
-   Gate units whose channel nodes floated when not selected, as the MIM units' nodes did, gave 0.07 ps a code at
-   tt, and the same bank read 1.17 and 0.71 ps at full scale with the codes in opposite order. Every channel node
-   is now driven.
+   Gate units whose channel nodes floated when not selected, as the MIM units' nodes do, gave 0.07 ps a code at
+   tt, and the same bank read 1.17 and 0.71 ps at full scale with the codes in opposite order. Gate units need
+   every channel node driven.
 
 Code 0 offset from the hold pfets
    A pfet on the bit in parallel with a pfet on the bank's sign held the unselected channel nodes through one pfet
    in bank a and two in bank b at code 0. The weaker hold lets its nodes follow the drive node, so code 0 sat at
    +0.32 ps with 1 x 0.3 um units, and tsign with a zero magnitude read 0.17 ps away from code 0 with
-   0.42 x 0.3 um units. The second hold is now a series pair on the sign and the bit's inverse, off in both banks
-   while the bit is low.
+   0.42 x 0.3 um units. A series pair on the sign and the bit's inverse, off in both banks while the bit is low,
+   removed the offset.
 
-Narrow trim units at ss and -40 C
-   Units 0.42 um wide stepped 0.27 ps at ss and 125 C but 0.07 ps at ss and -40 C, a range of 0.98 ps there,
-   while 1 um wide units kept 84 % of their step. The higher threshold of the narrow device is the likely cause.
-   The units are now 0.64 to 0.7 um wide at minimum length.
+Hand-run trim decks at the wrong supply
+   Hand-run copies of the trim deck with a fixed 1.8 V supply showed gate units 0.65 to 1 um wide keeping 84 to
+   91 % of their ss, 125 C step at ss and -40 C. At the corner's 1.71 V the same units kept a quarter of it. Hand
+   runs must take the supply of the corner they stand for.
 
 Mismatch samples after a change of the converter
    Mismatch values are drawn in netlist order, so devices added to the converter give the q pair's devices new

@@ -254,388 +254,107 @@ N 240 70 240 85 {lab=outb}
 N 240 85 240 100 {lab=outb}
 N 240 85 280 85 {lab=outb}
 N 280 85 280 150 {lab=outb}
-N -200 -250 -200 -1240 {lab=drive_a}
-N -200 -1240 -160 -1240 {lab=drive_a}
-N -160 -1240 40 -1240 {lab=drive_a}
-N 40 -1240 480 -1240 {lab=drive_a}
-N 480 -1240 920 -1240 {lab=drive_a}
-N 920 -1240 1360 -1240 {lab=drive_a}
-C {devices/capa.sym} -160 -1210 0 0 {name=Cw12 m=1 value=2f}
-C {devices/lab_pin.sym} -160 -1180 0 1 {name=l301 sig_type=std_logic lab=vss}
-T {bank wire} -140 -1220 0 0 0.2 0.2 {}
-N 40 -1240 40 -1050 {lab=drive_a}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -1050 0 0 {name=Mca3 L=0.15 W=0.64 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 -1050 0 1 {name=l302 sig_type=std_logic lab=vss}
-N 80 -1080 120 -1080 {lab=unit_a3}
-N 120 -1080 200 -1080 {lab=unit_a3}
-N 200 -1080 280 -1080 {lab=unit_a3}
-N 120 -1080 120 -1020 {lab=unit_a3}
-N 80 -1020 120 -1020 {lab=unit_a3}
-N 120 -1020 120 -990 {lab=unit_a3}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -960 0 0 {name=Mta3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 -960 0 0 {name=l303 sig_type=std_logic lab=t3}
-C {devices/lab_pin.sym} 120 -960 0 1 {name=l304 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -900 0 0 {name=Msa3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -900 0 1 {name=l305 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 -870 0 1 {name=l306 sig_type=std_logic lab=vss}
-N 80 -900 80 -820 {lab=tsignb}
-C {sky130_fd_pr/pfet_01v8.sym} 180 -1110 0 0 {name=Mua3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 160 -1110 0 0 {name=l307 sig_type=std_logic lab=t3}
-C {devices/lab_pin.sym} 200 -1140 0 1 {name=l308 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 -1110 0 1 {name=l309 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1170 0 1 {name=Mra3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -1200 0 0 {name=l310 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 -1170 0 0 {name=l311 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1110 0 1 {name=Mpa3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -1110 0 0 {name=l312 sig_type=std_logic lab=vdd}
-N 320 -1110 320 -820 {lab=tsignb}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -1170 0 1 {name=Mipa3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 -1200 0 0 {name=l313 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 360 -1170 0 0 {name=l314 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -1110 0 1 {name=Mina3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 -1110 0 0 {name=l315 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 360 -1080 0 0 {name=l316 sig_type=std_logic lab=vss}
-N 400 -1170 400 -1140 {lab=t3}
-N 400 -1140 400 -1110 {lab=t3}
-C {devices/lab_pin.sym} 400 -1140 0 1 {name=l317 sig_type=std_logic lab=t3}
-N 360 -1140 340 -1140 {lab=tb_a3}
-N 340 -1140 340 -1170 {lab=tb_a3}
-N 340 -1170 320 -1170 {lab=tb_a3}
-T {gate capacitor,} -100 -1000 0 0 0.2 0.2 {}
-T {8 x 0.64/0.15 um,} -100 -980 0 0 0.2 0.2 {}
-T {widths set per bit} -100 -960 0 0 0.2 0.2 {}
-T {to even the steps} -100 -940 0 0 0.2 0.2 {}
-T {series pull-down,} 140 -940 0 0 0.2 0.2 {}
-T {minimum width} 140 -920 0 0 0.2 0.2 {}
-T {pull-up for a} 170 -1050 0 0 0.2 0.2 {}
-T {cleared bit} 170 -1030 0 0 0.2 0.2 {}
-T {pull-up while the} 270 -1250 0 0 0.2 0.2 {}
-T {other bank is selected} 270 -1230 0 0 0.2 0.2 {}
-T {inverse of the bit} 390 -1080 0 0 0.2 0.2 {}
-N 480 -1240 480 -1050 {lab=drive_a}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -1050 0 0 {name=Mca2 L=0.15 W=0.67 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -1050 0 1 {name=l318 sig_type=std_logic lab=vss}
-N 520 -1080 560 -1080 {lab=unit_a2}
-N 560 -1080 640 -1080 {lab=unit_a2}
-N 640 -1080 720 -1080 {lab=unit_a2}
-N 560 -1080 560 -1020 {lab=unit_a2}
-N 520 -1020 560 -1020 {lab=unit_a2}
-N 560 -1020 560 -990 {lab=unit_a2}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -960 0 0 {name=Mta2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -960 0 0 {name=l319 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 560 -960 0 1 {name=l320 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -900 0 0 {name=Msa2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 -900 0 1 {name=l321 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 560 -870 0 1 {name=l322 sig_type=std_logic lab=vss}
-N 520 -900 520 -820 {lab=tsignb}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -1110 0 0 {name=Mua2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -1110 0 0 {name=l323 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 640 -1140 0 1 {name=l324 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 640 -1110 0 1 {name=l325 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 740 -1170 0 1 {name=Mra2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -1200 0 0 {name=l326 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 -1170 0 0 {name=l327 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 740 -1110 0 1 {name=Mpa2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -1110 0 0 {name=l328 sig_type=std_logic lab=vdd}
-N 760 -1110 760 -820 {lab=tsignb}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -1170 0 1 {name=Mipa2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -1200 0 0 {name=l329 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 -1170 0 0 {name=l330 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -1110 0 1 {name=Mina2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -1110 0 0 {name=l331 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 -1080 0 0 {name=l332 sig_type=std_logic lab=vss}
-N 840 -1170 840 -1140 {lab=t2}
-N 840 -1140 840 -1110 {lab=t2}
-C {devices/lab_pin.sym} 840 -1140 0 1 {name=l333 sig_type=std_logic lab=t2}
-N 800 -1140 780 -1140 {lab=tb_a2}
-N 780 -1140 780 -1170 {lab=tb_a2}
-N 780 -1170 760 -1170 {lab=tb_a2}
-T {4 x 0.67/0.15 um} 390 -1000 0 0 0.2 0.2 {}
-T {as bit 3} 580 -940 0 0 0.2 0.2 {}
-N 920 -1240 920 -1050 {lab=drive_a}
-C {sky130_fd_pr/nfet_01v8.sym} 940 -1050 0 0 {name=Mca1 L=0.15 W=0.7 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -1050 0 1 {name=l334 sig_type=std_logic lab=vss}
-N 960 -1080 1000 -1080 {lab=unit_a1}
-N 1000 -1080 1080 -1080 {lab=unit_a1}
-N 1080 -1080 1160 -1080 {lab=unit_a1}
-N 1000 -1080 1000 -1020 {lab=unit_a1}
-N 960 -1020 1000 -1020 {lab=unit_a1}
-N 1000 -1020 1000 -990 {lab=unit_a1}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -960 0 0 {name=Mta1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -960 0 0 {name=l335 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1000 -960 0 1 {name=l336 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -900 0 0 {name=Msa1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -900 0 1 {name=l337 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1000 -870 0 1 {name=l338 sig_type=std_logic lab=vss}
-N 960 -900 960 -820 {lab=tsignb}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -1110 0 0 {name=Mua1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -1110 0 0 {name=l339 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1080 -1140 0 1 {name=l340 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1080 -1110 0 1 {name=l341 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -1170 0 1 {name=Mra1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -1200 0 0 {name=l342 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1160 -1170 0 0 {name=l343 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -1110 0 1 {name=Mpa1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -1110 0 0 {name=l344 sig_type=std_logic lab=vdd}
-N 1200 -1110 1200 -820 {lab=tsignb}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 -1170 0 1 {name=Mipa1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -1200 0 0 {name=l345 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1240 -1170 0 0 {name=l346 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -1110 0 1 {name=Mina1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -1110 0 0 {name=l347 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1240 -1080 0 0 {name=l348 sig_type=std_logic lab=vss}
-N 1280 -1170 1280 -1140 {lab=t1}
-N 1280 -1140 1280 -1110 {lab=t1}
-C {devices/lab_pin.sym} 1280 -1140 0 1 {name=l349 sig_type=std_logic lab=t1}
-N 1240 -1140 1220 -1140 {lab=tb_a1}
-N 1220 -1140 1220 -1170 {lab=tb_a1}
-N 1220 -1170 1200 -1170 {lab=tb_a1}
-T {2 x 0.7/0.15 um} 830 -1000 0 0 0.2 0.2 {}
-T {as bit 3} 1020 -940 0 0 0.2 0.2 {}
-N 1360 -1240 1360 -1050 {lab=drive_a}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 -1050 0 0 {name=Mca0 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -1050 0 1 {name=l350 sig_type=std_logic lab=vss}
-N 1400 -1080 1440 -1080 {lab=unit_a0}
-N 1440 -1080 1520 -1080 {lab=unit_a0}
-N 1520 -1080 1600 -1080 {lab=unit_a0}
-N 1440 -1080 1440 -1020 {lab=unit_a0}
-N 1400 -1020 1440 -1020 {lab=unit_a0}
-N 1440 -1020 1440 -990 {lab=unit_a0}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 -960 0 0 {name=Mta0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -960 0 0 {name=l351 sig_type=std_logic lab=t0}
-C {devices/lab_pin.sym} 1440 -960 0 1 {name=l352 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 -900 0 0 {name=Msa0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 -900 0 1 {name=l353 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1440 -870 0 1 {name=l354 sig_type=std_logic lab=vss}
-N 1400 -900 1400 -820 {lab=tsignb}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -1110 0 0 {name=Mua0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -1110 0 0 {name=l355 sig_type=std_logic lab=t0}
-C {devices/lab_pin.sym} 1520 -1140 0 1 {name=l356 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 -1110 0 1 {name=l357 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 -1170 0 1 {name=Mra0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -1200 0 0 {name=l358 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1600 -1170 0 0 {name=l359 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 -1110 0 1 {name=Mpa0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -1110 0 0 {name=l360 sig_type=std_logic lab=vdd}
-N 1640 -1110 1640 -820 {lab=tsignb}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -1170 0 1 {name=Mipa0 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -1200 0 0 {name=l361 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 -1170 0 0 {name=l362 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -1110 0 1 {name=Mina0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -1110 0 0 {name=l363 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 -1080 0 0 {name=l364 sig_type=std_logic lab=vss}
-N 1720 -1170 1720 -1140 {lab=t0}
-N 1720 -1140 1720 -1110 {lab=t0}
-C {devices/lab_pin.sym} 1720 -1140 0 1 {name=l365 sig_type=std_logic lab=t0}
-N 1680 -1140 1660 -1140 {lab=tb_a0}
-N 1660 -1140 1660 -1170 {lab=tb_a0}
-N 1660 -1170 1640 -1170 {lab=tb_a0}
-T {1 x 0.7/0.15 um} 1270 -1000 0 0 0.2 0.2 {}
-T {as bit 3} 1460 -940 0 0 0.2 0.2 {}
-N 80 -820 320 -820 {lab=tsignb}
-N 320 -820 520 -820 {lab=tsignb}
-N 520 -820 760 -820 {lab=tsignb}
-N 760 -820 960 -820 {lab=tsignb}
-N 960 -820 1200 -820 {lab=tsignb}
-N 1200 -820 1400 -820 {lab=tsignb}
-N 1400 -820 1640 -820 {lab=tsignb}
-N 1640 -820 1820 -820 {lab=tsignb}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 -850 0 1 {name=Msip L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 -790 0 1 {name=Msin L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -880 0 0 {name=l366 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1820 -850 0 0 {name=l367 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1820 -790 0 0 {name=l368 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 -760 0 0 {name=l369 sig_type=std_logic lab=vss}
-N 1860 -850 1860 -820 {lab=tsign}
-N 1860 -820 1860 -790 {lab=tsign}
-C {devices/lab_pin.sym} 1860 -820 0 1 {name=l370 sig_type=std_logic lab=tsign}
-T {tsign inverter, selects bank a} 1880 -880 0 0 0.2 0.2 {}
-T {bank a: positive codes delay the rising edge of out} 60 -1320 0 0 0.2 0.2 {}
-N -200 150 -200 600 {lab=drive_b}
-N -200 600 -160 600 {lab=drive_b}
-N -160 600 40 600 {lab=drive_b}
-N 40 600 480 600 {lab=drive_b}
-N 480 600 920 600 {lab=drive_b}
-N 920 600 1360 600 {lab=drive_b}
-C {devices/capa.sym} -160 630 0 0 {name=Cw13 m=1 value=2f}
-C {devices/lab_pin.sym} -160 660 0 1 {name=l371 sig_type=std_logic lab=vss}
-T {bank wire} -140 620 0 0 0.2 0.2 {}
-N 40 600 40 790 {lab=drive_b}
-C {sky130_fd_pr/nfet_01v8.sym} 60 790 0 0 {name=Mcb3 L=0.15 W=0.64 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 790 0 1 {name=l372 sig_type=std_logic lab=vss}
-N 80 760 120 760 {lab=unit_b3}
-N 120 760 200 760 {lab=unit_b3}
-N 200 760 280 760 {lab=unit_b3}
-N 120 760 120 820 {lab=unit_b3}
-N 80 820 120 820 {lab=unit_b3}
-N 120 820 120 850 {lab=unit_b3}
-C {sky130_fd_pr/nfet_01v8.sym} 100 880 0 0 {name=Mtb3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 880 0 0 {name=l373 sig_type=std_logic lab=t3}
-C {devices/lab_pin.sym} 120 880 0 1 {name=l374 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 940 0 0 {name=Msb3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 940 0 1 {name=l375 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 970 0 1 {name=l376 sig_type=std_logic lab=vss}
-N 80 940 80 1020 {lab=tsign}
-C {sky130_fd_pr/pfet_01v8.sym} 180 730 0 0 {name=Mub3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 160 730 0 0 {name=l377 sig_type=std_logic lab=t3}
-C {devices/lab_pin.sym} 200 700 0 1 {name=l378 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 730 0 1 {name=l379 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 670 0 1 {name=Mrb3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 640 0 0 {name=l380 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 670 0 0 {name=l381 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 730 0 1 {name=Mpb3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 730 0 0 {name=l382 sig_type=std_logic lab=vdd}
-N 320 730 320 1020 {lab=tsign}
-C {sky130_fd_pr/pfet_01v8.sym} 380 670 0 1 {name=Mipb3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 640 0 0 {name=l383 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 360 670 0 0 {name=l384 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 380 730 0 1 {name=Minb3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 730 0 0 {name=l385 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 360 760 0 0 {name=l386 sig_type=std_logic lab=vss}
-N 400 670 400 700 {lab=t3}
-N 400 700 400 730 {lab=t3}
-C {devices/lab_pin.sym} 400 700 0 1 {name=l387 sig_type=std_logic lab=t3}
-N 360 700 340 700 {lab=tb_b3}
-N 340 700 340 670 {lab=tb_b3}
-N 340 670 320 670 {lab=tb_b3}
-T {gate capacitor,} -100 840 0 0 0.2 0.2 {}
-T {8 x 0.64/0.15 um,} -100 860 0 0 0.2 0.2 {}
-T {widths set per bit} -100 880 0 0 0.2 0.2 {}
-T {to even the steps} -100 900 0 0 0.2 0.2 {}
-T {series pull-down,} 140 900 0 0 0.2 0.2 {}
-T {minimum width} 140 920 0 0 0.2 0.2 {}
-T {pull-up for a} 170 790 0 0 0.2 0.2 {}
-T {cleared bit} 170 810 0 0 0.2 0.2 {}
-T {pull-up while the} 270 590 0 0 0.2 0.2 {}
-T {other bank is selected} 270 610 0 0 0.2 0.2 {}
-T {inverse of the bit} 390 760 0 0 0.2 0.2 {}
-N 480 600 480 790 {lab=drive_b}
-C {sky130_fd_pr/nfet_01v8.sym} 500 790 0 0 {name=Mcb2 L=0.15 W=0.67 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 790 0 1 {name=l388 sig_type=std_logic lab=vss}
-N 520 760 560 760 {lab=unit_b2}
-N 560 760 640 760 {lab=unit_b2}
-N 640 760 720 760 {lab=unit_b2}
-N 560 760 560 820 {lab=unit_b2}
-N 520 820 560 820 {lab=unit_b2}
-N 560 820 560 850 {lab=unit_b2}
-C {sky130_fd_pr/nfet_01v8.sym} 540 880 0 0 {name=Mtb2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 880 0 0 {name=l389 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 560 880 0 1 {name=l390 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 940 0 0 {name=Msb2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 940 0 1 {name=l391 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 560 970 0 1 {name=l392 sig_type=std_logic lab=vss}
-N 520 940 520 1020 {lab=tsign}
-C {sky130_fd_pr/pfet_01v8.sym} 620 730 0 0 {name=Mub2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 600 730 0 0 {name=l393 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 640 700 0 1 {name=l394 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 640 730 0 1 {name=l395 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 740 670 0 1 {name=Mrb2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 640 0 0 {name=l396 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 670 0 0 {name=l397 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 740 730 0 1 {name=Mpb2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 730 0 0 {name=l398 sig_type=std_logic lab=vdd}
-N 760 730 760 1020 {lab=tsign}
-C {sky130_fd_pr/pfet_01v8.sym} 820 670 0 1 {name=Mipb2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 640 0 0 {name=l399 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 670 0 0 {name=l400 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 820 730 0 1 {name=Minb2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 730 0 0 {name=l401 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 760 0 0 {name=l402 sig_type=std_logic lab=vss}
-N 840 670 840 700 {lab=t2}
-N 840 700 840 730 {lab=t2}
-C {devices/lab_pin.sym} 840 700 0 1 {name=l403 sig_type=std_logic lab=t2}
-N 800 700 780 700 {lab=tb_b2}
-N 780 700 780 670 {lab=tb_b2}
-N 780 670 760 670 {lab=tb_b2}
-T {4 x 0.67/0.15 um} 390 840 0 0 0.2 0.2 {}
-T {as bit 3} 580 900 0 0 0.2 0.2 {}
-N 920 600 920 790 {lab=drive_b}
-C {sky130_fd_pr/nfet_01v8.sym} 940 790 0 0 {name=Mcb1 L=0.15 W=0.7 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 790 0 1 {name=l404 sig_type=std_logic lab=vss}
-N 960 760 1000 760 {lab=unit_b1}
-N 1000 760 1080 760 {lab=unit_b1}
-N 1080 760 1160 760 {lab=unit_b1}
-N 1000 760 1000 820 {lab=unit_b1}
-N 960 820 1000 820 {lab=unit_b1}
-N 1000 820 1000 850 {lab=unit_b1}
-C {sky130_fd_pr/nfet_01v8.sym} 980 880 0 0 {name=Mtb1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 880 0 0 {name=l405 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1000 880 0 1 {name=l406 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 940 0 0 {name=Msb1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 940 0 1 {name=l407 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1000 970 0 1 {name=l408 sig_type=std_logic lab=vss}
-N 960 940 960 1020 {lab=tsign}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 730 0 0 {name=Mub1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 730 0 0 {name=l409 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1080 700 0 1 {name=l410 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1080 730 0 1 {name=l411 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 670 0 1 {name=Mrb1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 640 0 0 {name=l412 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1160 670 0 0 {name=l413 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 730 0 1 {name=Mpb1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 730 0 0 {name=l414 sig_type=std_logic lab=vdd}
-N 1200 730 1200 1020 {lab=tsign}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 670 0 1 {name=Mipb1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 640 0 0 {name=l415 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1240 670 0 0 {name=l416 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 730 0 1 {name=Minb1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 730 0 0 {name=l417 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1240 760 0 0 {name=l418 sig_type=std_logic lab=vss}
-N 1280 670 1280 700 {lab=t1}
-N 1280 700 1280 730 {lab=t1}
-C {devices/lab_pin.sym} 1280 700 0 1 {name=l419 sig_type=std_logic lab=t1}
-N 1240 700 1220 700 {lab=tb_b1}
-N 1220 700 1220 670 {lab=tb_b1}
-N 1220 670 1200 670 {lab=tb_b1}
-T {2 x 0.7/0.15 um} 830 840 0 0 0.2 0.2 {}
-T {as bit 3} 1020 900 0 0 0.2 0.2 {}
-N 1360 600 1360 790 {lab=drive_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 790 0 0 {name=Mcb0 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 790 0 1 {name=l420 sig_type=std_logic lab=vss}
-N 1400 760 1440 760 {lab=unit_b0}
-N 1440 760 1520 760 {lab=unit_b0}
-N 1520 760 1600 760 {lab=unit_b0}
-N 1440 760 1440 820 {lab=unit_b0}
-N 1400 820 1440 820 {lab=unit_b0}
-N 1440 820 1440 850 {lab=unit_b0}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 880 0 0 {name=Mtb0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 880 0 0 {name=l421 sig_type=std_logic lab=t0}
-C {devices/lab_pin.sym} 1440 880 0 1 {name=l422 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 940 0 0 {name=Msb0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 940 0 1 {name=l423 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1440 970 0 1 {name=l424 sig_type=std_logic lab=vss}
-N 1400 940 1400 1020 {lab=tsign}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 730 0 0 {name=Mub0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 730 0 0 {name=l425 sig_type=std_logic lab=t0}
-C {devices/lab_pin.sym} 1520 700 0 1 {name=l426 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 730 0 1 {name=l427 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 670 0 1 {name=Mrb0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 640 0 0 {name=l428 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1600 670 0 0 {name=l429 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 730 0 1 {name=Mpb0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 730 0 0 {name=l430 sig_type=std_logic lab=vdd}
-N 1640 730 1640 1020 {lab=tsign}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 670 0 1 {name=Mipb0 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 640 0 0 {name=l431 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 670 0 0 {name=l432 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 730 0 1 {name=Minb0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 730 0 0 {name=l433 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 760 0 0 {name=l434 sig_type=std_logic lab=vss}
-N 1720 670 1720 700 {lab=t0}
-N 1720 700 1720 730 {lab=t0}
-C {devices/lab_pin.sym} 1720 700 0 1 {name=l435 sig_type=std_logic lab=t0}
-N 1680 700 1660 700 {lab=tb_b0}
-N 1660 700 1660 670 {lab=tb_b0}
-N 1660 670 1640 670 {lab=tb_b0}
-T {1 x 0.7/0.15 um} 1270 840 0 0 0.2 0.2 {}
-T {as bit 3} 1460 900 0 0 0.2 0.2 {}
-N 80 1020 320 1020 {lab=tsign}
-N 320 1020 520 1020 {lab=tsign}
-N 520 1020 760 1020 {lab=tsign}
-N 760 1020 960 1020 {lab=tsign}
-N 960 1020 1200 1020 {lab=tsign}
-N 1200 1020 1400 1020 {lab=tsign}
-N 1400 1020 1640 1020 {lab=tsign}
-N 1640 1020 1820 1020 {lab=tsign}
-C {devices/lab_pin.sym} 1820 1020 0 1 {name=l436 sig_type=std_logic lab=tsign}
-T {bank b: negative codes delay the rising edge of outb} 60 560 0 0 0.2 0.2 {}
+N -200 -250 -200 -760 {lab=drive_a}
+N -200 -760 -60 -760 {lab=drive_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -730 0 0 {name=Cta3 model=cap_mim_m3_1 W=1 L=1 MF=8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -80 -670 0 0 {name=Mta3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -80 -610 0 0 {name=Msa3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -100 -670 0 0 {name=lt1 sig_type=std_logic lab=t3}
+C {devices/lab_pin.sym} -60 -670 0 1 {name=lt2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -60 -610 0 1 {name=lt3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -60 -580 0 1 {name=lt4 sig_type=std_logic lab=vss}
+N -100 -610 -100 -540 {lab=tsignb}
+N -60 -760 40 -760 {lab=drive_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -730 0 0 {name=Cta2 model=cap_mim_m3_1 W=1 L=1 MF=4 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 20 -670 0 0 {name=Mta2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 20 -610 0 0 {name=Msa2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -670 0 0 {name=lt5 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 40 -670 0 1 {name=lt6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 -610 0 1 {name=lt7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 -580 0 1 {name=lt8 sig_type=std_logic lab=vss}
+N 0 -610 0 -540 {lab=tsignb}
+N 40 -760 140 -760 {lab=drive_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -730 0 0 {name=Cta1 model=cap_mim_m3_1 W=1 L=1 MF=2 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -670 0 0 {name=Mta1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -610 0 0 {name=Msa1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -670 0 0 {name=lt9 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 140 -670 0 1 {name=lt10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 -610 0 1 {name=lt11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 -580 0 1 {name=lt12 sig_type=std_logic lab=vss}
+N 100 -610 100 -540 {lab=tsignb}
+N 140 -760 240 -760 {lab=drive_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -730 0 0 {name=Cta0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -670 0 0 {name=Mta0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -610 0 0 {name=Msa0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -670 0 0 {name=lt13 sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 240 -670 0 1 {name=lt14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 -610 0 1 {name=lt15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 -580 0 1 {name=lt16 sig_type=std_logic lab=vss}
+N 200 -610 200 -540 {lab=tsignb}
+T {unit 1 x 1 um MIM, binary weights} 280 -740 0 0 0.2 0.2 {}
+T {series switches, minimum width} 280 -680 0 0 0.2 0.2 {}
+T {bank a: positive codes delay the rising edge of out} -60 -830 0 0 0.2 0.2 {}
+N -200 150 -200 960 {lab=drive_b}
+N -200 960 -60 960 {lab=drive_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 930 0 0 {name=Ctb3 model=cap_mim_m3_1 W=1 L=1 MF=8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -80 870 0 0 {name=Mtb3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -80 810 0 0 {name=Msb3 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -100 870 0 0 {name=lt17 sig_type=std_logic lab=t3}
+C {devices/lab_pin.sym} -60 870 0 1 {name=lt18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -60 810 0 1 {name=lt19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -60 780 0 1 {name=lt20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 810 0 0 {name=lt21 sig_type=std_logic lab=tsign}
+N -60 960 40 960 {lab=drive_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 930 0 0 {name=Ctb2 model=cap_mim_m3_1 W=1 L=1 MF=4 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 20 870 0 0 {name=Mtb2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 20 810 0 0 {name=Msb2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 0 870 0 0 {name=lt22 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 40 870 0 1 {name=lt23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 810 0 1 {name=lt24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 780 0 1 {name=lt25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 810 0 0 {name=lt26 sig_type=std_logic lab=tsign}
+N 40 960 140 960 {lab=drive_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 930 0 0 {name=Ctb1 model=cap_mim_m3_1 W=1 L=1 MF=2 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 870 0 0 {name=Mtb1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 810 0 0 {name=Msb1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 100 870 0 0 {name=lt27 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 140 870 0 1 {name=lt28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 810 0 1 {name=lt29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 780 0 1 {name=lt30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 810 0 0 {name=lt31 sig_type=std_logic lab=tsign}
+N 140 960 240 960 {lab=drive_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 930 0 0 {name=Ctb0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 870 0 0 {name=Mtb0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 810 0 0 {name=Msb0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 200 870 0 0 {name=lt32 sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 240 870 0 1 {name=lt33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 810 0 1 {name=lt34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 780 0 1 {name=lt35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 810 0 0 {name=lt36 sig_type=std_logic lab=tsign}
+T {unit 1 x 1 um MIM, binary weights} 280 920 0 0 0.2 0.2 {}
+T {series switches, minimum width} 280 860 0 0 0.2 0.2 {}
+T {bank b: negative codes delay the rising edge of outb} -60 1000 0 0 0.2 0.2 {}
+N -100 -540 0 -540 {lab=tsignb}
+N 0 -540 100 -540 {lab=tsignb}
+N 100 -540 200 -540 {lab=tsignb}
+N 200 -540 380 -540 {lab=tsignb}
+N 380 -540 380 -610 {lab=tsignb}
+N 340 -610 380 -610 {lab=tsignb}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -640 0 0 {name=Msip L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -580 0 0 {name=Msin L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -670 0 1 {name=lt37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 -640 0 1 {name=lt38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 -550 0 1 {name=lt39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 -580 0 1 {name=lt40 sig_type=std_logic lab=vss}
+N 300 -640 300 -580 {lab=tsign}
+N 260 -610 300 -610 {lab=tsign}
+C {devices/lab_pin.sym} 260 -610 0 0 {name=lt41 sig_type=std_logic lab=tsign}
+T {tsign inverter, selects bank a} 360 -700 0 0 0.2 0.2 {}
+N 240 -760 300 -760 {lab=drive_a}
+C {devices/capa.sym} 300 -730 0 0 {name=Cw12 m=1 value=2f}
+C {devices/lab_pin.sym} 300 -700 0 1 {name=lt200 sig_type=std_logic lab=vss}
+T {bank wire} 320 -790 0 0 0.2 0.2 {}
+N 240 960 300 960 {lab=drive_b}
+C {devices/capa.sym} 300 990 0 0 {name=Cw13 m=1 value=2f}
+C {devices/lab_pin.sym} 300 1020 0 1 {name=lt201 sig_type=std_logic lab=vss}
+T {bank wire} 320 1000 0 0 0.2 0.2 {}

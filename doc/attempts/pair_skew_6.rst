@@ -4,8 +4,9 @@ Pair skew attempt 6: switched gate capacitors of minimum width
 The pair decks as in attempt 4, through ``signoff sim build/pair.toml pair --corner C --out build/pair_C -j 1``
 (the commands of ``make pair-decks``) at tt and ss. Both runs were stopped after their samples and the -40 C
 sweeps, once the range at ss and -40 C was seen. Candidates were first compared in hand-run copies of the trim deck
-with the header that ``signoff sim`` writes for the corner and the netlists of the other cells, reading codes 0, 7,
-8 and +-15 (or the whole sweep) in one transient, each held for 2 ns before its window. The mean step below is the
+with the header that ``signoff sim`` writes for the corner and the netlists of the other cells, but with a 1.8 V
+supply at every corner, reading codes 0, 7, 8 and +-15 (or the whole sweep) in one transient, each held for 2 ns
+before its window. The mean step below is the
 skew at code -15 less that at code +15, over 30.
 
 Design
@@ -90,8 +91,8 @@ Result
      - 3.40 mW
    * - ss, 125 C
      - 2.15, 4.21 ps
-     - 0.31 ps (hand-run)
-     - 3.95 ps (hand-run)
+     - 0.31 ps (hand-run, 1.8 V)
+     - 3.95 ps (hand-run, 1.8 V)
      - 0
      - 4.02 mW
    * - ss, -40 C
@@ -103,7 +104,7 @@ Result
    * - ff, -40 C
      -
      -
-     - 1.7 ps (hand-run, codes 0 and +-15)
+     - 1.7 ps (hand-run at 1.8 V, codes 0 and +-15)
      -
      - 3.83 mW
 
@@ -113,10 +114,11 @@ ff was not run through ``signoff sim``.
 Why it misses
 -------------
 
-The step at ss and -40 C is a quarter of that at ss and 125 C, so the range there is under 1 ps. A 0.42 um wide
-device has a higher threshold than a wide one. The likely cause is that at ss and -40 C the threshold of the units
-nears the level at which the drivers switch, so a selected unit stops loading its drive node for much of the edge
-that sets the output's timing. The 1 um wide units of the second candidate kept 84 % of their ss, 125 C step at ss and -40 C.
+The step at ss and -40 C is a quarter of that at ss and 125 C, so the range there is under 1 ps. The likely cause
+is that at ss and -40 C the threshold of the units nears the level at which the drivers switch, so a selected unit
+stops loading its drive node for much of the edge that sets the output's timing. The hand-run decks supplied
+1.8 V at every corner instead of the corner's own supply (1.71 V at ss), and in them the 1 um wide units kept 84 %
+of their ss, 125 C step at ss and -40 C. Wider units did not hold the step at 1.71 V (attempt 7).
 
 The raw skew of the q pair is not comparable with attempt 5, because the mismatch values are drawn in netlist
 order and the i pair's new devices come before it. The i pair keeps its draws. Its 16 skews at tt and ss moved by
