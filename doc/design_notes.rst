@@ -637,12 +637,12 @@ Trims reversed by the output cross-coupling
    the range ends at ss and -40 C (``doc/attempts/pair_skew_4.rst`` and ``pair_skew_5.rst``).
 
 Gate-capacitor trim units
-   Banks of 1 x 1 um MIM units step 1.01 ps at tt, 2.10 ps at ss and 125 C and 0.41 ps at ff, and no smaller
-   MIM unit exists. Units made of the gates of small nfets, their channel nodes pulled to vss when selected and
-   held at vdd otherwise, stepped at most 0.24 ps at tt and ss, but their step fell to about 0.07 ps a code at ss
-   and -40 C, a range of 1.1 ps there, and to 3.2 ps of range at tt. The channel forms only while the drive node
-   is a threshold above the channel node, so the units' effect depends on the threshold against the swing. The
-   cell keeps the MIM banks (``doc/attempts/pair_skew_6.rst`` and ``pair_skew_7.rst``).
+   Banks of 1 x 1 um MIM units step 1.01 ps at tt, 2.10 ps at ss and 125 C and 0.41 ps at ff, and no smaller MIM
+   unit exists. Units made of the gates of small nfets, their channel nodes pulled to vss when selected and held at
+   vdd otherwise, stepped at most 0.24 ps at tt and 0.40 ps at ss and 125 C. Their step fell to about 0.08 ps a
+   code at ss and -40 C, a range of 1.1 ps there, and the range at tt was 3.2 ps. The channel forms only while the
+   drive node is a threshold above the channel node, so the units' effect depends on the threshold against the
+   swing. The cell keeps the MIM banks (``doc/attempts/pair_skew_6.rst`` and ``pair_skew_7.rst``).
 
 Floating channel nodes
    Gate units whose channel nodes floated when not selected, as the MIM units' nodes do, gave 0.07 ps a code at
@@ -657,9 +657,9 @@ Code 0 offset from the hold pfets
    removed the offset.
 
 Hand-run trim decks at the wrong supply
-   Hand-run copies of the trim deck with a fixed 1.8 V supply showed gate units 0.65 to 1 um wide keeping 84 to
-   91 % of their ss, 125 C step at ss and -40 C. At the corner's 1.71 V the same units kept a quarter of it. Hand
-   runs must take the supply of the corner they stand for.
+   Hand-run copies of the trim deck with a fixed 1.8 V supply showed gate units 0.65 to 1 um wide keeping 84 to 91
+   % of their ss, 125 C step at ss and -40 C. At the corner's 1.71 V the same kind of unit kept about a fifth of
+   it. Hand runs must take the supply of the corner they stand for.
 
 Mismatch samples after a change of the converter
    Mismatch values are drawn in netlist order, so devices added to the converter give the q pair's devices new
