@@ -37,6 +37,13 @@ Result
      - 0
      - 0.06 ps
      - 3.84 mW
+   * - tt, -40 C (hand-run)
+     -
+     - 0.20 ps
+     - 2.72 ps
+     - 0
+     - 0.05 ps
+     - 3.43 mW
    * - ss, 125 C
      - 2.19, 4.32 ps
      - 0.40 ps
@@ -76,7 +83,7 @@ Why it misses
 -------------
 
 The step meets 0.3 ps at tt and at ss and -40 C but is 0.40 ps at ss and 125 C, and the range misses 4.5 ps at tt
-(3.19 ps) and at ss and -40 C, where it is 1.1 ps, less than the raw skew sigma there. The unit's effect falls by
+(3.19 ps, 2.72 ps at -40 C) and at ss and -40 C, where it is 1.1 ps, less than the raw skew sigma there. The unit's effect falls by
 nearly four fifths from ss at 125 C to ss at -40 C, where the threshold of the units is highest against a 1.71 V
 swing, so the step spreads by a factor of 4.6 over ss alone, against 1.2 for the MIM banks of attempt 5. The
 hand-run decks at 1.8 V did not show this, so the widths were chosen on a wrong figure. The trim is therefore not
