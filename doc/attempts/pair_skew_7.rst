@@ -83,12 +83,12 @@ Why it misses
 -------------
 
 The step meets 0.3 ps at tt and at ss and -40 C but is 0.40 ps at ss and 125 C, and the range misses 4.5 ps at tt
-(3.19 ps, 2.72 ps at -40 C) and at ss and -40 C, where it is 1.1 ps, less than the raw skew sigma there. The unit's effect falls by
-nearly four fifths from ss at 125 C to ss at -40 C, where the threshold of the units is highest against a 1.71 V
-swing, so the step spreads by a factor of 4.6 over ss alone, against 1.2 for the MIM banks of attempt 5. The
-hand-run decks at 1.8 V did not show this, so the widths were chosen on a wrong figure. The trim is therefore not
-better than that of attempt 5 at every corner: its step is smaller everywhere, but its range is not enough at tt
-and at ss and -40 C.
+(3.19 ps, 2.72 ps at -40 C) and at ss and -40 C, where it is 1.1 ps, less than the raw skew sigma there. The unit's
+effect falls by nearly four fifths from ss at 125 C to ss at -40 C, where the threshold of the units is highest
+against a 1.71 V swing, so the step spreads by a factor of 4.6 over ss alone, against 1.2 for the MIM banks of
+attempt 5. The hand-run decks at 1.8 V did not show this, so the widths were chosen on a wrong figure. The trim is
+therefore not better than that of attempt 5 at every corner: its step is smaller everywhere, but its range is not
+enough at tt and at ss and -40 C.
 
 With a fixed 4-bit code a step of at most 0.3 ps and a range of at least 4.5 ps can both hold only where every step
 is exactly 0.3 ps, so the two limits can't both be met with margin at any corner. A unit whose effect tracks the
