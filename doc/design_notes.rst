@@ -700,15 +700,18 @@ Alpha units on another device length
    their ratio to the beta tail moved with corner and temperature and the phase per code read 0.32 to 0.42
    degree. Each idac and vsum now copies one tail device, turns it through a 2 to 1 pfet mirror into a local
    diode of ten tail devices, and draws its units and idle sources as tail devices on that diode, so a unit is
-   1/20 of a tail device. Operating-point runs give a unit within 4 % of 1/20 of the tail at tt, ss (-40 and
-   125 C) and ff (-40 and 125 C). The turns cost about 70 uA in each of the six cells.
+   1/20 of a tail device. Hand operating-point decks, not kept in the project, gave a unit within 4 % of 1/20 of
+   the tail at tt, ss (-40 and 125 C) and ff (-40 and 125 C). The turns cost about 70 uA in each of the six
+   cells.
 
 Phase per code through the converters
    With the first loop's converters the CMOS outputs moved 1.39 to 1.62 times the phase per code of the
    corrector outputs, depending on corner, and ss at -40 C read 0.356 degree a code. With the present converters
    the phase per code from the range ends reads 0.387 to 0.445 degree over tt (-40, 27 and 125 C), ss and ff
    (-40 and 125 C), and 0.401 to 0.475 degree between codes -1 and +1, above 0.45 at ss and -40 C (edge timing in
-   the quadrature bench's deck without the sensor, no mismatch, schematic).
+   the quadrature bench's deck without the sensor, no mismatch, schematic, run by a script that called the bench's
+   deck functions and is not kept in the project; the CI quadrature bench prints the phase per code between the
+   range ends of each sample at the corner's own temperature).
 
 A code step kicks the converters
    A step of one alpha code moves the corrector outputs' common mode by about 1.6 mV and charges the switch's
