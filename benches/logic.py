@@ -19,7 +19,8 @@ KEYS = [
     "vdd", "temp", "vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc",
     "icp_a", "icp_mismatch_a", "icp_tc", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "feedback_delay_s",
     "trim_deg_per_code", "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg",
-    "preset_v", "window_low_v", "window_high_v",
+    "preset_v", "window_low_v", "window_high_v", "pair_step_ps", "pair_skew_i_ps", "pair_skew_q_ps",
+    "sensor_offset_i_ps", "sensor_offset_q_ps",
 ]
 RTL = [ROOT / "rtl" / "twiq_ctrl.sv", ROOT / "rtl" / "twiq_ctrl_cosim.sv"]
 TB = ROOT / "tb"

@@ -14,6 +14,9 @@ CELLS = ["bias", "vref", "pfd", "cp", "lf", "vco", "div2", "vsum", "idac", "cml2
          "comp"]
 SETTLE_CELLS = ["bias", "vref", "pfd", "cp", "lf", "tspc", "comp"]
 LEVELS = ("div16", "qgen", "sensor", "twiq")
+# the ten-cycle runs hold every trim at code 0 with the sensor in quadrature mode
+HELD_PINS = [f"{side}{bit}" for side in ("cp", "cn", "ti", "tq") for bit in range(4)] + ["ti_sign", "tq_sign",
+                                                                                        "mode1", "mode0"]
 OSCILLATOR_MODEL = ROOT / "build" / "vco.osdi"
 # the settling run starts at the tap, so its controller is built with an 8-cycle preset hold in place of 64;
 # the full hold is left to the logic bench and the model's lock run
@@ -138,7 +141,7 @@ def transistor_deck(env, band, vstart, phase_error, feedback_period, cycles, nam
     level = vdd / 2
     period = 1 / REFERENCE
     saved = "v(ref) v(fb) v(probe) v(lp) v(ln) v(xtwiq.vctrl) i(vsupply)"
-    codes = "\n".join(digital(f"{side}{bit}", f"{side}{bit}", 0, vdd) for side in ("cp", "cn") for bit in range(4))
+    codes = "\n".join(digital(node, node, 0, vdd) for node in HELD_PINS)
     loads = "\n".join(f"xload{node} {node} vss vss vload vload {node}_load sky130_fd_sc_hd__clkinv_8\n"
                       f"cwire{node} {node} vss 30f" for node in ("i", "ib", "q", "qb"))
     bound = ARM + 2 * feedback_period + (cycles + 1) * period
@@ -159,7 +162,7 @@ vpreset presetsource vss pwl(0 {vdd} 1 {vdd} 1.00000005 0)
 rpreset presetsource preset 1k
 
 xtwiq vdd vss ref lp ln i ib q qb fb clk62 band4 band3 band2 band1 band0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0
-+ preset sense vhi_flag vlo_flag twiq
++ preset sense vhi_flag vlo_flag mode1 mode0 ti3 ti2 ti1 ti0 ti_sign tq3 tq2 tq1 tq0 tq_sign twiq
 {loads}
 {oscillator.COIL}
 .ic v(lp)={vdd / 2 + 0.2} v(ln)={vdd / 2 - 0.2}
@@ -345,7 +348,9 @@ def controller_lines(vdd, reset, clock, feedback, sense, high_flag, low_flag, ba
     bits = " ".join(f"d_value{bit}" for bit in range(4, -1, -1))
     values = "\n".join(f"vvalue{bit} value{bit} vss {vdd if (band >> bit) & 1 else 0}" for bit in range(5))
     value_nodes = " ".join(f"value{bit}" for bit in range(4, -1, -1))
-    codes = " ".join(f"d_cp{bit}" for bit in range(3, -1, -1)) + " " + " ".join(f"d_cn{bit}" for bit in range(3, -1, -1))
+    codes = " ".join(f"d_{side}{bit}" for side in ("cp", "cn") for bit in range(3, -1, -1))
+    trims = ("d_mode1 d_mode0 " + " ".join(f"d_ti{bit}" for bit in range(3, -1, -1)) + " d_ti_sign "
+             + " ".join(f"d_tq{bit}" for bit in range(3, -1, -1)) + " d_tq_sign")
     band_nodes = " ".join(f"d_band{bit}" for bit in range(4, -1, -1))
     band_outputs = " ".join(f"controller_band{bit}" for bit in range(4, -1, -1))
     return f"""* controller through d_cosim, band forced to {band}
@@ -355,7 +360,7 @@ ainputs [{reset} {clock} {feedback} {sense} {high_flag} {low_flag} force {value_
 + [d_reset d_clock d_feedback d_sense d_high d_low d_force {bits}] todigital
 .model todigital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
 acontroller [d_reset d_clock d_feedback d_sense d_high d_low d_force {bits}]
-+ [d_preset {band_nodes} {codes} d_locked d_fail] controller
++ [d_preset {band_nodes} {codes} {trims} d_locked d_fail_alpha d_fail_i d_fail_q] controller
 .model controller d_cosim(simulation="{CONTROLLER}" delay=100e-12)
 
 * the controller's flops start at zero here and take reset on the first clk62 edge, so a power-on pulse holds

@@ -93,3 +93,5 @@ if __name__ == "__main__":
         main()
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         spicerun.fail(str(error))
+    except (ImportError, AttributeError) as error:
+        spicerun.fail(f"a block fit the model needs is missing: {error}")

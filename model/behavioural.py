@@ -38,7 +38,15 @@ STEP_OPTIONS = "trtol=1 reltol=1e-4"
 RAMP_ENDS = (-40.0, 125.0)
 SETTLED_CYCLES = 10
 
-SAVED = ["phase", "vctrl", "temp", "bandcode", "code", "locked", "preset", "calfail"]
+SAVED = ["phase", "vctrl", "temp", "bandcode", "code", "codei", "codeq", "locked", "preset", "failalpha", "faili",
+         "failq"]
+TRIMS = (("pair I", "codei"), ("pair Q", "codeq"), ("alpha", "code"))
+
+# untrimmed errors of the lock and ramp runs: the worst untrimmed quadrature error from mismatch, and three sigma
+# of the pair converters' raw rising-edge skew, on top of the fitted nominal values
+MISMATCH_QUADRATURE_DEG = 4.5
+MISMATCH_SKEW_PS = 3.0
+DEG_PER_PS = 360 * 2e9 * 1e-12
 
 
 class ModelError(RuntimeError):
@@ -51,9 +59,29 @@ def frequency(params, band, vctrl, temp):
     return params["vco_ftop_hz"] * (1 + params["vco_tc"] * (temp - 27)) / math.sqrt(x)
 
 
-def spacing_error_deg(params, temp, code):
+def trimmable_error_deg(params, temp, code):
     return (params["trim_error_code0_deg"] + params["trim_error_tc"] * (np.asarray(temp) - 27)
             + params["trim_deg_per_code"] * np.asarray(code))
+
+
+def pair_skew_ps(params, pair, code):
+    return params[f"pair_skew_{pair}_ps"] - params["pair_step_ps"] * np.asarray(code)
+
+
+def spacing_error_deg(params, temp, code, code_i, code_q):
+    """Largest deviation from 90 deg of the four rising-edge intervals.
+
+    With the trimmable error a (the mean of I->Q and Ib->Qb less 90 deg) and each pair's skew s (Ib or Qb
+    late from the half period), the intervals are 90 + a -+ (s_q - s_i)/2 and 90 - a +- (s_i + s_q)/2, so
+    the largest deviation is |a| + (|s_i| + |s_q|)/2."""
+    skews = np.abs(pair_skew_ps(params, "i", code_i)) + np.abs(pair_skew_ps(params, "q", code_q))
+    return np.abs(trimmable_error_deg(params, temp, code)) + DEG_PER_PS * skews / 2
+
+
+def mismatch_case(params):
+    return dict(params, trim_error_code0_deg=params["trim_error_code0_deg"] + MISMATCH_QUADRATURE_DEG,
+                pair_skew_i_ps=params["pair_skew_i_ps"] + MISMATCH_SKEW_PS,
+                pair_skew_q_ps=params["pair_skew_q_ps"] - MISMATCH_SKEW_PS)
 
 
 def detector_offset(params):
@@ -72,11 +100,14 @@ def detector_offset(params):
 def loop_cells(params, delay=REFERENCE_DELAY):
     keys = ["vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc", "feedback_delay_s",
             "icp_a", "icp_mismatch_a", "icp_tc", "pfd_reset_s", "preset_v", "trim_deg_per_code",
-            "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg", "window_low_v", "window_high_v"]
+            "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg", "window_low_v", "window_high_v",
+            "pair_step_ps", "pair_skew_i_ps", "pair_skew_q_ps", "sensor_offset_i_ps",
+            "sensor_offset_q_ps"]
     values = " ".join(f"{key}={params[key]:.9g}" for key in keys)
     return f"""* oscillator, reference, detector, pump, preset switch, sensor and window comparators
 nloop vdd 0 vctrl temp band4 band3 band2 band1 band0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 preset
-+ ref fb phase sense vhi vlo bandcode code twiq_loop
++ mode1 mode0 ti3 ti2 ti1 ti0 ti_sign tq3 tq2 tq1 tq0 tq_sign
++ ref fb phase sense vhi vlo bandcode code codei codeq twiq_loop
 .model twiq_loop twiq_loop {values} detector_offset_s={detector_offset(params):.9g}
 + ref_hz={REFERENCE:.9g} ref_delay_s={delay:.12g}
 
@@ -90,7 +121,9 @@ cshunt vctrl 0 {params['c2_f']}
 def controller(params, library):
     vdd = params["vdd"]
     outputs = ["preset", "band4", "band3", "band2", "band1", "band0",
-               "cp3", "cp2", "cp1", "cp0", "cn3", "cn2", "cn1", "cn0", "locked", "calfail"]
+               "cp3", "cp2", "cp1", "cp0", "cn3", "cn2", "cn1", "cn0", "mode1", "mode0",
+               "ti3", "ti2", "ti1", "ti0", "ti_sign", "tq3", "tq2", "tq1", "tq0", "tq_sign",
+               "locked", "failalpha", "faili", "failq"]
     return f"""* controller through d_cosim
 vreset resetn 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE} {vdd})
 vnoforce noforce 0 0
@@ -166,16 +199,20 @@ def lock_figures(params, table, name):
         locked_at = loopmeasure.first_high(time, table["locked"], level, RESET_RELEASE)
     except ValueError as error:
         raise ModelError(f"{name}: no lock within {time[-1] * 1e6:.0f} us") from error
-    try:
-        null_at = loopmeasure.trim_null_time(time, np.round(table["code"]), RESET_RELEASE)
-    except ValueError as error:
-        flag = "raised" if table["calfail"][-1] > level else "low"
-        raise ModelError(f"{name}: the trim never reaches its null, code {table['code'][-1]:+.0f} at the end and "
-                         f"cal_fail {flag}, with the corrector at {params['trim_deg_per_code']:+.3f} deg per code "
-                         f"against the controller's trim polarity") from error
+    nulls = {}
+    for (trim, node), flag in zip(TRIMS, ("faili", "failq", "failalpha")):
+        try:
+            nulls[trim] = loopmeasure.trim_null_time(time, np.round(table[node]), RESET_RELEASE)
+        except ValueError as error:
+            state = "raised" if table[flag][-1] > level else "low"
+            raise ModelError(f"{name}: the {trim} trim never reaches its null, code {table[node][-1]:+.0f} at the "
+                             f"end and its failure flag {state}") from error
+    null_at = max(nulls.values())
     return {"lock_us": (max(locked_at, null_at) - RESET_RELEASE) * 1e6,
             "locked_us": (locked_at - RESET_RELEASE) * 1e6,
             "trim_null_us": (null_at - RESET_RELEASE) * 1e6,
+            "trim_nulls_us": {trim: (at - RESET_RELEASE) * 1e6 for trim, at in nulls.items()},
+            "codes": {trim: int(round(np.interp(locked_at, time, table[node]))) for trim, node in TRIMS},
             "band": int(round(np.interp(locked_at, time, table["bandcode"]))),
             "vctrl_v": float(np.interp(locked_at, time, table["vctrl"]))}
 
@@ -207,7 +244,8 @@ def ramp_run(params, start, end, folder, library=CONTROLLER, name=None):
     settled = loopmeasure.edge_errors(time, table["phase"], before, params["feedback_delay_s"], DIVIDE)
     edges = edges[(edges >= RAMP_START) & (edges <= RAMP_START + RAMP)]
     errors = loopmeasure.edge_errors(time, table["phase"], edges, params["feedback_delay_s"], DIVIDE)
-    spacing = spacing_error_deg(params, table["temp"][during], np.round(table["code"][during]))
+    spacing = spacing_error_deg(params, table["temp"][during], np.round(table["code"][during]),
+                                np.round(table["codei"][during]), np.round(table["codeq"][during]))
     lowest, highest = loopmeasure.extremes(table["vctrl"][during])
     return {"start": start, "end": end, "lock": lock,
             "slips": loopmeasure.cycle_slips(errors, PERIOD),
@@ -250,11 +288,12 @@ def step_run(params, env, band, vstart, phase_error_s, cycles, folder, name="ste
     stop = release + (cycles + 1) * PERIOD
 
     bits = "\n".join(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(5))
-    codes = "\n".join(f"v{side}{bit} {side}{bit} 0 0" for side in ("cp", "cn") for bit in range(4))
+    idle = [f"{side}{bit}" for side in ("cp", "cn", "ti", "tq") for bit in range(4)]
+    idle += ["ti_sign", "tq_sign", "mode1", "mode0", "locked", "failalpha", "faili", "failq"]
+    codes = "\n".join(f"v{node} {node} 0 0" for node in idle)
     body = "\n".join([
         temperature(params), loop_cells(params, delay), bits, codes,
-        f"vpreset preset 0 pwl(0 {vdd} {release} {vdd} {release + EDGE} 0)",
-        "vlocked locked 0 0", "vcalfail calfail 0 0"])
+        f"vpreset preset 0 pwl(0 {vdd} {release} {vdd} {release + EDGE} 0)"])
     title = f"twiq behavioural loop: phase step of {phase_error_s * 1e12:.0f} ps in band {band}"
     table = simulate(params, title, body, stop, name, folder, STEP_OPTIONS)
 
@@ -268,6 +307,14 @@ def step_run(params, env, band, vstart, phase_error_s, cycles, folder, name="ste
 
 def corner_runs(params, folder, library=CONTROLLER):
     check_params(params)
+    fitted = params
+    params = mismatch_case(params)
+    print(f"info: lock and ramp runs with untrimmed errors of mismatch size: trimmable error "
+          f"{params['trim_error_code0_deg']:+.3f} deg at 27 C ({fitted['trim_error_code0_deg']:+.3f} fitted "
+          f"{MISMATCH_QUADRATURE_DEG:+g}), pair skews I {params['pair_skew_i_ps']:+.3f} ps and Q "
+          f"{params['pair_skew_q_ps']:+.3f} ps (fitted {MISMATCH_SKEW_PS:+g} and {-MISMATCH_SKEW_PS:+g}), pair trim "
+          f"step {params['pair_step_ps']:.3f} ps, sensor offsets {params['sensor_offset_deg']:+.3f} deg and "
+          f"{params['sensor_offset_i_ps']:+.3f} and {params['sensor_offset_q_ps']:+.3f} ps")
     low, high = RAMP_ENDS
     ramps = [ramp_run(params, low, high, folder, library), ramp_run(params, high, low, folder, library)]
 
@@ -275,8 +322,10 @@ def corner_runs(params, folder, library=CONTROLLER):
     lock = next((ramp["lock"] for ramp in ramps if ramp["start"] == params["temp"]), None)
     if lock is None:
         lock = lock_run(params, folder, library)
-    print(f"info: lock from reset at {params['temp']:g} C: locked {lock['locked_us']:.2f} us, trim null "
-          f"{lock['trim_null_us']:.2f} us, band {lock['band']}, vctrl {lock['vctrl_v']:.3f} V (model)")
+    print(f"info: lock from reset at {params['temp']:g} C: locked {lock['locked_us']:.2f} us, trims at their nulls "
+          + ", ".join(f"{trim} {at:.2f} us (code {lock['codes'][trim]:+d} at lock)"
+                      for trim, at in lock["trim_nulls_us"].items())
+          + f", band {lock['band']}, vctrl {lock['vctrl_v']:.3f} V (model)")
     for ramp in ramps:
         print(f"info: ramp {ramp['start']:g} to {ramp['end']:g} C: lock {ramp['lock']['lock_us']:.2f} us in "
               f"band {ramp['lock']['band']}, vctrl {ramp['vctrl_min_v']:.3f} to {ramp['vctrl_max_v']:.3f} V, "

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 from pathlib import Path
@@ -36,6 +37,8 @@ START = {
     "pfd_reset_s": 150e-12, "static_offset_s": 0.0, "feedback_delay_s": 600e-12,
     "trim_deg_per_code": 0.35, "trim_error_code0_deg": 1.0, "trim_error_tc": 0.0, "sensor_offset_deg": 0.0,
     "preset_v": 0.9, "window_low_v": 0.432, "window_high_v": 1.332,
+    "pair_step_ps": 0.3, "pair_skew_i_ps": 0.0, "pair_skew_q_ps": 0.0, "sensor_offset_i_ps": 0.0,
+    "sensor_offset_q_ps": 0.0,
     "grid_v": [0.4, 0.65, 0.9, 1.15, 1.4], "icp_up_grid_a": [200e-6] * 5, "icp_down_grid_a": [200e-6] * 5,
     "c2_grid_f": [1.2e-12] * 5,
 }
@@ -594,11 +597,10 @@ def fit(env, loop_only=False):
     params.update(measure_quadrature(env, loop_only))
 
     if loop_only:
-        print("info: loop stage fits the oscillator, filter, pump, detector and feedback delay; the corrector and "
-              "sensor keys keep their start values because the settling run has no quadrature chain")
+        print("info: loop stage fits the oscillator, filter, pump, detector and feedback delay; the corrector, pair "
+              "trim and sensor keys keep their start values because the settling run has no quadrature chain")
     else:
-        print("info: sensor_offset_deg not fitted (0): its null needs comparator decisions over the 40 ns averages, "
-              "beyond the fits' CPU budget")
+        params.update(measure_sensor_and_pairs(env))
     for key, value in params.items():
         if isinstance(value, list):
             print(f"info: fit {key} = {' '.join(f'{item:.6g}' for item in value)}")
@@ -607,6 +609,69 @@ def fit(env, loop_only=False):
         else:
             print(f"info: fit {key} = {value:.6g}")
     return params
+
+
+# sensor offsets and pair trim step, from the block decks of those cells
+
+def sensor_and_pair_values(offsets, trim):
+    """Parameter values from the sensor's nominal offsets by mode and the pair trim fit."""
+    try:
+        values = {"sensor_offset_deg": offsets["quadrature"], "sensor_offset_i_ps": offsets["i_pair"],
+                  "sensor_offset_q_ps": offsets["q_pair"], "pair_step_ps": trim["step_ps"]}
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"sensor offsets {offsets!r} or pair trim fit {trim!r} lack a value: {error}") from error
+    for key, value in values.items():
+        values[key] = measure._scalar(key, value)
+    if values["pair_step_ps"] <= 0:
+        raise ValueError(f"the pair trim step is {values['pair_step_ps']:.4g} ps, so a positive code does not "
+                         f"shorten the skew")
+    return values
+
+
+# nominal sensor offsets by corner, written from the sensor's block decks (make sensor-decks, its fit case)
+SENSOR_OFFSETS = ROOT / "model" / "sensor_offsets.json"
+SENSOR_MODES = ("quadrature", "i_pair", "q_pair")
+
+
+def sensor_offsets(corner, path=SENSOR_OFFSETS):
+    """The sensor's nominal offsets at a corner (deg in quadrature mode, ps in the pair modes) from path, and the
+    run they came from. Without the file every offset is 0, which the fit prints; a file that lacks the corner or
+    holds anything but numbers fails."""
+    path = Path(path)
+    if not path.exists():
+        return {mode: 0.0 for mode in SENSOR_MODES}, None
+    try:
+        data = json.loads(path.read_text())
+        source = data["source"]
+        entry = data[corner]
+        offsets = {mode: measure._scalar(f"{corner} {mode}", entry[mode]) for mode in SENSOR_MODES}
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path} holds no sensor offsets for {corner} in every mode with their source: "
+                         f"{error!r}") from error
+    if not isinstance(source, str) or not source.strip():
+        raise ValueError(f"{path} does not name the run its offsets came from")
+    return offsets, source
+
+
+def measure_sensor_and_pairs(env, source=SENSOR_OFFSETS):
+    # the pair bench owns its deck; a missing function fails here rather than leaving the step at its start value
+    import pair
+
+    folder = Path(env["dir"]) / "blocks"
+    folder.mkdir(exist_ok=True)
+    offsets, origin = sensor_offsets(env["corner"], source)
+    trim = pair.trim_fit(env, folder)
+    values = sensor_and_pair_values(offsets, trim)
+    if origin is None:
+        print(f"info: sensor offsets taken as 0 in every mode: {Path(source).name} does not exist, so no sensor "
+              f"block deck has given them")
+    else:
+        print(f"info: sensor offsets from {Path(source).name} ({origin}): {values['sensor_offset_deg']:+.4f} deg in "
+              f"quadrature mode, {values['sensor_offset_i_ps']:+.4f} ps (I pair) and "
+              f"{values['sensor_offset_q_ps']:+.4f} ps (Q pair)")
+    print(f"info: pair trim step {values['pair_step_ps']:.4f} ps a code from the pair deck at codes 0 and +-15 "
+          f"(benches/pair.py trim_fit)")
+    return values
 
 
 # quadrature chain, feedback delay and corrector trim
@@ -783,7 +848,7 @@ def quadrature_run(env, codes, stop, title, temp=None):
     time = table["time"]
     at = f" at {temp:g} C" if temp is not None else ""
 
-    errors = []
+    errors, spacings = [], []
     for code, end in zip(codes, ends):
         inside = (time >= end - (QGEN_CYCLES + 1.5) / (QGEN_CLOCK / 2)) & (time <= end)
         try:
@@ -795,16 +860,27 @@ def quadrature_run(env, codes, stop, title, temp=None):
             raise ValueError(f"quadrature chain at code {code:+d}{at} gives no usable clocks ({error}): {swing}") from error
         # the corrector moves i->q and ib->qb together, so their mean is the trimmable error
         errors.append((intervals[0] + intervals[2]) / 2 - 90)
+        spacings.append(intervals)
         print(f"info: code {code:+d}{at}: intervals " + " ".join(f"{value:.3f}" for value in intervals)
               + f" deg, trimmable error {errors[-1]:+.3f} deg")
-    return table, errors, (divided, inputs, stages)
+    return table, errors, (divided, inputs, stages), spacings
+
+
+def pair_skews_ps(intervals, frequency=QGEN_CLOCK / 2):
+    """Rising-edge skew of the I and Q pairs in ps from the four intervals I->Q, Q->Ib, Ib->Qb, Qb->I in deg:
+    how far Ib (Qb) lies from half a period after I (Q), positive when late."""
+    values = measure._vector("intervals", intervals)
+    if values.size != 4 or abs(np.sum(values) - 360) > 1e-6 * 360 or np.any(values <= 0):
+        raise ValueError(f"four positive intervals summing to 360 deg are needed, got {values}")
+    scale = 1e12 / 360 / measure._scalar("frequency", frequency, positive=True)
+    return float((values[0] + values[1] - 180) * scale), float((values[1] + values[2] - 180) * scale)
 
 
 def measure_quadrature(env, loop_only=False):
     """Feedback delay, and unless loop_only the corrector's phase per code and the error at code 0
     against temperature (code 0 again at a second temperature)."""
     codes = (0,) if loop_only else TRIM_CODES
-    table, errors, chain = quadrature_run(env, codes, QGEN_LONE, "quadrature")
+    table, errors, chain, spacings = quadrature_run(env, codes, QGEN_LONE, "quadrature")
     print("info: quadrature chain without the sensor taps (their load moves the spacing by under 0.1 deg)")
 
     # the i path carries no code, so every settled fb edge counts
@@ -816,10 +892,14 @@ def measure_quadrature(env, loop_only=False):
 
     slope, intercept = fit_trim(codes, errors)
     print(f"info: corrector {slope:+.4f} deg per code, {intercept:+.3f} deg at code 0 from the line")
+    skew_i, skew_q = pair_skews_ps(spacings[codes.index(0)])
+    print(f"info: pair skews at code 0 without mismatch: Ib {skew_i:+.3f} ps and Qb {skew_q:+.3f} ps from the "
+          f"half period")
+    result.update({"pair_skew_i_ps": skew_i, "pair_skew_q_ps": skew_q})
     # second temperature, 27 C or else 125 C
     corner = env["temp"]
     other = TRIM_TEMPERATURE if corner != TRIM_TEMPERATURE else TEMPERATURES[-1]
-    _, (far,), _ = quadrature_run(env, (0,), QGEN_FIRST, "quadrature_temperature", other)
+    _, (far,), _, _ = quadrature_run(env, (0,), QGEN_FIRST, "quadrature_temperature", other)
     near = errors[codes.index(0)]
     slope_per_degree = (far - near) / (other - corner)
     result.update({"trim_deg_per_code": slope, "trim_error_tc": slope_per_degree,

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 KEYS = ("corner", "vdd", "temp", "vco_ftop_hz", "vco_kband", "vco_kv1", "vco_kv2", "vco_vmid", "vco_tc", "icp_a",
         "icp_mismatch_a", "icp_tc", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "static_offset_s", "feedback_delay_s",
         "trim_deg_per_code", "trim_error_code0_deg", "trim_error_tc", "sensor_offset_deg", "preset_v",
-        "window_low_v", "window_high_v")
+        "window_low_v", "window_high_v", "pair_step_ps", "pair_skew_i_ps", "pair_skew_q_ps",
+        "sensor_offset_i_ps", "sensor_offset_q_ps")
 GRIDS = ("grid_v", "icp_up_grid_a", "icp_down_grid_a", "c2_grid_f")
 HASH = "netlists_sha256"
 

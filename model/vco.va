@@ -51,12 +51,15 @@ module twiq_vco(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, fb, phase, outp, outn
 endmodule
 
 module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0, preset,
-                 ref, fb, phase, sense, vhi, vlo, band, code);
+                 mode1, mode0, ti3, ti2, ti1, ti0, ti_sign, tq3, tq2, tq1, tq0, tq_sign,
+                 ref, fb, phase, sense, vhi, vlo, band, code, codei, codeq);
     inout vdd, vss, vctrl;
     input temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0, preset;
-    output ref, fb, phase, sense, vhi, vlo, band, code;
+    input mode1, mode0, ti3, ti2, ti1, ti0, ti_sign, tq3, tq2, tq1, tq0, tq_sign;
+    output ref, fb, phase, sense, vhi, vlo, band, code, codei, codeq;
     electrical vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, cn3, cn2, cn1, cn0, preset;
-    electrical ref, fb, phase, sense, vhi, vlo, band, code;
+    electrical mode1, mode0, ti3, ti2, ti1, ti0, ti_sign, tq3, tq2, tq1, tq0, tq_sign;
+    electrical ref, fb, phase, sense, vhi, vlo, band, code, codei, codeq;
     electrical theta, upmaster, up, downmaster, down, delayed, reset;
 
     `oscillator_parameters
@@ -74,6 +77,11 @@ module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, 
     parameter real trim_error_code0_deg = 1.0;
     parameter real trim_error_tc = 0.0;
     parameter real sensor_offset_deg = 0.0;
+    parameter real pair_step_ps = 0.3;
+    parameter real pair_skew_i_ps = 0.0;
+    parameter real pair_skew_q_ps = 0.0;
+    parameter real sensor_offset_i_ps = 0.0;
+    parameter real sensor_offset_q_ps = 0.0;
     parameter real window_low_v = 0.432;
     parameter real window_high_v = 1.332;
     parameter real latch_tau = 100e-12 from (0:inf);
@@ -84,6 +92,7 @@ module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, 
 
     real supply, half, low, band_number, code_number, freq, ref_level, fb_level, seen_level;
     real ref_high, ref_open, fb_high, fb_open, clear, both, fire, idle, pump, spacing;
+    real code_i, code_q, skew_i, skew_q, pair_i, pair_q, quadrature;
 
     analog function real step;
         input x, width;
@@ -156,12 +165,22 @@ module twiq_loop(vdd, vss, vctrl, temp, b4, b3, b2, b1, b0, cp3, cp2, cp1, cp0, 
         I(vss, vctrl) <+ pump;
         I(vctrl, vss) <+ step(V(preset, vss) - half, edge_width) * (V(vctrl, vss) - preset_v) / preset_ohm;
 
-        // sensor on the spacing error at the corrector code
+        // sensor on the trimmable spacing error or on one pair's rising-edge skew, by mode
         code_number = (8 * (V(cp3, vss) - V(cn3, vss)) + 4 * (V(cp2, vss) - V(cn2, vss))
                   + 2 * (V(cp1, vss) - V(cn1, vss)) + V(cp0, vss) - V(cn0, vss)) / supply;
+        code_i = (1 - 2 * `bit(ti_sign)) * (8 * `bit(ti3) + 4 * `bit(ti2) + 2 * `bit(ti1) + `bit(ti0));
+        code_q = (1 - 2 * `bit(tq_sign)) * (8 * `bit(tq3) + 4 * `bit(tq2) + 2 * `bit(tq1) + `bit(tq0));
         spacing = trim_error_code0_deg + trim_error_tc * (V(temp, vss) - 27) + trim_deg_per_code * code_number;
+        skew_i = pair_skew_i_ps - pair_step_ps * code_i;
+        skew_q = pair_skew_q_ps - pair_step_ps * code_q;
+        quadrature = (1 - `bit(mode1)) * (1 - `bit(mode0));
+        pair_i = (1 - `bit(mode1)) * `bit(mode0);
+        pair_q = `bit(mode1) * (1 - `bit(mode0));
         V(code, vss) <+ code_number;
-        V(sense, vss) <+ supply * step(spacing - sensor_offset_deg, 0.005);
+        V(codei, vss) <+ code_i;
+        V(codeq, vss) <+ code_q;
+        V(sense, vss) <+ supply * step(quadrature * (spacing - sensor_offset_deg) + pair_i * (skew_i - sensor_offset_i_ps)
+                                       + pair_q * (skew_q - sensor_offset_q_ps), 0.005);
 
         // window comparators
         V(vhi, vss) <+ supply * step(V(vctrl, vss) - window_high_v, 0.002);

@@ -4,7 +4,9 @@ module twiq_ctrl #(
     // the schematic corrector narrows i to q as the code rises, so sense high steps the code up
     parameter bit TRIM_POLARITY = 1'b1,
     // clk62 cycles of preset hold after reset, at most 128
-    parameter int PRESET_CYCLES = 64
+    parameter int PRESET_CYCLES = 64,
+    // clk62 cycles after a sensor mode change before its decisions are valid, at most 60
+    parameter int MODE_WAIT = 16
 ) (
     input  logic       clk62,
     input  logic       rst_n,
@@ -19,8 +21,13 @@ module twiq_ctrl #(
     output logic [4:0] band,
     output logic [3:0] cp,
     output logic [3:0] cn,
+    output logic [1:0] mode,
+    output logic [3:0] ti,
+    output logic       ti_sign,
+    output logic [3:0] tq,
+    output logic       tq_sign,
     output logic       locked,
-    output logic       cal_fail,
+    output logic [2:0] trim_fail,
     output logic [7:0] reg_rdata
 );
 
@@ -31,6 +38,9 @@ module twiq_ctrl #(
     localparam logic [3:0] ADDR_CODE = 4'h3;
     localparam logic [3:0] ADDR_COUNT_LOW = 4'h4;
     localparam logic [3:0] ADDR_COUNT_HIGH = 4'h5;
+    localparam logic [3:0] ADDR_CODE_I = 4'h6;
+    localparam logic [3:0] ADDR_CODE_Q = 4'h7;
+    localparam logic [3:0] ADDR_TRIM = 4'h8;
 
     // timing in clk62 cycles
     localparam int SETTLE_CYCLES = 4;
@@ -96,12 +106,25 @@ module twiq_ctrl #(
     wire vhi_s = vhi_sync[1];
     wire vlo_s = vlo_sync[1];
 
+    // trims in the order of their turns
+    localparam int TRIM_I = 0;
+    localparam int TRIM_Q = 1;
+    localparam int TRIM_ALPHA = 2;
+
+    function automatic int trim_index(input logic [3:0] address);
+        case (address)
+            ADDR_CODE_I: return TRIM_I;
+            ADDR_CODE_Q: return TRIM_Q;
+            default: return TRIM_ALPHA;
+        endcase
+    endfunction
+
     // control register
     logic ctrl_enable, ctrl_trim, ctrl_polarity, ctrl_override, ctrl_hold;
     logic [4:0] band_override;
-    logic code_forced;
+    logic [2:0] code_forced, code_write;
     logic signed [4:0] code_forced_value;
-    logic restart_request, code_write;
+    logic restart_request;
     logic clear_lost, clear_fault;
 
     always_ff @(posedge clk62 or negedge reset_n)
@@ -112,15 +135,15 @@ module twiq_ctrl #(
             ctrl_override <= 1'b0;
             ctrl_hold <= 1'b0;
             band_override <= '0;
-            code_forced <= 1'b0;
+            code_forced <= '0;
             code_forced_value <= '0;
             restart_request <= 1'b0;
-            code_write <= 1'b0;
+            code_write <= '0;
             clear_lost <= 1'b0;
             clear_fault <= 1'b0;
         end else begin
             restart_request <= 1'b0;
-            code_write <= 1'b0;
+            code_write <= '0;
             clear_lost <= 1'b0;
             clear_fault <= 1'b0;
             if (reg_we)
@@ -138,10 +161,10 @@ module twiq_ctrl #(
                         clear_fault <= reg_wdata[6];
                     end
                     ADDR_BAND: band_override <= reg_wdata[4:0];
-                    ADDR_CODE: begin
-                        code_forced <= reg_wdata[7];
+                    ADDR_CODE, ADDR_CODE_I, ADDR_CODE_Q: begin
+                        code_forced[trim_index(reg_addr)] <= reg_wdata[7];
                         code_forced_value <= (reg_wdata[4:0] == 5'b10000) ? CODE_MIN : reg_wdata[4:0];
-                        code_write <= reg_wdata[7];
+                        code_write[trim_index(reg_addr)] <= reg_wdata[7];
                     end
                     default: ;
                 endcase
@@ -387,61 +410,150 @@ module twiq_ctrl #(
         else if (ctrl_override) band <= band_override;
         else band <= chosen_band;
 
-    // sign-sign trim
-    logic signed [4:0] code;
-    logic [4:0] trim_phase;
-    logic [15:0] limit_history;
-    logic [4:0] limit_steps;
-    wire trim_running = ctrl_trim && !preset && !code_forced;
+    // sign-sign trims, one at a time
+    logic signed [4:0] code [0:2];
+    logic signed [4:0] code_next [0:2];
+    logic [15:0] limit_history [0:2];
+    logic [4:0] limit_steps [0:2];
+    logic [1:0] turn;
+    logic [5:0] turn_timer;
+    logic stepping;
+    logic [3:0] step_phase;
+    logic first_up, first_down;
+    logic moved_up, moved_down;
+    wire trim_running = ctrl_trim && state != S_IDLE && state != S_PRESET && code_forced != 3'b111;
 
-    // decisions are made 17 and then 15 cycles apart, so that they fall in alternate chop states, because the
-    // sensor's chop toggles on every falling clk62 edge. An even spacing would always read the same state and
-    // turn the residual chop ripple into an offset.
-    wire decide = trim_phase == 5'd0 || trim_phase == 5'd17;
-
-    logic signed [4:0] code_next;
+    // the next turn skips a forced code
+    logic [1:0] turn_next;
     always_comb begin
-        code_next = code;
-        if (code_write) code_next = code_forced_value;
-        else if (trim_running && decide) begin
-            if (sense_s ^ ctrl_polarity) code_next = (code == CODE_MIN) ? code : code - 5'sd1;
-            else code_next = (code == CODE_MAX) ? code : code + 5'sd1;
+        turn_next = turn;
+        for (int i = 1; i <= 3; i++)
+            if (turn_next == turn && !code_forced[(32'(turn) + i) % 3]) turn_next = 2'((32'(turn) + i) % 3);
+    end
+
+    // a positive pair code shortens i to ib (q to qb) at tt, ss and ff in the pair decks' trim fit, so sense high
+    // steps a pair code up
+    wire polarity = (turn == 2'(TRIM_ALPHA)) ? ctrl_polarity : 1'b1;
+    wire ask_up = sense_s ~^ polarity;
+    // each step takes the decision of one chop state on step_phase 0 and of the other on step_phase 1, because
+    // the sensor's chop state changes every clk62 cycle; the two must agree for a step, so chop ripple
+    // cancels instead of reading as an offset
+    wire decide = trim_running && stepping && step_phase == 4'd1 && !code_forced[turn];
+    wire step_up = decide && first_up && ask_up;
+    wire step_down = decide && first_down && !ask_up;
+    wire at_top = code[turn] == CODE_MAX;
+    wire at_bottom = code[turn] == CODE_MIN;
+    wire blocked = (step_up && at_top) || (step_down && at_bottom);
+
+    // a turn ends at its first reversal, at a step that the decisions leave undecided, or at a step that
+    // the range stops
+    wire turn_over = decide && (blocked || !(step_up || step_down) || (step_up && moved_down)
+                                || (step_down && moved_up));
+
+    wire [1:0] turn_following = (code_forced[turn] || turn_over) ? turn_next : turn;
+
+    always_comb
+        for (int i = 0; i < 3; i++) begin
+            code_next[i] = code[i];
+            if (code_write[i]) code_next[i] = code_forced_value;
+            else if (turn == 2'(i) && step_up && !at_top) code_next[i] = code[i] + 5'sd1;
+            else if (turn == 2'(i) && step_down && !at_bottom) code_next[i] = code[i] - 5'sd1;
         end
-    end
 
-    // a step counts against the range only where the code stands at an end and the sensor asks past it, so a loop
-    // alternating between 14 and 15 at a null inside the range raises no failure
-    wire step_down = sense_s ^ ctrl_polarity;
-    wire past_end = (step_down && code == CODE_MIN) || (!step_down && code == CODE_MAX);
+    always_comb
+        for (int i = 0; i < 3; i++) begin
+            limit_steps[i] = '0;
+            for (int j = 0; j < 16; j++) limit_steps[i] = limit_steps[i] + {4'b0, limit_history[i][j]};
+        end
 
-    always_comb begin
-        limit_steps = '0;
-        for (int i = 0; i < 16; i++) limit_steps = limit_steps + {4'b0, limit_history[i]};
-    end
+    // sensor settling after a mode change, counted from the mode's own edge through the sense synchroniser
+    localparam int TURN_WAIT = MODE_WAIT + 3;
 
     always_ff @(posedge clk62 or negedge reset_n)
         if (!reset_n) begin
-            code <= '0;
+            turn <= 2'(TRIM_I);
+            turn_timer <= '0;
+            stepping <= 1'b0;
+            step_phase <= '0;
+            first_up <= 1'b0;
+            first_down <= 1'b0;
+            moved_up <= 1'b0;
+            moved_down <= 1'b0;
+        end else if (!trim_running || restart_trim) begin
+            if (restart_trim) turn <= 2'(TRIM_I);
+            turn_timer <= '0;
+            stepping <= 1'b0;
+            step_phase <= '0;
+            moved_up <= 1'b0;
+            moved_down <= 1'b0;
+        end else if (code_forced[turn] || turn_over) begin
+            turn <= turn_next;
+            turn_timer <= '0;
+            stepping <= 1'b0;
+            step_phase <= '0;
+            moved_up <= 1'b0;
+            moved_down <= 1'b0;
+        end else if (!stepping) begin
+            if (turn_timer == 6'(TURN_WAIT - 1)) stepping <= 1'b1;
+            else turn_timer <= turn_timer + 6'd1;
+        end else begin
+            step_phase <= step_phase + 4'd1;
+            if (step_phase == 4'd0) begin
+                first_up <= ask_up;
+                first_down <= !ask_up;
+            end
+            if (step_up) begin
+                moved_up <= 1'b1;
+                moved_down <= 1'b0;
+            end else if (step_down) begin
+                moved_up <= 1'b0;
+                moved_down <= 1'b1;
+            end
+        end
+
+    // codes, sensor mode and failure flags
+    always_ff @(posedge clk62 or negedge reset_n)
+        if (!reset_n) begin
+            for (int i = 0; i < 3; i++) begin
+                code[i] <= '0;
+                limit_history[i] <= '0;
+            end
             cp <= '0;
             cn <= '0;
-            trim_phase <= 5'd1;
-            limit_history <= '0;
-            cal_fail <= 1'b0;
+            ti <= '0;
+            ti_sign <= 1'b0;
+            tq <= '0;
+            tq_sign <= 1'b0;
+            mode <= 2'b00;
+            trim_fail <= '0;
         end else begin
-            code <= code_next;
-            cp <= (code_next > 0) ? code_next[3:0] : 4'd0;
-            cn <= (code_next < 0) ? 4'(-code_next) : 4'd0;
+            for (int i = 0; i < 3; i++) code[i] <= code_next[i];
+            cp <= (code_next[TRIM_ALPHA] > 0) ? code_next[TRIM_ALPHA][3:0] : 4'd0;
+            cn <= (code_next[TRIM_ALPHA] < 0) ? 4'(-code_next[TRIM_ALPHA]) : 4'd0;
+            ti <= (code_next[TRIM_I] < 0) ? 4'(-code_next[TRIM_I]) : code_next[TRIM_I][3:0];
+            ti_sign <= code_next[TRIM_I] < 0;
+            tq <= (code_next[TRIM_Q] < 0) ? 4'(-code_next[TRIM_Q]) : code_next[TRIM_Q][3:0];
+            tq_sign <= code_next[TRIM_Q] < 0;
 
-            if (restart_trim) begin
-                limit_history <= '0;
-                cal_fail <= 1'b0;
-            end else if (trim_running && decide) begin
-                limit_history <= {limit_history[14:0], past_end};
-                cal_fail <= limit_steps + {4'b0, past_end} - {4'b0, limit_history[15]} >= 5'd8;
-            end
+            // quadrature mode whenever no pair trim has the turn
+            if (!trim_running || restart_trim) mode <= 2'b00;
+            else
+                case (turn_following)
+                    2'(TRIM_I): mode <= 2'b01;
+                    2'(TRIM_Q): mode <= 2'b10;
+                    default: mode <= 2'b00;
+                endcase
 
-            if (!trim_running) trim_phase <= 5'd1;
-            else trim_phase <= trim_phase + 5'd1;
+            // a failure is a code held at either end while the sensor asks for more in 8 of its trim's last 16
+            // steps; a code alternating between 14 and 15 asks back from 15 and never counts
+            for (int i = 0; i < 3; i++)
+                if (restart_trim) begin
+                    limit_history[i] <= '0;
+                    trim_fail[i] <= 1'b0;
+                end else if (decide && turn == 2'(i)) begin
+                    limit_history[i] <= {limit_history[i][14:0], blocked};
+                    trim_fail[i] <= limit_steps[i] + {4'b0, blocked} - {4'b0, limit_history[i][15]} >= 5'd8;
+                end
         end
 
     // read port
@@ -450,9 +562,12 @@ module twiq_ctrl #(
         else
             case (reg_addr)
                 ADDR_CTRL: reg_rdata <= {2'b00, ctrl_hold, ctrl_override, ctrl_polarity, ctrl_trim, 1'b0, ctrl_enable};
-                ADDR_STATUS: reg_rdata <= {preset, window_fault, search_done, vlo_s, vhi_s, cal_fail, lock_lost, locked};
+                ADDR_STATUS: reg_rdata <= {preset, window_fault, search_done, vlo_s, vhi_s, |trim_fail, lock_lost, locked};
                 ADDR_BAND: reg_rdata <= {3'b000, band};
-                ADDR_CODE: reg_rdata <= {code_forced, {2{code[4]}}, code};
+                ADDR_CODE: reg_rdata <= {code_forced[TRIM_ALPHA], {2{code[TRIM_ALPHA][4]}}, code[TRIM_ALPHA]};
+                ADDR_CODE_I: reg_rdata <= {code_forced[TRIM_I], {2{code[TRIM_I][4]}}, code[TRIM_I]};
+                ADDR_CODE_Q: reg_rdata <= {code_forced[TRIM_Q], {2{code[TRIM_Q][4]}}, code[TRIM_Q]};
+                ADDR_TRIM: reg_rdata <= {2'b00, mode, 1'b0, trim_fail};
                 ADDR_COUNT_LOW: reg_rdata <= count[7:0];
                 ADDR_COUNT_HIGH: reg_rdata <= {6'b000000, count[9:8]};
                 default: reg_rdata <= '0;

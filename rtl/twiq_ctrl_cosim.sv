@@ -2,10 +2,11 @@
 
 module twiq_ctrl_cosim #(
     parameter bit TRIM_POLARITY = 1'b1,
-    parameter int PRESET_CYCLES = 64
+    parameter int PRESET_CYCLES = 64,
+    parameter int MODE_WAIT = 16
 ) (
     input  logic [11:0] din,
-    output logic [15:0] dout
+    output logic [29:0] dout
 );
 
     wire rst_n = din[11];
@@ -13,9 +14,11 @@ module twiq_ctrl_cosim #(
     wire band_force = din[5];
     wire [4:0] band_value = din[4:0];
 
-    logic preset, locked, cal_fail;
+    logic preset, locked, ti_sign, tq_sign;
     logic [4:0] band;
-    logic [3:0] cp, cn;
+    logic [3:0] cp, cn, ti, tq;
+    logic [1:0] mode;
+    logic [2:0] trim_fail;
 
     // forced band: BAND on the fourth cycle after reset, then CTRL with the override bit
     logic [2:0] step;
@@ -42,7 +45,7 @@ module twiq_ctrl_cosim #(
         end
     end
 
-    twiq_ctrl #(.TRIM_POLARITY(TRIM_POLARITY), .PRESET_CYCLES(PRESET_CYCLES)) ctrl (
+    twiq_ctrl #(.TRIM_POLARITY(TRIM_POLARITY), .PRESET_CYCLES(PRESET_CYCLES), .MODE_WAIT(MODE_WAIT)) ctrl (
         .clk62(clk62),
         .rst_n(rst_n),
         .fb(din[9]),
@@ -56,11 +59,17 @@ module twiq_ctrl_cosim #(
         .band(band),
         .cp(cp),
         .cn(cn),
+        .mode(mode),
+        .ti(ti),
+        .ti_sign(ti_sign),
+        .tq(tq),
+        .tq_sign(tq_sign),
         .locked(locked),
-        .cal_fail(cal_fail),
+        .trim_fail(trim_fail),
         .reg_rdata()
     );
 
-    assign dout = {preset, band, cp, cn, locked, cal_fail};
+    // failure flags of the alpha, I pair and Q pair trims, in that order
+    assign dout = {preset, band, cp, cn, mode, ti, ti_sign, tq, tq_sign, locked, trim_fail[2], trim_fail[0], trim_fail[1]};
 
 endmodule

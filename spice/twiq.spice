@@ -2,7 +2,7 @@
 
 .subckt twiq vdd vss ref lp ln i ib q qb fb clk62
 + band4 band3 band2 band1 band0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0
-+ preset sense vhi_flag vlo_flag
++ preset sense vhi_flag vlo_flag mode1 mode0 ti3 ti2 ti1 ti0 ti_sign tq3 tq2 tq1 tq0 tq_sign
 
 * bias and references
 xbias vdd vss nbias pbias ibias_cp ibias_div bias
@@ -16,8 +16,7 @@ xlf vctrl vss lf
 
 * oscillator and quadrature outputs
 xvco vdd vss lp ln vctrl band4 band3 band2 band1 band0 vvar2 vvar1 vvar0 nbias vco
-* pair skew trims held at code 0 until the sensor reads the pairs
-xqgen vdd vss lp ln cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vss vss vss vss vss vss vss vss vss vss
+xqgen vdd vss lp ln cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 ti3 ti2 ti1 ti0 ti_sign tq3 tq2 tq1 tq0 tq_sign
 + i ib q qb fbck nbias ibias_div qgen
 
 * feedback divider, free-running so that the band search can count it during the preset
@@ -27,7 +26,7 @@ xdiv16 vdd vss fbck vdd fb div16
 xclk62 vdd vss ref vdd clk62 clk62b tspc
 
 * spacing sensor and control-voltage window
-xsensor vdd vss i ib q qb clk62 sense sensor
+xsensor vdd vss i ib q qb clk62 mode1 mode0 sense sensor
 xwindowhigh vdd vss vctrl vhi clk62 vhi_flag comp
 xwindowlow vdd vss vlo vctrl clk62 vlo_flag comp
 .ends

@@ -7,11 +7,13 @@ logic vlo_flag = 1'b0;
 logic reg_we = 1'b0;
 logic [3:0] reg_addr = 4'h0;
 logic [7:0] reg_wdata = 8'h00;
-logic preset, locked, cal_fail;
+logic preset, locked, ti_sign, tq_sign;
 logic [4:0] band;
-logic [3:0] cp, cn;
+logic [3:0] cp, cn, ti, tq;
+logic [1:0] mode;
+logic [2:0] trim_fail;
 logic [7:0] reg_rdata;
-logic [15:0] cosim_out;
+logic [29:0] cosim_out;
 
 twiq_ctrl dut (.*);
 

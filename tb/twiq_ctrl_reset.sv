@@ -9,8 +9,8 @@ module twiq_ctrl_reset;
     always #3.9 fb = ~fb;
 
     // bits that were ever unknown once reset had been asserted
-    wire [42:0] outputs = {preset, band, cp, cn, locked, cal_fail, reg_rdata, cosim_out};
-    logic [42:0] unknown = '0;
+    wire [67:0] outputs = {preset, band, cp, cn, mode, ti, ti_sign, tq, tq_sign, locked, trim_fail, reg_rdata, cosim_out};
+    logic [67:0] unknown = '0;
     logic checking = 1'b0;
     integer samples = 0;
 
@@ -37,7 +37,7 @@ module twiq_ctrl_reset;
         repeat (1000) @(negedge clk62);
 
         count = 0;
-        for (int i = 0; i < 43; i++)
+        for (int i = 0; i < 68; i++)
             if (unknown[i] !== 1'b0) count = count + 1;
         $display("info: %0d output samples, unknown bits %b", samples, unknown);
         $display("unknown_outputs = %0d", count);

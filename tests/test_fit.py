@@ -433,3 +433,110 @@ def test_decks_fail_without_the_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(ValueError, match="no standard cell netlist"):
         fit.standard_cells()
+
+
+def test_pair_skews_of_a_late_ib_and_an_early_qb():
+    # Ib 1 ps late moves Q->Ib up and Ib->Qb down by 0.72 deg; Qb 0.5 ps early moves Ib->Qb down and Qb->I up
+    intervals = [90.0, 90.72, 90.0 - 0.72 - 0.36, 90.36]
+    skew_i, skew_q = fit.pair_skews_ps(intervals)
+    assert skew_i == pytest.approx(1.0)
+    assert skew_q == pytest.approx(-0.5)
+    assert fit.pair_skews_ps([90.0] * 4) == pytest.approx((0.0, 0.0))
+
+
+def test_pair_skews_follow_the_clock_frequency():
+    intervals = [90.0, 90.72, 89.28, 90.0]
+    assert fit.pair_skews_ps(intervals, 1e9)[0] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("intervals", [[90.0, 90.0, 90.0], [90.0, 90.0, 90.0, 91.0], [90.0, 90.0, math.nan, 90.0],
+                                       [180.0, 0.0, 180.0, 0.0], None, ["a", "b", "c", "d"]])
+def test_pair_skews_fail_on_garbled_intervals(intervals):
+    with pytest.raises(ValueError):
+        fit.pair_skews_ps(intervals)
+
+
+def test_model_bench_drives_every_qgen_port():
+    ports, _, _, _ = fit.qgen_chain()
+    assert set(fit.PAIR_TRIMS) <= set(ports)
+    assert all(port in fit.QGEN_NETS for port in ports)
+
+
+def test_sensor_and_pair_values_come_from_the_block_fits():
+    values = fit.sensor_and_pair_values({"quadrature": 0.04, "i_pair": -0.06, "q_pair": 0.02}, {"step_ps": 0.27,
+                                                                                              "skew_ps": 0.1})
+    assert values == {"sensor_offset_deg": 0.04, "sensor_offset_i_ps": -0.06, "sensor_offset_q_ps": 0.02,
+                      "pair_step_ps": 0.27}
+
+
+@pytest.mark.parametrize("offsets,trim", [({"quadrature": 0.04, "i_pair": -0.06}, {"step_ps": 0.27}),
+                                          ({"quadrature": 0.04, "i_pair": -0.06, "q_pair": 0.02}, {}),
+                                          ({"quadrature": "x", "i_pair": -0.06, "q_pair": 0.02}, {"step_ps": 0.27}),
+                                          ({"quadrature": 0.04, "i_pair": math.nan, "q_pair": 0.02}, {"step_ps": 0.27}),
+                                          ({"quadrature": 0.04, "i_pair": -0.06, "q_pair": 0.02}, {"step_ps": -0.27}),
+                                          (None, {"step_ps": 0.27})])
+def test_sensor_and_pair_values_fail_on_garbled_fits(offsets, trim):
+    with pytest.raises(ValueError):
+        fit.sensor_and_pair_values(offsets, trim)
+
+
+def offsets_file(folder, data):
+    path = folder / "sensor_offsets.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_sensor_offsets_from_their_file(tmp_path):
+    path = offsets_file(tmp_path, {"source": "sensor fit case at tt", "tt": {"quadrature": -0.05, "i_pair": 0.27,
+                                                                             "q_pair": 0.65}})
+    offsets, source = fit.sensor_offsets("tt", path)
+    assert offsets == {"quadrature": -0.05, "i_pair": 0.27, "q_pair": 0.65}
+    assert source == "sensor fit case at tt"
+
+
+def test_sensor_offsets_are_zero_without_their_file(tmp_path):
+    offsets, source = fit.sensor_offsets("tt", tmp_path / "none.json")
+    assert offsets == {"quadrature": 0.0, "i_pair": 0.0, "q_pair": 0.0} and source is None
+
+
+@pytest.mark.parametrize("data", [{"source": "x", "ss": {"quadrature": 0.1, "i_pair": 0.2, "q_pair": 0.3}},
+                                  {"source": "x", "tt": {"quadrature": 0.1, "i_pair": 0.2}},
+                                  {"source": "x", "tt": {"quadrature": "0.1", "i_pair": 0.2, "q_pair": 0.3}},
+                                  {"source": "x", "tt": {"quadrature": 0.1, "i_pair": math.nan, "q_pair": 0.3}},
+                                  {"tt": {"quadrature": 0.1, "i_pair": 0.2, "q_pair": 0.3}},
+                                  {"source": "", "tt": {"quadrature": 0.1, "i_pair": 0.2, "q_pair": 0.3}},
+                                  [1, 2, 3]])
+def test_sensor_offsets_fail_on_a_garbled_file(tmp_path, data):
+    with pytest.raises(ValueError):
+        fit.sensor_offsets("tt", offsets_file(tmp_path, data))
+
+
+def test_sensor_offsets_fail_on_text_that_is_not_json(tmp_path):
+    path = tmp_path / "sensor_offsets.json"
+    path.write_text("tt quadrature 0.1")
+    with pytest.raises(ValueError):
+        fit.sensor_offsets("tt", path)
+
+
+def test_model_fit_takes_the_pair_step_by_name_and_the_offsets_from_their_file(tmp_path, monkeypatch):
+    import sys
+    import types
+
+    calls = []
+    pair = types.ModuleType("pair")
+    pair.trim_fit = lambda env, folder: calls.append(folder) or {"step_ps": 0.25, "skew_ps": 0.0}
+    monkeypatch.setitem(sys.modules, "pair", pair)
+    path = offsets_file(tmp_path, {"source": "sensor fit case", "ss": {"quadrature": 0.1, "i_pair": 0.2,
+                                                                       "q_pair": -0.3}})
+    values = fit.measure_sensor_and_pairs({"dir": tmp_path, "corner": "ss"}, path)
+    assert values == {"sensor_offset_deg": 0.1, "sensor_offset_i_ps": 0.2, "sensor_offset_q_ps": -0.3,
+                      "pair_step_ps": 0.25}
+    assert calls == [tmp_path / "blocks"]
+
+    values = fit.measure_sensor_and_pairs({"dir": tmp_path, "corner": "ss"}, tmp_path / "none.json")
+    assert values["sensor_offset_q_ps"] == 0.0 and values["pair_step_ps"] == 0.25
+
+    # without the function the fit fails instead of keeping the start value
+    del pair.trim_fit
+    with pytest.raises(AttributeError):
+        fit.measure_sensor_and_pairs({"dir": tmp_path, "corner": "ss"}, path)

@@ -112,3 +112,15 @@ def test_reset_missing_and_repeated():
         logic.parse_reset(text("logic_bench_good.txt"))
     with pytest.raises(SimulationError):
         logic.parse_reset(text("logic_reset_good.txt") * 2)
+
+
+def test_bench_keys_are_parameter_keys():
+    assert set(logic.KEYS) <= set(parameter_sets.KEYS)
+    assert {"pair_step_ps", "pair_skew_i_ps", "pair_skew_q_ps", "sensor_offset_i_ps",
+            "sensor_offset_q_ps"} <= set(logic.KEYS)
+
+
+def test_bench_declares_every_key():
+    bench = logic.BENCH.read_text()
+    for key in logic.KEYS:
+        assert f"p_{key}" in bench

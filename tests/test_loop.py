@@ -129,3 +129,32 @@ def test_toml_values_round_trip():
     assert tomllib.loads(text)["row"] == table
     with pytest.raises(ValueError):
         loop.toml_value(None)
+
+
+def subcircuit_ports(path, name):
+    text = path.read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith(f".subckt {name} "))
+    return line.split()[2:]
+
+
+def test_transistor_deck_drives_every_port_of_the_ip(monkeypatch):
+    monkeypatch.setattr(loop, "standard_cells", lambda: Path("cells.spice"))
+    text = loop.transistor_deck(ENV, 17, 0.89, 0.0, 8e-9, 10, "transistor").replace("\n+", " ")
+    instance = next(line for line in text.splitlines() if line.startswith("xtwiq "))
+    nodes = instance.split()[1:-1]
+    ports = subcircuit_ports(loop.ROOT / "spice" / "twiq.spice", "twiq")
+    assert nodes == ports
+    for pin in ("mode1", "mode0", "ti3", "ti_sign", "tq0", "tq_sign", "cp3", "cn0"):
+        assert deck_lines(text, f"v{pin} {pin}_drive vss 0")
+
+
+def test_settling_controller_reads_the_whole_output_vector():
+    import re
+
+    wrapper = (loop.ROOT / "rtl" / "twiq_ctrl_cosim.sv").read_text()
+    width = int(re.search(r"output\s+logic\s+\[(\d+):0\]\s+dout", wrapper).group(1)) + 1
+    lines = loop.controller_lines(1.8, "reset", "clk62", "fb", "vss", "vhi_flag", "vlo_flag", 17)
+    outputs = re.search(r"\+ \[([^\]]*)\] controller", lines).group(1).split()
+    assert len(outputs) == width == 30
+    assert outputs[0] == "d_preset" and outputs[1:6] == [f"d_band{bit}" for bit in range(4, -1, -1)]
+    assert outputs[-4:] == ["d_locked", "d_fail_alpha", "d_fail_i", "d_fail_q"]
