@@ -86,3 +86,13 @@ pair-decks: netlists
 	  signoff sim build/pair.toml pair --corner $$corner --out build/pair_$$corner -j 1 || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "pair decks failed at:$$failed"; exit 1; fi
+
+# the pair trim's mean step a code and its direction at each corner, from codes +-15 and 0 held (the fit that the
+# model bench makes), outside CI
+.PHONY: pair-fit
+pair-fit: netlists
+	python3 benches/pair.py config > build/pair.toml
+	@failed=""; for corner in tt ss ff; do \
+	  signoff sim build/pair.toml pair_fit --corner $$corner --out build/pair_fit_$$corner -j 1 || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "pair fit failed at:$$failed"; exit 1; fi

@@ -248,6 +248,9 @@ def trim_fit(env, folder):
     spicerun.environment()'s dict; the deck and its table are written in folder."""
     env = {**env, "dir": Path(folder)}
     readings, _, _ = run_sweep(env, FIT_CODES, "pair_fit", held=True)
+    for name, reading in readings.items():
+        print(f"info: {name} pair skew at codes -15, 0 and +15: {reading[-RANGE]:+.3f}, {reading[0]:+.3f} and "
+              f"{reading[RANGE]:+.3f} ps")
     steps = [(reading[-RANGE] - reading[RANGE]) / (2 * RANGE) for reading in readings.values()]
     return {"step_ps": float(np.mean(steps)), "skew_ps": float(np.mean([reading[0] for reading in readings.values()]))}
 
@@ -311,6 +314,8 @@ def config(project):
     lines += loop.table_lines("[spice]", settings["spice"])
     lines += loop.table_lines("[[bench]]", {"name": "pair", "command": "python3 benches/pair.py", "cell": CELLS,
                                             "minutes": 20})
+    lines += loop.table_lines("[[bench]]", {"name": "pair_fit", "command": "python3 benches/pair.py fit",
+                                            "cell": CELLS, "minutes": 10})
     rows = [
         {"name": "pair_skew_i", "figure": "pair.skew_i_ps", "max": 1.0, "unit": "ps", "samples": SAMPLES,
          "statistic": "sigma", "about": "raw rising-edge skew of the i pair at code 0"},
@@ -330,10 +335,18 @@ def config(project):
     return "\n".join(lines)
 
 
-def main():
+def fit_run(env):
+    result = trim_fit(env, env["dir"])
+    spicerun.figure("fit_step_ps", result["step_ps"])
+    spicerun.figure("fit_skew_ps", result["skew_ps"])
+
+
+def main(fit=False):
     env = spicerun.environment()
     spicerun.announce(env, CELLS)
-    if env["seed"]:
+    if fit:
+        fit_run(env)
+    elif env["seed"]:
         sample_run(env)
     else:
         nominal_run(env)
@@ -345,8 +358,8 @@ if __name__ == "__main__":
         if sys.argv[1:] == ["config"]:
             print(config("signoff/twiq.toml"))
             sys.exit(0)
-        if sys.argv[1:]:
-            raise ValueError("usage: pair.py [config]")
-        main()
+        if sys.argv[1:] not in ([], ["fit"]):
+            raise ValueError("usage: pair.py [config|fit]")
+        main(sys.argv[1:] == ["fit"])
     except (spicerun.SimulationError, ValueError, KeyError, OSError) as error:
         spicerun.fail(str(error))

@@ -431,8 +431,8 @@ module twiq_ctrl #(
             if (turn_next == turn && !code_forced[(32'(turn) + i) % 3]) turn_next = 2'((32'(turn) + i) % 3);
     end
 
-    // a positive pair code shortens i to ib (q to qb) at tt, ss and ff in the pair decks' trim fit, so sense high
-    // steps a pair code up
+    // a positive pair code shortens i to ib (q to qb) at tt, ss and ff in the pair trim fit (make pair-fit), so
+    // sense high steps a pair code up
     wire polarity = (turn == 2'(TRIM_ALPHA)) ? ctrl_polarity : 1'b1;
     wire ask_up = sense_s ~^ polarity;
     // each step takes the decision of one chop state on step_phase 0 and of the other on step_phase 1, because
