@@ -33,6 +33,13 @@ Phase per code moved with corner
    Square-ish CML edges into the zero-crossing buffers made the phase per code range from 0.21 to 0.35 degree
    over corners. A 50 fF capacitor across the vsum outputs rounds the edges and gives 0.32 to 0.42 degree a code.
 
+Converter noise taken from the first converters
+   The jitter estimate kept the node capacitance and slew rate of the first pair converters (30 fF at 13 V/ns),
+   while the preamp converters put their slowest edge on the threshold inverter's input, an AC-coupled node of
+   about 119 fF crossing at 1.5 V/ns. Every pair and feed converter node is now entered with the capacitance and
+   slew of a tt transient and a 2 GHz admittance of the pair deck. The estimate at tt rose from 0.40 to 0.41 ps
+   (``signoff sim`` of the ``model`` bench at tt, model).
+
 Oscillator, bias and references
 -------------------------------
 

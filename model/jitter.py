@@ -48,13 +48,21 @@ KVCO_ENDS = (150e6, 210e6)
 # edge jitter of the dividers, buffers and reference path: where each stage sits, capacitance of each output node,
 # slew rate at the crossing (differential for CML) and number of output nodes. The div2's slew rate is measured in
 # the kick run. The reference buffers' slew rates come from a tt transient of the two kit inverters into the pfd and
-# the clk62 flop; the other capacitances and slew rates are assumed from the cell design
+# the clk62 flop. The nodes of the pair converter and of the feed converter come from a tt transient of the pair
+# deck (benches/pair.py) with their inner nodes probed, and from a 2 GHz small-signal admittance at each node; the
+# pair driver's and the feed driver's capacitances and the other rows are assumed from the cell design
 STAGES = [
     ("divider", "div2", "loop", 40e-15, None, 2),
     ("buffers", "vsum", "loop", 60e-15, 9e9, 2),
-    ("buffers", "cml2cmos_pair preamp", "output", 30e-15, 13e9, 2),
-    ("buffers", "cml2cmos_pair driver", "output", 50e-15, 43e9, 1),
-    ("feedback", "cml2cmos feed", "detector", 30e-15, 43e9, 1),
+    ("buffers", "cml2cmos_pair preamp", "output", 81e-15, 4.1e9, 2),
+    ("buffers", "cml2cmos_pair threshold input", "output", 119e-15, 1.5e9, 1),
+    ("buffers", "cml2cmos_pair threshold inverter", "output", 52e-15, 6.3e9, 1),
+    ("buffers", "cml2cmos_pair gain inverter", "output", 46e-15, 25e9, 1),
+    ("buffers", "cml2cmos_pair driver", "output", 50e-15, 25e9, 1),
+    ("feedback", "cml2cmos feed preamp", "detector", 80e-15, 1.5e9, 1),
+    ("feedback", "cml2cmos feed threshold input", "detector", 112e-15, 1.1e9, 1),
+    ("feedback", "cml2cmos feed threshold inverter", "detector", 40e-15, 6.2e9, 1),
+    ("feedback", "cml2cmos feed driver", "detector", 30e-15, 32e9, 1),
     ("feedback", "div16 stage 1", "detector", 10e-15, 36e9, 1),
     ("feedback", "div16 stage 2", "detector", 10e-15, 36e9, 1),
     ("feedback", "div16 stage 3", "detector", 10e-15, 36e9, 1),
