@@ -244,7 +244,7 @@ def run_sweep(env, codes, name, held=False):
 
 
 def trim_fit(env, folder):
-    """Nominal trim step in ps a code and skew at code 0, from codes +-15 and 0 on both pairs. env is
+    """Nominal trim step in ps a code and skew at code 0 (mean and each pair), from codes +-15 and 0 on both pairs. env is
     spicerun.environment()'s dict; the deck and its table are written in folder."""
     env = {**env, "dir": Path(folder)}
     readings, _, _ = run_sweep(env, FIT_CODES, "pair_fit", held=True)
@@ -252,7 +252,8 @@ def trim_fit(env, folder):
         print(f"info: {name} pair skew at codes -15, 0 and +15: {reading[-RANGE]:+.3f}, {reading[0]:+.3f} and "
               f"{reading[RANGE]:+.3f} ps")
     steps = [(reading[-RANGE] - reading[RANGE]) / (2 * RANGE) for reading in readings.values()]
-    return {"step_ps": float(np.mean(steps)), "skew_ps": float(np.mean([reading[0] for reading in readings.values()]))}
+    return {"step_ps": float(np.mean(steps)), "skew_ps": float(np.mean([reading[0] for reading in readings.values()])),
+            "skew_i_ps": float(readings["i"][0]), "skew_q_ps": float(readings["q"][0])}
 
 
 def sample_run(env):

@@ -459,6 +459,14 @@ Control node capacitance
    The varactors, pump, preset switch and window comparators put 1.10 to 1.25 pF on vctrl, so C2 is about
    1.7 pF in the fits rather than the planned 1.2 pF. The pole over zero is 15.8 at ff.
 
+Pair skews read before the converters settled
+   The model first took each pair's skew at code 0 from the quadrature chain's first window, which ends 8 ns
+   after the start, before the pair converters' coupled inputs settle. At ss it read Ib +3.65 ps and Qb
+   -11.19 ps from the half period, while the later windows of the same run and the pair deck read within about
+   0.2 ps of zero, so the lock run started the Q trim 14 ps from its null (``model`` bench at ss, model on
+   schematic fits). The skews now come from the pair deck's trim fit after its 11 ns settle, and the chain's
+   reading is printed only.
+
 Feedback driver read 250 ps short at ss_cold
    The fbck driver was timed from both input edges, which are 250 ps apart, and its 260 ps delay at ss, -40 C and
    1.71 V was matched to the wrong edge, so the fitted feedback delay read 927 instead of 1177 ps (the model's fits

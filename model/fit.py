@@ -617,7 +617,8 @@ def sensor_and_pair_values(offsets, trim):
     """Parameter values from the sensor's nominal offsets by mode and the pair trim fit."""
     try:
         values = {"sensor_offset_deg": offsets["quadrature"], "sensor_offset_i_ps": offsets["i_pair"],
-                  "sensor_offset_q_ps": offsets["q_pair"], "pair_step_ps": trim["step_ps"]}
+                  "sensor_offset_q_ps": offsets["q_pair"], "pair_step_ps": trim["step_ps"],
+                  "pair_skew_i_ps": trim["skew_i_ps"], "pair_skew_q_ps": trim["skew_q_ps"]}
     except (KeyError, TypeError) as error:
         raise ValueError(f"sensor offsets {offsets!r} or pair trim fit {trim!r} lack a value: {error}") from error
     for key, value in values.items():
@@ -669,8 +670,9 @@ def measure_sensor_and_pairs(env, source=SENSOR_OFFSETS):
         print(f"info: sensor offsets from {Path(source).name} ({origin}): {values['sensor_offset_deg']:+.4f} deg in "
               f"quadrature mode, {values['sensor_offset_i_ps']:+.4f} ps (I pair) and "
               f"{values['sensor_offset_q_ps']:+.4f} ps (Q pair)")
-    print(f"info: pair trim step {values['pair_step_ps']:.4f} ps a code from the pair deck at codes 0 and +-15 "
-          f"(benches/pair.py trim_fit)")
+    print(f"info: pair trim step {values['pair_step_ps']:.4f} ps a code and skews at code 0 without mismatch Ib "
+          f"{values['pair_skew_i_ps']:+.3f} ps and Qb {values['pair_skew_q_ps']:+.3f} ps, from the pair deck at codes "
+          f"0 and +-15 (benches/pair.py trim_fit)")
     return values
 
 
@@ -892,10 +894,11 @@ def measure_quadrature(env, loop_only=False):
 
     slope, intercept = fit_trim(codes, errors)
     print(f"info: corrector {slope:+.4f} deg per code, {intercept:+.3f} deg at code 0 from the line")
+    # the first window ends before the pair converters' coupled inputs settle (about 10 ns), so the model takes the
+    # pair skews from the pair deck and this reading is printed only
     skew_i, skew_q = pair_skews_ps(spacings[codes.index(0)])
-    print(f"info: pair skews at code 0 without mismatch: Ib {skew_i:+.3f} ps and Qb {skew_q:+.3f} ps from the "
-          f"half period")
-    result.update({"pair_skew_i_ps": skew_i, "pair_skew_q_ps": skew_q})
+    print(f"info: pair skews in the quadrature chain's first window at code 0: Ib {skew_i:+.3f} ps and Qb "
+          f"{skew_q:+.3f} ps from the half period")
     # second temperature, 27 C or else 125 C
     corner = env["temp"]
     other = TRIM_TEMPERATURE if corner != TRIM_TEMPERATURE else TEMPERATURES[-1]

@@ -464,18 +464,27 @@ def test_model_bench_drives_every_qgen_port():
 
 def test_sensor_and_pair_values_come_from_the_block_fits():
     values = fit.sensor_and_pair_values({"quadrature": 0.04, "i_pair": -0.06, "q_pair": 0.02}, {"step_ps": 0.27,
-                                                                                              "skew_ps": 0.1})
+                                                                                              "skew_ps": 0.1,
+                                                                                              "skew_i_ps": 0.3,
+                                                                                              "skew_q_ps": -0.1})
     assert values == {"sensor_offset_deg": 0.04, "sensor_offset_i_ps": -0.06, "sensor_offset_q_ps": 0.02,
-                      "pair_step_ps": 0.27}
+                      "pair_step_ps": 0.27, "pair_skew_i_ps": 0.3, "pair_skew_q_ps": -0.1}
 
 
-@pytest.mark.parametrize("offsets,trim", [({"quadrature": 0.04, "i_pair": -0.06}, {"step_ps": 0.27}),
-                                          ({"quadrature": 0.04, "i_pair": -0.06, "q_pair": 0.02}, {}),
-                                          ({"quadrature": "x", "i_pair": -0.06, "q_pair": 0.02}, {"step_ps": 0.27}),
-                                          ({"quadrature": 0.04, "i_pair": math.nan, "q_pair": 0.02}, {"step_ps": 0.27}),
-                                          ({"quadrature": 0.04, "i_pair": -0.06, "q_pair": 0.02}, {"step_ps": -0.27}),
-                                          (None, {"step_ps": 0.27})])
+GOOD_OFFSETS = {"quadrature": 0.04, "i_pair": -0.06, "q_pair": 0.02}
+GOOD_TRIM = {"step_ps": 0.27, "skew_ps": 0.0, "skew_i_ps": 0.1, "skew_q_ps": -0.1}
+
+
+@pytest.mark.parametrize("offsets,trim", [({"quadrature": 0.04, "i_pair": -0.06}, GOOD_TRIM),
+                                          (GOOD_OFFSETS, {}),
+                                          ({**GOOD_OFFSETS, "quadrature": "x"}, GOOD_TRIM),
+                                          ({**GOOD_OFFSETS, "i_pair": math.nan}, GOOD_TRIM),
+                                          (GOOD_OFFSETS, {**GOOD_TRIM, "step_ps": -0.27}),
+                                          (GOOD_OFFSETS, {"step_ps": 0.27, "skew_i_ps": 0.1}),
+                                          (GOOD_OFFSETS, {**GOOD_TRIM, "skew_q_ps": math.inf}),
+                                          (None, GOOD_TRIM)])
 def test_sensor_and_pair_values_fail_on_garbled_fits(offsets, trim):
+    assert fit.sensor_and_pair_values(GOOD_OFFSETS, GOOD_TRIM)["pair_skew_q_ps"] == -0.1
     with pytest.raises(ValueError):
         fit.sensor_and_pair_values(offsets, trim)
 
@@ -524,13 +533,14 @@ def test_model_fit_takes_the_pair_step_by_name_and_the_offsets_from_their_file(t
 
     calls = []
     pair = types.ModuleType("pair")
-    pair.trim_fit = lambda env, folder: calls.append(folder) or {"step_ps": 0.25, "skew_ps": 0.0}
+    pair.trim_fit = lambda env, folder: calls.append(folder) or {"step_ps": 0.25, "skew_ps": 0.0, "skew_i_ps": 0.5,
+                                                                 "skew_q_ps": -0.5}
     monkeypatch.setitem(sys.modules, "pair", pair)
     path = offsets_file(tmp_path, {"source": "sensor fit case", "ss": {"quadrature": 0.1, "i_pair": 0.2,
                                                                        "q_pair": -0.3}})
     values = fit.measure_sensor_and_pairs({"dir": tmp_path, "corner": "ss"}, path)
     assert values == {"sensor_offset_deg": 0.1, "sensor_offset_i_ps": 0.2, "sensor_offset_q_ps": -0.3,
-                      "pair_step_ps": 0.25}
+                      "pair_step_ps": 0.25, "pair_skew_i_ps": 0.5, "pair_skew_q_ps": -0.5}
     assert calls == [tmp_path / "blocks"]
 
     values = fit.measure_sensor_and_pairs({"dir": tmp_path, "corner": "ss"}, tmp_path / "none.json")
