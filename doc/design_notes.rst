@@ -462,10 +462,12 @@ Control node capacitance
 Pair skews read before the converters settled
    The model first took each pair's skew at code 0 from the quadrature chain's first window, which ends 8 ns
    after the start, before the pair converters' coupled inputs settle. At ss it read Ib +3.65 ps and Qb
-   -11.19 ps from the half period, while the later windows of the same run and the pair deck read within about
-   0.2 ps of zero, so the lock run started the Q trim 14 ps from its null (``model`` bench at ss, model on
-   schematic fits). The skews now come from the pair deck's trim fit after its 11 ns settle, and the chain's
-   reading is printed only.
+   -11.19 ps from the half period, so the lock run started the Q trim 14 ps from its null, while the pair deck
+   at ss read -0.19 and -0.05 ps at code 0 after its 11 ns settle (``model`` bench and ``make pair-fit`` at ss,
+   schematic fits). The skews now come from the pair deck's trim fit, and the chain's reading is printed only.
+   The later windows of that run put the Q pair at +6.2 and -4.7 ps with the alpha code at +8 and -8 (I pair
+   within 0.1 ps), so at ss the Q pair's skew also follows the alpha code, or its settling after a code step,
+   which the turns in lock must take up.
 
 Feedback driver read 250 ps short at ss_cold
    The fbck driver was timed from both input edges, which are 250 ps apart, and its 260 ps delay at ss, -40 C and
