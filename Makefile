@@ -86,3 +86,13 @@ pair-decks: netlists
 	  signoff sim build/pair.toml pair --corner $$corner --out build/pair_$$corner -j 1 || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "pair decks failed at:$$failed"; exit 1; fi
+
+# the sensor's block decks, outside CI: nominal offsets and power, mismatch samples, the skew and duty case, the
+# blank's end slowed, the flops' margins, the chop edge swept across the I cycle, the fit's offsets and the settling
+.PHONY: sensor-decks
+sensor-decks: netlists
+	python3 benches/sensor.py config > build/sensor.toml
+	@failed=""; for bench in nominal mismatch skew_duty slowed margins sweep_quadrature sweep_i_pair sweep_q_pair fit settle; do \
+	  signoff sim build/sensor.toml sensor_$$bench --out build/sensor_$$bench -j 1 || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "sensor decks failed:$$failed"; exit 1; fi
