@@ -229,7 +229,7 @@ def nominal_offsets(env, folder=None):
     zero, gain, _ = offset(env, "quadrature", prefix="fit_")
     result = {"quadrature": zero * DEGREES}
     for mode in ("i_pair", "q_pair"):
-        zero, _, _ = offset(env, mode, prefix="fit_", gain=gain * PAIR_GAIN)
+        zero, _, _ = offset(env, mode, prefix="fit_", gain=gain * PAIR_GAIN[env["corner"]])
         result[mode] = zero * 1e12
     return result
 
@@ -299,14 +299,21 @@ def case_mismatch(env):
         else:
             # a pair-mode run with the late edge costs as much as the mode's own run, so its gain is scaled from the
             # sample's quadrature gain by the ratio of the nominal gains at tt
-            mode_gain = quadrature_gain * PAIR_GAIN
+            mode_gain = quadrature_gain * PAIR_GAIN[env["corner"]]
             zero, _, power = offset(env, mode, gain=mode_gain)
         report_offset(mode, zero, mode_gain, "_detector")
-        # sense compares avp with avn, so an input offset of the comparator moves the null by its share of the gain
-        report_offset(mode, zero - comparator / mode_gain, mode_gain)
+        # sense compares avp with avn, so an input offset of the comparator moves the null by its share of the gain.
+        # The gain is read over a whole chop period, blanks included, while the averages settle to the mean over the
+        # connected time, so the comparator sees the gain divided by the connected fraction
+        report_offset(mode, zero - comparator * CONNECTED / mode_gain, mode_gain)
 
 
-PAIR_GAIN = 0.57
+# the blank lasts three of the 32 I cycles of a chop state
+CONNECTED = 29 / 32
+
+
+# pair-mode gain over quadrature gain, from the nominal runs of sensor_nominal at each corner
+PAIR_GAIN = {"tt": 0.554, "ss": 0.534, "ff": 0.523}
 
 
 def case_skew_duty(env):
