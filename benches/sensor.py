@@ -54,8 +54,9 @@ def clock_source(name, rise, fall, vdd):
     return f"v{name} {name}_source vss pulse(0 {vdd} {rise:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {PERIOD:.6e})"
 
 
-# the averages start near their settled level (tt), so that both drift little over the run
-LEVEL = 0.53
+# the averages start at the sums' mean level of the corner's nominal run (fraction of vdd). Started 72 mV away at
+# ss, their drift over a run turned a mismatch of the two averaging paths into an offset
+LEVEL = {"tt": 0.532, "ss": 0.572, "ff": 0.507}
 
 
 def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phase=CHOP_PHASE, stop=37e-9,
@@ -81,7 +82,8 @@ def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phas
               "vsensor vdd sensor_vdd 0",
               "xsensor sensor_vdd vss i ib q qb clk62 mode1 mode0 sense sensor",
               "csense sense vss 5f", extra,
-              f".ic {AVERAGES[0]}={LEVEL * vdd + split / 2:.4f} {AVERAGES[1]}={LEVEL * vdd - split / 2:.4f}",
+              f".ic {AVERAGES[0]}={LEVEL[env['corner']] * vdd + split / 2:.4f} "
+              f"{AVERAGES[1]}={LEVEL[env['corner']] * vdd - split / 2:.4f}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:.3e} {stop:.6e}",
               f"wrdata sensor.txt {' '.join(vectors or RECORD)}",
