@@ -7,7 +7,7 @@ import measure
 import spicerun
 from quadrature import cell_library
 
-CELLS = ["div2", "vsum", "idac", "cml2cmos", "cml2cmos_pair", "tspc", "xorpd", "bias"]
+CELLS = ["div2", "vsum", "idac", "cml2cmos", "cml2cmos_pair", "tspc", "chopclk", "xorpd", "comp", "bias"]
 
 CLOCK = 4.0e9
 OUTPUT = CLOCK / 2
@@ -148,7 +148,7 @@ def drive_lines(vdd):
 def deck(env, schedules, stop, title="pair converters"):
     """Both pairs behind the corrector, each on its own supply, with the serializer loads and one sensor tap."""
     vdd = env["vdd"]
-    lines = [title, spicerun.includes(env), f".include {cell_library()}", ".options method=trap",
+    lines = [title, spicerun.includes(env, ("sensor",)), f".include {cell_library()}", ".options method=trap",
              f"vsupply vdd vss {vdd}", "vground vss 0 0",
              f"vpair_i vdd_i vss {vdd}", f"vpair_q vdd_q vss {vdd}", ""]
     lines += drive_lines(vdd)
@@ -165,10 +165,10 @@ def deck(env, schedules, stop, title="pair converters"):
               "xdummy_load vdd vss dummy vdd dummy_q dummy_qb tspc",
               "xfeed vdd vss fbck vdd feed feedb tspc",
               "",
-              "* serializer load and one sensor tap on each clock, the tap parked"]
+              "* serializer load and the sensor on each clock, parked in quadrature mode with clk62 low"]
     for net in LOADS:
         lines += [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__clkinv_8", f"cwire_{net} {net} vss 30f"]
-    lines += ["xtap vdd vss i ib q qb vss tap_p tap_n xorpd",
+    lines += ["xtap vdd vss i ib q qb vss vss vss tap_sense sensor",
               "",
               ".control",
               "set num_threads=1",
