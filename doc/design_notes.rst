@@ -753,3 +753,37 @@ With the first of them in the quadrature bench at tt, sample 1, the pair loops s
 and the spacing after trim read 4.7 degrees (``doc/attempts/spacing_4.rst``). The controller's three trims in turn,
 with one decision from each chop state and a failure flag for each trim, were written for this sensor and are not
 in place either.
+
+Sensor of the IP
+----------------
+
+Rotation spread by the select lines
+   In the first build of attempt 6 each select line carried its 0.55 pF cap_mim_m3_1 and each complement line
+   was driven from its own line, so at tt sa fell at 2.91 ns and sab rose at 3.38 ns, and the channels kept
+   switching until about 3.9 ns. The blank ended two I cycles after the rotating flop, at 3.59 ns, and the sums
+   were still 150 mV apart there, so the I-pair null read -4.04 ps (``sensor_nominal``, tt). The complement lines
+   are now driven from a buffer chain in parallel with their lines, the rotation follows the blank's start through
+   two inverters, and the blank ends three I cycles after its start (-0.34 ps).
+
+Select lines without capacitors
+   The select-line capacitors cost about 0.2 mW at tt (1.10 mW with them, 0.89 mW without, ``sensor_nominal``),
+   so a build without them was committed first. Without them each clock edge that couples through the gates moves
+   its select line, and so the delay of the other channels on that line, and a 10 ps duty error on q and qb moved
+   the quadrature null 0.24 degree at tt and 0.36 degree at ss (``sensor_skew_duty``), against 0.07 and 0.18
+   degree with them. The capacitors were put back.
+
+Averages started away from the sums
+   The block deck started both averages at 0.53 of the supply, the sums' level at tt. At ss the sums sit at 0.98 V
+   and the averages started at 0.91 V, so both drifted by about 40 mV over a run, and the mismatch of the two
+   averaging paths (series resistor, capacitor, comparator input) turned part of that drift into an offset: the
+   first ss mismatch sample read -0.70 degree with the old start and -0.54 degree with the averages started at the
+   sums' level. Each corner now starts them at its own sums' level.
+
+Ripple on the crossbar's middle nodes
+   In the pair modes each sum carries a 2 GHz ripple of 0.13 V peak to peak (0.07 V at 4 GHz in quadrature
+   mode), since the compared interval fills one half of the cycle. In the build without select-line capacitors,
+   the sums' difference demodulated over the connected time is -0.15 mV in the I pair and +0.03 mV in the Q pair
+   at tt (about 0.05 ps), but the averages read -0.53 and +0.52 ps (``sensor_nominal``, tt, analysed again). The likely cause is the charge that the crossbar's middle nodes and
+   sp and sn hold at the blank's edges, which fall at a fixed phase of I, so the part of the ripple that it holds
+   does not cancel between the chop states. It is not fixed. Holding the interval gates during the rotation, so
+   that the sums can be filtered to a small ripple without a rotation transient after the blank, is the next step.
