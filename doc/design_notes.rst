@@ -469,6 +469,15 @@ Pair skews read before the converters settled
    within 0.1 ps), so at ss the Q pair's skew also follows the alpha code, or its settling after a code step,
    which the turns in lock must take up.
 
+Pair trim range at ff against the sensor's offsets
+   At ff the pair trim steps 0.221 ps a code and reaches +3.45 and -3.19 ps (I pair) at codes -15 and +15
+   (``model`` bench's trim fit, schematic). The lock run puts 3 ps of mismatch skew on each pair, and with the
+   sensor's nominal pair offsets of sensor attempt 6 at ff (-0.756 ps I, +0.998 ps Q) the I pair's null lies at
+   code +17.5, so the I trim stood at +15 with its failure flag raised and the model gave no lock time (``model``
+   bench at ff on a copy with those offsets in ``model/sensor_offsets.json``, model on schematic fits). The
+   flag works as intended, and the fix is the planned range of at least 4.5 ps at every corner in the pair
+   converter. ``model/sensor_offsets.json`` is not in the tree, so the model's fits keep the offsets at 0.
+
 Feedback driver read 250 ps short at ss_cold
    The fbck driver was timed from both input edges, which are 250 ps apart, and its 260 ps delay at ss, -40 C and
    1.71 V was matched to the wrong edge, so the fitted feedback delay read 927 instead of 1177 ps (the model's fits
