@@ -20,22 +20,43 @@ STEP = 5e-12
 RAMP = 100e-12
 EDGE = 15e-12
 
-# window lengths in output cycles: spacing figures over 16, the phase at the range ends and the 1 fF skew over 4
+# window lengths in output cycles: spacing figures over 16, the range ends and the 1 fF skew over 4, the pair
+# trims' drive means over 2
 CYCLES = 16
 SHORT = 4
+PAIR_CYCLES = 2
+
+# codes between the two drive-mean windows: the pair modes' drive moves only about 2 mV a code, so their windows
+# stand three codes apart
+SPAN = {"alpha": 1, "i": 3, "q": 3}
 SETTLE = 4e-9
 RESETTLE = 1.5e-9
-# a code step moves the corrector outputs' common mode, which the AC-coupled pair converters turn into skew for
-# about 4 ns at tt and 5 ns at ss and -40 C, so a window after a code change waits 5 ns, and more for a larger step
-CODE_SETTLE = 5e-9
-JUMP = 0.15e-9
 RELOAD = 2e-9
 
-# drive means are taken over 1 ns (whole 4 GHz periods) at the end of the spacing window and again in the
-# other chop state once the detector output has recovered from the toggle, about 2 ns; the taps may load
-# the clocks differently in the two chop states, so spacing is always measured in the same one
+# a code step moves the corrector outputs' common mode, which the AC-coupled pair converters turn into skew for
+# about 4 ns at tt and 5 ns at ss and -40 C, so a window after a code change waits 5 ns, and more for a larger step.
+# a pair trim step settles in the converters' own 2 ns
+CODE_SETTLE = 5e-9
+JUMP = 0.15e-9
+TRIM_SETTLE = 2e-9
+
+# the converters start late at ff, 1.71 V and 125 C (about 5 ns), so the first window waits until every
+# clock has swung rail to rail for a whole nanosecond, in steps of STARTUP up to LATEST
+STARTUP = 2e-9
+LATEST = 16e-9
+
+# drive means are taken over 1 ns (whole 4 GHz periods) at the end of each window and again in the other
+# chop state once the sums have recovered from the toggle: the rotation is retimed about 2 ns after the clk62
+# edge and the sums settle within 1 mV about 2.5 ns later. The taps may load the clocks differently in the two
+# chop states, so spacing is always measured in the same one
 PART = 1e-9
-CLEAR = 2.5e-9
+CLEAR = 5e-9
+
+# the averages start at half the supply, where the sums' level resistors set them. The drives carry only part of
+# the sums' pull, so a start far from the settled level would move the drive means through any mismatch of that
+# loading, and a run whose drives stand more than 15 mV from their averages at the first window fails
+START = 0.5
+LEVEL = 15e-3
 
 # decisions follow the detector's start-up, which is over by about 2.7 ns; a decision must see its
 # code's settled average within a quarter of the change per code (and never needs better than 1 mV)
@@ -45,29 +66,42 @@ TOLERANCE = 1e-3
 SHARE = 0.25
 RETRIES = 2
 
+# the comparator's offset sigma is at most 1 mV, so where the drive means put the settled averages more than five
+# sigma from zero the decision is taken as they say, and a comparator decision beyond that against them fails the run
+BAND = 5e-3
+
 # the averages ripple by several mV at 4 GHz, so they are read as means over the output cycle before each
 # clock edge, as the comparator's preamplifier sees them
 #
 # every run with the sensor starts with the taps parked for five 4 GHz periods: from the operating point's
-# static clocks the detector would drive the averages about 20 mV apart, and the comparator's preamplifier,
-# which takes about 8 ns to settle, would still carry that start at the decisions
+# static clocks the detector would drive the averages apart, and the comparator's preamplifier, which takes
+# about 8 ns to settle, would still carry that start at the decisions
 PARK = 1.25e-9
 
 RANGE = 15
-ENDS = (-15, 15)
-STEPS = 8
+STEPS = 12
 FIRST_SEEDS = ("", "1")
+
+# the three trims, the sensor mode (mode1, mode0) that reads each, and the order the controller runs them in
+TRIMS = ("i", "q", "alpha")
+MODES = {"alpha": (0, 0), "i": (0, 1), "q": (1, 0)}
+NAMES = {"alpha": "alpha code", "i": "I pair trim", "q": "Q pair trim"}
+ERRORS = {"alpha": "trimmable error", "i": "I/Ib skew", "q": "Q/Qb skew"}
+ZERO = {"alpha": 0, "i": 0, "q": 0, "mode": "alpha"}
 
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TAPS = ("i", "ib", "q", "qb")
+BITS = ("cp3", "cp2", "cp1", "cp0", "cn3", "cn2", "cn1", "cn0",
+        "ti3", "ti2", "ti1", "ti0", "ti_sign", "tq3", "tq2", "tq1", "tq0", "tq_sign")
 AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
-DRIVES = ("v(xsensor.xdetector.rp)", "v(xsensor.xdetector.rn)")
+DRIVES = ("v(xsensor.rp)", "v(xsensor.rn)")
 CLOCKS = ("v(i)", "v(ib)", "v(q)", "v(qb)")
 VECTORS = (*CLOCKS, "v(clk62)", "v(sense)", *AVERAGES, *DRIVES, "i(vsensor)")
 WIRE = 1e-3
 OPEN = 1e12
 EXTRA = 1e-15
 HORIZON = 1e-6
+DEGREES_PS = 360 * OUTPUT * 1e-12
 
 
 class Session:
@@ -150,19 +184,36 @@ def bits(code):
     return [(positive >> bit) & 1 for bit in (3, 2, 1, 0)], [(negative >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def code_points(schedule, vdd):
-    """PWL points for cp3..cp0 and cn3..cn0 from a list of (start time, code)."""
-    sources = {}
-    for side, name in ((0, "cp"), (1, "cn")):
-        for position, bit in enumerate((3, 2, 1, 0)):
-            points = []
-            for start, code in schedule:
-                level = vdd * bits(code)[side][position]
-                if points:
-                    points += [(start, points[-1][1]), (start + RAMP, level)]
-                else:
-                    points.append((0.0, level))
-            sources[f"v{name}{bit}"] = points
+def levels(setting):
+    """Logic levels (0 or 1) of every code bit and of the mode pins for a setting of the three codes and the mode."""
+    for trim in TRIMS:
+        code = setting[trim]
+        if not isinstance(code, (int, np.integer)) or abs(code) > RANGE:
+            raise ValueError(f"{trim} code {code!r} is not an integer within +-{RANGE}")
+    positive, negative = bits(setting["alpha"])
+    result = dict(zip(BITS[:8], positive + negative))
+    for trim in ("i", "q"):
+        code = setting[trim]
+        magnitude = [(abs(code) >> bit) & 1 for bit in (3, 2, 1, 0)]
+        names = [f"t{trim}{bit}" for bit in (3, 2, 1, 0)] + [f"t{trim}_sign"]
+        result.update(zip(names, magnitude + [int(code < 0)]))
+    result["mode1"], result["mode0"] = MODES[setting.get("mode", "alpha")]
+    return result
+
+
+def code_points(schedule, vdd, sensor=True):
+    """PWL points for every code bit (and the mode pins with the sensor) from a list of (start time, setting)."""
+    names = BITS + (("mode1", "mode0") if sensor else ())
+    sources = {f"v{name}": [] for name in names}
+    for start, setting in schedule:
+        state = levels(setting)
+        for name in names:
+            points = sources[f"v{name}"]
+            level = vdd * state[name]
+            if points:
+                points += [(start, points[-1][1]), (start + RAMP, level)]
+            else:
+                points.append((0.0, level))
     return sources
 
 
@@ -209,13 +260,10 @@ def deck(env, sensor=True):
              "rckp ckp_source ckp 100", "rckn ckn_source ckn 100",
              "",
              "* code bits through 1 kohm, set by alter before each analysis"]
-    for name in ("cp", "cn"):
-        for bit in (3, 2, 1, 0):
-            lines += [f"v{name}{bit} {name}{bit}_drive vss pwl(0 0 1 0)", f"r{name}{bit} {name}{bit}_drive {name}{bit} 1k"]
+    for name in BITS:
+        lines += [f"v{name} {name}_drive vss pwl(0 0 1 0)", f"r{name} {name}_drive {name} 1k"]
     lines += ["",
-              "* pair skew trims at code 0",
-              "xqgen vdd vss ckp ckn cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vss vss vss vss vss vss vss vss vss vss "
-              "i ib q qb fbck nbias ibias_div qgen",
+              f"xqgen vdd vss ckp ckn {' '.join(BITS)} i ib q qb fbck nbias ibias_div qgen",
               "",
               "* serializer load on each clock"]
     for net in TAPS:
@@ -232,14 +280,18 @@ def deck(env, sensor=True):
               "vclock clock_source vss pwl(0 0 1 0)",
               "rclock clock_source clk62 100",
               "",
+              "* mode pins through 1 kohm",
+              "vmode1 mode1_drive vss pwl(0 0 1 0)", "rmode1 mode1_drive mode1 1k",
+              "vmode0 mode0_drive vss pwl(0 0 1 0)", "rmode0 mode0_drive mode0 1k",
+              "",
               "* the taps reach the clocks through 1 mohm, so one netlist also serves the detached case"]
     for net in TAPS:
         lines += [f"rtap_{net} {net} tap_{net} {WIRE}", f"rpark_{net} tap_{net} vss {OPEN}"]
     lines += ["vsensor vdd sensor_vdd 0",
-              "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 sense sensor",
+              "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 mode1 mode0 sense sensor",
               "csense sense vss 5f",
               "",
-              f".param start_p={0.8 * vdd:.5f} start_n={0.8 * vdd:.5f}",
+              f".param start_p={START * vdd:.5f} start_n={START * vdd:.5f}",
               f".ic v({AVERAGES[0][2:-1]})={{start_p}} v({AVERAGES[1][2:-1]})={{start_n}}",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -259,6 +311,30 @@ def window(table, start, stop):
     if np.count_nonzero(inside) < 100:
         raise ValueError(f"too few samples between {start:.3e} and {stop:.3e} s")
     return inside
+
+
+def running(table, start, stop, vdd):
+    """True when every clock swings from below a tenth to above nine tenths of vdd between start and stop."""
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        return False
+    return all(np.min(table[name][inside]) < 0.1 * vdd and np.max(table[name][inside]) > 0.9 * vdd for name in CLOCKS)
+
+
+def onset(table, vdd, step=0.1e-9):
+    """The first time from which every clock swings rail to rail in every output period up to the end of the
+    record, to within a period."""
+    end = float(table["time"][-1])
+    times = np.arange(0.0, end - 1 / OUTPUT + step / 2, step)
+    if not times.size:
+        raise ValueError("the record is shorter than an output period")
+    good = [running(table, time, time + 1 / OUTPUT, vdd) for time in times]
+    if not good[-1]:
+        raise ValueError("the clocks are not running at the end of the record")
+    index = len(good) - 1
+    while index > 0 and good[index - 1]:
+        index -= 1
+    return float(times[index])
 
 
 def spacing(table, start, stop, vdd, cycles):
@@ -282,6 +358,14 @@ def skews(intervals):
     return float(values[0] + values[1] - 180), float(values[1] + values[2] - 180)
 
 
+def errors(intervals):
+    """What each trim's sensor mode compares, in degrees, positive where the sensor should read 1:
+    the trimmable error (mean of I->Q and Ib->Qb less 90) and the I/Ib and Q/Qb skews."""
+    i_skew, q_skew = skews(intervals)
+    values = np.asarray(intervals, dtype=float)
+    return {"alpha": float((values[0] + values[2]) / 2 - 90), "i": i_skew, "q": q_skew}
+
+
 def mean(table, name, start, stop):
     inside = window(table, start, stop)
     time = table["time"][inside]
@@ -293,7 +377,7 @@ def direction(ones, count, slope):
     balance = 2 * ones - count
     if balance == 0:
         return 0
-    # sense = 1 means i->q is wide, so the loop steps toward a smaller trimmable error
+    # sense = 1 means the compared error is positive, so the loop steps toward a smaller error
     return int(np.sign(balance) * -np.sign(slope))
 
 
@@ -310,12 +394,29 @@ def crossing(points):
     return None
 
 
+def null_code(points):
+    """The edge-timing null of a code from its errors at measured codes: the zero crossing, else the range end
+    nearer to it."""
+    if len(points) < 2:
+        raise ValueError("no two codes to place a null between")
+    center = crossing(points)
+    if center is not None:
+        return center
+    low, high = min(points), max(points)
+    return float(high if abs(points[high]) < abs(points[low]) else low)
+
+
+def nearest(center):
+    return int(max(-RANGE, min(RANGE, round(center))))
+
+
 def bracket(steps):
     """The codes between which the loop settles, from the step it takes at each code.
 
     Returns (codes, None) when the steps show them: the highest code stepping up, the lowest code
     above it stepping down and any split codes between, or the range end the loop runs into.
-    Otherwise (None, code) with the next code to look at.
+    Otherwise (None, code) with the next code to look at: the next code outward, or the middle of the
+    undecided codes between a step up and a step down.
     """
     codes = sorted(steps)
     if not codes:
@@ -330,8 +431,18 @@ def bracket(steps):
         raise ValueError(f"the steps over codes {codes[0]:+d} to {codes[-1]:+d} do not change monotonically")
     missing = [code for code in range(top + 1, low) if code not in steps]
     if missing:
-        return None, missing[0]
+        return None, missing[(len(missing) - 1) // 2]
     return list(range(top, low + 1)), None
+
+
+def worse_code(codes, error):
+    """Of the codes a pair loop alternates between, the one with the larger error by edge timing (error is a
+    function of code); the lower code where they are equal."""
+    if not codes:
+        raise ValueError("no codes to choose from")
+    if len(codes) == 1:
+        return codes[0]
+    return max(sorted(codes), key=lambda code: abs(error(code)))
 
 
 def cycle_means(time, values, edges):
@@ -378,17 +489,28 @@ def time_constant(time, averages, drives, stop):
     return tau
 
 
+def level(table, span):
+    """Fails when the drives' common level stands more than LEVEL from the averages' over a span."""
+    low, high = span
+    drives = np.mean([mean(table, name, low, high) for name in DRIVES])
+    averages = np.mean([mean(table, name, low, high) for name in AVERAGES])
+    if not abs(drives - averages) <= LEVEL:
+        raise ValueError(f"the drives stand at {drives:.4f} V and the averages at {averages:.4f} V, so the averages "
+                         f"started too far from their settled level for the drive means to hold")
+    return float(drives - averages)
+
+
 class Sweep:
-    """One transient that visits codes in segments, paused between them so that later codes can
+    """One transient that visits settings in segments, paused between them so that later settings can
     follow from the earlier ones. A segment holds a spacing window and, where the drive means are wanted,
     a chop toggle and a part in the other state after it. Without the sensor it reads edge timing only."""
 
-    def __init__(self, session, env, code, sensor=True):
+    def __init__(self, session, env, setting, sensor=True):
         self.session = session
         self.vdd = env["vdd"]
         self.sensor = sensor
         self.time = 0.0
-        self.schedule = [(0.0, code)]
+        self.schedule = [(0.0, dict(setting))]
         self.edges = []
         self.records = []
         self.table = None
@@ -398,52 +520,71 @@ class Sweep:
         self.edges += [time - HOLD, time]
         self.falls += 1
 
-    def segment(self, code, cycles, settle, chop=True, attached=True, extra=0.0):
+    def run_to(self, end, commands):
+        self.session.command("\n".join(commands + ["delete all", f"stop when time > {end:.6e}", "resume"]))
+        self.table = self.session.table(self.session.name)
+        self.time = float(self.table["time"][-1])
+
+    def segment(self, setting, cycles, settle, chop=True, attached=True, extra=0.0, keep=False):
+        setting = {**ZERO, **setting}
         start = self.time
-        if code != self.schedule[-1][1]:
-            settle = max(settle, CODE_SETTLE + JUMP * (abs(code - self.schedule[-1][1]) - 1))
-            self.schedule.append((start + 2 * EDGE, code))
+        before = self.schedule[-1][1]
+        change = abs(setting["alpha"] - before["alpha"])
+        if change:
+            settle = max(settle, CODE_SETTLE + JUMP * (change - 1))
+        if setting["i"] != before["i"] or setting["q"] != before["q"]:
+            settle = max(settle, TRIM_SETTLE)
+        if setting != self.schedule[-1][1]:
+            self.schedule.append((start + 2 * EDGE, setting))
         chop = chop and self.sensor
         # every spacing window lies in the chop state of the operating point, so the chop is put back first
+        # unless the window is kept in the state it finds
         first = start + settle
-        back = None
-        if self.falls % 2:
+        if self.falls % 2 and not keep:
             back = start + 2 * EDGE + HOLD
             self.toggle(back)
-            first = max(first, back + RESETTLE)
+            first = max(first, back + CLEAR)
         stop = first + (cycles + 2) / OUTPUT
         end = stop
         if chop:
             self.toggle(stop)
             end = stop + CLEAR + PART
 
-        commands = [alter_pwl(source, points) for source, points in code_points(self.schedule, self.vdd).items()]
+        commands = [alter_pwl(source, points) for source, points in code_points(self.schedule, self.vdd, self.sensor).items()]
         if self.sensor:
             commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
         analysis = [f"save {' '.join(self.session.vectors)}", f"tran {STEP} {HORIZON:.4e} 0 {STEP}"]
-        if start == 0 and self.sensor:
-            # parked at first, as in the decision runs, whose start-up this run predicts
-            self.session.command("\n".join(commands + attach(False, extra) + ["delete all", f"stop when time > {PARK:.6e}"]
-                                           + analysis))
+        if start == 0:
+            # the first analysis starts parked with the sensor, as in the decision runs whose start-up it predicts
+            stop_first = PARK if self.sensor else first
+            self.session.command("\n".join(commands + attach(False, extra, self.sensor)
+                                           + ["delete all", f"stop when time > {stop_first:.6e}"] + analysis))
             commands = []
-        commands += attach(attached, extra, self.sensor) + ["delete all", f"stop when time > {end:.6e}"]
-        commands += analysis if start == 0 and not self.sensor else ["resume"]
-        self.session.command("\n".join(commands))
-        self.table = self.session.table(self.session.name)
-        self.time = float(self.table["time"][-1])
+            if not self.sensor:
+                # the window starts SETTLE after the clocks first run, however late that is
+                self.table = self.session.table(self.session.name)
+                self.time = float(self.table["time"][-1])
+                while not running(self.table, self.time - 1e-9, self.time, self.vdd):
+                    if self.time >= LATEST:
+                        raise ValueError(f"the clocks are not running {LATEST * 1e9:.0f} ns into the run")
+                    self.run_to(self.time + STARTUP, [])
+                moved = onset(self.table, self.vdd) + settle - first
+                first, stop, end = first + moved, stop + moved, end + moved
+        self.run_to(end, commands + attach(attached, extra, self.sensor))
 
         worst, trimmable, intervals = spacing(self.table, first, stop, self.vdd, cycles)
-        record = {"code": code, "cycles": cycles, "worst": worst, "trimmable": trimmable, "intervals": intervals,
-                  "skews": skews(intervals), "attached": attached and self.sensor, "extra": extra,
-                  "window": (first, stop), "states": {}}
+        record = {"setting": setting, "cycles": cycles, "worst": worst, "trimmable": trimmable, "intervals": intervals,
+                  "skews": skews(intervals), "errors": errors(intervals), "attached": attached and self.sensor,
+                  "extra": extra, "window": (first, stop), "states": {}}
         self.records.append(record)
         if not self.sensor:
             return record
 
-        # the drive recovers for about 3 ns after a toggle and then creeps, and how it creeps depends on how long
+        # the drive recovers for a few ns after a toggle and then creeps, and how it creeps depends on how long
         # the state before lasted, so every code is read with one history: the first state at the end of its
         # window and the other a fixed time after the toggle that ends it
-        spans = {0: (stop - PART, stop)}
+        state = self.falls % 2 if not chop else 0
+        spans = {state: (stop - PART, stop)}
         if chop:
             spans[1] = (end - PART, end)
         record["states"] = {state: {"drive": tuple(mean(self.table, drive, low, high) for drive in DRIVES),
@@ -451,12 +592,6 @@ class Sweep:
         readings = {state: part["drive"][0] - part["drive"][1] for state, part in record["states"].items()}
         if len(readings) == 2:
             record["detector"] = float(np.mean(list(readings.values())))
-        else:
-            # one chop state only: less that state's share as the first window measured it
-            reference = self.records[0]
-            state, reading = next(iter(readings.items()))
-            shares = {key: part["drive"][0] - part["drive"][1] for key, part in reference["states"].items()}
-            record["detector"] = reading - (shares[state] - reference["detector"])
         return record
 
 
@@ -477,17 +612,18 @@ class Decisions:
     def reached(self, table, column):
         return float(np.mean(cycle_means(table["time"], table[column], self.reads)))
 
-    def run(self, code, states, slope, per_code):
+    def run(self, code, states, slope, per_code, setting=None, trim="alpha"):
         targets = [(states[0][k] + states[1][k]) / 2 for k in (0, 1)]
         stop = self.edges[-1] + HOLD
-        title = f"decide_{'m' if code < 0 else 'p'}{abs(code)}"
+        title = f"decide_{'' if trim == 'alpha' else trim + '_'}{'m' if code < 0 else 'p'}{abs(code)}"
         wanted = targets[0] - targets[1]
         tolerance = max(TOLERANCE, SHARE * per_code)
+        setting = {**ZERO, **(setting or {}), trim: code, "mode": trim}
 
         for attempt in range(RETRIES + 1):
             starts = [(target - response) / self.decay for target, response in zip(targets, self.response)]
             commands = [f"alterparam start_p={starts[0]:.6f}", f"alterparam start_n={starts[1]:.6f}", "reset"]
-            commands += [alter_pwl(source, points) for source, points in code_points([(0.0, code)], self.vdd).items()]
+            commands += [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
             commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
             commands += attach(False) + ["delete all", f"stop when time > {PARK:.6e}"]
             commands += [f"save {' '.join(self.session.vectors)}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
@@ -504,14 +640,14 @@ class Decisions:
             if miss <= tolerance:
                 break
             if attempt == RETRIES:
-                raise ValueError(f"code {code}: the averages missed their settled values at the decisions by "
+                raise ValueError(f"{NAMES[trim]} {code}: the averages missed their settled values at the decisions by "
                                  f"{miss * 1e3:.2f} mV after {RETRIES + 1} starts")
 
         # sense may change only once the clock has fallen again, so each decision is read just ahead of
         # the rising edge that would follow it
         samples = np.interp(self.reads + 2 * HOLD - 2 * EDGE, table["time"], table["v(sense)"])
         if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
-            raise ValueError(f"code {code}: sense output not at a logic level")
+            raise ValueError(f"{NAMES[trim]} {code}: sense output not at a logic level")
         senses = [bool(sample > self.vdd / 2) for sample in samples]
         ones = sum(senses)
         result = {"code": code, "ones": ones, "count": len(samples), "held": held, "senses": senses,
@@ -533,6 +669,24 @@ def contradiction(results, tolerance):
     return (low, high) if low[0] < high[0] - 2 * tolerance else None
 
 
+def against_drive(results, band):
+    """The first comparator decision against the averages by more than band, a 1 with them below -band or a 0 with
+    them above band, as (held, code, sense); else None."""
+    for code, result in sorted(results.items()):
+        for held, sense in zip(result["held"], result["senses"]):
+            if (sense and held < -band) or (not sense and held > band):
+                return held, code, sense
+    return None
+
+
+def implied(code, wanted, count, slope):
+    """The decisions at a code where the drive means put the settled averages outside the band."""
+    senses = [bool(wanted > 0)] * count
+    ones = sum(senses)
+    return {"code": code, "ones": ones, "count": count, "held": [wanted] * count, "senses": senses, "wanted": wanted,
+            "step": direction(ones, count, slope), "implied": True}
+
+
 def settled_states(record):
     """Drive means of the two chop states as ((p, n) in state 0, (p, n) in state 1)."""
     return record["states"][0]["drive"], record["states"][1]["drive"]
@@ -540,30 +694,22 @@ def settled_states(record):
 
 def predicted_states(records, code):
     """Drive means at an undecided code, by a line through the two measured codes nearest it."""
-    nearest = sorted(records, key=lambda known: (abs(known - code), known))[:2]
-    if len(nearest) < 2:
+    nearest_codes = sorted(records, key=lambda known: (abs(known - code), known))[:2]
+    if len(nearest_codes) < 2:
         raise ValueError(f"no two measured codes to predict code {code:+d} from")
-    low, high = sorted(nearest)
+    low, high = sorted(nearest_codes)
     weight = (code - low) / (high - low)
     return tuple(tuple((1 - weight) * a + weight * b for a, b in zip(state_low, state_high))
                  for state_low, state_high in zip(settled_states(records[low]), settled_states(records[high])))
 
 
-def detector_gain(records):
-    """Detector output per degree of trimmable error, a line fitted over the measured codes."""
-    points = [(record["trimmable"], record["detector"]) for record in records.values() if "detector" in record]
-    if len(points) < 2 or len({trimmable for trimmable, _ in points}) < 2:
+def detector_gain(records, trim="alpha"):
+    """Detector output per degree of the compared error, a line fitted over the measured codes."""
+    points = [(record["errors"][trim], record["detector"]) for record in records.values() if "detector" in record]
+    if len(points) < 2 or len({error for error, _ in points}) < 2:
         raise ValueError("no two codes with drive means to give the detector gain")
-    trimmable, detector = np.array(points).T
-    return float(np.polyfit(trimmable, detector, 1)[0])
-
-
-def second_code(null, toward):
-    """The second code for drive means: the edge-timing null where code 0's drive means step toward it,
-    else the code beside 0 that they step to."""
-    if null is not None and null * toward > 0 and round(null) != 0:
-        return int(max(-RANGE, min(RANGE, round(null))))
-    return toward
+    error, detector = np.array(points).T
+    return float(np.polyfit(error, detector, 1)[0])
 
 
 def zero_code(records):
@@ -576,133 +722,288 @@ def zero_code(records):
     return float(-level / rise) if abs(rise) > 1e-9 else None
 
 
+def edge_timing(sweep):
+    """Errors of the three codes at code 0 and the range ends by edge timing, in the deck without the sensor: the
+    pair trims with the alpha code at 0, then the alpha code with the pair trims at their nearest codes."""
+    start = sweep.segment(ZERO, CYCLES, SETTLE)
+    points = {trim: {0: start["errors"][trim]} for trim in TRIMS}
+    for code in (-RANGE, RANGE):
+        record = sweep.segment({"i": code, "q": code}, SHORT, RESETTLE)
+        for trim in ("i", "q"):
+            points[trim][code] = record["errors"][trim]
+    held = {trim: nearest(null_code(points[trim])) for trim in ("i", "q")}
+    for code in (-RANGE, RANGE):
+        points["alpha"][code] = sweep.segment({"alpha": code, **held}, SHORT, RESETTLE)["errors"]["alpha"]
+
+    slopes = {trim: (values[RANGE] - values[-RANGE]) / (2 * RANGE) for trim, values in points.items()}
+    for trim, slope in slopes.items():
+        if slope == 0:
+            raise ValueError(f"the {NAMES[trim]} does not move the {ERRORS[trim]}")
+    return {"points": points, "slopes": slopes, "nulls": {trim: null_code(values) for trim, values in points.items()},
+            "held": held, "started": start["window"][0], "untrimmed": start}
+
+
+def first_codes(trim, sweep, base, center, settle):
+    """Drive means at the two codes beside the edge-timing null, in the trim's sensor mode; the alpha code's
+    windows are long enough for its spacing figure."""
+    low, high = drive_codes(center, SPAN[trim])
+    cycles = CYCLES if trim == "alpha" else PAIR_CYCLES
+    measured = {low: sweep.segment({**base, trim: low, "mode": trim}, cycles, settle)}
+
+    # the second code is read in one chop state only, and the other state's drive is taken to differ from it as
+    # at the first code, since the detector's mismatch hardly changes over a few codes. A pair trim's second code
+    # stays in the state the first left, which saves putting the chop back
+    record = sweep.segment({**base, trim: high, "mode": trim}, cycles, RESETTLE, chop=False, keep=trim != "alpha")
+    state, part = next(iter(record["states"].items()))
+    record["states"][1 - state] = {"drive": other_state(measured[low], part["drive"], state), "span": None}
+    readings = [record["states"][key]["drive"] for key in (0, 1)]
+    record["detector"] = float(np.mean([drive[0] - drive[1] for drive in readings]))
+    measured[high] = record
+    return measured
+
+
+def drive_codes(center, span):
+    """The two codes for drive means: span codes apart, around the edge-timing null and within the range."""
+    low = int(np.floor(center)) - (span - 1) // 2
+    low = max(-RANGE, min(low, RANGE - span))
+    return low, low + span
+
+
+def other_state(reference, drive, state=0):
+    """Drive means (p, n) in the other chop state from those read in state, moved as at the reference record."""
+    first, second = settled_states(reference)
+    values = [*first, *second, *drive]
+    if len(drive) != 2 or not all(np.isfinite(values)):
+        raise ValueError(f"drive means garbled: {reference['states']!r} and {drive!r}")
+    if state not in (0, 1):
+        raise ValueError(f"no chop state {state!r}")
+    before, after = (first, second) if state == 0 else (second, first)
+    return tuple(value + later - earlier for value, earlier, later in zip(drive, before, after))
+
+
+def trim_loop(trim, measured, decisions, base, slope):
+    """The codes the loop alternates between, from the code nearest the drive means' zero outward. Outside the band
+    the drive means decide; the codes of the result are always decided by the comparator."""
+    low = min(measured)
+    gain = detector_gain(measured, trim)
+    if gain <= 0:
+        readings = ", ".join(f"{record['detector'] * 1e3:+.2f} mV at code {code:+d} ({ERRORS[trim]} "
+                             f"{record['errors'][trim]:+.3f} deg)" for code, record in sorted(measured.items()))
+        raise ValueError(f"{NAMES[trim]}: the drive means do not rise with the {ERRORS[trim]} ({readings}), so the "
+                         f"sensor can't lead the loop to its null")
+    zero = zero_code(measured)
+    per_code = abs(gain * slope)
+    wanted = low if zero is None else nearest(zero)
+    steps, skipped = {}, {}
+    for _ in range(STEPS):
+        states = settled_states(measured[wanted]) if wanted in measured else predicted_states(measured, wanted)
+        settled = (states[0][0] + states[1][0]) / 2 - (states[0][1] + states[1][1]) / 2
+        if abs(settled) > BAND and wanted not in skipped:
+            result = implied(wanted, settled, 2, slope)
+            skipped[wanted] = result
+        else:
+            result = decisions.run(wanted, states, slope, per_code, base, trim)
+            skipped.pop(wanted, None)
+            check_decisions(trim, decisions.results, result["tolerance"])
+        steps[wanted] = result["step"]
+        visited, wanted = bracket(steps)
+        if visited is not None:
+            ends = [code for code in (visited[0], visited[-1]) if code in skipped]
+            if not ends:
+                break
+            wanted = ends[0]
+            continue
+        # a loop still stepping outward after three codes is tried at the range end it runs toward, and the
+        # codes between are then halved
+        outward = wanted < min(steps) or wanted > max(steps)
+        if outward and len(steps) >= 3 and all(step == steps[wanted + 1 if wanted < min(steps) else wanted - 1]
+                                               for step in steps.values()):
+            wanted = -RANGE if wanted < min(steps) else RANGE
+    else:
+        raise ValueError(f"{NAMES[trim]}: the decisions found no pair of codes after {STEPS} codes")
+    return {"measured": measured, "visited": visited, "gain": gain, "zero": zero, "decisions": decisions.results,
+            "implied": skipped}
+
+
+def check_decisions(trim, results, tolerance):
+    disagree = contradiction(results, tolerance)
+    if disagree:
+        (low_held, one), (high_held, nought) = disagree
+        raise ValueError(f"{NAMES[trim]}: the comparator decided 1 with the averages {low_held * 1e3:+.2f} mV apart "
+                         f"at code {one:+d} and 0 with them {high_held * 1e3:+.2f} mV apart at code {nought:+d}, so "
+                         f"its decisions do not follow the averages")
+    against = against_drive(results, BAND)
+    if against:
+        held, code, sense = against
+        raise ValueError(f"{NAMES[trim]}: the comparator decided {int(sense)} at code {code:+d} with the averages "
+                         f"{held * 1e3:+.2f} mV apart, against the drive means by more than {BAND * 1e3:.0f} mV")
+
+
+def attached_null(measured, trim):
+    """Code at which a line through the errors measured with the sensor attached crosses zero."""
+    points = [(code, record["errors"][trim]) for code, record in measured.items()]
+    if len({code for code, _ in points}) < 2:
+        raise ValueError(f"{NAMES[trim]}: no two codes measured with the sensor attached")
+    codes, values = np.array(points, dtype=float).T
+    rise, level = np.polyfit(codes, values, 1)
+    if abs(rise) < 1e-9:
+        raise ValueError(f"{NAMES[trim]}: the {ERRORS[trim]} does not change between the measured codes")
+    return float(-level / rise)
+
+
+def report_loop(trim, loop, slope):
+    measured = loop["measured"]
+    center = attached_null(measured, trim)
+    results = {**loop["implied"], **loop["decisions"]}
+    for code in sorted(results):
+        result = results[code]
+        record = measured.get(code)
+        edges = f"{ERRORS[trim]} {record['errors'][trim]:+.3f} deg, " if record else ""
+        if result.get("implied"):
+            print(f"info: {NAMES[trim]} {code:+d}: {edges}avp-avn settled at {result['wanted'] * 1e3:+.2f} mV by the "
+                  f"drive means, outside the band, so sense {int(result['senses'][0])} without a comparator run")
+            continue
+        print(f"info: {NAMES[trim]} {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, {edges}"
+              f"avp-avn at the decisions {result['held'][0] * 1e3:+.2f} and {result['held'][1] * 1e3:+.2f} mV "
+              f"against {result['wanted'] * 1e3:+.2f} mV settled, {result['attempts']} start(s)")
+    flip = (loop["visited"][0] + loop["visited"][-1]) / 2
+    offset = (flip - center) * slope
+    unit = "" if trim == "alpha" else f", {offset / DEGREES_PS:+.2f} ps"
+    zero = (f"{loop['zero']:+.2f}" if loop["zero"] is not None else "nowhere")
+    print(f"info: {NAMES[trim]}: null by edge timing at code {center:+.2f} with the sensor attached; detector gain "
+          f"{loop['gain'] * 1e3:.2f} mV/deg, drive means zero at code {zero}; the loop alternates over codes "
+          f"{loop['visited']}; sensor offset {offset:+.3f} deg{unit} (decision flip against the edge-timing null, "
+          f"resolution half a code)")
+    return finite(f"{NAMES[trim]} sensor offset", offset)
+
+
+def finite(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError(f"{name} has no finite value")
+    return value
+
+
 def main():
     env = spicerun.environment()
     spicerun.announce(env, CELLS)
     vdd = env["vdd"]
     first_sample = env["seed"] in FIRST_SEEDS
 
-    session = Session(deck(env), "quadrature", env["dir"])
-    bare = judge = None
+    # edge timing in the deck without the sensor, which stays open for the detached and 1 fF windows at the end
+    bare = Session(deck(env, sensor=False), "bare", env["dir"], CLOCKS)
+    session = judge = None
     try:
-        # code 0 with the sensor
-        sweep = Sweep(session, env, 0)
-        untrimmed = sweep.segment(0, CYCLES, SETTLE)
-        tau = time_constant(sweep.table["time"], [sweep.table[name] for name in AVERAGES],
-                            [sweep.table[name] for name in DRIVES], untrimmed["window"][1])
+        edges = Sweep(bare, env, ZERO, sensor=False)
+        timing = edge_timing(edges)
+        bare.report("edges")
+        points, slopes, nulls = timing["points"], timing["slopes"], timing["nulls"]
+        for trim in TRIMS:
+            ends = f"{points[trim][-RANGE]:+.3f} and {points[trim][RANGE]:+.3f} deg at codes -15 and +15"
+            step = f"{slopes[trim]:+.4f} deg" + ("" if trim == "alpha" else f" ({slopes[trim] / DEGREES_PS:+.3f} ps)")
+            print(f"info: {NAMES[trim]}: {ERRORS[trim]} {ends}, {step} a code, edge-timing null at code "
+                  f"{finite(NAMES[trim], nulls[trim]):+.2f} (without the sensor)")
+        print(f"info: phase per code {slopes['alpha']:+.4f} deg, at code -15 {points['alpha'][-RANGE]:+.3f} deg, "
+              f"at code +15 {points['alpha'][RANGE]:+.3f} deg")
 
-        # range ends in a deck without the sensor, which reads edge timing at a quarter of the cost
-        bare = Session(deck(env, sensor=False), "bare", env["dir"], CLOCKS)
-        ends = Sweep(bare, env, 0, sensor=False)
-        alone = ends.segment(0, SHORT, SETTLE)
-        for code in ENDS:
-            ends.segment(code, SHORT, RESETTLE)
-        by_code = {record["code"]: record for record in ends.records[1:]}
-        slope = (by_code[RANGE]["trimmable"] - by_code[-RANGE]["trimmable"]) / (2 * RANGE)
-        if slope == 0:
-            raise ValueError("the corrector code does not move the spacing")
-        print(f"info: code sweep, trimmable error (mean of i->q and ib->qb less 90) in degrees: "
-              f"-15: {by_code[-RANGE]['trimmable']:+.3f}, +0: {untrimmed['trimmable']:+.3f}, +15: {by_code[RANGE]['trimmable']:+.3f} "
-              f"(range ends without the sensor)")
-        print(f"info: phase per code {slope:+.4f} deg, at code -15 {by_code[-RANGE]['trimmable']:+.3f} deg, "
-              f"at code +15 {by_code[RANGE]['trimmable']:+.3f} deg")
-        # equal weight to the two chop states
-        power = np.mean([measure.average_power_mw(sweep.table["time"], sweep.table["i(vsensor)"], vdd, low, high, sign=1)
-                         for low, high in (part["span"] for part in untrimmed["states"].values())])
-        print(f"info: sensor power {power:.3f} mW (code 0, both chop states)")
-        i_skew, q_skew = untrimmed["skews"]
-        print(f"info: skew at code +0: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg; without the sensor "
-              f"{alone['skews'][0]:+.3f} and {alone['skews'][1]:+.3f} deg")
-        print(f"info: time constant of the averages {tau * 1e9:.1f} ns")
+        # pair drive means, each pair in its own mode with the alpha code at 0 and the other pair at its nearest code
+        held = timing["held"]
+        session = Session(deck(env), "quadrature", env["dir"])
+        settle = max(SETTLE, timing["started"])
+        sweep = Sweep(session, env, {**held, "alpha": 0, "mode": "i"})
+        loops = {}
+        for trim in ("i", "q"):
+            base = {"alpha": 0, **{other: held[other] for other in ("i", "q") if other != trim}}
+            loops[trim] = {"measured": first_codes(trim, sweep, base, nulls[trim], settle), "base": base}
+            settle = CLEAR
+            if trim == "i":
+                start_table = sweep.table
+                first = loops[trim]["measured"][min(loops[trim]["measured"])]
+                level(start_table, first["states"][0]["span"])
+                tau = time_constant(start_table["time"], [start_table[name] for name in AVERAGES],
+                                    [start_table[name] for name in DRIVES], first["window"][1])
+        session.report("sweep_pairs")
 
-        # drive means at a second code, whose whole window comes first because the drive read after a chop
-        # toggle depends on how long the state before it lasted
-        ends_trimmable = {code: record["trimmable"] for code, record in by_code.items()}
-        null = crossing({**ends_trimmable, 0: untrimmed["trimmable"]})
-        second = second_code(null, direction(int(untrimmed["detector"] > 0), 1, slope))
-        measured = {0: untrimmed, second: sweep.segment(second, CYCLES, RESETTLE)}
-        gain = detector_gain(measured)
-        zero = zero_code(measured)
-        session.report("sweep")
-
-        # comparator decisions in a session of their own, so that the sweep can go on afterwards; from the
-        # code nearest the drive means' zero, outward until the loop's pair shows
+        # pair decisions in a second simulator, so that the sweep goes on from where it stands
         judge = Session(deck(env), "decisions", env["dir"])
-        decisions = Decisions(judge, env, sweep.table, tau)
-        per_code = abs(gain * slope)
-        wanted = second if zero is None else int(max(-RANGE, min(RANGE, round(zero))))
-        steps = {}
-        for count in range(STEPS + 1):
-            states = settled_states(measured[wanted]) if wanted in measured else predicted_states(measured, wanted)
-            result = decisions.run(wanted, states, slope, per_code)
-            steps[wanted] = result["step"]
-            disagree = contradiction(decisions.results, result["tolerance"])
-            if disagree:
-                (low, one), (high, zero) = disagree
-                raise ValueError(f"the comparator decided 1 with the averages {low * 1e3:+.2f} mV apart at code {one:+d} "
-                                 f"and 0 with them {high * 1e3:+.2f} mV apart at code {zero:+d}, so its decisions "
-                                 f"do not follow the averages")
-            visited, wanted = bracket(steps)
-            if visited is not None:
-                break
-            if count == STEPS:
-                raise ValueError(f"the decisions found no pair of codes after stepping {STEPS} codes outward")
+        final = {}
+        for trim in ("i", "q"):
+            loops[trim].update(trim_loop(trim, loops[trim]["measured"], Decisions(judge, env, start_table, tau),
+                                         loops[trim]["base"], slopes[trim]))
+            measured = loops[trim]["measured"]
+            line = sorted(points[trim])
+            final[trim] = worse_code(loops[trim]["visited"], lambda code: measured[code]["errors"][trim] if code in measured
+                                     else np.interp(code, line, [points[trim][key] for key in line]))
+
+        # alpha drive means and spacing windows with the pair trims at their loops' codes
+        alpha = first_codes("alpha", sweep, dict(final), nulls["alpha"], CLEAR)
+        loops["alpha"] = {"measured": alpha, "base": dict(final)}
+        session.report("sweep_alpha")
+        loops["alpha"].update(trim_loop("alpha", alpha, Decisions(judge, env, start_table, tau), dict(final),
+                                        slopes["alpha"]))
         judge.close()
 
-        # spacing at the visited codes, and the load cases at the first: 1 fF more on ib with the sensor,
-        # and without the sensor in its own deck
-        fixed = visited[0]
+        visited = loops["alpha"]["visited"]
+        spacing_records = {}
         for code in visited:
-            if code not in measured or measured[code]["cycles"] < CYCLES:
-                measured[code] = sweep.segment(code, CYCLES, RESETTLE, chop=False)
-        if first_sample:
-            loaded = sweep.segment(fixed, SHORT, RELOAD, chop=False, extra=EXTRA)
+            wanted = {**final, "alpha": code, "mode": "alpha"}
+            if code in alpha and alpha[code]["setting"] == wanted and alpha[code]["cycles"] >= CYCLES:
+                spacing_records[code] = alpha[code]
+            else:
+                spacing_records[code] = sweep.segment(wanted, CYCLES, RESETTLE, chop=False)
         session.report("sweep_end")
-        attached = measured[fixed]
-        detached = ends.segment(fixed, CYCLES, RELOAD)
-        bare.report("bare")
+        powers = {}
+        for trim in TRIMS:
+            record = loops[trim]["measured"][min(loops[trim]["measured"])]
+            powers[trim] = np.mean([measure.average_power_mw(sweep.table["time"], sweep.table["i(vsensor)"], vdd, low,
+                                                             high, sign=1)
+                                    for low, high in (part["span"] for part in record["states"].values())])
+        session.close()
+
+        # the sensor load at the alpha loop's first code, and on the first sample 1 fF more on ib
+        fixed = visited[0]
+        attached = spacing_records[fixed]
+        detached = edges.segment({**final, "alpha": fixed}, CYCLES, RESETTLE)
+        if first_sample:
+            loaded = edges.segment({**final, "alpha": fixed}, SHORT, RELOAD, extra=EXTRA)
+        bare.report("bare_end")
     finally:
-        for each in (session, bare, judge):
+        for each in (bare, session, judge):
             if each is not None:
                 each.close()
 
-    center = crossing({**ends_trimmable, **{code: record["trimmable"] for code, record in measured.items()}})
-    if center is None:
-        center = float(RANGE if abs(by_code[RANGE]["trimmable"]) < abs(by_code[-RANGE]["trimmable"]) else -RANGE)
-    print(f"info: null by edge timing at code {center:+.2f}")
-    print(f"info: detector gain {gain * 1e3:.2f} mV/deg; drive means read zero at code "
-          + (f"{zero:+.2f}, a detector offset of {(zero - center) * slope:+.3f} deg" if zero is not None
-             else "nowhere, since they do not change with code"))
+    print(f"info: sensor power {finite('sensor power', powers['alpha']):.3f} mW in quadrature mode, "
+          f"{finite('sensor power', powers['i']):.3f} and {finite('sensor power', powers['q']):.3f} mW in the I and Q "
+          f"pair modes (both chop states)")
+    print(f"info: time constant of the averages {tau * 1e9:.1f} ns")
+    offsets = {trim: report_loop(trim, loops[trim], slopes[trim]) for trim in TRIMS}
+    codes = ", ".join(f"{NAMES[trim]} {final[trim]:+d}" for trim in ("i", "q"))
+    print(f"info: pair trims held at the worse of their loops' codes: {codes}")
 
-    for code in sorted(decisions.results):
-        result = decisions.results[code]
-        record = measured.get(code)
-        edges = (f"spacing {record['worst']:.3f} deg, trimmable {record['trimmable']:+.3f} deg, "
-                 f"i/ib skew {record['skews'][0]:+.3f} deg, q/qb skew {record['skews'][1]:+.3f} deg, "
-                 if record and record["cycles"] >= CYCLES else "")
-        print(f"info: code {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, {edges}"
-              f"avp-avn at the decisions {result['held'][0] * 1e3:+.2f} and {result['held'][1] * 1e3:+.2f} mV "
-              f"against {result['wanted'] * 1e3:+.2f} mV settled, started at {result['start'] * 1e3:+.2f} mV, "
-              f"{result['attempts']} start(s)")
-    flip = (visited[0] + visited[-1]) / 2
-    print(f"info: the loop alternates over codes {visited}; sensor offset {(flip - center) * slope:+.3f} deg "
-          f"(decision flip against the edge-timing null, resolution half a code)")
-
-    attached_worst = attached["worst"]
-    print(f"info: spacing at code {fixed:+d} {attached_worst:.3f} deg with the sensor, {detached['worst']:.3f} deg without")
-    before = attached["skews"][0]
+    untrimmed = timing["untrimmed"]
+    i_before, q_before = untrimmed["skews"]
+    i_after, q_after = attached["skews"]
+    print(f"info: skews at code 0, I/Ib {i_before:+.3f} deg, Q/Qb {q_before:+.3f} deg (without the sensor); after the "
+          f"pair trims, at alpha code {fixed:+d}, I/Ib {i_after:+.3f} deg, Q/Qb {q_after:+.3f} deg (with the sensor)")
+    for code in visited:
+        record = spacing_records[code]
+        print(f"info: alpha code {code:+d}: spacing {record['worst']:.3f} deg, trimmable {record['trimmable']:+.3f} deg, "
+              f"intervals {' '.join(f'{value:.3f}' for value in record['intervals'])} deg")
+    print(f"info: spacing at code 0 {untrimmed['worst']:.3f} deg without the sensor; at alpha code {fixed:+d} "
+          f"{attached['worst']:.3f} deg with the sensor, {detached['worst']:.3f} deg without")
     if first_sample:
-        after = loaded["skews"][0]
-        print(f"info: i/ib skew at code {fixed:+d} {before:+.3f} deg, {after:+.3f} deg with 1 fF more on ib "
-              f"({after - before:+.3f} deg), run on the first sample only")
+        change = loaded["skews"][0] - detached["skews"][0]
+        print(f"info: I/Ib skew at alpha code {fixed:+d} without the sensor {detached['skews'][0]:+.3f} deg, "
+              f"{loaded['skews'][0]:+.3f} deg with 1 fF more on ib ({change:+.3f} deg), run on the first sample only")
     else:
-        print(f"info: i/ib skew at code {fixed:+d} {before:+.3f} deg; the 1 fF on ib case runs on the first sample only")
-    i_skew, q_skew = attached["skews"]
-    print(f"info: skew at code {fixed:+d}: i/ib {i_skew:+.3f} deg, q/qb {q_skew:+.3f} deg")
+        print("info: the 1 fF on ib case runs on the first sample only")
+    print("info: sensor offsets " + ", ".join(f"{NAMES[trim]} {offsets[trim]:+.3f} deg" for trim in TRIMS))
+    for value in (i_before, q_before, i_after, q_after):
+        finite("a skew", value)
 
     spicerun.figure("untrimmed_deg", untrimmed["worst"])
-    spicerun.figure("spacing_deg", max(measured[code]["worst"] for code in visited))
-    spicerun.figure("sensor_load_deg", abs(attached_worst - detached["worst"]))
+    spicerun.figure("spacing_deg", max(spacing_records[code]["worst"] for code in visited))
+    spicerun.figure("sensor_load_deg", abs(attached["worst"] - detached["worst"]))
 
 
 if __name__ == "__main__":

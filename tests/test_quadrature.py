@@ -56,6 +56,78 @@ def test_garbled_intervals_fail(intervals):
         quadrature.skews(intervals)
 
 
+def test_errors_of_known_intervals():
+    # ib 5 degrees late and qb 2 early against q: the trimmable error is the mean of i->q and ib->qb less 90
+    errors = quadrature.errors([92, 93, 86, 89])
+    assert errors == pytest.approx({"alpha": -1.0, "i": 5.0, "q": -1.0})
+    assert quadrature.errors([88, 90, 92, 90]) == pytest.approx({"alpha": 0.0, "i": -2.0, "q": 2.0})
+    with pytest.raises(ValueError):
+        quadrature.errors([90, 90, 90, 91])
+
+
+def test_null_code_interpolates_or_takes_the_nearer_end():
+    assert quadrature.null_code({-15: 6.0, 15: -6.0}) == pytest.approx(0.0)
+    assert quadrature.null_code({15: -3.0, -15: 9.0}) == pytest.approx(7.5)
+    assert quadrature.null_code({-15: 0.4, 0: 2.0, 15: 3.0}) == -15
+    assert quadrature.null_code({15: 3.0, 0: 2.0, -15: 3.5}) == 15
+    with pytest.raises(ValueError):
+        quadrature.null_code({0: 1.0})
+
+
+@pytest.mark.parametrize("center, span, codes", [
+    (0.3, 1, (0, 1)), (-2.6, 1, (-3, -2)), (0.3, 3, (-1, 2)), (-0.2, 3, (-2, 1)),
+    (14.7, 1, (14, 15)), (14.7, 3, (12, 15)), (-15.0, 3, (-15, -12)), (-40.0, 1, (-15, -14)),
+])
+def test_drive_codes_stand_around_the_null(center, span, codes):
+    assert quadrature.drive_codes(center, span) == codes
+
+
+def test_trim_loop_refuses_drive_means_that_fall_with_the_error():
+    # the skew falls 0.3 degree a code while the drive means rise, in either order of the codes
+    measured = {0: {"errors": {"i": 0.34}, "detector": -0.0009}, 3: {"errors": {"i": -0.56}, "detector": 0.0012}}
+    for records in (measured, dict(reversed(list(measured.items())))):
+        with pytest.raises(ValueError, match="do not rise"):
+            quadrature.trim_loop("i", records, None, {}, -0.3)
+
+
+def test_nearest_code_is_clamped():
+    assert quadrature.nearest(2.6) == 3
+    assert quadrature.nearest(-2.4) == -2
+    assert quadrature.nearest(22.0) == 15
+    assert quadrature.nearest(-17.2) == -15
+
+
+def test_worse_code_takes_the_larger_error_in_both_orders():
+    skew = {3: -0.05, 4: 0.21}
+    assert quadrature.worse_code([3, 4], skew.get) == 4
+    assert quadrature.worse_code([4, 3], skew.get) == 4
+    assert quadrature.worse_code([4, 3], {3: 0.3, 4: -0.1}.get) == 3
+    assert quadrature.worse_code([5], skew.get) == 5
+    with pytest.raises(ValueError):
+        quadrature.worse_code([], skew.get)
+
+
+def test_running_needs_every_clock_to_swing():
+    time, waves = clocks((0, 0, 0, 0), cycles=4)
+    table = {"time": time, **dict(zip(("v(i)", "v(q)", "v(ib)", "v(qb)"), waves))}
+    assert quadrature.running(table, 0.5e-9, 1.5e-9, 1.8)
+    table["v(qb)"] = 0.2 + 0.5 * waves[3]
+    assert not quadrature.running(table, 0.5e-9, 1.5e-9, 1.8)
+    assert not quadrature.running(table, 5e-9, 6e-9, 1.8)
+
+
+def test_onset_of_late_clocks():
+    time, waves = clocks((0, 0, 0, 0), cycles=12)
+    names = ("v(i)", "v(q)", "v(ib)", "v(qb)")
+    table = {"time": time, **{name: np.where(time < 2.3e-9, 0.9, wave) for name, wave in zip(names, waves)}}
+    assert 1.8e-9 <= quadrature.onset(table, 1.8) <= 2.3e-9
+    table["v(q)"] = np.where(time < 3.1e-9, 0.9, waves[1])
+    assert 2.6e-9 <= quadrature.onset(table, 1.8) <= 3.1e-9
+    table["v(ib)"] = np.where(time > 5e-9, 0.9, waves[2])
+    with pytest.raises(ValueError):
+        quadrature.onset(table, 1.8)
+
+
 def test_cell_library_needs_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spicerun.SimulationError):
@@ -92,7 +164,8 @@ def test_bracket_finds_the_pair(steps, pair):
     ({-2: 1, -1: 1}, 0),
     ({-1: 1, -2: 1}, 0),
     ({4: -1, 5: -1}, 3),
-    ({-15: 1, 0: -1, 15: -1}, -14),
+    ({-15: 1, 0: -1, 15: -1}, -8),
+    ({3: 1, 4: 1, 5: 1, 15: -1}, 10),
     ({2: 1, 4: -1}, 3),
     ({2: 0, 3: -1}, 1),
 ])
@@ -123,11 +196,46 @@ def test_predicted_states_lie_on_the_line():
         quadrature.predicted_states({0: records[0]}, 1)
 
 
+def test_other_state_moves_as_at_the_reference():
+    reference = {"states": {0: {"drive": (1.0, 0.9)}, 1: {"drive": (0.95, 0.97)}}}
+    assert quadrature.other_state(reference, (1.1, 0.8)) == pytest.approx((1.05, 0.87))
+    with pytest.raises(KeyError):
+        quadrature.other_state({"states": {0: {"drive": (1.0, 0.9)}}}, (1.1, 0.8))
+    with pytest.raises(ValueError):
+        quadrature.other_state(reference, (1.1, float("nan")))
+    with pytest.raises(ValueError):
+        quadrature.other_state(reference, (1.1,))
+
+
 def test_code_points_ramp_each_bit():
-    sources = quadrature.code_points([(0.0, 0), (10e-9, -5), (20e-9, 6)], 1.8)
+    settings = [(0.0, {"alpha": 0}), (10e-9, {"alpha": -5}), (20e-9, {"alpha": 6})]
+    sources = quadrature.code_points([(time, {**quadrature.ZERO, **setting}) for time, setting in settings], 1.8)
     assert sources["vcn2"] == [(0.0, 0.0), (10e-9, 0.0), (10.1e-9, 1.8), (20e-9, 1.8), (20.1e-9, 0.0)]
     assert sources["vcp1"][-1] == (20.1e-9, 1.8)
     assert sources["vcp3"][-1] == (20.1e-9, 0.0)
+    assert "vmode0" not in quadrature.code_points([(0.0, quadrature.ZERO)], 1.8, sensor=False)
+
+
+def test_levels_of_the_pair_trims_are_sign_and_magnitude():
+    state = quadrature.levels({"alpha": 0, "i": -6, "q": 9, "mode": "alpha"})
+    assert [state[f"ti{bit}"] for bit in (3, 2, 1, 0)] + [state["ti_sign"]] == [0, 1, 1, 0, 1]
+    assert [state[f"tq{bit}"] for bit in (3, 2, 1, 0)] + [state["tq_sign"]] == [1, 0, 0, 1, 0]
+    assert [state[f"cp{bit}"] for bit in (3, 2, 1, 0)] + [state[f"cn{bit}"] for bit in (3, 2, 1, 0)] == [0] * 8
+
+
+@pytest.mark.parametrize("mode, pins", [("alpha", (0, 0)), ("i", (0, 1)), ("q", (1, 0))])
+def test_levels_set_the_sensor_mode(mode, pins):
+    state = quadrature.levels({"alpha": 3, "i": 0, "q": 0, "mode": mode})
+    assert (state["mode1"], state["mode0"]) == pins
+    assert [state[f"cp{bit}"] for bit in (3, 2, 1, 0)] == [0, 0, 1, 1]
+
+
+@pytest.mark.parametrize("setting", [{"alpha": 16, "i": 0, "q": 0}, {"alpha": 0, "i": -16, "q": 0},
+                                     {"alpha": 0, "i": 0, "q": 1.5}, {"alpha": 0, "i": 0},
+                                     {"alpha": 0, "i": 0, "q": 0, "mode": "both"}])
+def test_levels_reject_garbled_settings(setting):
+    with pytest.raises((ValueError, KeyError)):
+        quadrature.levels(setting)
 
 
 def test_clock_starts_low_and_alternates():
@@ -244,23 +352,15 @@ def test_zero_code_fits_a_line_over_the_codes():
         quadrature.zero_code({0: {"detector": 0.01}, 2: {"trimmable": 0.3}})
 
 
-@pytest.mark.parametrize("null, toward, second", [
-    (1.45, 1, 1), (-1.45, -1, -1), (-5.95, -1, -6),
-    # the drive means step away from the null, or it is too near 0 or missing
-    (1.45, -1, -1), (-2.23, 1, 1), (0.3, 1, 1), (None, -1, -1),
-    (22.0, 1, 15),
-])
-def test_second_code_follows_the_null_or_the_step(null, toward, second):
-    assert quadrature.second_code(null, toward) == second
-
-
 def test_detector_gain_fits_every_measured_code():
-    records = {code: {"trimmable": -0.4 * code, "detector": 0.002 - 0.008 * code} for code in (-1, 0, 3)}
+    records = {code: {"errors": {"alpha": -0.4 * code, "i": 0.3 * code}, "detector": 0.002 - 0.008 * code}
+               for code in (-1, 0, 3)}
     assert quadrature.detector_gain(records) == pytest.approx(0.02)
+    assert quadrature.detector_gain(records, "i") == pytest.approx(-0.008 / 0.3)
     with pytest.raises(ValueError):
         quadrature.detector_gain({0: records[0]})
     with pytest.raises(ValueError):
-        quadrature.detector_gain({0: records[0], 5: {"trimmable": 0.0, "detector": 0.01}})
+        quadrature.detector_gain({0: records[0], 5: {"errors": {"alpha": 0.0}, "detector": 0.01}})
 
 
 class FakeSession:
@@ -356,6 +456,23 @@ def test_decisions_fail_when_the_starts_never_land():
     assert session.runs == quadrature.RETRIES + 1
 
 
+def test_decisions_in_a_pair_mode_set_its_pins_and_code():
+    tau = 34e-9
+    session = FakeSession(tau, [(0.0, 0.020)])
+    commands = []
+    command = session.command
+    session.command = lambda text: commands.append(text) or command(text)
+    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
+    result = decisions.run(-3, STATES, -0.2, 0.008, {"alpha": 2, "q": 5}, "i")
+    sent = "\n".join(commands)
+    assert "alter vmode0 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vmode1 pwl = [ 0.000000e+00 0 ]" in sent
+    assert "alter vti_sign pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vtq0 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vcp1 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert (result["code"], result["step"]) == (-3, 1)
+
+
 def test_decisions_fail_on_a_sense_between_levels():
     tau = 34e-9
     session = FakeSession(tau, [(0.0, 0.020)], sense_level=0.9)
@@ -383,3 +500,116 @@ def test_contradiction_allows_splits_near_the_threshold():
                **decided(0, [-0.0084, -0.0085], [False, False])}
     assert quadrature.contradiction(results, 0.003) is None
     assert quadrature.contradiction(decided(0, [0.01, 0.011], [True, True]), 0.003) is None
+
+
+def test_decisions_against_the_drive_beyond_the_band():
+    band = quadrature.BAND
+    assert quadrature.against_drive(decided(2, [-0.0031, -0.0038], [True, True]), band) is None
+    assert quadrature.against_drive(decided(2, [0.0049, 0.0012], [False, True]), band) is None
+    assert quadrature.against_drive(decided(5, [-0.0061, -0.0052], [False, True]), band) == (pytest.approx(-0.0052), 5, True)
+    assert quadrature.against_drive({**decided(1, [0.002, 0.001], [True, True]),
+                                     **decided(-3, [0.0072, 0.0065], [True, False])}, band) == (pytest.approx(0.0065), -3, False)
+
+
+def test_implied_decisions_follow_the_drive_means():
+    # sense 1 reads as a step up where the error falls with the code
+    assert quadrature.implied(7, 0.009, 2, -0.37)["step"] == 1
+    assert quadrature.implied(-9, -0.012, 2, -0.37)["step"] == -1
+    assert quadrature.implied(-9, -0.012, 2, 0.4)["step"] == 1
+
+
+class FakeDecisions:
+    """Comparator decisions on the settled difference that the drive means give, with a threshold."""
+
+    def __init__(self, threshold):
+        self.threshold = threshold
+        self.results = {}
+        self.codes = []
+
+    def run(self, code, states, slope, per_code, setting=None, trim="alpha"):
+        wanted = (states[0][0] + states[1][0]) / 2 - (states[0][1] + states[1][1]) / 2
+        senses = [wanted > self.threshold] * 2
+        ones = sum(senses)
+        result = {"code": code, "ones": ones, "count": 2, "held": [wanted] * 2, "senses": senses, "wanted": wanted,
+                  "tolerance": 0.001, "step": quadrature.direction(ones, 2, slope), "attempts": 1}
+        self.results[code] = result
+        self.codes.append(code)
+        return result
+
+
+def pair_records(per_code, zero, codes=(-1, 2), slope=-0.37):
+    """Drive means falling per_code a code with their zero at code zero, and skews 0.37 degree a code apart."""
+    records = {}
+    for code in codes:
+        difference = -per_code * (code - zero)
+        records[code] = {"errors": {"i": slope * (code - zero)}, "detector": difference,
+                         "states": {0: {"drive": (1.0 + difference / 2 + 0.003, 1.0 - difference / 2)},
+                                    1: {"drive": (1.0 + difference / 2 - 0.003, 1.0 - difference / 2)}}}
+    return records
+
+
+def test_trim_loop_runs_the_comparator_near_the_zero_only():
+    decisions = FakeDecisions(0.0)
+    loop = quadrature.trim_loop("i", pair_records(0.002, 0.4), decisions, {}, -0.37)
+    assert loop["visited"] == [0, 1]
+    assert sorted(decisions.codes) == [0, 1]
+    assert loop["implied"] == {}
+
+
+def test_trim_loop_skips_codes_outside_the_band_but_decides_the_pair():
+    # a comparator 4 mV off walks the loop four codes, and the range end it runs toward is read from the drive means
+    decisions = FakeDecisions(-0.0042)
+    loop = quadrature.trim_loop("i", pair_records(0.0011, 0.2), decisions, {}, -0.37)
+    assert loop["visited"] == [4, 5]
+    assert 15 in loop["implied"]
+    assert 15 not in decisions.codes
+    assert {4, 5} <= set(decisions.codes)
+
+
+def test_trim_loop_decides_a_pair_end_that_the_drive_means_first_gave():
+    decisions = FakeDecisions(-0.0045)
+    records = pair_records(0.0030, 0.0)
+    loop = quadrature.trim_loop("i", records, decisions, {}, -0.37)
+    assert loop["visited"] == [1, 2]
+    # code 2 stands 6 mV from zero, outside the band, yet as an end of the pair it is run on the comparator
+    assert 2 in decisions.codes
+    assert 2 not in loop["implied"]
+
+
+def test_trim_loop_fails_on_a_decision_against_the_drive_means():
+    decisions = FakeDecisions(-0.0080)
+    records = pair_records(0.0030, 0.0)
+    with pytest.raises(ValueError, match="against the drive means"):
+        quadrature.trim_loop("i", records, decisions, {}, -0.37)
+
+
+def test_attached_null_fits_the_measured_errors():
+    records = {-1: {"errors": {"i": 0.52}}, 2: {"errors": {"i": -0.59}}}
+    assert quadrature.attached_null(records, "i") == pytest.approx(-1 + 0.52 / 0.37)
+    with pytest.raises(ValueError):
+        quadrature.attached_null({-1: records[-1]}, "i")
+    with pytest.raises(ValueError):
+        quadrature.attached_null({-1: records[-1], 2: {"errors": {"i": 0.52}}}, "i")
+
+
+def test_finite_refuses_a_missing_figure():
+    assert quadrature.finite("spacing", 0.4) == 0.4
+    with pytest.raises(ValueError):
+        quadrature.finite("spacing", float("nan"))
+
+
+def test_other_state_from_the_second_state():
+    reference = {"states": {0: {"drive": (1.0, 0.9)}, 1: {"drive": (0.95, 0.97)}}}
+    assert quadrature.other_state(reference, (1.05, 0.87), 1) == pytest.approx((1.1, 0.8))
+    with pytest.raises(ValueError):
+        quadrature.other_state(reference, (1.05, 0.87), 2)
+
+
+def test_level_refuses_averages_far_from_their_drives():
+    time = np.arange(0, 4e-9, 5e-12)
+    table = {"time": time, quadrature.AVERAGES[0]: np.full(time.size, 0.905), quadrature.AVERAGES[1]: np.full(time.size, 0.899),
+             quadrature.DRIVES[0]: np.full(time.size, 0.912), quadrature.DRIVES[1]: np.full(time.size, 0.902)}
+    assert quadrature.level(table, (2e-9, 3e-9)) == pytest.approx(0.005)
+    table[quadrature.DRIVES[1]] = np.full(time.size, 0.852)
+    with pytest.raises(ValueError, match="too far"):
+        quadrature.level(table, (2e-9, 3e-9))
