@@ -58,9 +58,12 @@ CLEAR = 5e-9
 START = 0.5
 LEVEL = 15e-3
 
-# decisions follow the detector's start-up, which is over by about 2.7 ns; a decision must see its
-# code's settled average within a quarter of the change per code (and never needs better than 1 mV)
-DECIDE = 3e-9
+# decisions are taken in the running sweep: the averages are preset through 10 ohm for 0.2 ns, released, and the
+# comparator is clocked 1.5 ns later, once in each chop state. A decision must see its code's settled average
+# within a quarter of the change per code (and never needs better than 1 mV)
+PRESET = 0.2e-9
+CLAMP = 10
+WAIT = 1.5e-9
 HOLD = 0.6e-9
 TOLERANCE = 1e-3
 SHARE = 0.25
@@ -73,9 +76,9 @@ BAND = 5e-3
 # the averages ripple by several mV at 4 GHz, so they are read as means over the output cycle before each
 # clock edge, as the comparator's preamplifier sees them
 #
-# every run with the sensor starts with the taps parked for five 4 GHz periods: from the operating point's
-# static clocks the detector would drive the averages apart, and the comparator's preamplifier, which takes
-# about 8 ns to settle, would still carry that start at the decisions
+# the sweep starts with the taps parked for five 4 GHz periods: from the operating point's static clocks the
+# detector would drive the averages apart, and the comparator's preamplifier, which takes about 8 ns to
+# settle, would still carry that start at the first decisions
 PARK = 1.25e-9
 
 RANGE = 15
@@ -291,6 +294,10 @@ def deck(env, sensor=True):
               "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 mode1 mode0 sense sensor",
               "csense sense vss 5f",
               "",
+              "* presets of the averages, open but for 0.2 ns ahead of each pair of decisions"]
+    for name, average in zip(("p", "n"), AVERAGES):
+        lines += [f"vpreset_{name} preset_{name} vss {START * vdd:.5f}", f"rpreset_{name} preset_{name} {average[2:-1]} {OPEN:g}"]
+    lines += ["",
               f".param start_p={START * vdd:.5f} start_n={START * vdd:.5f}",
               f".ic v({AVERAGES[0][2:-1]})={{start_p}} v({AVERAGES[1][2:-1]})={{start_n}}",
               ".end"]
@@ -467,28 +474,6 @@ def cycle_means(time, values, edges):
     return np.array(means)
 
 
-def time_constant(time, averages, drives, stop):
-    """Time constant of the RC averages from their own run: each moves by its drive's excess over it
-    integrated and divided by the time constant, fitted over both from the start to stop."""
-    time = np.asarray(time, dtype=float)
-    inside = time <= stop
-    if np.count_nonzero(inside) < 100:
-        raise ValueError("too few samples to fit the time constant of the averages")
-    moved, integrals = [], []
-    for average, drive in zip(averages, drives):
-        average = np.asarray(average, dtype=float)[inside]
-        drive = np.asarray(drive, dtype=float)[inside]
-        moved.append(average[-1] - average[0])
-        integrals.append(np.trapezoid(drive - average, time[inside]))
-    moved, integrals = np.array(moved), np.array(integrals)
-    if not np.all(np.isfinite(moved)) or not np.all(np.isfinite(integrals)) or np.sum(moved ** 2) < 1e-6:
-        raise ValueError("the averages moved too little to give their time constant")
-    tau = float(np.sum(integrals * moved) / np.sum(moved ** 2))
-    if not tau > 0:
-        raise ValueError(f"the averages gave a time constant of {tau:.3e} s")
-    return tau
-
-
 def level(table, span):
     """Fails when the drives' common level stands more than LEVEL from the averages' over a span."""
     low, high = span
@@ -520,6 +505,39 @@ class Sweep:
         self.edges += [time - HOLD, time]
         self.falls += 1
 
+    def decide(self, setting, levels, title):
+        """Two comparator decisions, one in each chop state, with the averages preset to levels (p, n) first.
+        Returns the averages' difference at each decision and the senses."""
+        setting = {**ZERO, **setting}
+        start = self.time
+        if setting != self.schedule[-1][1]:
+            self.schedule.append((start + 2 * EDGE, setting))
+        release = start + PRESET
+        reads = np.array([release + WAIT, release + WAIT + 2 * HOLD])
+        for read in reads:
+            self.toggle(read + HOLD)
+        end = reads[-1] + 2 * HOLD
+
+        commands = [alter_pwl(source, points) for source, points in code_points(self.schedule, self.vdd).items()]
+        commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
+        commands += [f"alter vpreset_{name} dc = {level:.6f}" for name, level in zip(("p", "n"), levels)]
+        commands += [f"alter rpreset_{name} = {CLAMP:g}" for name in ("p", "n")]
+        self.session.command("\n".join(commands + ["delete all", f"stop when time > {release:.6e}", "resume"]))
+        commands = [f"alter rpreset_{name} = {OPEN:g}" for name in ("p", "n")]
+        self.session.command("\n".join(commands + ["delete all", f"stop when time > {end:.6e}", "resume"]))
+        self.table = self.session.table(self.session.name)
+        self.time = float(self.table["time"][-1])
+        self.session.report(title)
+
+        time = self.table["time"]
+        held = cycle_means(time, self.table[AVERAGES[0]] - self.table[AVERAGES[1]], reads)
+        # sense may change only once the clock has fallen again, so each decision is read just ahead of
+        # the rising edge that would follow it
+        samples = np.interp(reads + 2 * HOLD - 2 * EDGE, time, self.table["v(sense)"])
+        if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
+            raise ValueError(f"{title}: sense output not at a logic level")
+        return [float(value) for value in held], [bool(sample > self.vdd / 2) for sample in samples]
+
     def run_to(self, end, commands):
         self.session.command("\n".join(commands + ["delete all", f"stop when time > {end:.6e}", "resume"]))
         self.table = self.session.table(self.session.name)
@@ -540,6 +558,8 @@ class Sweep:
         # every spacing window lies in the chop state of the operating point, so the chop is put back first
         # unless the window is kept in the state it finds
         first = start + settle
+        if self.edges:
+            first = max(first, self.edges[-1] + CLEAR)
         if self.falls % 2 and not keep:
             back = start + 2 * EDGE + HOLD
             self.toggle(back)
@@ -596,64 +616,37 @@ class Sweep:
 
 
 class Decisions:
-    """Comparator decisions at a code in short fresh analyses, each started so that the averages stand
-    at that code's settled values when the comparator is clocked, once in each chop state."""
+    """Comparator decisions at a code in the running sweep, with the averages preset to that code's settled
+    values from the drive means, once in each chop state."""
 
-    def __init__(self, session, env, table, tau):
-        self.session = session
-        self.vdd = env["vdd"]
-        self.edges = [DECIDE + step * HOLD for step in range(4)]
-        self.reads = np.array([self.edges[0], self.edges[2]])
-        self.decay = float(np.mean(np.exp(-self.reads / tau)))
-        # start-up response of each average, first from the sweep's start and then from the latest run
-        self.response = [self.reached(table, column) - table[column][0] * self.decay for column in AVERAGES]
+    def __init__(self, sweep):
+        self.sweep = sweep
         self.results = {}
-
-    def reached(self, table, column):
-        return float(np.mean(cycle_means(table["time"], table[column], self.reads)))
 
     def run(self, code, states, slope, per_code, setting=None, trim="alpha"):
         targets = [(states[0][k] + states[1][k]) / 2 for k in (0, 1)]
-        stop = self.edges[-1] + HOLD
         title = f"decide_{'' if trim == 'alpha' else trim + '_'}{'m' if code < 0 else 'p'}{abs(code)}"
         wanted = targets[0] - targets[1]
         tolerance = max(TOLERANCE, SHARE * per_code)
         setting = {**ZERO, **(setting or {}), trim: code, "mode": trim}
 
+        # a miss is preset again, moved by the difference it left
+        levels = list(targets)
         for attempt in range(RETRIES + 1):
-            starts = [(target - response) / self.decay for target, response in zip(targets, self.response)]
-            commands = [f"alterparam start_p={starts[0]:.6f}", f"alterparam start_n={starts[1]:.6f}", "reset"]
-            commands += [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
-            commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
-            commands += attach(False) + ["delete all", f"stop when time > {PARK:.6e}"]
-            commands += [f"save {' '.join(self.session.vectors)}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
-            self.session.command("\n".join(commands))
-            self.session.command("\n".join(attach() + ["delete all", "resume"]))
-            table = self.session.table(title)
-            self.session.report(title if not attempt else f"{title}_again{attempt}")
-
-            # a miss is retried from where this run left the averages, since their start-up response
-            # depends on where they stand
-            self.response = [self.reached(table, column) - start * self.decay for column, start in zip(AVERAGES, starts)]
-            held = [float(value) for value in cycle_means(table["time"], table[AVERAGES[0]] - table[AVERAGES[1]], self.reads)]
+            held, senses = self.sweep.decide(setting, levels, title if not attempt else f"{title}_again{attempt}")
             miss = max(abs(value - wanted) for value in held)
             if miss <= tolerance:
                 break
             if attempt == RETRIES:
                 raise ValueError(f"{NAMES[trim]} {code}: the averages missed their settled values at the decisions by "
-                                 f"{miss * 1e3:.2f} mV after {RETRIES + 1} starts")
+                                 f"{miss * 1e3:.2f} mV after {RETRIES + 1} presets")
+            shift = wanted - float(np.mean(held))
+            levels = [levels[0] + shift / 2, levels[1] - shift / 2]
 
-        # sense may change only once the clock has fallen again, so each decision is read just ahead of
-        # the rising edge that would follow it
-        samples = np.interp(self.reads + 2 * HOLD - 2 * EDGE, table["time"], table["v(sense)"])
-        if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
-            raise ValueError(f"{NAMES[trim]} {code}: sense output not at a logic level")
-        senses = [bool(sample > self.vdd / 2) for sample in samples]
         ones = sum(senses)
-        result = {"code": code, "ones": ones, "count": len(samples), "held": held, "senses": senses,
-                  "wanted": wanted, "tolerance": tolerance,
-                  "step": direction(ones, len(samples), slope), "attempts": attempt + 1,
-                  "start": starts[0] - starts[1]}
+        result = {"code": code, "ones": ones, "count": len(senses), "held": held, "senses": senses,
+                  "wanted": wanted, "tolerance": tolerance, "step": direction(ones, len(senses), slope),
+                  "attempts": attempt + 1}
         self.results[code] = result
         return result
 
@@ -892,7 +885,7 @@ def main():
 
     # edge timing in the deck without the sensor, which stays open for the detached and 1 fF windows at the end
     bare = Session(deck(env, sensor=False), "bare", env["dir"], CLOCKS)
-    session = judge = None
+    session = None
     try:
         edges = Sweep(bare, env, ZERO, sensor=False)
         timing = edge_timing(edges)
@@ -917,31 +910,25 @@ def main():
             loops[trim] = {"measured": first_codes(trim, sweep, base, nulls[trim], settle), "base": base}
             settle = CLEAR
             if trim == "i":
-                start_table = sweep.table
                 first = loops[trim]["measured"][min(loops[trim]["measured"])]
-                level(start_table, first["states"][0]["span"])
-                tau = time_constant(start_table["time"], [start_table[name] for name in AVERAGES],
-                                    [start_table[name] for name in DRIVES], first["window"][1])
+                level(sweep.table, first["states"][0]["span"])
         session.report("sweep_pairs")
 
-        # pair decisions in a second simulator, so that the sweep goes on from where it stands
-        judge = Session(deck(env), "decisions", env["dir"])
+        # pair decisions in the same transient, ahead of the alpha windows
         final = {}
         for trim in ("i", "q"):
-            loops[trim].update(trim_loop(trim, loops[trim]["measured"], Decisions(judge, env, start_table, tau),
-                                         loops[trim]["base"], slopes[trim]))
+            loops[trim].update(trim_loop(trim, loops[trim]["measured"], Decisions(sweep), loops[trim]["base"],
+                                         slopes[trim]))
             measured = loops[trim]["measured"]
             line = sorted(points[trim])
             final[trim] = worse_code(loops[trim]["visited"], lambda code: measured[code]["errors"][trim] if code in measured
                                      else np.interp(code, line, [points[trim][key] for key in line]))
 
-        # alpha drive means and spacing windows with the pair trims at their loops' codes
+        # alpha drive means and spacing windows with the pair trims at their loops' codes, then its decisions
         alpha = first_codes("alpha", sweep, dict(final), nulls["alpha"], CLEAR)
         loops["alpha"] = {"measured": alpha, "base": dict(final)}
         session.report("sweep_alpha")
-        loops["alpha"].update(trim_loop("alpha", alpha, Decisions(judge, env, start_table, tau), dict(final),
-                                        slopes["alpha"]))
-        judge.close()
+        loops["alpha"].update(trim_loop("alpha", alpha, Decisions(sweep), dict(final), slopes["alpha"]))
 
         visited = loops["alpha"]["visited"]
         spacing_records = {}
@@ -968,14 +955,13 @@ def main():
             loaded = edges.segment({**final, "alpha": fixed}, SHORT, RELOAD, extra=EXTRA)
         bare.report("bare_end")
     finally:
-        for each in (bare, session, judge):
+        for each in (bare, session):
             if each is not None:
                 each.close()
 
     print(f"info: sensor power {finite('sensor power', powers['alpha']):.3f} mW in quadrature mode, "
           f"{finite('sensor power', powers['i']):.3f} and {finite('sensor power', powers['q']):.3f} mW in the I and Q "
           f"pair modes (both chop states)")
-    print(f"info: time constant of the averages {tau * 1e9:.1f} ns")
     offsets = {trim: report_loop(trim, loops[trim], slopes[trim]) for trim in TRIMS}
     codes = ", ".join(f"{NAMES[trim]} {final[trim]:+d}" for trim in ("i", "q"))
     print(f"info: pair trims held at the worse of their loops' codes: {codes}")

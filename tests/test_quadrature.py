@@ -312,35 +312,6 @@ def test_cycle_means_reject_garbled_records():
         quadrature.cycle_means(time[::200], values[::200], [3e-9])
 
 
-def averages_of(tau, starts, drives, time):
-    """Exact RC response to a drive that is piecewise constant between samples."""
-    outputs = []
-    for start, drive in zip(starts, drives):
-        output = [start]
-        for k in range(1, time.size):
-            factor = np.exp(-(time[k] - time[k - 1]) / tau)
-            output.append(drive[k - 1] + (output[-1] - drive[k - 1]) * factor)
-        outputs.append(np.array(output))
-    return outputs
-
-
-def test_time_constant_of_an_rc_average():
-    time = np.arange(0, 12e-9, 5e-12)
-    # rail-to-rail pulses at 4 GHz with unequal duty cycles, as the chopped detector drives them
-    drives = [1.8 * ((time * 4e9) % 1 < duty) for duty in (0.55, 0.45)]
-    drives = [np.where(time < 0.8e-9, level, drive) for level, drive in zip((0.0, 1.8), drives)]
-    for tau in (30e-9, 60e-9):
-        averages = averages_of(tau, (1.44, 1.44), drives, time)
-        assert quadrature.time_constant(time, averages, drives, 11e-9) == pytest.approx(tau, rel=0.03)
-
-
-def test_time_constant_needs_the_averages_to_move():
-    time = np.arange(0, 12e-9, 5e-12)
-    still = [np.full(time.size, 0.9), np.full(time.size, 0.9)]
-    with pytest.raises(ValueError):
-        quadrature.time_constant(time, still, still, 11e-9)
-
-
 def test_zero_code_fits_a_line_over_the_codes():
     # 7.5 mV at -1 and -12.5 mV at +3: zero at +0.5, in either order
     assert quadrature.zero_code({-1: {"detector": 0.0075}, 3: {"detector": -0.0125}}) == pytest.approx(0.5)
@@ -363,122 +334,71 @@ def test_detector_gain_fits_every_measured_code():
         quadrature.detector_gain({0: records[0], 5: {"errors": {"alpha": 0.0}, "detector": 0.01}})
 
 
-class FakeSession:
-    """Stands in for ngspice: RC averages from the start values toward their drives, a start-up kick that
-    may change from run to run, a 4 GHz ripple and a comparator with a known threshold."""
+class FakeSweep:
+    """Stands in for the running sweep: the averages land at the preset levels moved by a drift that may change
+    from one preset to the next, and a comparator with a known threshold."""
 
-    vectors = quadrature.VECTORS
-    drives = (1.424, 1.418)
+    def __init__(self, drifts, threshold=0.0):
+        self.drifts, self.threshold = list(drifts), threshold
+        self.calls = []
 
-    def __init__(self, tau, kicks, threshold=0.0, sense_level=None):
-        self.tau, self.kicks, self.threshold = tau, list(kicks), threshold
-        self.sense_level = sense_level
-        self.starts = {}
-        self.runs = 0
-
-    def command(self, text):
-        for line in text.splitlines():
-            if line.startswith("alterparam"):
-                name, value = line.split()[1].split("=")
-                self.starts[name] = float(value)
-        return ""
-
-    def wave(self, starts, kick):
-        time = np.arange(0, 5.5e-9, 5e-12)
-        ripple = 0.003 * np.sin(2 * np.pi * 4e9 * time)
-        decay = np.exp(-time / self.tau)
-        ramp = np.minimum(time / 1e-9, 1)
-        avp = starts[0] * decay + self.drives[0] * (1 - decay) + kick[0] * ramp + ripple
-        avn = starts[1] * decay + self.drives[1] * (1 - decay) + kick[1] * ramp - ripple
-        return time, avp, avn
-
-    def table(self, title):
-        kick = self.kicks[min(self.runs, len(self.kicks) - 1)]
-        self.runs += 1
-        time, avp, avn = self.wave((self.starts["start_p"], self.starts["start_n"]), kick)
-        sense = np.full(time.size, 1.8)
-        # the decision taken at each rising edge shows once the clock has fallen again
-        for edge in (3.0e-9, 4.2e-9):
-            held = quadrature.cycle_means(time, avp - avn, [edge])[0]
-            level = 1.8 if held > self.threshold else 0.0
-            sense[time > edge + 0.65e-9] = level if self.sense_level is None else self.sense_level
-        return {"time": time, quadrature.AVERAGES[0]: avp, quadrature.AVERAGES[1]: avn, "v(sense)": sense}
-
-    def report(self, name):
-        pass
-
-
-def sweep_start(session, kick):
-    time, avp, avn = session.wave((1.44, 1.44), kick)
-    return {"time": time, quadrature.AVERAGES[0]: avp, quadrature.AVERAGES[1]: avn}
+    def decide(self, setting, levels, title):
+        drift = self.drifts[min(len(self.calls), len(self.drifts) - 1)]
+        self.calls.append((dict(setting), list(levels), title))
+        held = [levels[0] - levels[1] + drift, levels[0] - levels[1] + drift + 0.0002]
+        return held, [value > self.threshold for value in held]
 
 
 STATES = ((1.425, 1.415), (1.423, 1.421))  # settled difference +6 mV
 
 
-def test_decisions_retry_from_where_the_failed_run_ended():
-    tau = 34e-9
-    # the sweep's start-up kick differs from the decision runs' by 8 mV, so the first start misses
-    session = FakeSession(tau, [(0.0, 0.020)])
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.012)), tau)
-    result = decisions.run(-1, STATES, -0.4, 0.008)
+def test_decisions_preset_again_where_the_averages_missed():
+    sweep = FakeSweep([0.004, 0.0045])
+    result = quadrature.Decisions(sweep).run(-1, STATES, -0.4, 0.008)
     assert result["attempts"] == 2
     assert result["wanted"] == pytest.approx(0.006)
-    assert result["held"] == pytest.approx([0.006, 0.006], abs=5e-4)
+    # the second preset is moved by the 4.1 mV the first left, half on each side
+    assert sweep.calls[1][1] == pytest.approx([1.424 - 0.00205, 1.418 + 0.00205])
+    assert result["held"][0] == pytest.approx(0.0064, abs=1e-6)
     assert (result["ones"], result["step"]) == (2, 1)
+    assert [title for _, _, title in sweep.calls] == ["decide_m1", "decide_m1_again1"]
 
 
-def test_decisions_read_through_the_ripple():
-    tau = 34e-9
-    session = FakeSession(tau, [(0.0, 0.020)])
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
-    result = decisions.run(2, STATES, -0.4, 0.004)
-    # 6 mV of ripple each way, read at the edge, would miss the 1 mV tolerance
+def test_decisions_within_the_tolerance_take_one_preset():
+    sweep = FakeSweep([0.0007])
+    result = quadrature.Decisions(sweep).run(2, STATES, -0.4, 0.004)
     assert result["attempts"] == 1
     assert result["tolerance"] == pytest.approx(0.001)
 
 
 def test_decisions_below_the_threshold_step_down():
-    tau = 34e-9
-    session = FakeSession(tau, [(0.0, 0.020)], threshold=0.009)
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
-    result = decisions.run(0, STATES, -0.4, 0.008)
+    result = quadrature.Decisions(FakeSweep([0.0], threshold=0.009)).run(0, STATES, -0.4, 0.008)
     assert (result["ones"], result["step"]) == (0, -1)
 
 
-def test_decisions_fail_when_the_starts_never_land():
-    tau = 34e-9
-    kicks = [(0.0, 0.030 + 0.01 * run) for run in range(quadrature.RETRIES + 2)]
-    session = FakeSession(tau, kicks)
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
+def test_decisions_fail_when_the_presets_never_land():
+    sweep = FakeSweep([0.03 + 0.01 * run for run in range(quadrature.RETRIES + 2)])
     with pytest.raises(ValueError, match="missed"):
-        decisions.run(0, STATES, -0.4, 0.008)
-    assert session.runs == quadrature.RETRIES + 1
+        quadrature.Decisions(sweep).run(0, STATES, -0.4, 0.008)
+    assert len(sweep.calls) == quadrature.RETRIES + 1
 
 
-def test_decisions_in_a_pair_mode_set_its_pins_and_code():
-    tau = 34e-9
-    session = FakeSession(tau, [(0.0, 0.020)])
-    commands = []
-    command = session.command
-    session.command = lambda text: commands.append(text) or command(text)
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
-    result = decisions.run(-3, STATES, -0.2, 0.008, {"alpha": 2, "q": 5}, "i")
-    sent = "\n".join(commands)
-    assert "alter vmode0 pwl = [ 0.000000e+00 1.8 ]" in sent
-    assert "alter vmode1 pwl = [ 0.000000e+00 0 ]" in sent
-    assert "alter vti_sign pwl = [ 0.000000e+00 1.8 ]" in sent
-    assert "alter vtq0 pwl = [ 0.000000e+00 1.8 ]" in sent
-    assert "alter vcp1 pwl = [ 0.000000e+00 1.8 ]" in sent
+def test_decisions_in_a_pair_mode_set_its_mode_and_code():
+    sweep = FakeSweep([0.0])
+    result = quadrature.Decisions(sweep).run(-3, STATES, -0.2, 0.008, {"alpha": 2, "q": 5}, "i")
+    assert sweep.calls[0][0] == {"alpha": 2, "i": -3, "q": 5, "mode": "i"}
+    assert sweep.calls[0][2] == "decide_i_m3"
     assert (result["code"], result["step"]) == (-3, 1)
 
 
-def test_decisions_fail_on_a_sense_between_levels():
-    tau = 34e-9
-    session = FakeSession(tau, [(0.0, 0.020)], sense_level=0.9)
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
-    with pytest.raises(ValueError, match="logic level"):
-        decisions.run(0, STATES, -0.4, 0.008)
+def test_deck_presets_the_averages_only_with_the_sensor(monkeypatch, tmp_path):
+    monkeypatch.setattr(quadrature, "cell_library", lambda: tmp_path / "cells.spice")
+    env = {"vdd": 1.8, "header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice"}
+    text = quadrature.deck(env)
+    assert "rpreset_p preset_p xsensor.avp 1e+12" in text
+    assert "rpreset_n preset_n xsensor.avn 1e+12" in text
+    assert "vpreset_p preset_p vss 0.90000" in text
+    assert "rpreset" not in quadrature.deck(env, sensor=False)
 
 
 def decided(code, held, senses):
