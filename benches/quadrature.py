@@ -58,16 +58,15 @@ CLEAR = 5e-9
 START = 0.5
 LEVEL = 15e-3
 
-# decisions are taken in the running sweep: the averages are preset through 10 ohm for 0.2 ns, released, and the
-# comparator is clocked 1.5 ns later, once in each chop state. A decision must see its code's settled average
-# within a quarter of the change per code (and never needs better than 1 mV)
-PRESET = 0.2e-9
-CLAMP = 10
-WAIT = 1.5e-9
+# each pair of decisions is a fresh analysis whose operating point holds the averages at the code's settled
+# values through 10 ohm, so the comparator's preamplifier, which settles with a time constant of about 6 ns, starts
+# settled on them. The clamp stays on through both decisions, 0.6 ns either side of a chop toggle, and the
+# averages must stand within a quarter of the change per code (never less than 1 mV) of those values
+DECIDE = 1e-9
 HOLD = 0.6e-9
+CLAMP = 10
 TOLERANCE = 1e-3
 SHARE = 0.25
-RETRIES = 2
 
 # the comparator's offset sigma is at most 1 mV, so where the drive means put the settled averages more than five
 # sigma from zero the decision is taken as they say, and a comparator decision beyond that against them fails the run
@@ -294,7 +293,7 @@ def deck(env, sensor=True):
               "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 mode1 mode0 sense sensor",
               "csense sense vss 5f",
               "",
-              "* presets of the averages, open but for 0.2 ns ahead of each pair of decisions"]
+              "* clamps of the averages, open but in the decision runs"]
     for name, average in zip(("p", "n"), AVERAGES):
         lines += [f"vpreset_{name} preset_{name} vss {START * vdd:.5f}", f"rpreset_{name} preset_{name} {average[2:-1]} {OPEN:g}"]
     lines += ["",
@@ -505,44 +504,6 @@ class Sweep:
         self.edges += [time - HOLD, time]
         self.falls += 1
 
-    def decide(self, setting, levels, title):
-        """Two comparator decisions, one in each chop state, with the averages preset to levels (p, n) first.
-        Returns the averages' difference at each decision and the senses."""
-        setting = {**ZERO, **setting}
-        start = self.time
-        if setting != self.schedule[-1][1]:
-            self.schedule.append((start + 2 * EDGE, setting))
-        release = start + PRESET
-        reads = np.array([release + WAIT, release + WAIT + 2 * HOLD])
-        for read in reads:
-            self.toggle(read + HOLD)
-        end = reads[-1] + 2 * HOLD
-
-        commands = [alter_pwl(source, points) for source, points in code_points(self.schedule, self.vdd).items()]
-        commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
-        commands += [f"alter vpreset_{name} dc = {level:.6f}" for name, level in zip(("p", "n"), levels)]
-        commands += [f"alter rpreset_{name} = {CLAMP:g}" for name in ("p", "n")]
-        self.session.command("\n".join(commands + ["delete all", f"stop when time > {release:.6e}", "resume"]))
-        commands = [f"alter rpreset_{name} = {OPEN:g}" for name in ("p", "n")]
-        self.session.command("\n".join(commands + ["delete all", f"stop when time > {end:.6e}", "resume"]))
-        self.table = self.session.table(self.session.name)
-        self.time = float(self.table["time"][-1])
-        self.session.report(title)
-
-        time = self.table["time"]
-        held = cycle_means(time, self.table[AVERAGES[0]] - self.table[AVERAGES[1]], reads)
-        # sense may change only once the clock has fallen again, so each decision is read just ahead of
-        # the rising edge that would follow it
-        samples = np.interp(reads + 2 * HOLD - 2 * EDGE, time, self.table["v(sense)"])
-        if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
-            raise ValueError(f"{title}: sense output not at a logic level")
-        return [float(value) for value in held], [bool(sample > self.vdd / 2) for sample in samples]
-
-    def run_to(self, end, commands):
-        self.session.command("\n".join(commands + ["delete all", f"stop when time > {end:.6e}", "resume"]))
-        self.table = self.session.table(self.session.name)
-        self.time = float(self.table["time"][-1])
-
     def segment(self, setting, cycles, settle, chop=True, attached=True, extra=0.0, keep=False):
         setting = {**ZERO, **setting}
         start = self.time
@@ -575,9 +536,10 @@ class Sweep:
             commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
         analysis = [f"save {' '.join(self.session.vectors)}", f"tran {STEP} {HORIZON:.4e} 0 {STEP}"]
         if start == 0:
-            # the first analysis starts parked with the sensor, as in the decision runs whose start-up it predicts
+            # the first analysis starts parked with the sensor
             stop_first = PARK if self.sensor else first
-            self.session.command("\n".join(commands + attach(False, extra, self.sensor)
+            opened = [f"alter rpreset_{name} = {OPEN:g}" for name in ("p", "n")] if self.sensor else []
+            self.session.command("\n".join(["reset"] + commands + opened + attach(False, extra, self.sensor)
                                            + ["delete all", f"stop when time > {stop_first:.6e}"] + analysis))
             commands = []
             if not self.sensor:
@@ -616,11 +578,14 @@ class Sweep:
 
 
 class Decisions:
-    """Comparator decisions at a code in the running sweep, with the averages preset to that code's settled
-    values from the drive means, once in each chop state."""
+    """Comparator decisions at a code, once in each chop state, in fresh analyses of the sensor session with the
+    averages clamped at that code's settled values from the drive means."""
 
-    def __init__(self, sweep):
-        self.sweep = sweep
+    def __init__(self, session, env):
+        self.session = session
+        self.vdd = env["vdd"]
+        self.edges = [DECIDE + step * HOLD for step in range(4)]
+        self.reads = np.array([self.edges[0], self.edges[2]])
         self.results = {}
 
     def run(self, code, states, slope, per_code, setting=None, trim="alpha"):
@@ -630,23 +595,31 @@ class Decisions:
         tolerance = max(TOLERANCE, SHARE * per_code)
         setting = {**ZERO, **(setting or {}), trim: code, "mode": trim}
 
-        # a miss is preset again, moved by the difference it left
-        levels = list(targets)
-        for attempt in range(RETRIES + 1):
-            held, senses = self.sweep.decide(setting, levels, title if not attempt else f"{title}_again{attempt}")
-            miss = max(abs(value - wanted) for value in held)
-            if miss <= tolerance:
-                break
-            if attempt == RETRIES:
-                raise ValueError(f"{NAMES[trim]} {code}: the averages missed their settled values at the decisions by "
-                                 f"{miss * 1e3:.2f} mV after {RETRIES + 1} presets")
-            shift = wanted - float(np.mean(held))
-            levels = [levels[0] + shift / 2, levels[1] - shift / 2]
+        commands = ["reset"] + [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
+        commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
+        commands += [f"alter vpreset_{name} dc = {level:.6f}" for name, level in zip(("p", "n"), targets)]
+        commands += [f"alter rpreset_{name} = {CLAMP:g}" for name in ("p", "n")] + attach()
+        commands += ["delete all", f"save {' '.join(self.session.vectors)}",
+                     f"tran {STEP} {self.edges[-1] + HOLD:.4e} 0 {STEP}"]
+        self.session.command("\n".join(commands))
+        table = self.session.table(title)
+        self.session.report(title)
 
+        held = [float(value) for value in cycle_means(table["time"], table[AVERAGES[0]] - table[AVERAGES[1]], self.reads)]
+        miss = max(abs(value - wanted) for value in held)
+        if miss > tolerance:
+            raise ValueError(f"{NAMES[trim]} {code:+d}: the clamped averages stood {miss * 1e3:.2f} mV from their "
+                             f"settled values at the decisions")
+
+        # sense may change only once the clock has fallen again, so each decision is read just ahead of
+        # the rising edge that would follow it
+        samples = np.interp(self.reads + 2 * HOLD - 2 * EDGE, table["time"], table["v(sense)"])
+        if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
+            raise ValueError(f"{NAMES[trim]} {code:+d}: sense output not at a logic level")
+        senses = [bool(sample > self.vdd / 2) for sample in samples]
         ones = sum(senses)
         result = {"code": code, "ones": ones, "count": len(senses), "held": held, "senses": senses,
-                  "wanted": wanted, "tolerance": tolerance, "step": direction(ones, len(senses), slope),
-                  "attempts": attempt + 1}
+                  "wanted": wanted, "tolerance": tolerance, "step": direction(ones, len(senses), slope)}
         self.results[code] = result
         return result
 
@@ -858,7 +831,7 @@ def report_loop(trim, loop, slope):
             continue
         print(f"info: {NAMES[trim]} {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, {edges}"
               f"avp-avn at the decisions {result['held'][0] * 1e3:+.2f} and {result['held'][1] * 1e3:+.2f} mV "
-              f"against {result['wanted'] * 1e3:+.2f} mV settled, {result['attempts']} start(s)")
+              f"clamped at {result['wanted'] * 1e3:+.2f} mV settled")
     flip = (loop["visited"][0] + loop["visited"][-1]) / 2
     offset = (flip - center) * slope
     unit = "" if trim == "alpha" else f", {offset / DEGREES_PS:+.2f} ps"
@@ -914,38 +887,50 @@ def main():
                 level(sweep.table, first["states"][0]["span"])
         session.report("sweep_pairs")
 
-        # pair decisions in the same transient, ahead of the alpha windows
+        # pair decisions in fresh analyses, then a second transient that starts at the pair loops' codes for the
+        # alpha windows, and the alpha decisions
+        pair_table = sweep.table
         final = {}
         for trim in ("i", "q"):
-            loops[trim].update(trim_loop(trim, loops[trim]["measured"], Decisions(sweep), loops[trim]["base"],
+            loops[trim].update(trim_loop(trim, loops[trim]["measured"], Decisions(session, env), loops[trim]["base"],
                                          slopes[trim]))
             measured = loops[trim]["measured"]
             line = sorted(points[trim])
             final[trim] = worse_code(loops[trim]["visited"], lambda code: measured[code]["errors"][trim] if code in measured
                                      else np.interp(code, line, [points[trim][key] for key in line]))
 
-        # alpha drive means and spacing windows with the pair trims at their loops' codes, then its decisions
-        alpha = first_codes("alpha", sweep, dict(final), nulls["alpha"], CLEAR)
+        low, high = drive_codes(nulls["alpha"], SPAN["alpha"])
+        sweep = Sweep(session, env, {**final, "alpha": low, "mode": "alpha"})
+        alpha = first_codes("alpha", sweep, dict(final), nulls["alpha"], max(SETTLE, timing["started"]))
+        level(sweep.table, alpha[low]["states"][0]["span"])
         loops["alpha"] = {"measured": alpha, "base": dict(final)}
         session.report("sweep_alpha")
-        loops["alpha"].update(trim_loop("alpha", alpha, Decisions(sweep), dict(final), slopes["alpha"]))
+        loops["alpha"].update(trim_loop("alpha", alpha, Decisions(session, env), dict(final), slopes["alpha"]))
 
+        # spacing at an alpha loop code that the second transient did not reach, in a third
         visited = loops["alpha"]["visited"]
         spacing_records = {}
+        alpha_table = sweep.table
+        extra_sweep = None
         for code in visited:
             wanted = {**final, "alpha": code, "mode": "alpha"}
             if code in alpha and alpha[code]["setting"] == wanted and alpha[code]["cycles"] >= CYCLES:
                 spacing_records[code] = alpha[code]
+            elif extra_sweep is None:
+                extra_sweep = Sweep(session, env, wanted)
+                spacing_records[code] = extra_sweep.segment(wanted, CYCLES, max(SETTLE, timing["started"]), chop=False)
             else:
-                spacing_records[code] = sweep.segment(wanted, CYCLES, RESETTLE, chop=False)
-        session.report("sweep_end")
-        powers = {}
-        for trim in TRIMS:
-            record = loops[trim]["measured"][min(loops[trim]["measured"])]
-            powers[trim] = np.mean([measure.average_power_mw(sweep.table["time"], sweep.table["i(vsensor)"], vdd, low,
-                                                             high, sign=1)
-                                    for low, high in (part["span"] for part in record["states"].values())])
+                spacing_records[code] = extra_sweep.segment(wanted, CYCLES, RESETTLE, chop=False)
+        if extra_sweep is not None:
+            session.report("spacing")
         session.close()
+
+        # equal weight to the two chop states, in each mode
+        powers = {}
+        for trim, table in (("i", pair_table), ("q", pair_table), ("alpha", alpha_table)):
+            record = loops[trim]["measured"][min(loops[trim]["measured"])]
+            powers[trim] = np.mean([measure.average_power_mw(table["time"], table["i(vsensor)"], vdd, start, stop, sign=1)
+                                    for start, stop in (part["span"] for part in record["states"].values())])
 
         # the sensor load at the alpha loop's first code, and on the first sample 1 fF more on ib
         fixed = visited[0]

@@ -334,60 +334,81 @@ def test_detector_gain_fits_every_measured_code():
         quadrature.detector_gain({0: records[0], 5: {"errors": {"alpha": 0.0}, "detector": 0.01}})
 
 
-class FakeSweep:
-    """Stands in for the running sweep: the averages land at the preset levels moved by a drift that may change
-    from one preset to the next, and a comparator with a known threshold."""
+class FakeSession:
+    """Stands in for ngspice: the clamped averages stand at the clamp's levels plus an error, with a 4 GHz ripple,
+    and a comparator with a known threshold."""
 
-    def __init__(self, drifts, threshold=0.0):
-        self.drifts, self.threshold = list(drifts), threshold
-        self.calls = []
+    vectors = quadrature.VECTORS
 
-    def decide(self, setting, levels, title):
-        drift = self.drifts[min(len(self.calls), len(self.drifts) - 1)]
-        self.calls.append((dict(setting), list(levels), title))
-        held = [levels[0] - levels[1] + drift, levels[0] - levels[1] + drift + 0.0002]
-        return held, [value > self.threshold for value in held]
+    def __init__(self, error=0.0, threshold=0.0, sense_level=None):
+        self.error, self.threshold, self.sense_level = error, threshold, sense_level
+        self.levels = {}
+        self.sent = []
+
+    def command(self, text):
+        self.sent.append(text)
+        for line in text.splitlines():
+            if line.startswith("alter vpreset_"):
+                self.levels[line.split()[1][-1]] = float(line.split()[-1])
+        return ""
+
+    def table(self, title):
+        time = np.arange(0, 3.4e-9, 5e-12)
+        ripple = 0.002 * np.sin(2 * np.pi * 4e9 * time)
+        avp = self.levels["p"] + self.error + ripple
+        avn = self.levels["n"] - ripple
+        sense = np.zeros(time.size)
+        # the decision taken at each rising edge shows once the clock has fallen again
+        for edge in (1.0e-9, 2.2e-9):
+            held = quadrature.cycle_means(time, avp - avn, [edge])[0]
+            level = 1.8 if held > self.threshold else 0.0
+            sense[time > edge + 0.65e-9] = level if self.sense_level is None else self.sense_level
+        return {"time": time, quadrature.AVERAGES[0]: avp, quadrature.AVERAGES[1]: avn, "v(sense)": sense}
+
+    def report(self, name):
+        pass
 
 
 STATES = ((1.425, 1.415), (1.423, 1.421))  # settled difference +6 mV
 
 
-def test_decisions_preset_again_where_the_averages_missed():
-    sweep = FakeSweep([0.004, 0.0045])
-    result = quadrature.Decisions(sweep).run(-1, STATES, -0.4, 0.008)
-    assert result["attempts"] == 2
+def test_decisions_clamp_the_averages_at_the_settled_values():
+    session = FakeSession()
+    result = quadrature.Decisions(session, {"vdd": 1.8}).run(-1, STATES, -0.4, 0.008)
+    assert session.levels == pytest.approx({"p": 1.424, "n": 1.418})
     assert result["wanted"] == pytest.approx(0.006)
-    # the second preset is moved by the 4.1 mV the first left, half on each side
-    assert sweep.calls[1][1] == pytest.approx([1.424 - 0.00205, 1.418 + 0.00205])
-    assert result["held"][0] == pytest.approx(0.0064, abs=1e-6)
+    assert result["held"] == pytest.approx([0.006, 0.006], abs=2e-5)
     assert (result["ones"], result["step"]) == (2, 1)
-    assert [title for _, _, title in sweep.calls] == ["decide_m1", "decide_m1_again1"]
-
-
-def test_decisions_within_the_tolerance_take_one_preset():
-    sweep = FakeSweep([0.0007])
-    result = quadrature.Decisions(sweep).run(2, STATES, -0.4, 0.004)
-    assert result["attempts"] == 1
-    assert result["tolerance"] == pytest.approx(0.001)
+    sent = "\n".join(session.sent)
+    assert "alter rpreset_p = 10" in sent and "alter rpreset_n = 10" in sent
+    assert sent.index("reset") < sent.index("tran ")
 
 
 def test_decisions_below_the_threshold_step_down():
-    result = quadrature.Decisions(FakeSweep([0.0], threshold=0.009)).run(0, STATES, -0.4, 0.008)
+    result = quadrature.Decisions(FakeSession(threshold=0.009), {"vdd": 1.8}).run(0, STATES, -0.4, 0.008)
     assert (result["ones"], result["step"]) == (0, -1)
+    assert result["tolerance"] == pytest.approx(0.002)
 
 
-def test_decisions_fail_when_the_presets_never_land():
-    sweep = FakeSweep([0.03 + 0.01 * run for run in range(quadrature.RETRIES + 2)])
-    with pytest.raises(ValueError, match="missed"):
-        quadrature.Decisions(sweep).run(0, STATES, -0.4, 0.008)
-    assert len(sweep.calls) == quadrature.RETRIES + 1
+def test_decisions_fail_when_the_clamp_does_not_hold():
+    with pytest.raises(ValueError, match="clamped averages"):
+        quadrature.Decisions(FakeSession(error=0.0015), {"vdd": 1.8}).run(0, STATES, -0.4, 0.002)
 
 
-def test_decisions_in_a_pair_mode_set_its_mode_and_code():
-    sweep = FakeSweep([0.0])
-    result = quadrature.Decisions(sweep).run(-3, STATES, -0.2, 0.008, {"alpha": 2, "q": 5}, "i")
-    assert sweep.calls[0][0] == {"alpha": 2, "i": -3, "q": 5, "mode": "i"}
-    assert sweep.calls[0][2] == "decide_i_m3"
+def test_decisions_fail_on_a_sense_between_levels():
+    with pytest.raises(ValueError, match="logic level"):
+        quadrature.Decisions(FakeSession(sense_level=0.9), {"vdd": 1.8}).run(0, STATES, -0.4, 0.008)
+
+
+def test_decisions_in_a_pair_mode_set_its_pins_and_code():
+    session = FakeSession()
+    result = quadrature.Decisions(session, {"vdd": 1.8}).run(-3, STATES, -0.2, 0.008, {"alpha": 2, "q": 5}, "i")
+    sent = "\n".join(session.sent)
+    assert "alter vmode0 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vmode1 pwl = [ 0.000000e+00 0 ]" in sent
+    assert "alter vti_sign pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vtq0 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vcp1 pwl = [ 0.000000e+00 1.8 ]" in sent
     assert (result["code"], result["step"]) == (-3, 1)
 
 
