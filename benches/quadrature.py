@@ -96,7 +96,7 @@ TAPS = ("i", "ib", "q", "qb")
 BITS = ("cp3", "cp2", "cp1", "cp0", "cn3", "cn2", "cn1", "cn0",
         "ti3", "ti2", "ti1", "ti0", "ti_sign", "tq3", "tq2", "tq1", "tq0", "tq_sign")
 AVERAGES = ("v(xsensor.avp)", "v(xsensor.avn)")
-DRIVES = ("v(xsensor.rp)", "v(xsensor.rn)")
+DRIVES = ("v(xsensor.sp)", "v(xsensor.sn)")
 CLOCKS = ("v(i)", "v(ib)", "v(q)", "v(qb)")
 VECTORS = (*CLOCKS, "v(clk62)", "v(sense)", *AVERAGES, *DRIVES, "i(vsensor)")
 WIRE = 1e-3
@@ -503,6 +503,11 @@ class Sweep:
     def toggle(self, time):
         self.edges += [time - HOLD, time]
         self.falls += 1
+
+    def run_to(self, end, commands):
+        self.session.command("\n".join(commands + ["delete all", f"stop when time > {end:.6e}", "resume"]))
+        self.table = self.session.table(self.session.name)
+        self.time = float(self.table["time"][-1])
 
     def segment(self, setting, cycles, settle, chop=True, attached=True, extra=0.0, keep=False):
         setting = {**ZERO, **setting}
