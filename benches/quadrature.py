@@ -544,7 +544,8 @@ class Sweep:
             # the first analysis starts parked with the sensor
             stop_first = PARK if self.sensor else first
             opened = [f"alter rpreset_{name} = {OPEN:g}" for name in ("p", "n")] if self.sensor else []
-            self.session.command("\n".join(["reset"] + commands + opened + attach(False, extra, self.sensor)
+            starts = [f"alterparam start_{name}={START * self.vdd:.5f}" for name in ("p", "n")] if self.sensor else []
+            self.session.command("\n".join(starts + ["reset"] + commands + opened + attach(False, extra, self.sensor)
                                            + ["delete all", f"stop when time > {stop_first:.6e}"] + analysis))
             commands = []
             if not self.sensor:
@@ -600,7 +601,9 @@ class Decisions:
         tolerance = max(TOLERANCE, SHARE * per_code)
         setting = {**ZERO, **(setting or {}), trim: code, "mode": trim}
 
-        commands = ["reset"] + [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
+        # the operating point takes the averages from .ic, so the clamp and .ic must agree
+        commands = [f"alterparam start_{name}={level:.6f}" for name, level in zip(("p", "n"), targets)] + ["reset"]
+        commands += [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
         commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
         commands += [f"alter vpreset_{name} dc = {level:.6f}" for name, level in zip(("p", "n"), targets)]
         commands += [f"alter rpreset_{name} = {CLAMP:g}" for name in ("p", "n")] + attach()

@@ -381,7 +381,8 @@ def test_decisions_clamp_the_averages_at_the_settled_values():
     assert (result["ones"], result["step"]) == (2, 1)
     sent = "\n".join(session.sent)
     assert "alter rpreset_p = 10" in sent and "alter rpreset_n = 10" in sent
-    assert sent.index("reset") < sent.index("tran ")
+    assert sent.index("alterparam start_p=1.424000") < sent.index("reset") < sent.index("tran ")
+    assert "alterparam start_n=1.418000" in sent
 
 
 def test_decisions_below_the_threshold_step_down():
