@@ -20,11 +20,11 @@ STEP = 5e-12
 RAMP = 100e-12
 EDGE = 15e-12
 
-# window lengths in output cycles: spacing figures over 16, the range ends and the 1 fF skew over 4, the pair
-# trims' drive means over 2
+# window lengths in output cycles: spacing figures over 16, the range ends and the 1 fF skew over 4, drive means
+# over 2
 CYCLES = 16
 SHORT = 4
-PAIR_CYCLES = 2
+DRIVE_CYCLES = 2
 
 # codes between the two drive-mean windows: the pair modes' drive moves only about 2 mV a code, so their windows
 # stand three codes apart
@@ -293,13 +293,10 @@ def deck(env, sensor=True):
               "xsensor sensor_vdd vss tap_i tap_ib tap_q tap_qb clk62 mode1 mode0 sense sensor",
               "csense sense vss 5f",
               "",
-              "* clamps of the averages, open but in the decision runs"]
+              "* clamps of the averages, closed at the start of each analysis and in the decision runs"]
     for name, average in zip(("p", "n"), AVERAGES):
         lines += [f"vpreset_{name} preset_{name} vss {START * vdd:.5f}", f"rpreset_{name} preset_{name} {average[2:-1]} {OPEN:g}"]
-    lines += ["",
-              f".param start_p={START * vdd:.5f} start_n={START * vdd:.5f}",
-              f".ic v({AVERAGES[0][2:-1]})={{start_p}} v({AVERAGES[1][2:-1]})={{start_n}}",
-              ".end"]
+    lines += [".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -309,6 +306,14 @@ def attach(attached=True, extra=0.0, sensor=True):
         for net in TAPS:
             lines += [f"alter rtap_{net} = {WIRE if attached else OPEN:g}", f"alter rpark_{net} = {OPEN if attached else WIRE:g}"]
     return lines + [f"alter cextra capacitance = {extra:g}"]
+
+
+def clamp(levels):
+    """Commands that hold the averages at levels (p, n) through the clamps, or open them with None."""
+    if levels is None:
+        return [f"alter rpreset_{name} = {OPEN:g}" for name in ("p", "n")]
+    return ([f"alter vpreset_{name} dc = {level:.6f}" for name, level in zip(("p", "n"), levels)]
+            + [f"alter rpreset_{name} = {CLAMP:g}" for name in ("p", "n")])
 
 
 def window(table, start, stop):
@@ -541,13 +546,12 @@ class Sweep:
             commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
         analysis = [f"save {' '.join(self.session.vectors)}", f"tran {STEP} {HORIZON:.4e} 0 {STEP}"]
         if start == 0:
-            # the first analysis starts parked with the sensor
+            # the first analysis starts parked, with the averages clamped at their start until the taps attach
             stop_first = PARK if self.sensor else first
-            opened = [f"alter rpreset_{name} = {OPEN:g}" for name in ("p", "n")] if self.sensor else []
-            starts = [f"alterparam start_{name}={START * self.vdd:.5f}" for name in ("p", "n")] if self.sensor else []
-            self.session.command("\n".join(starts + ["reset"] + commands + opened + attach(False, extra, self.sensor)
+            clamps = clamp([START * self.vdd] * 2) if self.sensor else []
+            self.session.command("\n".join(commands + clamps + attach(False, extra, self.sensor)
                                            + ["delete all", f"stop when time > {stop_first:.6e}"] + analysis))
-            commands = []
+            commands = clamp(None) if self.sensor else []
             if not self.sensor:
                 # the window starts SETTLE after the clocks first run, however late that is
                 self.table = self.session.table(self.session.name)
@@ -601,12 +605,9 @@ class Decisions:
         tolerance = max(TOLERANCE, SHARE * per_code)
         setting = {**ZERO, **(setting or {}), trim: code, "mode": trim}
 
-        # the operating point takes the averages from .ic, so the clamp and .ic must agree
-        commands = [f"alterparam start_{name}={level:.6f}" for name, level in zip(("p", "n"), targets)] + ["reset"]
-        commands += [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
+        commands = [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
         commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
-        commands += [f"alter vpreset_{name} dc = {level:.6f}" for name, level in zip(("p", "n"), targets)]
-        commands += [f"alter rpreset_{name} = {CLAMP:g}" for name in ("p", "n")] + attach()
+        commands += clamp(targets) + attach()
         commands += ["delete all", f"save {' '.join(self.session.vectors)}",
                      f"tran {STEP} {self.edges[-1] + HOLD:.4e} 0 {STEP}"]
         self.session.command("\n".join(commands))
@@ -718,16 +719,13 @@ def edge_timing(sweep):
 
 
 def first_codes(trim, sweep, base, center, settle):
-    """Drive means at the two codes beside the edge-timing null, in the trim's sensor mode; the alpha code's
-    windows are long enough for its spacing figure."""
+    """Drive means at the two codes beside the edge-timing null, in the trim's sensor mode."""
     low, high = drive_codes(center, SPAN[trim])
-    cycles = CYCLES if trim == "alpha" else PAIR_CYCLES
-    measured = {low: sweep.segment({**base, trim: low, "mode": trim}, cycles, settle)}
+    measured = {low: sweep.segment({**base, trim: low, "mode": trim}, DRIVE_CYCLES, settle)}
 
-    # the second code is read in one chop state only, and the other state's drive is taken to differ from it as
-    # at the first code, since the detector's mismatch hardly changes over a few codes. A pair trim's second code
-    # stays in the state the first left, which saves putting the chop back
-    record = sweep.segment({**base, trim: high, "mode": trim}, cycles, RESETTLE, chop=False, keep=trim != "alpha")
+    # the second code is read in the chop state the first left, and its other state's drive is taken to differ
+    # from it as at the first code, since the detector's mismatch hardly changes over a few codes
+    record = sweep.segment({**base, trim: high, "mode": trim}, DRIVE_CYCLES, RESETTLE, chop=False, keep=True)
     state, part = next(iter(record["states"].items()))
     record["states"][1 - state] = {"drive": other_state(measured[low], part["drive"], state), "span": None}
     readings = [record["states"][key]["drive"] for key in (0, 1)]
@@ -911,26 +909,20 @@ def main():
         sweep = Sweep(session, env, {**final, "alpha": low, "mode": "alpha"})
         alpha = first_codes("alpha", sweep, dict(final), nulls["alpha"], max(SETTLE, timing["started"]))
         level(sweep.table, alpha[low]["states"][0]["span"])
+        alpha_table = sweep.table
         loops["alpha"] = {"measured": alpha, "base": dict(final)}
         session.report("sweep_alpha")
         loops["alpha"].update(trim_loop("alpha", alpha, Decisions(session, env), dict(final), slopes["alpha"]))
 
-        # spacing at an alpha loop code that the second transient did not reach, in a third
+        # spacing at the alpha loop's codes, with the pair trims at the worse of theirs, in a third transient
         visited = loops["alpha"]["visited"]
         spacing_records = {}
-        alpha_table = sweep.table
-        extra_sweep = None
+        sweep = Sweep(session, env, {**final, "alpha": visited[0], "mode": "alpha"})
+        settle = max(SETTLE, timing["started"])
         for code in visited:
-            wanted = {**final, "alpha": code, "mode": "alpha"}
-            if code in alpha and alpha[code]["setting"] == wanted and alpha[code]["cycles"] >= CYCLES:
-                spacing_records[code] = alpha[code]
-            elif extra_sweep is None:
-                extra_sweep = Sweep(session, env, wanted)
-                spacing_records[code] = extra_sweep.segment(wanted, CYCLES, max(SETTLE, timing["started"]), chop=False)
-            else:
-                spacing_records[code] = extra_sweep.segment(wanted, CYCLES, RESETTLE, chop=False)
-        if extra_sweep is not None:
-            session.report("spacing")
+            spacing_records[code] = sweep.segment({**final, "alpha": code, "mode": "alpha"}, CYCLES, settle, chop=False)
+            settle = RESETTLE
+        session.report("spacing")
         session.close()
 
         # equal weight to the two chop states, in each mode

@@ -381,8 +381,8 @@ def test_decisions_clamp_the_averages_at_the_settled_values():
     assert (result["ones"], result["step"]) == (2, 1)
     sent = "\n".join(session.sent)
     assert "alter rpreset_p = 10" in sent and "alter rpreset_n = 10" in sent
-    assert sent.index("alterparam start_p=1.424000") < sent.index("reset") < sent.index("tran ")
-    assert "alterparam start_n=1.418000" in sent
+    assert sent.index("alter rpreset_n = 10") < sent.index("tran ")
+    assert "reset" not in sent.splitlines()
 
 
 def test_decisions_below_the_threshold_step_down():
@@ -420,6 +420,7 @@ def test_deck_presets_the_averages_only_with_the_sensor(monkeypatch, tmp_path):
     assert "rpreset_p preset_p xsensor.avp 1e+12" in text
     assert "rpreset_n preset_n xsensor.avn 1e+12" in text
     assert "vpreset_p preset_p vss 0.90000" in text
+    assert ".ic" not in text
     assert "rpreset" not in quadrature.deck(env, sensor=False)
 
 
@@ -555,3 +556,9 @@ def test_level_refuses_averages_far_from_their_drives():
     table[quadrature.DRIVES[1]] = np.full(time.size, 0.852)
     with pytest.raises(ValueError, match="too far"):
         quadrature.level(table, (2e-9, 3e-9))
+
+
+def test_clamp_sets_both_levels_or_opens():
+    assert quadrature.clamp((0.91, 0.905)) == ["alter vpreset_p dc = 0.910000", "alter vpreset_n dc = 0.905000",
+                                                "alter rpreset_p = 10", "alter rpreset_n = 10"]
+    assert quadrature.clamp(None) == ["alter rpreset_p = 1e+12", "alter rpreset_n = 1e+12"]
