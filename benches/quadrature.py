@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import sensor
 import spicerun
 
 CELLS = ["div2", "vsum", "idac", "cml2cmos", "cml2cmos_pair", "chopclk", "xorpd", "comp", "tspc", "bias"]
@@ -52,10 +53,9 @@ LATEST = 16e-9
 PART = 1e-9
 CLEAR = 5e-9
 
-# the averages start at half the supply, where the sums' level resistors set them. The drives carry only part of
-# the sums' pull, so a start far from the settled level would move the drive means through any mismatch of that
-# loading, and a run whose drives stand more than 15 mV from their averages at the first window fails
-START = 0.5
+# the averages start at the sums' level that the sensor's block decks find at the corner. The drives carry only
+# part of the sums' pull, so a start far from the settled level would move the drive means through any mismatch
+# of that loading, and a run whose drives stand more than 15 mV from their averages at the first window fails
 LEVEL = 15e-3
 
 # each pair of decisions is a fresh analysis whose operating point holds the averages at the code's settled
@@ -246,10 +246,18 @@ def cell_library():
     return path
 
 
-def deck(env, sensor=True):
+def start_level(env):
+    """The averages' start as a fraction of vdd, by corner name and else by process."""
+    for name in (env["corner"], os.environ.get("SIGNOFF_PROCESS", "")):
+        if name in sensor.LEVEL:
+            return sensor.LEVEL[name]
+    raise ValueError(f"no sum level for corner {env['corner']}, so the averages have no start")
+
+
+def deck(env, attached=True):
     """The bench deck; without the sensor it serves the windows that read edge timing only."""
     vdd = env["vdd"]
-    lines = ["quadrature bench" if sensor else "quadrature bench without the sensor",
+    lines = ["quadrature bench" if attached else "quadrature bench without the sensor",
              spicerun.includes(env, LEVELS), f".include {cell_library()}",
              ".options method=trap",
              f"vsupply vdd vss {vdd}", "vground vss 0 0",
@@ -274,7 +282,7 @@ def deck(env, sensor=True):
               "",
               "* divider feed: the first flop of the divide-by-16",
               "xfeed vdd vss fbck vdd feed feedb tspc"]
-    if not sensor:
+    if not attached:
         # the sensor is the last instance, so the devices above draw the same mismatch as in the full deck
         return "\n".join(lines + [".end"]) + "\n"
     lines += ["",
@@ -295,7 +303,8 @@ def deck(env, sensor=True):
               "",
               "* clamps of the averages, closed at the start of each analysis and in the decision runs"]
     for name, average in zip(("p", "n"), AVERAGES):
-        lines += [f"vpreset_{name} preset_{name} vss {START * vdd:.5f}", f"rpreset_{name} preset_{name} {average[2:-1]} {OPEN:g}"]
+        lines += [f"vpreset_{name} preset_{name} vss {start_level(env) * vdd:.5f}",
+                  f"rpreset_{name} preset_{name} {average[2:-1]} {OPEN:g}"]
     lines += [".end"]
     return "\n".join(lines) + "\n"
 
@@ -498,6 +507,7 @@ class Sweep:
         self.session = session
         self.vdd = env["vdd"]
         self.sensor = sensor
+        self.start = start_level(env) * env["vdd"] if sensor else None
         self.time = 0.0
         self.schedule = [(0.0, dict(setting))]
         self.edges = []
@@ -548,7 +558,7 @@ class Sweep:
         if start == 0:
             # the first analysis starts parked, with the averages clamped at their start until the taps attach
             stop_first = PARK if self.sensor else first
-            clamps = clamp([START * self.vdd] * 2) if self.sensor else []
+            clamps = clamp([self.start] * 2) if self.sensor else []
             self.session.command("\n".join(commands + clamps + attach(False, extra, self.sensor)
                                            + ["delete all", f"stop when time > {stop_first:.6e}"] + analysis))
             commands = clamp(None) if self.sensor else []
@@ -687,14 +697,15 @@ def detector_gain(records, trim="alpha"):
     return float(np.polyfit(error, detector, 1)[0])
 
 
-def zero_code(records):
-    """Code at which a line fitted to the detector output over the measured codes reads zero; None if flat."""
+def zero_code(records, level=0.0):
+    """Code at which a line fitted to the detector output over the measured codes reads level (zero unless
+    given); None if flat."""
     points = [(code, record["detector"]) for code, record in records.items() if "detector" in record]
     if len(points) < 2:
         raise ValueError("no two codes with drive means to place the detector's zero")
     codes, detector = np.array(points, dtype=float).T
-    rise, level = np.polyfit(codes, detector, 1)
-    return float(-level / rise) if abs(rise) > 1e-9 else None
+    rise, offset = np.polyfit(codes, detector, 1)
+    return float((level - offset) / rise) if abs(rise) > 1e-9 else None
 
 
 def edge_timing(sweep):
@@ -702,8 +713,10 @@ def edge_timing(sweep):
     pair trims with the alpha code at 0, then the alpha code with the pair trims at their nearest codes."""
     start = sweep.segment(ZERO, CYCLES, SETTLE)
     points = {trim: {0: start["errors"][trim]} for trim in TRIMS}
+    trimmable = {0: start["errors"]["alpha"]}
     for code in (-RANGE, RANGE):
         record = sweep.segment({"i": code, "q": code}, SHORT, RESETTLE)
+        trimmable[code] = record["errors"]["alpha"]
         for trim in ("i", "q"):
             points[trim][code] = record["errors"][trim]
     held = {trim: nearest(null_code(points[trim])) for trim in ("i", "q")}
@@ -715,7 +728,15 @@ def edge_timing(sweep):
         if slope == 0:
             raise ValueError(f"the {NAMES[trim]} does not move the {ERRORS[trim]}")
     return {"points": points, "slopes": slopes, "nulls": {trim: null_code(values) for trim, values in points.items()},
-            "held": held, "started": start["window"][0], "untrimmed": start}
+            "held": held, "started": start["window"][0], "untrimmed": start, "trimmable": trimmable}
+
+
+def shifted_null(timing, codes):
+    """The alpha null by edge timing with the pair trims at codes, moved from that at their nearest codes by the
+    trimmable error's change over the pairs' range ends, shared equally between the two pairs."""
+    share = (timing["trimmable"][RANGE] - timing["trimmable"][-RANGE]) / (2 * RANGE) / 2
+    moved = share * sum(codes[trim] - timing["held"][trim] for trim in ("i", "q"))
+    return float(timing["nulls"]["alpha"] - moved / timing["slopes"]["alpha"])
 
 
 def first_codes(trim, sweep, base, center, settle):
@@ -753,9 +774,10 @@ def other_state(reference, drive, state=0):
     return tuple(value + later - earlier for value, earlier, later in zip(drive, before, after))
 
 
-def trim_loop(trim, measured, decisions, base, slope):
-    """The codes the loop alternates between, from the code nearest the drive means' zero outward. Outside the band
-    the drive means decide; the codes of the result are always decided by the comparator."""
+def trim_loop(trim, measured, decisions, base, slope, trip=0.0):
+    """The codes the loop alternates between, from the code where the drive means reach trip (the comparator's
+    expected threshold) outward. Outside the band the drive means decide; the codes of the result are always
+    decided by the comparator."""
     low = min(measured)
     gain = detector_gain(measured, trim)
     if gain <= 0:
@@ -764,8 +786,9 @@ def trim_loop(trim, measured, decisions, base, slope):
         raise ValueError(f"{NAMES[trim]}: the drive means do not rise with the {ERRORS[trim]} ({readings}), so the "
                          f"sensor can't lead the loop to its null")
     zero = zero_code(measured)
+    start = zero_code(measured, trip)
     per_code = abs(gain * slope)
-    wanted = low if zero is None else nearest(zero)
+    wanted = low if start is None else nearest(start)
     steps, skipped = {}, {}
     for _ in range(STEPS):
         states = settled_states(measured[wanted]) if wanted in measured else predicted_states(measured, wanted)
@@ -784,17 +807,12 @@ def trim_loop(trim, measured, decisions, base, slope):
             if not ends:
                 break
             wanted = ends[0]
-            continue
-        # a loop still stepping outward after three codes is tried at the range end it runs toward, and the
-        # codes between are then halved
-        outward = wanted < min(steps) or wanted > max(steps)
-        if outward and len(steps) >= 3 and all(step == steps[wanted + 1 if wanted < min(steps) else wanted - 1]
-                                               for step in steps.values()):
-            wanted = -RANGE if wanted < min(steps) else RANGE
     else:
         raise ValueError(f"{NAMES[trim]}: the decisions found no pair of codes after {STEPS} codes")
+    # the comparator's threshold as the loop's codes show it, for the next trim's first code
+    held = [decisions.results[code]["wanted"] for code in (visited[0], visited[-1])]
     return {"measured": measured, "visited": visited, "gain": gain, "zero": zero, "decisions": decisions.results,
-            "implied": skipped}
+            "implied": skipped, "trip": float(np.mean(held))}
 
 
 def check_decisions(trim, results, tolerance):
@@ -811,21 +829,17 @@ def check_decisions(trim, results, tolerance):
                          f"{held * 1e3:+.2f} mV apart, against the drive means by more than {BAND * 1e3:.0f} mV")
 
 
-def attached_null(measured, trim):
-    """Code at which a line through the errors measured with the sensor attached crosses zero."""
-    points = [(code, record["errors"][trim]) for code, record in measured.items()]
-    if len({code for code, _ in points}) < 2:
-        raise ValueError(f"{NAMES[trim]}: no two codes measured with the sensor attached")
-    codes, values = np.array(points, dtype=float).T
-    rise, level = np.polyfit(codes, values, 1)
-    if abs(rise) < 1e-9:
-        raise ValueError(f"{NAMES[trim]}: the {ERRORS[trim]} does not change between the measured codes")
-    return float(-level / rise)
+def attached_null(measured, trim, slope):
+    """Code of the edge-timing null with the sensor attached, from the errors measured at the drive-mean codes and
+    the slope of the range ends: the drive-mean windows are too short to give a slope of their own."""
+    if not measured:
+        raise ValueError(f"{NAMES[trim]}: no code measured with the sensor attached")
+    return float(np.mean([code - record["errors"][trim] / slope for code, record in measured.items()]))
 
 
 def report_loop(trim, loop, slope):
     measured = loop["measured"]
-    center = attached_null(measured, trim)
+    center = attached_null(measured, trim, slope)
     results = {**loop["implied"], **loop["decisions"]}
     for code in sorted(results):
         result = results[code]
@@ -863,7 +877,7 @@ def main():
     first_sample = env["seed"] in FIRST_SEEDS
 
     # edge timing in the deck without the sensor, which stays open for the detached and 1 fF windows at the end
-    bare = Session(deck(env, sensor=False), "bare", env["dir"], CLOCKS)
+    bare = Session(deck(env, attached=False), "bare", env["dir"], CLOCKS)
     session = None
     try:
         edges = Sweep(bare, env, ZERO, sensor=False)
@@ -897,17 +911,22 @@ def main():
         # alpha windows, and the alpha decisions
         pair_table = sweep.table
         final = {}
+        trip = 0.0
         for trim in ("i", "q"):
             loops[trim].update(trim_loop(trim, loops[trim]["measured"], Decisions(session, env), loops[trim]["base"],
-                                         slopes[trim]))
+                                         slopes[trim], trip))
+            trip = loops[trim]["trip"]
             measured = loops[trim]["measured"]
             line = sorted(points[trim])
             final[trim] = worse_code(loops[trim]["visited"], lambda code: measured[code]["errors"][trim] if code in measured
                                      else np.interp(code, line, [points[trim][key] for key in line]))
 
-        low, high = drive_codes(nulls["alpha"], SPAN["alpha"])
+        center = shifted_null(timing, final)
+        print(f"info: alpha code: edge-timing null at code {center:+.2f} with the pair trims at I {final['i']:+d} and "
+              f"Q {final['q']:+d}, from the pairs' range ends (without the sensor)")
+        low, high = drive_codes(center, SPAN["alpha"])
         sweep = Sweep(session, env, {**final, "alpha": low, "mode": "alpha"})
-        alpha = first_codes("alpha", sweep, dict(final), nulls["alpha"], max(SETTLE, timing["started"]))
+        alpha = first_codes("alpha", sweep, dict(final), center, max(SETTLE, timing["started"]))
         level(sweep.table, alpha[low]["states"][0]["span"])
         alpha_table = sweep.table
         loops["alpha"] = {"measured": alpha, "base": dict(final)}

@@ -321,6 +321,8 @@ def test_zero_code_fits_a_line_over_the_codes():
     assert quadrature.zero_code({0: {"detector": 0.01}, 2: {"detector": 0.01}}) is None
     with pytest.raises(ValueError):
         quadrature.zero_code({0: {"detector": 0.01}, 2: {"trimmable": 0.3}})
+    # where the line reaches a given level
+    assert quadrature.zero_code({-1: {"detector": 0.0075}, 3: {"detector": -0.0125}}, -0.0025) == pytest.approx(1.0)
 
 
 def test_detector_gain_fits_every_measured_code():
@@ -415,13 +417,13 @@ def test_decisions_in_a_pair_mode_set_its_pins_and_code():
 
 def test_deck_presets_the_averages_only_with_the_sensor(monkeypatch, tmp_path):
     monkeypatch.setattr(quadrature, "cell_library", lambda: tmp_path / "cells.spice")
-    env = {"vdd": 1.8, "header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice"}
+    env = {"vdd": 1.8, "corner": "tt", "header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice"}
     text = quadrature.deck(env)
     assert "rpreset_p preset_p xsensor.avp 1e+12" in text
     assert "rpreset_n preset_n xsensor.avn 1e+12" in text
-    assert "vpreset_p preset_p vss 0.90000" in text
+    assert f"vpreset_p preset_p vss {quadrature.sensor.LEVEL['tt'] * 1.8:.5f}" in text
     assert ".ic" not in text
-    assert "rpreset" not in quadrature.deck(env, sensor=False)
+    assert "rpreset" not in quadrature.deck(env, attached=False)
 
 
 def decided(code, held, senses):
@@ -499,14 +501,29 @@ def test_trim_loop_runs_the_comparator_near_the_zero_only():
     assert loop["implied"] == {}
 
 
-def test_trim_loop_skips_codes_outside_the_band_but_decides_the_pair():
-    # a comparator 4 mV off walks the loop four codes, and the range end it runs toward is read from the drive means
+def test_trim_loop_walks_to_a_comparator_off_its_zero():
+    # a comparator 4 mV off walks the loop four codes, every one of them decided by the comparator
     decisions = FakeDecisions(-0.0042)
     loop = quadrature.trim_loop("i", pair_records(0.0011, 0.2), decisions, {}, -0.37)
     assert loop["visited"] == [4, 5]
-    assert 15 in loop["implied"]
-    assert 15 not in decisions.codes
-    assert {4, 5} <= set(decisions.codes)
+    assert decisions.codes == [0, 1, 2, 3, 4, 5]
+    assert loop["trip"] == pytest.approx(-0.0011 * (4.5 - 0.2))
+
+
+def test_trim_loop_starts_at_the_expected_threshold():
+    decisions = FakeDecisions(-0.0042)
+    loop = quadrature.trim_loop("i", pair_records(0.0011, 0.2), decisions, {}, -0.37, trip=-0.0045)
+    assert loop["visited"] == [4, 5]
+    assert sorted(decisions.codes) == [4, 5]
+
+
+def test_trim_loop_reads_the_far_codes_from_the_drive_means():
+    # the walk outward reaches codes beyond the band, which the drive means decide until the pair shows
+    decisions = FakeDecisions(0.0)
+    loop = quadrature.trim_loop("i", pair_records(0.004, 0.4), decisions, {}, -0.37, trip=-0.012)
+    assert loop["visited"] == [0, 1]
+    assert 3 in loop["implied"]
+    assert 3 not in decisions.codes
 
 
 def test_trim_loop_decides_a_pair_end_that_the_drive_means_first_gave():
@@ -526,13 +543,31 @@ def test_trim_loop_fails_on_a_decision_against_the_drive_means():
         quadrature.trim_loop("i", records, decisions, {}, -0.37)
 
 
-def test_attached_null_fits_the_measured_errors():
+def test_attached_null_uses_the_slope_of_the_range_ends():
     records = {-1: {"errors": {"i": 0.52}}, 2: {"errors": {"i": -0.59}}}
-    assert quadrature.attached_null(records, "i") == pytest.approx(-1 + 0.52 / 0.37)
+    # -1 + 0.52 / 0.37 and 2 - 0.59 / 0.37, averaged
+    assert quadrature.attached_null(records, "i", -0.37) == pytest.approx((0.4054 + 0.4054) / 2, abs=1e-3)
+    assert quadrature.attached_null({3: {"errors": {"alpha": 0.8}}}, "alpha", -0.4) == pytest.approx(5.0)
     with pytest.raises(ValueError):
-        quadrature.attached_null({-1: records[-1]}, "i")
+        quadrature.attached_null({}, "i", -0.37)
+
+
+def test_shifted_null_follows_the_pair_codes():
+    timing = {"trimmable": {-15: 1.2, 0: 0.0, 15: -1.2}, "held": {"i": 0, "q": -3},
+              "nulls": {"alpha": -1.5}, "slopes": {"alpha": -0.4}}
+    # 0.04 degree a code for each pair, three codes up each: 0.24 degree less error, 0.6 code lower
+    assert quadrature.shifted_null(timing, {"i": 3, "q": 0}) == pytest.approx(-2.1)
+    assert quadrature.shifted_null(timing, {"i": 0, "q": -3}) == pytest.approx(-1.5)
+
+
+def test_start_level_by_corner_or_process(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert quadrature.start_level({"corner": "ss"}) == quadrature.sensor.LEVEL["ss"]
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert quadrature.start_level({"corner": "ff_hot_low"}) == quadrature.sensor.LEVEL["ff"]
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
     with pytest.raises(ValueError):
-        quadrature.attached_null({-1: records[-1], 2: {"errors": {"i": 0.52}}}, "i")
+        quadrature.start_level({"corner": "nokit"})
 
 
 def test_finite_refuses_a_missing_figure():
