@@ -503,8 +503,9 @@ class Sweep:
     follow from the earlier ones. A segment holds a spacing window and, where the drive means are wanted,
     a chop toggle and a part in the other state after it. Without the sensor it reads edge timing only."""
 
-    def __init__(self, session, env, setting, sensor=True):
+    def __init__(self, session, env, setting, sensor=True, title=None):
         self.session = session
+        self.title = title or session.name
         self.vdd = env["vdd"]
         self.sensor = sensor
         self.start = start_level(env) * env["vdd"] if sensor else None
@@ -521,10 +522,10 @@ class Sweep:
 
     def run_to(self, end, commands):
         self.session.command("\n".join(commands + ["delete all", f"stop when time > {end:.6e}", "resume"]))
-        self.table = self.session.table(self.session.name)
+        self.table = self.session.table(self.title)
         self.time = float(self.table["time"][-1])
 
-    def segment(self, setting, cycles, settle, chop=True, attached=True, extra=0.0, keep=False):
+    def segment(self, setting, cycles, settle, chop=True, attached=True, extra=0.0, flip=False):
         setting = {**ZERO, **setting}
         start = self.time
         before = self.schedule[-1][1]
@@ -536,12 +537,12 @@ class Sweep:
         if setting != self.schedule[-1][1]:
             self.schedule.append((start + 2 * EDGE, setting))
         chop = chop and self.sensor
-        # every spacing window lies in the chop state of the operating point, so the chop is put back first
-        # unless the window is kept in the state it finds
+        # every spacing window lies in the chop state of the operating point, so the chop is put back first; a
+        # flipped window starts with a toggle either way
         first = start + settle
         if self.edges:
             first = max(first, self.edges[-1] + CLEAR)
-        if self.falls % 2 and not keep:
+        if flip or self.falls % 2:
             back = start + 2 * EDGE + HOLD
             self.toggle(back)
             first = max(first, back + CLEAR)
@@ -564,7 +565,7 @@ class Sweep:
             commands = clamp(None) if self.sensor else []
             if not self.sensor:
                 # the window starts SETTLE after the clocks first run, however late that is
-                self.table = self.session.table(self.session.name)
+                self.table = self.session.table(self.title)
                 self.time = float(self.table["time"][-1])
                 while not running(self.table, self.time - 1e-9, self.time, self.vdd):
                     if self.time >= LATEST:
@@ -585,10 +586,10 @@ class Sweep:
         # the drive recovers for a few ns after a toggle and then creeps, and how it creeps depends on how long
         # the state before lasted, so every code is read with one history: the first state at the end of its
         # window and the other a fixed time after the toggle that ends it
-        state = self.falls % 2 if not chop else 0
+        state = (self.falls - int(chop)) % 2
         spans = {state: (stop - PART, stop)}
         if chop:
-            spans[1] = (end - PART, end)
+            spans[1 - state] = (end - PART, end)
         record["states"] = {state: {"drive": tuple(mean(self.table, drive, low, high) for drive in DRIVES),
                                     "span": (low, high)} for state, (low, high) in spans.items()}
         readings = {state: part["drive"][0] - part["drive"][1] for state, part in record["states"].items()}
@@ -742,11 +743,12 @@ def shifted_null(timing, codes):
 def first_codes(trim, sweep, base, center, settle):
     """Drive means at the two codes beside the edge-timing null, in the trim's sensor mode."""
     low, high = drive_codes(center, SPAN[trim])
-    measured = {low: sweep.segment({**base, trim: low, "mode": trim}, DRIVE_CYCLES, settle)}
+    measured = {low: sweep.segment({**base, trim: low, "mode": trim}, DRIVE_CYCLES, settle, flip=True)}
 
-    # the second code is read in the chop state the first left, and its other state's drive is taken to differ
-    # from it as at the first code, since the detector's mismatch hardly changes over a few codes
-    record = sweep.segment({**base, trim: high, "mode": trim}, DRIVE_CYCLES, RESETTLE, chop=False, keep=True)
+    # the drives creep for several ns after a toggle, so both codes read their first state a window after a toggle
+    # into it, and the second code's other state is taken to differ from it as at the first code, since the
+    # detector's mismatch hardly changes over a few codes
+    record = sweep.segment({**base, trim: high, "mode": trim}, DRIVE_CYCLES, RESETTLE, chop=False, flip=True)
     state, part = next(iter(record["states"].items()))
     record["states"][1 - state] = {"drive": other_state(measured[low], part["drive"], state), "span": None}
     readings = [record["states"][key]["drive"] for key in (0, 1)]
@@ -852,6 +854,10 @@ def report_loop(trim, loop, slope):
         print(f"info: {NAMES[trim]} {code:+d}: sense 1 in {result['ones']} of {result['count']} decisions, {edges}"
               f"avp-avn at the decisions {result['held'][0] * 1e3:+.2f} and {result['held'][1] * 1e3:+.2f} mV "
               f"clamped at {result['wanted'] * 1e3:+.2f} mV settled")
+    for code, record in sorted(measured.items()):
+        states = ", ".join(f"{record['states'][key]['drive'][0] - record['states'][key]['drive'][1]:+.5f} V in state "
+                           f"{key}" + ("" if record["states"][key]["span"] else " (from the other code)") for key in (0, 1))
+        print(f"info: {NAMES[trim]} {code:+d}: drive difference {states}")
     flip = (loop["visited"][0] + loop["visited"][-1]) / 2
     offset = (flip - center) * slope
     unit = "" if trim == "alpha" else f", {offset / DEGREES_PS:+.2f} ps"
@@ -896,7 +902,7 @@ def main():
         held = timing["held"]
         session = Session(deck(env), "quadrature", env["dir"])
         settle = max(SETTLE, timing["started"])
-        sweep = Sweep(session, env, {**held, "alpha": 0, "mode": "i"})
+        sweep = Sweep(session, env, {**held, "alpha": 0, "mode": "i"}, title="pairs")
         loops = {}
         for trim in ("i", "q"):
             base = {"alpha": 0, **{other: held[other] for other in ("i", "q") if other != trim}}
@@ -925,7 +931,7 @@ def main():
         print(f"info: alpha code: edge-timing null at code {center:+.2f} with the pair trims at I {final['i']:+d} and "
               f"Q {final['q']:+d}, from the pairs' range ends (without the sensor)")
         low, high = drive_codes(center, SPAN["alpha"])
-        sweep = Sweep(session, env, {**final, "alpha": low, "mode": "alpha"})
+        sweep = Sweep(session, env, {**final, "alpha": low, "mode": "alpha"}, title="alpha")
         alpha = first_codes("alpha", sweep, dict(final), center, max(SETTLE, timing["started"]))
         level(sweep.table, alpha[low]["states"][0]["span"])
         alpha_table = sweep.table
@@ -936,7 +942,7 @@ def main():
         # spacing at the alpha loop's codes, with the pair trims at the worse of theirs, in a third transient
         visited = loops["alpha"]["visited"]
         spacing_records = {}
-        sweep = Sweep(session, env, {**final, "alpha": visited[0], "mode": "alpha"})
+        sweep = Sweep(session, env, {**final, "alpha": visited[0], "mode": "alpha"}, title="spacing")
         settle = max(SETTLE, timing["started"])
         for code in visited:
             spacing_records[code] = sweep.segment({**final, "alpha": code, "mode": "alpha"}, CYCLES, settle, chop=False)

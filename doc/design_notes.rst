@@ -325,6 +325,27 @@ Hand decks without the start-up file
    points by 20 to 40 mV and changed the pair skews, so hand runs set ``SPICE_USERINIT_DIR`` to the run's
    ``spice`` folder.
 
+Second chop state read inside the rotation's recovery
+   With the rising-edge sensor of attempt 5 in the quadrature deck, the averages were blanked from about 1.5 to
+   3 ns after a clk62 toggle and the drives returned to their level about 1 ns after the blank ended, so a
+   reading 3.5 ns after the toggle fell inside the recovery (tt sample 1, schematic). Both states are now read
+   5 ns after their toggle.
+
+Decision runs whose operating point ignored the clamp
+   The decision runs hold the averages at the drive means through 10 ohm clamps, but the deck's ``.ic`` set them
+   to 0.9 V for the operating point, so the comparator's preamp started from equal inputs while the clamps held
+   them 5.2 mV apart. The comparator then decided 1 at I pair code +10 with the averages -5.23 mV apart (tt
+   sample 1, attempt 5 in place). The deck has no ``.ic`` now, and the clamps set the averages in every operating
+   point.
+
+Averages started far from their level
+   The three-trim bench started the averages at 0.8 of the supply, about 0.5 V above the level where the sums of
+   attempt 5 hold them at tt, and read its drive means while they fell. There its I pair decisions flipped with
+   the averages about 2.5 mV apart, against 0.5 to 1.1 mV with the averages started at the sums' level and
+   clamped at the decisions (tt sample 1, schematic); the two causes were not separated. The averages now start
+   at the level that the sensor's block decks give for the corner, and a run whose drives stand more than 15 mV
+   from the averages at the first window fails.
+
 Spacing sensor
 --------------
 
