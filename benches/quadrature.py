@@ -53,10 +53,11 @@ LATEST = 16e-9
 PART = 1e-9
 CLEAR = 5e-9
 
-# the averages start at the sums' level that the sensor's block decks find at the corner. The drives carry only
-# part of the sums' pull, so a start far from the settled level would move the drive means through any mismatch
-# of that loading, and a run whose drives stand more than 15 mV from their averages at the first window fails
-LEVEL = 15e-3
+# the averages are clamped through the sweeps that read drive means, at the sums' level that the sensor's block
+# decks find at the corner. Each drive carries only a share of its sum's pull on the average (about a quarter),
+# so it follows the average, and averages left free would turn their own drift into drive. The share is read by
+# moving the clamps 10 mV apart, and the drive means are taken back to what the averages settle to
+SPLIT = 10e-3
 
 # each pair of decisions is a fresh analysis whose operating point holds the averages at the code's settled
 # values through 10 ohm, so the comparator's preamplifier, which settles with a time constant of about 6 ns, starts
@@ -487,15 +488,17 @@ def cycle_means(time, values, edges):
     return np.array(means)
 
 
-def level(table, span):
-    """Fails when the drives' common level stands more than LEVEL from the averages' over a span."""
-    low, high = span
-    drives = np.mean([mean(table, name, low, high) for name in DRIVES])
-    averages = np.mean([mean(table, name, low, high) for name in AVERAGES])
-    if not abs(drives - averages) <= LEVEL:
-        raise ValueError(f"the drives stand at {drives:.4f} V and the averages at {averages:.4f} V, so the averages "
-                         f"started too far from their settled level for the drive means to hold")
-    return float(drives - averages)
+def unloaded(drive, levels, shares):
+    """What the averages settle to, from drive means (p, n) read with the averages clamped at levels."""
+    return tuple(level + (value - level) / share for value, level, share in zip(drive, levels, shares))
+
+
+def unload(records, levels, shares):
+    """Drive means of records taken back to settled averages, in place."""
+    for record in records.values():
+        for part in record["states"].values():
+            part["drive"] = unloaded(part["drive"], levels, shares)
+        record["detector"] = float(np.mean([part["drive"][0] - part["drive"][1] for part in record["states"].values()]))
 
 
 class Sweep:
@@ -503,9 +506,10 @@ class Sweep:
     follow from the earlier ones. A segment holds a spacing window and, where the drive means are wanted,
     a chop toggle and a part in the other state after it. Without the sensor it reads edge timing only."""
 
-    def __init__(self, session, env, setting, sensor=True, title=None):
+    def __init__(self, session, env, setting, sensor=True, title=None, held=False):
         self.session = session
         self.title = title or session.name
+        self.held = held
         self.vdd = env["vdd"]
         self.sensor = sensor
         self.start = start_level(env) * env["vdd"] if sensor else None
@@ -515,6 +519,20 @@ class Sweep:
         self.records = []
         self.table = None
         self.falls = 0
+
+    def shares(self):
+        """Each drive's share of its sum's pull, from the drives with the clamps at the start level and then 10 mV
+        apart, in one chop state."""
+        readings = []
+        for offset in (0.0, SPLIT):
+            levels = [self.start + offset / 2, self.start - offset / 2]
+            self.run_to(self.time + 2 * PART, clamp(levels))
+            readings.append([mean(self.table, name, self.time - PART, self.time) for name in DRIVES])
+        self.run_to(self.time + PART / 4, clamp([self.start] * 2))
+        shares = [1 - (moved - before) / (sign * SPLIT / 2) for before, moved, sign in zip(readings[0], readings[1], (1, -1))]
+        if not all(0.05 < share <= 1.05 for share in shares):
+            raise ValueError(f"the drives' shares of their sums' pull read {shares[0]:.3f} and {shares[1]:.3f}")
+        return tuple(shares)
 
     def toggle(self, time):
         self.edges += [time - HOLD, time]
@@ -562,7 +580,7 @@ class Sweep:
             clamps = clamp([self.start] * 2) if self.sensor else []
             self.session.command("\n".join(commands + clamps + attach(False, extra, self.sensor)
                                            + ["delete all", f"stop when time > {stop_first:.6e}"] + analysis))
-            commands = clamp(None) if self.sensor else []
+            commands = clamp(None) if self.sensor and not self.held else []
             if not self.sensor:
                 # the window starts SETTLE after the clocks first run, however late that is
                 self.table = self.session.table(self.title)
@@ -902,15 +920,17 @@ def main():
         held = timing["held"]
         session = Session(deck(env), "quadrature", env["dir"])
         settle = max(SETTLE, timing["started"])
-        sweep = Sweep(session, env, {**held, "alpha": 0, "mode": "i"}, title="pairs")
+        sweep = Sweep(session, env, {**held, "alpha": 0, "mode": "i"}, title="pairs", held=True)
         loops = {}
         for trim in ("i", "q"):
             base = {"alpha": 0, **{other: held[other] for other in ("i", "q") if other != trim}}
             loops[trim] = {"measured": first_codes(trim, sweep, base, nulls[trim], settle), "base": base}
             settle = CLEAR
             if trim == "i":
-                first = loops[trim]["measured"][min(loops[trim]["measured"])]
-                level(sweep.table, first["states"][0]["span"])
+                shares = sweep.shares()
+        levels = [sweep.start] * 2
+        for trim in ("i", "q"):
+            unload(loops[trim]["measured"], levels, shares)
         session.report("sweep_pairs")
 
         # pair decisions in fresh analyses, then a second transient that starts at the pair loops' codes for the
@@ -931,9 +951,9 @@ def main():
         print(f"info: alpha code: edge-timing null at code {center:+.2f} with the pair trims at I {final['i']:+d} and "
               f"Q {final['q']:+d}, from the pairs' range ends (without the sensor)")
         low, high = drive_codes(center, SPAN["alpha"])
-        sweep = Sweep(session, env, {**final, "alpha": low, "mode": "alpha"}, title="alpha")
+        sweep = Sweep(session, env, {**final, "alpha": low, "mode": "alpha"}, title="alpha", held=True)
         alpha = first_codes("alpha", sweep, dict(final), center, max(SETTLE, timing["started"]))
-        level(sweep.table, alpha[low]["states"][0]["span"])
+        unload(alpha, levels, shares)
         alpha_table = sweep.table
         loops["alpha"] = {"measured": alpha, "base": dict(final)}
         session.report("sweep_alpha")
@@ -969,6 +989,8 @@ def main():
             if each is not None:
                 each.close()
 
+    print(f"info: each drive carries {shares[0]:.3f} (p) and {shares[1]:.3f} (n) of its sum's pull on the average, "
+          f"with the averages clamped at {levels[0]:.4f} V")
     print(f"info: sensor power {finite('sensor power', powers['alpha']):.3f} mW in quadrature mode, "
           f"{finite('sensor power', powers['i']):.3f} and {finite('sensor power', powers['q']):.3f} mW in the I and Q "
           f"pair modes (both chop states)")

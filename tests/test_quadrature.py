@@ -583,14 +583,13 @@ def test_other_state_from_the_second_state():
         quadrature.other_state(reference, (1.05, 0.87), 2)
 
 
-def test_level_refuses_averages_far_from_their_drives():
-    time = np.arange(0, 4e-9, 5e-12)
-    table = {"time": time, quadrature.AVERAGES[0]: np.full(time.size, 0.905), quadrature.AVERAGES[1]: np.full(time.size, 0.899),
-             quadrature.DRIVES[0]: np.full(time.size, 0.912), quadrature.DRIVES[1]: np.full(time.size, 0.902)}
-    assert quadrature.level(table, (2e-9, 3e-9)) == pytest.approx(0.005)
-    table[quadrature.DRIVES[1]] = np.full(time.size, 0.852)
-    with pytest.raises(ValueError, match="too far"):
-        quadrature.level(table, (2e-9, 3e-9))
+def test_unloaded_takes_the_drives_back_to_the_settled_averages():
+    # a quarter share: 2.5 mV of drive above a clamp at 0.95 V is 10 mV of settled average above it
+    assert quadrature.unloaded((0.9525, 0.9490), (0.95, 0.95), (0.25, 0.2)) == pytest.approx((0.96, 0.945))
+    records = {0: {"states": {0: {"drive": (0.9525, 0.9490)}, 1: {"drive": (0.9500, 0.9510)}}}}
+    quadrature.unload(records, (0.95, 0.95), (0.25, 0.25))
+    assert records[0]["detector"] == pytest.approx((0.0140 + -0.0040) / 2)
+
 
 
 def test_clamp_sets_both_levels_or_opens():
