@@ -338,13 +338,15 @@ Decision runs whose operating point ignored the clamp
    sample 1, attempt 5 in place). The deck has no ``.ic`` now, and the clamps set the averages in every operating
    point.
 
-Averages started far from their level
-   The three-trim bench started the averages at 0.8 of the supply, about 0.5 V above the level where the sums of
-   attempt 5 hold them at tt, and read its drive means while they fell. There its I pair decisions flipped with
-   the averages about 2.5 mV apart, against 0.5 to 1.1 mV with the averages started at the sums' level and
-   clamped at the decisions (tt sample 1, schematic); the two causes were not separated. The averages now start
-   at the level that the sensor's block decks give for the corner, and a run whose drives stand more than 15 mV
-   from the averages at the first window fails.
+Drive means that followed the averages
+   Each drive (the node where a sum meets its average's 20 kohm resistor) carries only about a quarter of its
+   sum's pull: with the rising-edge sensor of attempt 6 in the quadrature deck, sp - sn moved by 0.74 of the
+   averages' own movement within a chop state (-1.14 mV against -1.55 mV over 5 ns, tt sample 1, schematic).
+   Drive means read while the averages drifted therefore followed the bench's own history, and the same sample
+   put the pair loops at codes 1 and 2 or at +3/+4 and -5/-4 with two orders of reading. The three-trim bench
+   before had started the averages at 0.8 of the supply, 0.5 V above the sums' level. The averages are now
+   clamped at the sums' level through the sweeps that read drive means, each drive's share is read by moving
+   the clamps 10 mV apart, and the drive means are taken back to the values that the averages settle to.
 
 Spacing sensor
 --------------
