@@ -1,0 +1,100 @@
+Quadrature bench CPU attempt 3: three trims with clamped averages
+==================================================================
+
+The bench was rebuilt for the three trims on the preamp pair converters and the rising-edge sensor of attempt 6,
+against about 2 CPU-minutes a sample unloaded (60 CPU-minutes for the 15 samples under full load). It misses that
+by about one and a half to two times. All figures are schematic, at tt, timed while three other workers kept the
+load average between 4 and 6 on the 8 cores, so every CPU figure below reads high by an unknown factor near the
+two that the tool notes give for a fully loaded machine.
+
+Method
+------
+
+Each sample runs two simulator processes, one deck without the sensor and one with it, and only one of them
+simulates at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient
+     - Deck
+     - What it reads
+   * - edge timing, about 45 ns
+     - without the sensor
+     - code 0 over 16 cycles (untrimmed spacing, skews before trim), both pair trims at -15 and +15 (their slopes and
+       the trimmable error's move with the pair codes), the alpha code at -15 and +15 with the pairs at their
+       nearest codes
+   * - pair drive means, about 47 ns
+     - with the sensor, averages clamped
+     - in each pair mode, two codes three apart around the edge-timing null, each read a window after a toggle
+       into its first state, the first code also in the other state; the drives' share of the sums' pull, by
+       moving the clamps 10 mV apart
+   * - pair decisions, 3.4 ns each
+     - with the sensor
+     - two decisions a code, one in each chop state, with the averages clamped at that code's settled values
+       through the operating point; codes whose settled averages stand more than 5 mV from zero are taken from
+       the drive means, and the ends of a loop's pair are always decided by the comparator
+   * - alpha drive means, about 21 ns
+     - with the sensor, averages clamped
+     - as for the pairs, with the pair trims at the worse of their loops' codes and the alpha codes around the
+       null moved by the pair codes
+   * - alpha decisions, 3.4 ns each
+     - with the sensor
+     - as for the pairs
+   * - spacing, about 27 ns
+     - with the sensor
+     - 16 cycles at each code of the alpha loop's pair
+   * - detached and 1 fF windows, about 21 ns
+     - without the sensor
+     - the sensor load at the loop's first code, and on the first sample the skew with 1 fF more on ib
+
+Result
+------
+
+Tt sample 1 (the first sample runs the 1 fF window as well), with sensor attempt 5 (commit 60fbb64) in place
+for the first two columns and attempt 6 for the third. The first column is the side branch's bench (commit
+b703da9) on main's cells, the second this bench at commit 8456312 and the third at commit f267a34. The first
+was run by ``signoff sim``, the others by hand with the same header, cells and start-up file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Attempt 5, three-trim bench of b703da9
+     - Attempt 5, 8456312
+     - Attempt 6, f267a34
+   * - edge timing
+     - 22.1 s
+     - 43.0 s
+     - 56.8 s
+   * - drive-mean sweeps
+     - 75.0 s (all three trims, alpha windows of 16 cycles)
+     - 88.8 and 31.7 s
+     - 155.8 and 29.9 s
+   * - decisions
+     - 28 runs of 5.3 to 8.0 s, 179.0 s
+     - 12 runs of 4.6 to 19.1 s, 140.7 s
+     - 6 runs of 2.9 to 5.8 s, 26.6 s
+   * - spacing at the loop's codes
+     - 22.6 s
+     - 96.7 s
+     - 58.0 s
+   * - detached and 1 fF windows
+     - in the edge-timing run
+     - 12.9 s
+     - 17.6 s
+   * - whole sample
+     - 298.7 s
+     - 413.8 s
+     - 344.7 s
+
+Why it misses
+-------------
+
+The sensor's drives carry about 0.31 of their sums' pull on the averages, so the drive means hold only with the
+averages clamped, and every code must still be read in both chop states once the drives have recovered from a
+toggle (the bench waits 5 ns). The pair modes need two codes three apart and the alpha code two codes, about 70 ns with the
+sensor before any decision, and the spacing windows at the loop's codes add 27 ns, at 1.4 to 3.3 CPU-seconds a
+nanosecond under this load. With attempt 6 the decisions cost 3 to 6 s each, and each loop needed two codes.
+A sensor that recovers sooner after a toggle, and alpha drive-mean windows long enough to serve as the spacing
+windows when the loop falls on their codes, would shorten the run; neither was tried.
