@@ -54,7 +54,7 @@ PART = 1e-9
 CLEAR = 5e-9
 
 # the averages are clamped through the sweeps that read drive means, at the sums' level that the sensor's block
-# decks find at the corner. Each drive carries only a share of its sum's pull on the average (about a quarter),
+# decks find at the corner. Each drive carries only a share of its sum's pull on the average (about a third),
 # so it follows the average, and averages left free would turn their own drift into drive. The share is read by
 # moving the clamps 10 mV apart, and the drive means are taken back to what the averages settle to
 SPLIT = 10e-3
@@ -73,12 +73,11 @@ SHARE = 0.25
 # sigma from zero the decision is taken as they say, and a comparator decision beyond that against them fails the run
 BAND = 5e-3
 
-# the averages ripple by several mV at 4 GHz, so they are read as means over the output cycle before each
-# clock edge, as the comparator's preamplifier sees them
+# the averages ripple at 4 GHz, so they are read as means over the output cycle before each clock edge, as the
+# comparator's preamplifier sees them
 #
-# the sweep starts with the taps parked for five 4 GHz periods: from the operating point's static clocks the
-# detector would drive the averages apart, and the comparator's preamplifier, which takes about 8 ns to
-# settle, would still carry that start at the first decisions
+# every transient with the sensor starts with the taps parked and the averages clamped for five 4 GHz periods,
+# so the detector never runs on the operating point's static clocks
 PARK = 1.25e-9
 
 RANGE = 15
