@@ -88,6 +88,12 @@ was run by ``signoff sim``, the others by hand with the same header, cells and s
      - 413.8 s
      - 344.7 s
 
+The five tt samples of ``signoff sim signoff/twiq.toml quadrature --corner tt --samples 5 -j 2`` at commit ae9adc4
+(attempt 6 sensor) took 328.4, 358.0, 363.1 and 370.2 s, two at a time with the load average between 5 and 7,
+and 175.6 s for sample 5, which ran after the others had ended. Its parts were edge timing 25.2 s, pair drive
+means 86.5 s (with reading both decks and the first operating point), four pair decisions of 3.0 to 3.2 s, alpha
+drive means 16.9 s, two alpha decisions of 3.4 s, spacing 23.2 s and the detached window 4.5 s.
+
 Why it misses
 -------------
 
