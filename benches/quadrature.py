@@ -731,10 +731,8 @@ def edge_timing(sweep):
     pair trims with the alpha code at 0, then the alpha code with the pair trims at their nearest codes."""
     start = sweep.segment(ZERO, CYCLES, SETTLE)
     points = {trim: {0: start["errors"][trim]} for trim in TRIMS}
-    trimmable = {0: start["errors"]["alpha"]}
     for code in (-RANGE, RANGE):
         record = sweep.segment({"i": code, "q": code}, SHORT, RESETTLE)
-        trimmable[code] = record["errors"]["alpha"]
         for trim in ("i", "q"):
             points[trim][code] = record["errors"][trim]
     held = {trim: nearest(null_code(points[trim])) for trim in ("i", "q")}
@@ -746,15 +744,7 @@ def edge_timing(sweep):
         if slope == 0:
             raise ValueError(f"the {NAMES[trim]} does not move the {ERRORS[trim]}")
     return {"points": points, "slopes": slopes, "nulls": {trim: null_code(values) for trim, values in points.items()},
-            "held": held, "started": start["window"][0], "untrimmed": start, "trimmable": trimmable}
-
-
-def shifted_null(timing, codes):
-    """The alpha null by edge timing with the pair trims at codes, moved from that at their nearest codes by the
-    trimmable error's change over the pairs' range ends, shared equally between the two pairs."""
-    share = (timing["trimmable"][RANGE] - timing["trimmable"][-RANGE]) / (2 * RANGE) / 2
-    moved = share * sum(codes[trim] - timing["held"][trim] for trim in ("i", "q"))
-    return float(timing["nulls"]["alpha"] - moved / timing["slopes"]["alpha"])
+            "held": held, "started": start["window"][0], "untrimmed": start}
 
 
 def first_codes(trim, sweep, base, center, settle):
@@ -856,9 +846,11 @@ def attached_null(measured, trim, slope):
     return float(np.mean([code - record["errors"][trim] / slope for code, record in measured.items()]))
 
 
-def report_loop(trim, loop, slope):
+def report_loop(trim, loop, slope, reference=None):
+    """Prints a loop's decisions and returns its sensor offset; the null comes from reference records where given
+    (the alpha loop's own spacing windows), else from the drive-mean windows."""
     measured = loop["measured"]
-    center = attached_null(measured, trim, slope)
+    center = attached_null(reference or measured, trim, slope)
     results = {**loop["implied"], **loop["decisions"]}
     for code in sorted(results):
         result = results[code]
@@ -946,9 +938,7 @@ def main():
             final[trim] = worse_code(loops[trim]["visited"], lambda code: measured[code]["errors"][trim] if code in measured
                                      else np.interp(code, line, [points[trim][key] for key in line]))
 
-        center = shifted_null(timing, final)
-        print(f"info: alpha code: edge-timing null at code {center:+.2f} with the pair trims at I {final['i']:+d} and "
-              f"Q {final['q']:+d}, from the pairs' range ends (without the sensor)")
+        center = nulls["alpha"]
         low, high = drive_codes(center, SPAN["alpha"])
         sweep = Sweep(session, env, {**final, "alpha": low, "mode": "alpha"}, title="alpha", held=True)
         alpha = first_codes("alpha", sweep, dict(final), center, max(SETTLE, timing["started"]))
@@ -993,7 +983,8 @@ def main():
     print(f"info: sensor power {finite('sensor power', powers['alpha']):.3f} mW in quadrature mode, "
           f"{finite('sensor power', powers['i']):.3f} and {finite('sensor power', powers['q']):.3f} mW in the I and Q "
           f"pair modes (both chop states)")
-    offsets = {trim: report_loop(trim, loops[trim], slopes[trim]) for trim in TRIMS}
+    offsets = {trim: report_loop(trim, loops[trim], slopes[trim], spacing_records if trim == "alpha" else None)
+               for trim in TRIMS}
     codes = ", ".join(f"{NAMES[trim]} {final[trim]:+d}" for trim in ("i", "q"))
     print(f"info: pair trims held at the worse of their loops' codes: {codes}")
 

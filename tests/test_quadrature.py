@@ -552,14 +552,6 @@ def test_attached_null_uses_the_slope_of_the_range_ends():
         quadrature.attached_null({}, "i", -0.37)
 
 
-def test_shifted_null_follows_the_pair_codes():
-    timing = {"trimmable": {-15: 1.2, 0: 0.0, 15: -1.2}, "held": {"i": 0, "q": -3},
-              "nulls": {"alpha": -1.5}, "slopes": {"alpha": -0.4}}
-    # 0.04 degree a code for each pair, three codes up each: 0.24 degree less error, 0.6 code lower
-    assert quadrature.shifted_null(timing, {"i": 3, "q": 0}) == pytest.approx(-2.1)
-    assert quadrature.shifted_null(timing, {"i": 0, "q": -3}) == pytest.approx(-1.5)
-
-
 def test_start_level_by_corner_or_process(monkeypatch):
     monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     assert quadrature.start_level({"corner": "ss"}) == quadrature.sensor.LEVEL["ss"]
