@@ -92,7 +92,9 @@ The five tt samples of ``signoff sim signoff/twiq.toml quadrature --corner tt --
 (attempt 6 sensor) took 328.4, 358.0, 363.1 and 370.2 s, two at a time with the load average between 5 and 7,
 and 175.6 s for sample 5, which ran after the others had ended. Its parts were edge timing 25.2 s, pair drive
 means 86.5 s (with reading both decks and the first operating point), four pair decisions of 3.0 to 3.2 s, alpha
-drive means 16.9 s, two alpha decisions of 3.4 s, spacing 23.2 s and the detached window 4.5 s.
+drive means 16.9 s, two alpha decisions of 3.4 s, spacing 23.2 s and the detached window 4.5 s. Run again alone
+at commit 25327a8 with the load average near 4.6, sample 5 took 160.9 s. Reading the deck with the sensor takes
+0.8 s and its first operating point 1.9 s.
 
 Why it misses
 -------------

@@ -66,6 +66,11 @@ I/Ib and Q/Qb, at code 0 without the sensor and after the pair trims at the alph
      - 0.827
      - **0.336**
 
+The alpha offsets in the table are read against a null placed from the short drive-mean windows. The bench now
+places it from the loop's own 16-cycle spacing windows (commit 25327a8), which gives -0.127, -0.086, +0.181, -0.041
+and -0.122 degree for samples 1 to 5 from the same runs' intervals; sample 5 was run again at that commit with the
+same figures otherwise.
+
 Every sample meets 1.5 degrees after trim (0.723 to 1.097), and four of five miss the 0.8 degree stretch. The
 sensor load misses 0.1 degree in four samples (0.063 to 0.336). The sensor draws 0.86 to 0.87 mW in every mode.
 In sample 3 the trims leave the spacing larger than at code 0 (1.097 against 0.623), because the pair loops stand
