@@ -37,7 +37,7 @@ simulates at a time.
    * - alpha drive means, about 21 ns
      - with the sensor, averages clamped
      - as for the pairs, with the pair trims at the worse of their loops' codes and the alpha codes around the
-       null moved by the pair codes
+       edge-timing null
    * - alpha decisions, 3.4 ns each
      - with the sensor
      - as for the pairs
