@@ -3,9 +3,9 @@ Quadrature bench CPU attempt 3: three trims with clamped averages
 
 The bench was rebuilt for the three trims on the preamp pair converters and the rising-edge sensor of attempt 6,
 against about 2 CPU-minutes a sample unloaded (60 CPU-minutes for the 15 samples under full load). It misses that
-by about one and a half to two times. All figures are schematic, at tt, timed while three other workers kept the
-load average between 4 and 6 on the 8 cores, so every CPU figure below reads high by an unknown factor near the
-two that the tool notes give for a fully loaded machine.
+by about 1.3 to 1.5 times at tt. All figures are schematic, at tt, timed while other work shared the 8 cores. The
+deck without the sensor runs the same edge-timing transient in every sample, so its CPU time shows the load: from
+16.4 s in the quietest runs to 70.9 s.
 
 Method
 ------
@@ -95,6 +95,11 @@ means 86.5 s (with reading both decks and the first operating point), four pair 
 drive means 16.9 s, two alpha decisions of 3.4 s, spacing 23.2 s and the detached window 4.5 s. Run again alone
 at commit 25327a8 with the load average near 4.6, sample 5 took 160.9 s. Reading the deck with the sensor takes
 0.8 s and its first operating point 1.9 s.
+
+With the sensor of commit aacf094 (select-line capacitors restored) the five tt samples at commit c718306 took
+153.7, 155.7, 154.9, 173.1 and 179.9 s, two at a time, with the edge timing at 16.4 to 17.5 s, the quietest seen.
+Sample 1 split into edge timing 16.4 s, pair drive means 50.0 s, four pair decisions of 3.8 to 4.9 s, alpha drive
+means 25.0 s, two alpha decisions of 3.5 and 4.0 s, spacing 28.8 s and the detached and 1 fF windows 8.7 s.
 
 Why it misses
 -------------
