@@ -106,8 +106,9 @@ Why it misses
 
 The sensor's drives carry about 0.31 of their sums' pull on the averages, so the drive means hold only with the
 averages clamped, and every code must still be read in both chop states once the drives have recovered from a
-toggle (the bench waits 5 ns). The pair modes need two codes three apart and the alpha code two codes, about 70 ns with the
-sensor before any decision, and the spacing windows at the loop's codes add 27 ns, at 1.4 to 3.3 CPU-seconds a
-nanosecond under this load. With attempt 6 the decisions cost 3 to 6 s each, and each loop needed two codes.
-A sensor that recovers sooner after a toggle, and alpha drive-mean windows long enough to serve as the spacing
-windows when the loop falls on their codes, would shorten the run; neither was tried.
+toggle (the bench waits 5 ns). The pair modes need two codes three apart and the alpha code two codes, about
+70 ns with the sensor before any decision, and the spacing windows at the loop's codes add 27 ns, at about 1.1
+CPU-seconds a nanosecond in the quietest runs against 0.4 without the sensor. The decisions cost 3 to 7 s each,
+and each loop needed two codes with attempt 6. A sensor that recovers sooner after a toggle, and alpha drive-mean
+windows long enough to serve as the spacing windows when the loop falls on their codes, would shorten the run;
+neither was tried.
