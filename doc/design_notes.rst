@@ -332,6 +332,29 @@ Hand decks without the start-up file
    points by 20 to 40 mV and changed the pair skews, so hand runs set ``SPICE_USERINIT_DIR`` to the run's
    ``spice`` folder.
 
+Second chop state read inside the rotation's recovery
+   With the rising-edge sensor of attempt 5 in the quadrature deck, the averages were blanked from about 1.5 to
+   3 ns after a clk62 toggle and the drives returned to their level about 1 ns after the blank ended, so a
+   reading 3.5 ns after the toggle fell inside the recovery (tt sample 1, schematic). Both states are now read
+   5 ns after their toggle.
+
+Decision runs whose operating point ignored the clamp
+   The decision runs hold the averages at the drive means through 10 ohm clamps, but the deck's ``.ic`` set them
+   to 0.9 V for the operating point, so the comparator's preamp started from equal inputs while the clamps held
+   them 5.2 mV apart. The comparator then decided 1 at I pair code +10 with the averages -5.23 mV apart (tt
+   sample 1, attempt 5 in place). The deck has no ``.ic`` now, and the clamps set the averages in every operating
+   point.
+
+Drive means that followed the averages
+   Each drive (the node where a sum meets its average's 20 kohm resistor) carries only about a quarter of its
+   sum's pull: with the rising-edge sensor of attempt 6 in the quadrature deck, sp - sn moved by 0.74 of the
+   averages' own movement within a chop state (-1.14 mV against -1.55 mV over 5 ns, tt sample 1, schematic).
+   Drive means read while the averages drifted therefore followed the bench's own history, and the same sample
+   put the pair loops at codes 1 and 2 or at +3/+4 and -5/-4 with two orders of reading. The three-trim bench
+   before had started the averages at 0.8 of the supply, 0.5 V above the sums' level. The averages are now
+   clamped at the sums' level through the sweeps that read drive means, each drive's share is read by moving
+   the clamps 10 mV apart, and the drive means are taken back to the values that the averages settle to.
+
 Spacing sensor
 --------------
 

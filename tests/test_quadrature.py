@@ -56,6 +56,78 @@ def test_garbled_intervals_fail(intervals):
         quadrature.skews(intervals)
 
 
+def test_errors_of_known_intervals():
+    # ib 5 degrees late and qb 2 early against q: the trimmable error is the mean of i->q and ib->qb less 90
+    errors = quadrature.errors([92, 93, 86, 89])
+    assert errors == pytest.approx({"alpha": -1.0, "i": 5.0, "q": -1.0})
+    assert quadrature.errors([88, 90, 92, 90]) == pytest.approx({"alpha": 0.0, "i": -2.0, "q": 2.0})
+    with pytest.raises(ValueError):
+        quadrature.errors([90, 90, 90, 91])
+
+
+def test_null_code_interpolates_or_takes_the_nearer_end():
+    assert quadrature.null_code({-15: 6.0, 15: -6.0}) == pytest.approx(0.0)
+    assert quadrature.null_code({15: -3.0, -15: 9.0}) == pytest.approx(7.5)
+    assert quadrature.null_code({-15: 0.4, 0: 2.0, 15: 3.0}) == -15
+    assert quadrature.null_code({15: 3.0, 0: 2.0, -15: 3.5}) == 15
+    with pytest.raises(ValueError):
+        quadrature.null_code({0: 1.0})
+
+
+@pytest.mark.parametrize("center, span, codes", [
+    (0.3, 1, (0, 1)), (-2.6, 1, (-3, -2)), (0.3, 3, (-1, 2)), (-0.2, 3, (-2, 1)),
+    (14.7, 1, (14, 15)), (14.7, 3, (12, 15)), (-15.0, 3, (-15, -12)), (-40.0, 1, (-15, -14)),
+])
+def test_drive_codes_stand_around_the_null(center, span, codes):
+    assert quadrature.drive_codes(center, span) == codes
+
+
+def test_trim_loop_refuses_drive_means_that_fall_with_the_error():
+    # the skew falls 0.3 degree a code while the drive means rise, in either order of the codes
+    measured = {0: {"errors": {"i": 0.34}, "detector": -0.0009}, 3: {"errors": {"i": -0.56}, "detector": 0.0012}}
+    for records in (measured, dict(reversed(list(measured.items())))):
+        with pytest.raises(ValueError, match="do not rise"):
+            quadrature.trim_loop("i", records, None, {}, -0.3)
+
+
+def test_nearest_code_is_clamped():
+    assert quadrature.nearest(2.6) == 3
+    assert quadrature.nearest(-2.4) == -2
+    assert quadrature.nearest(22.0) == 15
+    assert quadrature.nearest(-17.2) == -15
+
+
+def test_worse_code_takes_the_larger_error_in_both_orders():
+    skew = {3: -0.05, 4: 0.21}
+    assert quadrature.worse_code([3, 4], skew.get) == 4
+    assert quadrature.worse_code([4, 3], skew.get) == 4
+    assert quadrature.worse_code([4, 3], {3: 0.3, 4: -0.1}.get) == 3
+    assert quadrature.worse_code([5], skew.get) == 5
+    with pytest.raises(ValueError):
+        quadrature.worse_code([], skew.get)
+
+
+def test_running_needs_every_clock_to_swing():
+    time, waves = clocks((0, 0, 0, 0), cycles=4)
+    table = {"time": time, **dict(zip(("v(i)", "v(q)", "v(ib)", "v(qb)"), waves))}
+    assert quadrature.running(table, 0.5e-9, 1.5e-9, 1.8)
+    table["v(qb)"] = 0.2 + 0.5 * waves[3]
+    assert not quadrature.running(table, 0.5e-9, 1.5e-9, 1.8)
+    assert not quadrature.running(table, 5e-9, 6e-9, 1.8)
+
+
+def test_onset_of_late_clocks():
+    time, waves = clocks((0, 0, 0, 0), cycles=12)
+    names = ("v(i)", "v(q)", "v(ib)", "v(qb)")
+    table = {"time": time, **{name: np.where(time < 2.3e-9, 0.9, wave) for name, wave in zip(names, waves)}}
+    assert 1.8e-9 <= quadrature.onset(table, 1.8) <= 2.3e-9
+    table["v(q)"] = np.where(time < 3.1e-9, 0.9, waves[1])
+    assert 2.6e-9 <= quadrature.onset(table, 1.8) <= 3.1e-9
+    table["v(ib)"] = np.where(time > 5e-9, 0.9, waves[2])
+    with pytest.raises(ValueError):
+        quadrature.onset(table, 1.8)
+
+
 def test_cell_library_needs_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spicerun.SimulationError):
@@ -92,7 +164,8 @@ def test_bracket_finds_the_pair(steps, pair):
     ({-2: 1, -1: 1}, 0),
     ({-1: 1, -2: 1}, 0),
     ({4: -1, 5: -1}, 3),
-    ({-15: 1, 0: -1, 15: -1}, -14),
+    ({-15: 1, 0: -1, 15: -1}, -8),
+    ({3: 1, 4: 1, 5: 1, 15: -1}, 10),
     ({2: 1, 4: -1}, 3),
     ({2: 0, 3: -1}, 1),
 ])
@@ -123,11 +196,46 @@ def test_predicted_states_lie_on_the_line():
         quadrature.predicted_states({0: records[0]}, 1)
 
 
+def test_other_state_moves_as_at_the_reference():
+    reference = {"states": {0: {"drive": (1.0, 0.9)}, 1: {"drive": (0.95, 0.97)}}}
+    assert quadrature.other_state(reference, (1.1, 0.8)) == pytest.approx((1.05, 0.87))
+    with pytest.raises(KeyError):
+        quadrature.other_state({"states": {0: {"drive": (1.0, 0.9)}}}, (1.1, 0.8))
+    with pytest.raises(ValueError):
+        quadrature.other_state(reference, (1.1, float("nan")))
+    with pytest.raises(ValueError):
+        quadrature.other_state(reference, (1.1,))
+
+
 def test_code_points_ramp_each_bit():
-    sources = quadrature.code_points([(0.0, 0), (10e-9, -5), (20e-9, 6)], 1.8)
+    settings = [(0.0, {"alpha": 0}), (10e-9, {"alpha": -5}), (20e-9, {"alpha": 6})]
+    sources = quadrature.code_points([(time, {**quadrature.ZERO, **setting}) for time, setting in settings], 1.8)
     assert sources["vcn2"] == [(0.0, 0.0), (10e-9, 0.0), (10.1e-9, 1.8), (20e-9, 1.8), (20.1e-9, 0.0)]
     assert sources["vcp1"][-1] == (20.1e-9, 1.8)
     assert sources["vcp3"][-1] == (20.1e-9, 0.0)
+    assert "vmode0" not in quadrature.code_points([(0.0, quadrature.ZERO)], 1.8, sensor=False)
+
+
+def test_levels_of_the_pair_trims_are_sign_and_magnitude():
+    state = quadrature.levels({"alpha": 0, "i": -6, "q": 9, "mode": "alpha"})
+    assert [state[f"ti{bit}"] for bit in (3, 2, 1, 0)] + [state["ti_sign"]] == [0, 1, 1, 0, 1]
+    assert [state[f"tq{bit}"] for bit in (3, 2, 1, 0)] + [state["tq_sign"]] == [1, 0, 0, 1, 0]
+    assert [state[f"cp{bit}"] for bit in (3, 2, 1, 0)] + [state[f"cn{bit}"] for bit in (3, 2, 1, 0)] == [0] * 8
+
+
+@pytest.mark.parametrize("mode, pins", [("alpha", (0, 0)), ("i", (0, 1)), ("q", (1, 0))])
+def test_levels_set_the_sensor_mode(mode, pins):
+    state = quadrature.levels({"alpha": 3, "i": 0, "q": 0, "mode": mode})
+    assert (state["mode1"], state["mode0"]) == pins
+    assert [state[f"cp{bit}"] for bit in (3, 2, 1, 0)] == [0, 0, 1, 1]
+
+
+@pytest.mark.parametrize("setting", [{"alpha": 16, "i": 0, "q": 0}, {"alpha": 0, "i": -16, "q": 0},
+                                     {"alpha": 0, "i": 0, "q": 1.5}, {"alpha": 0, "i": 0},
+                                     {"alpha": 0, "i": 0, "q": 0, "mode": "both"}])
+def test_levels_reject_garbled_settings(setting):
+    with pytest.raises((ValueError, KeyError)):
+        quadrature.levels(setting)
 
 
 def test_clock_starts_low_and_alternates():
@@ -204,35 +312,6 @@ def test_cycle_means_reject_garbled_records():
         quadrature.cycle_means(time[::200], values[::200], [3e-9])
 
 
-def averages_of(tau, starts, drives, time):
-    """Exact RC response to a drive that is piecewise constant between samples."""
-    outputs = []
-    for start, drive in zip(starts, drives):
-        output = [start]
-        for k in range(1, time.size):
-            factor = np.exp(-(time[k] - time[k - 1]) / tau)
-            output.append(drive[k - 1] + (output[-1] - drive[k - 1]) * factor)
-        outputs.append(np.array(output))
-    return outputs
-
-
-def test_time_constant_of_an_rc_average():
-    time = np.arange(0, 12e-9, 5e-12)
-    # rail-to-rail pulses at 4 GHz with unequal duty cycles, as the chopped detector drives them
-    drives = [1.8 * ((time * 4e9) % 1 < duty) for duty in (0.55, 0.45)]
-    drives = [np.where(time < 0.8e-9, level, drive) for level, drive in zip((0.0, 1.8), drives)]
-    for tau in (30e-9, 60e-9):
-        averages = averages_of(tau, (1.44, 1.44), drives, time)
-        assert quadrature.time_constant(time, averages, drives, 11e-9) == pytest.approx(tau, rel=0.03)
-
-
-def test_time_constant_needs_the_averages_to_move():
-    time = np.arange(0, 12e-9, 5e-12)
-    still = [np.full(time.size, 0.9), np.full(time.size, 0.9)]
-    with pytest.raises(ValueError):
-        quadrature.time_constant(time, still, still, 11e-9)
-
-
 def test_zero_code_fits_a_line_over_the_codes():
     # 7.5 mV at -1 and -12.5 mV at +3: zero at +0.5, in either order
     assert quadrature.zero_code({-1: {"detector": 0.0075}, 3: {"detector": -0.0125}}) == pytest.approx(0.5)
@@ -242,63 +321,47 @@ def test_zero_code_fits_a_line_over_the_codes():
     assert quadrature.zero_code({0: {"detector": 0.01}, 2: {"detector": 0.01}}) is None
     with pytest.raises(ValueError):
         quadrature.zero_code({0: {"detector": 0.01}, 2: {"trimmable": 0.3}})
-
-
-@pytest.mark.parametrize("null, toward, second", [
-    (1.45, 1, 1), (-1.45, -1, -1), (-5.95, -1, -6),
-    # the drive means step away from the null, or it is too near 0 or missing
-    (1.45, -1, -1), (-2.23, 1, 1), (0.3, 1, 1), (None, -1, -1),
-    (22.0, 1, 15),
-])
-def test_second_code_follows_the_null_or_the_step(null, toward, second):
-    assert quadrature.second_code(null, toward) == second
+    # where the line reaches a given level
+    assert quadrature.zero_code({-1: {"detector": 0.0075}, 3: {"detector": -0.0125}}, -0.0025) == pytest.approx(1.0)
 
 
 def test_detector_gain_fits_every_measured_code():
-    records = {code: {"trimmable": -0.4 * code, "detector": 0.002 - 0.008 * code} for code in (-1, 0, 3)}
+    records = {code: {"errors": {"alpha": -0.4 * code, "i": 0.3 * code}, "detector": 0.002 - 0.008 * code}
+               for code in (-1, 0, 3)}
     assert quadrature.detector_gain(records) == pytest.approx(0.02)
+    assert quadrature.detector_gain(records, "i") == pytest.approx(-0.008 / 0.3)
     with pytest.raises(ValueError):
         quadrature.detector_gain({0: records[0]})
     with pytest.raises(ValueError):
-        quadrature.detector_gain({0: records[0], 5: {"trimmable": 0.0, "detector": 0.01}})
+        quadrature.detector_gain({0: records[0], 5: {"errors": {"alpha": 0.0}, "detector": 0.01}})
 
 
 class FakeSession:
-    """Stands in for ngspice: RC averages from the start values toward their drives, a start-up kick that
-    may change from run to run, a 4 GHz ripple and a comparator with a known threshold."""
+    """Stands in for ngspice: the clamped averages stand at the clamp's levels plus an error, with a 4 GHz ripple,
+    and a comparator with a known threshold."""
 
     vectors = quadrature.VECTORS
-    drives = (1.424, 1.418)
 
-    def __init__(self, tau, kicks, threshold=0.0, sense_level=None):
-        self.tau, self.kicks, self.threshold = tau, list(kicks), threshold
-        self.sense_level = sense_level
-        self.starts = {}
-        self.runs = 0
+    def __init__(self, error=0.0, threshold=0.0, sense_level=None):
+        self.error, self.threshold, self.sense_level = error, threshold, sense_level
+        self.levels = {}
+        self.sent = []
 
     def command(self, text):
+        self.sent.append(text)
         for line in text.splitlines():
-            if line.startswith("alterparam"):
-                name, value = line.split()[1].split("=")
-                self.starts[name] = float(value)
+            if line.startswith("alter vpreset_"):
+                self.levels[line.split()[1][-1]] = float(line.split()[-1])
         return ""
 
-    def wave(self, starts, kick):
-        time = np.arange(0, 5.5e-9, 5e-12)
-        ripple = 0.003 * np.sin(2 * np.pi * 4e9 * time)
-        decay = np.exp(-time / self.tau)
-        ramp = np.minimum(time / 1e-9, 1)
-        avp = starts[0] * decay + self.drives[0] * (1 - decay) + kick[0] * ramp + ripple
-        avn = starts[1] * decay + self.drives[1] * (1 - decay) + kick[1] * ramp - ripple
-        return time, avp, avn
-
     def table(self, title):
-        kick = self.kicks[min(self.runs, len(self.kicks) - 1)]
-        self.runs += 1
-        time, avp, avn = self.wave((self.starts["start_p"], self.starts["start_n"]), kick)
-        sense = np.full(time.size, 1.8)
+        time = np.arange(0, 3.4e-9, 5e-12)
+        ripple = 0.002 * np.sin(2 * np.pi * 4e9 * time)
+        avp = self.levels["p"] + self.error + ripple
+        avn = self.levels["n"] - ripple
+        sense = np.zeros(time.size)
         # the decision taken at each rising edge shows once the clock has fallen again
-        for edge in (3.0e-9, 4.2e-9):
+        for edge in (1.0e-9, 2.2e-9):
             held = quadrature.cycle_means(time, avp - avn, [edge])[0]
             level = 1.8 if held > self.threshold else 0.0
             sense[time > edge + 0.65e-9] = level if self.sense_level is None else self.sense_level
@@ -308,60 +371,59 @@ class FakeSession:
         pass
 
 
-def sweep_start(session, kick):
-    time, avp, avn = session.wave((1.44, 1.44), kick)
-    return {"time": time, quadrature.AVERAGES[0]: avp, quadrature.AVERAGES[1]: avn}
-
-
 STATES = ((1.425, 1.415), (1.423, 1.421))  # settled difference +6 mV
 
 
-def test_decisions_retry_from_where_the_failed_run_ended():
-    tau = 34e-9
-    # the sweep's start-up kick differs from the decision runs' by 8 mV, so the first start misses
-    session = FakeSession(tau, [(0.0, 0.020)])
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.012)), tau)
-    result = decisions.run(-1, STATES, -0.4, 0.008)
-    assert result["attempts"] == 2
+def test_decisions_clamp_the_averages_at_the_settled_values():
+    session = FakeSession()
+    result = quadrature.Decisions(session, {"vdd": 1.8}).run(-1, STATES, -0.4, 0.008)
+    assert session.levels == pytest.approx({"p": 1.424, "n": 1.418})
     assert result["wanted"] == pytest.approx(0.006)
-    assert result["held"] == pytest.approx([0.006, 0.006], abs=5e-4)
+    assert result["held"] == pytest.approx([0.006, 0.006], abs=2e-5)
     assert (result["ones"], result["step"]) == (2, 1)
-
-
-def test_decisions_read_through_the_ripple():
-    tau = 34e-9
-    session = FakeSession(tau, [(0.0, 0.020)])
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
-    result = decisions.run(2, STATES, -0.4, 0.004)
-    # 6 mV of ripple each way, read at the edge, would miss the 1 mV tolerance
-    assert result["attempts"] == 1
-    assert result["tolerance"] == pytest.approx(0.001)
+    sent = "\n".join(session.sent)
+    assert "alter rpreset_p = 10" in sent and "alter rpreset_n = 10" in sent
+    assert sent.index("alter rpreset_n = 10") < sent.index("tran ")
+    assert "reset" not in sent.splitlines()
 
 
 def test_decisions_below_the_threshold_step_down():
-    tau = 34e-9
-    session = FakeSession(tau, [(0.0, 0.020)], threshold=0.009)
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
-    result = decisions.run(0, STATES, -0.4, 0.008)
+    result = quadrature.Decisions(FakeSession(threshold=0.009), {"vdd": 1.8}).run(0, STATES, -0.4, 0.008)
     assert (result["ones"], result["step"]) == (0, -1)
+    assert result["tolerance"] == pytest.approx(0.002)
 
 
-def test_decisions_fail_when_the_starts_never_land():
-    tau = 34e-9
-    kicks = [(0.0, 0.030 + 0.01 * run) for run in range(quadrature.RETRIES + 2)]
-    session = FakeSession(tau, kicks)
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
-    with pytest.raises(ValueError, match="missed"):
-        decisions.run(0, STATES, -0.4, 0.008)
-    assert session.runs == quadrature.RETRIES + 1
+def test_decisions_fail_when_the_clamp_does_not_hold():
+    with pytest.raises(ValueError, match="clamped averages"):
+        quadrature.Decisions(FakeSession(error=0.0015), {"vdd": 1.8}).run(0, STATES, -0.4, 0.002)
 
 
 def test_decisions_fail_on_a_sense_between_levels():
-    tau = 34e-9
-    session = FakeSession(tau, [(0.0, 0.020)], sense_level=0.9)
-    decisions = quadrature.Decisions(session, {"vdd": 1.8}, sweep_start(session, (0.0, 0.020)), tau)
     with pytest.raises(ValueError, match="logic level"):
-        decisions.run(0, STATES, -0.4, 0.008)
+        quadrature.Decisions(FakeSession(sense_level=0.9), {"vdd": 1.8}).run(0, STATES, -0.4, 0.008)
+
+
+def test_decisions_in_a_pair_mode_set_its_pins_and_code():
+    session = FakeSession()
+    result = quadrature.Decisions(session, {"vdd": 1.8}).run(-3, STATES, -0.2, 0.008, {"alpha": 2, "q": 5}, "i")
+    sent = "\n".join(session.sent)
+    assert "alter vmode0 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vmode1 pwl = [ 0.000000e+00 0 ]" in sent
+    assert "alter vti_sign pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vtq0 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert "alter vcp1 pwl = [ 0.000000e+00 1.8 ]" in sent
+    assert (result["code"], result["step"]) == (-3, 1)
+
+
+def test_deck_presets_the_averages_only_with_the_sensor(monkeypatch, tmp_path):
+    monkeypatch.setattr(quadrature, "cell_library", lambda: tmp_path / "cells.spice")
+    env = {"vdd": 1.8, "corner": "tt", "header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice"}
+    text = quadrature.deck(env)
+    assert "rpreset_p preset_p xsensor.avp 1e+12" in text
+    assert "rpreset_n preset_n xsensor.avn 1e+12" in text
+    assert f"vpreset_p preset_p vss {quadrature.sensor.LEVEL['tt'] * 1.8:.5f}" in text
+    assert ".ic" not in text
+    assert "rpreset" not in quadrature.deck(env, attached=False)
 
 
 def decided(code, held, senses):
@@ -383,3 +445,146 @@ def test_contradiction_allows_splits_near_the_threshold():
                **decided(0, [-0.0084, -0.0085], [False, False])}
     assert quadrature.contradiction(results, 0.003) is None
     assert quadrature.contradiction(decided(0, [0.01, 0.011], [True, True]), 0.003) is None
+
+
+def test_decisions_against_the_drive_beyond_the_band():
+    band = quadrature.BAND
+    assert quadrature.against_drive(decided(2, [-0.0031, -0.0038], [True, True]), band) is None
+    assert quadrature.against_drive(decided(2, [0.0049, 0.0012], [False, True]), band) is None
+    assert quadrature.against_drive(decided(5, [-0.0061, -0.0052], [False, True]), band) == (pytest.approx(-0.0052), 5, True)
+    assert quadrature.against_drive({**decided(1, [0.002, 0.001], [True, True]),
+                                     **decided(-3, [0.0072, 0.0065], [True, False])}, band) == (pytest.approx(0.0065), -3, False)
+
+
+def test_implied_decisions_follow_the_drive_means():
+    # sense 1 reads as a step up where the error falls with the code
+    assert quadrature.implied(7, 0.009, 2, -0.37)["step"] == 1
+    assert quadrature.implied(-9, -0.012, 2, -0.37)["step"] == -1
+    assert quadrature.implied(-9, -0.012, 2, 0.4)["step"] == 1
+
+
+class FakeDecisions:
+    """Comparator decisions on the settled difference that the drive means give, with a threshold."""
+
+    def __init__(self, threshold):
+        self.threshold = threshold
+        self.results = {}
+        self.codes = []
+
+    def run(self, code, states, slope, per_code, setting=None, trim="alpha"):
+        wanted = (states[0][0] + states[1][0]) / 2 - (states[0][1] + states[1][1]) / 2
+        senses = [wanted > self.threshold] * 2
+        ones = sum(senses)
+        result = {"code": code, "ones": ones, "count": 2, "held": [wanted] * 2, "senses": senses, "wanted": wanted,
+                  "tolerance": 0.001, "step": quadrature.direction(ones, 2, slope), "attempts": 1}
+        self.results[code] = result
+        self.codes.append(code)
+        return result
+
+
+def pair_records(per_code, zero, codes=(-1, 2), slope=-0.37):
+    """Drive means falling per_code a code with their zero at code zero, and skews 0.37 degree a code apart."""
+    records = {}
+    for code in codes:
+        difference = -per_code * (code - zero)
+        records[code] = {"errors": {"i": slope * (code - zero)}, "detector": difference,
+                         "states": {0: {"drive": (1.0 + difference / 2 + 0.003, 1.0 - difference / 2)},
+                                    1: {"drive": (1.0 + difference / 2 - 0.003, 1.0 - difference / 2)}}}
+    return records
+
+
+def test_trim_loop_runs_the_comparator_near_the_zero_only():
+    decisions = FakeDecisions(0.0)
+    loop = quadrature.trim_loop("i", pair_records(0.002, 0.4), decisions, {}, -0.37)
+    assert loop["visited"] == [0, 1]
+    assert sorted(decisions.codes) == [0, 1]
+    assert loop["implied"] == {}
+
+
+def test_trim_loop_walks_to_a_comparator_off_its_zero():
+    # a comparator 4 mV off walks the loop four codes, every one of them decided by the comparator
+    decisions = FakeDecisions(-0.0042)
+    loop = quadrature.trim_loop("i", pair_records(0.0011, 0.2), decisions, {}, -0.37)
+    assert loop["visited"] == [4, 5]
+    assert decisions.codes == [0, 1, 2, 3, 4, 5]
+    assert loop["trip"] == pytest.approx(-0.0011 * (4.5 - 0.2))
+
+
+def test_trim_loop_starts_at_the_expected_threshold():
+    decisions = FakeDecisions(-0.0042)
+    loop = quadrature.trim_loop("i", pair_records(0.0011, 0.2), decisions, {}, -0.37, trip=-0.0045)
+    assert loop["visited"] == [4, 5]
+    assert sorted(decisions.codes) == [4, 5]
+
+
+def test_trim_loop_reads_the_far_codes_from_the_drive_means():
+    # the walk outward reaches codes beyond the band, which the drive means decide until the pair shows
+    decisions = FakeDecisions(0.0)
+    loop = quadrature.trim_loop("i", pair_records(0.004, 0.4), decisions, {}, -0.37, trip=-0.012)
+    assert loop["visited"] == [0, 1]
+    assert 3 in loop["implied"]
+    assert 3 not in decisions.codes
+
+
+def test_trim_loop_decides_a_pair_end_that_the_drive_means_first_gave():
+    decisions = FakeDecisions(-0.0045)
+    records = pair_records(0.0030, 0.0)
+    loop = quadrature.trim_loop("i", records, decisions, {}, -0.37)
+    assert loop["visited"] == [1, 2]
+    # code 2 stands 6 mV from zero, outside the band, yet as an end of the pair it is run on the comparator
+    assert 2 in decisions.codes
+    assert 2 not in loop["implied"]
+
+
+def test_trim_loop_fails_on_a_decision_against_the_drive_means():
+    decisions = FakeDecisions(-0.0080)
+    records = pair_records(0.0030, 0.0)
+    with pytest.raises(ValueError, match="against the drive means"):
+        quadrature.trim_loop("i", records, decisions, {}, -0.37)
+
+
+def test_attached_null_uses_the_slope_of_the_range_ends():
+    records = {-1: {"errors": {"i": 0.52}}, 2: {"errors": {"i": -0.59}}}
+    # -1 + 0.52 / 0.37 and 2 - 0.59 / 0.37, averaged
+    assert quadrature.attached_null(records, "i", -0.37) == pytest.approx((0.4054 + 0.4054) / 2, abs=1e-3)
+    assert quadrature.attached_null({3: {"errors": {"alpha": 0.8}}}, "alpha", -0.4) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        quadrature.attached_null({}, "i", -0.37)
+
+
+def test_start_level_by_corner_or_process(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert quadrature.start_level({"corner": "ss"}) == quadrature.sensor.LEVEL["ss"]
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert quadrature.start_level({"corner": "ff_hot_low"}) == quadrature.sensor.LEVEL["ff"]
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(ValueError):
+        quadrature.start_level({"corner": "nokit"})
+
+
+def test_finite_refuses_a_missing_figure():
+    assert quadrature.finite("spacing", 0.4) == 0.4
+    with pytest.raises(ValueError):
+        quadrature.finite("spacing", float("nan"))
+
+
+def test_other_state_from_the_second_state():
+    reference = {"states": {0: {"drive": (1.0, 0.9)}, 1: {"drive": (0.95, 0.97)}}}
+    assert quadrature.other_state(reference, (1.05, 0.87), 1) == pytest.approx((1.1, 0.8))
+    with pytest.raises(ValueError):
+        quadrature.other_state(reference, (1.05, 0.87), 2)
+
+
+def test_unloaded_takes_the_drives_back_to_the_settled_averages():
+    # a quarter share: 2.5 mV of drive above a clamp at 0.95 V is 10 mV of settled average above it
+    assert quadrature.unloaded((0.9525, 0.9490), (0.95, 0.95), (0.25, 0.2)) == pytest.approx((0.96, 0.945))
+    records = {0: {"states": {0: {"drive": (0.9525, 0.9490)}, 1: {"drive": (0.9500, 0.9510)}}}}
+    quadrature.unload(records, (0.95, 0.95), (0.25, 0.25))
+    assert records[0]["detector"] == pytest.approx((0.0140 + -0.0040) / 2)
+
+
+
+def test_clamp_sets_both_levels_or_opens():
+    assert quadrature.clamp((0.91, 0.905)) == ["alter vpreset_p dc = 0.910000", "alter vpreset_n dc = 0.905000",
+                                                "alter rpreset_p = 10", "alter rpreset_n = 10"]
+    assert quadrature.clamp(None) == ["alter rpreset_p = 1e+12", "alter rpreset_n = 1e+12"]
