@@ -56,7 +56,7 @@ def clock_source(name, rise, fall, vdd):
 
 # the averages start at the sums' mean level of the corner's nominal run (fraction of vdd). Started 72 mV away at
 # ss, their drift over a run turned a mismatch of the two averaging paths into an offset
-LEVEL = {"tt": 0.532, "ss": 0.572, "ff": 0.507}
+LEVEL = {"tt": 0.532, "ss": 0.581, "ff": 0.503}
 
 
 def deck(env, mode="quadrature", rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), chop_phase=CHOP_PHASE, stop=37e-9,
@@ -315,7 +315,7 @@ CONNECTED = 29 / 32
 
 
 # pair-mode gain over quadrature gain, from the nominal runs of sensor_nominal at each corner
-PAIR_GAIN = {"tt": 0.554, "ss": 0.534, "ff": 0.523}
+PAIR_GAIN = {"tt": 0.532, "ss": 0.513, "ff": 0.502}
 
 
 def case_skew_duty(env):

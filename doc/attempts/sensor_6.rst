@@ -90,9 +90,62 @@ the null's move when the falling edges of q and qb are 10 ps late, and the suppl
 current, the comparator included, over one chop period. The averages start at the sums' mean level of each corner
 (0.532, 0.572 and 0.507 of the supply at tt, ss and ff), which these runs place within 15 mV.
 
-MISMATCH
+Mismatch, eight samples at each corner (``sensor_mismatch``, ``--samples 8``), as standard deviations over the
+samples, the detector alone and with the comparator's offset divided by the gain:
 
-CASES
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Quadrature
+     - I pair
+     - Q pair
+     - Comparator
+   * - tt
+     - 0.154, 0.132 deg
+     - 0.360, 0.386 ps
+     - 0.305, 0.275 ps
+     - 0.71 mV
+   * - ss
+     - 0.207, 0.171 deg
+     - 0.437, 0.616 ps
+     - 0.449, 0.534 ps
+     - 0.67 mV
+   * - ff
+     - 0.117, 0.190 deg
+     - 0.460, 0.724 ps
+     - 0.454, 0.676 ps
+     - 0.81 mV
+
+The means over the samples, with the comparator, are -0.142, -0.202 and +0.071 degree in quadrature mode, -0.43,
+-0.19 and -0.74 ps in the I pair and +0.42, +0.24 and +0.94 ps in the Q pair at tt, ss and ff. One tt sample
+(6) reads -0.43 degree from the detector alone, and one ff sample (7) -1.58 ps in the I pair. The pair-mode gains
+of these runs were scaled from each sample's quadrature gain by the ratios of the first build (0.554, 0.534 and
+0.523), about 4 % above this build's (0.532, 0.513, 0.502), so the pair offsets and their sigma read about 4 % low.
+The ss and ff runs started the averages 15 and 8 mV from this build's sum level. A sample (comparator deck and
+four block-deck runs) took 85 to 94 CPU-seconds.
+
+With the chop edge moved across one I cycle in 25 ps steps (``sensor_sweep_quadrature``, tt), the quadrature null
+took one of two values, -0.047 degree while the synchroniser caught the chop on one ckr edge and -0.017 degree on
+the next, and stayed within 0.029 degree of its value at the first position (-0.019 degree). ISWEEP
+
+A 1 fF load on e2, which delays the blank's end by 3.4 ps, moved the quadrature null by 0.0007 degree
+(``sensor_slowed``, tt), so a mismatch of the two blank flops costs little.
+
+Each retiming flop after the synchroniser takes an input that changed at least 71 ps after its last clock edge
+and at least 272 ps before its next one: 272 and 123 ps at ss and 368 and 71 ps at ff (``sensor_margins``), and
+329 and 94 ps at tt from the nominal quadrature run. These are the input's arrival times against the clock edges,
+not margins over the flop's own setup and hold requirement, which was not measured.
+
+With the averages started 100 mV apart in quadrature mode their difference decayed with a time constant of 61.9
+ns at tt, the blanks' holds included (``sensor_settle``), so a full-range difference falls below 2 % in 16 clk62
+cycles, which is the wait after a mode change.
+
+A 35.7 ns block-deck run took 15 to 23 CPU-seconds, 0.51 CPU-seconds a nanosecond over the six runs of
+``sensor_nominal`` at tt (0.48 at ss, 0.53 at ff) and 0.51 to 0.58 over the 32 runs of each corner's mismatch
+samples, with the machine shared. The first build's nominal runs, at a time when every core was busy, took 1.38 to
+1.45 CPU-seconds a nanosecond, so the load of the machine moves these figures by up to three times. Attempt 5 read
+1.55 to 1.72 in its own nominal runs.
 
 First build, without the select-line capacitors
 -----------------------------------------------
@@ -160,17 +213,8 @@ degree on the next, and stayed within 0.029 degree of its value at the first pos
 stopped after 11 of its 19 positions to free its core, and those read -0.595 and -0.530 ps in the same two
 groups (within 0.065 ps of each other). The Q-pair sweep was not run.
 
-A 1 fF load on e2, which delays the blank's end by 3.4 ps, moved the quadrature null by -0.0008 degree
-(``sensor_slowed``, tt), so a mismatch of the two blank flops costs little.
-
-Each retiming flop after the synchroniser takes an input that changed at least 71 ps after its last clock edge
-and at least 281 ps before its next one (``sensor_margins``: 281 and 122 ps at ss, 372 and 71 ps at ff; 338 and
-93 ps at tt from the nominal run). These are the input's arrival times against the clock edges, not margins over
-the flop's own setup and hold requirement, which was not measured.
-
-With the averages started 100 mV apart in quadrature mode their difference decayed with a time constant of 61.9
-ns at tt (``sensor_settle``), so a full-range difference falls below 2 % in 16 clk62 cycles, the wait after a
-mode change.
+Its slowed-flop, flop-timing and settling figures were the same as this build's within 0.0001 degree, 9 ps and
+0.1 ns.
 
 Tried and not kept
 ------------------
@@ -206,4 +250,66 @@ over each chop period, falling from 1.30 to 0.41 mV towards about 0.36 mV, while
 the same circuit gave 0.53 mV over its window, or 0.60 mV over the connected time. The bench's null therefore
 carries an error of about 0.1 ps in the pair modes, from the averages' own settling within its short runs.
 
-WHY
+Offsets by part
+---------------
+
+One device at a time was changed on a copy of the netlist and the quadrature null read again at tt with the
+nominal gain (hand runs of the bench's functions with the sign-off start-up file, ``build`` copies of the cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Null move
+     - Where
+   * - nfet of the rotation gate from i to channel 0, 4 % wider
+     - -0.038 deg
+     - outside the chop
+   * - nfet of channel 0's first inverter, 4 % wider
+     - +0.015 deg
+     - inside
+   * - level resistor on x, 1 % longer
+     - -0.011 deg
+     - inside
+   * - gate 1's resistor onto x, 1 % longer
+     - +0.005 deg
+     - inside
+   * - series resistor from sp to avp, 1 % longer
+     - +0.002 deg
+     - after the demodulation
+
+A 1 % level resistor would move an unchopped sum by about 3 mV, about 0.45 degree, so the chop takes about 97 %
+of it away.
+
+In the I pair the same rotation gate moved the null -0.108 ps, the level resistor -0.026 ps and gate 1's resistor
++0.012 ps.
+
+Why it misses
+-------------
+
+It meets the quadrature offset with its comparator at tt (0.132 degree sigma), the chop-edge sweep, the slowed flop
+and the settling wait (16 clk62 cycles, at the limit). It misses the quadrature sigma at ss and ff (0.171 and
+0.190 degree), every pair-mode sigma (0.28 to 0.72 ps against 0.1 ps), the duty shift (0.071 to 0.177 degree
+against 0.05), the nominal pair offsets, and the supply at tt and ff (1.10 and 1.22 mW against 1 mW).
+
+The comparator's offset (0.67 to 0.81 mV sigma over the samples) is 0.10 degree in quadrature mode, but in the
+pair modes, where the gain is about half, it is 0.27 to 0.37 ps on its own, three times the pair-mode limit. The
+pair rows can't be met with this comparator unless the pair-mode gain is raised about four times or the
+comparator's offset is removed with the chop, and neither was tried.
+
+The detector alone gives 0.12 to 0.21 degree and 0.31 to 0.46 ps. The rotation's transmission gates are outside the
+chop by construction, because each clock edge passes a different gate in each chop state, and a 4 % change in one
+of them moves the null 0.038 degree. Inside the chop the suppression is about 97 %, so the channel inverters and
+NANDs (0.64 to 1.26 um wide, smaller than in attempt 5) still leave a part. Which of the two dominates was not
+separated over the samples.
+
+The nominal pair offsets (-0.76 to +1.0 ps at ff) and the pair-mode sigma both carry the charge that the
+crossbar's middle nodes and sp and sn hold at the blank's edges, which sample the sums' 2 GHz ripple at a fixed
+phase of I (design notes). Holding the interval gates during the rotation, so that the sums can be filtered to a
+small ripple without a rotation transient after the blank, is the next step.
+
+The duty shift comes back through the select lines: the capacitors of attempt 5 keep it to 0.071 degree at tt,
+against 0.244 without them, but not to the 0.045 degree of attempt 5, and the cause of the difference was not
+found. The capacitors cost about 0.2 mW, which, with the five flops on the 2 GHz clock, keeps the supply above
+1 mW at tt and ff. The averages' time constant is 62 ns against about 40 ns, because the comparator's inputs load
+them.
