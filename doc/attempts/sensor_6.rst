@@ -127,7 +127,19 @@ four block-deck runs) took 85 to 94 CPU-seconds.
 
 With the chop edge moved across one I cycle in 25 ps steps (``sensor_sweep_quadrature``, tt), the quadrature null
 took one of two values, -0.047 degree while the synchroniser caught the chop on one ckr edge and -0.017 degree on
-the next, and stayed within 0.029 degree of its value at the first position (-0.019 degree). ISWEEP
+the next, and stayed within 0.029 degree of its value at the first position (-0.019 degree). The pair modes, in
+the same 25 ps steps, stayed within 0.066 ps (I pair, ``sensor_sweep_i_pair``) and 0.067 ps (Q pair,
+``sensor_sweep_q_pair``), in the same two groups.
+
+The bench reads each null from two runs of two chop periods, while the averages settle with a time constant of
+about 62 ns, so it extrapolates from the pull on the averages (attempt 5's method). Runs of 230 ns at tt with no
+skew, read as the mean difference of the averages over each chop period and fitted with a geometric approach
+(ratio 0.61 a period in every mode), settle to -0.26 mV in quadrature mode, +0.42 mV in the I pair and -2.68 mV in
+the Q pair (hand runs of the bench's deck with the sign-off start-up file, 111 to 112 CPU-seconds each). With the
+nominal gains these put the nulls at +0.047 degree, -0.11 ps and +1.08 ps, against -0.019 degree, -0.34 ps and
++0.57 ps from ``sensor_nominal``. The bench's offsets therefore carry errors of up to 0.07 degree and 0.5 ps of
+their own, which were not traced. The sweeps, the slowed flop and the mismatch spread compare runs read the same
+way, so they are probably less affected, but this was not checked.
 
 A 1 fF load on e2, which delays the blank's end by 3.4 ps, moved the quadrature null by 0.0007 degree
 (``sensor_slowed``, tt), so a mismatch of the two blank flops costs little.
@@ -245,16 +257,12 @@ so only their differences count: the same netlist read -0.27 ps in the I pair by
    * - rotation on the third flop and six flops, against the rotation behind e1 and five flops
      - I pair -0.27 ps both, Q pair +0.51 and +0.36 ps, 0.93 and 0.89 mW
 
-A 230 ns hand run of the I pair at zero skew (the six-flop circuit) showed the averages' difference, as a mean
-over each chop period, falling from 1.30 to 0.41 mV towards about 0.36 mV, while the bench's two-period reading of
-the same circuit gave 0.53 mV over its window, or 0.60 mV over the connected time. The bench's null therefore
-carries an error of about 0.1 ps in the pair modes, from the averages' own settling within its short runs.
-
 Offsets by part
 ---------------
 
 One device at a time was changed on a copy of the netlist and the quadrature null read again at tt with the
-nominal gain (hand runs of the bench's functions with the sign-off start-up file, ``build`` copies of the cells):
+nominal gain (hand runs of the bench's functions with the sign-off start-up file, on copies of the netlist that
+``sensor_nominal`` simulated):
 
 .. list-table::
    :header-rows: 1
@@ -287,10 +295,12 @@ In the I pair the same rotation gate moved the null -0.108 ps, the level resisto
 Why it misses
 -------------
 
-It meets the quadrature offset with its comparator at tt (0.132 degree sigma), the chop-edge sweep, the slowed flop
-and the settling wait (16 clk62 cycles, at the limit). It misses the quadrature sigma at ss and ff (0.171 and
-0.190 degree), every pair-mode sigma (0.28 to 0.72 ps against 0.1 ps), the duty shift (0.071 to 0.177 degree
-against 0.05), the nominal pair offsets, and the supply at tt and ff (1.10 and 1.22 mW against 1 mW).
+It meets the quadrature offset with its comparator at tt (0.132 degree sigma), the chop-edge sweeps in all three
+modes, the slowed flop and the settling wait (16 clk62 cycles, at the limit). It misses the quadrature sigma at
+ss and ff (0.171 and 0.190 degree), every pair-mode sigma (0.28 to 0.72 ps against 0.1 ps), the duty shift
+(0.071 to 0.177 degree against 0.05), the nominal pair offsets, and the supply at tt and ff (1.10 and 1.22 mW
+against 1 mW). The bench's own reading of a null is uncertain by up to 0.5 ps in the pair modes (see the 230 ns
+runs above).
 
 The comparator's offset (0.67 to 0.81 mV sigma over the samples) is 0.10 degree in quadrature mode, but in the
 pair modes, where the gain is about half, it is 0.27 to 0.37 ps on its own, three times the pair-mode limit. The
@@ -303,9 +313,9 @@ of them moves the null 0.038 degree. Inside the chop the suppression is about 97
 NANDs (0.64 to 1.26 um wide, smaller than in attempt 5) still leave a part. Which of the two dominates was not
 separated over the samples.
 
-The nominal pair offsets (-0.76 to +1.0 ps at ff) and the pair-mode sigma both carry the charge that the
-crossbar's middle nodes and sp and sn hold at the blank's edges, which sample the sums' 2 GHz ripple at a fixed
-phase of I (design notes). Holding the interval gates during the rotation, so that the sums can be filtered to a
+The nominal pair offsets (-0.76 to +1.0 ps at ff) are probably set by the charge that the crossbar's middle nodes
+and sp and sn hold at the blank's edges, which sample the sums' 2 GHz ripple at a fixed phase of I (design
+notes), and the same charge depends on each sample's devices. Holding the interval gates during the rotation, so that the sums can be filtered to a
 small ripple without a rotation transient after the blank, is the next step.
 
 The duty shift comes back through the select lines: the capacitors of attempt 5 keep it to 0.071 degree at tt,
