@@ -787,3 +787,10 @@ Ripple on the crossbar's middle nodes
    sp and sn hold at the blank's edges, which fall at a fixed phase of I, so the part of the ripple that it holds
    does not cancel between the chop states. It is not fixed. Holding the interval gates during the rotation, so
    that the sums can be filtered to a small ripple without a rotation transient after the blank, is the next step.
+
+Two-period reading of the null
+   The block deck reads a null from two runs of two chop periods each, extrapolating from the pull on the
+   averages, which settle with a time constant of about 62 ns. At tt, 230 ns runs with no skew settled to nulls of
+   +0.047 degree, -0.11 ps and +1.08 ps, where the two-period reading gave -0.019 degree, -0.34 ps and +0.57 ps
+   (``doc/attempts/sensor_6.rst``). The difference was not traced, so a figure of the block deck is uncertain by
+   that much, and the long runs are the check.
