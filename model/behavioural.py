@@ -47,6 +47,7 @@ TRIMS = (("pair I", "codei"), ("pair Q", "codeq"), ("alpha", "code"))
 MISMATCH_QUADRATURE_DEG = 4.5
 MISMATCH_SKEW_PS = 3.0
 DEG_PER_PS = 360 * 2e9 * 1e-12
+CODE_END = 15
 
 
 class ModelError(RuntimeError):
@@ -200,13 +201,24 @@ def lock_figures(params, table, name):
     except ValueError as error:
         raise ModelError(f"{name}: no lock within {time[-1] * 1e6:.0f} us") from error
     nulls = {}
+    saturated = []
     for (trim, node), flag in zip(TRIMS, ("faili", "failq", "failalpha")):
+        code = np.round(table[node])
         try:
-            nulls[trim] = loopmeasure.trim_null_time(time, np.round(table[node]), RESET_RELEASE)
+            nulls[trim] = loopmeasure.trim_null_time(time, code, RESET_RELEASE)
         except ValueError as error:
-            state = "raised" if table[flag][-1] > level else "low"
-            raise ModelError(f"{name}: the {trim} trim never reaches its null, code {table[node][-1]:+.0f} at the "
+            # a trim whose null lies past its range stops at the end with its flag raised; it settles there
+            raised = table[flag][-1] > level
+            if raised and abs(code[-1]) == CODE_END:
+                times, _, now = loopmeasure.code_steps(time, code)
+                nulls[trim] = float(times[now == code[-1]][-1])
+                saturated.append(f"{trim} at {code[-1]:+.0f}")
+                continue
+            state = "raised" if raised else "low"
+            raise ModelError(f"{name}: the {trim} trim never reaches its null, code {code[-1]:+.0f} at the "
                              f"end and its failure flag {state}") from error
+    if saturated:
+        print(f"info: {name}: trims stopped at their range end with the failure flag raised: {', '.join(saturated)}")
     null_at = max(nulls.values())
     return {"lock_us": (max(locked_at, null_at) - RESET_RELEASE) * 1e6,
             "locked_us": (locked_at - RESET_RELEASE) * 1e6,

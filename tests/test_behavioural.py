@@ -99,6 +99,15 @@ def test_lock_fails_on_a_trim_that_never_reverses():
         behavioural.lock_figures(dict(TRIMMED, vdd=1.8), table, "lock")
 
 
+
+def test_trim_stopped_at_its_end_with_its_flag_settles_there():
+    table = trim_table(12, 5, 8, 30e-6)
+    table["codeq"] = np.minimum(np.floor(table["time"] / 1e-6), 15)
+    table["failq"] = np.where(table["time"] >= 31e-6, 1.8, 0.0)
+    result = behavioural.lock_figures(dict(TRIMMED, vdd=1.8), table, "lock")
+    assert result["trim_nulls_us"]["pair Q"] == pytest.approx(15 - 0.1)
+    assert result["lock_us"] == pytest.approx(30.25 - 0.1)
+
 def test_controller_reads_the_whole_output_vector():
     import re
 

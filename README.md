@@ -2,15 +2,18 @@
 
 Twiq is a 4.0 GHz integer-N LC charge-pump PLL with a calibrated quadrature generator, on SKY130 at 1.8 V. It is
 the transmit clock of a quarter-rate 8 Gb/s serializer: a CML divide-by-2 splits the oscillator into 2.0 GHz I and
-Q, a vector-sum corrector (Q' = βQ + αI, α set by a signed 4-bit code) trims their spacing, and CML-to-CMOS buffers
-drive I, Q, Ib and Qb into the serializer. The loop locks from -40 to 125 °C on a 125 MHz reference (N = 32).
+Q, a vector-sum corrector (Q' = βQ + αI, α set by a signed 4-bit code) trims their spacing, and a CML-to-CMOS
+pair converter for each phase pair, with a signed 4-bit skew trim, drives I, Ib, Q and Qb into the serializer. A
+rising-edge sensor reads the spacing and each pair's skew in turn, and the controller runs the three trims. The
+loop locks from -40 to 125 °C on a 125 MHz reference (N = 32).
 
 ```
- ref 125 MHz ─► PFD ─► CP ─► LF ─► vctrl ─► VCO 4 GHz ══► DIV2 ══╦═► VSUM(I, code 0) ═► BUF ─► I, Ib ─┐
-      │          ▲ rst  ▲                     ▲  band[4:0]  (CML)  ╚═► VSUM(Q, code c) ═► BUF ─► Q, Qb ─┤
-      │          │      └─ BIAS (constant gm) ─┴─ tails                      ▲ c = ±15           taps ▼
-      │          └── fb ◄── DIV16 (TSPC) ◄── BUF(I) ; BUF(Q) ─► dummy load     │      SENSE (chopped XOR, RC, comparator)
-      └─► TSPC ÷2 ─► clk62 ─► CTRL (SystemVerilog) ◄───── sense, window flags ─┘
+ ref 125 MHz ─► PFD ─► CP ─► LF ─► vctrl ─► VCO 4 GHz ══► DIV2 ══╦═► VSUM(I, code 0) ═► PAIR(ti) ─► I, Ib ─┐
+      │          ▲ rst  ▲                     ▲  band[4:0]  (CML)  ╚═► VSUM(Q, code α) ═► PAIR(tq) ─► Q, Qb ─┤
+      │          │      └─ BIAS (constant gm) ─┴─ tails                      ▲ α, ti, tq = ±15        taps ▼
+      │          └── fb ◄── DIV16 (TSPC) ◄── BUF(I) ; BUF(Q) ─► dummy load     │   SENSE (rising-edge intervals,
+      │                                                                        │   rotated chop, RC, comparator)
+      └─► TSPC ÷2 ─► clk62 ─► CTRL (SystemVerilog) ◄─ sense, window flags ─────┘ ─► mode[1:0]
 ```
 
 ## Results
@@ -114,19 +117,25 @@ cycle after reset release, and read data appears one clk62 edge after the addres
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0x0 | CTRL | read/write | 0 enable (reset 1; 0 holds the preset), 1 restart (write 1), 2 trim enable (reset 1), 3 trim polarity (reset 1: a high sense steps the code up), 4 band override (reset 0), 5 hold on loss (reset 0: a loss of lock restarts the preset and search; 1: the preset stays released and lock is declared again after three good windows) |
-| 0x1 | STATUS | read, write 1 to clear bits 1 and 6 | 0 locked, 1 lock lost (sticky), 2 calibration failure, 3 vhi_flag, 4 vlo_flag, 5 search done, 6 window fault (sticky), 7 preset |
+| 0x0 | CTRL | read/write | 0 enable (reset 1; 0 holds the preset), 1 restart (write 1), 2 trim enable (reset 1), 3 α trim polarity (reset 1: a high sense in quadrature mode steps the α code up), 4 band override (reset 0), 5 hold on loss (reset 0: a loss of lock restarts the preset and search; 1: the preset stays released and lock is declared again after three good windows) |
+| 0x1 | STATUS | read, write 1 to clear bits 1 and 6 | 0 locked, 1 lock lost (sticky), 2 trim failure (any flag in TRIM), 3 vhi_flag, 4 vlo_flag, 5 search done, 6 window fault (sticky), 7 preset |
 | 0x2 | BAND | read/write | read: band in use; write: override band [4:0] |
-| 0x3 | CODE | read/write | read: [7] forced, [6:0] signed code; write: [7] = 1 forces code [4:0] and holds the trim, [7] = 0 resumes the trim from the present code |
+| 0x3 | CODE | read/write | α code. Read: [7] forced, [6:0] signed code; write: [7] = 1 forces code [4:0] and holds this trim, [7] = 0 resumes it from the present code |
 | 0x4, 0x5 | COUNT_LOW, COUNT_HIGH | read | feedback count of the last window, [7:0] and [9:8] |
+| 0x6 | CODE_I | read/write | I/Ib pair skew code (ti, ti_sign), as CODE |
+| 0x7 | CODE_Q | read/write | Q/Qb pair skew code (tq, tq_sign), as CODE |
+| 0x8 | TRIM | read | 0 I pair trim failure, 1 Q pair trim failure, 2 α trim failure, [5:4] sensor mode (00 quadrature, 01 I pair, 10 Q pair) |
 
 After reset the controller holds the preset for 64 clk62 cycles, runs a binary band search of five 256-cycle
 counts and then keeps the nearest of the chosen band and its two neighbours from 512-cycle counts. Lock is
 declared after three successive 256-cycle windows within one count, and lost on an error of two counts or a
-window flag held for 1 µs. The sign-sign trim starts at the preset release and keeps running in lock, with
-decisions 17 and 15 cycles apart so that they alternate between the sensor's chop states. A calibration failure is
-flagged when, in at least 8 of 16 successive steps, the code stands at ±15 and the sensor asks for a step past it, so
-a loop alternating between 14 and 15 at a null inside the range is not flagged.
+window flag held for 1 µs. From the preset release the controller runs three sign-sign trims in turn and keeps
+running them in lock: the I/Ib pair skew trim with the sensor in I pair mode, the Q/Qb trim in Q pair mode, then
+the α code in quadrature mode. Each turn waits 16 clk62 cycles after the mode change for the sensor's averages,
+and each step takes one decision from each chop state and moves only when both agree. A high sense steps a pair
+code up, which makes Ib (or Qb) earlier at every corner (`make pair-fit`). A trim's failure flag is raised when, in
+at least 8 of that trim's last 16 steps, its code stands at ±15 and both decisions ask for a step past it, so a
+loop alternating between 14 and 15 at a null inside the range is not flagged.
 
 ## Use
 
