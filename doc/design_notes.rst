@@ -355,6 +355,14 @@ Drive means that followed the averages
    clamped at the sums' level through the sweeps that read drive means, each drive's share is read by moving
    the clamps 10 mV apart, and the drive means are taken back to the values that the averages settle to.
 
+Decision runs without an operating point at ff
+   With the taps attached the four clocks sit at mid-supply in the operating point, and at ff and -40 C (sample
+   2) Newton iteration found no solution for the decision runs. ngspice's dynamic gmin stepping then ran for more
+   than 15 CPU-minutes without an answer. Each decision run now skips gmin and source stepping and takes its
+   operating point from a 30 ns transient at rest, ten times the converters' self-bias time constant, which
+   took 15 s in a deck of that sample. The sweeps keep ngspice's own sequence, because with the taps parked
+   the same transient failed on too small a time step and true gmin stepping succeeds.
+
 Spacing sensor
 --------------
 
@@ -499,7 +507,10 @@ Pair trim range at ff against the sensor's offsets
    code +17.5, so the I trim stood at +15 with its failure flag raised and the model gave no lock time (``model``
    bench at ff on a copy with those offsets in ``model/sensor_offsets.json``, model on schematic fits). The
    flag works as intended, and the fix is the planned range of at least 4.5 ps at every corner in the pair
-   converter. ``model/sensor_offsets.json`` is not in the tree, so the model's fits keep the offsets at 0.
+   converter. A trim that stops at its range end with its flag raised now counts as settled at the step that
+   took it there, since it moves no further, and the model prints which trims stopped so. With the offsets in
+   ``model/sensor_offsets.json`` both pair trims stop at their ends in the ff ramps, and the lock time reads
+   31.31 us, set by the band search (``model`` bench at ff, model on schematic fits).
 
 Feedback driver read 250 ps short at ss_cold
    The fbck driver was timed from both input edges, which are 250 ps apart, and its 260 ps delay at ss, -40 C and
@@ -736,8 +747,8 @@ Input load of the single converter
    and a 5.5 x 5.5 um capacitor that balances the other preamp output. At the bias point it loads each input with
    15.10 and 15.19 fF against the pair's 15.18 fF at tt, and within 0.5 fF of the pair at ss and ff.
 
-The trim is wired through ``qgen`` to the IP's level and held at code 0 there, because the sensor in place can't
-read the pairs. Its largest step is 1.01 ps at tt, 2.10 ps at ss and 0.41 ps at ff. With a fixed 4-bit code a step
+The trim is wired through ``qgen`` to the IP's level, where the controller runs it through the sensor's pair
+modes. Its largest step is 1.01 ps at tt, 2.10 ps at ss and 0.41 ps at ff. With a fixed 4-bit code a step
 of at most 0.3 ps and a range of at least 4.5 ps hold together only where the step is exactly 0.3 ps, so a trim
 whose step spreads sevenfold over the corners can't meet both, and the item stays in ``signoff/pending``.
 
@@ -770,15 +781,15 @@ A code step kicks the converters
    each further code. In lock the controller steps the code at most every 16 clk62 cycles, so a step disturbs
    the outputs for about 2 % of the time.
 
-Rising-edge sensor, not adopted
--------------------------------
+Rising-edge sensors before the one in place
+-------------------------------------------
 
 A rising-edge detector was drawn and simulated in block decks and in the quadrature bench
 (``doc/attempts/sensor_4.rst``). Each clock reaches its channel through a selector of four transmission gates,
 a NAND with three inverters makes a pulse of about 100 ps on each rising edge, and four NOR set-reset latches span
 the rising-edge intervals, blanked around each rotation and demodulated ahead of the averages. It nulled the
 quadrature intervals within 0.05 degree at tt and ff without mismatch, and the null stayed within 0.0011 degree as
-the chop edge swept one I cycle. It is not in place for four reasons.
+the chop edge swept one I cycle. It was not taken for four reasons.
 
 * At ss its gain fell to 0.67 mV/ps against 6.17 at tt, probably because the 100 ps pulse outlasts the 125 ps
   interval there, so the latch follows the pulse width.
@@ -796,12 +807,11 @@ levels, with no pulses or latches, and holds its select lines with capacitors. I
 (4.05 to 4.84 mV/ps) and a 10 ps duty error moved its null 0.045 degree at tt and 0.061 degree at ff, and it ran
 its block deck at about 1.6 CPU-seconds a nanosecond with 223 transistors. Its pair-mode offsets without mismatch
 (-0.56 to +0.35 ps), its mismatch offsets (0.54 degree sigma over three tt samples), and its supply (1.23 to
-1.50 mW) miss, so it is not in place either.
+1.50 mW) miss. Its level resistors sat outside the chop and the two blanks of a chop period differed by 66 ps, and
+the sensor in place is this design with both corrected (``doc/attempts/sensor_6.rst``).
 
 With the first of them in the quadrature bench at tt, sample 1, the pair loops stood 7 to 9 codes from their edge-timing nulls
-and the spacing after trim read 4.7 degrees (``doc/attempts/spacing_4.rst``). The controller's three trims in turn,
-with one decision from each chop state and a failure flag for each trim, were written for this sensor and are not
-in place either.
+and the spacing after trim read 4.7 degrees (``doc/attempts/spacing_4.rst``).
 
 Sensor of the IP
 ----------------
