@@ -103,8 +103,6 @@ WIRE = 1e-3
 OPEN = 1e12
 EXTRA = 1e-15
 HORIZON = 1e-6
-OP_BY_TRANSIENT = "optran 1 1 1 10p 30n 0\noption gminsteps=10"
-OP_DEFAULT = "optran 1 1 1 100n 10u 0\noption gminsteps=1"
 DEGREES_PS = 360 * OUTPUT * 1e-12
 
 
@@ -624,7 +622,7 @@ class Decisions:
     def __init__(self, session, env):
         self.session = session
         self.vdd = env["vdd"]
-        self.edges = [DECIDE + step * HOLD for step in range(4)]
+        self.edges = [PARK + DECIDE + step * HOLD for step in range(4)]
         self.reads = np.array([self.edges[0], self.edges[2]])
         self.results = {}
 
@@ -637,14 +635,15 @@ class Decisions:
 
         commands = [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
         commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
-        commands += clamp(targets) + attach()
-        # with the taps attached at ff and -40 C Newton can find no operating point, and dynamic gmin stepping
-        # then ran for over 15 minutes; gmin steps on a fixed ladder fail quickly, and a 30 ns transient at rest
-        # (ten times the converters' self-bias time constant) then takes about 15 s. The sweeps keep ngspice's
-        # own sequence
-        commands += ["delete all", f"save {' '.join(self.session.vectors)}", OP_BY_TRANSIENT,
-                     f"tran {STEP} {self.edges[-1] + HOLD:.4e} 0 {STEP}", OP_DEFAULT]
+        # the operating point is found with the taps parked and the taps attached after PARK, as in the sweeps.
+        # With them attached at ff and -40 C Newton fails, gmin stepping can run for minutes, and a transient
+        # operating point leaves the comparator's bias (a time constant of about 140 ns) far from settled, so its
+        # preamplifier has almost no gain and every decision is 1
+        commands += clamp(targets) + attach(False)
+        commands += ["delete all", f"stop when time > {PARK:.6e}", f"save {' '.join(self.session.vectors)}",
+                     f"tran {STEP} {self.edges[-1] + HOLD:.4e} 0 {STEP}"]
         self.session.command("\n".join(commands))
+        self.session.command("\n".join(attach() + ["delete all", "resume"]))
         table = self.session.table(title)
         self.session.report(title)
 

@@ -355,13 +355,14 @@ class FakeSession:
         return ""
 
     def table(self, title):
-        time = np.arange(0, 3.4e-9, 5e-12)
+        first = quadrature.PARK + quadrature.DECIDE
+        time = np.arange(0, first + 4 * quadrature.HOLD, 5e-12)
         ripple = 0.002 * np.sin(2 * np.pi * 4e9 * time)
         avp = self.levels["p"] + self.error + ripple
         avn = self.levels["n"] - ripple
         sense = np.zeros(time.size)
         # the decision taken at each rising edge shows once the clock has fallen again
-        for edge in (1.0e-9, 2.2e-9):
+        for edge in (first, first + 2 * quadrature.HOLD):
             held = quadrature.cycle_means(time, avp - avn, [edge])[0]
             level = 1.8 if held > self.threshold else 0.0
             sense[time > edge + 0.65e-9] = level if self.sense_level is None else self.sense_level
@@ -385,6 +386,9 @@ def test_decisions_clamp_the_averages_at_the_settled_values():
     assert "alter rpreset_p = 10" in sent and "alter rpreset_n = 10" in sent
     assert sent.index("alter rpreset_n = 10") < sent.index("tran ")
     assert "reset" not in sent.splitlines()
+    # the operating point with the taps parked, attached before the decisions
+    assert sent.index("alter rtap_i = 1e+12") < sent.index("tran ") < sent.index("alter rtap_i = 0.001")
+    assert sent.index("alter rtap_i = 0.001") < sent.index("resume")
 
 
 def test_decisions_below_the_threshold_step_down():
