@@ -872,6 +872,9 @@ def report_loop(trim, loop, slope, reference=None):
         states = ", ".join(f"{record['states'][key]['drive'][0] - record['states'][key]['drive'][1]:+.5f} V in state "
                            f"{key}" + ("" if record["states"][key]["span"] else " (from the other code)") for key in (0, 1))
         print(f"info: {NAMES[trim]} {code:+d}: drive difference {states}")
+    if len(loop["visited"]) == 1:
+        print(f"info: {NAMES[trim]}: the decisions step past the range end, so the controller stands at code "
+              f"{loop['visited'][0]:+d} with its flag raised, and the offset below is only a bound")
     flip = (loop["visited"][0] + loop["visited"][-1]) / 2
     offset = (flip - center) * slope
     unit = "" if trim == "alpha" else f", {offset / DEGREES_PS:+.2f} ps"

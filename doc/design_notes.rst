@@ -358,10 +358,17 @@ Drive means that followed the averages
 Decision runs without an operating point at ff
    With the taps attached the four clocks sit at mid-supply in the operating point, and at ff and -40 C (sample
    2) Newton iteration found no solution for the decision runs. ngspice's dynamic gmin stepping then ran for more
-   than 15 CPU-minutes without an answer. Each decision run now skips gmin and source stepping and takes its
-   operating point from a 30 ns transient at rest, ten times the converters' self-bias time constant, which
-   took 15 s in a deck of that sample. The sweeps keep ngspice's own sequence, because with the taps parked
-   the same transient failed on too small a time step and true gmin stepping succeeds.
+   than 15 CPU-minutes without an answer. A 30 ns transient operating point in its place finished in about 15 s,
+   but it was not a DC solution. The comparator's bias stood at 0.677 V against 0.712 V in a true operating
+   point and its preamplifier outputs at 1.924 V, above the 1.89 V supply, against about 1.5 V, so the preamp
+   had almost no gain. A 5 mV input of either sign then left the second stage 7 mV apart the same way, and every
+   decision was 1. Ff samples 1 and 2 failed on a 1 against averages 5.06 and 6.58 mV below zero after their
+   loops had stepped up from code to code on it (I pair code +12, alpha code +3). A 100 ns transient operating
+   point settles the comparator but takes 62 s. Each decision run now finds its operating point with the taps
+   parked, as the sweeps do, where gmin or source stepping converges in a few seconds, and attaches the taps
+   after PARK (1.25 ns), one nanosecond ahead of the first decision. In a deck of ff sample 1 at I pair code
+   +12 the preamp outputs then stood 42 mV apart and the second stage 229 mV apart in the direction of the
+   averages.
 
 Spacing sensor
 --------------

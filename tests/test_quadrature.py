@@ -592,3 +592,18 @@ def test_clamp_sets_both_levels_or_opens():
     assert quadrature.clamp((0.91, 0.905)) == ["alter vpreset_p dc = 0.910000", "alter vpreset_n dc = 0.905000",
                                                 "alter rpreset_p = 10", "alter rpreset_n = 10"]
     assert quadrature.clamp(None) == ["alter rpreset_p = 1e+12", "alter rpreset_n = 1e+12"]
+
+
+def test_trim_loop_past_the_range_end_stands_at_the_end(capsys):
+    # a null at code +17 leaves the loop at +15, decided by the comparator, and reported there
+    decisions = FakeDecisions(0.0)
+    records = pair_records(0.0004, 17.0, codes=(12, 15))
+    for record in records.values():
+        for part in record["states"].values():
+            part["span"] = (0.0, 1e-9)
+    loop = quadrature.trim_loop("i", records, decisions, {}, -0.37)
+    assert loop["visited"] == [15]
+    assert 15 in decisions.codes
+    offset = quadrature.report_loop("i", loop, -0.37)
+    assert offset == pytest.approx(0.74)
+    assert "stands at code +15 with its flag raised" in capsys.readouterr().out
