@@ -369,6 +369,8 @@ Decision runs without an operating point at ff
    after PARK (1.25 ns), one nanosecond ahead of the first decision. In a deck of ff sample 1 at I pair code
    +12 the preamp outputs then stood 42 mV apart and the second stage 229 mV apart in the direction of the
    averages.
+   All five ff samples then ran, with decision runs of 4.7 to 11.1 CPU-s against 12 to 18 s before, and tt
+   sample 1 gave the same codes and figures as before.
 
 Spacing sensor
 --------------

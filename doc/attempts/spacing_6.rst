@@ -6,8 +6,8 @@ the rising-edge sensor of attempt 6 (commit aacf094, select-line capacitors rest
 otherwise. The quadrature bench takes each loop's codes from comparator decisions with the averages clamped at
 the settled values that the drive means give, holds each pair trim at the worse of its loop's two codes, and
 measures the spacing at the two alpha codes of the alpha loop. All figures are schematic, at tt, from ``signoff
-sim signoff/twiq.toml quadrature --corner tt --samples 5 -j 2`` at commit c718306. The ss and ff corners were not
-run.
+sim signoff/twiq.toml quadrature --corner tt --samples 5 -j 2`` at commit c718306. The ss and ff corners are in
+the section Ss and ff.
 
 Result
 ------
@@ -76,6 +76,103 @@ The same bench with the sensor before the select-line capacitors were restored (
 ae9adc4) gave 0.723 to 1.097 degree after trim and a sensor load of 0.063 to 0.336 degree over the same five
 samples, with pair offsets up to 0.52 degree.
 
+Ss and ff
+---------
+
+The same design was run at ss and ff with the bench of commit b24040f (ff, ``--corner ff --samples 5 -j 2``) and
+commit 46e6aba (ss, ``--corner ss --samples 5 -j 1``), schematic. The bench change between them only adds a
+line to the log. Tt sample 1 at commit b24040f repeated the figures of the table above exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - At code 0 (degree)
+     - Skews at code 0 (degree)
+     - Pair loop codes and offsets (degree)
+     - Skews after the pair trims (degree)
+     - Alpha loop codes and offset (degree)
+     - After trim (degree)
+     - Sensor load (degree)
+   * - ff 1
+     - 1.104
+     - +0.042, -0.585
+     - I 3 and 4, -0.330; Q -10 and -9, +0.907
+     - -0.389, +0.970
+     - 5 and 6, -0.445
+     - 1.370
+     - **0.656**
+   * - ff 2
+     - 0.751
+     - -0.272, -0.572
+     - I 3 and 4, -0.945; Q 7 and 8, -1.884
+     - -1.036, -1.944
+     - 5 and 6, -0.318
+     - **1.971**
+     - 0.014
+   * - ff 3
+     - 0.498
+     - +0.344, +0.647
+     - I 1 and 2, -0.003; Q 1 and 2, +0.474
+     - +0.170, +0.538
+     - -2 and -1, +0.458
+     - 0.967
+     - 0.018
+   * - ff 4
+     - 1.051
+     - +0.373, +0.052
+     - I 5 and 6, -0.440; Q 2 and 3, -0.201
+     - -0.472, -0.259
+     - -5 and -4, +1.058
+     - **1.615**
+     - **0.323**
+   * - ff 5
+     - 1.164
+     - +0.220, -0.758
+     - I 1 and 2, +0.040; Q at its range end -15, +1.531
+     - -0.067, +1.556
+     - 13 and 14, -0.557
+     - **1.594**
+     - **0.525**
+   * - ss 1
+     - 1.443
+     - -0.116, -1.340
+     - I 1 and 2, -0.947; Q -1 and 0, -0.695
+     - -1.822, -1.411
+     - -7 and -6, -0.256
+     - **2.118**
+     - 0.084
+   * - ss 2
+     - 2.212
+     - -1.009, -1.014
+     - I -2 and -1, +0.310; Q -1 and 0, -0.519
+     - +1.247, -1.246
+     - -6, -5 and -4, +0.416
+     - **2.060**
+     - 0.020
+   * - ss 3
+     - 1.803
+     - +0.606, +0.174
+     - I 0 and 1, -0.042; Q 0 and 1, -0.292
+     - +0.672, -0.837
+     - 7 and 8, -0.570
+     - **1.519**
+     - 0.027
+   * - ss 5
+     - 3.181
+     - -1.262, -1.744
+     - I -2 and -1, +0.004; Q -3 and -2, +0.498
+     - +0.394, +1.050
+     - -2 and -1, +0.365
+     - 1.310
+     - **0.427**
+
+Six of the nine samples miss 1.5 degrees after trim (0.967 to 2.118), and four miss the 0.1 degree sensor load
+(0.014 to 0.656). Ss sample 4 gave no figure. Its Q pair mode read drive means of -0.04 and -0.81 mV in one chop
+state at Q codes -2 and +1, where the Q/Qb skew was +2.85 and -2.07 degrees (0.16 mV a degree against 2.9 to 4.1
+at the other ss samples), so the Q loop went to code +15 and left a trimmable error of +25 degrees. The alpha
+drive means there did not rise with the error, and the bench failed the run.
+
 Why it misses
 -------------
 
@@ -83,3 +180,7 @@ The pair loops' offsets reach 0.88 degree (1.22 ps) against the 0.1 ps sigma of 
 pair trim step of 0.36 to 0.44 degree leaves half a step more, so the pair skews after trim reach 1.24 degree.
 The sensor load is the change of the worst interval when the taps are attached, up to 0.43 degree, so the taps
 of attempt 6 load the four clocks unequally; its cause within the sensor was not looked for.
+
+At ff the pair trim step is only 0.16 to 0.17 degree, and the Q pair mode's detector gain falls to 0.54 to 1.17
+mV a degree in four of five samples (5.27 at tt sample 1), so the Q loop stands up to 1.88 degrees from its null
+and once at its range end.
