@@ -169,9 +169,10 @@ line to the log. Tt sample 1 at commit b24040f repeated the figures of the table
 
 Six of the nine samples miss 1.5 degrees after trim (0.967 to 2.118), and four miss the 0.1 degree sensor load
 (0.014 to 0.656). Ss sample 4 gave no figure. Its Q pair mode read drive means of -0.04 and -0.81 mV in one chop
-state at Q codes -2 and +1, where the Q/Qb skew was +2.85 and -2.07 degrees (0.16 mV a degree against 2.9 to 4.1
-at the other ss samples), so the Q loop went to code +15 and left a trimmable error of +25 degrees. The alpha
-drive means there did not rise with the error, and the bench failed the run.
+state at Q codes -2 and +1, where the Q/Qb skew was +2.85 and -2.07 degrees (0.16 mV a degree against 2.9 to 4.1 at
+the other ss samples). The drive difference in that state stayed within 1 mV of zero at both codes, while in the
+other ss samples it moved 9 to 18 mV between the two codes. The Q loop went to code +15 and left a trimmable error
+of +25 degrees. The alpha drive means there did not rise with the error, and the bench failed the run.
 
 Why it misses
 -------------
