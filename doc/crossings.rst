@@ -222,6 +222,46 @@ commit dc39532, 225 CPU-seconds). The other benches and crossings were not run o
 Attaching the sensor moves the spacing by 0.135° against 0.351° with the converters of the first loop, still
 above the 0.1° of the ``sensor_load`` row, so the case stays open in ``signoff/pending``.
 
+Quadrature bench with the three trims and the rising-edge sensor
+----------------------------------------------------------------
+
+The quadrature bench was run once more at ``ff_hot_low`` alone, with the rising-edge sensor of attempt 6 and the
+controller's three trims (the I and Q pair trims in the sensor's pair modes, then the α code), without mismatch
+(``signoff sim benches/crossings/twiq_crossings.toml quadrature --corner ff_hot_low --samples 0``, schematic,
+commit dbd5799, 167 CPU-seconds). The other benches and crossings were not run on these cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - spacing error at code 0 (°)
+     - none
+     - 0.013
+   * - spacing error after trim (°)
+     - ≤ 1.5
+     - 0.848
+   * - spacing change with the sensor attached (°, own row)
+     - ≤ 0.1
+     - 0.021
+   * - I/Ib and Q/Qb skew at code 0 without the sensor (°)
+     -
+     - -0.010 and -0.011
+   * - I/Ib and Q/Qb skew after the pair trims, with the sensor (°)
+     -
+     - -0.442 and +0.479
+   * - codes of the I pair, Q pair and α loops
+     -
+     - 0 and +1, -1 and 0, 0 and +1
+   * - sensor offsets against the edge-timing nulls, I pair, Q pair, α (°)
+     -
+     - -0.063, +0.271, -0.164
+
+The sensor load now meets its row at this corner. The spacing after trim is larger than at code 0, because the pair
+trim steps 0.52 ps (0.375°) a code here and each pair loop alternates between two codes, so the worse of them
+leaves about half a step of skew on each pair, and the α loop adds its own step.
+
 CPU time
 --------
 

@@ -169,9 +169,8 @@ Third round
 
 The model, controller and corners were read after they landed (every netlist, most of the benches and the CI
 logs), which gave cases 20 to 26, and a reading of the changed plan gave cases 27 to 31. Case 32 was found while
-the fixes of cases 25 to 27 were built. Cases 20 to 24 and 31 are fixed in the design. The fixes of cases 25, 27
-and 28 were built and simulated but not adopted, and cases 26, 29, 30 and 32 are in part open; each open part is
-in ``signoff/pending``. No limit was eased.
+the fixes of cases 25 to 27 were built. Cases 20 to 24, 27, 28 and 31 are fixed in the design. Cases 25, 26, 29, 30
+and 32 are in part open, and each open part is in ``signoff/pending``. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -238,9 +237,11 @@ in ``signoff/pending``. No limit was eased.
        with the trim.
      - high
      - A detector whose null is the trimmable null by rising edges, chopped by a rotation of the clocks.
-     - Open. A detector of rising-edge pulses into set-reset latches was built and not adopted: its gain fell
-       tenfold at ss, a 10 ps duty error moved its null 0.42 degree, and it ran the quadrature deck about six
-       times slower (``doc/attempts/sensor_4.rst``). Pending items ``sensor_redesign`` and ``spacing``.
+     - In part. The sensor in place takes each interval from the rising edges of two channel levels behind the
+       rotation (``doc/attempts/sensor_6.rst``). In its block decks a 10 ps duty error moves its null 0.071 to
+       0.177 degree against 0.05 (``make sensor-decks``, case ``sensor_skew_duty``), and the quadrature bench
+       prints each sample's sensor offsets against the edge-timing nulls. Pending ``sensor_limits`` and
+       ``spacing``.
    * - 26
      - Each output of the pair converter is decided by a single-ended threshold on an AC-coupled sine of about
        1.8 mV/ps, so a trip mismatch of a few mV moves its rising and falling edges apart (1.5 to 2.2 ps sigma a
@@ -249,22 +250,27 @@ in ``signoff/pending``. No limit was eased.
      - A preamp with gain at 2 GHz, four times the threshold devices' area and a signed 4-bit skew trim in each
        pair, read by the sensor's pair modes.
      - Pair decks (``make pair-decks``, eight samples a corner): raw skew sigma 1.20 and 0.95 ps at tt, 2.33 and
-       1.89 ps at ss, 0.88 and 0.64 ps at ff. The trim is built and held at code 0 until a sensor reads the pairs.
-       Pending items ``pair_trim_loop`` and ``pair_trim_step``.
+       1.89 ps at ss, 0.88 and 0.64 ps at ff. The controller runs both trims through the sensor's pair modes,
+       and the quadrature bench prints both skews before and after their trims for every sample. Pending
+       ``pair_trim_step``.
    * - 27
      - A chop rotation moves each flop's clock by one interval while the ring runs, which adds up to 0.7 degree
        to the quadrature null and 3.9 to 7.8 ps to the pair nulls, with a sign that drifts with corner.
      - high
      - Rotation retimed on the I clock, outputs blanked for two I cycles after each rotation.
-     - The detector of attempt 4 retimes and blanks its rotation, and the chop edge swept across one I cycle in
-       25 ps steps moved its quadrature null by at most 0.0011 degree (block deck, tt). Not adopted with it.
+     - The sensor in place retimes its rotation on I and blanks it for two I cycles through two series switches
+       opened and closed by matched flops. The chop edge swept across one I cycle in 25 ps steps kept the null
+       within 0.029 degree in quadrature mode and 0.066 and 0.067 ps in the pair modes, and a flop slowed by
+       3.4 ps moved it 0.0007 degree (``make sensor-decks``, cases ``sensor_sweep_*`` and ``sensor_slowed``, tt,
+       schematic).
    * - 28
      - With demodulation after the averages, a 16 ns chop state against a 40 ns average gives sign(0.2S + D) and
        sign(0.2S - D), a dead zone of five times the mismatch D.
      - high
      - Demodulation ahead of the averages, and one decision from each chop state for every step.
-     - The detector of attempt 4 demodulates ahead of its averages, and a controller taking one decision from
-       each chop state was written for it. Neither is in place (pending ``sensor_redesign``).
+     - The sensor in place demodulates by a crossbar behind its sums, ahead of the averages. The controller
+       steps a trim only when the decisions of both chop states agree: ``logic`` bench case ``chop_hold`` for
+       each trim, and the ``logic_even_decisions`` fault (decisions from one chop state) fails it.
    * - 29
      - At 0.3 degree a code, code 15 reaches 4.5 degrees, the worst untrimmed error with no margin. A loop that
        alternates between 14 and 15 stands at 15 in 8 of 16 steps, so the failure rule flags a trimmed sample.
@@ -274,8 +280,10 @@ in ``signoff/pending``. No limit was eased.
      - The units copy the tail device. The phase per code reads 0.387 to 0.445 degree between the range ends
        at tt, ss and ff at both temperature ends, but 0.475 degree between codes -1 and +1 at ss and -40 C
        (pending ``alpha_step``). A step counts toward the failure only where the code stands at an end and the
-       sensor asks past it: ``logic`` bench cases ``end_toggle`` and ``end_ripple`` (no flag, both flagged by
-       the earlier rule) and ``cal_fail_toggle`` (flag).
+       sensor asks past it, for each of the three trims: ``logic`` bench cases ``end_toggle`` and
+       ``end_ripple`` (no flag) and ``fail``, ``fail_low`` and ``cal_fail_toggle`` (flag) for each trim. The
+       ``logic_end_code`` fault (the earlier rule) and the ``logic_pair_flags`` fault (pair trims without a
+       failure history) each fail the bench.
    * - 30
      - The spacing sum took half a step of dither where ``spacing_deg`` takes the worse of two codes, and a
        sensor sigma beside a worst-of-15 skew. Restated it summed to 1.30 degrees.
