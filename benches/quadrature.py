@@ -21,9 +21,9 @@ STEP = 5e-12
 RAMP = 100e-12
 EDGE = 15e-12
 
-# window lengths in output cycles: spacing figures over 16, the range ends and the 1 fF skew over 4, drive means
+# window lengths in output cycles: spacing figures over 8, the range ends and the 1 fF skew over 4, drive means
 # over 2
-CYCLES = 16
+CYCLES = 8
 SHORT = 4
 DRIVE_CYCLES = 2
 
@@ -103,6 +103,9 @@ WIRE = 1e-3
 OPEN = 1e12
 EXTRA = 1e-15
 HORIZON = 1e-6
+# Newton alone for the operating point, and ngspice's own sequence
+OP_NEWTON = "optran 1 0 0 0 0 0"
+OP_DEFAULT = "optran 1 1 1 100n 10u 0"
 DEGREES_PS = 360 * OUTPUT * 1e-12
 
 
@@ -622,9 +625,23 @@ class Decisions:
     def __init__(self, session, env):
         self.session = session
         self.vdd = env["vdd"]
-        self.edges = [PARK + DECIDE + step * HOLD for step in range(4)]
-        self.reads = np.array([self.edges[0], self.edges[2]])
         self.results = {}
+
+    def analysis(self, setting, targets, park):
+        """One decision run: four clock edges after the operating point, or after PARK with the taps parked for it.
+        Returns the table and the times of the two decisions."""
+        start = PARK if park else 0.0
+        edges = [start + DECIDE + step * HOLD for step in range(4)]
+        commands = [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
+        commands.append(alter_pwl("vclock", clock_points(edges, self.vdd)))
+        commands += clamp(targets) + attach(not park)
+        commands += ["delete all"] + ([f"stop when time > {PARK:.6e}"] if park else [])
+        commands += [f"save {' '.join(self.session.vectors)}", OP_NEWTON if not park else OP_DEFAULT,
+                     f"tran {STEP} {edges[-1] + HOLD:.4e} 0 {STEP}", OP_DEFAULT]
+        self.session.command("\n".join(commands))
+        if park:
+            self.session.command("\n".join(attach() + ["delete all", "resume"]))
+        return np.array([edges[0], edges[2]])
 
     def run(self, code, states, slope, per_code, setting=None, trim="alpha"):
         targets = [(states[0][k] + states[1][k]) / 2 for k in (0, 1)]
@@ -633,21 +650,19 @@ class Decisions:
         tolerance = max(TOLERANCE, SHARE * per_code)
         setting = {**ZERO, **(setting or {}), trim: code, "mode": trim}
 
-        commands = [alter_pwl(source, points) for source, points in code_points([(0.0, setting)], self.vdd).items()]
-        commands.append(alter_pwl("vclock", clock_points(self.edges, self.vdd)))
-        # the operating point is found with the taps parked and the taps attached after PARK, as in the sweeps.
-        # With them attached at ff and -40 C Newton fails, gmin stepping can run for minutes, and a transient
-        # operating point leaves the comparator's bias (a time constant of about 140 ns) far from settled, so its
-        # preamplifier has almost no gain and every decision is 1
-        commands += clamp(targets) + attach(False)
-        commands += ["delete all", f"stop when time > {PARK:.6e}", f"save {' '.join(self.session.vectors)}",
-                     f"tran {STEP} {self.edges[-1] + HOLD:.4e} 0 {STEP}"]
-        self.session.command("\n".join(commands))
-        self.session.command("\n".join(attach() + ["delete all", "resume"]))
+        # the operating point is first tried with the taps attached and Newton alone. Where that fails (ff and
+        # -40 C) it is found with the taps parked, as in the sweeps, and the taps are attached after PARK: with
+        # them attached gmin stepping can run for minutes, and a transient operating point leaves the
+        # comparator's bias (a time constant of about 140 ns) far from settled, so its preamplifier has almost
+        # no gain and every decision is 1
+        try:
+            reads = self.analysis(setting, targets, park=False)
+        except spicerun.SimulationError:
+            reads = self.analysis(setting, targets, park=True)
         table = self.session.table(title)
         self.session.report(title)
 
-        held = [float(value) for value in cycle_means(table["time"], table[AVERAGES[0]] - table[AVERAGES[1]], self.reads)]
+        held = [float(value) for value in cycle_means(table["time"], table[AVERAGES[0]] - table[AVERAGES[1]], reads)]
         miss = max(abs(value - wanted) for value in held)
         if miss > tolerance:
             raise ValueError(f"{NAMES[trim]} {code:+d}: the clamped averages stood {miss * 1e3:.2f} mV from their "
@@ -655,7 +670,7 @@ class Decisions:
 
         # sense may change only once the clock has fallen again, so each decision is read just ahead of
         # the rising edge that would follow it
-        samples = np.interp(self.reads + 2 * HOLD - 2 * EDGE, table["time"], table["v(sense)"])
+        samples = np.interp(reads + 2 * HOLD - 2 * EDGE, table["time"], table["v(sense)"])
         if np.any((samples > 0.2 * self.vdd) & (samples < 0.8 * self.vdd)):
             raise ValueError(f"{NAMES[trim]} {code:+d}: sense output not at a logic level")
         senses = [bool(sample > self.vdd / 2) for sample in samples]

@@ -370,7 +370,11 @@ Decision runs without an operating point at ff
    +12 the preamp outputs then stood 42 mV apart and the second stage 229 mV apart in the direction of the
    averages.
    All five ff samples then ran, with decision runs of 4.7 to 11.1 CPU-s against 12 to 18 s before, and tt
-   sample 1 gave the same codes and figures as before.
+   sample 1 gave the same codes and figures as before. In the CI run of commit 845f858 the parked start cost
+   about 20 CPU-s a decision under full load, and the quadrature bench took 124.7 CPU-minutes, so each decision
+   run now tries Newton alone with the taps attached first (``optran 1 0 0 0 0 0``, which gives up in about a
+   second) and parks the taps only where that fails. The spacing windows were cut from 16 to 8 output cycles at
+   the same time, since the intervals are averaged over the window and the outputs are periodic there.
 
 Spacing sensor
 --------------

@@ -342,20 +342,27 @@ class FakeSession:
 
     vectors = quadrature.VECTORS
 
-    def __init__(self, error=0.0, threshold=0.0, sense_level=None):
+    def __init__(self, error=0.0, threshold=0.0, sense_level=None, newton_fails=False):
         self.error, self.threshold, self.sense_level = error, threshold, sense_level
+        self.newton_fails = newton_fails
+        self.parked = False
         self.levels = {}
         self.sent = []
 
     def command(self, text):
         self.sent.append(text)
+        if self.newton_fails and quadrature.OP_NEWTON in text:
+            raise quadrature.spicerun.SimulationError("decide: ngspice failed: Error: The operating point could not "
+                                                      "be simulated successfully.")
+        if "stop when" in text:
+            self.parked = True
         for line in text.splitlines():
             if line.startswith("alter vpreset_"):
                 self.levels[line.split()[1][-1]] = float(line.split()[-1])
         return ""
 
     def table(self, title):
-        first = quadrature.PARK + quadrature.DECIDE
+        first = (quadrature.PARK if self.parked else 0.0) + quadrature.DECIDE
         time = np.arange(0, first + 4 * quadrature.HOLD, 5e-12)
         ripple = 0.002 * np.sin(2 * np.pi * 4e9 * time)
         avp = self.levels["p"] + self.error + ripple
@@ -386,9 +393,20 @@ def test_decisions_clamp_the_averages_at_the_settled_values():
     assert "alter rpreset_p = 10" in sent and "alter rpreset_n = 10" in sent
     assert sent.index("alter rpreset_n = 10") < sent.index("tran ")
     assert "reset" not in sent.splitlines()
-    # the operating point with the taps parked, attached before the decisions
-    assert sent.index("alter rtap_i = 1e+12") < sent.index("tran ") < sent.index("alter rtap_i = 0.001")
-    assert sent.index("alter rtap_i = 0.001") < sent.index("resume")
+    # the operating point by Newton alone with the taps attached
+    assert sent.index("alter rtap_i = 0.001") < sent.index(quadrature.OP_NEWTON) < sent.index("tran ")
+    assert "resume" not in sent
+
+
+def test_decisions_park_the_taps_where_newton_finds_no_operating_point():
+    session = FakeSession(newton_fails=True)
+    result = quadrature.Decisions(session, {"vdd": 1.8}).run(-1, STATES, -0.4, 0.008)
+    assert result["held"] == pytest.approx([0.006, 0.006], abs=2e-5)
+    assert (result["ones"], result["step"]) == (2, 1)
+    parked = session.sent[1]
+    assert "alter rtap_i = 1e+12" in parked and quadrature.OP_NEWTON not in parked
+    assert parked.index("stop when") < parked.index("tran ")
+    assert "alter rtap_i = 0.001" in session.sent[2] and "resume" in session.sent[2]
 
 
 def test_decisions_below_the_threshold_step_down():
