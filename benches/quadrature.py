@@ -8,6 +8,7 @@ import numpy as np
 import measure
 import sensor
 import spicerun
+from sensor import cell_library
 
 CELLS = ["div2", "vsum", "idac", "cml2cmos", "cml2cmos_pair", "chopclk", "xorpd", "comp", "tspc", "bias"]
 LEVELS = ("qgen", "sensor")
@@ -91,7 +92,6 @@ NAMES = {"alpha": "alpha code", "i": "I pair trim", "q": "Q pair trim"}
 ERRORS = {"alpha": "trimmable error", "i": "I/Ib skew", "q": "Q/Qb skew"}
 ZERO = {"alpha": 0, "i": 0, "q": 0, "mode": "alpha"}
 
-CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TAPS = ("i", "ib", "q", "qb")
 BITS = ("cp3", "cp2", "cp1", "cp0", "cn3", "cn2", "cn1", "cn0",
         "ti3", "ti2", "ti1", "ti0", "ti_sign", "tq3", "tq2", "tq1", "tq0", "tq_sign")
@@ -234,16 +234,6 @@ def alter_pwl(source, points):
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ValueError(f"{source}: PWL times do not increase")
     return f"alter {source} pwl = [ {' '.join(f'{time:.6e} {level:.4g}' for time, level in points)} ]"
-
-
-def cell_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise spicerun.SimulationError("PDK_ROOT is unset, so the serializer load cell can't be found")
-    path = Path(root) / CELL_LIBRARY
-    if not path.is_file():
-        raise spicerun.SimulationError(f"no standard-cell library at {path}")
-    return path
 
 
 def start_level(env):

@@ -1,4 +1,3 @@
-import json
 import os
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import loop  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -492,24 +492,6 @@ BENCHES = ["nominal", "mismatch", "skew_duty", "slowed", "margins", "sweep_quadr
            "fit", "settle"]
 
 
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise ValueError(f"no TOML form for {value!r}")
-
-
-def table_lines(header, table):
-    return [header] + [f"{key} = {toml_value(value)}" for key, value in table.items()] + [""]
-
-
 def config(project="signoff/twiq.toml"):
     """The block decks' configuration: the project's models, corners and cells, with the sensor's own rows."""
     import tomllib
@@ -517,17 +499,17 @@ def config(project="signoff/twiq.toml"):
     root = Path(__file__).resolve().parent.parent
     project_config = tomllib.loads((root / project).read_text())
     limits = tomllib.loads((root / project_config["include"]).read_text())
-    lines = [f"kind = {toml_value(limits['kind'])}", f"kit = {toml_value(limits['kit'])}", ""]
-    lines += table_lines("[models]", limits["models"])
+    lines = [f"kind = {loop.toml_value(limits['kind'])}", f"kit = {loop.toml_value(limits['kit'])}", ""]
+    lines += loop.table_lines("[models]", limits["models"])
     for corner in limits["corner"]:
-        lines += table_lines("[[corner]]", corner)
-    lines += table_lines("[library]", project_config["library"])
-    lines += table_lines("[spice]", project_config["spice"])
+        lines += loop.table_lines("[[corner]]", corner)
+    lines += loop.table_lines("[library]", project_config["library"])
+    lines += loop.table_lines("[spice]", project_config["spice"])
     for name in BENCHES:
-        lines += table_lines("[[bench]]", {"name": f"sensor_{name}", "command": f"python3 benches/sensor.py {name}",
+        lines += loop.table_lines("[[bench]]", {"name": f"sensor_{name}", "command": f"python3 benches/sensor.py {name}",
                                            "cell": CELLS, "minutes": 60})
     for row in ROWS:
-        lines += table_lines("[[spec]]", row)
+        lines += loop.table_lines("[[spec]]", row)
     return "\n".join(lines)
 
 

@@ -155,7 +155,11 @@ Each set carries the sha256 of the netlists it was fitted from, and every loader
 differs. `make crossings` and `make settle60` run the crossings of the ranges and the 60-cycle whole-transistor
 settling run outside CI; the long run is judged on its own rows (lock, lock_count and power). `make pair-decks`
 runs the pair converters' block decks outside CI (skew over eight mismatch samples, the trim sweep, power and input
-capacitance at tt, ss and ff). Only a last line of SIGNOFF PASS
+capacitance at tt, ss and ff), `make pair-fit` the pair trim's mean step and direction at each corner, and
+`make sensor-decks` the sensor's block decks (offsets and gains in every mode, eight mismatch samples a corner, a
+duty error, the chop edge swept across one I cycle, a slowed flop, the flops' timing and the averages' settling).
+The sensor's nominal offsets from those decks are typed into `model/sensor_offsets.json`, which the model's fits
+read. Only a last line of SIGNOFF PASS
 from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ## Layout of the repository
@@ -164,7 +168,7 @@ from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is 
 |---|---|
 | `xschem/` | leaf cells (bias, vref, pfd, cp, lf, vco, div2, vsum, idac, cml2cmos, cml2cmos_pair, tspc, xorpd, chopclk, comp) |
 | `spice/` | hand-written levels above them: div16, qgen, sensor, the IP `twiq` and the settling deck's `settle` |
-| `model/` | the Verilog-A oscillator and loop, the block fits, the phase-domain equations, the jitter estimate, the behavioural loop and the fitted parameter sets |
+| `model/` | the Verilog-A oscillator and loop, the block fits, the phase-domain equations, the jitter estimate, the behavioural loop, the fitted parameter sets and the sensor's block-deck offsets |
 | `rtl/`, `tb/` | the controller and its d_cosim wrapper, the Icarus reset test and the self-checking logic bench |
 | `benches/` | command benches run by `signoff` and the measurement functions they share |
 | `signoff/` | the configuration, the locked limits and the pending list |
