@@ -74,16 +74,19 @@ after 11 reference cycles and gave 23.2 ps over its last ten, 32 tank cycles bet
 cycles and 18.9 mW, in 2074 CPU-s. It ran on the pair converters and corrector units before the present ones and
 has not been run on these.
 
-The pair converters have a preamp with gain at 2 GHz ahead of their thresholds, which brought the worst spacing
-after trim from 4.63° to 1.98°, but four of the 15 samples still miss 1.5°, three of them at ss. The converters
-leave up to 1.84° of I to Ib or Q to Qb skew at the loop's codes, which the α code can't see, and their signed
-skew trims are held at code 0, because the sensor in place can't read the pairs. Its detector, a chopped
-pass-gate XOR behind nfet multiplexers, nulls the mean of the rising and falling intervals, so its offset against
-the edge-timing null reads -0.88° to +0.88°, and in 6 of the 15 samples the trimmed spacing is larger than at
-code 0. A rising-edge detector with pair modes and a controller running the three trims in turn were built and
-simulated, and are not in place (`doc/attempts/sensor_4.rst`, `doc/attempts/spacing_4.rst`). What stays open is
-listed with its reason in `signoff/pending`. Design failures and their fixes are in `doc/design_notes.rst`, the
-attempts at open rows in `doc/attempts/`, and the crossings of the ranges in `doc/crossings.rst`.
+The controller runs three sign-sign trims in turn through the rising-edge sensor: the I/Ib and Q/Qb skew trims of
+the pair converters in the sensor's pair modes, then the α code in quadrature mode. The sensor takes each interval
+from the rising edges of two clock levels behind a rotation of the clocks, so duty cycle hardly enters, and it
+demodulates ahead of its averages. In its block decks its quadrature offset σ is 0.13° at tt against 0.15°, but
+0.17° at ss and 0.19° at ff, its pair-mode σ is 0.28 to 0.72 ps against 0.1 ps, and it draws 0.96 to 1.22 mW
+against 1 mW (`doc/attempts/sensor_6.rst`). In the quadrature bench every tt sample meets 1.5° after trim (0.73° to
+1.28°), but three ss and three ff samples miss it (up to 2.12°), and ss sample 4 gives no figure: its sensor's Q
+pair mode read almost no gain, its Q loop ran to +15, and the run failed. The pair loops stand up to 1.9° from
+their nulls, because of the sensor's pair-mode offsets, and at ss the pair trim steps about 1.7° a code, so seven
+samples end worse than at code 0 (`doc/attempts/spacing_6.rst`). Attaching the sensor moves the spacing by more
+than 0.1° in seven samples. What stays open is listed with its reason in `signoff/pending`. Design failures and
+their fixes are in `doc/design_notes.rst`, the attempts at open rows in `doc/attempts/`, and the crossings of the
+ranges in `doc/crossings.rst`.
 
 ### CPU time of the CI run
 
