@@ -174,6 +174,131 @@ the other ss samples). The drive difference in that state stayed within 1 mV of 
 other ss samples it moved 9 to 18 mV between the two codes. The Q loop went to code +15 and left a trimmable error
 of +25 degrees. The alpha drive means there did not rise with the error, and the bench failed the run.
 
+In CI
+-----
+
+The CI run of commit bd85860 (``.ci/run`` in a fresh clone, schematic) ran the same design with the bench's
+decision runs trying Newton alone before parking the taps, and spacing windows of 8 output cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - At code 0 (degree)
+     - Skews at code 0 (degree)
+     - Loop codes, I pair, Q pair, alpha
+     - Skews after the pair trims (degree)
+     - After trim (degree)
+     - Sensor load (degree)
+   * - tt 1
+     - 1.549
+     - +0.135, -1.080
+     - 3/4, -3/-2, -6/-5
+     - -1.249, -0.291
+     - 1.183
+     - **0.409**
+   * - tt 2
+     - 1.258
+     - -0.628, -0.655
+     - -3/-2, -3/-2, 0/1
+     - +0.588, +0.720
+     - 1.165
+     - 0.095
+   * - tt 3
+     - 0.611
+     - +0.004, +0.146
+     - 1/2, 1/2, 1/2
+     - -0.921, -0.697
+     - 1.280
+     - **0.275**
+   * - tt 4
+     - 1.444
+     - +0.737, -0.174
+     - 2/3, -1/0, -4/-3
+     - -0.614, +0.584
+     - 1.257
+     - 0.078
+   * - tt 5
+     - 1.593
+     - -0.111, -0.994
+     - -1/0, -3/-2, -2/-1
+     - +0.282, -0.204
+     - 0.708
+     - **0.162**
+   * - ss 1
+     - 1.458
+     - -0.117, -1.342
+     - 1/2, -1/0, -7/-6
+     - -1.820, -1.416
+     - **2.118**
+     - 0.074
+   * - ss 2
+     - 2.209
+     - -1.031, -1.015
+     - -2/-1, -1/0, -6 to -4
+     - +1.208, -1.245
+     - **2.030**
+     - 0.051
+   * - ss 3
+     - 1.793
+     - +0.611, +0.169
+     - 0/1, 0/1, 7/8
+     - +0.681, -0.845
+     - **1.540**
+     - 0.045
+   * - ss 4
+     - no value
+     -
+     -
+     -
+     - **no value**
+     -
+   * - ss 5
+     - 3.194
+     - -1.263, -1.730
+     - -2/-1, -3/-2, -2/-1
+     - +0.392, +1.063
+     - 1.295
+     - **0.415**
+   * - ff 1
+     - 1.149
+     - +0.112, -0.593
+     - 3/4, -11/-10, 6/7
+     - -0.318, +1.108
+     - 1.413
+     - **0.728**
+   * - ff 2
+     - 0.738
+     - -0.273, -0.559
+     - 3/4, 7/8, 5/6
+     - -1.036, -1.927
+     - **1.987**
+     - 0.014
+   * - ff 3
+     - 0.489
+     - +0.384, +0.594
+     - 1/2, 1/2, -2/-1
+     - +0.209, +0.485
+     - 0.957
+     - 0.037
+   * - ff 4
+     - 1.040
+     - +0.371, +0.043
+     - 5/6, 2/3, -5/-4
+     - -0.472, -0.267
+     - **1.614**
+     - **0.324**
+   * - ff 5
+     - 1.175
+     - +0.278, -0.698
+     - 1/2, -15 (end), 14/15
+     - +0.146, +1.634
+     - 1.465
+     - **0.398**
+
+Five samples miss 1.5 degrees after trim and seven are larger than at code 0. Ss sample 4 failed as before.
+The sensor drew 0.59 to 1.03 mW in quadrature mode.
+
 Why it misses
 -------------
 

@@ -79,8 +79,8 @@ the pair converters in the sensor's pair modes, then the α code in quadrature m
 from the rising edges of two clock levels behind a rotation of the clocks, so duty cycle hardly enters, and it
 demodulates ahead of its averages. In its block decks its quadrature offset σ is 0.13° at tt against 0.15°, but
 0.17° at ss and 0.19° at ff, its pair-mode σ is 0.28 to 0.72 ps against 0.1 ps, and it draws 0.96 to 1.22 mW
-against 1 mW (`doc/attempts/sensor_6.rst`). In the quadrature bench every tt sample meets 1.5° after trim (0.73° to
-1.28°), but three ss and three ff samples miss it (up to 2.12°), and ss sample 4 gives no figure: its sensor's Q
+against 1 mW (`doc/attempts/sensor_6.rst`). In the quadrature bench every tt sample meets 1.5° after trim (0.71° to
+1.28°), but three ss and two ff samples miss it (up to 2.12°), and ss sample 4 gives no figure: its sensor's Q
 pair mode read almost no gain, its Q loop ran to +15, and the run failed. The pair loops stand up to 1.9° from
 their nulls, because of the sensor's pair-mode offsets, and at ss the pair trim steps about 1.7° a code, so seven
 samples end worse than at code 0 (`doc/attempts/spacing_6.rst`). Attaching the sensor moves the spacing by more
