@@ -150,7 +150,7 @@ class Session:
                 break
             lines.append(line)
         output = "".join(lines)
-        fatal = re.search(spicerun.FATAL, output) or re.search(self.REFUSED, output)
+        fatal = spicerun.fatal_line(output) or re.search(self.REFUSED, output)
         if fatal:
             raise spicerun.SimulationError(f"{self.name}: ngspice failed: {fatal.group(0).strip()} (log {self.log.name})")
         return output

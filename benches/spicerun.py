@@ -10,6 +10,16 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 FATAL = r"(?im)^.*\b(error|could not find|cannot open|no such file|aborted|singular matrix|timestep too small)\b.*$"
+# an operating-point search that ngspice reports as completed, whose singular-matrix warnings it recovered from
+RECOVERED = re.compile(r"(?m)^Note: Starting [^\n]*stepping\n(?:(?!Note: )[^\n]*\n)*?Note: [^\n]*stepping completed$")
+
+
+def fatal_line(text):
+    """The first line of an ngspice log that marks a failed run, or None. A singular matrix met inside an
+    operating-point search that then completes is not one."""
+    def recovered(match):
+        return "\n".join(line for line in match.group(0).splitlines() if "singular matrix" not in line.lower())
+    return re.search(FATAL, RECOVERED.sub(recovered, text))
 
 
 class SimulationError(RuntimeError):
@@ -62,7 +72,7 @@ def run(deck_text, name, folder, timeout=3600):
     log.write_text(text)
 
     # ngspice exits 0 after many errors, so its log is searched too
-    fatal = re.search(FATAL, text)
+    fatal = fatal_line(text)
     if result.returncode != 0 or fatal:
         detail = fatal.group(0) if fatal else f"exit {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed: {detail.strip()} (log {log})")

@@ -355,6 +355,14 @@ Drive means that followed the averages
    clamped at the sums' level through the sweeps that read drive means, each drive's share is read by moving
    the clamps 10 mV apart, and the drive means are taken back to the values that the averages settle to.
 
+Singular matrix inside a completed source stepping
+   With the rising-edge sensor and the pair trims wired in the IP, the operating point of the loop bench's
+   whole-IP transistor run at ss took ngspice past dynamic and true gmin stepping to source stepping, which
+   printed a singular-matrix warning on a varactor node of the oscillator (xtwiq.xvco.xc41.p2) and then
+   completed. The benches counted every singular-matrix line as a failed run, so the loop bench failed at ss in
+   the CI run of commit 845f858. A singular matrix met inside an operating-point search that ngspice then reports
+   as completed no longer fails a run; one outside such a search, or a search that fails, still does.
+
 Decision runs without an operating point at ff
    With the taps attached the four clocks sit at mid-supply in the operating point, and at ff and -40 C (sample
    2) Newton iteration found no solution for the decision runs. ngspice's dynamic gmin stepping then ran for more

@@ -18,8 +18,12 @@ loop locks from -40 to 125 °C on a 125 MHz reference (N = 32).
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` in a fresh clone, `signoff run signoff/twiq.toml`, ending
-SIGNOFF OPEN) of commit fd866fb, whose benches and cells are those of this commit, at the corners of `signoff/twiq.limits.toml`: tt
+Every figure below comes from one CI run (`.ci/run` in a fresh clone, `signoff run signoff/twiq.toml`) of commit
+bd85860, whose cells are those of this commit. That run did not end SIGNOFF OPEN: the quadrature run of ss
+sample 4 failed (see below), and the whole-IP transistor run of the loop bench at ss stopped on a
+singular-matrix warning inside an operating-point search that ngspice completed, which the benches now pass.
+The loop figures at ss are from the CI run of fd866fb, with the detector and controller before the three trims.
+The figures are at the corners of `signoff/twiq.limits.toml`: tt
 (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). No layout is
 drawn yet, so every transistor figure is schematic. Model figures come from the behavioural model, whose
 parameters the model bench fits at the same corner from transistor block runs of the schematic cells.
@@ -38,19 +42,19 @@ parameters the model bench fits at the same corner from transistor block runs of
 | least closed-loop bandwidth over lockable bands | ≥ 1.5 MHz | 2.89 | 3.33 | 2.32 | model, `model` |
 | greatest closed-loop bandwidth | ≤ 6 MHz | 3.12 | 3.39 | 2.70 | model, `model` |
 | least phase margin | ≥ 50° | 62.0 | 60.8 | 60.4 | model, `model` |
-| random jitter at I, 10 kHz to 62.5 MHz (estimate) | ≤ 1.5 ps | 0.40 | 0.51 | 0.32 | model estimate, `model` |
-| lock from reset, band search and trim included | ≤ 40 µs | 31.3 | 31.3 | 31.3 | model, `model` |
+| random jitter at I, 10 kHz to 62.5 MHz (estimate) | ≤ 1.5 ps | 0.41 | 0.53 | 0.34 | model estimate, `model` |
+| lock from reset, band search and the three trims included | ≤ 40 µs | 31.3 | 31.3 | 31.3 | model, `model` |
 | cycle slips in the 100 µs temperature ramps | 0 | 0 | 0 | 0 | model, `model` |
 | band changes in the ramps | 0 | 0 | 0 | 0 | model, `model` |
 | lowest and highest vctrl in the ramps | 0.4 to 1.4 V | 0.59 to 1.24 | 0.45 to 1.23 | 0.65 to 1.25 | model, `model` |
-| worst spacing in the ramps, trim running (stretch) | ≤ 1.5° | 0.33 | 0.50 | 0.40 | model, `model` |
+| worst spacing in the ramps, trims running (stretch) | ≤ 1.5° | 0.75 | 1.48 | 0.65 | model, `model` |
 | worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 12.4 | 39.2 | 9.7 | schematic and model, `loop` settling run |
 | tank cycles between successive fb edges, each of ten cycles | 32 | 32 | 32 | 32 | schematic, `loop` transistor runs |
 | model against transistors, differenced phase step | ≤ 20 % | 3.9 | 4.5 | 3.3 | schematic and model, `loop` |
 | whole IP supply power, serializer loads apart | ≤ 45 mW | 22.1 | 19.3 | 25.2 | schematic, `loop` transistor run |
-| spacing error after trim, 5 mismatch samples | ≤ 1.5° | 0.86 to 1.51 | 0.83 to 1.98 | 0.62 to 1.12 | schematic, `quadrature` |
-| spacing error at code 0 (printed) | | 0.58 to 1.73 | 1.47 to 3.45 | 0.54 to 1.34 | schematic, `quadrature` |
-| spacing change with the sensor attached (own row) | ≤ 0.1° | 0.024 to 0.139 | 0.010 to 0.105 | 0.018 to 0.104 | schematic, `quadrature` |
+| spacing error after trim, 5 mismatch samples | ≤ 1.5° | 0.71 to 1.28 | 1.30 to 2.12, one run failed | 0.96 to 1.99 | schematic, `quadrature` |
+| spacing error at code 0 (printed) | | 0.61 to 1.59 | 1.46 to 3.19, one run failed | 0.49 to 1.18 | schematic, `quadrature` |
+| spacing change with the sensor attached (own row) | ≤ 0.1° | 0.078 to 0.409 | 0.045 to 0.415, one run failed | 0.014 to 0.728 | schematic, `quadrature` |
 | failed checks of the logic bench | 0 | 0 | | | logic, `logic` (Icarus) |
 | outputs unknown after reset | 0 | 0 | | | logic, `logic` (Icarus) |
 
