@@ -112,3 +112,15 @@ CPU-seconds a nanosecond in the quietest runs against 0.4 without the sensor. Th
 and each loop needed two codes with attempt 6. A sensor that recovers sooner after a toggle, and alpha drive-mean
 windows long enough to serve as the spacing windows when the loop falls on their codes, would shorten the run;
 neither was tried.
+
+In CI
+-----
+
+In the CI run of commit 845f858, with every core busy, the fifteen samples took 124.9 CPU-minutes (tt 535 to
+571 s a sample, ss 522 to 594 s, ff 302 to 345 s, ss sample 4 failing at 261 s), and the whole run came to about
+226 CPU-minutes before its fault stage, against 200. The parked start of every decision run cost about 20 s a
+decision there, and the spacing windows at the alpha loop's codes about 96 s a sample. With the decision runs
+trying Newton alone first and parking the taps only where it fails, and the spacing windows cut from 16 to 8
+output cycles, the CI run of commit bd85860 took 82.7 CPU-minutes for the same samples (tt 284 to 318 s, ss 248
+to 351 s, ff 360 to 433 s, where Newton fails and the parked start follows). The ff samples cost more than
+before, because each decision there first tries Newton.
