@@ -22,7 +22,8 @@ Every figure below comes from one CI run (`.ci/run` in a fresh clone, `signoff r
 bd85860, whose cells are those of this commit. That run did not end SIGNOFF OPEN: the quadrature run of ss
 sample 4 failed (see below), and the whole-IP transistor run of the loop bench at ss stopped on a
 singular-matrix warning inside an operating-point search that ngspice completed, which the benches now pass.
-The loop figures at ss are from the CI run of fd866fb, with the detector and controller before the three trims.
+A `signoff sim` run of the loop bench at ss on commit 1045fd2, after that fix, passed the first transistor run
+(1227 CPU-s) and had not finished its second when these figures were written, so the ss loop rows have no value.
 The figures are at the corners of `signoff/twiq.limits.toml`: tt
 (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). No layout is
 drawn yet, so every transistor figure is schematic. Model figures come from the behavioural model, whose
@@ -48,10 +49,10 @@ parameters the model bench fits at the same corner from transistor block runs of
 | band changes in the ramps | 0 | 0 | 0 | 0 | model, `model` |
 | lowest and highest vctrl in the ramps | 0.4 to 1.4 V | 0.59 to 1.24 | 0.45 to 1.23 | 0.65 to 1.25 | model, `model` |
 | worst spacing in the ramps, trims running (stretch) | ≤ 1.5° | 0.75 | 1.48 | 0.65 | model, `model` |
-| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 12.4 | 39.2 | 9.7 | schematic and model, `loop` settling run |
+| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 12.4 | no value | 9.7 | schematic and model, `loop` settling run |
 | tank cycles between successive fb edges, each of ten cycles | 32 | 32 | 32 | 32 | schematic, `loop` transistor runs |
-| model against transistors, differenced phase step | ≤ 20 % | 3.9 | 4.5 | 3.3 | schematic and model, `loop` |
-| whole IP supply power, serializer loads apart | ≤ 45 mW | 22.1 | 19.3 | 25.2 | schematic, `loop` transistor run |
+| model against transistors, differenced phase step | ≤ 20 % | 3.9 | no value | 3.1 | schematic and model, `loop` |
+| whole IP supply power, serializer loads apart | ≤ 45 mW | 23.3 | no value | 26.4 | schematic, `loop` transistor run |
 | spacing error after trim, 5 mismatch samples | ≤ 1.5° | 0.71 to 1.28 | 1.30 to 2.12, one run failed | 0.96 to 1.99 | schematic, `quadrature` |
 | spacing error at code 0 (printed) | | 0.61 to 1.59 | 1.46 to 3.19, one run failed | 0.49 to 1.18 | schematic, `quadrature` |
 | spacing change with the sensor attached (own row) | ≤ 0.1° | 0.078 to 0.409 | 0.045 to 0.415, one run failed | 0.014 to 0.728 | schematic, `quadrature` |
@@ -94,28 +95,29 @@ ranges in `doc/crossings.rst`.
 
 ### CPU time of the CI run
 
-Summed from the CPU time that each bench prints in the CI log, on an 8-core machine with every core busy, which
-reads about twice the unloaded figure.
+Summed from the CPU time that each bench prints in the log of the CI run of bd85860, on an 8-core machine with every
+core busy, which reads about twice the unloaded figure.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| `loop` | 3 corners, 1164 to 1236 s each, two settling runs and two ten-cycle transistor runs a corner | 59.6 |
-| `quadrature` | 15 mismatch samples, 119 to 215 s each | 42.0 |
-| faults | `filter_units` (model bench at 3 corners) and `logic_even_decisions` | 12.8 |
-| `model` | 3 corners, 217 to 291 s each | 12.5 |
-| `pump` | 3 corners, 130 to 184 s each | 8.1 |
-| `vco` | 3 corners at -40, 27 and 125 °C, 45 to 56 s each | 7.5 |
-| `window` | 3 corners at -40 and 125 °C | 0.6 |
-| `logic` | one run | 0.2 |
-| total | | 143.4 |
+| `quadrature` | 15 mismatch samples, 248 to 433 s each (ss sample 4 failing) | 82.7 |
+| `loop` | 3 corners, two settling runs and two ten-cycle transistor runs a corner; at ss the first transistor run failed, so its second is missing | 68.7 |
+| faults | `filter_units` (model bench at 3 corners) and three logic-bench faults | 13.6 |
+| `model` | 3 corners | 11.3 |
+| `pump` | 3 corners | 4.4 |
+| `vco` | 3 corners at -40, 27 and 125 °C | 3.5 |
+| `logic` | one run | 0.4 |
+| `window` | 3 corners at -40 and 125 °C | 0.3 |
+| total | | 184.9 |
 
-The run of fd866fb took 35 minutes on 8 cores, within the 200 CPU-minutes that CI allows. A CI run of dc39532,
-with the same cells and benches, shared the machine with other simulations and read 172.0 CPU-minutes before its
-fault stage was stopped (loop 73.5, quadrature 61.8), so under full load the total can come close to the limit. The loop bench pairs each run with
-the same run without the step, which doubles its settling and transistor runs; the ten-cycle transistor runs
-start at the fitted lock voltage, with no preset run of their own. The quadrature bench runs its range ends and
-detached window in a deck without the sensor, and the loop bench's settling run uses a controller built with an
-8-cycle preset hold, since it starts at the tap.
+The run took 66 minutes on 8 cores and ended SIGNOFF FAIL (see Results). The ss loop run's missing second
+transistor run costs about 10 CPU-minutes more, so a run that passes would read about 195 CPU-minutes, close to
+the 200 that CI allows. The CI run of 845f858, before the
+quadrature bench's decision runs tried Newton first, read 124.9 CPU-minutes for the quadrature bench alone. The
+loop bench pairs each run with the same run without the step, which doubles its settling and transistor runs; the
+ten-cycle transistor runs start at the fitted lock voltage, with no preset run of their own. The quadrature bench
+runs its range ends and detached window in a deck without the sensor, and the loop bench's settling run uses a
+controller built with an 8-cycle preset hold, since it starts at the tap.
 
 ## Controller registers
 
