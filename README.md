@@ -22,8 +22,8 @@ Every figure below comes from one CI run (`.ci/run` in a fresh clone, `signoff r
 bd85860, whose cells are those of this commit. That run did not end SIGNOFF OPEN: the quadrature run of ss
 sample 4 failed (see below), and the whole-IP transistor run of the loop bench at ss stopped on a
 singular-matrix warning inside an operating-point search that ngspice completed, which the benches now pass.
-A `signoff sim` run of the loop bench at ss on commit 1045fd2, after that fix, passed the first transistor run
-(1227 CPU-s) and had not finished its second when these figures were written, so the ss loop rows have no value.
+The loop figures at ss come from a `signoff sim` run of the loop bench at ss on commit 1045fd2, after that fix,
+in which every loop row was met.
 The figures are at the corners of `signoff/twiq.limits.toml`: tt
 (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). No layout is
 drawn yet, so every transistor figure is schematic. Model figures come from the behavioural model, whose
@@ -49,10 +49,10 @@ parameters the model bench fits at the same corner from transistor block runs of
 | band changes in the ramps | 0 | 0 | 0 | 0 | model, `model` |
 | lowest and highest vctrl in the ramps | 0.4 to 1.4 V | 0.59 to 1.24 | 0.45 to 1.23 | 0.65 to 1.25 | model, `model` |
 | worst spacing in the ramps, trims running (stretch) | ≤ 1.5° | 0.75 | 1.48 | 0.65 | model, `model` |
-| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 12.4 | no value | 9.7 | schematic and model, `loop` settling run |
+| worst reference-to-feedback edge error, last ten cycles | ≤ 50 ps | 12.4 | 39.2 | 9.7 | schematic and model, `loop` settling run |
 | tank cycles between successive fb edges, each of ten cycles | 32 | 32 | 32 | 32 | schematic, `loop` transistor runs |
-| model against transistors, differenced phase step | ≤ 20 % | 3.9 | no value | 3.1 | schematic and model, `loop` |
-| whole IP supply power, serializer loads apart | ≤ 45 mW | 23.3 | no value | 26.4 | schematic, `loop` transistor run |
+| model against transistors, differenced phase step | ≤ 20 % | 3.9 | 4.5 | 3.1 | schematic and model, `loop` |
+| whole IP supply power, serializer loads apart | ≤ 45 mW | 23.3 | 20.1 | 26.4 | schematic, `loop` transistor run |
 | spacing error after trim, 5 mismatch samples | ≤ 1.5° | 0.71 to 1.28 | 1.30 to 2.12, one run failed | 0.96 to 1.99 | schematic, `quadrature` |
 | spacing error at code 0 (printed) | | 0.61 to 1.59 | 1.46 to 3.19, one run failed | 0.49 to 1.18 | schematic, `quadrature` |
 | spacing change with the sensor attached (own row) | ≤ 0.1° | 0.078 to 0.409 | 0.045 to 0.415, one run failed | 0.014 to 0.728 | schematic, `quadrature` |
