@@ -35,7 +35,7 @@ parameters the model bench fits at the same corner from transistor block runs of
 | least closed-loop bandwidth over lockable bands | ≥ 1.5 MHz | 2.89 | 3.33 | 2.32 | model, `model` |
 | greatest closed-loop bandwidth | ≤ 6 MHz | 3.12 | 3.39 | 2.70 | model, `model` |
 | least phase margin | ≥ 50° | 62.0 | 60.8 | 60.4 | model, `model` |
-| random jitter at I, 10 kHz to 62.5 MHz (estimate) | ≤ 1.5 ps | 0.40 | 0.51 | 0.32 | model estimate, `model` |
+| random jitter at I, 10 kHz to 62.5 MHz (estimate) | ≤ 1.5 ps | 0.41 | 0.53 | 0.34 | model estimate, `model` bench of the CI run of bd85860 (the same jitter model on the three-trim cells; 0.40, 0.51 and 0.32 ps before the converter nodes were measured) |
 | lock from reset, band search and trim included | ≤ 40 µs | 31.3 | 31.3 | 31.3 | model, `model` |
 | cycle slips in the 100 µs temperature ramps | 0 | 0 | 0 | 0 | model, `model` |
 | band changes in the ramps | 0 | 0 | 0 | 0 | model, `model` |
