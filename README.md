@@ -5,7 +5,9 @@ the transmit clock of a quarter-rate 8 Gb/s serializer: a CML divide-by-2 splits
 Q, a vector-sum corrector (Q' = βQ + αI, α set by a signed 4-bit code) trims their spacing, and CML-to-CMOS buffers
 drive I, Q, Ib and Qb into the serializer. Each of the four clocks is specified into one sky130_fd_sc_hd__clkinv_8
 input and 30 fF of wire, the load of every bench that measures them; with four times that load the outputs no
-longer reach the rails at the slow corner. The loop locks from -40 to 125 °C on a 125 MHz reference (N = 32).
+longer reach the rails at the slow corner (schematic transient of the oscillator, bias, references, qgen, div16
+and sensor at ss, band 21, code 0, in a deck that is not among the project's benches). The loop locks from -40 to
+125 °C on a 125 MHz reference (N = 32).
 
 ```
  ref 125 MHz ─► PFD ─► CP ─► LF ─► vctrl ─► VCO 4 GHz ══► DIV2 ══╦═► VSUM(I, code 0) ═► BUF ─► I, Ib ─┐
@@ -55,8 +57,9 @@ parameters the model bench fits at the same corner from transistor block runs of
 
 The bandwidth and phase-margin rows are the model's, as the specification asks. The model gives the oscillator one
 gain curve, a quadratic in vctrl fitted at 0.4, 0.9 and 1.4 V and shared by all 32 bands, which reads above the
-transistors' gain near the ends of that range; in the bands that lock there the circuit's closed-loop bandwidth is
-below the model's figure.
+transistors' gain near the ends of that range (schematic operating points of the oscillator with its coil, bias,
+vref and qgen load at ss and ff, in decks that are not among the project's benches); in the bands that lock there
+the circuit's closed-loop bandwidth is below the model's figure.
 
 The loop bench splits the closed loop in two runs, as the specification allows when the whole transistor IP
 would take more than 30 minutes a corner to settle. The settling run holds the detector, pump, filter, bias,
